@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------
+# Makefile   Build, simulate and sign off Pentaband
+# ----------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OSDI    := build/model/pb_vco.osdi
+
+export TMPDIR := /tmp
+
+.PHONY: all sim unit test pending crossings clean
+
+all: $(OSDI)
+
+# Behavioural oscillator
+$(OSDI): model/pb_vco.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# Closed transistor loop at the typical corner
+sim: all
+	$(SIGNOFF) sim signoff/pentaband.toml loop --corner tt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration, then the open items
+test: all unit
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Crossings of the specification's ranges, run outside CI
+crossings: all
+	$(PYTHON) benches/crossings.py
+
+clean:
+	rm -rf build

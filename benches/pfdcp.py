@@ -1,0 +1,311 @@
+# ----------------------------------------------------------------------
+# pfdcp.py   PFD and pump static phase error and spur
+# ----------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from pentaband import measure, ring, sim  # noqa: E402
+
+REFERENCE_HZ = 100e6
+TARGET_HZ = 800e6
+PERIOD = 1 / REFERENCE_HZ
+EDGE = 200e-12
+WINDOW_LOW = 0.40
+WINDOW_MARGIN = 0.45
+LEVELS = 5
+LOCK_BANDS = (2, 3, 4)
+DEFAULT_CODES = (6, 4, 3, 2, 1)
+
+# fb clock offsets per segment, before the receiver and flop delays
+SCHEDULE = (-900e-12, -600e-12, -350e-12, -200e-12, -50e-12, 100e-12, 300e-12)
+SEGMENT_CYCLES = 3
+LEAD_CYCLES = 2
+SPUR_SETTLE_CYCLES = 4
+SPUR_CYCLES = 16
+STEPS_PER_PERIOD = 50
+
+RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrbp_1"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def window(vdd):
+    return WINDOW_LOW, vdd - WINDOW_MARGIN
+
+
+# ----------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------
+
+def charge(t, current, start, stop):
+    """Charge of a current waveform between two times, by the trapezoid rule on the simulator's points."""
+    t, current = np.asarray(t, dtype=float), np.asarray(current, dtype=float)
+    if t.ndim != 1 or t.shape != current.shape or len(t) < 2:
+        raise measure.MeasureError("current waveform is empty or garbled")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise measure.MeasureError(f"window {start:.4g} to {stop:.4g} s outside the run {t[0]:.4g} to {t[-1]:.4g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.interp(times, t, current)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def edge_near(edges, time, tolerance):
+    """The one edge within tolerance of time."""
+    near = [edge for edge in edges if abs(edge - time) < tolerance]
+    if len(near) != 1:
+        raise measure.MeasureError(f"{len(near)} edges within {tolerance:.3g} s of {time:.4g} s")
+    return near[0]
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the charge per cycle is zero, by linear interpolation between the two
+    measured points that bracket it. The charge must rise with the offset."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or len(offsets) < 2 or not np.all(np.isfinite(charges)):
+        raise measure.MeasureError("offsets and charges do not pair up")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(charges) <= 0):
+        raise measure.MeasureError("charge per cycle does not rise with the ref-to-fb offset")
+    if not charges[0] < 0 < charges[-1]:
+        raise measure.MeasureError(f"no zero of the charge between {offsets[0]:.3g} and {offsets[-1]:.3g} s")
+    return float(np.interp(0.0, charges, offsets))
+
+
+def pump_currents(offsets, charges, clear=100e-12):
+    """UP and DN currents from the slope of charge against offset, using the two points furthest out
+    on each side: fb late gives UP, fb early gives DN."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if len(offsets) < 4 or offsets[1] > -clear or offsets[-2] < clear:
+        raise measure.MeasureError("too few offsets well clear of zero on both sides")
+    down = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    up = (charges[-1] - charges[-2]) / (offsets[-1] - offsets[-2])
+    if not (up > 0 and down > 0):
+        raise measure.MeasureError(f"pump currents {up:.3g} A and {down:.3g} A are not both positive")
+    return up, down
+
+
+def mismatch_pct(up, down):
+    return 100 * abs(up - down) / ((up + down) / 2)
+
+
+def worst(values):
+    values = [abs(value) for value in values]
+    if not values:
+        raise measure.MeasureError("nothing to take the worst of")
+    return max(values)
+
+
+def lock_point(levels, frequencies, target=TARGET_HZ):
+    """Control voltage and gain where a band's frequency, piecewise linear in vctrl, meets the target."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(levels) < 2 or levels.shape != frequencies.shape or np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("band sweep is garbled")
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("ring frequency does not rise with vctrl")
+    for k in range(len(levels) - 1):
+        if frequencies[k] <= target <= frequencies[k + 1]:
+            gain = (frequencies[k + 1] - frequencies[k]) / (levels[k + 1] - levels[k])
+            return float(levels[k] + (target - frequencies[k]) / gain), float(gain)
+    return None
+
+
+def locked_band(sweeps, middle, target=TARGET_HZ):
+    """The band that reaches the target and whose frequency at vmid is nearest to it, the lower on a
+    tie, as the band search keeps it. sweeps maps band to (levels, frequencies); middle is the index
+    of vmid in levels."""
+    found = []
+    for band in sorted(sweeps):
+        levels, frequencies = sweeps[band]
+        point = lock_point(levels, frequencies, target)
+        if point is not None:
+            found.append((abs(frequencies[middle] - target), band, point))
+    if not found:
+        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz inside the control window")
+    _, band, (level, gain) = min(found)
+    return band, level, gain
+
+
+def detrended(t, v):
+    """v less its least-squares straight line, so that a slow drift adds nothing at the tone."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 3:
+        raise measure.MeasureError("waveform is empty or garbled")
+    slope, intercept = np.polyfit(t - t[0], v, 1)
+    return v - (slope * (t - t[0]) + intercept)
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+def code_nets(code):
+    if not 0 <= code <= 7:
+        raise ValueError(f"pump code {code}")
+    return " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(3))
+
+
+def clock_pwl(rises, high, vdd):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
+    return "PWL(" + " ".join(f"{time:.6g} {value:.4g}" for time, value in points) + ")"
+
+
+def stage(index, schedule, code, vdd, vctrl_net):
+    """One PFD and pump with their bias, the REFCLK receiver and the divider's last flop."""
+    start = PERIOD / 2
+    reference = [start + k * PERIOD for k in range(len(schedule))]
+    fb_clock = []
+    for time, offset in zip(reference, schedule):
+        fb_clock += [time + offset, time + offset + PERIOD / 2]
+    n = index
+    return "\n".join([
+        f"VREF{n}  refsrc{n} vss {clock_pwl(reference, PERIOD / 2 - EDGE, vdd)}",
+        f"RREF{n}  refsrc{n} refin{n} 50",
+        f"XRB1_{n} refin{n} vss vss vdd vdd refmid{n} sky130_fd_sc_hd__clkbuf_4",
+        f"XRB2_{n} refmid{n} vss vss vdd vdd ref{n} sky130_fd_sc_hd__clkbuf_4",
+        f"VQC{n}   qcsrc{n} vss {clock_pwl(fb_clock, PERIOD / 4 - EDGE, vdd)}",
+        f"RQC{n}   qcsrc{n} qclk{n} 50",
+        f"VRST{n}  rstsrc{n} vss PWL(0 0 {start / 2:.4g} 0 {start / 2 + EDGE:.4g} {vdd})",
+        f"RRST{n}  rstsrc{n} rstn{n} 50",
+        f"XQ3_{n}  qclk{n} fbb{n} rstn{n} vss vss vdd vdd fb{n} fbb{n} sky130_fd_sc_hd__dfrbp_1",
+        f"CWFB{n}  fb{n} vss 9f",
+        f"CWREF{n} ref{n} vss 9f",
+        f"XPFD{n}  ref{n} fb{n} vdd vss up{n} upb{n} dn{n} dnb{n} vdd vss pb_pfd",
+        f"XCP{n}   up{n} upb{n} dn{n} dnb{n} {code_nets(code)} ibias{n} {vctrl_net} vdd vss pb_cp",
+        f"XBIAS{n} vdd vmid{n} ibias{n} ipwfd{n} vbnring{n} vdd vss pb_bias",
+        f"XPWFD{n} ipwfd{n} ipwfd{n} vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
+    ])
+
+
+def supplies(where):
+    return f"VDD vdd 0 {where.vdd}\nVSS vss 0 0\n"
+
+
+def expand(schedule):
+    """Each offset held for a segment, after lead cycles at the first."""
+    return [schedule[0]] * LEAD_CYCLES + [offset for offset in schedule for _ in range(SEGMENT_CYCLES)]
+
+
+def transient(cycles):
+    step = PERIOD / STEPS_PER_PERIOD
+    return f".tran {step:.4g} {(cycles + 0.5) * PERIOD:.4g} 0 {step:.4g}"
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def band_sweeps(where, folder):
+    """Ring frequencies of the band nearest the target at vmid, at the window edges and vmid.
+
+    The band is picked at vmid first, in its own short ring run, because every ring instance costs
+    about half a minute."""
+    low, high = window(where.vdd)
+    middle = 0.47 * where.vdd
+    centres = ring.frequencies(where, folder, [(band, middle) for band in LOCK_BANDS])
+    band = LOCK_BANDS[int(np.argmin([abs(value - TARGET_HZ) for value in centres]))]
+    edges = ring.frequencies(where, folder, [(band, low), (band, high)])
+    return {band: ([low, middle, high], [edges[0], centres[LOCK_BANDS.index(band)], edges[1]])}, 1
+
+
+def static(where, folder, code):
+    """Charge per cycle against offset at each held control voltage."""
+    low, high = window(where.vdd)
+    levels = np.linspace(low, high, LEVELS)
+    schedule = expand(SCHEDULE)
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where)]
+    for index, level in enumerate(levels):
+        lines += [stage(index, schedule, code, where.vdd, f"vctrl{index}"), f"VHOLD{index} vctrl{index} vss {level:.5g}"]
+    vectors = []
+    for index in range(LEVELS):
+        vectors += [f"v(ref{index})", f"v(fb{index})", f"i(VHOLD{index})"]
+    waves = sim.run("\n".join(lines), folder, "static", vectors, transient(len(schedule)))
+    t = waves["time"]
+
+    results = []
+    for index, level in enumerate(levels):
+        ref_edges = measure.crossings(t, waves[f"v(ref{index})"], where.vdd / 2, "rise")
+        fb_edges = measure.crossings(t, waves[f"v(fb{index})"], where.vdd / 2, "rise")
+        offsets, charges, delays = [], [], []
+        for segment, nominal in enumerate(SCHEDULE):
+            cycle = LEAD_CYCLES + segment * SEGMENT_CYCLES + SEGMENT_CYCLES - 1
+            centre = PERIOD / 2 + cycle * PERIOD
+            ref_edge = edge_near(ref_edges, centre, PERIOD / 4)
+            fb_edge = edge_near(fb_edges, ref_edge, PERIOD / 3)
+            offsets.append(fb_edge - ref_edge)
+            delays.append(fb_edge - ref_edge - nominal)
+            charges.append(charge(t, waves[f"i(VHOLD{index})"], centre - PERIOD / 2, centre + PERIOD / 2))
+        up, down = pump_currents(offsets, charges)
+        results.append({"vctrl": level, "error": zero_offset(offsets, charges), "up": up, "down": down,
+                        "delay": float(np.mean(delays))})
+    return results
+
+
+def spur_ripple(where, folder, code, level, schedule_offset):
+    """vctrl ripple at the reference on the real filter, started at the locked voltage."""
+    cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
+    schedule = [schedule_offset] * cycles
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where),
+             stage(0, schedule, code, where.vdd, "vctrl"),
+             "XLPF vctrl vss vmid0 vdd vss pb_lpf",
+             f".ic v(vctrl)={level:.5g} v(xlpf.nz)={level:.5g}"]
+    waves = sim.run("\n".join(lines), folder, "spur", ["v(vctrl)"], transient(cycles))
+    t, v = waves["time"], waves["v(vctrl)"]
+    start = PERIOD / 2 + SPUR_SETTLE_CYCLES * PERIOD
+    stop = start + SPUR_CYCLES * PERIOD
+    keep = (t >= start) & (t <= stop)
+    if keep.sum() < 3 * SPUR_CYCLES:
+        raise measure.MeasureError("too few points in the spur window")
+    return measure.tone(t[keep], detrended(t[keep], v[keep]), REFERENCE_HZ)
+
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+def main():
+    where = sim.corner()
+    folder = sim.workdir()
+
+    sweeps, middle = band_sweeps(where, folder)
+    band, lock_level, gain = locked_band(sweeps, middle)
+    code = DEFAULT_CODES[band]
+    print(f"band {band}, pump code {code}, lock at {lock_level:.3f} V, Kv {gain / 1e6:.1f} MHz/V")
+
+    results = static(where, folder, code)
+    for row in results:
+        print(f"vctrl {row['vctrl']:.3f} V  error {row['error'] * 1e12:7.1f} ps  "
+              f"up {row['up'] * 1e6:.3f} uA  dn {row['down'] * 1e6:.3f} uA")
+
+    levels = [row["vctrl"] for row in results]
+    nearest = min(results, key=lambda row: abs(row["vctrl"] - lock_level))
+    locked_error = float(np.interp(lock_level, levels, [row["error"] for row in results]))
+    ripple = spur_ripple(where, folder, code, lock_level, locked_error - nearest["delay"])
+    print(f"ripple {ripple * 1e6:.2f} uV at {REFERENCE_HZ / 1e6:.0f} MHz")
+
+    sim.figure("static_phase_error_ps", worst(row["error"] for row in results) * 1e12)
+    sim.figure("spur_dbc", measure.spur_dbc(ripple, gain, REFERENCE_HZ))
+    sim.figure("mismatch_pct", worst(mismatch_pct(row["up"], row["down"]) for row in results))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, measure.MeasureError, BenchError, ValueError) as error:
+        print(f"pfdcp: {error}", file=sys.stderr)
+        sys.exit(1)

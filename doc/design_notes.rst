@@ -1,0 +1,196 @@
+.. ----------------------------------------------------------------------
+.. design_notes.rst   Design failures met while building Pentaband
+.. ----------------------------------------------------------------------
+
+============
+Design notes
+============
+
+Each note gives the symptom, its cause, the fix and the run that showed
+it. Runs named *scratch* are plain ngspice decks on the schematic with
+junction areas and estimated wire loads, outside signoff. Figures are
+from the schematic unless a note says otherwise.
+
+1. Order of the first closed loop
+=================================
+
+The loop was first closed on behavioural blocks (the OpenVAF ring model,
+XSPICE PFD and divider, a behavioural pump) around the transistor
+pb_lpf, at tt with a 100 MHz reference. It locked from vctrl 50 mV high
+and FB 1 ns late with a peak error of −2732 ps at 0.353 µs and 2%
+settling at 2.21 µs, in 67.5 s of CPU (``model/loop_behavioural.sp``).
+Blocks were then moved onto transistors one at a time, the loop being
+run again after each swap (scratch decks derived from the same deck).
+
+.. list-table:: Swaps at tt, 4 µs from the same start
+   :header-rows: 1
+
+   * - Step
+     - Transistor blocks
+     - Result
+     - CPU
+   * - 1
+     - pb_lpf
+     - locked, peak −2732 ps, settled 2.21 µs
+     - 68 s
+   * - 2
+     - pb_lpf, pb_cp, pb_bias
+     - locked, peak −2801 ps, settled 2.05 µs, final +1.9 ps
+     - 465 s
+   * - 3
+     - as 2, with pb_pfd and the REFCLK receiver
+     - locked, peak −2696 ps, final +79 ps
+     - 1690 s
+   * - 4
+     - every block (pb_core)
+     - see section 2
+     -
+
+2. Loop run time
+================
+
+*Symptom.* The whole pb_core on transistors ran 200 ns in 508 s at tt,
+so the 4 µs run of the loop bench would take about 2.8 hours a corner.
+
+*Cause.* A run of 60 ns with blocks taken out one at a time gave 149 s
+for the whole core, 46 s without pb_pwfd, 103 s without pb_clkout and
+17 s without either. The step count barely changes, so the detector's
+cost is in Newton iterations per step, about five times that of the
+ring per device.
+
+*Fix.* The loop bench uses the two runs that the specification allows
+where a corner would take over 30 minutes: ten reference cycles on
+transistors alone, started in lock, and the 4 µs settling run with the
+ring and divider replaced by behavioural models fitted at the corner.
+The settling run leaves pb_pwfd and pb_clkout out, and this is listed
+as open in signoff/pending.
+
+*Run.* Scratch profile decks at tt, 60 ns each, with pb_core less one
+block.
+
+3. Blocks
+=========
+
+pb_bias
+-------
+
+- An output pfet of W = 0.42 µm and L = 20 µm stopped the ss operating
+  point with "Fatal: Pclm is not positive" from the kit's model check,
+  because that bin is invalid at ss. Two W = 0.42 µm, L = 8 µm devices
+  in series replaced it (scratch operating point at ss).
+- A strong start-up kick drove ibias_pwfd to 80 µA for about 100 ns at
+  tt. A weak kick (W = 0.42 µm, L = 4 µm) leaves a peak of 1.9 times
+  the final value at tt and 2.9 times at ff (scratch start-up runs).
+- PMOS units of W = 6 µm, L = 4 µm put 2.9 pF on the mirror gate and
+  settled in 700 ns, longer than the 320 ns of the bias step at
+  100 MHz. W = 3 µm, L = 2 µm units settle in 245 to 289 ns.
+- vmid came out at 0.4667·VDD because the 143 Ω of the divider's
+  switch adds to its upper string. A shorter ninth upper unit restores
+  0.470·VDD at every corner.
+- The filter preset through the 27 kΩ of pb_lpf took 1.5 to 2.1 µs to
+  settle to 1%, whatever the divider. pb_lpf now presets its C1 node
+  directly as well as vctrl.
+
+pb_ring
+-------
+
+- The first cut ran at 130 to 260 MHz in every band at tt. The main
+  inverters at L = 0.30 µm, not the starving devices, limited it, and
+  their own gate load was about 85 fF a node. The inverters went to
+  L = 0.15 µm (scratch sweep).
+- With equal unit sizes the band spread from band 0 to band 4 was only
+  1.74, because device capacitance dominated the node. Larger graded
+  units fixed it (scratch sweep).
+- The first cut reached only 674 MHz in band 4 at ss. Wider starving
+  devices gained 10%, since the stages ran out of headroom. The second
+  cut doubles the main inverters, halves the latch against them and
+  shrinks the band switches, which gives 859 MHz at ss (scratch sweep,
+  10 fF on each phase).
+- A latch of a quarter or less of the main inverter keeps the state
+  with both nodes of each stage equal as a stable point (forced with
+  ``.ic`` at ss and tt), and started into it from en in ss bands 0 and
+  1 at 0.40 V. With the latch at half of the main inverter the ring left
+  the forced common-mode state at tt, ss and ff (scratch sweep with
+  ``.ic``).
+- Ten rings in one deck took 885 s for 92 ns, because every ring shares
+  the smallest time step. pentaband.ring now runs two rings a deck, keeps
+  pb_bias on from the operating point and holds pb_clkout's gate closed
+  in the load instance, whose input load is unchanged.
+
+pb_pwfd
+-------
+
+- The first restart pulse was 0.3 ns long, too short to discharge the
+  timers. Two kit clkdlybuf4s50_1 now give 0.66 to 0.79 ns at tt.
+- sky130_fd_sc_hd__dlygate4sd3_1 stops ngspice at ss with "Fatal: Dsub
+  is negative" in one pfet_01v8_hvt bin at 125 C, so no cell with that
+  device is used.
+- A slow falling-edge delay left the fall pulse at 0.85 V, so timer B
+  never restarted and REFLOST rose 11 ns after a falling edge at ff.
+- The threshold divider settled with a 30 ns time constant after en, so
+  the first comparisons at 100 MHz used a high threshold. A 50 kΩ
+  divider with 0.1 pF settles in 10 ns.
+- Device names XMB0 to XMB6 collided with XMb6 of timer B, because
+  ngspice names are not case sensitive.
+- 31 detector instances in one deck took 5.5 GB a process. The bench
+  runs one instance a deck.
+
+pb_pfd
+------
+
+- The up/upb and dn/dnb pairs came from an inverter on one side and an
+  always-on pass gate on the other, and their skew changed sign between
+  ss and ff (14 ps worst). It is open (section 4).
+- With fb from a kit inverter the UP pulse was 15 to 34 ps wider than DN
+  at zero error. With fb through the same receiver as ref the
+  difference was −3.9 ps, so the offset comes from the fb edge and the
+  benches drive fb from pb_div8 or a kit flip-flop.
+
+pb_cp
+-----
+
+- Plain L = 4 µm mirrors moved UP and DN apart by about 5% across the
+  control window at tt. A replica branch with a low-gain amplifier that
+  trims the pfet bias so that UP equals DN at vctrl brings the DC
+  mismatch to 0.10% (tt), 0.24% (ss) and 0.05% (ff) (scratch DC sweep).
+
+pb_div8
+-------
+
+- No circuit failure was met. The first scratch bench took the wrong
+  clk edge as the cause of the first fb edge at ss, where the clk to fb
+  delay (870 ps) is longer than a clk period.
+
+pb_clkout
+---------
+
+- The first cut gave 58.6% duty at tt, because the reset path had one
+  more inverter and a weaker stack than the set path. The set window
+  now starts two inverters after the gate.
+- After that the duty was 47.5% at ff and 51.6% at ss, because the last
+  driver stage dominated. The second stage was given the same fanout.
+- CLK came up high at power-up while gated, because the keeper latch had
+  no static state. A pfet now holds the internal node while the gate
+  is closed.
+
+Behavioural model
+-----------------
+
+- ngspice does not report the operating point to analysis("static")
+  in an OSDI model, so the phase node had no DC solution. The frequency
+  drive is switched on after time zero and a 1 pS pull sets the
+  starting phase.
+- The divider's adc_bridge sees an edge only at the next time point,
+  which put ±12.5 ps of error on FB periods. The oscillator bounds the
+  step just after each ph0 edge.
+- A ``<`` inside a ``let`` line of the control language is a
+  redirection. The deck uses ``lt``.
+
+4. Open items found here
+========================
+
+- pb_pfd's output skew of 14 ps at ss and ff.
+- The ring's signal path is at L = 0.15 µm, not the planned 0.30 µm, so
+  its flicker noise is higher than planned and is not yet estimated.
+- pb_bias's vmid divider draws 0.20 mW against a budget of about
+  0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.

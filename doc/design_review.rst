@@ -1,0 +1,184 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst   Faults found in the Pentaband plan
+.. ----------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings of the first review
+===============================
+
+The plan was read by reviewers who had only the specification and the
+plan, and who worked concrete cases through it. The table below gives
+each fault they could show, the fix carried by the design, and the run
+that covers it. A run marked *planned* belongs to a part that is not
+built yet and has not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - high
+     - At ss with a 100 MHz reference band 4 counts 29 of 32 at vmid and
+       the search steps past it into a calibration failure. The mirror
+       case is ff at 50 MHz in band 0.
+     - The search keeps an end band and closes the loop. CAL_FAIL comes
+       only from the lock time-out or from vctrl pinned at a window edge
+       in an end band. A tie keeps the lower band.
+     - ``tests/test_search.py`` (end band kept, tie keeps the lower band)
+       passes. The logic bench cases at 50 and 100 MHz with the ring
+       shifted by 20% and at 40 and 120 MHz are *planned*.
+   * - R2
+     - high
+     - The PDK moves R·C by 1.33 to 1.40 at ss and 0.73 to 0.76 at ff, so
+       the detector's set times move that much while a ring without
+       tracking does not.
+     - pb_ring takes its current through a res_high_po degenerated V-to-I
+       and carries a fixed MIM share in every band, so its band centres
+       follow the detector's R·C.
+     - ring bench at tt, ss and ff (range_low, range_high); detector bench
+       at tt, ss and ff (preset). Crossings with passives against
+       transistors are *planned*.
+   * - R3
+     - high
+     - Equal MIM units give unequal band steps and 2.7% overlap over the
+       ss window.
+     - Graded MIM units (about 0.23, 0.29, 0.35 and 0.44 of the band-4
+       node) and at least 1.40 tuning per band over the ss window.
+     - ring bench band_overlap at tt, ss and ff.
+   * - R4
+     - high
+     - clk_en and pfd_en are REFCLK flops, so on a reference loss CLK runs
+       on with LOCK low, and a reference absent at enable never raises
+       REFLOST.
+     - REFLOST resets pb_pfd and the synchroniser of pb_clkout directly.
+       EN powers the REFLOST timer directly, so it runs whatever REFCLK
+       does.
+     - clkout bench (reflost pulses in several ring phases, runts);
+       detector bench (REFCLK stopped high and low). The transistor loop
+       with REFCLK stopped and restarted and the logic bench cases are
+       *planned*.
+   * - R5
+     - high
+     - Loading band = VC put the preset four bands off at both ends.
+     - VC counts the steps whose set time is shorter than the measured
+       period, and band = 4 − ones(VC). HYST lengthens the failing step.
+     - ``tests/test_search.py`` (preset direction); detector bench preset
+       at 50 and 100 MHz at every corner.
+   * - R6
+     - high
+     - Requiring both halves to pass lets a 60% duty reference read 0.87
+       band low.
+     - Two opposite-phase timers, each restarted on its own REFCLK edge,
+       each compare a full period with twice the set time.
+     - detector bench at 40, 50 and 60% duty, with five mismatch samples.
+   * - R7
+     - medium
+     - At 2 MHz crossover with a 50 MHz reference the sampling delay leaves
+       43° of margin and the bandwidth reaches 3.5 MHz.
+     - Crossover held to 0.6 to 1.5 MHz by a pump code per band, the
+       margin budget includes the sampling delay.
+     - Behavioural loop at tt: 0.91 MHz crossover, 61.8° (60.1° with the
+       sampling delay). The model bench over every band and corner is
+       *planned*.
+   * - R8
+     - medium
+     - The kit flip-flop's reset path at ss with 200 ps of added delay and
+       10% pump mismatch gives 100 ps of static phase error.
+     - About 50 ps of added reset delay and pump matching within 5% over
+       the control window at every corner.
+     - pfdcp bench static_phase_error at tt, ss, ff and ten mismatch
+       samples.
+   * - R9
+     - medium
+     - A ring at −95 dBc/Hz at 1 MHz gives 8 ps of integrated jitter.
+     - The ring must reach −100 dBc/Hz at 1 MHz, flicker included, at ss.
+     - Model bench jitter with the phase noise by source is *planned*.
+   * - R10
+     - medium
+     - 6 µs of the transistor loop needs 0.5 to 0.8 million steps.
+     - The transistor run lasts 4 µs, and steps per ring period are
+       measured first.
+     - ring bench steps_per_period; loop bench cpu_s at each corner,
+       recorded in the README.
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan and the specification, with nothing
+simulated, gave the six cases below. Each was checked against the
+design as it stands. The table gives the case, whether it held for the
+plan, and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 55
+
+   * - No.
+     - Case
+     - Held
+     - Fix, or why it stays open
+   * - 1
+     - A band kept at −40 C and 1.71 V, with vctrl near the bottom of the
+       window, loses lock after the chip heats to 125 C, because no
+       drift is budgeted and nothing searches again.
+     - yes
+     - Open. The ring's tuning per band over the ss window is now 1.66
+       to 1.85 (0.40 to 1.26 V, scratch sweep), above the planned 1.40,
+       which leaves room for the budget. The case that searches at one
+       temperature extreme and holds lock at the other needs the model
+       and the logic, and is listed in signoff/pending.
+   * - 2
+     - Clearing EN stops the ring while the CLK gate is open, so CLK can
+       end in a runt or stop high, and the gate's synchroniser keeps its
+       state with no clock.
+     - yes
+     - Fixed in pb_clkout: the synchroniser is held in reset while en is
+       low or REFLOST is high, the dlclkp latch keeps that glitch-free,
+       and a pfet holds CLK low while the gate is closed. The ring holds
+       ph0 low when stopped. The clkout bench now stops and restarts the
+       ring with clk_en cleared first (runts = 0 at tt). The order (clk_en
+       at least two ring periods before the ring's en) is a rule for the
+       logic, which is not built yet.
+   * - 3
+     - After a one-second reference loss the held vctrl leaks to a rail
+       and relock overruns the 600-cycle time-out.
+     - yes
+     - Open, for the logic: drive vctrl to vmid while REFLOST is high
+       (pb_lpf now presets both capacitor nodes, so this takes well under
+       a microsecond) and make the time-out at least 10 µs. Listed.
+   * - 4
+     - If REFCLK stops high, the sequencer samples REFLOST low on the
+       first rising edge after the return and never repeats steps 5
+       to 7.
+     - yes
+     - Open, for the logic: REFLOST sets a loss flag asynchronously,
+       cleared only after the restart. pb_pwfd raises REFLOST whether
+       REFCLK stops high or low (detector bench, 2.0 periods at tt).
+       Listed.
+   * - 5
+     - No block reports the phase error that LOCK depends on, so a
+       frequency count would assert LOCK at a steady 3 ns error.
+     - yes
+     - Open: a transistor lock-window block (phase error within 1 ns in
+       either direction) and vctrl edge comparators with ports to the
+       logic. Listed, with the rule that LOCK stays low at a steady
+       3 ns error.
+   * - 6
+     - The four-stage pseudo-differential ring can stay in the state
+       with both nodes of each stage equal, and no run starts it without
+       initial conditions.
+     - yes
+     - Fixed in pb_ring: while en is low every stage is parked with p low
+       and n high, and the latch is half of the main inverter. With the
+       common-mode state forced by ``.ic`` the ring left it at tt, ss and
+       ff; with a quarter-size latch it stayed (scratch sweeps). The ring
+       bench starts every band through en with no initial condition at
+       every corner (row ring_startup).

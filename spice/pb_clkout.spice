@@ -1,0 +1,113 @@
+* ----------------------------------------------------------------------
+* pb_clkout.spice   Glitch-free gated clock output with duty restore
+* ----------------------------------------------------------------------
+
+.subckt pb_clkout clkp clkn en reflost clk vdd vss
+
+* ----------------------------------------------------------------------
+* Reset and synchroniser
+* ----------------------------------------------------------------------
+
+* rst_n = en & !reflost
+XRST   reflost en      vss vss vdd vdd rst_n   sky130_fd_sc_hd__nor2b_1
+
+* Reset is asserted asynchronously and released on clkp, so the gate
+* closes even after the ring has stopped.
+XSYNC1 clkp vdd  rst_n vss vss vdd vdd meta    sky130_fd_sc_hd__dfrtp_1
+XSYNC2 clkp meta rst_n vss vss vdd vdd gate    sky130_fd_sc_hd__dfrtp_1
+
+* Dummy on clkn for the clock pins of the two flops, to keep the ring
+* phases equally loaded.
+XMP16 dummy clkn  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=1.28  nf=1 ad=0.3712  as=0.3712  pd=3.14   ps=3.14   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two flop clock inputs
+XMN16 dummy clkn  vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two flop clock inputs
+
+* ----------------------------------------------------------------------
+* Clock gates
+* ----------------------------------------------------------------------
+
+XGATEP clkp gate vss vss vdd vdd gclkp         sky130_fd_sc_hd__dlclkp_1
+XGATEN clkn vdd  vss vss vdd vdd gclkn         sky130_fd_sc_hd__dlclkp_1
+
+* ----------------------------------------------------------------------
+* Edge delays
+* ----------------------------------------------------------------------
+
+* set window, two stages after gclkp rise
+XMP1  sd1   gclkp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
+XMN1  sd1   gclkp vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
+XMP2  sd2   sd1   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
+XMN2  sd2   sd1   vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
+XMP3  sd3   sd2   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMN3  sd3   sd2   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMP4  sd4   sd3   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMN4  sd4   sd3   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMP5  sd5   sd4   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMN5  sd5   sd4   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+
+* reset window, one stage after gclkn rise
+XMP6  rd1   gclkn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
+XMN6  rd1   gclkn vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
+XMP7  rd2   rd1   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMN7  rd2   rd1   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMP8  rd3   rd2   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMN8  rd3   rd2   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMP9  rd4   rd3   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+XMN9  rd4   rd3   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
+
+* ----------------------------------------------------------------------
+* Set and reset stage
+* ----------------------------------------------------------------------
+
+* x falls on the set window and rises on the reset window, so each CLK
+* edge is timed by the rising edge of its own ring phase.
+XMN10 x     sd2   sx  vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.15  nf=1 ad=0.3335  as=0.3335  pd=2.88   ps=2.88   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ overpowers keeper
+XMN11 sx    sd5   vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.15  nf=1 ad=0.3335  as=0.3335  pd=2.88   ps=2.88   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ overpowers keeper
+XMP10 x     rd1   rx  vdd sky130_fd_pr__pfet_01v8 L=0.15  W=2     nf=1 ad=0.58    as=0.58    pd=4.58   ps=4.58   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ matches set edge rate
+XMP11 rx    rd4   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=2     nf=1 ad=0.58    as=0.58    pd=4.58   ps=4.58   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ matches set edge rate
+
+* While the gate is closed x is also pulled high through XMP10 for the
+* whole of each gclkn high phase, so CLK is low from power-up on.
+XMP17 rx    gate  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ static hold only
+
+* keeper
+XMP12 x     xb    vdd vdd sky130_fd_pr__pfet_01v8 L=1     W=0.42  nf=1 ad=0.122   as=0.122   pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak, long channel
+XMN12 x     xb    vss vss sky130_fd_pr__nfet_01v8 L=1     W=0.42  nf=1 ad=0.122   as=0.122   pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak, long channel
+
+* ----------------------------------------------------------------------
+* Spine driver
+* ----------------------------------------------------------------------
+
+XMP13 xb    x     vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ light load on x
+XMN13 xb    x     vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ light load on x
+XMP14 clkd  xb    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=1.2   nf=1 ad=0.348   as=0.348   pd=2.98   ps=2.98   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fanout about 10, matches final stage
+XMN14 clkd  xb    vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.6   nf=1 ad=0.174   as=0.174   pd=1.78   ps=1.78   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fanout about 10, matches final stage
+XMP15 clk   clkd  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=12    nf=1 ad=3.48    as=3.48    pd=24.58  ps=24.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 250 fF spine
+XMN15 clk   clkd  vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=6     nf=1 ad=1.74    as=1.74    pd=12.58  ps=12.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 250 fF spine
+
+* ----------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------
+
+CW_rst_n  rst_n  vss 3f   $ 10 um
+CW_meta   meta   vss 2f   $ 5 um
+CW_gate   gate   vss 3f   $ 10 um
+CW_dummy  dummy  vss 1f   $ 0 um
+CW_gclkp  gclkp  vss 3f   $ 10 um
+CW_gclkn  gclkn  vss 3f   $ 10 um
+CW_sd1    sd1    vss 1.4f $ 2 um
+CW_sd2    sd2    vss 2f   $ 5 um
+CW_sd3    sd3    vss 1.4f $ 2 um
+CW_sd4    sd4    vss 1.4f $ 2 um
+CW_sd5    sd5    vss 2f   $ 5 um
+CW_rd1    rd1    vss 2f   $ 5 um
+CW_rd2    rd2    vss 1.4f $ 2 um
+CW_rd3    rd3    vss 1.4f $ 2 um
+CW_rd4    rd4    vss 2f   $ 5 um
+CW_sx     sx     vss 1f   $ 0 um
+CW_rx     rx     vss 1f   $ 0 um
+CW_x      x      vss 2f   $ 5 um
+CW_xb     xb     vss 2f   $ 5 um
+CW_clkd   clkd   vss 3f   $ 10 um
+CW_clk    clk    vss 5f   $ 20 um
+
+.ends pb_clkout

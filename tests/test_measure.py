@@ -1,0 +1,84 @@
+# ----------------------------------------------------------------------
+# test_measure.py   Known answers for the waveform measurements
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from pentaband import measure
+from pentaband.measure import MeasureError
+
+
+def square(frequency, high_share, cycles=20, points=400, delay=0.0):
+    t = np.linspace(0, cycles / frequency, cycles * points + 1)
+    v = np.where(((t - delay) * frequency) % 1.0 < high_share, 1.8, 0.0)
+    return t, v
+
+
+def test_crossings_rise_and_fall():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0])
+    assert np.allclose(measure.crossings(t, v, 0.25, "rise"), [0.25, 2.25])
+    assert np.allclose(measure.crossings(t, v, 0.25, "fall"), [1.75])
+    assert len(measure.crossings(t, v, 0.25, "both")) == 3
+
+
+def test_frequency_known():
+    t, v = square(800e6, 0.5)
+    assert measure.frequency(t, v, 0.9) == pytest.approx(800e6, rel=1e-3)
+    assert measure.frequency(t, v, 0.9, last=5) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_duty_both_ways():
+    t, v = square(100e6, 0.3)
+    assert measure.duty(t, v, 0.9) == pytest.approx(0.3, abs=0.005)
+    assert measure.duty(t, 1.8 - v, 0.9) == pytest.approx(0.7, abs=0.005)
+
+
+def test_runts_counted():
+    t, v = square(100e6, 0.5, cycles=10)
+    assert measure.runts(t, v, 0.9, 10e-9) == 0
+    short = v.copy()
+    short[(t > 56e-9) & (t < 57.5e-9)] = 1.8
+    assert measure.runts(t, short, 0.9, 10e-9) == 3
+
+
+def test_phase_error_sign():
+    reference = np.arange(10) * 10e-9
+    assert np.allclose(measure.phase_errors(reference, reference + 1e-9), 1e-9)
+    assert np.allclose(measure.phase_errors(reference, reference - 2e-9), -2e-9)
+
+
+def test_tone_amplitude():
+    t = np.linspace(0, 100e-9, 20001)
+    v = 0.9 + 3e-3 * np.sin(2 * np.pi * 100e6 * t) + 1e-3 * np.sin(2 * np.pi * 300e6 * t)
+    assert measure.tone(t, v, 100e6) == pytest.approx(3e-3, rel=1e-3)
+    assert measure.tone(t, v, 300e6) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_spur_known():
+    assert measure.spur_dbc(1e-3, 300e6, 100e6) == pytest.approx(20 * np.log10(1.5e-3), abs=1e-6)
+    assert measure.spur_dbc(2e-3, 300e6, 100e6) - measure.spur_dbc(1e-3, 300e6, 100e6) == pytest.approx(6.02, abs=0.01)
+
+
+def test_overlap_picks_least_both_orders():
+    assert measure.overlap_pct([(300, 440), (400, 600), (500, 800)]) == pytest.approx(10.0)
+    assert measure.overlap_pct([(300, 420), (400, 600), (500, 800)]) == pytest.approx(5.0)
+    assert measure.overlap_pct([(300, 440), (400, 525), (500, 800)]) == pytest.approx(5.0)
+    assert measure.overlap_pct([(300, 380), (400, 600)]) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.frequency([0, 1], [0, 1], 0.5),
+    lambda: measure.crossings([0, 1, 2], [0, 1], 0.5),
+    lambda: measure.crossings([0, 1, 2], [0, np.nan, 1], 0.5),
+    lambda: measure.crossings([0, 2, 1], [0, 1, 0], 0.5),
+    lambda: measure.duty([0, 1, 2], [0, 0, 0], 0.5),
+    lambda: measure.phase_errors([], [1.0]),
+    lambda: measure.spur_dbc(1e-3, -1, 100e6),
+    lambda: measure.overlap_pct([(400, 300), (500, 800)]),
+    lambda: measure.tone([0, 1e-9], [0, 1], 100e6),
+])
+def test_bad_input_fails(call):
+    with pytest.raises(MeasureError):
+        call()

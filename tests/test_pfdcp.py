@@ -1,0 +1,144 @@
+# ----------------------------------------------------------------------
+# test_pfdcp.py   Measurements of the PFD and pump bench
+# ----------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import pfdcp  # noqa: E402
+from pentaband.measure import MeasureError  # noqa: E402
+
+
+# ----------------------------------------------------------------------
+# Charge per cycle
+# ----------------------------------------------------------------------
+
+def test_charge_of_a_pulse():
+    t = np.linspace(0, 10e-9, 10001)
+    current = np.where((t >= 2e-9) & (t < 3e-9), 6e-6, 0.0)
+    assert pfdcp.charge(t, current, 0, 10e-9) == pytest.approx(6e-15, rel=1e-3)
+    assert pfdcp.charge(t, -current, 0, 10e-9) == pytest.approx(-6e-15, rel=1e-3)
+
+
+def test_charge_window_outside_run_fails():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        pfdcp.charge(t, np.zeros(11), 5e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        pfdcp.charge(t, np.zeros(10), 0, 5e-9)
+
+
+# ----------------------------------------------------------------------
+# Zero of the charge and pump currents
+# ----------------------------------------------------------------------
+
+def pump_line(offsets, up=6e-6, down=5.7e-6, overlap=400e-12):
+    """Charge per cycle of an ideal tristate pump with a reset overlap."""
+    return [up * (max(offset, 0) + overlap) - down * (max(-offset, 0) + overlap) for offset in offsets]
+
+
+OFFSETS = [-700e-12, -400e-12, -150e-12, -50e-12, 50e-12, 250e-12, 450e-12]
+
+
+def test_zero_offset_of_a_known_pump():
+    # fb must lead by (up - down) * overlap / down
+    expected = -(6e-6 - 5.7e-6) * 400e-12 / 5.7e-6
+    assert pfdcp.zero_offset(OFFSETS, pump_line(OFFSETS)) == pytest.approx(expected, abs=1e-12)
+
+
+def test_zero_offset_sign_follows_the_stronger_side():
+    assert pfdcp.zero_offset(OFFSETS, pump_line(OFFSETS, up=5.7e-6, down=6e-6)) > 0
+    assert pfdcp.zero_offset(OFFSETS, pump_line(OFFSETS, up=6e-6, down=5.7e-6)) < 0
+
+
+def test_zero_offset_order_free():
+    charges = pump_line(OFFSETS)
+    assert pfdcp.zero_offset(OFFSETS[::-1], charges[::-1]) == pfdcp.zero_offset(OFFSETS, charges)
+
+
+def test_zero_offset_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        pfdcp.zero_offset(OFFSETS, [-q for q in pump_line(OFFSETS)])
+    with pytest.raises(MeasureError):
+        pfdcp.zero_offset(OFFSETS[3:], [q + 1e-14 for q in pump_line(OFFSETS[3:])])
+    with pytest.raises(MeasureError):
+        pfdcp.zero_offset(OFFSETS, pump_line(OFFSETS)[:-1])
+
+
+def test_pump_currents_and_mismatch():
+    up, down = pfdcp.pump_currents(OFFSETS, pump_line(OFFSETS))
+    assert up == pytest.approx(6e-6, rel=1e-6)
+    assert down == pytest.approx(5.7e-6, rel=1e-6)
+    assert pfdcp.mismatch_pct(up, down) == pytest.approx(100 * 0.3 / 5.85, rel=1e-6)
+    assert pfdcp.mismatch_pct(down, up) == pfdcp.mismatch_pct(up, down)
+
+
+def test_pump_currents_need_both_sides():
+    near = [-50e-12, 0, 50e-12, 250e-12, 450e-12]
+    with pytest.raises(MeasureError):
+        pfdcp.pump_currents(near, pump_line(near))
+
+
+def test_worst_in_both_orders():
+    assert pfdcp.worst([12e-12, -40e-12, 30e-12]) == 40e-12
+    assert pfdcp.worst([30e-12, -40e-12, 12e-12][::-1]) == 40e-12
+    with pytest.raises(MeasureError):
+        pfdcp.worst([])
+
+
+# ----------------------------------------------------------------------
+# Lock point and band
+# ----------------------------------------------------------------------
+
+LEVELS = [0.40, 0.846, 1.35]
+
+
+def test_lock_point_gain():
+    level, gain = pfdcp.lock_point(LEVELS, [600e6, 700e6, 900e6])
+    assert gain == pytest.approx(200e6 / 0.504)
+    assert level == pytest.approx(0.846 + 0.504 / 2)
+    assert pfdcp.lock_point(LEVELS, [300e6, 400e6, 500e6]) is None
+
+
+def test_lock_point_rejects_falling_gain():
+    with pytest.raises(MeasureError):
+        pfdcp.lock_point(LEVELS, [900e6, 800e6, 700e6])
+
+
+def test_locked_band_prefers_nearest_at_vmid_either_order():
+    sweeps = {3: (LEVELS, [620e6, 760e6, 900e6]), 4: (LEVELS, [790e6, 980e6, 1180e6])}
+    assert pfdcp.locked_band(sweeps, 1)[0] == 3
+    swapped = {3: (LEVELS, [620e6, 700e6, 900e6]), 4: (LEVELS, [790e6, 860e6, 1180e6])}
+    assert pfdcp.locked_band(swapped, 1)[0] == 4
+
+
+def test_locked_band_missing_fails():
+    with pytest.raises(MeasureError):
+        pfdcp.locked_band({2: (LEVELS, [400e6, 500e6, 600e6])}, 1)
+
+
+# ----------------------------------------------------------------------
+# Ripple
+# ----------------------------------------------------------------------
+
+def test_detrended_tone_of_ramp_and_sine():
+    t = np.linspace(0, 160e-9, 16001)
+    v = 0.9 + 2e4 * t + 1e-3 * np.sin(2 * np.pi * 100e6 * t)
+    assert pfdcp.measure.tone(t, pfdcp.detrended(t, v), 100e6) == pytest.approx(1e-3, rel=0.02)
+
+
+def test_detrended_rejects_garbled():
+    with pytest.raises(MeasureError):
+        pfdcp.detrended([0, 1e-9], [0.9])
+
+
+def test_code_nets():
+    assert pfdcp.code_nets(2) == "vss vdd vss"
+    assert pfdcp.code_nets(6) == "vss vdd vdd"
+    with pytest.raises(ValueError):
+        pfdcp.code_nets(8)

@@ -1,0 +1,96 @@
+# ----------------------------------------------------------------------
+# test_ring.py   Tests of the ring frequency measurements
+# ----------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from pentaband import measure, ring
+
+VDD = 1.8
+
+
+def square(frequency, stop=40e-9, points=20000, delay=0.0):
+    t = np.linspace(0, stop, points)
+    v = np.where(np.sin(2 * np.pi * frequency * (t - delay)) > 0, VDD, 0.0)
+    return t, v
+
+
+# ----------------------------------------------------------------------
+# Band code
+# ----------------------------------------------------------------------
+
+def test_band_bits_thermometer():
+    assert ring.band_bits(0) == [0, 0, 0, 0]
+    assert ring.band_bits(1) == [1, 0, 0, 0]
+    assert ring.band_bits(4) == [1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("band", [-1, 5])
+def test_band_bits_outside(band):
+    with pytest.raises(ValueError):
+        ring.band_bits(band)
+
+
+# ----------------------------------------------------------------------
+# Oscillation
+# ----------------------------------------------------------------------
+
+def test_oscillation_known_frequency():
+    t, v = square(500e6)
+    assert ring.oscillation(t, v, VDD, 6, 10e-9) == pytest.approx(500e6, rel=2e-3)
+
+
+def test_oscillation_tells_two_rates_apart():
+    t, slow = square(400e6)
+    _, fast = square(800e6)
+    assert ring.oscillation(t, fast, VDD, 6, 10e-9) == pytest.approx(2 * ring.oscillation(t, slow, VDD, 6, 10e-9), rel=5e-3)
+
+
+def test_oscillation_stuck_ring():
+    t = np.linspace(0, 40e-9, 2000)
+    assert ring.oscillation(t, np.full_like(t, VDD), VDD, 6, 10e-9) is None
+
+
+def test_oscillation_small_swing():
+    t = np.linspace(0, 40e-9, 20000)
+    v = VDD / 2 + 0.3 * np.sin(2 * np.pi * 500e6 * t)
+    assert ring.oscillation(t, v, VDD, 6, 10e-9) is None
+
+
+def test_oscillation_ignores_start():
+    t, v = square(500e6)
+    v[t < 20e-9] = 0.0
+    assert ring.oscillation(t, v, VDD, 6, 20e-9) == pytest.approx(500e6, rel=2e-3)
+    assert ring.oscillation(t, v, VDD, 12, 20e-9) is None
+
+
+def test_oscillation_garbled():
+    t, v = square(500e6)
+    with pytest.raises(measure.MeasureError):
+        ring.oscillation(t, v[:-5], VDD, 6, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        ring.oscillation(t, v, VDD, 6, 50e-9)
+
+
+# ----------------------------------------------------------------------
+# Steps and gain
+# ----------------------------------------------------------------------
+
+def test_steps_per_period():
+    t = np.arange(0, 20e-9, 25e-12)
+    v = np.where(np.sin(2 * np.pi * 800e6 * t) > 0, VDD, 0.0)
+    assert ring.steps_per_period(t, v, VDD, 2e-9) == pytest.approx(50, abs=0.5)
+
+
+def test_steps_per_period_no_edges():
+    t = np.arange(0, 20e-9, 25e-12)
+    with pytest.raises(measure.MeasureError):
+        ring.steps_per_period(t, np.zeros_like(t), VDD, 2e-9)
+
+
+def test_gain_sign_and_order():
+    assert ring.gain(500e6, 600e6, 0.8, 0.9) == pytest.approx(1e9)
+    assert ring.gain(600e6, 500e6, 0.8, 0.9) == pytest.approx(-1e9)
+    with pytest.raises(measure.MeasureError):
+        ring.gain(500e6, 600e6, 0.9, 0.8)

@@ -1,0 +1,80 @@
+# Pentaband
+
+Pentaband is a 400 to 800 MHz integer-N charge-pump PLL for the DDR PHY of a memory controller on SKY130. It multiplies
+a 50 to 100 MHz reference by 8 with a four-stage differential current-starved ring of five bands. A pulse-width
+frequency detector times the reference against res_high_po RC timers and presets the ring band before the loop closes,
+so the band search starts at most two bands from its result. Every analog block is hand-written SPICE on the PDK's
+devices and standard cells.
+
+```
+                       +---------+ VC[3:0], REFLOST
+REFCLK --[refin]---+-->|  pwfd   |---------------------+
+                   |   +---------+                     v
+                   |                           +----------------+  APB (PCLK)
+                   +------------------------+->| pentaband_ctrl |<-------->
+                   |                        |  |   (REFCLK)     |
+                   |   +-----+ UP +----+    |  +----------------+
+                   +-->| pfd |--->| cp |--+ |   band[3:0] icp[2:0] preset
+                       |     | DN |    |  | |   pfd_en div_rst clk_en
+                   +-->|     |--->|    |  v |
+                   |   +-----+    +----+ +-----+ vctrl +------+    +--------+
+                   |                     | lpf |------>| ring |-+->| clkout |--> CLK
+                   |                     +-----+       +------+ |  +--------+
+                   |          FB        +------+                |
+                   +--------------------| div8 |<---------------+
+                                        +------+
+                        pb_bias feeds cp, ring, pwfd, lpf and clkout
+```
+
+The logic (pentaband_ctrl), the behavioural model with its noise budget, the flow, the C bring-up and the layout are
+not built yet. signoff/pending lists them with every row that is not met.
+
+## 1. Results
+
+The table below gives each figure of the specification that is measured today. Every figure comes from the
+schematic (junction areas and estimated wire loads, no extraction), from the run named beside it. `signoff run`
+repeats each of these runs in CI.
+
+RESULTS_TABLE
+
+The loop bench uses the two runs that the specification allows where the whole transistor loop would take over 30
+minutes a corner (about 2.8 hours at tt, from 508 s of CPU for 200 ns of pb_core). The ten-cycle run has every block on
+transistors, starts in lock with FB 300 ps late, and must show eight ring cycles in every FB period and vctrl rising.
+The settling run has the transistor PFD, pump, filter and bias with the ring and divider replaced by behavioural models
+fitted at the corner, starts 50 mV off lock with a 1 ns phase error and runs 4 µs. It leaves the detector and the output
+buffer out, which signoff/pending records.
+
+## 2. Blocks
+
+Each leaf cell is one file in spice/. pb_core.spice wires them with the REFCLK receiver and is not a listed cell.
+
+| Cell | Content |
+|---|---|
+| pb_bias | Beta multiplier with res_high_po, start-up, power-down, vmid = 0.47·VDD |
+| pb_pwfd | Two opposite-phase full-period RC timers, StrongARM latches, thermometer register, HYST, REFLOST timeout |
+| pb_ring | Four pseudo-differential current-starved stages, fixed and graded switched MIM loads, phase buffers |
+| pb_div8 | TSPC divide-by-2, then two kit flip-flops |
+| pb_pfd | Two kit reset flip-flops, reset delay, held in reset by en low or REFLOST |
+| pb_cp | Current-steering pump, 2 µA·(icp + 1), buffered dummy branch, replica matching loop |
+| pb_lpf | 27 kΩ res_high_po, 24 pF and 1.6 pF cap_mim_m3_1, preset switches to vmid |
+| pb_clkout | Two-flop synchroniser, kit dlclkp gate, duty set by both ring phases, spine driver |
+
+## 3. Use
+
+The project needs these tools on PATH: ngspice, OpenVAF (openvaf), and `signoff`, the sign-off command installed on
+the machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending.
+
+Two commands do all the work:
+
+| Command | What it does |
+|---|---|
+| `make sim` | Builds the behavioural oscillator and runs the closed loop at the typical corner (100 MHz reference, 800 MHz output), printing its figures |
+| `make test` | Builds everything from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints signoff/pending |
+
+`.ci/run` installs what these need (pytest and numpy from PyPI) and calls `make test`.
+
+## 4. Documents
+
+doc/design_review.rst holds the faults found in the plan and the runs that cover them. doc/design_notes.rst holds
+each design failure met so far, with its cause, fix and run.
