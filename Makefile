@@ -9,7 +9,7 @@ OSDI    := build/model/pb_vco.osdi
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test pending crossings clean
+.PHONY: all sim unit test pending clean
 
 all: $(OSDI)
 
@@ -33,10 +33,6 @@ test: all unit
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
-
-# Crossings of the specification's ranges, run outside CI
-crossings: all
-	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build

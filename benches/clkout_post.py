@@ -47,8 +47,10 @@ def figures(t, clk, ph0, vdd):
     period = 1 / measure.frequency(t[steady], ph0[steady], level)
 
     rises = measure.crossings(t, clk, level, "rise")
-    if len(rises) < 30:
-        raise BenchError(f"CLK rose {len(rises)} times, the gate never ran")
+    closed = sum(end - start for start, end in GATED + REFLOST)
+    expected = (t[-1] - t[0] - closed) / period
+    if len(rises) < expected / 2:
+        raise BenchError(f"CLK rose {len(rises)} times where the open gate allows {expected:.0f}, so the gate never ran")
     stray = gated_edges(t, clk, level, GATED + REFLOST)
     if any(stray):
         raise BenchError(f"CLK edges while gated: {stray}")

@@ -106,21 +106,36 @@ def run_core(where, folder, name, band, vctrl, delay, pfd_on, stop, vectors, fit
 
 
 def first_feedback(where, folder, name, band, vctrl, fit=None):
-    """First rising FB edge after the divider's release, with the pump off. The run matches the
-    later one up to that edge, because REFCLK reaches only the detector and the held PFD before it."""
-    data, _ = run_core(where, folder, name, band, vctrl, 0.0, None, RELEASE_S + 40e-9, ["v(fb)"], fit)
+    """First rising FB edge after the divider's release, with the pump off, and the delay of the
+    REFCLK receiver. The run matches the later one up to that edge, because REFCLK reaches only the
+    detector and the held PFD before it."""
+    vectors = ["v(fb)", "v(ref)"]
+    data, _ = run_core(where, folder, name, band, vctrl, 0.0, None, RELEASE_S + 40e-9, vectors, fit)
     edges = measure.crossings(data["time"], data["v(fb)"], where.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S]
     if not len(edges):
         raise sim.SimError(f"{name}: no divider edge within 40 ns of its release")
-    return float(edges[0])
+    references = measure.crossings(data["time"], data["v(ref)"], where.vdd / 2, "rise")
+    if not len(references):
+        raise sim.SimError(f"{name}: no REFCLK edge at the PFD")
+    return float(edges[0]), float(references[0] % (1 / REFERENCE_HZ))
 
 
-def aligned(feedback_s, error_s):
-    """REFCLK delay and PFD enable for a first REFCLK edge error_s ahead of the first FB edge."""
+def aligned(feedback_s, receiver_s, error_s):
+    """REFCLK delay and PFD enable for a first REFCLK edge at the PFD error_s ahead of the first FB edge."""
     period = 1 / REFERENCE_HZ
     edge = feedback_s - error_s
-    return edge % period, edge - 0.4 * period
+    return (edge - receiver_s) % period, edge - 0.4 * period
+
+
+def start_error(time, reference, feedback, vdd, after):
+    """FB minus REFCLK at the PFD inputs for the first pair of edges after `after`."""
+    references = measure.crossings(time, reference, vdd / 2, "rise")
+    feedbacks = measure.crossings(time, feedback, vdd / 2, "rise")
+    references, feedbacks = references[references > after], feedbacks[feedbacks > after]
+    if not (len(references) and len(feedbacks)):
+        raise measure.MeasureError("no edge pair after the PFD was enabled")
+    return float(feedbacks[0] - references[0])
 
 
 # ----------------------------------------------------------------------
@@ -202,7 +217,7 @@ def settling_figures(edges, errors):
 
 
 def correction(time, vctrl, start, stop):
-    """Change of vctrl over the check cycles; its sign must follow the starting phase error."""
+    """Change of vctrl over the check cycles. FB late must raise it."""
     return float(np.interp(stop, time, vctrl) - np.interp(start, time, vctrl))
 
 
@@ -221,8 +236,8 @@ def main():
     vlock, gain = tuning(where, folder, band)
 
     # ten reference cycles on transistors, started in lock with FB late
-    feedback = first_feedback(where, folder, "check_start", band, vlock)
-    delay, pfd_on = aligned(feedback, CHECK_PHASE)
+    feedback, receiver = first_feedback(where, folder, "check_start", band, vlock)
+    delay, pfd_on = aligned(feedback, receiver, CHECK_PHASE)
     stop = feedback + (CHECK_CYCLES + 0.5) / REFERENCE_HZ
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.ph0)", "v(reflost)", "v(clk)", "i(vdd)"]
     check, check_cpu = run_core(where, folder, "check", band, vlock, delay, pfd_on, stop, vectors)
@@ -232,6 +247,7 @@ def main():
     ring_edges = measure.crossings(time, check["v(xcore.ph0)"], vdd / 2, "rise")
     per_cycle = [np.count_nonzero((ring_edges > a) & (ring_edges <= b)) for a, b in zip(counted[:-1], counted[1:])]
     lift = correction(time, check["v(vctrl)"], feedback - 0.5e-9, counted[-1])
+    late = start_error(time, check["v(ref)"], check["v(fb)"], vdd, pfd_on)
     lost = np.max(check["v(reflost)"][time > pfd_on]) > vdd / 2
     last = time >= time[-1] - 5 / REFERENCE_HZ
     power = -np.trapezoid(check["i(vdd)"][last], time[last]) / (time[last][-1] - time[last][0]) * vdd
@@ -240,12 +256,13 @@ def main():
     if not delays:
         raise measure.MeasureError("no ring edge ahead of an FB edge")
     stage = float(np.median(delays)) / 3
-    check_ok = (len(counted) >= CHECK_CYCLES and all(count == 8 for count in per_cycle) and lift > 0 and not lost)
+    check_ok = (len(counted) >= CHECK_CYCLES and all(count == 8 for count in per_cycle)
+                and late * lift > 0 and not lost)
 
     # settling run, behavioural ring and divider fitted to the ring bench at this corner
     fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tstage": min(max(stage, 10e-12), 1e-9)}
-    feedback = first_feedback(where, folder, "settle_start", band, vlock + OFFSET_V, fit)
-    delay, pfd_on = aligned(feedback, PHASE_S)
+    feedback, receiver = first_feedback(where, folder, "settle_start", band, vlock + OFFSET_V, fit)
+    delay, pfd_on = aligned(feedback, receiver, PHASE_S)
     vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
     settle, settle_cpu = run_core(where, folder, "settle", band, vlock + OFFSET_V, delay, pfd_on, SETTLE_S, vectors, fit)
     phase_max, period_max = lock_figures(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd)
@@ -269,7 +286,9 @@ def main():
     sim.figure("check_fb_edges", len(counted))
     sim.figure("check_ring_edges_min", min(per_cycle))
     sim.figure("check_ring_edges_max", max(per_cycle))
+    sim.figure("check_start_error_ps", late * 1e12)
     sim.figure("check_vctrl_lift_mv", lift * 1e3)
+    sim.figure("settle_start_error_ps", start_error(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd, pfd_on) * 1e12)
     sim.figure("check_cpu_s", check_cpu)
     sim.figure("settle_cpu_s", settle_cpu)
     print("# counts at vmid: " + ", ".join(f"band {b} {c}" for b, c in sorted(counts.items())))

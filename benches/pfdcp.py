@@ -21,8 +21,10 @@ LEVELS = 5
 LOCK_BANDS = (2, 3, 4)
 DEFAULT_CODES = (6, 4, 3, 2, 1)
 
-# fb clock offsets per segment, before the receiver and flop delays
-SCHEDULE = (-900e-12, -600e-12, -350e-12, -200e-12, -50e-12, 100e-12, 300e-12)
+# fb clock offsets per segment, before the receiver and flop delays of
+# about 100 ps. The outer points reach past 1.2 ns on both sides, so a
+# large static error is still bracketed and reported.
+SCHEDULE = (-1400e-12, -900e-12, -500e-12, -250e-12, -100e-12, 50e-12, 200e-12, 600e-12, 1200e-12)
 SEGMENT_CYCLES = 3
 LEAD_CYCLES = 2
 SPUR_SETTLE_CYCLES = 4

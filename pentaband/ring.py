@@ -7,7 +7,7 @@ import numpy as np
 from pentaband import measure, sim
 
 BANDS = 5
-FASTEST_HZ = 1.6e9
+FASTEST_HZ = 2.0e9
 SLOWEST_HZ = 150e6
 SETTLE_CYCLES = 6
 MEASURE_CYCLES = 6

@@ -91,11 +91,17 @@ XMCN4  vbp    cpa     vss   vss  sky130_fd_pr__nfet_01v8 L=2    W=1    nf=1 ad=0
 * Dummy buffer, dum follows vctrl
 * ----------------------------------------------------------------------
 
-XMBN1  bna    vctrl   bnt   vss  sky130_fd_pr__nfet_01v8 L=1    W=10   nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ rail-to-rail pair, 6 uA tails
-XMBN2  dum    dum     bnt   vss  sky130_fd_pr__nfet_01v8 L=1    W=10   nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMBN1  fa     vctrl   bnt   vss  sky130_fd_pr__nfet_01v8 L=1    W=10   nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ folded so the pair works up to the window top
+XMBN2  fb     dum     bnt   vss  sky130_fd_pr__nfet_01v8 L=1    W=10   nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMBNT  bnt    ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3
-XMBP3  bna    bna     vdd   vdd  sky130_fd_pr__pfet_01v8 L=2    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMBP4  dum    bna     vdd   vdd  sky130_fd_pr__pfet_01v8 L=2    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMBF1  fa     vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3  $ 6 uA, covers the whole tail
+XMBF2  fb     vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3
+XMBC1  fm     vcas    fa    vdd  sky130_fd_pr__pfet_01v8 L=1    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMBC2  dum    vcas    fb    vdd  sky130_fd_pr__pfet_01v8 L=1    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMBM1  fm     fm      vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=6    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ long, low offset at the window bottom
+XMBM2  dum    fm      vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=6    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMBQ   vcas   vcas    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ weak diode, fold nodes sit 0.2-0.3 V below vdd
+XMBQN  vcas   ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ 2 uA cascode bias
 XMBP1  bpa    vctrl   bpt   vdd  sky130_fd_pr__pfet_01v8 L=1    W=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMBP2  dum    dum     bpt   vdd  sky130_fd_pr__pfet_01v8 L=1    W=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMBPT  bpt    vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3
@@ -121,7 +127,10 @@ CW_cna   cna   vss 2f  $ 5 um
 CW_cnt   cnt   vss 2f  $ 5 um
 CW_cpa   cpa   vss 2f  $ 5 um
 CW_cpt   cpt   vss 2f  $ 5 um
-CW_bna   bna   vss 2f  $ 5 um
+CW_fa    fa    vss 2f  $ 5 um
+CW_fb    fb    vss 2f  $ 5 um
+CW_fm    fm    vss 2f  $ 5 um
+CW_vcas  vcas  vss 3f  $ 10 um
 CW_bnt   bnt   vss 2f  $ 5 um
 CW_bpa   bpa   vss 2f  $ 5 um
 CW_bpt   bpt   vss 2f  $ 5 um

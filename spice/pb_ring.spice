@@ -27,7 +27,7 @@ XRVN       sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=8 mult=1 $ trac
 XMVP       vbp    vctrl    sp     sp   sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, lower window
 XRVP       vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=8 mult=1 $ tracks R
 XMVE       vdden  en_n     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable
-XRFX       vdden  fx       vss  sky130_fd_pr__res_high_po_0p35 L=16 mult=1 $ fixed current, sets the window bottom
+XRFX       vdden  fx       vss  sky130_fd_pr__res_high_po_0p35 L=20 mult=1 $ fixed current, sets the window bottom
 XMFD       fx     fx       vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current diode
 XMFM       vbp    fx       vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, doubled
 XMFL       vbp    vbn_ring vss    vss  sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias

@@ -70,6 +70,16 @@ def test_zero_offset_rejects_bad_input():
         pfdcp.zero_offset(OFFSETS, pump_line(OFFSETS)[:-1])
 
 
+def test_schedule_brackets_large_errors():
+    # Measured offsets sit about 100 ps later than the schedule
+    offsets = [nominal + 100e-12 for nominal in pfdcp.SCHEDULE]
+    for error in (-1.2e-9, 1.2e-9):
+        charges = [q - 6e-6 * error for q in pump_line(offsets, up=6e-6, down=6e-6)]
+        assert pfdcp.zero_offset(offsets, charges) == pytest.approx(error, abs=1e-12)
+    up, down = pfdcp.pump_currents(offsets, pump_line(offsets))
+    assert (up, down) == (pytest.approx(6e-6, rel=1e-6), pytest.approx(5.7e-6, rel=1e-6))
+
+
 def test_pump_currents_and_mismatch():
     up, down = pfdcp.pump_currents(OFFSETS, pump_line(OFFSETS))
     assert up == pytest.approx(6e-6, rel=1e-6)
