@@ -31,6 +31,7 @@ PUMP_CODE    = {0: 6, 1: 4, 2: 3, 3: 2, 4: 1}
 KIT_CELLS    = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2"]
 SPINE_LOAD   = "250f"
 OSDI         = sim.ROOT / "build" / "model" / "pb_vco.osdi"
+C1_OVER_C2   = 24.2 / 1.6
 
 
 class Unlocked(Exception):
@@ -216,9 +217,12 @@ def settling_figures(edges, errors):
     return peak, edges[index], edges[outside[-1] + 1]
 
 
-def correction(time, vctrl, start, stop):
-    """Change of vctrl over the check cycles. FB late must raise it."""
-    return float(np.interp(stop, time, vctrl) - np.interp(start, time, vctrl))
+def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
+    """Change of the filter's charge over the check cycles, as the voltage it would give on C1 and C2 shared.
+    The proportional step across R drops out, so the sign follows the pump's net charge: FB late must
+    raise it."""
+    held = (ratio * np.asarray(zero) + np.asarray(vctrl)) / (ratio + 1)
+    return float(np.interp(stop, time, held) - np.interp(start, time, held))
 
 
 # ----------------------------------------------------------------------
@@ -239,14 +243,14 @@ def main():
     feedback, receiver = first_feedback(where, folder, "check_start", band, vlock)
     delay, pfd_on = aligned(feedback, receiver, CHECK_PHASE)
     stop = feedback + (CHECK_CYCLES + 0.5) / REFERENCE_HZ
-    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.ph0)", "v(reflost)", "v(clk)", "i(vdd)"]
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(xcore.ph0)", "v(reflost)", "v(clk)", "i(vdd)"]
     check, check_cpu = run_core(where, folder, "check", band, vlock, delay, pfd_on, stop, vectors)
     time = check["time"]
     counted = measure.crossings(time, check["v(fb)"], vdd / 2, "rise")
     counted = counted[counted > feedback - 0.1e-9]
     ring_edges = measure.crossings(time, check["v(xcore.ph0)"], vdd / 2, "rise")
     per_cycle = [np.count_nonzero((ring_edges > a) & (ring_edges <= b)) for a, b in zip(counted[:-1], counted[1:])]
-    lift = correction(time, check["v(vctrl)"], feedback - 0.5e-9, counted[-1])
+    lift = correction(time, check["v(vctrl)"], check["v(xcore.xlpf.nz)"], pfd_on, counted[-1] + 2e-9)
     late = start_error(time, check["v(ref)"], check["v(fb)"], vdd, pfd_on)
     lost = np.max(check["v(reflost)"][time > pfd_on]) > vdd / 2
     last = time >= time[-1] - 5 / REFERENCE_HZ

@@ -112,6 +112,13 @@ pb_ring
   1 at 0.40 V. With the latch at half of the main inverter the ring left
   the forced common-mode state at tt, ss and ff (scratch sweep with
   ``.ic``).
+- The ring bench at ff gave fmin_mhz = 409.7, over the specification's
+  400 MHz, because the fixed current of the V-to-I (16 µm of
+  res_high_po) and the floor current from pb_bias set the bottom of the
+  window there. A 20 µm fixed resistor lowers the fixed current by a
+  fifth and keeps band 0 oscillating at 0.40 V at ss (scratch sweep at
+  ff and ss, then ``signoff sim signoff/pentaband.toml ring`` at each
+  corner).
 - Ten rings in one deck took 885 s for 92 ns, because every ring shares
   the smallest time step. pentaband.ring now runs two rings a deck, keeps
   pb_bias on from the operating point and holds pb_clkout's gate closed
@@ -154,6 +161,17 @@ pb_cp
   trims the pfet bias so that UP equals DN at vctrl brings the DC
   mismatch to 0.10% (tt), 0.24% (ss) and 0.05% (ff) (scratch DC sweep).
 
+- The first pfdcp run at tt stopped with "no zero of the charge": at
+  1.35 V about 2.5 fC a cycle more was sunk than sourced at every
+  offset, which put the zero near +700 ps. The nfet half of the dummy
+  buffer had a diode pfet load, so its input device went into triode
+  above about 1.2 V and the dummy node sat 76 mV below vctrl. Each UP
+  turn-on then recharged about 37 fF from vctrl. The nfet half is now a
+  folded cascode, which holds the dummy node within 4.2 mV of vctrl over
+  the window at every corner, and the bench's offsets now bracket errors
+  up to about 1.2 ns (``signoff sim signoff/pentaband.toml pfdcp`` at
+  tt, before and after).
+
 pb_div8
 -------
 
@@ -190,6 +208,10 @@ Behavioural model
 ========================
 
 - pb_pfd's output skew of 14 ps at ss and ff.
+- The static phase error in the lower middle of the control window
+  (67 ps at tt, 89 ps at ss, pfdcp bench) was already there before the
+  fix at the window top. Its cause, probably the dummy buffer's weak
+  region near 0.6 to 0.7 V, is not yet shown.
 - The ring's signal path is at L = 0.15 µm, not the planned 0.30 µm, so
   its flicker noise is higher than planned and is not yet estimated.
 - pb_bias's vmid divider draws 0.20 mW against a budget of about

@@ -89,10 +89,13 @@ def test_start_error_and_alignment():
     assert enable == pytest.approx(28.0e-9)
 
 
-def test_correction_sign():
+def test_correction_sign_and_weight():
     t = np.linspace(0, 100e-9, 101)
-    assert loop.correction(t, 0.8 + 1e5 * t, 10e-9, 90e-9) == pytest.approx(8e-3)
-    assert loop.correction(t, 0.8 - 1e5 * t, 10e-9, 90e-9) == pytest.approx(-8e-3)
+    flat = np.full_like(t, 0.8)
+    assert loop.correction(t, 0.8 + 1e5 * t, flat, 10e-9, 90e-9, ratio=15) == pytest.approx(0.5e-3)
+    assert loop.correction(t, flat, 0.8 - 1e5 * t, 10e-9, 90e-9, ratio=15) == pytest.approx(-7.5e-3)
+    ripple = 0.8 + 0.1 * (np.arange(len(t)) % 2)
+    assert loop.correction(t, ripple, flat, 10e-9, 90e-9, ratio=15) == pytest.approx(0.0)
 
 
 def test_missing_edges_fail():

@@ -35,7 +35,31 @@ The table below gives each figure of the specification that is measured today. E
 schematic (junction areas and estimated wire loads, no extraction), from the run named beside it. `signoff run`
 repeats each of these runs in CI.
 
-RESULTS_TABLE
+The figures below were made by `signoff sim signoff/pentaband.toml BENCH --corner C` for each bench and corner
+(mismatch samples left out unless the row says so), on the schematic. The corners are tt (1.8 V, 27 C), ss (1.71 V,
+125 C, resistors and capacitors high) and ff (1.89 V, −40 C, resistors and capacitors low).
+
+| Row | Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| range_low | ring.fmin_mhz | ≤ 400 MHz | 251 | 190.1 | 353 |
+| range_high | ring.fmax_mhz | ≥ 800 MHz | 1132 | 884 | 1528 |
+| band_overlap | ring.overlap_min_pct | ≥ 5 % | 23.3 | 23.0 | 24.4 |
+| ring_startup (own) | ring.startup_failures | 0 bands | 0 | 0 | 0 |
+| preset | detector.band_error_max | ≤ 2 bands | 1 | 1 | 1 |
+| reflost_detect | detector.reflost_periods | ≤ 4 periods | 2.0 | 2.68 | 1.5 |
+| reflost_false | detector.false_reflost | 0 events | 0 | 0 | 0 |
+| static_phase_error | pfdcp.static_phase_error_ps | ≤ 100 ps | 67.2 | 88.8 | 57.3 |
+| static_phase_error_mismatch | pfdcp.static_phase_error_ps, 10 samples at tt | ≤ 100 ps | 115.4 in sample 1 (unmet) | | |
+| reference_spur | pfdcp.spur_dbc | ≤ −35 dBc | −88.8 | −87.3 | −79.3 |
+| runt_pulses | clkout.runts | 0 pulses | 0 | 0 | 0 |
+| duty_cycle (stretch) | clkout.duty_pct, nominal | 48 to 52 % | 49.6 | 49.3 | 50.7 |
+LOOP_ROWS
+
+Other figures of the same runs: VC at 100 MHz is 0001 at tt, 0000 at ss and 0011 at ff. A 50 ns ring run near
+800 MHz takes 49.8, 51.9 and 47.3 steps per ring period at tt, ss and ff (29.9, 27.2 and 55.4 s of CPU), which set the
+loop bench's step limit of one fiftieth of the 800 MHz period. The duty cycle under mismatch (ten samples) and the
+preset under mismatch (five samples) were not run outside CI. The rows of the model, the logic, the flow and the
+bring-up have no figure yet.
 
 The loop bench uses the two runs that the specification allows where the whole transistor loop would take over 30
 minutes a corner (about 2.8 hours at tt, from 508 s of CPU for 200 ns of pb_core). The ten-cycle run has every block on
