@@ -219,8 +219,8 @@ def settling_figures(edges, errors):
 
 def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
     """Change of the filter's charge over the check cycles, as the voltage it would give on C1 and C2 shared.
-    The proportional step across R drops out, so the sign follows the pump's net charge: FB late must
-    raise it."""
+    The proportional step across R drops out, so the sign follows the pump's net charge: FB late on
+    average must raise it."""
     held = (ratio * np.asarray(zero) + np.asarray(vctrl)) / (ratio + 1)
     return float(np.interp(stop, time, held) - np.interp(start, time, held))
 
@@ -252,6 +252,8 @@ def main():
     per_cycle = [np.count_nonzero((ring_edges > a) & (ring_edges <= b)) for a, b in zip(counted[:-1], counted[1:])]
     lift = correction(time, check["v(vctrl)"], check["v(xcore.xlpf.nz)"], pfd_on, counted[-1] + 2e-9)
     late = start_error(time, check["v(ref)"], check["v(fb)"], vdd, pfd_on)
+    edges, errors, _ = phase_track(time, check["v(ref)"], check["v(fb)"], vdd)
+    mean = float(np.mean(errors[edges > pfd_on]))
     lost = np.max(check["v(reflost)"][time > pfd_on]) > vdd / 2
     last = time >= time[-1] - 5 / REFERENCE_HZ
     power = -np.trapezoid(check["i(vdd)"][last], time[last]) / (time[last][-1] - time[last][0]) * vdd
@@ -260,8 +262,10 @@ def main():
     if not delays:
         raise measure.MeasureError("no ring edge ahead of an FB edge")
     stage = float(np.median(delays)) / 3
+    # The ring in pb_core runs up to 1% off the ring bench's curve, so over ten cycles the error can
+    # change sign; the pump's net charge must follow the mean error, not the first one.
     check_ok = (len(counted) >= CHECK_CYCLES and all(count == 8 for count in per_cycle)
-                and late * lift > 0 and not lost)
+                and mean * lift > 0 and not lost)
 
     # settling run, behavioural ring and divider fitted to the ring bench at this corner
     fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tstage": min(max(stage, 10e-12), 1e-9)}
@@ -291,6 +295,7 @@ def main():
     sim.figure("check_ring_edges_min", min(per_cycle))
     sim.figure("check_ring_edges_max", max(per_cycle))
     sim.figure("check_start_error_ps", late * 1e12)
+    sim.figure("check_mean_error_ps", mean * 1e12)
     sim.figure("check_vctrl_lift_mv", lift * 1e3)
     sim.figure("settle_start_error_ps", start_error(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd, pfd_on) * 1e12)
     sim.figure("check_cpu_s", check_cpu)

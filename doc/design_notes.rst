@@ -46,8 +46,11 @@ run again after each swap (scratch decks derived from the same deck).
      - see section 2
      -
 
-2. Loop run time
-================
+2. Loop bench
+=============
+
+Run time
+--------
 
 *Symptom.* The whole pb_core on transistors ran 200 ns in 508 s at tt,
 so the 4 µs run of the loop bench would take about 2.8 hours a corner.
@@ -67,6 +70,25 @@ as open in signoff/pending.
 
 *Run.* Scratch profile decks at tt, 60 ns each, with pb_core less one
 block.
+
+Correction sign
+---------------
+
+*Symptom.* In the ten-cycle transistor run at ff, started with FB
+294 ps late, the error fell through zero to −467 ps in ten cycles and
+the filter's charge fell, so the check read a correction of the wrong
+sign.
+
+*Cause.* The ring in pb_core runs about 1% faster than the ring bench's
+curve at the same vctrl, because the bench holds pb_clkout's gate
+closed while the core runs it. Over ten cycles that drift outweighs the
+pump's correction of a 300 ps start.
+
+*Fix.* The check now compares the sign of the filter's charge with the
+mean error over the ten cycles, which is what the pump integrates.
+
+*Run.* ``check.dat`` of the loop bench at ff in the CI run, read again
+offline.
 
 3. Blocks
 =========
@@ -212,6 +234,15 @@ Behavioural model
   (67 ps at tt, 89 ps at ss, pfdcp bench) was already there before the
   fix at the window top. Its cause, probably the dummy buffer's weak
   region near 0.6 to 0.7 V, is not yet shown.
+- Under mismatch the static phase error reached 189 ps in one of ten
+  samples at tt (pfdcp bench in the CI run), and one sample gave no
+  figure because its charge did not rise steadily with the offset. The
+  bench's own UP/DN figure shows a transient mismatch of 6 to 22%,
+  against 0.2% in DC.
+- In one of ten clkout mismatch samples at tt, CLK made an edge in the
+  gated interval after power-up, and the duty cycle over the samples
+  spans 43.9 to 53.0% (clkout bench in the CI run). Neither is yet
+  diagnosed.
 - The ring's signal path is at L = 0.15 µm, not the planned 0.30 µm, so
   its flicker noise is higher than planned and is not yet estimated.
 - pb_bias's vmid divider draws 0.20 mW against a budget of about

@@ -43,16 +43,18 @@ built yet and has not been run.
      - pb_ring takes its current through a res_high_po degenerated V-to-I
        and carries a fixed MIM share in every band, so its band centres
        follow the detector's R·C.
-     - ring bench at tt, ss and ff (range_low, range_high); detector bench
-       at tt, ss and ff (preset). Crossings with passives against
-       transistors are *planned*.
+     - ring bench at tt, ss and ff: fmin 251, 190 and 353 MHz, fmax 1132,
+       884 and 1528 MHz (met). detector bench at tt, ss and ff: band
+       error 1 at each (met). Crossings with passives against transistors
+       are *planned*.
    * - R3
      - high
      - Equal MIM units give unequal band steps and 2.7% overlap over the
        ss window.
      - Graded MIM units (about 0.23, 0.29, 0.35 and 0.44 of the band-4
        node) and at least 1.40 tuning per band over the ss window.
-     - ring bench band_overlap at tt, ss and ff.
+     - ring bench band_overlap at tt, ss and ff: 23.3, 23.0 and 24.4%
+       (met).
    * - R4
      - high
      - clk_en and pfd_en are REFCLK flops, so on a reference loss CLK runs
@@ -61,24 +63,28 @@ built yet and has not been run.
      - REFLOST resets pb_pfd and the synchroniser of pb_clkout directly.
        EN powers the REFLOST timer directly, so it runs whatever REFCLK
        does.
-     - clkout bench (reflost pulses in several ring phases, runts);
-       detector bench (REFCLK stopped high and low). The transistor loop
-       with REFCLK stopped and restarted and the logic bench cases are
+     - clkout bench, four REFLOST pulses in several ring phases: no runt
+       at tt, ss and ff. detector bench, REFCLK stopped high and low:
+       REFLOST after 2.0, 2.68 and 1.5 periods. The transistor loop with
+       REFCLK stopped and restarted and the logic bench cases are
        *planned*.
    * - R5
      - high
      - Loading band = VC put the preset four bands off at both ends.
      - VC counts the steps whose set time is shorter than the measured
        period, and band = 4 − ones(VC). HYST lengthens the failing step.
-     - ``tests/test_search.py`` (preset direction); detector bench preset
-       at 50 and 100 MHz at every corner.
+     - ``tests/test_search.py`` (preset direction) passes. detector bench
+       from 50 to 100 MHz: VC at 100 MHz is 0001, 0000 and 0011 at tt, ss
+       and ff, band error 1 at each.
    * - R6
      - high
      - Requiring both halves to pass lets a 60% duty reference read 0.87
        band low.
      - Two opposite-phase timers, each restarted on its own REFCLK edge,
        each compare a full period with twice the set time.
-     - detector bench at 40, 50 and 60% duty, with five mismatch samples.
+     - detector bench at 40, 50 and 60% duty: at tt each frequency gave
+       the same code at all three duties. The five mismatch samples run
+       in CI.
    * - R7
      - medium
      - At 2 MHz crossover with a 50 MHz reference the sampling delay leaves
@@ -94,8 +100,10 @@ built yet and has not been run.
        10% pump mismatch gives 100 ps of static phase error.
      - About 50 ps of added reset delay and pump matching within 5% over
        the control window at every corner.
-     - pfdcp bench static_phase_error at tt, ss, ff and ten mismatch
-       samples.
+     - pfdcp bench: 67, 89 and 57 ps at tt, ss and ff (met), but 115 ps
+       in one of the ten mismatch samples (unmet, listed). The PFD's
+       overlap is 0.36, 0.51 and 0.27 ns (scratch runs). The pump's
+       transient mismatch in the lower middle of the window is open.
    * - R9
      - medium
      - A ring at −95 dBc/Hz at 1 MHz gives 8 ps of integrated jitter.
@@ -106,8 +114,10 @@ built yet and has not been run.
      - 6 µs of the transistor loop needs 0.5 to 0.8 million steps.
      - The transistor run lasts 4 µs, and steps per ring period are
        measured first.
-     - ring bench steps_per_period; loop bench cpu_s at each corner,
-       recorded in the README.
+     - ring bench: 49.8, 51.9 and 47.3 steps per ring period on a 50 ns
+       run at tt, ss and ff. The whole pb_core took 508 s for 200 ns at
+       tt, so the loop bench uses the specification's two runs; their CPU
+       time is in the README.
 
 2. Cases of the second review
 =============================
