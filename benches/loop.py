@@ -34,10 +34,6 @@ OSDI         = sim.ROOT / "build" / "model" / "pb_vco.osdi"
 C1_OVER_C2   = 24.2 / 1.6
 
 
-class Unlocked(Exception):
-    pass
-
-
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
@@ -129,14 +125,12 @@ def aligned(feedback_s, receiver_s, error_s):
     return (edge - receiver_s) % period, edge - 0.4 * period
 
 
-def start_error(time, reference, feedback, vdd, after):
-    """FB minus REFCLK at the PFD inputs for the first pair of edges after `after`."""
-    references = measure.crossings(time, reference, vdd / 2, "rise")
-    feedbacks = measure.crossings(time, feedback, vdd / 2, "rise")
-    references, feedbacks = references[references > after], feedbacks[feedbacks > after]
-    if not (len(references) and len(feedbacks)):
+def start_error(edges, errors, after):
+    """FB minus REFCLK at the PFD inputs at the first reference edge after `after`, from phase_track."""
+    later = np.asarray(errors)[np.asarray(edges) > after]
+    if not len(later):
         raise measure.MeasureError("no edge pair after the PFD was enabled")
-    return float(feedbacks[0] - references[0])
+    return float(later[0])
 
 
 # ----------------------------------------------------------------------
@@ -251,8 +245,8 @@ def main():
     ring_edges = measure.crossings(time, check["v(xcore.ph0)"], vdd / 2, "rise")
     per_cycle = [np.count_nonzero((ring_edges > a) & (ring_edges <= b)) for a, b in zip(counted[:-1], counted[1:])]
     lift = correction(time, check["v(vctrl)"], check["v(xcore.xlpf.nz)"], pfd_on, counted[-1] + 2e-9)
-    late = start_error(time, check["v(ref)"], check["v(fb)"], vdd, pfd_on)
     edges, errors, _ = phase_track(time, check["v(ref)"], check["v(fb)"], vdd)
+    late = start_error(edges, errors, pfd_on)
     mean = float(np.mean(errors[edges > pfd_on]))
     lost = np.max(check["v(reflost)"][time > pfd_on]) > vdd / 2
     last = time >= time[-1] - 5 / REFERENCE_HZ
@@ -297,7 +291,7 @@ def main():
     sim.figure("check_start_error_ps", late * 1e12)
     sim.figure("check_mean_error_ps", mean * 1e12)
     sim.figure("check_vctrl_lift_mv", lift * 1e3)
-    sim.figure("settle_start_error_ps", start_error(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd, pfd_on) * 1e12)
+    sim.figure("settle_start_error_ps", start_error(edges, errors, pfd_on) * 1e12)
     sim.figure("check_cpu_s", check_cpu)
     sim.figure("settle_cpu_s", settle_cpu)
     print("# counts at vmid: " + ", ".join(f"band {b} {c}" for b, c in sorted(counts.items())))

@@ -81,9 +81,11 @@ def test_settling_figures_peak_and_time():
 
 def test_start_error_and_alignment():
     t, reference, feedback = clocks([300e-12])
-    assert loop.start_error(t, reference, feedback, VDD, 1e-9) == pytest.approx(300e-12, abs=STEP)
+    edges, errors, _ = loop.phase_track(t, reference, feedback, VDD)
+    assert loop.start_error(edges, errors, 1e-9) == pytest.approx(300e-12, abs=STEP)
     t, reference, feedback = clocks([-200e-12])
-    assert loop.start_error(t, reference, feedback, VDD, 5e-9) == pytest.approx(-200e-12, abs=STEP)
+    edges, errors, _ = loop.phase_track(t, reference, feedback, VDD)
+    assert loop.start_error(edges, errors, 5e-9) == pytest.approx(-200e-12, abs=STEP)
     delay, enable = loop.aligned(33.0e-9, 0.4e-9, 1e-9)
     assert delay == pytest.approx(1.6e-9)
     assert enable == pytest.approx(28.0e-9)
@@ -104,4 +106,6 @@ def test_missing_edges_fail():
     with pytest.raises(MeasureError):
         loop.lock_figures(t, flat, flat, VDD)
     with pytest.raises(MeasureError):
-        loop.start_error(t, flat, flat, VDD, 0.0)
+        loop.phase_track(t, flat, flat, VDD)
+    with pytest.raises(MeasureError):
+        loop.start_error(np.array([1e-9, 2e-9]), np.array([0.0, 0.0]), 5e-9)
