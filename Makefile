@@ -9,7 +9,7 @@ OSDI    := build/model/pb_vco.osdi
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test pending clean
+.PHONY: all sim unit test cpu pending clean
 
 all: $(OSDI)
 
@@ -28,7 +28,13 @@ unit:
 # Every configuration, then the open items
 test: all unit
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(MAKE) --no-print-directory cpu || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# CPU of every bench run in the last sign-off
+cpu:
+	@echo "CPU by bench:"
+	@$(PYTHON) -m pentaband.cpu build/signoff/pentaband/spec
 
 pending:
 	@echo "signoff/pending:"

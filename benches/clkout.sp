@@ -81,6 +81,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata clkout.dat v(clk) v(ph0) v(ph4) v(clk_en) v(reflost) v(ring_en) v(band2)
+rusage
 .endc
 
 .end

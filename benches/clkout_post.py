@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -63,6 +64,14 @@ def figures(t, clk, ph0, vdd):
     return runts, duty, period
 
 
+def analysis_seconds(log):
+    """ngspice's own analysis time, from the rusage report of a single-threaded run."""
+    found = re.findall(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", log)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} analysis times in the run's log")
+    return float(found[0])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -70,12 +79,14 @@ def main():
     t = data["time"]
     try:
         runts, duty, period = figures(t, data["v(clk)"], data["v(ph0)"], vdd)
-    except (BenchError, measure.MeasureError) as error:
+        cpu = analysis_seconds((folder / "run.log").read_text())
+    except (BenchError, measure.MeasureError, OSError) as error:
         print(f"clkout: {error}", file=sys.stderr)
         return 1
     print(f"note: ring period {period * 1e12:.0f} ps in steady running")
     sim.figure("runts", runts)
     sim.figure("duty_pct", duty)
+    sim.figure("cpu_s", cpu)
     return 0
 
 

@@ -53,6 +53,7 @@ def main():
     settle = ring.ENABLE_S + ring.SETTLE_CYCLES * period
     sim.figure("steps_per_period", ring.steps_per_period(waves["time"], waves["v(ph0_0)"], where.vdd, settle))
     sim.figure("steps_run_cpu_s", spent)
+    sim.figure("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -106,3 +106,18 @@ def test_garbled_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(Exception):
         clkout_post.main()
+
+
+def test_analysis_time_is_read_from_the_log():
+    log = "No. of Data Rows : 5401\n\nTotal analysis time (seconds) = 61.25\n\nTotal elapsed time (seconds) = 61.9 \n"
+    assert clkout_post.analysis_seconds(log) == pytest.approx(61.25)
+
+
+def test_missing_or_repeated_analysis_time_fails():
+    with pytest.raises(BenchError):
+        clkout_post.analysis_seconds("Total elapsed time (seconds) = 61.9\n")
+    twice = "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2.5\n"
+    with pytest.raises(BenchError):
+        clkout_post.analysis_seconds(twice)
+    with pytest.raises(BenchError):
+        clkout_post.analysis_seconds("Total analysis time (seconds) = soon\n")

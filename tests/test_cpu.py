@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------
+# test_cpu.py   CPU table of a signoff run
+# ----------------------------------------------------------------------
+
+import pytest
+
+from pentaband import cpu
+
+
+def make_run(folder, bench, run, text, log="command.log"):
+    path = folder / bench / run
+    path.mkdir(parents=True)
+    (path / log).write_text(text)
+
+
+def test_figures_are_read_per_run_and_summed(tmp_path):
+    make_run(tmp_path, "ring", "tt", "fmax_mhz = 1132\ncpu_s = 120\n")
+    make_run(tmp_path, "ring", "ss", "cpu_s = 60.5\n")
+    make_run(tmp_path, "clkout", "tt", "runts = 0\ncpu_s = 30\n", log="post.log")
+    table = cpu.bench_cpu(tmp_path)
+    assert table == {"ring": {"tt": 120.0, "ss": 60.5}, "clkout": {"tt": 30.0}}
+    lines = cpu.report(table)
+    assert lines[-1].split()[:3] == ["total", "3", "3.5"]
+    assert "2.0 (tt)" in next(line for line in lines if line.startswith("ring"))
+
+
+def test_largest_run_is_found_in_either_order(tmp_path):
+    make_run(tmp_path, "loop", "ss", "cpu_s = 900\n")
+    make_run(tmp_path, "loop", "tt", "cpu_s = 300\n")
+    assert "15.0 (ss)" in cpu.report(cpu.bench_cpu(tmp_path))[1]
+    other = tmp_path / "other"
+    make_run(other, "loop", "ss", "cpu_s = 300\n")
+    make_run(other, "loop", "tt", "cpu_s = 900\n")
+    assert "15.0 (tt)" in cpu.report(cpu.bench_cpu(other))[1]
+
+
+def test_run_without_a_figure_is_listed_not_zeroed(tmp_path):
+    make_run(tmp_path, "detector", "tt", "cpu_s = 240\n")
+    make_run(tmp_path, "detector", "ff", "detector: ngspice failed\n")
+    line = cpu.report(cpu.bench_cpu(tmp_path))[1]
+    assert line.split()[1] == "2" and line.endswith("ff")
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cpu.bench_cpu(tmp_path / "absent")
+    with pytest.raises(FileNotFoundError):
+        cpu.bench_cpu(tmp_path)
