@@ -137,3 +137,31 @@ def overlap_pct(bands):
             raise MeasureError(f"band edges {low_min, low_max, high_min, high_max}")
         worst = min(worst, 100 * (low_max / high_min - 1))
     return float(worst)
+
+
+def rise_delays(t, v, reference, starts, blank=0.0):
+    """Time from each start to the first rise of v above reference before the next start.
+
+    reference is a waveform on the same time axis or a constant level. Rises within blank of a
+    start are passed over. The last start closes the list, so there is one delay fewer than
+    starts, and NaN stands where v does not rise in time.
+    """
+    t, v = _checked(t, v)
+    reference = np.asarray(reference, dtype=float)
+    if reference.ndim == 0:
+        reference = np.full_like(v, float(reference))
+    _checked(t, reference)
+    starts = np.asarray(starts, dtype=float)
+    if starts.ndim != 1 or len(starts) < 2 or np.any(np.diff(starts) <= 0):
+        raise MeasureError("starts must hold at least two times in increasing order")
+    if starts[0] < t[0] or starts[-1] > t[-1]:
+        raise MeasureError("a start lies outside the waveform")
+    if not blank >= 0:
+        raise MeasureError(f"blank {blank}")
+    rises = crossings(t, v - reference, 0.0, "rise")
+    delays = np.full(len(starts) - 1, np.nan)
+    for index, (begin, end) in enumerate(zip(starts[:-1], starts[1:])):
+        inside = rises[(rises > begin + blank) & (rises < end)]
+        if len(inside):
+            delays[index] = inside[0] - begin
+    return delays

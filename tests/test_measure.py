@@ -82,3 +82,41 @@ def test_overlap_picks_least_both_orders():
 def test_bad_input_fails(call):
     with pytest.raises(MeasureError):
         call()
+
+
+def test_rise_delays_known_rc():
+    t = np.linspace(0, 40e-9, 40001)
+    starts = np.array([0.0, 10e-9, 20e-9, 30e-9])
+    since = t - starts[np.searchsorted(starts, t, side="right") - 1]
+    tau = [8e-9, 8e-9, 20e-9]
+    ramp = np.concatenate([1.8 * (1 - np.exp(-since[(t >= a) & (t < b)] / tau[i]))
+                           for i, (a, b) in enumerate(zip(starts[:-1], starts[1:]))] + [[0.0] * int(np.sum(t >= 30e-9))])
+    delays = measure.rise_delays(t, ramp, 0.9, starts)
+    assert delays[0] == pytest.approx(8e-9 * np.log(2), rel=1e-3)
+    assert delays[1] == pytest.approx(8e-9 * np.log(2), rel=1e-3)
+    assert np.isnan(delays[2])
+    assert measure.rise_delays(t, ramp, np.full_like(t, 1.2), starts)[0] == pytest.approx(8e-9 * np.log(3), rel=1e-3)
+
+
+def test_rise_delays_rejects_bad_starts_and_waveforms():
+    t = np.linspace(0, 10e-9, 101)
+    v = t / 10e-9
+    with pytest.raises(MeasureError):
+        measure.rise_delays(t, v, 0.5, [1e-9])
+    with pytest.raises(MeasureError):
+        measure.rise_delays(t, v, 0.5, [5e-9, 2e-9])
+    with pytest.raises(MeasureError):
+        measure.rise_delays(t, v, 0.5, [1e-9, 20e-9])
+    with pytest.raises(MeasureError):
+        measure.rise_delays(t, v[:-1], 0.5, [1e-9, 5e-9])
+    with pytest.raises(MeasureError):
+        measure.rise_delays(t, v, v[:-1], [1e-9, 5e-9])
+
+
+def test_rise_delays_pass_over_blank():
+    t = np.linspace(0, 20e-9, 20001)
+    v = np.where((t > 0.1e-9) & (t < 0.2e-9), 1.0, 0.0) + np.where(t > 6e-9, 1.0, 0.0)
+    assert measure.rise_delays(t, v, 0.5, [0.0, 10e-9])[0] == pytest.approx(0.1e-9, abs=2e-12)
+    assert measure.rise_delays(t, v, 0.5, [0.0, 10e-9], blank=1e-9)[0] == pytest.approx(6e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        measure.rise_delays(t, v, 0.5, [0.0, 10e-9], blank=-1e-9)
