@@ -3,8 +3,10 @@
 # loop.py   Closed loop at one corner, settling and transistor runs
 # ----------------------------------------------------------------------
 
+import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +19,8 @@ from pentaband import measure, ring, search, sim  # noqa: E402
 
 REFERENCE_HZ = 100e6
 TARGET_HZ    = 8 * REFERENCE_HZ
-SETTLE_S     = 4e-6
+SETTLE_MAX_CYCLES = 600
+SETTLE_DRIFT_S    = 5e-12
 OFFSET_V     = 0.050
 PHASE_S      = 1e-9
 CHECK_PHASE  = 0.3e-9
@@ -28,7 +31,8 @@ RELEASE_S    = 30e-9
 LAST_CYCLES  = 20
 TUNING_POINTS = 5
 PUMP_CODE    = {0: 6, 1: 4, 2: 3, 3: 2, 4: 1}
-KIT_CELLS    = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2"]
+KIT_CELLS    = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
+                "sky130_fd_sc_hd__dfrbp_1"]
 SPINE_LOAD   = "250f"
 OSDI         = sim.ROOT / "build" / "model" / "pb_vco.osdi"
 C1_OVER_C2   = 24.2 / 1.6
@@ -46,6 +50,24 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
+def bench_cpu_seconds():
+    """CPU of the bench so far, its own and that of every finished simulation."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def side_by_side(*calls):
+    """Run two independent simulations at once, one ngspice thread each."""
+    if len(calls) > 2:
+        raise ValueError("at most two simulations at once")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
+
+
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
@@ -55,7 +77,10 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
 
     With fit, the ring and divider are the behavioural ones of the settling run, set from fit,
     and the detector and output buffer, which the settling run leaves out, are replaced by their
-    quiet states (REFLOST low).
+    quiet states (REFLOST low). In the settling run the ring model also makes the divider's 200 MHz
+    clock in place of pb_div8's TSPC stage and first flop, and that clock drives pb_div8's own last
+    flop (kit dfrbp_1 with pb_div8's reset inverter and wire loads), so FB reaches the PFD through
+    pb_div8's own output edge.
     """
     vdd = where.vdd
     levels = {f"band{bit}": value for bit, value in enumerate(thermometer(band))}
@@ -67,13 +92,25 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
     core = sim.ROOT / "spice" / "pb_core.spice"
     if fit:
         text = core.read_text()
-        text = text.replace(" pb_ring\n", f" bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g}\n")
-        text = text.replace(" pb_div8\n", f" bhv_div8 tstage={fit['tstage']:.4g}\n")
-        text = text.replace(" pb_pwfd\n", " pb_pwfd_quiet\n").replace(" pb_clkout\n", " pb_clkout_quiet\n")
+        swaps = {" pb_ring\n": f" div4 bhv_ring_div4 f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} "
+                                f"tdiv={fit['tdiv']:.4g}\n",
+                 " ph0 div_rst fb vdd vss pb_div8\n": " div4 div_rst fb vdd vss bhv_div8_last\n",
+                 " pb_pwfd\n": " pb_pwfd_quiet\n", " pb_clkout\n": " pb_clkout_quiet\n"}
+        for old, new in swaps.items():
+            if text.count(old) != 1:
+                raise sim.SimError(f"pb_core holds {text.count(old)} instances of{old.rstrip()}, not one")
+            text = text.replace(old, new)
+
+        # The behavioural ring drives its phases as ideal sources, so the spare phase loads
+        # change nothing there and only cost steps at 800 MHz.
+        text, spares = re.subn(r"(?m)^XPH\d .*\n", "", text)
+        if spares != 6:
+            raise sim.SimError(f"pb_core holds {spares} spare phase loads, not six")
         quiet = (".subckt pb_pwfd_quiet ref en rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
                  "XTIE ibias_pwfd ibias_pwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2\n"
                  "RLOST reflost vss 1k\n.ends\n"
                  ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n")
+        Path(folder).mkdir(parents=True, exist_ok=True)
         core = Path(folder) / "pb_core_settling.spice"
         core.write_text(f'.include "{sim.ROOT / "model" / "behavioural.spice"}"\n' + quiet + text)
     return sim.preamble(where) + sim.kit_cells(where, KIT_CELLS) + f"""
@@ -94,19 +131,26 @@ CSPINE clk 0 {SPINE_LOAD}
 
 
 def run_core(where, folder, name, band, vctrl, delay, pfd_on, stop, vectors, fit=None):
-    step = 1 / TARGET_HZ / 50
     deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
     start = cpu_seconds()
-    data = sim.run(deck, folder, name, vectors, f".tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}", save=vectors,
-                   osdi=[OSDI] if fit else ())
+    data = sim.run(deck, folder, name, vectors, transient(stop), save=vectors, osdi=[OSDI] if fit else ())
     return data, cpu_seconds() - start
 
 
-def first_feedback(where, folder, name, band, vctrl, fit=None):
-    """First rising FB edge after the divider's release, with the pump off, and the delay of the
-    REFCLK receiver. The run matches the later one up to that edge, because REFCLK reaches only the
-    detector and the held PFD before it."""
-    vectors = ["v(fb)", "v(ref)"]
+def transient(stop):
+    """Step limit of one fiftieth of the 800 MHz period, in the settling run too. There the fastest
+    transistor clock is the divider's 200 MHz, but with the limit at a fiftieth of that the settled
+    error at tt came out at 36 ps against 72 ps, because the pump's charge over the short UP and DN
+    overlap is not resolved."""
+    step = 1 / TARGET_HZ / 50
+    return f".tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
+
+
+def first_feedback(where, folder, name, band, vctrl, fit=None, extra=()):
+    """First rising FB edge after the divider's release, with the pump off, the delay of the REFCLK
+    receiver and the run's vectors. The run matches the later one up to that edge, because REFCLK
+    reaches only the detector and the held PFD before it."""
+    vectors = ["v(fb)", "v(ref)", *extra]
     data, _ = run_core(where, folder, name, band, vctrl, 0.0, None, RELEASE_S + 40e-9, vectors, fit)
     edges = measure.crossings(data["time"], data["v(fb)"], where.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S]
@@ -115,7 +159,18 @@ def first_feedback(where, folder, name, band, vctrl, fit=None):
     references = measure.crossings(data["time"], data["v(ref)"], where.vdd / 2, "rise")
     if not len(references):
         raise sim.SimError(f"{name}: no REFCLK edge at the PFD")
-    return float(edges[0]), float(references[0] % (1 / REFERENCE_HZ))
+    return float(edges[0]), float(references[0] % (1 / REFERENCE_HZ)), data
+
+
+def divider_delay(time, ring, clock, vdd, after):
+    """Delay from a ring rising edge to the rising edge of pb_div8's 200 MHz clock that it makes
+    (TSPC stage and first flop), the median over the clock edges after `after`."""
+    rings = measure.crossings(time, ring, vdd / 2, "rise")
+    clocks = measure.crossings(time, clock, vdd / 2, "rise")
+    delays = [edge - rings[rings < edge][-1] for edge in clocks[clocks > after] if np.count_nonzero(rings < edge)]
+    if not delays:
+        raise measure.MeasureError("no ring edge ahead of a divider clock edge")
+    return float(np.median(delays))
 
 
 def aligned(feedback_s, receiver_s, error_s):
@@ -148,18 +203,22 @@ def detector_code(where, folder):
     return detector.code(data["time"], [data[vector] for vector in vectors], data["time"][-1], where.vdd)
 
 
-def pick_band(where, folder, preset):
+def band_counts(where, folder):
+    """Divider counts of every band at vmid, as the band search takes them."""
     vmid = detector.VMID_SHARE * where.vdd
     frequencies = ring.frequencies(where, folder, [(band, vmid) for band in range(search.BANDS)])
-    counts = {band: search.count(hz, REFERENCE_HZ) for band, hz in enumerate(frequencies)}
-    return search.search(preset, counts), counts
+    return {band: search.count(hz, REFERENCE_HZ) for band, hz in enumerate(frequencies)}
 
 
 def tuning(where, folder, band):
-    """Control voltage for 800 MHz in the band and the ring's gain there, from its tuning curve."""
+    """Control voltage for 800 MHz in the band and the ring's gain there, from its tuning curve, run
+    as two decks side by side."""
     window = np.linspace(0.40, where.vdd - 0.45, TUNING_POINTS)
-    frequencies = np.array(ring.frequencies(where, folder, [(band, float(level)) for level in window]))
-    return lock_point(window, frequencies)
+    split = (TUNING_POINTS + 1) // 2
+    parts = side_by_side(
+        lambda: ring.frequencies(where, Path(folder) / "tuning_low", [(band, float(level)) for level in window[:split]]),
+        lambda: ring.frequencies(where, Path(folder) / "tuning_high", [(band, float(level)) for level in window[split:]]))
+    return lock_point(window, np.array(parts[0] + parts[1]))
 
 
 def lock_point(window, frequencies, target=TARGET_HZ):
@@ -190,15 +249,59 @@ def phase_track(time, reference, feedback, vdd):
     return np.array([edge for edge, _ in pairs]), np.array([error for _, error in pairs]), feedbacks
 
 
-def lock_figures(time, reference, feedback, vdd, last=LAST_CYCLES):
-    """Largest phase error and FB period error over the last `last` reference cycles."""
-    edges, errors, feedbacks = phase_track(time, reference, feedback, vdd)
-    window = time[-1] - (last + 0.5) / REFERENCE_HZ
-    recent = errors[edges > window]
-    periods = np.diff(feedbacks[feedbacks > window - 0.5 / REFERENCE_HZ])
-    if len(recent) < last - 1 or len(periods) < last - 1:
-        raise measure.MeasureError(f"{len(recent)} phase errors and {len(periods)} FB periods in the last {last} cycles")
-    return float(np.max(np.abs(recent))), float(np.max(np.abs(periods * REFERENCE_HZ - 1)))
+def cycle_track(time, reference, feedback, vdd, after):
+    """REFCLK edges at the PFD after `after`, the FB edge nearest each (NaN where none lies within
+    half a reference period) and every FB edge."""
+    references = measure.crossings(time, reference, vdd / 2, "rise")
+    references = references[references > after]
+    feedbacks = measure.crossings(time, feedback, vdd / 2, "rise")
+    if len(references) < 1 or len(feedbacks) < 1:
+        raise measure.MeasureError(f"{len(references)} reference and {len(feedbacks)} feedback edges")
+    nearest = feedbacks[np.argmin(np.abs(feedbacks[None, :] - references[:, None]), axis=1)]
+    matched = np.where(np.abs(nearest - references) < 0.5 / REFERENCE_HZ, nearest, np.nan)
+    return references, matched, feedbacks
+
+
+def settle_means(references, matched, window=LAST_CYCLES):
+    """Mean FB-minus-REFCLK error of the last `window` cycles and of the `window` before, or None
+    while fewer cycles have passed or one of them has no FB edge."""
+    errors = np.asarray(matched) - np.asarray(references)
+    if len(errors) < 2 * window:
+        return None
+    tail = errors[-2 * window:]
+    if np.any(np.isnan(tail)):
+        return None
+    return float(np.mean(tail[window:])), float(np.mean(tail[:window]))
+
+
+def is_settled(means, drift=SETTLE_DRIFT_S):
+    return means is not None and abs(means[0] - means[1]) < drift
+
+
+def holding_cycles(references, matched, window=LAST_CYCLES, most=LAST_CYCLES):
+    """Count of the last cycles, up to `most`, at each of which the mean of the last `window` cycles
+    was within the drift limit of the `window` before."""
+    count = 0
+    while count < most and is_settled(settle_means(references[:len(references) - count],
+                                                   matched[:len(matched) - count], window)):
+        count += 1
+    return count
+
+
+def window_figures(references, matched, feedbacks, window=LAST_CYCLES):
+    """Largest phase error and FB period error over the last `window` reference cycles. A cycle with
+    no FB edge counts as half a period of error, and every FB edge in the window counts for the
+    periods, so a missing or extra edge shows as a period error."""
+    references = np.asarray(references)
+    if len(references) < window + 1:
+        raise measure.MeasureError(f"{len(references)} reference edges, fewer than {window + 1}")
+    period = 1 / REFERENCE_HZ
+    errors = np.abs(np.asarray(matched)[-window:] - references[-window:])
+    errors = np.where(np.isnan(errors), period / 2, errors)
+    inside = feedbacks[(feedbacks > references[-(window + 1)] - period / 2) & (feedbacks < references[-1] + period / 2)]
+    if len(inside) < 2:
+        raise measure.MeasureError(f"{len(inside)} FB edges in the last {window} cycles")
+    return float(np.max(errors)), float(np.max(np.abs(np.diff(inside) / period - 1)))
 
 
 def settling_figures(edges, errors):
@@ -223,54 +326,109 @@ def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
 # Bench
 # ----------------------------------------------------------------------
 
+def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit):
+    """The settling run, stepped one reference cycle at a time once 2 * LAST_CYCLES cycles have passed
+    since the PFD was enabled, until it has settled or SETTLE_MAX_CYCLES cycles have passed from the
+    start. Returns its waveforms, whether it settled and its CPU seconds."""
+    period = 1 / REFERENCE_HZ
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
+    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
+
+    # The transient's own end lies a cycle past the last step, so only the steps end the run.
+    run = sim.Stepped(deck, folder, "settle", vectors, transient((SETTLE_MAX_CYCLES + 1) * period),
+                      save=vectors, osdi=[OSDI])
+    parts, settled = [], False
+    cycle = int(np.ceil((pfd_on - delay - receiver) / period)) + 2 * LAST_CYCLES - 1
+    try:
+        while delay + receiver + (cycle + 0.5) * period <= SETTLE_MAX_CYCLES * period:
+            parts.append(run.advance(delay + receiver + (cycle + 0.5) * period))
+            data = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+            references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], where.vdd, pfd_on)
+            # The two means also agree at the top of the first swing, where the windows straddle the
+            # peak, so the agreement must have held at each of the last LAST_CYCLES cycles.
+            if holding_cycles(references, matched) >= LAST_CYCLES:
+                settled = True
+                break
+            cycle += 1
+        cpu = run.close()
+    except BaseException:
+        run.kill()
+        raise
+    if not parts:
+        raise sim.SimError("settling run made no step")
+    return data, settled, cpu
+
+
+def block_means(references, matched, window=LAST_CYCLES):
+    """Mean error of each whole block of `window` cycles, counted back from the last cycle."""
+    errors = np.asarray(matched) - np.asarray(references)
+    blocks = len(errors) // window
+    tail = errors[len(errors) - blocks * window:]
+    return np.nanmean(tail.reshape(blocks, window), axis=1) if blocks else np.array([])
+
+
 def main():
     where = sim.corner()
     folder = sim.workdir()
     vdd = where.vdd
 
-    code = detector_code(where, folder)
+    # band and tuning
+    code, counts = side_by_side(lambda: detector_code(where, folder), lambda: band_counts(where, folder / "bands"))
     preset = search.preset(code)
-    band, counts = pick_band(where, folder, preset)
+    band = search.search(preset, counts)
     vlock, gain = tuning(where, folder, band)
 
-    # ten reference cycles on transistors, started in lock with FB late
-    feedback, receiver = first_feedback(where, folder, "check_start", band, vlock)
-    delay, pfd_on = aligned(feedback, receiver, CHECK_PHASE)
-    stop = feedback + (CHECK_CYCLES + 0.5) / REFERENCE_HZ
+    # start of the ten-cycle run, and the divider clock delay for the settling run
+    extra = ["v(xcore.ph0)", "v(xcore.xdiv.q2)"]
+    feedback, receiver, start = first_feedback(where, folder, "check_start", band, vlock, extra=extra)
+    tdiv = divider_delay(start["time"], start["v(xcore.ph0)"], start["v(xcore.xdiv.q2)"], vdd, RELEASE_S)
+    fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tdiv": tdiv}
+
+    # ten reference cycles on transistors, started in lock with FB late, beside the settling run
+    delay, check_on = aligned(feedback, receiver, CHECK_PHASE)
+    check_stop = feedback + (CHECK_CYCLES + 0.5) / REFERENCE_HZ
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(xcore.ph0)", "v(reflost)", "v(clk)", "i(vdd)"]
-    check, check_cpu = run_core(where, folder, "check", band, vlock, delay, pfd_on, stop, vectors)
+    job = sim.start(core_deck(where, band, vlock, delay, check_on), folder, "check", vectors,
+                    transient(check_stop), save=vectors)
+    try:
+        # settling run, behavioural ring and divider fitted at this corner
+        settle_feedback, settle_receiver, _ = first_feedback(where, folder, "settle_start", band, vlock + OFFSET_V, fit)
+        settle_delay, settle_on = aligned(settle_feedback, settle_receiver, PHASE_S)
+        settle, settled, settle_cpu = settle_run(where, folder, band, vlock + OFFSET_V, settle_delay, settle_receiver,
+                                                 settle_on, fit)
+    except BaseException:
+        if job["process"].poll() is None:
+            job["process"].kill()
+        raise
+    check, check_cpu = sim.finish(job)
+
+    # ten-cycle run
     time = check["time"]
     counted = measure.crossings(time, check["v(fb)"], vdd / 2, "rise")
     counted = counted[counted > feedback - 0.1e-9]
     ring_edges = measure.crossings(time, check["v(xcore.ph0)"], vdd / 2, "rise")
     per_cycle = [np.count_nonzero((ring_edges > a) & (ring_edges <= b)) for a, b in zip(counted[:-1], counted[1:])]
-    lift = correction(time, check["v(vctrl)"], check["v(xcore.xlpf.nz)"], pfd_on, counted[-1] + 2e-9)
+    lift = correction(time, check["v(vctrl)"], check["v(xcore.xlpf.nz)"], check_on, counted[-1] + 2e-9)
     edges, errors, _ = phase_track(time, check["v(ref)"], check["v(fb)"], vdd)
-    late = start_error(edges, errors, pfd_on)
-    mean = float(np.mean(errors[edges > pfd_on]))
-    lost = np.max(check["v(reflost)"][time > pfd_on]) > vdd / 2
+    late = start_error(edges, errors, check_on)
+    mean = float(np.mean(errors[edges > check_on]))
+    lost = np.max(check["v(reflost)"][time > check_on]) > vdd / 2
     last = time >= time[-1] - 5 / REFERENCE_HZ
     power = -np.trapezoid(check["i(vdd)"][last], time[last]) / (time[last][-1] - time[last][0]) * vdd
-    rises = measure.crossings(time, check["v(xcore.ph0)"], vdd / 2, "rise")
-    delays = [edge - rises[rises < edge][-1] for edge in counted if np.count_nonzero(rises < edge)]
-    if not delays:
-        raise measure.MeasureError("no ring edge ahead of an FB edge")
-    stage = float(np.median(delays)) / 3
     # The ring in pb_core runs up to 1% off the ring bench's curve, so over ten cycles the error can
     # change sign; the pump's net charge must follow the mean error, not the first one.
     check_ok = (len(counted) >= CHECK_CYCLES and all(count == 8 for count in per_cycle)
                 and mean * lift > 0 and not lost)
 
-    # settling run, behavioural ring and divider fitted to the ring bench at this corner
-    fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tstage": min(max(stage, 10e-12), 1e-9)}
-    feedback, receiver = first_feedback(where, folder, "settle_start", band, vlock + OFFSET_V, fit)
-    delay, pfd_on = aligned(feedback, receiver, PHASE_S)
-    vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
-    settle, settle_cpu = run_core(where, folder, "settle", band, vlock + OFFSET_V, delay, pfd_on, SETTLE_S, vectors, fit)
-    phase_max, period_max = lock_figures(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd)
-    edges, errors, _ = phase_track(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd)
-    peak, peak_at, settled_at = settling_figures(edges[edges > pfd_on], errors[edges > pfd_on])
-    settle_ok = phase_max <= 100e-12 and period_max <= 1e-3
+    # settling run, judged on its last cycles
+    references, matched, feedbacks = cycle_track(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd, settle_on)
+    means = settle_means(references, matched)
+    if means is None:
+        raise measure.MeasureError(f"settling run ended after {len(references)} cycles with no two whole windows")
+    phase_max, period_max = window_figures(references, matched, feedbacks)
+    paired = ~np.isnan(matched)
+    peak, peak_at, settled_at = settling_figures(references[paired], (matched - references)[paired])
+    settle_ok = settled and phase_max <= 100e-12 and period_max <= 1e-3
 
     sim.figure("locked", int(check_ok and settle_ok))
     sim.figure("power_mw", power * 1e3)
@@ -279,24 +437,35 @@ def main():
     sim.figure("band_used", band)
     sim.figure("vlock_v", vlock)
     sim.figure("kv_mhz_per_v", gain / 1e6)
+    sim.figure("divider_delay_ps", tdiv * 1e12)
+    sim.figure("settle_settled", int(settled))
+    sim.figure("settle_time_us", references[-1] * 1e6)
+    sim.figure("settle_cycles", len(references))
+    sim.figure("settle_mean_last_ps", means[0] * 1e12)
+    sim.figure("settle_mean_before_ps", means[1] * 1e12)
     sim.figure("settle_phase_error_max_ps", phase_max * 1e12)
     sim.figure("settle_period_error_ppm", period_max * 1e6)
     sim.figure("settle_peak_ps", peak * 1e12)
     sim.figure("settle_peak_us", peak_at * 1e6)
     if settled_at is not None:
         sim.figure("settle_2pct_us", settled_at * 1e6)
+    sim.figure("settle_start_error_ps", (matched - references)[paired][0] * 1e12)
     sim.figure("check_fb_edges", len(counted))
     sim.figure("check_ring_edges_min", min(per_cycle))
     sim.figure("check_ring_edges_max", max(per_cycle))
     sim.figure("check_start_error_ps", late * 1e12)
     sim.figure("check_mean_error_ps", mean * 1e12)
     sim.figure("check_vctrl_lift_mv", lift * 1e3)
-    sim.figure("settle_start_error_ps", start_error(edges, errors, pfd_on) * 1e12)
     sim.figure("check_cpu_s", check_cpu)
     sim.figure("settle_cpu_s", settle_cpu)
+    sim.figure("bench_cpu_s", bench_cpu_seconds())
     print("# counts at vmid: " + ", ".join(f"band {b} {c}" for b, c in sorted(counts.items())))
+    print(f"# settling run, mean error of each {LAST_CYCLES} cycles up to the last, ps: "
+          + ", ".join(f"{value * 1e12:.1f}" for value in block_means(references, matched)))
     print(f"# runs: check = {CHECK_CYCLES} reference cycles on transistors from lock with FB "
-          f"{CHECK_PHASE * 1e12:.0f} ps late; settle = {SETTLE_S * 1e6:g} us with the fitted behavioural ring and divider")
+          f"{CHECK_PHASE * 1e12:.0f} ps late; settle = fitted behavioural ring making the divider's clock "
+          f"into pb_div8's last flop, until the mean error of {LAST_CYCLES} cycles has moved by under "
+          f"{SETTLE_DRIFT_S * 1e12:g} ps at each of the last {LAST_CYCLES} cycles, at most {SETTLE_MAX_CYCLES} cycles")
 
 
 if __name__ == "__main__":

@@ -16,7 +16,7 @@
 
 * Band and floor-current inputs only load their nets, because the fit
 * to the ring bench sets f0, v0 and kv for each band and corner.
-NVCO  vctrl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss ring_vco
+NVCO  vctrl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div4 vdd vss ring_vco
 RVBN  vbn_ring vss 1e12
 RB0   band0    vss 1e12
 RB1   band1    vss 1e12
@@ -53,6 +53,48 @@ BFB   fb vss v = v(afb) * v(vdd, vss)
 .model div_drive dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise={tedge} t_fall={tedge})
 
 .ends bhv_div8
+
+* ----------------------------------------------------------------------
+* Ring oscillator with the divider's 200 MHz clock
+* ----------------------------------------------------------------------
+
+* Ring of the settling run. The model makes the 200 MHz clock of pb_div8's
+* last flop from its own phase, tdiv after every fourth ph0 rising edge, in
+* place of the TSPC stage and the first flop. Nothing samples ph0, so the
+* model lands no time points on its edges.
+.subckt bhv_ring_div4 vctrl vbn_ring en band0 band1 band2 band3
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss div4
++ f0=800e6 v0=0.846 kv=300e6 fmin=50e6 tdiv=300p
+
+NVCO  vctrl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div4 vdd vss ring_vco_div4
+RVBN  vbn_ring vss 1e12
+RB0   band0    vss 1e12
+RB1   band1    vss 1e12
+RB2   band2    vss 1e12
+RB3   band3    vss 1e12
+
+.model ring_vco_div4 pb_vco f0={f0} v0={v0} kv={kv} fmin={fmin} tdiv={tdiv} land=0
+
+.ends bhv_ring_div4
+
+* ----------------------------------------------------------------------
+* Last stage of pb_div8
+* ----------------------------------------------------------------------
+
+* pb_div8's own last flop XQ3 (kit dfrbp_1), its reset inverter and wire
+* loads, clocked by bhv_ring_div4, so FB reaches the PFD with the edge
+* that pb_div8 gives it.
+.subckt bhv_div8_last q2 rst fb vdd vss
+
+XRSTN rst vss vss vdd vdd rst_n          sky130_fd_sc_hd__inv_1
+XQ3   q2  fbb rst_n vss vss vdd vdd fb fbb sky130_fd_sc_hd__dfrbp_1
+
+CW_rst_n rst_n vss 2.6f  $ 8 um
+CW_q2    q2    vss 2f    $ 5 um
+CW_fbb   fbb   vss 1.4f  $ 2 um
+CW_fb    fb    vss 9f    $ 40 um, to pb_pfd
+
+.ends bhv_div8_last
 
 * ----------------------------------------------------------------------
 * Phase-frequency detector

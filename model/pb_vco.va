@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module pb_vco(vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss);
-    inout vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss;
-    electrical vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss;
+module pb_vco(vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, div4, vdd, vss);
+    inout vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, div4, vdd, vss;
+    electrical vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, div4, vdd, vss;
     electrical cycles;
 
     // ------------------------------------------------------------------
@@ -23,6 +23,9 @@ module pb_vco(vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss);
     parameter real ven       = 0.1    from (0:inf);
     parameter real rin       = 1e12   from (0:inf);
     parameter real tfine     = 0.5e-12 from (0:inf);
+    parameter integer land   = 1      from [0:1];
+    parameter real tdiv      = 300e-12 from [0:inf);
+    parameter real steepdiv  = 16     from (0:inf);
 
     real supply, linear, frequency, running, swing, position;
 
@@ -52,9 +55,13 @@ module pb_vco(vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss);
 
         // Land a time point within tfine after every rising edge of ph0.
         // The divider's adc_bridge sees an edge only at the next time point,
-        // so a coarse step would show up as FB period error.
+        // so a coarse step would show up as FB period error. Where nothing
+        // samples ph0, land is 0, because the landing costs about 25 steps a
+        // cycle: ngspice rejects a step that ends closer to the edge than the
+        // bound allows and regrows it from there.
         position = V(cycles) - floor(V(cycles));
-        $bound_step(max(tfine, 0.5 * min(position, 1 - position) / frequency));
+        if (land)
+            $bound_step(max(tfine, 0.5 * min(position, 1 - position) / frequency));
 
         // ----------------------------------------------------------------
         // Phase outputs
@@ -69,6 +76,15 @@ module pb_vco(vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, vdd, vss);
         V(ph5, vss) <+ supply - swing * (1 + tanh(steepness * sin(`M_TWO_PI * (V(cycles) - 0.125))));
         V(ph6, vss) <+ supply - swing * (1 + tanh(steepness * sin(`M_TWO_PI * (V(cycles) - 0.25))));
         V(ph7, vss) <+ supply - swing * (1 + tanh(steepness * sin(`M_TWO_PI * (V(cycles) - 0.375))));
+
+        // ----------------------------------------------------------------
+        // Divided clock
+        // ----------------------------------------------------------------
+
+        // One rising edge every fourth ph0 rising edge, tdiv later, as the
+        // clock of pb_div8's last flop. The delay is taken as phase at the
+        // present frequency, which it matches within the loop's slow drift.
+        V(div4, vss) <+ swing * (1 + tanh(steepdiv * sin(`M_TWO_PI * (V(cycles) - tdiv * frequency) / 4)));
 
         // ----------------------------------------------------------------
         // Input loads

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -65,36 +66,7 @@ def run(deck, folder, name, vectors, analysis, save=None, osdi=()):
     (all of them if None) and osdi the compiled Verilog-A models to load. Any ngspice error, a missing
     vector, a non-finite value or an empty result raises SimError.
     """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    data = folder / f"{name}.dat"
-    data.unlink(missing_ok=True)
-    text = "\n".join([
-        f"* {name}",
-        deck.strip(),
-        *([".save " + " ".join(save)] if save else []),
-        analysis,
-        ".control",
-        *[f"pre_osdi {Path(model).resolve()}" for model in osdi],
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "run",
-        f"wrdata {data} " + " ".join(vectors),
-        ".endc",
-        ".end",
-        "",
-    ])
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR.search(log):
-        found = ERROR.search(log)
-        raise SimError(f"{name}: ngspice failed ({found[0].strip() if found else 'exit ' + str(done.returncode)}); see {folder / (name + '.log')}")
-    return read(data, vectors)
+    return finish(start(deck, folder, name, vectors, analysis, save, osdi))[0]
 
 
 def read(path, vectors):
@@ -143,3 +115,150 @@ def kit_cells(where, names):
             raise SimError(f"no kit cell {name}")
         text.append(parts[name.lower()])
     return "\n".join(text) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Background and stepped runs
+# ----------------------------------------------------------------------
+
+def _deck_text(deck, name, analysis, save, osdi, commands):
+    return "\n".join([
+        f"* {name}",
+        deck.strip(),
+        *([".save " + " ".join(save)] if save else []),
+        analysis,
+        ".control",
+        *[f"pre_osdi {Path(model).resolve()}" for model in osdi],
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        *commands,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def _reap(process):
+    """Wait for one ngspice process and return its exit code and CPU seconds (user and system)."""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def _checked_log(folder, name, code):
+    log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    found = ERROR.search(log)
+    if code != 0 or found:
+        raise SimError(f"{name}: ngspice failed ({found[0].strip() if found else 'exit ' + str(code)}); "
+                       f"see {Path(folder) / (name + '.log')}")
+
+
+def start(deck, folder, name, vectors, analysis, save=None, osdi=()):
+    """Start one batch run as run() does, without waiting; finish() collects it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(_deck_text(deck, name, analysis, save, osdi, ["run", f"wrdata {data} " + " ".join(vectors)]))
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+    return {"process": process, "folder": folder, "name": name, "vectors": vectors}
+
+
+def finish(job):
+    """Wait for a run from start() and return its vectors and its CPU seconds."""
+    code, cpu = _reap(job["process"])
+    _checked_log(job["folder"], job["name"], code)
+    return read(job["folder"] / f"{job['name']}.dat", job["vectors"]), cpu
+
+
+class Stepped:
+    """A transient driven step by step through ngspice's pipe mode.
+
+    advance(until) runs on to the first time point after `until` and returns the points added since
+    the last step; close() ends ngspice and returns its CPU seconds. Each step writes its points to a
+    file and then a marker, so a step whose commands failed shows as a missing or garbled file.
+    """
+
+    PLOT = "tran1"
+
+    def __init__(self, deck, folder, name, vectors, analysis, save=None, osdi=()):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.vectors = list(vectors)
+        self.rows = 0
+        self.last = None
+        self.steps = 0
+        path = self.folder / f"{name}.sp"
+        path.write_text(_deck_text(deck, name, analysis, save, osdi, []))
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+
+    def _send(self, lines):
+        try:
+            self.process.stdin.write("\n".join(lines) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimError(f"{self.name}: ngspice left the pipe; see {self.folder / (self.name + '.log')}") from None
+
+    def advance(self, until):
+        self.steps += 1
+        data = self.folder / f"{self.name}.step.dat"
+        marker = self.folder / f"{self.name}.step{self.steps}.done"
+        data.unlink(missing_ok=True)
+        names = ["pb_t"] + [f"pb_v{index}" for index in range(len(self.vectors))]
+        sources = ["time"] + self.vectors
+        self._send([
+            "delete all",
+            f"stop when time > {until:.12g}",
+            "run" if self.steps == 1 else "resume",
+            "setplot new",
+            *[f"let {new} = {self.PLOT}.{old}[{self.rows}, length({self.PLOT}.time) - 1]"
+              for new, old in zip(names, sources)],
+            f"wrdata {data}.tmp " + " ".join(names),
+            "destroy",
+            f"setplot {self.PLOT}",
+            f"shell mv {data}.tmp {data}",
+            f"shell touch {marker}",
+        ])
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise SimError(f"{self.name}: ngspice ended during step {self.steps}; "
+                               f"see {self.folder / (self.name + '.log')}")
+            time.sleep(0.02)
+        marker.unlink()
+        if not data.exists():
+            raise SimError(f"{self.name}: step {self.steps} to {until:.6g} s wrote no points")
+        part = read(data, names)
+        times = part["pb_t"]
+        if np.any(np.diff(times) <= 0) or (self.last is not None and times[0] <= self.last):
+            raise SimError(f"{self.name}: step {self.steps} holds times out of order")
+        if times[-1] <= until:
+            raise SimError(f"{self.name}: step {self.steps} ended at {times[-1]:.6g} s, short of {until:.6g} s")
+        self.rows += len(times)
+        self.last = times[-1]
+        return {"time": times} | {vector: part[new] for vector, new in zip(self.vectors, names[1:])}
+
+    def close(self):
+        """End ngspice, check its log and return its CPU seconds."""
+        try:
+            self._send(["quit"])
+            self.process.stdin.close()
+        except (SimError, OSError):
+            pass
+        code, cpu = _reap(self.process)
+        self.log.close()
+        _checked_log(self.folder, self.name, code)
+        return cpu
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()

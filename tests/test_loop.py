@@ -11,6 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
+from pentaband import sim  # noqa: E402
 from pentaband.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -30,6 +31,18 @@ def clocks(errors, cycles=40):
     return t, reference, feedback
 
 
+def train(errors, cycles=40):
+    """REFCLK and FB built from edge times, FB late by errors[k] on cycle k (the last value repeats),
+    so an early FB edge stays in its own cycle."""
+    t = np.arange(0, cycles * PERIOD, STEP)
+    reference = np.where((t % PERIOD) < PERIOD / 2, VDD, 0.0)
+    feedback = np.zeros_like(t)
+    for k in range(1, cycles):
+        rise = k * PERIOD + errors[min(k, len(errors) - 1)]
+        feedback[(t >= rise) & (t < rise + PERIOD / 2)] = VDD
+    return t, reference, feedback
+
+
 def test_lock_point_interpolates_and_gives_gain():
     window = np.array([0.4, 0.6, 0.8, 1.0])
     frequencies = np.array([600e6, 700e6, 850e6, 1000e6])
@@ -45,24 +58,153 @@ def test_lock_point_rejects_out_of_band_and_falling():
         loop.lock_point(np.array([0.4, 0.7, 1.0]), np.array([900e6, 700e6, 1000e6]))
 
 
-def test_lock_figures_sign_and_size():
+def test_phase_track_sign_and_size():
     t, reference, feedback = clocks([1e-9] * 10 + [50e-12])
-    phase, period = loop.lock_figures(t, reference, feedback, VDD)
-    assert phase == pytest.approx(50e-12, abs=STEP)
-    assert period < 2e-3
     edges, errors, _ = loop.phase_track(t, reference, feedback, VDD)
     assert errors[2] == pytest.approx(1e-9, abs=STEP)
+    assert errors[-1] == pytest.approx(50e-12, abs=STEP)
     t, reference, feedback = clocks([-80e-12])
     _, errors, _ = loop.phase_track(t, reference, feedback, VDD)
     assert errors[-1] == pytest.approx(-80e-12, abs=STEP)
 
 
-def test_lock_figures_catch_late_disturbance():
+def test_cycle_track_pairs_each_reference_edge():
+    t, reference, feedback = train([1e-9] * 10 + [-50e-12])
+    references, matched, feedbacks = loop.cycle_track(t, reference, feedback, VDD, 25e-9)
+    assert references[0] == pytest.approx(30e-9, abs=STEP)
+    assert len(references) == 37
+    assert matched[0] - references[0] == pytest.approx(1e-9, abs=STEP)
+    assert matched[-1] - references[-1] == pytest.approx(-50e-12, abs=STEP)
+    assert len(feedbacks) == 39
+
+
+def test_cycle_track_marks_missing_feedback():
+    t, reference, feedback = clocks([0.0])
+    feedback[(t > 24e-9) & (t < 36e-9)] = 0.0
+    references, matched, _ = loop.cycle_track(t, reference, feedback, VDD, 5e-9)
+    errors = matched - references
+    assert np.isnan(errors[2]) and np.isnan(errors[3 - 1])
+    assert np.count_nonzero(np.isnan(errors)) == 1
+    assert errors[0] == pytest.approx(0.0, abs=STEP)
+
+
+def test_settle_means_known_answer_and_order():
+    references = np.arange(40) * PERIOD
+    errors = np.r_[np.full(20, 60e-12), np.full(20, 100e-12)]
+    last, before = loop.settle_means(references, references + errors)
+    assert last == pytest.approx(100e-12) and before == pytest.approx(60e-12)
+    last, before = loop.settle_means(references, references + errors[::-1])
+    assert last == pytest.approx(60e-12) and before == pytest.approx(100e-12)
+    longer = np.r_[np.full(10, -3e-9), errors]
+    last, before = loop.settle_means(np.arange(50) * PERIOD, np.arange(50) * PERIOD + longer)
+    assert last == pytest.approx(100e-12) and before == pytest.approx(60e-12)
+
+
+def test_settle_means_waits_for_two_whole_windows():
+    references = np.arange(39) * PERIOD
+    assert loop.settle_means(references, references + 1e-10) is None
+    references = np.arange(40) * PERIOD
+    matched = references + 1e-10
+    matched[5] = np.nan
+    assert loop.settle_means(references, matched) is None
+
+
+def test_is_settled_threshold_both_ways():
+    assert loop.is_settled((104e-12, 100e-12))
+    assert loop.is_settled((100e-12, 104e-12))
+    assert not loop.is_settled((106e-12, 100e-12))
+    assert not loop.is_settled((100e-12, 106e-12))
+    assert not loop.is_settled((-3e-12, 3e-12))
+    assert loop.is_settled((-2e-12, 2e-12))
+    assert not loop.is_settled(None)
+
+
+def test_holding_cycles_reject_the_top_of_a_swing():
+    references = np.arange(80) * PERIOD
+    swing = -3e-9 * np.exp(-(((np.arange(80) - 48.5) / 30.0) ** 2))
+    matched = references + swing
+    assert loop.is_settled(loop.settle_means(references[:69], matched[:69]))
+    assert loop.holding_cycles(references[:69], matched[:69]) < 20
+    flat = references + 100e-12 + 1e-12 * np.sin(np.arange(80))
+    assert loop.holding_cycles(references, flat) == 20
+    drifting = references + 0.4e-12 * np.arange(80)
+    assert loop.holding_cycles(references, drifting) == 0
+    falling = references - 0.2e-12 * np.arange(80)
+    assert loop.holding_cycles(references, falling) == 20
+
+
+def test_window_figures_size_and_disturbance():
+    t, reference, feedback = clocks([1e-9] * 10 + [50e-12])
+    references, matched, feedbacks = loop.cycle_track(t, reference, feedback, VDD, 5e-9)
+    phase, period = loop.window_figures(references, matched, feedbacks)
+    assert phase == pytest.approx(50e-12, abs=STEP)
+    assert period < 2e-3
     errors = [0.0] * 30 + [300e-12] + [0.0] * 9
     t, reference, feedback = clocks(errors)
-    phase, period = loop.lock_figures(t, reference, feedback, VDD)
+    references, matched, feedbacks = loop.cycle_track(t, reference, feedback, VDD, 5e-9)
+    phase, period = loop.window_figures(references, matched, feedbacks)
     assert phase == pytest.approx(300e-12, abs=STEP)
     assert period == pytest.approx(0.03, abs=2e-3)
+    errors = [0.0] * 30 + [-300e-12] + [0.0] * 9
+    t, reference, feedback = train(errors)
+    references, matched, feedbacks = loop.cycle_track(t, reference, feedback, VDD, 5e-9)
+    phase, period = loop.window_figures(references, matched, feedbacks)
+    assert phase == pytest.approx(300e-12, abs=1.5 * STEP)
+    assert period == pytest.approx(0.03, abs=3e-3)
+
+
+def test_window_figures_ignore_disturbance_before_window():
+    errors = [0.0] * 10 + [400e-12] + [20e-12] * 29
+    t, reference, feedback = clocks(errors)
+    references, matched, feedbacks = loop.cycle_track(t, reference, feedback, VDD, 5e-9)
+    phase, period = loop.window_figures(references, matched, feedbacks)
+    assert phase == pytest.approx(20e-12, abs=STEP)
+    assert period < 2e-3
+
+
+def test_window_figures_catch_missing_and_extra_edges():
+    t, reference, feedback = clocks([0.0])
+    feedback[(t > 334e-9) & (t < 346e-9)] = 0.0
+    references, matched, feedbacks = loop.cycle_track(t, reference, feedback, VDD, 5e-9)
+    phase, period = loop.window_figures(references, matched, feedbacks)
+    assert phase == pytest.approx(PERIOD / 2)
+    assert period == pytest.approx(1.0, abs=2e-3)
+    t, reference, feedback = clocks([0.0])
+    feedback[(t > 337e-9) & (t < 338e-9)] = VDD
+    references, matched, feedbacks = loop.cycle_track(t, reference, feedback, VDD, 5e-9)
+    phase, period = loop.window_figures(references, matched, feedbacks)
+    assert period > 0.5
+
+
+def test_window_figures_need_enough_cycles():
+    t, reference, feedback = clocks([0.0], cycles=15)
+    references, matched, feedbacks = loop.cycle_track(t, reference, feedback, VDD, 5e-9)
+    with pytest.raises(MeasureError):
+        loop.window_figures(references, matched, feedbacks)
+
+
+def test_block_means_count_back_from_the_last_cycle():
+    references = np.arange(45) * PERIOD
+    errors = np.r_[np.full(5, 1e-9), np.full(20, -200e-12), np.full(20, 80e-12)]
+    means = loop.block_means(references, references + errors)
+    assert means == pytest.approx([-200e-12, 80e-12])
+
+
+def test_divider_delay_from_edges():
+    t = np.arange(0, 60e-9, 1e-12)
+    ring = np.where((t % 1.25e-9) < 0.625e-9, VDD, 0.0)
+    clock = np.where(((t - 0.3e-9) % 5e-9) < 2.5e-9, VDD, 0.0)
+    clock[t < 0.3e-9] = 0.0
+    assert loop.divider_delay(t, ring, clock, VDD, 5e-9) == pytest.approx(0.3e-9, abs=2e-12)
+    late = np.where(((t - 0.5e-9) % 5e-9) < 2.5e-9, VDD, 0.0)
+    late[t < 0.5e-9] = 0.0
+    assert loop.divider_delay(t, ring, late, VDD, 5e-9) == pytest.approx(0.5e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        loop.divider_delay(t, ring, np.zeros_like(t), VDD, 5e-9)
+
+
+def test_transient_step_is_a_fiftieth_of_the_ring_period():
+    assert loop.transient(1e-6).split()[4] == "2.5e-11"
 
 
 def test_settling_figures_peak_and_time():
@@ -104,8 +246,64 @@ def test_missing_edges_fail():
     t = np.arange(0, 100e-9, STEP)
     flat = np.zeros_like(t)
     with pytest.raises(MeasureError):
-        loop.lock_figures(t, flat, flat, VDD)
+        loop.cycle_track(t, flat, flat, VDD, 0.0)
     with pytest.raises(MeasureError):
         loop.phase_track(t, flat, flat, VDD)
     with pytest.raises(MeasureError):
         loop.start_error(np.array([1e-9, 2e-9]), np.array([0.0, 0.0]), 5e-9)
+
+
+# ----------------------------------------------------------------------
+# Stepped and background runs
+# ----------------------------------------------------------------------
+
+RC_DECK = "V1 a 0 PWL(0 0 1p 1)\nR1 a b 1k\nC1 b 0 1p\n"
+RC_TRAN = ".tran 1p 20n 0 10p"
+
+
+def charged(t):
+    return 1 - np.exp(-(t - 1e-12) / 1e-9)
+
+
+def test_stepped_run_returns_each_step_in_order(tmp_path):
+    run = sim.Stepped(RC_DECK, tmp_path, "rc", ["v(b)", "v(a)"], RC_TRAN)
+    try:
+        first = run.advance(1e-9)
+        second = run.advance(2e-9)
+    finally:
+        cpu = run.close()
+    assert first["time"][-1] > 1e-9 and first["time"][-1] < 1.02e-9
+    assert second["time"][0] > first["time"][-1]
+    assert second["time"][-1] > 2e-9
+    assert second["v(b)"] == pytest.approx(charged(second["time"]), abs=2e-3)
+    assert second["v(a)"] == pytest.approx(np.ones_like(second["time"]), abs=1e-6)
+    assert cpu >= 0
+
+
+def test_stepped_run_fails_on_missing_vector(tmp_path):
+    run = sim.Stepped(RC_DECK, tmp_path, "rc", ["v(nowhere)"], RC_TRAN)
+    try:
+        with pytest.raises(sim.SimError):
+            run.advance(1e-9)
+    finally:
+        run.kill()
+
+
+def test_stepped_run_fails_past_its_end(tmp_path):
+    run = sim.Stepped(RC_DECK, tmp_path, "rc", ["v(b)"], RC_TRAN)
+    try:
+        run.advance(1e-9)
+        with pytest.raises(sim.SimError):
+            run.advance(30e-9)
+    finally:
+        run.kill()
+
+
+def test_background_run_known_answer_and_failure(tmp_path):
+    job = sim.start(RC_DECK, tmp_path, "rc", ["v(b)"], ".tran 1p 2n 0 10p")
+    data, cpu = sim.finish(job)
+    assert np.interp(1e-9, data["time"], data["v(b)"]) == pytest.approx(charged(1e-9), abs=2e-3)
+    assert cpu >= 0
+    job = sim.start(RC_DECK + "X1 a b nothing\n", tmp_path, "bad", ["v(b)"], ".tran 1p 2n 0 10p")
+    with pytest.raises(sim.SimError):
+        sim.finish(job)
