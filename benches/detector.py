@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -552,12 +551,6 @@ def ring_at_vmid(where, folder):
 # Run
 # ----------------------------------------------------------------------
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     where = sim.corner()
     folder = sim.workdir()
@@ -642,7 +635,7 @@ def main():
     sim.figure("false_reflost", false)
     sim.figure("vc_100mhz", top[0])
     sim.figure("duty_shift_bands", duty_shift(in_range, ratio), 3)
-    sim.figure("cpu_s", cpu_seconds(), 4)
+    sim.figure("cpu_s", sim.cpu_seconds(), 4)
 
 
 if __name__ == "__main__":

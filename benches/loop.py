@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------
 
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -46,17 +45,6 @@ def thermometer(band):
     return [int(bit < band) for bit in range(4)]
 
 
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
-def bench_cpu_seconds():
-    """CPU of the bench so far, its own and that of every finished simulation."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def side_by_side(*calls):
@@ -132,9 +120,9 @@ CSPINE clk 0 {SPINE_LOAD}
 
 def run_core(where, folder, name, band, vctrl, delay, pfd_on, stop, vectors, fit=None):
     deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
-    start = cpu_seconds()
+    start = sim.cpu_seconds()
     data = sim.run(deck, folder, name, vectors, transient(stop), save=vectors, osdi=[OSDI] if fit else ())
-    return data, cpu_seconds() - start
+    return data, sim.cpu_seconds() - start
 
 
 def transient(stop):
@@ -458,7 +446,7 @@ def main():
     sim.figure("check_vctrl_lift_mv", lift * 1e3)
     sim.figure("check_cpu_s", check_cpu)
     sim.figure("settle_cpu_s", settle_cpu)
-    sim.figure("bench_cpu_s", bench_cpu_seconds())
+    sim.figure("cpu_s", sim.cpu_seconds())
     print("# counts at vmid: " + ", ".join(f"band {b} {c}" for b, c in sorted(counts.items())))
     print(f"# settling run, mean error of each {LAST_CYCLES} cycles up to the last, ps: "
           + ", ".join(f"{value * 1e12:.1f}" for value in block_means(references, matched)))

@@ -2,7 +2,6 @@
 # ring.py   Ring bench: band edges, overlap, start-up, step count
 # ----------------------------------------------------------------------
 
-import resource
 import sys
 from pathlib import Path
 
@@ -12,10 +11,6 @@ from pentaband import measure, ring, sim  # noqa: E402
 
 TARGET_HZ = 800e6
 RUN_S = 50e-9
-
-
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def main():
@@ -46,14 +41,14 @@ def main():
     period = 1 / TARGET_HZ
     step = period / ring.STEPS_PER_CYCLE
     vectors = ["v(ph0_0)"]
-    start = cpu_seconds()
+    start = sim.cpu_seconds()
     waves = sim.run(ring.deck(where, [(band, mid)]), folder, "steps", vectors,
                     f".tran {step:.4g} {RUN_S:.4g} 0 {step:.4g}")
-    spent = cpu_seconds() - start
+    spent = sim.cpu_seconds() - start
     settle = ring.ENABLE_S + ring.SETTLE_CYCLES * period
     sim.figure("steps_per_period", ring.steps_per_period(waves["time"], waves["v(ph0_0)"], where.vdd, settle))
     sim.figure("steps_run_cpu_s", spent)
-    sim.figure("cpu_s", cpu_seconds())
+    sim.figure("cpu_s", sim.cpu_seconds())
 
 
 if __name__ == "__main__":

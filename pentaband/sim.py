@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import time
 from dataclasses import dataclass
@@ -89,6 +90,15 @@ def read(path, vectors):
     result = {names[0]: table[:, 0]}
     result.update({vector: table[:, column + 1] for column, vector in enumerate(vectors)})
     return result
+
+
+def cpu_seconds():
+    """CPU of the bench so far, its own and that of every finished simulation, user and system."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def figure(name, value, digits=4):
