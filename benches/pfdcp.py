@@ -2,6 +2,7 @@
 # pfdcp.py   PFD and pump static phase error and spur
 # ----------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -24,12 +25,16 @@ DEFAULT_CODES = (6, 4, 3, 2, 1)
 # fb clock offsets per segment, before the receiver and flop delays of
 # about 100 ps. The outer points reach past 1.2 ns on both sides, so a
 # large static error is still bracketed and reported.
-SCHEDULE = (-1400e-12, -900e-12, -500e-12, -250e-12, -100e-12, 50e-12, 200e-12, 600e-12, 1200e-12)
-SEGMENT_CYCLES = 3
+SCHEDULE = (-1400e-12, -900e-12, -250e-12, -100e-12, 50e-12, 200e-12, 1200e-12)
+SEGMENT_CYCLES = 2
 LEAD_CYCLES = 2
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 16
 STEPS_PER_PERIOD = 50
+
+# The default relative tolerance lets the pump gate edges pass in 80 ps steps, which
+# moved the zero of the charge by up to 30 ps at one level against a 10 ps step run.
+STATIC_OPTIONS = ".options reltol=1e-4"
 
 RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrbp_1"]
 
@@ -212,15 +217,25 @@ def transient(cycles):
 # Runs
 # ----------------------------------------------------------------------
 
-def band_sweeps(where, folder):
+def nearest_band(centres, target=TARGET_HZ):
+    """The lock band whose frequency at vmid is nearest the target."""
+    if len(centres) != len(LOCK_BANDS) or not np.all(np.isfinite(centres)):
+        raise measure.MeasureError("band centres are garbled")
+    return LOCK_BANDS[int(np.argmin([abs(value - target) for value in centres]))]
+
+
+def band_centres(where, folder):
+    return ring.frequencies(where, folder, [(band, 0.47 * where.vdd) for band in LOCK_BANDS])
+
+
+def band_sweeps(where, folder, centres):
     """Ring frequencies of the band nearest the target at vmid, at the window edges and vmid.
 
     The band is picked at vmid first, in its own short ring run, because every ring instance costs
     about half a minute."""
     low, high = window(where.vdd)
     middle = 0.47 * where.vdd
-    centres = ring.frequencies(where, folder, [(band, middle) for band in LOCK_BANDS])
-    band = LOCK_BANDS[int(np.argmin([abs(value - TARGET_HZ) for value in centres]))]
+    band = nearest_band(centres)
     edges = ring.frequencies(where, folder, [(band, low), (band, high)])
     return {band: ([low, middle, high], [edges[0], centres[LOCK_BANDS.index(band)], edges[1]])}, 1
 
@@ -230,7 +245,7 @@ def static(where, folder, code):
     low, high = window(where.vdd)
     levels = np.linspace(low, high, LEVELS)
     schedule = expand(SCHEDULE)
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where)]
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), STATIC_OPTIONS]
     for index, level in enumerate(levels):
         lines += [stage(index, schedule, code, where.vdd, f"vctrl{index}"), f"VHOLD{index} vctrl{index} vss {level:.5g}"]
     vectors = []
@@ -280,19 +295,45 @@ def spur_ripple(where, folder, code, level, schedule_offset):
 # Main
 # ----------------------------------------------------------------------
 
+def mismatch_sample(where):
+    """True when the corner's header switches device mismatch on."""
+    text = where.header.read_text()
+    switch = re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", text)
+    if not switch or switch[1] not in ("0", "1"):
+        raise BenchError(f"no MC_MM_SWITCH setting in {where.header}")
+    return switch[1] == "1"
+
+
+def report(results):
+    for row in results:
+        print(f"vctrl {row['vctrl']:.3f} V  error {row['error'] * 1e12:7.1f} ps  "
+              f"up {row['up'] * 1e6:.3f} uA  dn {row['down'] * 1e6:.3f} uA")
+    sim.figure("static_phase_error_ps", worst(row["error"] for row in results) * 1e12)
+    sim.figure("mismatch_pct", worst(mismatch_pct(row["up"], row["down"]) for row in results))
+
+
 def main():
     where = sim.corner()
     folder = sim.workdir()
+    centres = band_centres(where, folder)
 
-    sweeps, middle = band_sweeps(where, folder)
+    # A mismatch sample is judged on its static error alone, so it skips the window-edge ring
+    # run and the spur run, which would double its CPU.
+    if mismatch_sample(where):
+        band = nearest_band(centres)
+        code = DEFAULT_CODES[band]
+        print(f"mismatch sample, band {band}, pump code {code}")
+        report(static(where, folder, code))
+        sim.figure("cpu_s", sim.cpu_seconds())
+        return
+
+    sweeps, middle = band_sweeps(where, folder, centres)
     band, lock_level, gain = locked_band(sweeps, middle)
     code = DEFAULT_CODES[band]
     print(f"band {band}, pump code {code}, lock at {lock_level:.3f} V, Kv {gain / 1e6:.1f} MHz/V")
 
     results = static(where, folder, code)
-    for row in results:
-        print(f"vctrl {row['vctrl']:.3f} V  error {row['error'] * 1e12:7.1f} ps  "
-              f"up {row['up'] * 1e6:.3f} uA  dn {row['down'] * 1e6:.3f} uA")
+    report(results)
 
     levels = [row["vctrl"] for row in results]
     nearest = min(results, key=lambda row: abs(row["vctrl"] - lock_level))
@@ -300,9 +341,8 @@ def main():
     ripple = spur_ripple(where, folder, code, lock_level, locked_error - nearest["delay"])
     print(f"ripple {ripple * 1e6:.2f} uV at {REFERENCE_HZ / 1e6:.0f} MHz")
 
-    sim.figure("static_phase_error_ps", worst(row["error"] for row in results) * 1e12)
     sim.figure("spur_dbc", measure.spur_dbc(ripple, gain, REFERENCE_HZ))
-    sim.figure("mismatch_pct", worst(mismatch_pct(row["up"], row["down"]) for row in results))
+    sim.figure("cpu_s", sim.cpu_seconds())
 
 
 if __name__ == "__main__":

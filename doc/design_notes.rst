@@ -90,6 +90,110 @@ mean error over the ten cycles, which is what the pump integrates.
 *Run.* ``check.dat`` of the loop bench at ff in the CI run, read again
 offline.
 
+Settling rule
+-------------
+
+*Symptom.* At a fixed 4 µs the settling run at tt was still drifting by
+about 14 ps per 0.5 µs, and the ss run read locked = 1 with 98.7 ps only
+because it ended while the error was still climbing.
+
+*Cause.* The loop's slow tail, set by the filter zero at 245 kHz, is
+longer than 4 µs from a 1 ns start.
+
+*Fix.* The settling run is driven one reference cycle at a time through
+ngspice's pipe mode and stops once the mean phase error of the last 20
+cycles differs by under 5 ps from that of the 20 before, at most 600
+cycles. The two windows of the first scratch try straddled the −3.08 ns
+peak of the first swing and agreed (−2596.0 and −2595.5 ps) at 0.51 µs,
+so the agreement must now also have held at each of the last 20 cycles.
+locked is judged on the last 20 cycles.
+
+*Run.* Scratch settling run capped at 70 cycles, then
+``signoff sim signoff/pentaband.toml loop --corner tt``: settled at
+3.424 µs (340 cycles) with means of 66.4 and 63.5 ps, before the pump
+was mended.
+
+Feedback edge of the settling run
+---------------------------------
+
+*Symptom.* With the XSPICE divider the settling run at tt ended 107.6 ps
+late, against 67 ps of static error in the pfdcp bench.
+
+*Cause.* The PFD's delay depends on the shape of its input edges, and the
+XSPICE divider's ramp is not that of pb_div8's kit flip-flop.
+
+*Fix.* The behavioural oscillator now makes the divider's 200 MHz clock
+itself, in place of the TSPC stage and the first flip-flop, and that
+clock drives pb_div8's own last stage (the kit dfrbp_1 with its reset
+inverter and wire loads), so FB reaches the PFD through the same edge
+as in the transistor loop. The clock's delay is fitted from the
+transistor start run (341.5 ps at tt). The settled error at tt then
+agreed with the pfdcp bench within 1 ps (66.4 against 67.2 ps).
+
+*Run.* ``signoff sim signoff/pentaband.toml loop --corner tt``, before the
+pump was mended.
+
+Settling run step
+-----------------
+
+*Symptom.* With the step limit at 1/50 of the 200 MHz clock (100 ps) the
+settled mean at tt was 36.0 ps. Scratch runs from the same start gave
+51.6 ps with a 50 ps limit and 72.1 ps with 25 ps.
+
+*Cause.* The pump's charge over the short UP and DN overlap is not
+resolved by the long steps. The PFD pulses, not the divider clock, are
+the fastest signals of the run.
+
+*Fix.* The limit stays at 25 ps, 1/50 of the 800 MHz period. Placing time
+points on every ph0 edge cost about 25 extra steps a cycle, because
+ngspice rejects a step that ends too close to a bounded edge, so the
+model no longer bounds steps on ph0 when it makes the divider's clock.
+
+*Run.* Loop bench at tt with each limit, ``build/scratch`` step
+comparison decks.
+
+Detector bench run time
+-----------------------
+
+*Symptom.* The detector bench took 942 s of CPU at tt in 22 sequential
+runs, against 4 minutes a corner.
+
+*Cause.* Each run paid for the bias start and the detector's settling,
+and the sweep points missed every code threshold, so more points would
+have been needed to see a threshold move.
+
+*Fix.* One run at 50 MHz and one at 100 MHz each pass through 40, 50 and
+60% duty, with rst_n pulsed low between segments while REFCLK and the
+REFLOST timer run on, and REFCLK stops high and low at the end of two
+segments. Each code threshold is first estimated from the time at which
+its timer crosses the reference against the sampling edge, then
+bracketed to about 1% by probe segments at 50% duty. The thresholds at
+40 and 60% duty are the 50% ones moved by the timers' own measured
+change with duty, and are not probed separately. The bench took 219 s
+at tt, 180 s at ss and 350 s at ff, which is over budget.
+
+*Run.* ``signoff sim signoff/pentaband.toml detector`` at tt, ss and ff,
+and two mismatch samples at tt (223 and 303 s).
+
+Detector thresholds
+-------------------
+
+*Symptom.* 62 and 64 MHz read the same code at tt, as did 81 and 84 MHz.
+
+*Cause.* The thresholds fall about 2.5% below the band plan, at 79.6 to
+81.2 MHz and 60.6 to 61.8 MHz at tt, so both points of each pair lay on
+the same side. The latch decides 2.5 to 3% lower in frequency than the
+timer crosses the reference, about 15 mV of offset. Kickback onto the
+0.1 pF reference node is suspected and not shown. Mismatch moves it by
+about 2%.
+
+*Fix.* None in the circuit, because the preset error stays at 1 band at
+every corner and no count boundary falls near a threshold. The bench
+now brackets each threshold.
+
+*Run.* Scratch probe deck at tt (61 to 63, 79 to 82 and 104 to 108 MHz),
+then the detector bench's probes.
+
 3. Blocks
 =========
 

@@ -32,16 +32,20 @@ XDLY2  clear                  vss vss vdd vdd  rst_n     sky130_fd_sc_hd__inv_2
 * Both polarities pass two stages, an inverter on one side and an always-on
 * pass gate on the other. The cross pair on the outputs pulls the up/upb and
 * dn/dnb crossings together because the pump steers its current with them.
+* The last stages are skewed so that up/upb cross low and dn/dnb cross high.
+* With crossings at mid-supply all four pump switches were off together in
+* the middle of the control window, and charge parked on the pump's source
+* nodes went to vctrl or the dummy depending on the edge shapes.
 
 * up side
 XMUPN1  up_x  up_q  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum width
 XMUPP1  up_x  up_q  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ narrow to match pass gate
 XMUPN2  up_q  vdd   up_y vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pass gate matches inverter
 XMUPP2  up_q  vss   up_y vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pass gate matches inverter
-XMUPN3  up    up_x  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ drives pump gate and wire
-XMUPP3  up    up_x  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.3  nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ drives pump gate and wire
-XMUPN4  upb   up_y  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ same as up driver
-XMUPP4  upb   up_y  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.3  nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ same as up driver
+XMUPN3  up    up_x  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ strong fall, pfet pair crosses low
+XMUPP3  up    up_x  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.65  nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak rise
+XMUPN4  upb   up_y  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ strong fall, pfet pair crosses low
+XMUPP4  upb   up_y  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.65  nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak rise
 XMUPN5  upb   up    vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
 XMUPP5  upb   up    vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
 XMUPN6  up    upb   vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
@@ -52,10 +56,10 @@ XMDNN1  dn_x  dn_q  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12
 XMDNP1  dn_x  dn_q  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ narrow to match pass gate
 XMDNN2  dn_q  vdd   dn_y vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pass gate matches inverter
 XMDNP2  dn_q  vss   dn_y vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pass gate matches inverter
-XMDNN3  dn    dn_x  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ drives pump gate and wire
-XMDNP3  dn    dn_x  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.3  nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ drives pump gate and wire
-XMDNN4  dnb   dn_y  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ same as dn driver
-XMDNP4  dnb   dn_y  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.3  nf=1 ad=0.377  as=0.377  pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ same as dn driver
+XMDNN3  dn    dn_x  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak fall
+XMDNP3  dn    dn_x  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2.6  nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ strong rise, nfet pair crosses high
+XMDNN4  dnb   dn_y  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak fall
+XMDNP4  dnb   dn_y  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2.6  nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ strong rise, nfet pair crosses high
 XMDNN5  dnb   dn    vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
 XMDNP5  dnb   dn    vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
 XMDNN6  dn    dnb   vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together

@@ -152,3 +152,43 @@ def test_code_nets():
     assert pfdcp.code_nets(6) == "vss vdd vdd"
     with pytest.raises(ValueError):
         pfdcp.code_nets(8)
+
+
+# ----------------------------------------------------------------------
+# Band pick and mismatch switch
+# ----------------------------------------------------------------------
+
+def test_nearest_band_either_side():
+    assert pfdcp.nearest_band([700e6, 790e6, 900e6]) == 3
+    assert pfdcp.nearest_band([900e6, 790e6, 700e6]) == 3
+    assert pfdcp.nearest_band([810e6, 950e6, 1100e6]) == 2
+
+
+def test_nearest_band_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        pfdcp.nearest_band([700e6, 800e6])
+    with pytest.raises(MeasureError):
+        pfdcp.nearest_band([700e6, float("nan"), 900e6])
+
+
+class Header:
+    def __init__(self, path):
+        self.header = path
+
+
+def test_mismatch_sample_reads_the_switch(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt sample 3\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert pfdcp.mismatch_sample(Header(path))
+    path.write_text("* tt\n.param MC_MM_SWITCH=0\n")
+    assert not pfdcp.mismatch_sample(Header(path))
+
+
+def test_mismatch_sample_without_switch_fails(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.param MC_PR_SWITCH=0\n")
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.mismatch_sample(Header(path))
+    path.write_text("* tt\n.param MC_MM_SWITCH=maybe\n")
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.mismatch_sample(Header(path))
