@@ -279,6 +279,23 @@ pb_pfd
   difference was −3.9 ps, so the offset comes from the fb edge and the
   benches drive fb from pb_div8 or a kit flip-flop.
 
+- With up/upb and dn/dnb crossing at mid-supply all four pump switches
+  were off together near 0.9 V, and the charge left on the pump's
+  source nodes went to vctrl or to the dummy by the edge shapes, 46 ps
+  at tt in a scratch deck. The last splitter stages are now skewed so
+  that up/upb cross low and dn/dnb cross high, and a switch of each
+  pair is always on. The pfdcp bench at tt went from 59.5 to 29.6 ps
+  and at ss to 51.7 ps (same bench, reltol = 1e-4).
+- Stronger splitter drivers without the skew (two to four times)
+  raised the middle level to 55 to 77 ps, and weakening the cross pairs
+  gave 0.6 to 1.5 fC of extra UP charge at 0.40 V (110 to 250 ps).
+  Neither was kept (scratch decks at tt).
+- In one scratch mismatch seed upb fell 64 ps before up rose (9 ps
+  nominal), which made the upb low pulse 94 ps wider than the dn high
+  pulse, about −118 ps of error with every pump variant tried. The
+  cause lies in the splitter's cross pair against its drivers or in the
+  flip-flops and is not yet mended.
+
 pb_cp
 -----
 
@@ -297,6 +314,39 @@ pb_cp
   the window at every corner, and the bench's offsets now bracket errors
   up to about 1.2 ns (``signoff sim signoff/pentaband.toml pfdcp`` at
   tt, before and after).
+
+- The static phase error at tt was split with scratch decks at
+  0.638 V, where the first cut gave 67 ps. Replaying the recorded gate
+  waveforms into the pump alone reproduced the bench's charge (−0.459
+  against −0.453 fC). Replacing upb by the exact complement of up moved
+  the zero by about +32 ps, the same for dnb by about +2 ps. At zero
+  input offset the UP gate pulse was 20 ps wider than DN, because the
+  fb edge from the kit dfrbp_1 takes 182 ps (10 to 90%) against 60 ps
+  for ref, about −20 ps in all. The pump alone with ideal complementary
+  edges gave 14.5 ps with 50 ps edges and 34 ps with 100 ps edges. The
+  current mismatch during the overlap counts for about 3 ps (0.02 fC
+  between 100 and 400 ps of overlap) and switch charge injection and
+  feedthrough for 5 to 15 ps. The rest, about +47 ps, comes from the
+  slow gate edges of the vctrl-side switches (100 to 120 ps), because
+  each side's pulse is measured at that switch's own threshold, which
+  moves with vctrl (UP's grows from 296 to 366 ps between 0.40 and
+  1.35 V against a 385 ps gate pulse).
+- The pfdcp bench's transient UP/DN figure of 6 to 22% was mostly
+  numerical. With ngspice's default tolerance the gate edges passed in
+  80 ps steps, which read 2.5 ps at 0.40 V where runs with
+  reltol = 1e-4 or a 10 ps step give about 33 ps. The static deck now
+  sets reltol = 1e-4, and the figure fell from 14.0 to 3.7% at tt
+  (scratch runs, then the bench at tt).
+- In a scratch DC sweep vbp moved 3 mV across the window and rep sat
+  140 mV below vctrl at the top, so the replica loop does nothing and
+  the DC matching (0.2% nominal, 1% in one mismatch sample) comes from
+  the L = 4 µm mirrors alone. It is not yet mended.
+- Steering switches of W = 4 and 2 µm at L = 0.30 µm cut two scratch
+  mismatch seeds from 103 and 69 ps to 46 and 45 ps, because near the
+  gate crossing both switches of a pair run in weak inversion and split
+  the current by their threshold difference. They also added UP charge
+  at 0.40 V and gave 106.4 ps at ss in the pfdcp bench, so they were
+  taken back.
 
 pb_div8
 -------
