@@ -383,21 +383,20 @@ Behavioural model
 4. Open items found here
 ========================
 
-- pb_pfd's output skew of 14 ps at ss and ff.
-- The static phase error in the lower middle of the control window
-  (67 ps at tt, 89 ps at ss, pfdcp bench) was already there before the
-  fix at the window top. Its cause, probably the dummy buffer's weak
-  region near 0.6 to 0.7 V, is not yet shown.
-- Under mismatch the static phase error reached 189 ps in one of ten
-  samples at tt (pfdcp bench in the CI run), and one sample gave no
-  figure because its charge did not rise steadily with the offset. The
-  bench's own UP/DN figure shows a transient mismatch of 6 to 22%,
-  against 0.2% in DC.
+- pb_pfd's splitter: in one scratch mismatch seed upb fell 64 ps ahead
+  of up, about −118 ps of static error. Under mismatch the static
+  phase error runs from 42.6 to 216.6 ps over the ten samples at tt,
+  seven over 100 ps (pfdcp bench in the CI run). The first cut
+  gave 189 ps worst with one sample unmeasured, so the skewed splitter
+  mended the nominal figure and not the spread.
+- The pump's replica loop has no gain, so DC matching rests on the
+  mirrors. The pfdcp figure at ss is 51.7 ps against the 50 ps budget.
 - In one of ten clkout mismatch samples at tt, CLK made an edge in the
   gated interval after power-up, and the duty cycle over the samples
-  spans 43.9 to 53.0% (clkout bench in the CI run). Neither is yet
-  diagnosed.
+  spans 43.9 to 53.0% (clkout bench in both CI runs). Neither is
+  yet diagnosed.
 - The ring's signal path is at L = 0.15 µm, not the planned 0.30 µm, so
   its flicker noise is higher than planned and is not yet estimated.
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
+- The loop, pfdcp and detector benches are over their CPU budgets.

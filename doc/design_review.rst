@@ -100,10 +100,11 @@ built yet and has not been run.
        10% pump mismatch gives 100 ps of static phase error.
      - About 50 ps of added reset delay and pump matching within 5% over
        the control window at every corner.
-     - pfdcp bench: 67, 89 and 57 ps at tt, ss and ff (met), but 115 ps
-       in one of the ten mismatch samples (unmet, listed). The PFD's
-       overlap is 0.36, 0.51 and 0.27 ns (scratch runs). The pump's
-       transient mismatch in the lower middle of the window is open.
+     - pfdcp bench: 29.6, 51.7 and 33.9 ps at tt, ss and ff (met
+       against 100 ps, and at ss 1.7 ps over the 50 ps budget). Over the
+       ten mismatch samples at tt the figures run from 42.6 to 216.6 ps
+       with seven over 100 ps (unmet, listed). The breakdown of the
+       first cut's 67 ps is in the design notes. All from the CI run.
    * - R9
      - medium
      - A ring at −95 dBc/Hz at 1 MHz gives 8 ps of integrated jitter.
@@ -116,8 +117,9 @@ built yet and has not been run.
        measured first.
      - ring bench: 49.8, 51.9 and 47.3 steps per ring period on a 50 ns
        run at tt, ss and ff. The whole pb_core took 508 s for 200 ns at
-       tt, so the loop bench uses the specification's two runs; their CPU
-       time is in the README.
+       tt, so the loop bench uses the specification's two runs, and
+       each prints its CPU. The settling run stops once it has settled,
+       at most 600 cycles (finding L7).
 
 2. Cases of the second review
 =============================
@@ -192,3 +194,79 @@ plan, and what covers it now.
        ff; with a quarter-size latch it stayed (scratch sweeps). The ring
        bench starts every band through en with no initial condition at
        every corner (row ring_startup).
+
+3. Findings of the review of the first loop
+===========================================
+
+The first closed loop was read again with its netlists, benches and CI
+results. The table gives each finding in the project's terms and what
+covers it now. Findings on parts not built yet have not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - The settling run at tt ended 107.6 ps late, with 67 ps of static
+       error in the pfdcp bench and 189 ps in one mismatch sample.
+     - The PFD's last splitter stages are skewed so that a switch of
+       each pump pair is always on, the static deck resolves the gate
+       edges, and the settling run's FB passes through pb_div8's own
+       last flip-flop.
+     - pfdcp bench 29.6, 51.7 and 33.9 ps at tt, ss and ff. Loop bench
+       settled 41.2, 25.8 and 31.1 ps late at tt, ss and ff (locked at
+       each), within 15 ps of the pfdcp figure at the lock voltage at
+       tt and ff but 20.9 ps from it at ss. The mismatch row, the 50 ps
+       budget at ss and the agreement at ss are unmet and listed. All
+       from the CI run.
+   * - L2
+     - high
+     - CLK made an edge while gated in one clkout mismatch sample.
+     - Not yet diagnosed.
+     - Listed.
+   * - L3
+     - high
+     - CI took 68 minutes on 8 cores.
+     - Every bench prints its CPU and ``make test`` prints a table of
+       it. The detector bench runs segments with resets in two runs
+       and brackets each threshold (219 s at tt against 942 s). The
+       loop bench runs its independent transients side by side.
+     - The CPU table of the CI run. The loop, pfdcp and detector benches
+       are still over budget (listed).
+   * - L4
+     - medium
+     - pb_pwfd and pb_clkout are left out of the settling run.
+     - pb_pwfd's measure input is not built yet.
+     - Listed.
+   * - L5
+     - medium
+     - An extracted ring can lose more than the 10% that the schematic
+       has over 800 MHz at ss.
+     - The ring is not drawn yet.
+     - Listed (drawn ring configuration).
+   * - L6
+     - medium
+     - The ring's signal devices are at L = 0.15 µm, so its flicker noise
+       is above plan.
+     - The noise budget is not built yet.
+     - Listed (model).
+   * - L7
+     - high
+     - The settling run stopped at a fixed 4 µs while still drifting.
+     - The run stops once the mean error of the last 20 cycles is within
+       5 ps of the 20 before, held over 20 cycles, at most 600 cycles,
+       and locked is judged there.
+     - Loop bench in the CI run: settled at 3.46, 4.08 and 2.81 µs at
+       tt, ss and ff, with the last two means within 3.8 ps of each
+       other.
+   * - L8
+     - medium
+     - The first pump codes put ff band 2 over 3 MHz of bandwidth.
+     - The model bench is not built yet.
+     - Listed (model).
