@@ -45,8 +45,6 @@ def thermometer(band):
     return [int(bit < band) for bit in range(4)]
 
 
-
-
 def side_by_side(*calls):
     """Run two independent simulations at once, one ngspice thread each."""
     if len(calls) > 2:

@@ -104,7 +104,9 @@ built yet and has not been run.
        against 100 ps, and at ss 1.7 ps over the 50 ps budget). Over the
        ten mismatch samples at tt the figures run from 42.6 to 216.6 ps
        with seven over 100 ps (unmet, listed). The breakdown of the
-       first cut's 67 ps is in the design notes. All from the CI run.
+       first cut's 67 ps is in the design notes. The UP and DN currents
+       over the pulses differ by 3.8, 2.9 and 5.3% at tt, ss and ff, so
+       the 5% matching is missed at ff (listed). All from the CI run.
    * - R9
      - medium
      - A ring at −95 dBc/Hz at 1 MHz gives 8 ps of integrated jitter.
