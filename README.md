@@ -33,7 +33,8 @@ not built yet. signoff/pending lists them with every row that is not met.
 
 The table below gives each figure of the specification that is measured today. Every figure comes from the
 schematic (junction areas and estimated wire loads, no extraction) and was made by the `signoff run` of a clean-clone
-`.ci/run` (45 minutes on 8 cores), mismatch samples left out unless the row says so. The corners are tt (1.8 V, 27 C),
+`.ci/run` (45 minutes on 8 cores; a second clean-clone run of the same circuits took 47 minutes and gave the same
+figures), mismatch samples left out unless the row says so. The corners are tt (1.8 V, 27 C),
 ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, −40 C, resistors and capacitors low).
 
 | Row | Figure | Limit | tt | ss | ff |
