@@ -78,8 +78,8 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
     core = sim.ROOT / "spice" / "pb_core.spice"
     if fit:
         text = core.read_text()
-        swaps = {" pb_ring\n": f" div4 bhv_ring_div4 f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} "
-                                f"tdiv={fit['tdiv']:.4g}\n",
+        swaps = {" pb_ring\n": f" div4 bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} "
+                                f"tdiv={fit['tdiv']:.4g} land=0\n",
                  " ph0 div_rst fb vdd vss pb_div8\n": " div4 div_rst fb vdd vss bhv_div8_last\n",
                  " pb_pwfd\n": " pb_pwfd_quiet\n", " pb_clkout\n": " pb_clkout_quiet\n"}
         for old, new in swaps.items():

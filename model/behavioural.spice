@@ -11,11 +11,15 @@
 * ----------------------------------------------------------------------
 
 .subckt bhv_ring vctrl vbn_ring en band0 band1 band2 band3
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
-+ f0=800e6 v0=0.846 kv=300e6 fmin=50e6
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss div4
++ f0=800e6 v0=0.846 kv=300e6 fmin=50e6 tdiv=300p land=1
 
 * Band and floor-current inputs only load their nets, because the fit
 * to the ring bench sets f0, v0 and kv for each band and corner.
+* div4 is the 200 MHz clock of pb_div8's last flop, tdiv after every
+* fourth ph0 rising edge, for a run that replaces the TSPC stage and the
+* first flop. Where nothing samples ph0, land=0 lands no time points on
+* its edges.
 NVCO  vctrl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div4 vdd vss ring_vco
 RVBN  vbn_ring vss 1e12
 RB0   band0    vss 1e12
@@ -23,7 +27,7 @@ RB1   band1    vss 1e12
 RB2   band2    vss 1e12
 RB3   band3    vss 1e12
 
-.model ring_vco pb_vco f0={f0} v0={v0} kv={kv} fmin={fmin}
+.model ring_vco pb_vco f0={f0} v0={v0} kv={kv} fmin={fmin} tdiv={tdiv} land={land}
 
 .ends bhv_ring
 
@@ -55,34 +59,11 @@ BFB   fb vss v = v(afb) * v(vdd, vss)
 .ends bhv_div8
 
 * ----------------------------------------------------------------------
-* Ring oscillator with the divider's 200 MHz clock
-* ----------------------------------------------------------------------
-
-* Ring of the settling run. The model makes the 200 MHz clock of pb_div8's
-* last flop from its own phase, tdiv after every fourth ph0 rising edge, in
-* place of the TSPC stage and the first flop. Nothing samples ph0, so the
-* model lands no time points on its edges.
-.subckt bhv_ring_div4 vctrl vbn_ring en band0 band1 band2 band3
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss div4
-+ f0=800e6 v0=0.846 kv=300e6 fmin=50e6 tdiv=300p
-
-NVCO  vctrl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div4 vdd vss ring_vco_div4
-RVBN  vbn_ring vss 1e12
-RB0   band0    vss 1e12
-RB1   band1    vss 1e12
-RB2   band2    vss 1e12
-RB3   band3    vss 1e12
-
-.model ring_vco_div4 pb_vco f0={f0} v0={v0} kv={kv} fmin={fmin} tdiv={tdiv} land=0
-
-.ends bhv_ring_div4
-
-* ----------------------------------------------------------------------
 * Last stage of pb_div8
 * ----------------------------------------------------------------------
 
 * pb_div8's own last flop XQ3 (kit dfrbp_1), its reset inverter and wire
-* loads, clocked by bhv_ring_div4, so FB reaches the PFD with the edge
+* loads, clocked by bhv_ring's div4, so FB reaches the PFD with the edge
 * that pb_div8 gives it.
 .subckt bhv_div8_last q2 rst fb vdd vss
 
