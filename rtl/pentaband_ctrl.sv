@@ -384,8 +384,8 @@ module pentaband_ctrl
                 && !band_request;
     end
 
-  // vctrl is held at vmid from the moment REFLOST rises
-  assign preset = preset_hold | lost;
+  // vctrl is held at vmid from the moment REFLOST rises, in reset too
+  assign preset = preset_hold | lost | reflost;
 
   // Divider release on the falling edge, so that its first FB edge lands
   // near the next rising REFCLK edge.
