@@ -9,7 +9,7 @@ OSDI    := build/model/pb_vco.osdi
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test cpu pending clean
+.PHONY: all sim unit test cpu pending clean logic reset cosim
 
 all: $(OSDI)
 
@@ -24,6 +24,26 @@ sim: all
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Logic bench and its reset test in Icarus
+logic:
+	$(PYTHON) benches/logic.py
+
+reset:
+	$(PYTHON) benches/logic.py reset
+
+# Logic for d_cosim, built by Verilator through vlnggen
+COSIM := build/cosim/pentaband_cosim.so
+
+cosim: $(COSIM)
+
+$(COSIM): $(wildcard rtl/*.sv)
+	rm -rf build/cosim && mkdir -p build/cosim
+	for name in pkg sync reset gray search ctrl regs logic cosim; do \
+	  echo "\`include \"pentaband_$$name.sv\""; done > build/cosim/pentaband_cosim.v
+	cd build/cosim && ngspice vlnggen -- -Wno-fatal --default-language 1800-2017 -I../../rtl \
+	  --top-module pentaband_cosim pentaband_cosim.v > vlnggen.log 2>&1
+	test -f $@
 
 # Every configuration, then the open items
 test: all unit

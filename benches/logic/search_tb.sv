@@ -40,21 +40,21 @@ module search_tb;
       if (status != 6)
         break;
 
-      @(posedge clk);
-      start <= 1'b1;
-      start_band <= 3'(start_value);
-      @(posedge clk);
-      start <= 1'b0;
+      // Inputs change and outputs are read 1 ns after each edge.
+      @(posedge clk) #1;
+      start = 1'b1;
+      start_band = 3'(start_value);
+      @(posedge clk) #1;
+      start = 1'b0;
 
       // one count for each band that the search asks for
       visits = 0;
       while (!done && visits < 10) begin
-        count_valid <= 1'b1;
-        count <= 8'(counts[band]);
+        count_valid = 1'b1;
+        count = 8'(counts[band]);
         visits++;
-        @(posedge clk);
-        count_valid <= 1'b0;
-        @(posedge clk);
+        @(posedge clk) #1;
+        count_valid = 1'b0;
       end
       $display("result %0d %0d %0d", index, band, visits);
       index++;
