@@ -13,6 +13,7 @@ module logic_tb;
   // Register addresses
   localparam logic [4:0] CTRL   = 5'h00;
   localparam logic [4:0] BAND   = 5'h04;
+  localparam logic [4:0] PUMP   = 5'h08;
   localparam logic [4:0] STATUS = 5'h0C;
   localparam logic [4:0] CODE   = 5'h10;
   localparam logic [4:0] COUNT  = 5'h14;
@@ -113,7 +114,7 @@ module logic_tb;
   int  pfd_on = -1, lock_on = -1, clk_en_on = -1, measure_rises = 0, band_changes = 0, lock_rises = 0;
   int  band_change_cycle[$];
   real lock_time = -1.0, clk_en_fall = -1.0e9, reflost_rise = -1.0, reflost_fall = -1.0, en_time = -1.0;
-  real first_clk = -1.0, band_change_time = -1.0, up_width = 0.0, up_start = 0.0;
+  real pfd_time = -1.0, first_clk = -1.0, band_change_time = -1.0, up_width = 0.0, up_start = 0.0;
   int  clk_edges = 0;
   logic pump_override = 1'b0;
 
@@ -124,7 +125,7 @@ module logic_tb;
   always @(negedge measure) measure_off = cycle;
   always @(posedge preset)  preset_on = cycle;
   always @(negedge preset)  preset_off = cycle;
-  always @(posedge pfd_en)  pfd_on = cycle;
+  always @(posedge pfd_en)  begin pfd_on = cycle; pfd_time = $realtime; end
   always @(posedge lock)    begin lock_on = cycle; lock_time = $realtime; lock_rises++; end
   always @(posedge clk_en)  clk_en_on = cycle;
   always @(negedge clk_en)  clk_en_fall = $realtime;
@@ -155,6 +156,13 @@ module logic_tb;
   always @(preset)
     if (preset !== 1'b1 && reflost === 1'b1)
       check(1'b0, "preset released while REFLOST was high");
+
+  // The loss flag holds the preset until the restart has begun.
+  always @(negedge reflost) begin
+    #0.01;
+    if (ring_en === 1'b1)
+      check(preset === 1'b1, "preset low as REFLOST fell");
+  end
 
   // Band, pump table and known outputs on every REFCLK edge after EN
   always @(posedge refclk)
@@ -289,11 +297,15 @@ module logic_tb;
     enable();
     case (state)
       "detect": begin wait (measure === 1'b1); wait_cycles(5); end
+      "preset": begin wait (preset === 1'b1); wait_cycles(2); end
       "search": begin wait (preset === 1'b1); wait_cycles(20); end
+      "align":  begin wait (preset === 1'b1); wait (preset === 1'b0); wait_cycles(1); end
       "pull":   begin wait (pfd_en === 1'b1); wait_cycles(10); end
       default:  begin wait (lock === 1'b1); wait_cycles(20); end
     endcase
-    closed  = (pfd_en === 1'b1);
+
+    // past step 5 once the preset has been released
+    closed  = (preset_on >= 0 && preset_off >= preset_on);
     rises   = measure_rises;
     changes = band_changes;
     kept    = ones(band);
@@ -303,6 +315,7 @@ module logic_tb;
     wait_lock(TIMEOUT_CYCLES + 800, seen);
     check(seen, "no LOCK after the loss");
     if (closed) begin
+      check(pfd_time > back - length && lock_on - pfd_on >= LOCK_CYCLES, "steps 5 to 7 not repeated after the loss");
       check(measure_rises == rises, "detector restarted after a loss past step 5");
       check(band_changes == changes && ones(band) == kept, "band changed after a loss past step 5");
       check(lock_time - back < 10000.0, $sformatf("relock took %0.0f ns", lock_time - back));
@@ -408,12 +421,32 @@ module logic_tb;
       "loss_enable_high":  loss_case("enable", 1'b1, 2000.0);
       "loss_detect_low":   loss_case("detect", 1'b0, 2000.0);
       "loss_detect_high":  loss_case("detect", 1'b1, 2000.0);
+      "loss_preset_low":   loss_case("preset", 1'b0, 2000.0);
+      "loss_preset_high":  loss_case("preset", 1'b1, 2000.0);
       "loss_search_low":   loss_case("search", 1'b0, 2000.0);
       "loss_search_high":  loss_case("search", 1'b1, 2000.0);
+      "loss_align_low":    loss_case("align", 1'b0, 2000.0);
+      "loss_align_high":   loss_case("align", 1'b1, 2000.0);
       "loss_pull_low":     loss_case("pull", 1'b0, 2000.0);
       "loss_pull_high":    loss_case("pull", 1'b1, 2000.0);
       "loss_locked_low":   loss_case("locked", 1'b0, 2000.0);
       "loss_locked_high":  loss_case("locked", 1'b1, 2000.0);
+
+      // Loss after CAL_FAIL: a new attempt from vmid, which fails again
+      "loss_failed": begin
+        ref_period = 10.0;
+        model.ring_scale = 0.6;
+        enable();
+        wait (dut.ctrl.cal_fail === 1'b1);
+        wait_cycles(10);
+        stop_reference(1'b1, 2000.0);
+        wait_cycles(20);
+        check(dut.ctrl.cal_fail === 1'b0, "CAL_FAIL kept through the new attempt");
+        check(measure_rises == 1, "detector restarted after a loss past step 5");
+        wait_cycles(TIMEOUT_CYCLES + 50);
+        check(dut.ctrl.cal_fail === 1'b1, "no CAL_FAIL after the new attempt");
+        check(lock_rises == 0 && clk_edges == 0, "LOCK or CLK with the ring 40% slow");
+      end
 
       // Loss of about three cycles
       "loss_short": begin
@@ -456,6 +489,16 @@ module logic_tb;
         check(ones(band) == 0, "override band not kept");
         wait_cycles(8);
         check_status(0, 1'b1, 1'b0);
+
+        // pump code from the register port
+        pump_override = 1'b1;
+        apb_write(PUMP, 8'h85);
+        wait_cycles(6);
+        check(icp === 3'd5, $sformatf("pump override gave %0d", icp));
+        apb_write(PUMP, 8'h00);
+        wait_cycles(6);
+        check(icp === pump_code(3'd0), "pump code not back to the table");
+        pump_override = 1'b0;
       end
 
       default: begin
