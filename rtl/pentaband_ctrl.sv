@@ -245,7 +245,7 @@ module pentaband_ctrl
           // step 3: preset band, vctrl to vmid, ring on
           PRESET: begin
             preset_hold <= 1'b1;
-            ring_en <= 1'b1;
+            ring_en     <= 1'b1;
             if (timer == 11'(PRESET_CYCLES))
               band_index <= band_override_s ? override_band : preset_band;
             if (timer == 11'd0) begin
@@ -288,7 +288,7 @@ module pentaband_ctrl
           // step 5: release preset, align the divider, enable the PFD
           ALIGN: begin
             preset_hold <= 1'b0;
-            align_hold <= (timer != 11'd0);
+            align_hold  <= (timer != 11'd0);
             if (timer == 11'(ALIGN_CYCLES - 1))
               timeout <= 11'(TIMEOUT_CYCLES - 1);
             if (timer == 11'd0) begin
@@ -325,8 +325,8 @@ module pentaband_ctrl
           // REFLOST high: wait for its end, then restart
           LOST:
             if (!reflost_s) begin
-              lost_clear <= 1'b1;
-              cal_fail   <= 1'b0;
+              lost_clear  <= 1'b1;
+              cal_fail    <= 1'b0;
               preset_hold <= 1'b1;
               if (closed) begin
                 state <= HOLD;
@@ -351,10 +351,10 @@ module pentaband_ctrl
           // band change from the register port, once the gate has closed
           RETUNE:
             if (timer == 11'd0) begin
-              band_index <= override_band;
+              band_index  <= override_band;
               preset_hold <= 1'b1;
-              state      <= HOLD;
-              timer      <= 11'(PRESET_CYCLES - 1);
+              state       <= HOLD;
+              timer       <= 11'(PRESET_CYCLES - 1);
             end
 
           default: state <= BIAS;
@@ -372,16 +372,20 @@ module pentaband_ctrl
   // Outputs that REFLOST clears at once
   // ====================================================================
 
+  logic locked_next, loop_next;
+
+  assign locked_next = (state == LOCKED) && !band_request && !lost_seen;
+  assign loop_next   = (state == PULL) || (state == LOCKED) || (state == FAILED) || (state == ALIGN && timer == 11'd0);
+
   always_ff @(posedge refclk or negedge drop_n)
     if (!drop_n) begin
       lock   <= 1'b0;
       clk_en <= 1'b0;
       pfd_en <= 1'b0;
     end else begin
-      lock   <= (state == LOCKED) && !band_request && !lost_seen;
-      clk_en <= (state == LOCKED) && !band_request && !lost_seen && clk_enable_s;
-      pfd_en <= (state == PULL || state == LOCKED || state == FAILED || (state == ALIGN && timer == 11'd0)) && !lost_seen
-                && !band_request;
+      lock   <= locked_next;
+      clk_en <= locked_next && clk_enable_s;
+      pfd_en <= loop_next && !lost_seen && !band_request;
     end
 
   // vctrl is held at vmid from the moment REFLOST rises, in reset too

@@ -165,10 +165,13 @@ module logic_tb;
   end
 
   // Band, pump table and known outputs on every REFCLK edge after EN
+  logic [15:0] driven;
+
+  assign driven = {measure, detect_rst_n, ring_en, band, icp, preset, div_rst, pfd_en, clk_en, lock};
+
   always @(posedge refclk)
     if (en === 1'b1 && en_cycle >= 0 && cycle > en_cycle + 3) begin
-      check((^{measure, detect_rst_n, ring_en, band, icp, preset, div_rst, pfd_en, clk_en, lock}) !== 1'bx,
-            $sformatf("unknown output %b", {measure, detect_rst_n, ring_en, band, icp, preset, div_rst, pfd_en, clk_en, lock}));
+      check((^driven) !== 1'bx, $sformatf("unknown output %b", driven));
       check(band == 4'((5'd1 << ones(band)) - 5'd1), "band not thermometer coded");
       if (!pump_override)
         check(icp === pump_code(3'(ones(band))), "pump code does not follow the band");
@@ -326,14 +329,11 @@ module logic_tb;
 
   initial begin
     logic seen;
-    real  limit;
-    logic [7:0] value;
 
     if (!$value$plusargs("case=%s", case_name)) begin
       $display("logic_tb: no +case");
       $finish;
     end
-    limit = 80000.0;
 
     #100 presetn = 1'b1;
 
@@ -470,7 +470,6 @@ module logic_tb;
         wait_lock(TIMEOUT_CYCLES, seen);
         check(seen, "no LOCK after a long loss");
         check(lock_time - reflost_fall < 10000.0, $sformatf("relock took %0.0f ns", lock_time - reflost_fall));
-        limit = 120000.0;
       end
 
       // Band change from the register port while locked
