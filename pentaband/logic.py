@@ -21,7 +21,8 @@ CASES = [
     "loss_enable_low", "loss_enable_high", "loss_detect_low", "loss_detect_high",
     "loss_preset_low", "loss_preset_high", "loss_search_low", "loss_search_high",
     "loss_align_low", "loss_align_high", "loss_pull_low", "loss_pull_high",
-    "loss_locked_low", "loss_locked_high", "loss_failed", "loss_short", "loss_long", "band_override",
+    "loss_locked_low", "loss_locked_high", "loss_failed", "loss_short", "loss_long",
+    "slips_three", "slips_four", "register_control", "band_override",
 ]
 
 # Bound on a run that hangs; simulated time is bounded inside each testbench.

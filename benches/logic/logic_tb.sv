@@ -395,7 +395,9 @@ module logic_tb;
         model.ring_scale = 0.6;
         enable();
         wait (pfd_en === 1'b1);
-        wait_cycles(TIMEOUT_CYCLES + 50);
+        wait_cycles(TIMEOUT_CYCLES - 20);
+        check(dut.ctrl.cal_fail === 1'b0, "CAL_FAIL before the time-out");
+        wait_cycles(70);
         check(dut.ctrl.cal_fail === 1'b1, "no CAL_FAIL");
         check(lock_rises == 0, "LOCK with the ring 40% slow");
         check(clk_edges == 0, $sformatf("%0d CLK edges with CAL_FAIL", clk_edges));
@@ -446,6 +448,41 @@ module logic_tb;
         wait_cycles(TIMEOUT_CYCLES + 50);
         check(dut.ctrl.cal_fail === 1'b1, "no CAL_FAIL after the new attempt");
         check(lock_rises == 0 && clk_edges == 0, "LOCK or CLK with the ring 40% slow");
+      end
+
+      // Slips while locked: three keep LOCK, four clear it
+      "slips_three": begin
+        start_and_lock(1);
+        model.forced_slips = 3;
+        wait_cycles(20);
+        check(lock === 1'b1 && lock_rises == 1 && clk_en === 1'b1, "LOCK lost on three slips");
+      end
+      "slips_four": begin
+        start_and_lock(1);
+        model.forced_slips = 4;
+        wait_cycles(12);
+        check(lock === 1'b0 && clk_en === 1'b0, "LOCK kept on four slips");
+        wait_lock(TIMEOUT_CYCLES, seen);
+        check(seen && lock_rises == 2, "no new LOCK after the slips");
+        check(measure_rises == 1 && band_changes <= 5, "search repeated after the slips");
+      end
+
+      // CTRL fields: no search, gate held, then restart
+      "register_control": begin
+        apb_write(CTRL, 8'h01);
+        wait_lock(TIMEOUT_CYCLES + 800, seen);
+        check(seen, "no LOCK with the search off");
+        check(band_changes == 1 && ones(band) == 1, "band other than the preset with the search off");
+        wait_cycles(20);
+        check(clk_en === 1'b0 && clk_edges == 0, "CLK with CLK_EN clear");
+        apb_write(CTRL, 8'h03);
+        wait_cycles(6);
+        check(clk_en === 1'b1, "clk_en low with CLK_EN set");
+        apb_write(CTRL, 8'h0F);
+        wait_cycles(6);
+        check(measure_rises == 2 && lock === 1'b0, "RESTART did not restart the detector");
+        wait_lock(TIMEOUT_CYCLES + 800, seen);
+        check(seen && clk_en === 1'b1, "no LOCK after RESTART");
       end
 
       // Loss of about three cycles

@@ -36,6 +36,7 @@ module pb_model (
   real top_scale      = 1.0;
   real detector_scale = 1.0;
   real leak           = 0.0;
+  int  forced_slips   = 0;
 
   real vc1   = VMID;
   real vctrl = VMID;
@@ -148,8 +149,10 @@ module pb_model (
 
   always @(posedge refclk) begin
     #(WINDOW);
-    slip  = pfd_active && (up || early);
+    slip  = pfd_active && (up || early || forced_slips > 0);
     early = 1'b0;
+    if (forced_slips > 0)
+      forced_slips--;
   end
 
   // ====================================================================
