@@ -237,7 +237,7 @@ module pentaband_ctrl
             detect_rst_n <= 1'b1;
             if (timer == 11'd0) begin
               state   <= PRESET;
-              timer   <= 11'(PRESET_CYCLES);
+              timer   <= 11'(PRESET_CYCLES - 1);
               measure <= 1'b0;
             end
           end
@@ -246,7 +246,7 @@ module pentaband_ctrl
           PRESET: begin
             preset_hold <= 1'b1;
             ring_en     <= 1'b1;
-            if (timer == 11'(PRESET_CYCLES))
+            if (timer == 11'(PRESET_CYCLES - 1))
               band_index <= band_override_s ? override_band : preset_band;
             if (timer == 11'd0) begin
               if (search_enable_s && !band_override_s) begin
@@ -280,8 +280,9 @@ module pentaband_ctrl
               state <= ALIGN;
               timer <= 11'(ALIGN_CYCLES - 1);
             end else begin
+              // this cycle is the first of the settling time
               state <= SETTLE;
-              timer <= 11'(SETTLE_CYCLES - 1);
+              timer <= 11'(SETTLE_CYCLES - 2);
             end
           end
 
