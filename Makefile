@@ -9,7 +9,7 @@ OSDI    := build/model/pb_vco.osdi
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test cpu pending clean
+.PHONY: all sim unit test cpu pending plots clean
 
 all: $(OSDI)
 
@@ -35,6 +35,10 @@ test: all unit
 cpu:
 	@echo "CPU by bench:"
 	@$(PYTHON) -m pentaband.cpu build/signoff/pentaband/spec
+
+# Phase noise by source of every corner in the last sign-off
+plots:
+	$(PYTHON) -m pentaband.noise build/signoff build/plots
 
 pending:
 	@echo "signoff/pending:"

@@ -71,6 +71,7 @@ def main():
             print(f"  {name:24s} {value:8.3f} ps ({noise.role(name)})")
     print(f"ring flicker {result.ring_flicker_ps:.3f} ps, of which L = 0.15 um signal devices "
           f"{result.signal_flicker_ps:.3f} ps")
+    noise.save(result, folder / f"noise_budget_{where.name}.npz")
     noise.plot(result, folder / f"phase_noise_{where.name}.png",
                f"Pentaband phase noise by source, {where.name} (model estimate)")
     sim.figure("jitter_ps", result.jitter_ps)

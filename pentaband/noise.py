@@ -287,18 +287,26 @@ def sensitivity(where, folder, band, vctrl, hz):
     level = where.vdd / 2
     quiet = waves["v(xquiet.n0)"]
     rises = measure.crossings(t, quiet, level, "rise")
-    settled = rises[(rises > start - 4 * period) & (rises < start)]
-    if len(settled) < 3:
-        raise NoiseError(f"ring in band {band} at {vctrl:.3f} V did not run before the first kick")
-    measured = float(np.mean(np.diff(settled)))
+    running = rises[rises > start]
+    if len(running) < 8:
+        raise NoiseError(f"ring in band {band} at {vctrl:.3f} V did not run through the kicks")
+
+    # The quiet ring is never kicked, so its own period over the kicks sets the phases. Its bias
+    # still creeps by about 1% over the run, which moves a phase by under 0.01 of a cycle.
+    periods = np.diff(running)
+    quarter = len(periods) // 4
+    measured = float(np.mean(periods))
+    drift = abs(np.mean(periods[-quarter:]) / np.mean(periods[:quarter]) - 1)
+    if drift > 0.02:
+        raise NoiseError(f"ring period drifts by {drift * 100:.2f}% over the kicks, so it had not settled")
     if abs(measured * hz - 1) > 0.15:
         raise NoiseError(f"ring runs at {1e-6 / measured:.1f} MHz, not near {hz / 1e6:.1f} MHz")
     kicks = kick_times(period, start)
     moved = shifts(t, waves["v(xkick.n0)"], quiet, level, kicks, measured)
     phases = phases_of(kicks, rises, measured)
 
-    # node lags and voltages over the last quiet cycle before the first kick
-    origin = settled[-2]
+    # node lags and voltages over a late quiet cycle
+    origin = running[-3]
     lags = {}
     for node in RING_NODES:
         own = measure.crossings(t, waves[f"v(xquiet.{node})"], level, "rise")
@@ -733,3 +741,50 @@ def plot(result, path, title="Pentaband phase noise by source"):
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
     return Path(path)
+
+
+def save(result, path):
+    """Spectra and figures of a budget, for plotting after the run."""
+    np.savez(path, frequency=result.frequency, jitter_ps=result.jitter_ps,
+             sources=np.array(list(result.timing)), timing=np.array([result.timing[name] for name in result.timing]),
+             by_source=np.array([result.by_source[name] for name in result.timing]))
+
+
+def load(path):
+    """A budget written by save(), with the figures that the plot needs."""
+    try:
+        data = np.load(path)
+        sources = [str(name) for name in data["sources"]]
+        timing = dict(zip(sources, data["timing"]))
+        by_source = dict(zip(sources, (float(value) for value in data["by_source"])))
+        frequency, jitter = data["frequency"], float(data["jitter_ps"])
+    except (OSError, KeyError, ValueError) as error:
+        raise NoiseError(f"{path}: {error}") from None
+    if set(sources) != set(SOURCES) or any(len(value) != len(frequency) for value in timing.values()):
+        raise NoiseError(f"{path}: sources {sources} or spectra do not match")
+    return Budget(jitter, by_source, frequency, timing, {}, {}, float("nan"), float("nan"), float("nan"),
+                  float("nan"), float("nan"))
+
+
+def plot_runs(folder, out):
+    """Plot every saved budget under folder (the sign-off run) into out, one PNG a corner."""
+    found = sorted(Path(folder).rglob("noise_budget_*.npz"))
+    if not found:
+        raise NoiseError(f"no saved noise budget under {folder}")
+    written = []
+    for path in found:
+        corner = path.stem.removeprefix("noise_budget_")
+        written.append(plot(load(path), Path(out) / f"phase_noise_{corner}.png",
+                            f"Pentaband phase noise by source, {corner} (model estimate)"))
+    return written
+
+
+if __name__ == "__main__":
+    import sys
+
+    try:
+        for written in plot_runs(*(sys.argv[1:3] if len(sys.argv) >= 3 else ("build/signoff", "build/plots"))):
+            print(written)
+    except NoiseError as error:
+        print(f"noise plot: {error}", file=sys.stderr)
+        sys.exit(1)

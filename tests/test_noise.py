@@ -338,3 +338,28 @@ def test_plot_writes_png(tmp_path):
                           800e6, 5e-10, 1e6, 1.0)
     path = noise.plot(result, tmp_path / "pn.png")
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_save_load_plot(tmp_path):
+    timing = {source: np.full_like(GRID, 1e-30 * (index + 1)) for index, source in enumerate(noise.SOURCES)}
+    result = noise.Budget(2.5, {source: 0.1 * (index + 1) for index, source in enumerate(noise.SOURCES)}, GRID,
+                          timing, {}, {}, -100.0, 800e6, 5e-10, 1e6, 1.0)
+    (tmp_path / "run" / "ss").mkdir(parents=True)
+    noise.save(result, tmp_path / "run" / "ss" / "noise_budget_ss.npz")
+    back = noise.load(tmp_path / "run" / "ss" / "noise_budget_ss.npz")
+    assert back.jitter_ps == 2.5
+    assert back.by_source["pfd"] == pytest.approx(0.5)
+    assert np.allclose(back.timing["divider"], timing["divider"])
+    written = noise.plot_runs(tmp_path / "run", tmp_path / "plots")
+    assert [path.name for path in written] == ["phase_noise_ss.png"]
+
+
+def test_plot_runs_without_budget_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.plot_runs(tmp_path, tmp_path / "plots")
+
+
+def test_load_garbled_fails(tmp_path):
+    (tmp_path / "bad.npz").write_bytes(b"not a zip")
+    with pytest.raises(noise.NoiseError):
+        noise.load(tmp_path / "bad.npz")
