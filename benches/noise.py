@@ -76,6 +76,7 @@ def main():
                f"Pentaband phase noise by source, {where.name} (model estimate)")
     sim.figure("jitter_ps", result.jitter_ps)
     sim.figure("ring_jitter_ps", result.by_source["ring"])
+    print(f"CPU of the kicked ring run {result.isf_cpu_s:.1f} s, of the whole budget {result.cpu_s:.1f} s")
     sim.figure("noise_cpu_s", result.cpu_s)
     sim.figure("cpu_s", sim.cpu_seconds())
 

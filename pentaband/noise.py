@@ -4,7 +4,7 @@
 
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -628,7 +628,7 @@ class Budget:
     cpu_s: float
     ring_flicker_ps: float = 0.0
     signal_flicker_ps: float = 0.0
-    notes: list = field(default_factory=list)
+    isf_cpu_s: float = 0.0
 
     def phase_noise_dbc(self, source):
         return dbc(self.timing[source])
@@ -711,7 +711,7 @@ def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, re
                   {name: integrated_ps(grid, value) for name, value in roles.items()},
                   {device: integrated_ps(grid, value) for device, value in by_device.items()},
                   free_dbc, 1 / found.period, width, crossover, sim.cpu_seconds() - begin,
-                  integrated_ps(grid, flicker_timing), integrated_ps(grid, signal_timing))
+                  integrated_ps(grid, flicker_timing), integrated_ps(grid, signal_timing), found.cpu_s)
 
 
 # ----------------------------------------------------------------------
@@ -728,7 +728,7 @@ def plot(result, path, title="Pentaband phase noise by source"):
     for source in SOURCES:
         axes.semilogx(result.frequency, result.phase_noise_dbc(source),
                       label=f"{source} ({result.by_source[source]:.2f} ps)")
-    axes.semilogx(result.frequency, dbc(sum(result.timing.values())), "k", linewidth=2,
+    axes.semilogx(result.frequency, dbc(sum(result.timing.values())), "k--", linewidth=1.5,
                   label=f"total ({result.jitter_ps:.2f} ps)")
     axes.set_xlabel("offset from 800 MHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
