@@ -4,6 +4,7 @@
 
 import math
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,7 +16,6 @@ REFERENCE_HZ = 100e6
 DIVIDE       = 8
 BAND_LOW_HZ  = 10e3
 BAND_HIGH_HZ = 50e6
-BOLTZMANN    = 1.380649e-23
 
 INSTANTS        = 16
 KICKS           = 32
@@ -326,7 +326,7 @@ def sensitivity(where, folder, band, vctrl, hz):
 def noise_run(deck, folder, name, output, source, low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ, points=NOISE_POINTS):
     """One .noise run; returns frequency and every density of the noise1 plot in V/sqrt(Hz).
 
-    The default matrix solver is kept, because KLU breaks .noise.
+    The run asks for the Sparse solver by name, because KLU breaks .noise.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -334,10 +334,9 @@ def noise_run(deck, folder, name, output, source, low=NOISE_LOW_HZ, high=NOISE_H
     raw.unlink(missing_ok=True)
     path = folder / f"{name}.sp"
     path.write_text("\n".join([
-        f"* {name}", deck.strip(), ".control", "set num_threads=1", "set filetype=binary",
+        f"* {name}", deck.strip(), ".options sparse", ".control", "set num_threads=1", "set filetype=binary",
         f"noise {output} {source} dec {points} {low:.6g} {high:.6g} 1",
         "setplot noise1", f"write {raw}", ".endc", ".end", ""]))
-    import subprocess
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
