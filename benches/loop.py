@@ -29,7 +29,7 @@ DETECTOR_S   = 1.5e-9
 RELEASE_S    = 30e-9
 LAST_CYCLES  = 20
 TUNING_POINTS = 5
-PUMP_CODE    = {0: 6, 1: 4, 2: 3, 3: 2, 4: 1}
+PUMP_CODE    = search.PUMP_CODE
 KIT_CELLS    = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
                 "sky130_fd_sc_hd__dfrbp_1"]
 SPINE_LOAD   = "250f"

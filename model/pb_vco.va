@@ -23,11 +23,11 @@ module pb_vco(vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, div4, vdd, vss)
     parameter real ven       = 0.1    from (0:inf);
     parameter real rin       = 1e12   from (0:inf);
     parameter real tfine     = 0.5e-12 from (0:inf);
-    parameter integer land   = 1      from [0:1];
+    parameter integer land   = 1      from [0:2];
     parameter real tdiv      = 300e-12 from [0:inf);
     parameter real steepdiv  = 16     from (0:inf);
 
-    real supply, linear, frequency, running, swing, position;
+    real supply, linear, frequency, running, swing, position, quarter;
 
     analog begin
 
@@ -60,8 +60,15 @@ module pb_vco(vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, div4, vdd, vss)
         // cycle: ngspice rejects a step that ends closer to the edge than the
         // bound allows and regrows it from there.
         position = V(cycles) - floor(V(cycles));
-        if (land)
+        if (land == 1)
             $bound_step(max(tfine, 0.5 * min(position, 1 - position) / frequency));
+
+        // land = 2 lands the points on div4's edges instead, for a divider that
+        // takes div4 and so needs only a quarter of the points.
+        quarter = 2 * (V(cycles) - tdiv * frequency) / 4;
+        quarter = quarter - floor(quarter);
+        if (land == 2)
+            $bound_step(max(tfine, 0.5 * min(quarter, 1 - quarter) * 2 / frequency));
 
         // ----------------------------------------------------------------
         // Phase outputs

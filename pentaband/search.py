@@ -8,6 +8,9 @@ BANDS = 5
 COUNT_CYCLES = 32
 DIVIDE = 8
 
+# Pump code of each band, 2 uA x (icp + 1)
+PUMP_CODE = {0: 4, 1: 4, 2: 2, 3: 2, 4: 1}
+
 
 def preset(code):
     """band = 4 - ones(VC); code is VC[3:0] as an integer or a string of four bits."""

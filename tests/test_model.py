@@ -1,0 +1,219 @@
+# ----------------------------------------------------------------------
+# test_model.py   Known answers for the linear loop and the model bench
+# ----------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model as bench  # noqa: E402
+from pentaband import model as linear  # noqa: E402
+from pentaband.measure import MeasureError  # noqa: E402
+
+FIRST_CUT = linear.Filter(27e3, 24.2e-12, 1.6e-12)
+HALF_PERIOD = 5e-9
+
+
+# ----------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------
+
+def test_filter_zero_and_pole():
+    assert FIRST_CUT.zero_hz() == pytest.approx(243.6e3, rel=1e-3)
+    assert FIRST_CUT.pole_hz() == pytest.approx(3.93e6, rel=1e-2)
+
+
+def test_filter_fit_recovers_its_values():
+    frequency = np.geomspace(1e4, 1e8, 25)
+    impedance = FIRST_CUT.impedance(2j * np.pi * frequency)
+    fitted = linear.fit_filter(frequency, impedance)
+    assert fitted.r == pytest.approx(27e3, rel=1e-6)
+    assert fitted.c1 == pytest.approx(24.2e-12, rel=1e-6)
+    assert fitted.c2 == pytest.approx(1.6e-12, rel=1e-6)
+
+
+def test_filter_fit_tells_c1_from_c2():
+    swapped = linear.Filter(27e3, 1.6e-12, 24.2e-12)
+    frequency = np.geomspace(1e4, 1e8, 25)
+    fitted = linear.fit_filter(frequency, swapped.impedance(2j * np.pi * frequency))
+    assert fitted.c1 == pytest.approx(1.6e-12, rel=1e-6)
+
+
+def test_filter_fit_rejects_garbled_input():
+    with pytest.raises(linear.ModelError):
+        linear.fit_filter([1e4, 1e5], [1 + 1j, 2 + 2j])
+    with pytest.raises(linear.ModelError):
+        linear.fit_filter([1e4, 1e5, 1e6], [1j, np.nan, 1j])
+    with pytest.raises(linear.ModelError):
+        linear.fit_filter(np.geomspace(1e4, 1e8, 9), -FIRST_CUT.impedance(2j * np.pi * np.geomspace(1e4, 1e8, 9)))
+
+
+# ----------------------------------------------------------------------
+# Loop, the first loop's review figures
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("kv, current, bandwidth, margin", [
+    (467e6, 6e-6, 2.26, 58),
+    (277e6, 4e-6, 0.91, 58),
+    (482e6, 8e-6, 3.06, 55),
+])
+def test_loop_matches_the_review(kv, current, bandwidth, margin):
+    loop = linear.Loop(current, kv, FIRST_CUT, HALF_PERIOD)
+    assert loop.bandwidth_hz() / 1e6 == pytest.approx(bandwidth, abs=0.01)
+    assert loop.phase_margin_deg() == pytest.approx(margin, abs=0.6)
+
+
+def test_crossover_has_unity_gain_and_scales_with_current():
+    loop = linear.Loop(6e-6, 467e6, FIRST_CUT, HALF_PERIOD)
+    assert abs(loop.open_loop(loop.crossover_hz())) == pytest.approx(1, rel=1e-6)
+    doubled = linear.Loop(12e-6, 467e6, FIRST_CUT, HALF_PERIOD)
+    assert 1.5 < doubled.crossover_hz() / loop.crossover_hz() < 2.1
+
+
+def test_delay_costs_margin_by_omega_t():
+    plain = linear.Loop(6e-6, 467e6, FIRST_CUT, 0.0)
+    late = linear.Loop(6e-6, 467e6, FIRST_CUT, HALF_PERIOD)
+    cost = 360 * plain.crossover_hz() * HALF_PERIOD
+    assert plain.phase_margin_deg() - late.phase_margin_deg() == pytest.approx(cost, rel=0.02)
+
+
+def test_bandwidth_is_above_crossover():
+    loop = linear.Loop(6e-6, 467e6, FIRST_CUT, HALF_PERIOD)
+    assert 1.4 < loop.bandwidth_hz() / loop.crossover_hz() < 2.0
+    assert abs(loop.closed_loop(loop.bandwidth_hz())) == pytest.approx(1 / math.sqrt(2), rel=1e-4)
+
+
+def test_loop_rejects_bad_values():
+    with pytest.raises(linear.ModelError):
+        linear.Loop(-6e-6, 467e6, FIRST_CUT, HALF_PERIOD)
+    with pytest.raises(linear.ModelError):
+        linear.Filter(0, 1e-12, 1e-12)
+
+
+# ----------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------
+
+def test_step_response_settles_and_undershoots():
+    loop = linear.Loop(6e-6, 467e6, FIRST_CUT, HALF_PERIOD)
+    edges, errors = linear.step_response(loop, 100e6, 0.05, 1e-9, 6e-6)
+    assert errors[0] == pytest.approx(1e-9)
+    peak, when, settled = linear.settling(edges, errors)
+
+    # 50 mV fast at 467 MHz/V takes FB early, so the peak is negative and comes well inside a microsecond
+    assert peak < -1e-9
+    assert 0.05e-6 < when < 1e-6
+    assert when < settled < 5e-6
+
+
+def test_step_response_follows_sign_of_offset():
+    loop = linear.Loop(6e-6, 467e6, FIRST_CUT, HALF_PERIOD)
+    _, fast = linear.step_response(loop, 100e6, 0.05, 0.0, 3e-6)
+    _, slow = linear.step_response(loop, 100e6, -0.05, 0.0, 3e-6)
+    assert np.min(fast) < 0 < np.max(slow)
+    assert np.allclose(fast, -slow, atol=1e-15)
+
+
+def test_settling_needs_a_settled_end():
+    with pytest.raises(linear.ModelError):
+        linear.settling([0, 1, 2, 3], [1.0, 0.5, 0.3, 0.2])
+
+
+def test_agreement_is_worst_relative_difference_in_both_orders():
+    assert linear.agreement_pct((1.0, 2.0, 4.0), (1.1, 2.0, 4.0)) == pytest.approx(10)
+    assert linear.agreement_pct((1.0, 2.0, 4.0), (1.0, 2.0, 3.0)) == pytest.approx(25)
+    assert linear.agreement_pct((1.0, 2.0, 3.0), (1.0, 2.0, 4.0)) == pytest.approx(100 / 3)
+
+
+# ----------------------------------------------------------------------
+# Bench helpers
+# ----------------------------------------------------------------------
+
+def test_lock_spans_split_at_midpoints():
+    spans = bench.lock_spans([330e6, 430e6, 565e6, 740e6, 965e6])
+    assert set(spans) == {1, 2, 3}
+    assert spans[1] == pytest.approx((400e6, 497.5e6))
+    assert spans[2] == pytest.approx((497.5e6, 652.5e6))
+    assert spans[3] == pytest.approx((652.5e6, 800e6))
+
+
+def test_lock_spans_give_end_bands_the_rest():
+    spans = bench.lock_spans([450e6, 600e6, 790e6, 1030e6, 1350e6])
+    assert spans[0] == pytest.approx((400e6, 525e6))
+    spans = bench.lock_spans([240e6, 310e6, 410e6, 530e6, 690e6])
+    assert spans[4] == pytest.approx((610e6, 800e6))
+
+
+def test_lock_spans_reject_garbled_centres():
+    with pytest.raises(MeasureError):
+        bench.lock_spans([330e6, 430e6, 565e6, 740e6])
+    with pytest.raises(MeasureError):
+        bench.lock_spans([330e6, 565e6, 430e6, 740e6, 965e6])
+
+
+def test_tuning_gives_local_slope_of_a_parabola():
+    levels = np.array([0.4, 0.7, 1.0, 1.3])
+    curve = bench.Tuning(levels, 500e6 + 400e6 * (levels - 0.4) - 100e6 * (levels - 0.4) ** 2)
+    assert curve.gain(0.4) == pytest.approx(400e6, rel=1e-6)
+    assert curve.gain(1.0) == pytest.approx(280e6, rel=1e-6)
+    assert curve.voltage(curve.frequency(0.85)) == pytest.approx(0.85, abs=1e-6)
+
+
+def test_tuning_rejects_falling_curve_and_far_target():
+    with pytest.raises(MeasureError):
+        bench.Tuning([0.4, 0.7, 1.0], [600e6, 500e6, 700e6])
+    curve = bench.Tuning([0.4, 0.7, 1.0], [500e6, 600e6, 700e6])
+    with pytest.raises(MeasureError):
+        curve.voltage(800e6)
+
+
+def test_lock_edge_counts_consecutive_cycles():
+    references = np.arange(100) * 10e-9
+    errors = np.zeros(100)
+    errors[10] = 1.5e-9
+    assert bench.lock_edge(references, errors) == pytest.approx(references[74])
+    errors[40] = np.nan
+    assert bench.lock_edge(references, errors) is None
+    errors[40] = -1.2e-9
+    assert bench.lock_edge(references, errors) is None
+
+
+def test_error_track_signs_late_feedback_positive():
+    t = np.arange(0, 100e-9, 10e-12)
+    reference = np.where((t % 10e-9) < 5e-9, 1.8, 0.0)
+    feedback = np.where(((t - 0.3e-9) % 10e-9) < 5e-9, 1.8, 0.0)
+    feedback[t < 0.3e-9] = 0.0
+    edges, errors = bench.error_track(t, reference, feedback, 1.8, 5e-9, 10e-9)
+    assert len(edges) == 9
+    assert np.allclose(errors, 0.3e-9, atol=15e-12)
+    _, early = bench.error_track(t, feedback, reference, 1.8, 5e-9, 10e-9)
+    assert np.allclose(early, -0.3e-9, atol=15e-12)
+
+
+def test_delays_from_edges():
+    t = np.arange(0, 40e-9, 5e-12)
+    square = lambda start, period: np.where((t >= start) & (((t - start) % period) < period / 2), 1.8, 0.0)
+    data = {"time": t, "v(clk)": square(1e-9, 1.25e-9), "v(fb)": square(1e-9 + 8 * 1.25e-9 - 10e-9 + 0.6e-9, 10e-9),
+            "v(ref)": square(3e-9, 10e-9), "v(up)": square(3.4e-9, 10e-9), "v(dn)": square(1.6e-9 + 0.5e-9, 10e-9)}
+    divider, pfd = bench.delays_from(data, 1.8)
+    assert divider == pytest.approx(0.6e-9, abs=10e-12)
+    assert pfd == pytest.approx(0.45e-9, abs=10e-12)
+
+
+def test_delays_from_rejects_missing_edges():
+    t = np.arange(0, 40e-9, 5e-12)
+    flat = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        bench.delays_from({"time": t, "v(clk)": flat, "v(fb)": flat, "v(ref)": flat, "v(up)": flat,
+                           "v(dn)": flat}, 1.8)
+
+
+def test_staircase_holds_each_level():
+    text, stop = bench.staircase([0.4, 0.8], [10e-9, 5e-9])
+    assert stop == pytest.approx(15.2e-9)
+    assert text.startswith("PWL(0 0.4 1e-08 0.4 1.01e-08 0.8")
