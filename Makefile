@@ -6,17 +6,33 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI    := build/model/pb_vco.osdi
+COSIM   := build/cosim/pentaband_cosim.so
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test cpu pending clean
+.PHONY: all sim unit test cpu pending clean cosim plots
 
-all: $(OSDI)
+all: $(OSDI) $(COSIM)
 
 # Behavioural oscillator
 $(OSDI): model/pb_vco.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# Logic for d_cosim, built by Verilator through vlnggen
+cosim: $(COSIM)
+
+$(COSIM): $(wildcard rtl/*.sv)
+	rm -rf build/cosim && mkdir -p build/cosim
+	for name in pkg sync reset gray search ctrl regs logic cosim; do \
+	  echo "\`include \"pentaband_$$name.sv\""; done > build/cosim/pentaband_cosim.v
+	cd build/cosim && ngspice vlnggen -- -Wno-fatal --default-language 1800-2017 -I../../rtl \
+	  --top-module pentaband_cosim pentaband_cosim.v > vlnggen.log 2>&1
+	test -f $@
+
+# Figures of the model bench from the last sign-off
+plots:
+	$(PYTHON) -m pentaband.plots build/signoff/pentaband/spec/model doc
 
 # Closed transistor loop at the typical corner
 sim: all

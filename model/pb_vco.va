@@ -63,12 +63,13 @@ module pb_vco(vctrl, en, ph0, ph1, ph2, ph3, ph4, ph5, ph6, ph7, div4, vdd, vss)
         if (land == 1)
             $bound_step(max(tfine, 0.5 * min(position, 1 - position) / frequency));
 
-        // land = 2 lands the points on div4's edges instead, for a divider that
-        // takes div4 and so needs only a quarter of the points.
-        quarter = 2 * (V(cycles) - tdiv * frequency) / 4;
+        // land = 2 lands one point on each rising edge of div4 instead, for a
+        // divider that takes div4. The bound is the whole time to the edge, so
+        // a step lands on it and the next one within tfine past it.
+        quarter = (V(cycles) - tdiv * frequency) / 4;
         quarter = quarter - floor(quarter);
         if (land == 2)
-            $bound_step(max(tfine, 0.5 * min(quarter, 1 - quarter) * 2 / frequency));
+            $bound_step(max(tfine, (1 - quarter) * 4 / frequency));
 
         // ----------------------------------------------------------------
         // Phase outputs

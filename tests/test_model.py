@@ -172,17 +172,6 @@ def test_tuning_rejects_falling_curve_and_far_target():
         curve.voltage(800e6)
 
 
-def test_lock_edge_counts_consecutive_cycles():
-    references = np.arange(100) * 10e-9
-    errors = np.zeros(100)
-    errors[10] = 1.5e-9
-    assert bench.lock_edge(references, errors) == pytest.approx(references[74])
-    errors[40] = np.nan
-    assert bench.lock_edge(references, errors) is None
-    errors[40] = -1.2e-9
-    assert bench.lock_edge(references, errors) is None
-
-
 def test_error_track_signs_late_feedback_positive():
     t = np.arange(0, 100e-9, 10e-12)
     reference = np.where((t % 10e-9) < 5e-9, 1.8, 0.0)

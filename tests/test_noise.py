@@ -1,0 +1,365 @@
+# ----------------------------------------------------------------------
+# test_noise.py   Tests of the noise budget's shaping and sums
+# ----------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pentaband import noise, sim
+
+LOW, HIGH = noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ
+GRID = np.geomspace(LOW, HIGH, 4000)
+CORNER = 1e6
+
+
+def first_order(frequency=GRID, corner=CORNER):
+    """Open-loop gain of a first-order loop crossing over at corner."""
+    return corner / (1j * np.asarray(frequency))
+
+
+def band_atan(corner=CORNER):
+    return math.atan(HIGH / corner) - math.atan(LOW / corner)
+
+
+# ----------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------
+
+def test_flat_spectrum_integrates_to_width():
+    spectrum = np.full_like(GRID, 1e-30)
+    expected = math.sqrt(1e-30 * (HIGH - LOW)) * 1e12
+    assert noise.integrated_ps(GRID, spectrum) == pytest.approx(expected, rel=1e-3)
+
+
+def test_four_times_the_density_doubles_the_jitter():
+    spectrum = np.full_like(GRID, 1e-30)
+    assert noise.integrated_ps(GRID, 4 * spectrum) == pytest.approx(2 * noise.integrated_ps(GRID, spectrum))
+
+
+def test_spectrum_short_of_the_band_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_ps(np.geomspace(1e5, HIGH, 100), np.ones(100))
+
+
+@pytest.mark.parametrize("bad", [-1.0, np.nan])
+def test_garbled_spectrum_fails(bad):
+    spectrum = np.full_like(GRID, 1e-30)
+    spectrum[10] = bad
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_ps(GRID, spectrum)
+
+
+def test_mismatched_spectrum_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.integrated_ps(GRID, np.ones(10))
+
+
+# ----------------------------------------------------------------------
+# Loop shaping, known answers of a first-order loop
+# ----------------------------------------------------------------------
+
+def test_white_oscillator_through_high_pass():
+    rate = 1e-15
+    shaped = noise.shaped(GRID, first_order(), oscillator_rate=np.full_like(GRID, rate))
+    expected = math.sqrt(rate / (4 * math.pi ** 2 * CORNER) * band_atan()) * 1e12
+    assert noise.integrated_ps(GRID, shaped) == pytest.approx(expected, rel=2e-3)
+
+
+def test_white_reference_through_low_pass():
+    density = 1e-30
+    shaped = noise.shaped(GRID, first_order(), reference_s2=np.full_like(GRID, density))
+    expected = math.sqrt(density * CORNER * band_atan()) * 1e12
+    assert noise.integrated_ps(GRID, shaped) == pytest.approx(expected, rel=2e-3)
+
+
+def test_pump_noise_is_reference_noise_over_pump_gain():
+    current, reference = 4e-6, 100e6
+    pump = 1e-24
+    shaped = noise.shaped(GRID, first_order(), pump_a2=np.full_like(GRID, pump), current=current,
+                          reference_hz=reference)
+    same = noise.shaped(GRID, first_order(), reference_s2=np.full_like(GRID, pump / (current * reference) ** 2))
+    assert np.allclose(shaped, same)
+    doubled = noise.shaped(GRID, first_order(), pump_a2=np.full_like(GRID, pump), current=2 * current,
+                           reference_hz=reference)
+    assert noise.integrated_ps(GRID, shaped) == pytest.approx(2 * noise.integrated_ps(GRID, doubled))
+
+
+def test_control_noise_open_loop():
+    kv, output = 300e6, 800e6
+    density = 1e-15
+    shaped = noise.shaped(GRID, np.zeros_like(GRID, dtype=complex), control_v2=np.full_like(GRID, density),
+                          kv=kv, output_hz=output)
+    expected = math.sqrt(density * (kv / (2 * math.pi * output)) ** 2 * (1 / LOW - 1 / HIGH)) * 1e12
+    assert noise.integrated_ps(GRID, shaped) == pytest.approx(expected, rel=2e-3)
+
+
+def test_oscillator_and_reference_are_not_swapped():
+    slow = noise.shaped(GRID, first_order(corner=1e5), oscillator_rate=np.full_like(GRID, 1e-15))
+    fast = noise.shaped(GRID, first_order(corner=1e7), oscillator_rate=np.full_like(GRID, 1e-15))
+    assert noise.integrated_ps(GRID, fast) < noise.integrated_ps(GRID, slow)
+    slow = noise.shaped(GRID, first_order(corner=1e5), reference_s2=np.full_like(GRID, 1e-30))
+    fast = noise.shaped(GRID, first_order(corner=1e7), reference_s2=np.full_like(GRID, 1e-30))
+    assert noise.integrated_ps(GRID, fast) > noise.integrated_ps(GRID, slow)
+
+
+def test_pump_noise_needs_current():
+    with pytest.raises(noise.NoiseError):
+        noise.shaped(GRID, first_order(), pump_a2=np.ones_like(GRID))
+
+
+# ----------------------------------------------------------------------
+# Open loop
+# ----------------------------------------------------------------------
+
+def test_open_loop_by_hand():
+    current, r, c1, c2, kv = 6e-6, 27e3, 24.2e-12, 1.6e-12, 466e6
+    f = 1e6
+    s = 2j * math.pi * f
+    z = 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+    expected = current * z * kv / (8 * s) * np.exp(-s * 5e-9)
+    assert noise.open_loop(f, current, r, c1, c2, kv) == pytest.approx(expected)
+    assert abs(noise.open_loop(f, 2 * current, r, c1, c2, kv)) == pytest.approx(2 * abs(expected))
+
+
+def test_open_loop_delay_lags():
+    args = (6e-6, 27e3, 24.2e-12, 1.6e-12, 466e6)
+    late = noise.open_loop(1e6, *args, delay=10e-9)
+    early = noise.open_loop(1e6, *args, delay=0.0)
+    assert np.angle(late / early) == pytest.approx(-2 * math.pi * 1e6 * 10e-9)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-6, np.nan])
+def test_open_loop_bad_current(bad):
+    with pytest.raises(noise.NoiseError):
+        noise.open_loop(1e6, bad, 27e3, 24e-12, 1.6e-12, 466e6)
+
+
+# ----------------------------------------------------------------------
+# Cyclostationary sums
+# ----------------------------------------------------------------------
+
+def test_ring_rate_white_adds_in_power_flicker_in_amplitude():
+    one = np.array([1.0])
+    table = {("a", 0): (3 * one, 0 * one), ("a", 1): (5 * one, 4 * one),
+             ("b", 0): (2 * one, 2 * one), ("b", 1): (0 * one, 0 * one)}
+    rate, white, flicker = noise.ring_rate(table, 2)
+    assert white["a"][0] == pytest.approx((9 + 9) / 2)
+    assert flicker["a"][0] == pytest.approx(((0 + 4) / 2) ** 2)
+    assert white["b"][0] == pytest.approx(0)
+    assert flicker["b"][0] == pytest.approx(((2 + 0) / 2) ** 2)
+    assert rate[0] == pytest.approx(9 + 4 + 0 + 1)
+
+
+def test_ring_rate_missing_instant_fails():
+    one = np.array([1.0])
+    with pytest.raises(noise.NoiseError):
+        noise.ring_rate({("a", 0): (one, one), ("b", 1): (one, one)}, 2)
+    with pytest.raises(noise.NoiseError):
+        noise.ring_rate({("a", 0): (one, one)}, 2)
+
+
+def test_ring_rate_flicker_above_total_fails():
+    one = np.array([1.0])
+    with pytest.raises(noise.NoiseError):
+        noise.ring_rate({("a", 0): (one, 2 * one)}, 1)
+
+
+def test_roles():
+    assert noise.role("xms2p") == "starving"
+    assert noise.role("xma0n") == "main"
+    assert noise.role("xmk3p") == "latch"
+    assert noise.role("xmsw1n2") == "band"
+    assert noise.role("xmfd") == "v-to-i"
+    assert noise.role("bias.xbias.xmn1") == "bias"
+
+
+# ----------------------------------------------------------------------
+# Sensitivity from kicks
+# ----------------------------------------------------------------------
+
+def kicked_waves(period, kicks, moves, stop):
+    """Sine of n0, quiet and kicked, the kicked one delayed by the sum of the moves so far."""
+    t = np.linspace(0, stop, 400000)
+    delay = np.zeros_like(t)
+    for when, move in zip(kicks, moves):
+        delay += np.where(t > when, move, 0.0)
+    quiet = 0.9 + 0.9 * np.sin(2 * np.pi * t / period)
+    kicked = 0.9 + 0.9 * np.sin(2 * np.pi * (t - delay) / period)
+    return t, kicked, quiet
+
+
+def test_shifts_known_moves():
+    period = 1.25e-9
+    kicks = noise.kick_times(period, 10e-9, kicks=6)
+    moves = np.array([2e-12, -1e-12, 0.5e-12, 0.0, 3e-12, -2e-12])
+    t, kicked, quiet = kicked_waves(period, kicks, moves, kicks[-1] + 4 * period)
+    found = noise.shifts(t, kicked, quiet, 0.9, kicks, period)
+    assert np.allclose(found, moves, atol=2e-14)
+
+
+def test_shifts_sign():
+    period = 1.25e-9
+    kicks = noise.kick_times(period, 10e-9, kicks=2)
+    t, kicked, quiet = kicked_waves(period, kicks, [1e-12, 1e-12], kicks[-1] + 4 * period)
+    assert np.all(noise.shifts(t, kicked, quiet, 0.9, kicks, period) > 0)
+    t, kicked, quiet = kicked_waves(period, kicks, [-1e-12, -1e-12], kicks[-1] + 4 * period)
+    assert np.all(noise.shifts(t, kicked, quiet, 0.9, kicks, period) < 0)
+
+
+def test_shifts_lost_ring_fails():
+    period = 1.25e-9
+    kicks = noise.kick_times(period, 10e-9, kicks=2)
+    t, kicked, quiet = kicked_waves(period, kicks, [0, 0], kicks[-1] + 4 * period)
+    with pytest.raises(noise.NoiseError):
+        noise.shifts(t, np.zeros_like(kicked), quiet, 0.9, kicks, period)
+
+
+def test_kicks_cover_the_cycle():
+    period = 1e-9
+    kicks = noise.kick_times(period, 0.0)
+    phases = noise.phases_of(kicks, np.arange(0, 200) * period, period)
+    assert np.allclose(np.sort(phases), (np.arange(noise.KICKS) + 0.5) / noise.KICKS)
+
+
+def test_periodic_wraps():
+    points = np.array([0.25, 0.75])
+    values = np.array([1.0, 3.0])
+    assert noise.periodic(0.5, points, values) == pytest.approx(2.0)
+    assert noise.periodic(0.0, points, values) == pytest.approx(2.0)
+    assert noise.periodic(1.25, points, values) == pytest.approx(1.0)
+
+
+# ----------------------------------------------------------------------
+# Noise plots
+# ----------------------------------------------------------------------
+
+def write_raw(path, names, table):
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(table, "<f8").tobytes())
+
+
+def test_read_raw_round_trip(tmp_path):
+    names = ["frequency", "onoise_spectrum", "onoise.m.xr.xma0n.msky130_fd_pr__nfet_01v8"]
+    table = [[1e3, 2.0, 1.5], [1e4, 1.0, 0.5]]
+    write_raw(tmp_path / "a.raw", names, table)
+    data = noise.read_raw(tmp_path / "a.raw")
+    assert list(data) == names
+    assert data["onoise_spectrum"][1] == 1.0
+
+
+def test_read_raw_garbled(tmp_path):
+    names = ["frequency", "onoise_spectrum"]
+    write_raw(tmp_path / "a.raw", names, [[1e3, 2.0], [1e4, 1.0]])
+    data = (tmp_path / "a.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-4])
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 1\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "text.raw")
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(tmp_path / "missing.raw")
+
+
+def test_devices_both_spellings():
+    one = np.array([1.0])
+    vectors = {"frequency": one, "onoise_spectrum": one, "inoise_spectrum": one,
+               "onoise.m.xr.xma0n.msky130_fd_pr__nfet_01v8": 3 * one,
+               "onoise.m.xr.xma0n.msky130_fd_pr__nfet_01v8.1overf": 2 * one,
+               "onoise.m.xr.xma0n.msky130_fd_pr__nfet_01v8.id": one,
+               "onoise_r.xr.xrvn.rbody": 4 * one, "onoise_r.xr.xrvn.rbody_1overf": one,
+               "onoise_r.xr.xrvn.rbody_thermal": one}
+    found = noise.devices(vectors)
+    assert set(found) == {"m.xr.xma0n.msky130_fd_pr__nfet_01v8", "r.xr.xrvn.rbody"}
+    assert found["m.xr.xma0n.msky130_fd_pr__nfet_01v8"][1][0] == 2
+    assert found["r.xr.xrvn.rbody"][0][0] == 4
+    assert noise.instance("m.xr.xma0n.msky130_fd_pr__nfet_01v8") == ["xr", "xma0n"]
+
+
+def test_devices_missing_fails():
+    one = np.array([1.0])
+    with pytest.raises(noise.NoiseError):
+        noise.devices({"frequency": one, "onoise_spectrum": one})
+    with pytest.raises(noise.NoiseError):
+        noise.devices({"onoise.m.xa.m1.1overf": one})
+
+
+def test_edge_timing_white_and_flicker():
+    frequency = np.array([1e3, 1e9, 2e9])
+    gain, slope = 10.0, 1e10
+    vectors = {"frequency": frequency, "onoise_spectrum": np.full(3, gain), "inoise_spectrum": np.ones(3),
+               "onoise.m.x.m1": np.array([2e-6, 1e-6, 0.0]), "onoise.m.x.m1.1overf": np.array([1e-6, 0.0, 0.0])}
+    _, slow, white = noise.edge_timing(vectors, 2, slope, reference_hz=1e8)
+    assert slow[0] == pytest.approx(2 * 1e-12 / (gain * slope) ** 2)
+    variance = (3e-12 + 1e-12) / 2 * (1e9 - 1e3) + (1e-12 + 0) / 2 * 1e9
+    assert white[0] == pytest.approx(2 * 2 * variance / (gain * slope) ** 2 / 1e8)
+
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("current, code", [(2e-6, 0), (4e-6, 1), (16e-6, 7)])
+def test_pump_code(current, code):
+    assert noise.pump_code(current) == code
+
+
+@pytest.mark.parametrize("current", [5e-6, 18e-6, 0.0, -2e-6])
+def test_pump_code_rejects(current):
+    with pytest.raises(noise.NoiseError):
+        noise.pump_code(current)
+
+
+def nokit(tmp_path):
+    return sim.Corner("tt", "nokit", 1.8, 27.0, "", tmp_path / "missing.spice", tmp_path / "missing.spice")
+
+
+@pytest.mark.parametrize("change", [{"band": 5}, {"vctrl": 1.9}, {"current": 5e-6}, {"kv": 0.0}, {"r": np.nan}])
+def test_budget_rejects_inputs(tmp_path, change):
+    values = {"band": 3, "vctrl": 0.84, "current": 6e-6, "r": 27e3, "c1": 24.2e-12, "c2": 1.6e-12, "kv": 466e6}
+    values.update(change)
+    with pytest.raises(noise.NoiseError):
+        noise.budget(nokit(tmp_path), tmp_path, **values)
+
+
+def test_budget_without_kit_fails(tmp_path):
+    with pytest.raises((sim.SimError, noise.NoiseError)):
+        noise.budget(nokit(tmp_path), tmp_path, 3, 0.84, 6e-6, 27e3, 24.2e-12, 1.6e-12, 466e6)
+
+
+def test_plot_writes_png(tmp_path):
+    timing = {source: np.full_like(GRID, 1e-30 * (index + 1)) for index, source in enumerate(noise.SOURCES)}
+    result = noise.Budget(1.0, {source: 0.1 for source in noise.SOURCES}, GRID, timing, {}, {}, -100.0,
+                          800e6, 5e-10, 1e6, 1.0)
+    path = noise.plot(result, tmp_path / "pn.png")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_save_load_plot(tmp_path):
+    timing = {source: np.full_like(GRID, 1e-30 * (index + 1)) for index, source in enumerate(noise.SOURCES)}
+    result = noise.Budget(2.5, {source: 0.1 * (index + 1) for index, source in enumerate(noise.SOURCES)}, GRID,
+                          timing, {}, {}, -100.0, 800e6, 5e-10, 1e6, 1.0)
+    (tmp_path / "run" / "ss").mkdir(parents=True)
+    noise.save(result, tmp_path / "run" / "ss" / "noise_budget_ss.npz")
+    back = noise.load(tmp_path / "run" / "ss" / "noise_budget_ss.npz")
+    assert back.jitter_ps == 2.5
+    assert back.by_source["pfd"] == pytest.approx(0.5)
+    assert np.allclose(back.timing["divider"], timing["divider"])
+    written = noise.plot_runs(tmp_path / "run", tmp_path / "plots")
+    assert [path.name for path in written] == ["phase_noise_ss.png"]
+
+
+def test_plot_runs_without_budget_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.plot_runs(tmp_path, tmp_path / "plots")
+
+
+def test_load_garbled_fails(tmp_path):
+    (tmp_path / "bad.npz").write_bytes(b"not a zip")
+    with pytest.raises(noise.NoiseError):
+        noise.load(tmp_path / "bad.npz")
