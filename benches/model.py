@@ -16,16 +16,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pentaband import measure, noise, ring, search, sim  # noqa: E402
 from pentaband import model as linear  # noqa: E402
 
-REFERENCES_HZ = (50e6, 100e6)
-LOCK_LOW_HZ   = 400e6
-LOCK_HIGH_HZ  = 800e6
-VMID_SHARE    = 0.47
-WINDOW_LOW    = 0.40
-WINDOW_TOP    = 0.45
-CODES         = range(8)
-PUMP_LEVELS   = 3
-FILTER_POINTS = 31
-EDGE          = 50e-12
+REFERENCES_HZ    = (50e6, 100e6)
+LOCK_LOW_HZ      = 400e6
+LOCK_HIGH_HZ     = 800e6
+VMID_SHARE       = 0.47
+WINDOW_LOW       = 0.40
+WINDOW_TOP       = 0.45
+CODES            = range(8)
+PUMP_LEVELS      = 3
+EDGE             = 50e-12
+MARGIN_FLOOR_DEG = 53
 
 # Tuning staircase, in ring periods at each level
 TUNING_LEVELS = 4
@@ -36,29 +36,29 @@ LEVEL_MEASURE = 3
 GUESS_SPREAD  = 1.25
 
 # Sequence of the architecture, in reference cycles
-BIAS_CYCLES     = 32
-DETECTOR_CYCLES = 16
-PRESET_CYCLES   = 8
-SEARCH_CYCLES   = 4 * 40
-CLOSE_CYCLES    = 4
-LOCK_COUNT      = 64
-TIMEOUT_CYCLES  = 1200
-LOCK_WINDOW_S   = 1.0e-9
-REFLOST_S       = 22e-9
-STOP_S          = 2e-6
-LEAD_CYCLES     = 20
-PFD_OVERLAP_S   = 150e-12
+BIAS_CYCLES           = 32
+DETECTOR_CYCLES       = 16
+PRESET_CYCLES         = 8
+SEARCH_CYCLES         = 4 * 40
+CLOSE_CYCLES          = 4
+TIMEOUT_CYCLES        = 1200
+LOCK_WINDOW_S         = 1.0e-9
+REFLOST_S             = 22e-9
+STOP_S                = 2e-6
+LEAD_CYCLES           = 20
+PFD_OVERLAP_S         = 150e-12
 DETECTOR_THRESHOLDS_S = (9.3e-9, 12.2e-9, 15.9e-9, 20.8e-9)
+R12_SHARE             = 0.05
 
-# Step check, the start that the transistor loop also takes
-STEP_OFFSET_V = 0.050
-STEP_ERROR_S  = 1e-9
-STEP_REFERENCE_HZ = 100e6
-STEP_RUN_S    = 4e-6
-R12_SHARE     = 0.05
-MARGIN_FLOOR_DEG = 53
+# Behavioural oscillator, driven through a line per band
 OSCILLATOR_BASE_HZ = 600e6
 OSCILLATOR_GAIN    = 1e9
+
+# Step check, the start that the transistor loop also takes
+STEP_OFFSET_V     = 0.050
+STEP_ERROR_S      = 1e-9
+STEP_REFERENCE_HZ = 100e6
+STEP_RUN_S        = 4e-6
 
 OSDI = sim.ROOT / "build" / "model" / "pb_vco.osdi"
 COSIM = sim.ROOT / "build" / "cosim" / "pentaband_cosim.so"

@@ -59,13 +59,12 @@ def lock(found, path, corner="tt"):
     if not runs:
         raise KeyError(f"the {record['corner']} record holds no behavioural runs")
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for name in sorted(runs):
-        if name.startswith("lock"):
-            run = runs[name]
-            axes.plot([t * 1e6 for t in run["time"]], run["v(vctrl)"], label=f"{name[4:]} MHz")
-    axes.set_xlabel("time from EN (us)")
+    for name, run in sorted(runs.items()):
+        axes.plot([t * 1e6 for t in run["time"]], run["v(vctrl)"], linewidth=0.8, label=name)
+    axes.set_xlabel("time (us)")
     axes.set_ylabel("vctrl (V)")
-    axes.set_title(f"Behavioural loop from EN to LOCK, {record['corner']}", fontsize=9)
+    axes.set_title(f"Behavioural loop with the logic, EN to LOCK, 2 us stop, relock, {record['corner']}",
+                   fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)

@@ -206,3 +206,58 @@ def test_staircase_holds_each_level():
     text, stop = bench.staircase([0.4, 0.8], [10e-9, 5e-9])
     assert stop == pytest.approx(15.2e-9)
     assert text.startswith("PWL(0 0.4 1e-08 0.4 1.01e-08 0.8")
+
+
+def test_band_lines_pass_through_vmid_and_lock_point():
+    levels = np.array([0.4, 0.7, 1.0, 1.3])
+    curves = {band: bench.Tuning(levels, (300e6 + 150e6 * band) * (1 + 0.5 * (levels - 0.4)))
+              for band in range(5)}
+    lines, lock = bench.band_lines(curves, 0.85, 3, 800e6)
+    centre, slope = lines[3]
+    assert centre == pytest.approx(curves[3].frequency(0.85), rel=1e-9)
+    assert centre + slope * (lock - 0.85) == pytest.approx(800e6, rel=1e-9)
+    assert lines[1] == pytest.approx((curves[1].frequency(0.85), curves[1].gain(0.85)))
+
+
+def test_band_lines_scale_moves_the_lock_point_up():
+    levels = np.array([0.4, 0.7, 1.0, 1.3])
+    curves = {band: bench.Tuning(levels, (300e6 + 150e6 * band) * (1 + 0.5 * (levels - 0.4)))
+              for band in range(5)}
+    _, plain = bench.band_lines(curves, 0.85, 3, 800e6)
+    _, moved = bench.band_lines(curves, 0.85, 3, 800e6, scale=0.9)
+    assert moved > plain + 0.1
+
+
+def test_detector_code_counts_thresholds_below_the_period():
+    typical = linear.Filter(27e3, 24.2e-12, 1.6e-12)
+    assert bench.detector_code(100e6, typical) == 0b0001
+    assert bench.detector_code(50e6, typical) == 0b0111
+    slow = linear.Filter(27e3 * 1.37, 24.2e-12, 1.6e-12)
+    assert bench.detector_code(100e6, slow) == 0b0000
+
+
+class FixedLoop:
+    def __init__(self, crossover, margin):
+        self.crossover, self.margin = crossover, margin
+
+    def crossover_hz(self):
+        return self.crossover
+
+    def phase_margin_deg(self):
+        return self.margin
+
+
+def test_best_code_centres_crossover_and_keeps_margin():
+    # crossover in proportion to code + 1, margin falling with it
+    cases = [lambda code, kv=kv: FixedLoop(kv * (code + 1), 60 - code) for kv in (0.15e6, 0.3e6)]
+    code, crossovers = bench.best_code(cases)
+    assert code == 3
+    assert crossovers == pytest.approx([0.6e6, 1.2e6])
+    assert bench.best_code(list(reversed(cases)))[0] == 3
+
+
+def test_best_code_gives_up_crossover_for_margin():
+    cases = [lambda code, kv=kv: FixedLoop(kv * (code + 1), 55 if code < 3 else 50.2) for kv in (0.15e6, 0.3e6)]
+    assert bench.best_code(cases)[0] == 2
+    unsafe = [lambda code, kv=kv: FixedLoop(kv * (code + 1), 50.2) for kv in (0.15e6, 0.3e6)]
+    assert bench.best_code(unsafe)[0] == 3
