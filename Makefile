@@ -33,6 +33,7 @@ $(COSIM): $(wildcard rtl/*.sv)
 # Figures of the model bench from the last sign-off
 plots:
 	$(PYTHON) -m pentaband.plots build/signoff/pentaband/spec/model doc
+	$(PYTHON) -m pentaband.noise build/signoff/pentaband/spec/model doc
 
 # Closed transistor loop at the typical corner
 sim: all

@@ -17,12 +17,12 @@ DPI = 100
 
 
 def records(folder):
-    """The model bench's record of each corner under a signoff spec folder of the model bench."""
+    """The newest model bench record of each corner found under folder."""
     found = {}
-    for corner in CORNERS:
-        path = Path(folder) / corner / "model.json"
-        if path.exists():
-            found[corner] = json.loads(path.read_text())
+    for path in sorted(Path(folder).rglob("model.json"), key=lambda path: path.stat().st_mtime):
+        record = json.loads(path.read_text())
+        if record.get("corner") in CORNERS:
+            found[record["corner"]] = record
     if not found:
         raise FileNotFoundError(f"no model.json under {folder}")
     return found
