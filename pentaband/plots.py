@@ -42,7 +42,7 @@ def tuning(found, path):
     axes.axhspan(400, 800, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title("Ring tuning, tt solid, ss dashed, ff dotted", fontsize=9)
+    axes.set_title("Ring tuning (model bench, schematic), tt solid, ss dashed, ff dotted", fontsize=9)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
     figure.savefig(path)
@@ -63,7 +63,7 @@ def lock(found, path, corner="tt"):
         axes.plot([t * 1e6 for t in run["time"]], run["v(vctrl)"], linewidth=0.8, label=name)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("vctrl (V)")
-    axes.set_title(f"Behavioural loop with the logic, EN to LOCK, 2 us stop, relock, {record['corner']}",
+    axes.set_title(f"Behavioural loop with the logic, EN to LOCK, 2 us stop, relock ({record['corner']})",
                    fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -83,7 +83,7 @@ def step(found, path, corner="tt"):
               label="linear loop")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("FB minus REFCLK (ps)")
-    axes.set_title(f"Step response, 100 MHz, {record['corner']}", fontsize=9)
+    axes.set_title(f"Step response at 100 MHz, behavioural and linear loop ({record['corner']})", fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
