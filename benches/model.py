@@ -509,7 +509,8 @@ def logic_run(where, folder, name, vco, pfd, reference_hz, vc, chunk=100):
                      + 2 * TIMEOUT_CYCLES + LEAD_CYCLES + 100) * period + STOP_S
     deck = loop_deck(where, vco, pfd, logic_control(where, vc, "0"), reference_pwl(vdd, period, first, bound),
                      gated=True)
-    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(en)", "v(lock)", "v(preset)", "v(reflost)"]
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(en)", "v(lock)", "v(preset)", "v(reflost)",
+               "v(band0)", "v(band1)", "v(band2)", "v(band3)"]
     run = Driven(deck, folder, name, vectors, loop_transient(bound, reference_hz), save=vectors, osdi=[OSDI])
     parts = []
 
@@ -554,6 +555,15 @@ def logic_run(where, folder, name, vco, pfd, reference_hz, vc, chunk=100):
         run.kill()
         raise
     return data, enabled, locked, back, relocked, cpu
+
+
+def band_at(data, vdd, time):
+    """Band that band[3:0] selects at a time, from its thermometer code."""
+    index = int(np.searchsorted(data["time"], time))
+    bits = [data[f"v(band{bit})"][min(index, len(data["time"]) - 1)] > vdd / 2 for bit in range(4)]
+    if bits != sorted(bits, reverse=True):
+        raise measure.MeasureError(f"band[3:0] is not thermometer coded: {bits}")
+    return sum(bits)
 
 
 def detector_code(reference_hz, network):
@@ -683,7 +693,11 @@ def main():
         locks.append(locked - enabled)
         relocks.append(relocked - back)
         runs[name] = reduced(data)
-        print(f"# {name}: {reference_hz / 1e6:.0f} MHz, VC {vc:04b}, band {band} expected, lock point {lock:.3f} V, "
+        chosen = band_at(data, vdd, relocked)
+        if chosen != band:
+            raise measure.MeasureError(f"{name}: the logic locked in band {chosen}, not in band {band} whose lock "
+                                       "point the oscillator was fitted to")
+        print(f"# {name}: {reference_hz / 1e6:.0f} MHz, VC {vc:04b}, band {chosen}, lock point {lock:.3f} V, "
               f"LOCK {(locked - enabled) * 1e6:.2f} us after EN, {(relocked - back) * 1e6:.2f} us after REFCLK "
               f"returned, {cpu:.0f} s of CPU")
     sim.figure("lock_us", max(locks) * 1e6)

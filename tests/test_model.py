@@ -261,3 +261,15 @@ def test_best_code_gives_up_crossover_for_margin():
     assert bench.best_code(cases)[0] == 2
     unsafe = [lambda code, kv=kv: FixedLoop(kv * (code + 1), 50.2) for kv in (0.15e6, 0.3e6)]
     assert bench.best_code(unsafe)[0] == 3
+
+
+def test_band_at_reads_thermometer_and_rejects_a_gap():
+    t = np.array([0.0, 1.0, 2.0])
+    data = {"time": t, "v(band0)": np.array([0, 1.8, 1.8]), "v(band1)": np.array([0, 1.8, 1.8]),
+            "v(band2)": np.array([0, 0, 1.8]), "v(band3)": np.zeros(3)}
+    assert bench.band_at(data, 1.8, 1.0) == 2
+    assert bench.band_at(data, 1.8, 2.0) == 3
+    assert bench.band_at(data, 1.8, 0.0) == 0
+    data["v(band1)"] = np.array([0, 0, 0])
+    with pytest.raises(MeasureError):
+        bench.band_at(data, 1.8, 2.0)
