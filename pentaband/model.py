@@ -212,29 +212,3 @@ def agreement_pct(reference, other):
     if len(reference) != 3 or len(other) != 3:
         raise ModelError("agreement compares peak, peak time and settling time")
     return max(100 * abs(b - a) / abs(a) for a, b in zip(reference, other))
-
-
-# ----------------------------------------------------------------------
-# Pump codes
-# ----------------------------------------------------------------------
-
-def centre_hz(low=CROSSOVER_LOW_HZ, high=CROSSOVER_HIGH_HZ):
-    return math.sqrt(low * high)
-
-
-def choose_code(cases, currents, low=CROSSOVER_LOW_HZ, high=CROSSOVER_HIGH_HZ):
-    """Pump code whose worst crossover over cases lies furthest inside low to high, in log terms.
-
-    cases is a list of functions that take a pump current in A and return a Loop; currents maps
-    each code to its current, which may differ by case, as a function of the case's index.
-    Returns the code and its crossovers.
-    """
-    if not cases:
-        raise ModelError("no cases for a pump code")
-    best = None
-    for code in sorted(currents):
-        crossovers = [case(currents[code](index)).crossover_hz() for index, case in enumerate(cases)]
-        room = min(math.log(min(crossovers) / low), math.log(high / max(crossovers)))
-        if best is None or room > best[0]:
-            best = (room, code, crossovers)
-    return best[1], best[2]
