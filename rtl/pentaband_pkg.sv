@@ -22,9 +22,9 @@ package pentaband_pkg;
   // Pump code of each band, 2 uA x (icp + 1)
   function automatic logic [2:0] pump_code(input logic [2:0] band);
     case (band)
-      3'd0:    return 3'd6;
+      3'd0:    return 3'd4;
       3'd1:    return 3'd4;
-      3'd2:    return 3'd3;
+      3'd2:    return 3'd2;
       3'd3:    return 3'd2;
       default: return 3'd1;
     endcase
