@@ -255,6 +255,10 @@ class Stepped:
         self.last = times[-1]
         return {"time": times} | {vector: part[new] for vector, new in zip(self.vectors, names[1:])}
 
+    def alter(self, device, value):
+        """Set the DC value of a source before the next step."""
+        self._send([f"alter {device} dc = {value:.8g}"])
+
     def close(self):
         """End ngspice, check its log and return its CPU seconds."""
         try:

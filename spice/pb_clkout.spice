@@ -16,17 +16,22 @@ XRST   reflost en      vss vss vdd vdd rst_n   sky130_fd_sc_hd__nor2b_1
 XSYNC1 clkp vdd  rst_n vss vss vdd vdd meta    sky130_fd_sc_hd__dfrtp_1
 XSYNC2 clkp meta rst_n vss vss vdd vdd gate    sky130_fd_sc_hd__dfrtp_1
 
-* Dummy on clkn for the clock pins of the two flops, to keep the ring
-* phases equally loaded.
-XMP16 dummy clkn  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=1.28  nf=1 ad=0.3712  as=0.3712  pd=3.14   ps=3.14   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two flop clock inputs
-XMN16 dummy clkn  vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two flop clock inputs
+* Dummy on clkn for the clock pins of the two flops and the part of the
+* dlclkp clock pin that the and2 lacks, to keep the ring phases equally loaded.
+XMP16 dummy clkn  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=2.14  nf=1 ad=0.6206  as=0.6206  pd=4.86   ps=4.86   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ flop clocks and dlclkp less and2
+XMN16 dummy clkn  vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.26  nf=1 ad=0.3654  as=0.3654  pd=3.1    ps=3.1    nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ flop clocks and dlclkp less and2
 
 * ----------------------------------------------------------------------
 * Clock gates
 * ----------------------------------------------------------------------
 
 XGATEP clkp gate vss vss vdd vdd gclkp         sky130_fd_sc_hd__dlclkp_1
-XGATEN clkn vdd  vss vss vdd vdd gclkn         sky130_fd_sc_hd__dlclkp_1
+
+* The reset side has no latch. A dlclkp here would power up holding 0
+* while the stopped ring parks clkn high, and then x is left to the keeper
+* and CLK can come up high while gated. The and2 matches the dlclkp arc
+* (clock on the lower nfet of a 0.42 um stack, then a 0.65/1.0 inverter).
+XGATEN vdd  clkn vss vss vdd vdd gclkn         sky130_fd_sc_hd__and2_1
 
 * ----------------------------------------------------------------------
 * Edge delays
@@ -66,7 +71,8 @@ XMP10 x     rd1   rx  vdd sky130_fd_pr__pfet_01v8 L=0.15  W=2     nf=1 ad=0.58  
 XMP11 rx    rd4   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=2     nf=1 ad=0.58    as=0.58    pd=4.58   ps=4.58   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ matches set edge rate
 
 * While the gate is closed x is also pulled high through XMP10 for the
-* whole of each gclkn high phase, so CLK is low from power-up on.
+* whole of each gclkn high phase, and all the time while the stopped ring
+* parks clkn high, so CLK is low from power-up on.
 XMP17 rx    gate  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ static hold only
 
 * keeper

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_clkout.py   Known answers for the clkout bench figures
+# test_clkout.py   Known answers for the clkout bench
 # ----------------------------------------------------------------------
 
 import sys
@@ -10,114 +10,195 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import clkout_post  # noqa: E402
-from clkout_post import BenchError  # noqa: E402
+import clkout  # noqa: E402
+from clkout import BenchError  # noqa: E402
+from pentaband import search  # noqa: E402
 from pentaband.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
 PERIOD = 1.25e-9
-STOP = 135e-9
+START = 20e-9
 STEP = 5e-12
+SET_DELAY = 0.4e-9
 
 
-def record(high_share=0.5, extra=None):
-    """A ring phase at 800 MHz and a CLK gated by whole periods outside the sequence's windows."""
-    t = np.arange(0, STOP, STEP)
-    phase = (t / PERIOD) % 1.0
-    ph0 = np.where(phase < 0.5, VDD, 0.0)
-    cycle_start = 0.3e-9 + np.floor((t - 0.3e-9) / PERIOD) * PERIOD
-    running = np.ones_like(t, dtype=bool)
-    for start, end in clkout_post.GATED + clkout_post.REFLOST:
-        running &= ~((cycle_start > start - PERIOD) & (cycle_start < end))
-    clk = np.where(running & (((t - 0.3e-9) / PERIOD) % 1.0 < high_share), VDD, 0.0)
+def level_at(points, x):
+    """Value of a sequence waveform at x, as the B-source pwl() gives it."""
+    xs = [point[0] for point in points]
+    ys = [point[1] for point in points]
+    return float(np.interp(x, xs, ys))
+
+
+def gate_record(plan, high_share=0.5, extra=None, start=START):
+    """CLK of an ideal gate: each ring cycle that starts while the gate has been open for two
+    periods makes one pulse, and no cycle starts one within a period of a close."""
+    stop = start + plan.end * PERIOD
+    t = np.arange(0, stop, STEP)
+    clk = np.zeros_like(t)
+    for cycle in np.arange(start, stop - PERIOD, PERIOD):
+        x = (cycle - start) / PERIOD
+        open_now = all(level_at(plan.clk_en, back) > 0.5 and level_at(plan.reflost, back) < 0.5
+                       for back in np.linspace(x - 2, x, 9))
+        if open_now:
+            rise = cycle + SET_DELAY
+            clk[(t >= rise) & (t < rise + high_share * PERIOD)] = VDD
     if extra is not None:
-        start, width = extra
-        clk = np.where((t >= start) & (t < start + width), VDD, clk)
-    return t, clk, ph0
+        begin, width = extra
+        clk[(t >= begin) & (t < begin + width)] = VDD
+    return t, clk
 
 
-def test_clean_gate_has_no_runt_and_half_duty():
-    runts, duty, period = clkout_post.figures(*record(), VDD)
-    assert runts == 0
+# ----------------------------------------------------------------------
+# Sequence
+# ----------------------------------------------------------------------
+
+def test_every_kind_of_event_falls_in_every_quarter():
+    plan = clkout.sequence(True, 0.16)
+    enable = [x for x, level in plan.clk_en[1:-1:2]]
+    lost = [x for x, level in plan.reflost[1:-1:2]]
+    opens, closes = enable[0:8:2], enable[1:8:2]
+    lost_closes, lost_opens = lost[0::2], lost[1::2]
+    for events in (opens, closes, lost_closes, lost_opens):
+        assert len(events) == 4
+        assert sorted(round(x % 1, 2) for x in events) == [0.0, 0.25, 0.5, 0.75]
+
+
+def test_top_case_puts_opens_and_closes_in_every_quarter():
+    plan = clkout.sequence(False, 0.16)
+    events = [x for x, _ in plan.clk_en[1:-1:2]] + [x for x, _ in plan.reflost[1:-1:2]]
+    closes = [close for close, _ in plan.closed[1:-1]]
+    opens = [open_at for _, open_at in plan.closed[:4]]
+    assert sorted(round(x % 1, 2) for x in closes) == [0.0, 0.25, 0.5, 0.75]
+    assert sorted(round(x % 1, 2) for x in opens) == [0.0, 0.25, 0.5, 0.75]
+    assert len(events) > 8
+    assert plan.steady is None
+    assert level_at(plan.ring_en, 10) == 1
+
+
+def test_band_moves_and_ring_stops_only_with_the_gate_closed():
+    plan = clkout.sequence(True, 0.16)
+    changes = [x for x, _ in plan.flip[1:-1:2]] + [x for x, _ in plan.ring_en[1:-1:2]]
+    assert len(changes) == 4
+    for x in changes:
+        assert level_at(plan.clk_en, x - 1.8) == 0
+        assert level_at(plan.clk_en, x + 0.2) == 0
+    assert level_at(plan.ring_en, plan.end) == 1
+    assert level_at(plan.flip, plan.end) == 0
+
+
+def test_sequence_ends_closed_with_reflost_low():
+    for full in (True, False):
+        plan = clkout.sequence(full, 0.16)
+        assert level_at(plan.clk_en, plan.end) == 0
+        assert level_at(plan.reflost, plan.end) == 0
+        assert level_at(plan.clk_en, -5) == 0
+
+
+def test_pwl_drops_repeated_points_and_scales_to_vdd():
+    text = clkout.pwl([(0.0, 0), (0.0, 0), (1.0, 1)], "x")
+    assert text == "vdd_level*pwl(x, 0,0, 1,1)"
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def test_clean_gate_has_no_runt_no_fault_and_half_duty():
+    plan = clkout.sequence(True, 0.16)
+    runts, faults, duty = clkout.figures(*gate_record(plan), VDD, PERIOD, START, plan)
+    assert (runts, faults) == (0, 0)
     assert duty == pytest.approx(50, abs=0.5)
-    assert period == pytest.approx(PERIOD, rel=1e-3)
 
 
 def test_duty_known_and_not_inverted():
-    _, low, _ = clkout_post.figures(*record(0.45), VDD)
-    _, high, _ = clkout_post.figures(*record(0.55), VDD)
+    plan = clkout.sequence(True, 0.16)
+    _, _, low = clkout.figures(*gate_record(plan, 0.45), VDD, PERIOD, START, plan)
+    _, _, high = clkout.figures(*gate_record(plan, 0.55), VDD, PERIOD, START, plan)
     assert low == pytest.approx(45, abs=0.5)
     assert high == pytest.approx(55, abs=0.5)
 
 
-def test_short_pulse_after_enable_is_a_runt():
-    # 0.3 ns sliver in the low half of a running cycle
-    t, clk, ph0 = record(extra=(13.6e-9, 0.3e-9))
-    runts, _, _ = clkout_post.figures(t, clk, ph0, VDD)
+def test_top_case_gives_no_duty():
+    plan = clkout.sequence(False, 0.16)
+    runts, faults, duty = clkout.figures(*gate_record(plan), VDD, PERIOD, START, plan)
+    assert (runts, faults, duty) == (0, 0, None)
+
+
+def test_sliver_while_running_is_a_runt_and_not_a_fault():
+    plan = clkout.sequence(True, 0.16)
+    t, clk = gate_record(plan, extra=(START + 35.6 * PERIOD, 0.3e-9))
+    runts, faults, _ = clkout.figures(t, clk, VDD, PERIOD, START, plan)
     assert runts >= 1
+    assert faults == 0
 
 
-def test_pulse_of_forty_percent_is_not_a_runt():
-    t = np.arange(0, 20e-9, STEP)
-    clk = np.where((t > 5e-9) & (t < 5e-9 + 0.55e-9), VDD, 0.0)
-    assert clkout_post.measure.runts(t, clk, VDD / 2, PERIOD) == 0
-    clk = np.where((t > 5e-9) & (t < 5e-9 + 0.45e-9), VDD, 0.0)
-    assert clkout_post.measure.runts(t, clk, VDD / 2, PERIOD) == 1
+def test_pulse_inside_a_closed_interval_is_a_fault():
+    plan = clkout.sequence(True, 0.16)
+    close, open_at = plan.closed[3]
+    t, clk = gate_record(plan, extra=(START + (close + 2.6) * PERIOD, 0.6e-9))
+    _, faults, _ = clkout.figures(t, clk, VDD, PERIOD, START, plan)
+    assert faults == 1
 
 
-def test_clk_running_while_gated_fails():
-    t, clk, ph0 = record()
-    running = np.where(((t / PERIOD) % 1.0) < 0.5, VDD, 0.0)
-    inside = (t > 100e-9) & (t < 110e-9)
-    clk = np.where(inside, running, clk)
-    with pytest.raises(BenchError):
-        clkout_post.figures(t, clk, ph0, VDD)
+def test_clk_high_from_power_up_is_a_fault():
+    plan = clkout.sequence(True, 0.16)
+    t, clk = gate_record(plan, extra=(0.0, 10e-9))
+    _, faults, _ = clkout.figures(t, clk, VDD, PERIOD, START, plan)
+    assert faults == 1
 
 
-def test_clk_stuck_high_while_gated_fails():
-    t, clk, ph0 = record()
-    clk = np.where((t > 98e-9) & (t < 118e-9), VDD, clk)
-    with pytest.raises(BenchError):
-        clkout_post.figures(t, clk, ph0, VDD)
+def test_clk_stuck_high_through_two_closed_intervals_counts_two():
+    plan = clkout.sequence(True, 0.16)
+    t, clk = gate_record(plan)
+    for close, open_at in (plan.closed[2], plan.closed[9]):
+        clk[(t > START + close * PERIOD) & (t < START + (open_at + 1) * PERIOD)] = VDD
+    _, faults, _ = clkout.figures(t, clk, VDD, PERIOD, START, plan)
+    assert faults == 2
+
+
+def test_clk_stuck_high_throughout_fails():
+    plan = clkout.sequence(True, 0.16)
+    t, _ = gate_record(plan)
+    clk = np.full_like(t, VDD)
+    clk[:10] = 0
+    with pytest.raises((BenchError, MeasureError)):
+        clkout.figures(t, clk, VDD, PERIOD, START, plan)
 
 
 def test_gate_that_never_opens_fails():
-    t, _, ph0 = record()
+    plan = clkout.sequence(True, 0.16)
+    t, clk = gate_record(plan)
     with pytest.raises(BenchError):
-        clkout_post.figures(t, np.zeros_like(t), ph0, VDD)
+        clkout.figures(t, np.zeros_like(clk), VDD, PERIOD, START, plan)
 
 
-def test_stopped_ring_fails():
-    t, clk, _ = record()
+def test_missing_or_garbled_waveform_fails():
+    plan = clkout.sequence(True, 0.16)
+    with pytest.raises(BenchError):
+        clkout.figures(np.array([0.0]), np.array([0.0]), VDD, PERIOD, START, plan)
+    t, clk = gate_record(plan)
+    with pytest.raises(BenchError):
+        clkout.figures(t, clk, VDD, 0.0, START, plan)
+    clk[100] = np.nan
     with pytest.raises(MeasureError):
-        clkout_post.figures(t, clk, np.zeros_like(t), VDD)
+        clkout.figures(t, clk, VDD, PERIOD, START, plan)
 
 
-def test_missing_data_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_run_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
     with pytest.raises(Exception):
-        clkout_post.main()
+        clkout.main()
 
 
-def test_garbled_data_fails(tmp_path, monkeypatch):
-    (tmp_path / "clkout.dat").write_text("time v(clk)\n0 0\n1e-9 oops\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(Exception):
-        clkout_post.main()
+# ----------------------------------------------------------------------
+# Band choice
+# ----------------------------------------------------------------------
 
-
-def test_analysis_time_is_read_from_the_log():
-    log = "No. of Data Rows : 5401\n\nTotal analysis time (seconds) = 61.25\n\nTotal elapsed time (seconds) = 61.9 \n"
-    assert clkout_post.analysis_seconds(log) == pytest.approx(61.25)
-
-
-def test_missing_or_repeated_analysis_time_fails():
-    with pytest.raises(BenchError):
-        clkout_post.analysis_seconds("Total elapsed time (seconds) = 61.9\n")
-    twice = "Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 2.5\n"
-    with pytest.raises(BenchError):
-        clkout_post.analysis_seconds(twice)
-    with pytest.raises(BenchError):
-        clkout_post.analysis_seconds("Total analysis time (seconds) = soon\n")
+def test_search_keeps_the_same_band_from_any_start():
+    counts = {0: 11, 1: 15, 2: 21, 3: 29, 4: 38}
+    assert {search.search(start, counts) for start in range(5)} == {3}
+    counts = {0: 13, 1: 18, 2: 27, 3: 36, 4: 47}
+    assert {search.search(start, counts) for start in range(5)} == {3}
+    counts = {0: 18, 1: 24, 2: 33, 3: 44, 4: 57}
+    assert {search.search(start, counts) for start in range(5)} == {2}
