@@ -38,10 +38,10 @@ XGATEN vdd  clkn vss vss vdd vdd gclkn         sky130_fd_sc_hd__and2_1
 * ----------------------------------------------------------------------
 
 * set window, two stages after gclkp rise
-XMP1  sd1   gclkp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
-XMN1  sd1   gclkp vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
-XMP2  sd2   sd1   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
-XMN2  sd2   sd1   vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
+XMP1  sd1   gclkp vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=1.68  nf=1 ad=0.4872  as=0.4872  pd=3.94   ps=3.94   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ set edge, twice the first cut for matching
+XMN1  sd1   gclkp vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ set edge, twice the first cut for matching
+XMP2  sd2   sd1   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=1.68  nf=1 ad=0.4872  as=0.4872  pd=3.94   ps=3.94   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ set edge, twice the first cut for matching
+XMN2  sd2   sd1   vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ set edge, twice the first cut for matching
 XMP3  sd3   sd2   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
 XMN3  sd3   sd2   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
 XMP4  sd4   sd3   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
@@ -50,8 +50,8 @@ XMP5  sd5   sd4   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436
 XMN5  sd5   sd4   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
 
 * reset window, one stage after gclkn rise
-XMP6  rd1   gclkn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
-XMN6  rd1   gclkn vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum delay stage
+XMP6  rd1   gclkn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=1.68  nf=1 ad=0.4872  as=0.4872  pd=3.94   ps=3.94   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reset edge, twice the first cut for matching
+XMN6  rd1   gclkn vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reset edge, twice the first cut for matching
 XMP7  rd2   rd1   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
 XMN7  rd2   rd1   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
 XMP8  rd3   rd2   vdd vdd sky130_fd_pr__pfet_01v8 L=0.3   W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ stretches window
@@ -65,10 +65,10 @@ XMN9  rd4   rd3   vss vss sky130_fd_pr__nfet_01v8 L=0.3   W=0.42  nf=1 ad=0.1218
 
 * x falls on the set window and rises on the reset window, so each CLK
 * edge is timed by the rising edge of its own ring phase.
-XMN10 x     sd2   sx  vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.15  nf=1 ad=0.3335  as=0.3335  pd=2.88   ps=2.88   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ overpowers keeper
-XMN11 sx    sd5   vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.15  nf=1 ad=0.3335  as=0.3335  pd=2.88   ps=2.88   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ overpowers keeper
-XMP10 x     rd1   rx  vdd sky130_fd_pr__pfet_01v8 L=0.15  W=2     nf=1 ad=0.58    as=0.58    pd=4.58   ps=4.58   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ matches set edge rate
-XMP11 rx    rd4   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=2     nf=1 ad=0.58    as=0.58    pd=4.58   ps=4.58   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ matches set edge rate
+XMN10 x     sd2   sx  vss sky130_fd_pr__nfet_01v8 L=0.15  W=3.2   nf=1 ad=0.928   as=0.928   pd=6.98   ps=6.98   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ overpowers keeper, sized against the reset stack for 50% duty
+XMN11 sx    sd5   vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=3.2   nf=1 ad=0.928   as=0.928   pd=6.98   ps=6.98   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ overpowers keeper, sized against the reset stack for 50% duty
+XMP10 x     rd1   rx  vdd sky130_fd_pr__pfet_01v8 L=0.15  W=3.2   nf=1 ad=0.928   as=0.928   pd=6.98   ps=6.98   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ sized against the set stack for 50% duty
+XMP11 rx    rd4   vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=3.2   nf=1 ad=0.928   as=0.928   pd=6.98   ps=6.98   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ sized against the set stack for 50% duty
 
 * While the gate is closed x is also pulled high through XMP10 for the
 * whole of each gclkn high phase, and all the time while the stopped ring
@@ -83,10 +83,10 @@ XMN12 x     xb    vss vss sky130_fd_pr__nfet_01v8 L=1     W=0.42  nf=1 ad=0.122 
 * Spine driver
 * ----------------------------------------------------------------------
 
-XMP13 xb    x     vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=0.84  nf=1 ad=0.2436  as=0.2436  pd=2.26   ps=2.26   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ light load on x
-XMN13 xb    x     vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ light load on x
-XMP14 clkd  xb    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=1.2   nf=1 ad=0.348   as=0.348   pd=2.98   ps=2.98   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fanout about 10, matches final stage
-XMN14 clkd  xb    vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=0.6   nf=1 ad=0.174   as=0.174   pd=1.78   ps=1.78   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fanout about 10, matches final stage
+XMP13 xb    x     vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=3.36  nf=1 ad=0.9744  as=0.9744  pd=7.3    ps=7.3    nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 4x of first cut, duty spread under mismatch
+XMN13 xb    x     vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.68  nf=1 ad=0.4872  as=0.4872  pd=3.94   ps=3.94   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 4x of first cut, duty spread under mismatch
+XMP14 clkd  xb    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=4.8   nf=1 ad=1.392   as=1.392   pd=10.18  ps=10.18  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 4x of first cut, duty spread under mismatch
+XMN14 clkd  xb    vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=2.4   nf=1 ad=0.696   as=0.696   pd=5.38   ps=5.38   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 4x of first cut, duty spread under mismatch
 XMP15 clk   clkd  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=12    nf=1 ad=3.48    as=3.48    pd=24.58  ps=24.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 250 fF spine
 XMN15 clk   clkd  vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=6     nf=1 ad=1.74    as=1.74    pd=12.58  ps=12.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 250 fF spine
 
