@@ -18,15 +18,18 @@ WINDOW_LOW = 0.40
 WINDOW_MARGIN = 0.45
 VMID_SHARE = 0.47
 TOLERANCE = 0.01
-TUNE_STEPS = 5
+TUNE_STEPS = 6
+GAIN_SHARE = 0.55
 STEPS_PER_PERIOD = 50
 POWER_UP_S = 1e-9
 EDGE_S = 200e-12
 SOURCE_OHMS = 50
 SPINE_F = 250e-15
 
-# Settling after a band or vctrl change and the periods that measure the ring, in periods
+# Settling after a band or vctrl change and the periods that measure the ring, in periods.
+# The V-to-I takes some nanoseconds to settle, far longer than the band switches.
 SETTLE = 1.5
+SETTLE_VCTRL = 4
 COUNTED = 2
 
 # Gate events, in periods from the start of the sequence. Pairs of an open and a close are
@@ -289,27 +292,28 @@ def tune(run, window):
             self[band] = search.count(measured[band], REFERENCE_HZ)
             return self[band]
 
+    # A band left for its neighbour is set again without a new count, and the first vctrl step
+    # gives it time to settle; the play arms on the period measured last, so a band already
+    # within tolerance is measured again.
     band = search.search(nearest_expected(run.where, vmid), Counts())
+    level, frequency = vmid, measured[band]
     if run.band != band:
         run.set_band(band)
-        measured[band] = 1 / run.period_now()
-    level, frequency = vmid, measured[band]
-    previous = None
+        if abs(frequency / TARGET_HZ - 1) < TOLERANCE:
+            frequency = 1 / run.period_now()
+    # Newton steps on a fixed gain of 0.55 f per volt, near the measured 277 to 482 MHz/V at
+    # 800 MHz, converge for any true gain below twice that. A secant on the last two points
+    # wandered off on periods that had not settled.
     for _ in range(TUNE_STEPS):
         if abs(frequency / TARGET_HZ - 1) < TOLERANCE:
             return band, level, frequency
-        if previous is None:
-            gain = 0.55 * frequency
-        else:
-            gain = (frequency - previous[1]) / (level - previous[0])
-            if not gain > 0:
-                raise BenchError(f"ring frequency falls with vctrl near {level:.3f} V")
-        previous = (level, frequency)
-        level = float(np.clip(level + (TARGET_HZ - frequency) / gain, low, high))
+        step = float(np.clip(level + (TARGET_HZ - frequency) / (GAIN_SHARE * frequency), low, high))
+        if step == level:
+            raise BenchError(f"band {band} does not reach 800 MHz inside the control window "
+                             f"({frequency / 1e6:.1f} MHz at {level:.3f} V)")
+        level = step
         run.set_vctrl(level)
-        frequency = 1 / run.period_now()
-        if level in (low, high) and abs(frequency / TARGET_HZ - 1) >= TOLERANCE:
-            raise BenchError(f"band {band} does not reach 800 MHz inside the control window")
+        frequency = 1 / run.period_now(settle=SETTLE_VCTRL)
     if abs(frequency / TARGET_HZ - 1) >= TOLERANCE:
         raise BenchError(f"ring at {frequency / 1e6:.1f} MHz after {TUNE_STEPS} steps of vctrl")
     return band, level, frequency

@@ -202,3 +202,66 @@ def test_search_keeps_the_same_band_from_any_start():
     assert {search.search(start, counts) for start in range(5)} == {3}
     counts = {0: 18, 1: 24, 2: 33, 3: 44, 4: 57}
     assert {search.search(start, counts) for start in range(5)} == {2}
+
+
+# ----------------------------------------------------------------------
+# Tuning
+# ----------------------------------------------------------------------
+
+class FakeRing:
+    """A ring of five bands, linear in vctrl, whose period after a vctrl step still carries
+    `lag` of the old frequency, as a V-to-I that has not settled would give."""
+
+    def __init__(self, centres_mhz, gain_share=0.45, lag=0.0, where=None):
+        self.centres = centres_mhz
+        self.gain_share = gain_share
+        self.lag = lag
+        self.where = where
+        self.band, self.vctrl, self.old = 4, 0.846, None
+        self.period = 1 / 800e6
+
+    def frequency(self):
+        centre = self.centres[self.band] * 1e6
+        return centre * (1 + self.gain_share * (self.vctrl - 0.846))
+
+    def wave(self, vector):
+        return np.array([0.846])
+
+    def set_band(self, band):
+        self.band = band
+
+    def set_vctrl(self, vctrl):
+        self.old = self.frequency()
+        self.vctrl = vctrl
+
+    def period_now(self, settle=0, counted=0):
+        now = self.frequency()
+        seen = now if self.old is None else (1 - self.lag) * now + self.lag * self.old
+        self.old = None
+        self.period = 1 / seen
+        return self.period
+
+
+def test_tune_reaches_800_mhz_in_the_band_nearest_at_vmid():
+    fake = FakeRing([300, 420, 560, 740, 960], where=clkout.sim.Corner("tt", "tt", 1.8, 27, "", None, None))
+    band, vctrl, frequency = clkout.tune(fake, (0.40, 1.35))
+    assert band == 3
+    assert frequency == pytest.approx(800e6, rel=clkout.TOLERANCE)
+    assert fake.frequency() == pytest.approx(800e6, rel=2 * clkout.TOLERANCE)
+    assert vctrl > 0.846
+
+
+def test_tune_converges_on_periods_that_have_not_settled():
+    for share in (0.3, 0.6):
+        fake = FakeRing([300, 420, 560, 880, 1150], gain_share=share, lag=0.3,
+                        where=clkout.sim.Corner("ss", "ss", 1.71, 125, "", None, None))
+        band, vctrl, frequency = clkout.tune(fake, (0.40, 1.26))
+        assert band == 3
+        assert vctrl < 0.846
+        assert fake.frequency() == pytest.approx(800e6, rel=0.03)
+
+
+def test_tune_fails_where_the_band_cannot_reach_800_mhz():
+    fake = FakeRing([200, 260, 330, 430, 560], where=clkout.sim.Corner("tt", "tt", 1.8, 27, "", None, None))
+    with pytest.raises(BenchError):
+        clkout.tune(fake, (0.40, 1.35))
