@@ -147,10 +147,10 @@ def deck(where, plans, band, vctrl):
     """Ring, divider, output gate and spine, with every control from a B-source through 50 ohms.
 
     Sequence k runs on x, the periods of v(period{k}) ns since v(arm{k}) rose. CCLOCK{k}
-    integrates 1 mA from then, so v(clock{k}) is that time in ns. Moving a source that a
-    B-source reads by more than about a volt in mid-run makes ngspice give up on its time step,
-    so a sequence is armed by a 1 V step and never by a new start time. Only the first
-    sequence stops the ring or changes the band."""
+    integrates 1 mA from then, so v(clock{k}) is that time in ns. Altering a start time in
+    mid-run, so that the argument of pwl() jumps by many periods even where the waveform is
+    flat, makes ngspice give up on its time step, so a sequence is armed by a 1 V step instead.
+    Only the first sequence stops the ring or changes the band."""
     bits = ring.band_bits(band)
     power_up = f"pwl(time*1e9, 0,0, {POWER_UP_S * 1e9:.4g},0, {(POWER_UP_S + EDGE_S) * 1e9:.4g},1)"
     lines = [
