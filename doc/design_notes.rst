@@ -366,6 +366,68 @@ pb_clkout
 - CLK came up high at power-up while gated, because the keeper latch had
   no static state. A pfet now holds the internal node while the gate
   is closed.
+- In mismatch sample 6 at tt CLK stood high at the operating point and
+  fell at 10.24 ns, inside the gated interval after power-up. The reset
+  side of the gate was a dlclkp with GATE tied high, there only to match
+  delay, clocked by clkn, which the stopped ring parks high. Its latch
+  was opaque at the operating point and held whatever state the solver
+  left, so x was held by its keeper alone. The reset side is now a kit
+  and2_1, which has no state and the same output stage, and a dummy on
+  clkn makes up the input load that it lacks. The clkout bench then
+  gave gated_faults 0 at tt, ss and ff and in all ten samples at tt.
+- Under mismatch the duty cycle spanned 43.9 to 53.0% at tt. In sample 4
+  the set path was 34 ps slower and the reset path 20 ps faster than
+  nominal, because the inverters on the slow x node were near minimum
+  size. The edge stages are two to four times wider and the set and
+  reset stacks equal (3.2 µm), which gives 48.7 to 51.1% over the ten
+  samples (clkout bench at 800 MHz).
+
+Logic
+-----
+
+- Yosys read_slang refused pentaband_ctrl ("multiple asynchronous loads
+  unsupported"), because the loss flag had an asynchronous reset and an
+  asynchronous set by REFLOST. The flag's only asynchronous control is
+  now the set, reset clears it on REFCLK and the synchronised reset
+  masks it until then.
+- With REFCLK absent at enable the REFCLK side stays in reset, so the
+  masked flag left the preset low and vctrl free (logic bench cases
+  loss_enable_low and loss_enable_high). REFLOST now drives the preset
+  directly as well as through the flag.
+
+Model and noise budget
+----------------------
+
+- With the first pump codes (14, 10, 8, 6 and 4 µA) the linear loop gave
+  3.06 MHz of bandwidth at ff in band 0 at 400 MHz and 50.2° at ss in
+  band 2 (model bench). Kv is highest at the bottom of the window and
+  falls by up to 3.4 times across a band's lock span, so the codes were
+  chosen over both ends and the middle of every band's lock span at the
+  three corners: 10, 10, 6, 6 and 4 µA.
+- One code per band cannot hold crossover within 0.6 to 1.5 MHz in
+  bands 1 and 2 (0.581 and 1.546 MHz at worst), because the ring's
+  tuning flattens at the top of the window. Bandwidth and margin still
+  meet the specification in every band and corner.
+- In the behavioural deck the logic's pwdata bit 4 and the divider's
+  divide-by-4 net had the same name, so FB never toggled and the search
+  walked to band 4. The nets were renamed.
+- The noise budget gives 44 to 60 ps of jitter, against 10 ps, because
+  the ring's V-to-I devices and pb_bias set every starving current
+  together. Their weighted transfer keeps one sign over the whole cycle,
+  so all of their flicker becomes frequency noise. The L = 0.15 µm signal
+  devices give only 4.5 ps of flicker at ss (noise budget at ss, band 4,
+  0.883 V, schematic).
+- The first noise run at ss gave 49.3 ps with the kicked ring read at
+  746 MHz, because the ring's period creeps from 1235 to 1253 ps over
+  the 60 cycles after start-up as the bias settles. The period is now
+  taken from the quiet ring over the kicks and must drift by under 2%,
+  and the noise instants come from a late cycle.
+- Pump and filter give 2.9 ps together at ss, over the 1.5 ps share of
+  the jitter budget. The filter's part is R's thermal noise, and R is
+  32 kΩ at ss.
+- Sixteen copies of ring and bias in one .noise deck took 5.5 CPU
+  minutes against 38 s for sixteen separate decks, so the budget runs
+  one deck per instant.
 
 Behavioural model
 -----------------
