@@ -2,6 +2,10 @@
 # ring.py   Ring oscillator frequency runs with real loads
 # ----------------------------------------------------------------------
 
+import subprocess
+import time
+from pathlib import Path
+
 import numpy as np
 
 from pentaband import measure, sim
@@ -40,35 +44,41 @@ def deck(where, points):
     """All points as instances of pb_ring, each with pb_div8, pb_clkout and dummy phase loads."""
     if not points:
         raise ValueError("no points")
+    lines = _supplies(where)
+    for index, (band, vctrl) in enumerate(points):
+        if not 0 < vctrl < where.vdd:
+            raise ValueError(f"vctrl {vctrl} outside the supply")
+        lines.append(f"VCTRL{index} vc{index} 0 {vctrl:.5g}")
+        lines += _instance(index, " ".join("vdd" if bit else "low" for bit in band_bits(band)))
+    return "\n".join(lines) + "\n"
+
+
+def _supplies(where, enable=ENABLE_S):
     vdd = where.vdd
     edge = 200e-12
-    lines = [
+    return [
         sim.preamble(where),
         sim.kit_cells(where, [DUMMY]),
         f"VDD   vdd     0   {vdd}",
-        f"VEN   en_src  0   PWL(0 0 {ENABLE_S:.4g} 0 {ENABLE_S + edge:.4g} {vdd})",
+        f"VEN   en_src  0   PWL(0 0 {enable:.4g} 0 {enable + edge:.4g} {vdd})",
         "REN   en_src  en  50",
         "VOFF  low     0   0",
         "XBIAS vdd vmid ibias_cp ibias_pwfd vbn_ring vdd low pb_bias",
         "XMCP  ibias_cp   ibias_cp   low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
         "XMPW  ibias_pwfd ibias_pwfd low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
     ]
-    for index, (band, vctrl) in enumerate(points):
-        if not 0 < vctrl < vdd:
-            raise ValueError(f"vctrl {vctrl} outside the supply")
-        bits = band_bits(band)
-        phases = " ".join(f"ph{k}_{index}" for k in range(8))
-        band_nets = " ".join("vdd" if bit else "low" for bit in bits)
-        lines += [
-            f"VCTRL{index} vc{index} 0 {vctrl:.5g}",
-            f"XRING{index} vc{index} vbn_ring en {band_nets} {phases} vdd low pb_ring",
-            f"XDIV{index} ph0_{index} low fb{index} vdd low pb_div8",
-            f"XOUT{index} ph0_{index} ph4_{index} low low clk{index} vdd low pb_clkout",
-            f"CSPINE{index} clk{index} low 250f",
-        ]
-        for k in (1, 2, 3, 5, 6, 7):
-            lines.append(f"XDUM{index}_{k} ph{k}_{index} low low vdd vdd dum{index}_{k} {DUMMY}")
-    return "\n".join(lines) + "\n"
+
+
+def _instance(index, band_nets):
+    phases = " ".join(f"ph{k}_{index}" for k in range(8))
+    lines = [
+        f"XRING{index} vc{index} vbn_ring en {band_nets} {phases} vdd low pb_ring",
+        f"XDIV{index} ph0_{index} low fb{index} vdd low pb_div8",
+        f"XOUT{index} ph0_{index} ph4_{index} low low clk{index} vdd low pb_clkout",
+        f"CSPINE{index} clk{index} low 250f",
+    ]
+    lines += [f"XDUM{index}_{k} ph{k}_{index} low low vdd vdd dum{index}_{k} {DUMMY}" for k in (1, 2, 3, 5, 6, 7)]
+    return lines
 
 
 def analysis(cycles, slowest=SLOWEST_HZ, fastest=FASTEST_HZ):
@@ -83,33 +93,65 @@ def expected(where, band, vctrl):
     scale = CORNER_SCALE.get(where.name)
     if scale is None:
         return None
+    return scale * _typical(band, vctrl)
+
+
+def _typical(band, vctrl):
     low, high = TT_EDGES_MHZ[band]
     share = (vctrl - 0.40) / 0.95
-    return scale * 1e6 * (low + share * (high - low))
+    return 1e6 * (low + share * (high - low))
 
 
 # ----------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------
 
-def oscillation(t, v, vdd, cycles, start):
-    """Frequency of a full-swing phase over its last `cycles` periods after `start`, or None when
-    the phase does not swing rail to rail there."""
+def oscillation(t, v, vdd, cycles, start, stop=None, settle=0):
+    """Frequency of a full-swing phase over its last `cycles` periods between `start` and `stop`, or
+    None when the phase does not swing rail to rail there or shows fewer than `settle` rising edges
+    ahead of those periods."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if not (len(t) == len(v) and len(t) > 1):
         raise measure.MeasureError("waveform is empty or garbled")
-    late = t >= start
+    late = (t >= start) & (t <= (t[-1] if stop is None else stop))
     if late.sum() < 2:
-        raise measure.MeasureError(f"waveform ends at {t[-1]:.4g} s, before {start:.4g} s")
+        raise measure.MeasureError(f"waveform from {t[0]:.4g} to {t[-1]:.4g} s misses {start:.4g} to {stop} s")
     window_t, window_v = t[late], v[late]
     edges = measure.crossings(window_t, window_v, vdd / 2, "rise")
-    if len(edges) < cycles + 1:
+    if len(edges) < settle + cycles + 1:
         return None
     tail = window_t >= edges[-(cycles + 1)]
     if window_v[tail].max() < 0.9 * vdd or window_v[tail].min() > 0.1 * vdd:
         return None
     return measure.frequency(window_t, window_v, vdd / 2, last=cycles)
+
+
+def settled(t, v, vdd, cycles, start, settle, tolerance):
+    """Frequency over the last `cycles` periods after `start`, once it agrees within `tolerance` with the
+    `cycles` periods before them, or None while it does not or the phase does not swing rail to rail.
+    The first `settle` rising edges after `start` are never used."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not (len(t) == len(v) and len(t) > 1):
+        raise measure.MeasureError("waveform is empty or garbled")
+    if not (cycles > 0 and cycles % 2 == 0 and 0 < tolerance < 0.1):
+        raise measure.MeasureError(f"{cycles} cycles to a tolerance of {tolerance}")
+    late = t >= start
+    if late.sum() < 2:
+        raise measure.MeasureError(f"waveform ends at {t[-1]:.4g} s, before {start:.4g} s")
+    window_t, window_v = t[late], v[late]
+    edges = measure.crossings(window_t, window_v, vdd / 2, "rise")
+    if len(edges) < settle + 2 * cycles + 1:
+        return None
+    tail = window_t >= edges[-(2 * cycles + 1)]
+    if window_v[tail].max() < 0.9 * vdd or window_v[tail].min() > 0.1 * vdd:
+        return None
+    before = cycles / (edges[-(cycles + 1)] - edges[-(2 * cycles + 1)])
+    last = cycles / (edges[-1] - edges[-(cycles + 1)])
+    if abs(last - before) > tolerance * last:
+        return None
+    return float(last)
 
 
 def steps_per_period(t, v, vdd, start):
@@ -175,3 +217,174 @@ def frequencies(where, folder, points):
         if value is None:
             raise sim.SimError(f"ring does not oscillate in band {band} at {vctrl} V")
     return result
+
+
+# ----------------------------------------------------------------------
+# Band sweep
+# ----------------------------------------------------------------------
+
+SWEEP_CYCLES = 2
+SETTLED = 1.5e-3
+START_SETTLE = 1
+STEP_SETTLE = 1
+START_S = 20e-9
+SWEEP_ENABLE_S = 0.2e-9
+SWEEP_MARGIN = (1.2, 1.05)
+
+
+def sweep(where, folder, low, high, name="sweep"):
+    """(frequency at low, frequency at high) in Hz for every band, None where the ring did not oscillate.
+
+    One ngspice runs the bands one after another, each in its own transient from the operating point
+    with en low. The ring starts through en at `low`, and once two successive groups of SWEEP_CYCLES
+    periods agree within SETTLED, vctrl steps to `high` in the same transient and the ring runs until
+    the same holds there. The ring's bias settles over several nanoseconds after en and after a step
+    of vctrl, so the fast bands take more cycles than the slow ones.
+    """
+    if not 0 < low < high < where.vdd:
+        raise ValueError(f"levels {low} and {high} V")
+    scale = [CORNER_SCALE.get(where.name, 1.0)] * 2
+    result = []
+    session = _Session(where, folder, name)
+    try:
+        for band in range(BANDS):
+            guess = [scale[0] * _typical(band, low), scale[1] * _typical(band, high)]
+            fastest = SWEEP_MARGIN[band > 0] * guess[1]
+            found = session.band(band, (low, high), guess, fastest)
+            if found[1] is not None and found[1] > fastest:
+                # The time step is one fiftieth of the fastest period, so a ring faster than its
+                # estimate is run again on a step sized from its own figure.
+                fastest = SWEEP_MARGIN[1] * found[1]
+                found = session.band(band, (low, high), [found[0] or guess[0], found[1]], fastest)
+                if found[1] is not None and found[1] > fastest:
+                    raise sim.SimError(f"band {band} at {found[1] / 1e6:.0f} MHz outruns its time step")
+            for level in (0, 1):
+                if found[level] is not None:
+                    scale[level] = found[level] / _typical(band, (low, high)[level])
+            result.append(found)
+    except BaseException:
+        session.kill()
+        raise
+    session.close()
+    return result
+
+
+class _Session:
+    """One ring instance in ngspice's pipe mode, run on by chunks of cycles."""
+
+    def __init__(self, where, folder, name):
+        self.where = where
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.chunks = 0
+        self.data = self.folder / f"{name}.dat"
+        # pb_bias is on from the operating point, so en can rise at once.
+        lines = _supplies(where, SWEEP_ENABLE_S) + ["VCTRL0 vc0 0 0.5"]
+        lines += [f"VBAND{bit} band{bit} 0 0" for bit in range(4)]
+        lines += _instance(0, " ".join(f"band{bit}" for bit in range(4)))
+        lines += [".save v(ph0_0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "option numdgt=12", "option klu", ".endc", ".end", ""]
+        path = self.folder / f"{name}.sp"
+        path.write_text(f"* {name}\n" + "\n".join(lines))
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+
+    def band(self, band, levels, guess, fastest):
+        """Frequencies at both levels of one band, from a fresh transient."""
+        vdd = self.where.vdd
+        step = 1 / fastest / STEPS_PER_CYCLE
+        scale = guess[0] / _typical(band, levels[0])
+        room = [(START_SETTLE + 2 * SWEEP_CYCLES + 1) / guess[0],
+                (STEP_SETTLE + 2 * SWEEP_CYCLES + 1) / guess[1]]
+        limits = [SWEEP_ENABLE_S + 3 * START_S / scale + 3 * room[0]]
+        limits.append(limits[0] + 4 * room[1] + 3 * START_S / scale)
+        commands = [f"alter VBAND{bit} dc={vdd if on else 0}" for bit, on in enumerate(band_bits(band))]
+        commands.append(f"alter VCTRL0 dc={levels[0]:.5g}")
+        start = f"tran {step:.4g} {limits[1]:.4g} 0 {step:.4g}"
+        waves = self._advance(commands, start, SWEEP_ENABLE_S + START_S / scale + room[0])
+
+        # start-up from rest at the low level
+        found = [None, None]
+        while True:
+            found[0] = settled(waves["time"], waves["v(ph0_0)"], vdd, SWEEP_CYCLES, SWEEP_ENABLE_S,
+                               START_SETTLE, SETTLED)
+            if found[0] is not None or waves["time"][-1] >= limits[0]:
+                break
+            waves = self._advance([], "resume", waves["time"][-1] + 1 / guess[0])
+        if found[0] is None:
+            self._unsettled(band, waves, SWEEP_ENABLE_S, levels[0])
+            return found
+
+        # step to the high level
+        switch = waves["time"][-1]
+        waves = self._advance([f"alter VCTRL0 dc={levels[1]:.5g}"], "resume", switch + room[1])
+        while True:
+            found[1] = settled(waves["time"], waves["v(ph0_0)"], vdd, SWEEP_CYCLES, switch,
+                               STEP_SETTLE, SETTLED)
+            if found[1] is not None or waves["time"][-1] >= limits[1] - step:
+                break
+            waves = self._advance([], "resume", min(waves["time"][-1] + 1 / guess[1], limits[1] - step))
+        if found[1] is None:
+            self._unsettled(band, waves, switch, levels[1])
+        return found
+
+    def _unsettled(self, band, waves, start, level):
+        """A ring that swings but never settles is no pass and no start-up failure."""
+        if oscillation(waves["time"], waves["v(ph0_0)"], self.where.vdd, SWEEP_CYCLES, start) is not None:
+            raise sim.SimError(f"band {band} at {level:.3g} V did not settle to {SETTLED:.1%} by "
+                               f"{waves['time'][-1]:.4g} s")
+
+    def _advance(self, commands, go, until):
+        self.chunks += 1
+        marker = self.folder / f"{self.name}.chunk{self.chunks}.done"
+        self.data.unlink(missing_ok=True)
+        self._send(commands + [
+            "delete all",
+            f"stop when time > {until:.12g}",
+            go,
+            f"wrdata {self.data}.tmp v(ph0_0)",
+            f"shell mv {self.data}.tmp {self.data}",
+            f"shell touch {marker}",
+        ])
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise sim.SimError(f"{self.name}: ngspice ended in chunk {self.chunks}; see {self.log.name}")
+            time.sleep(0.02)
+        marker.unlink()
+        waves = sim.read(self.data, ["v(ph0_0)"])
+        if np.any(np.diff(waves["time"]) <= 0):
+            raise sim.SimError(f"{self.name}: chunk {self.chunks} holds times out of order")
+        if waves["time"][-1] <= until:
+            raise sim.SimError(f"{self.name}: chunk {self.chunks} ended at {waves['time'][-1]:.6g} s, "
+                               f"short of {until:.6g} s")
+        return waves
+
+    def _send(self, lines):
+        try:
+            self.process.stdin.write("\n".join(lines) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise sim.SimError(f"{self.name}: ngspice left the pipe; see {self.log.name}") from None
+
+    def close(self):
+        """End ngspice and check its log."""
+        try:
+            self._send(["quit"])
+            self.process.stdin.close()
+        except (sim.SimError, OSError):
+            pass
+        code = self.process.wait()
+        self.log.close()
+        text = Path(self.log.name).read_text(errors="replace")
+        error = sim.ERROR.search(text)
+        if code != 0 or error:
+            cause = error[0].strip() if error else f"exit {code}"
+            raise sim.SimError(f"{self.name}: ngspice failed ({cause}); see {self.log.name}")
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()

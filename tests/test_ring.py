@@ -16,6 +16,13 @@ def square(frequency, stop=40e-9, points=20000, delay=0.0):
     return t, v
 
 
+def swept(rate, stop=80e-9, points=80000):
+    """Square wave whose frequency follows rate(t), a function of time in Hz."""
+    t = np.linspace(0, stop, points)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(rate(t[1:]) * np.diff(t))))
+    return t, np.where(np.sin(phase) > 0, VDD, 0.0)
+
+
 # ----------------------------------------------------------------------
 # Band code
 # ----------------------------------------------------------------------
@@ -71,6 +78,71 @@ def test_oscillation_garbled():
         ring.oscillation(t, v[:-5], VDD, 6, 10e-9)
     with pytest.raises(measure.MeasureError):
         ring.oscillation(t, v, VDD, 6, 50e-9)
+
+
+def test_oscillation_stops_at_window_end():
+    t, v = swept(lambda t: np.where(t < 40e-9, 400e6, 800e6))
+    assert ring.oscillation(t, v, VDD, 6, 10e-9, stop=40e-9) == pytest.approx(400e6, rel=2e-3)
+    assert ring.oscillation(t, v, VDD, 6, 10e-9) == pytest.approx(800e6, rel=2e-3)
+
+
+def test_oscillation_wants_settling_edges():
+    t, v = square(500e6, stop=20e-9)
+    assert ring.oscillation(t, v, VDD, 4, 9e-9) == pytest.approx(500e6, rel=2e-3)
+    assert ring.oscillation(t, v, VDD, 4, 9e-9, settle=1) is None
+
+
+# ----------------------------------------------------------------------
+# Settled frequency
+# ----------------------------------------------------------------------
+
+def test_settled_known_frequency():
+    t, v = swept(lambda t: np.full_like(t, 500e6))
+    assert ring.settled(t, v, VDD, 2, 2e-9, 1, 1.5e-3) == pytest.approx(500e6, rel=1e-3)
+
+
+def test_settled_tells_two_rates_apart():
+    t, slow = swept(lambda t: np.full_like(t, 400e6))
+    _, fast = swept(lambda t: np.full_like(t, 800e6))
+    ratio = ring.settled(t, fast, VDD, 2, 2e-9, 1, 1.5e-3) / ring.settled(t, slow, VDD, 2, 2e-9, 1, 1.5e-3)
+    assert ratio == pytest.approx(2, rel=2e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settled_waits_for_a_drift_either_way(sign):
+    t, v = swept(lambda t: 500e6 * (1 + sign * 0.05 * np.exp(-t / 20e-9)), stop=30e-9)
+    assert ring.settled(t, v, VDD, 2, 2e-9, 1, 1.5e-3) is None
+    t, v = swept(lambda t: 500e6 * (1 + sign * 0.05 * np.exp(-t / 20e-9)), stop=200e-9, points=200000)
+    assert ring.settled(t, v, VDD, 2, 2e-9, 1, 1.5e-3) == pytest.approx(500e6, rel=3e-3)
+
+
+def test_settled_reads_after_a_step():
+    t, v = swept(lambda t: np.where(t < 40e-9, 400e6, 800e6))
+    assert ring.settled(t, v, VDD, 2, 41e-9, 1, 1.5e-3) == pytest.approx(800e6, rel=1e-3)
+    assert ring.settled(t, v, VDD, 2, 30e-9, 1, 1.5e-3) == pytest.approx(800e6, rel=1e-3)
+
+
+def test_settled_skips_the_first_edges():
+    t, v = swept(lambda t: np.full_like(t, 500e6), stop=11.5e-9, points=11500)
+    assert ring.settled(t, v, VDD, 2, 1e-9, 0, 1.5e-3) is not None
+    assert ring.settled(t, v, VDD, 2, 1e-9, 1, 1.5e-3) is None
+
+
+def test_settled_stuck_or_small_ring():
+    t = np.linspace(0, 40e-9, 4000)
+    assert ring.settled(t, np.zeros_like(t), VDD, 2, 2e-9, 1, 1.5e-3) is None
+    small = VDD / 2 + 0.3 * np.sin(2 * np.pi * 500e6 * t)
+    assert ring.settled(t, small, VDD, 2, 2e-9, 1, 1.5e-3) is None
+
+
+def test_settled_garbled():
+    t, v = swept(lambda t: np.full_like(t, 500e6))
+    with pytest.raises(measure.MeasureError):
+        ring.settled(t, v[:-3], VDD, 2, 2e-9, 1, 1.5e-3)
+    with pytest.raises(measure.MeasureError):
+        ring.settled(t, v, VDD, 2, 90e-9, 1, 1.5e-3)
+    with pytest.raises(measure.MeasureError):
+        ring.settled(t, v, VDD, 3, 2e-9, 1, 1.5e-3)
 
 
 # ----------------------------------------------------------------------
