@@ -258,9 +258,10 @@ def sweep(where, folder, low, high, name="sweep"):
                 found = session.band(band, (low, high), [found[0] or guess[0], found[1]], fastest)
                 if found[1] is not None and found[1] > fastest:
                     raise sim.SimError(f"band {band} at {found[1] / 1e6:.0f} MHz outruns its time step")
+            # The estimates only rise, so a band that runs slow cannot shrink the next band's step.
             for level in (0, 1):
                 if found[level] is not None:
-                    scale[level] = found[level] / _typical(band, (low, high)[level])
+                    scale[level] = max(scale[level], found[level] / _typical(band, (low, high)[level]))
             result.append(found)
     except BaseException:
         session.kill()
