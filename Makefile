@@ -9,7 +9,7 @@ OSDI    := build/model/pb_vco.osdi
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test cpu pending clean
+.PHONY: all sim unit test cpu pending crossings clean
 
 all: $(OSDI)
 
@@ -39,6 +39,11 @@ cpu:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Ring bench at the crossing corners, outside CI
+crossings: all
+	$(SIGNOFF) sim -j 1 --out build/crossings/ss_cold signoff/pentaband.toml ring --corner ss --at temp=-40
+	$(SIGNOFF) sim -j 1 --out build/crossings/ff_hot signoff/pentaband.toml ring --corner ff --at temp=125 --at vdd=1.71
 
 clean:
 	rm -rf build

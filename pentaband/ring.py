@@ -230,6 +230,7 @@ STEP_SETTLE = 1
 START_S = 20e-9
 SWEEP_ENABLE_S = 0.2e-9
 SWEEP_MARGIN = (1.2, 1.05)
+SWEEP_CLEAR = 1.1
 
 
 def sweep(where, folder, low, high, name="sweep"):
@@ -248,20 +249,24 @@ def sweep(where, folder, low, high, name="sweep"):
     session = _Session(where, folder, name)
     try:
         for band in range(BANDS):
-            guess = [scale[0] * _typical(band, low), scale[1] * _typical(band, high)]
-            fastest = SWEEP_MARGIN[band > 0] * guess[1]
-            found = session.band(band, (low, high), guess, fastest)
+            typical = [_typical(band, low), _typical(band, high)]
+            fastest = SWEEP_MARGIN[band > 0] * scale[1] * typical[1]
+            found = session.band(band, (low, high), scale[0] * typical[0], fastest)
+            if found[1] is None and found[0] is not None:
+                # The low end showed the band too fast for its step: run it again on a step
+                # from the low end's figure, wasting only the low end's coarse steps.
+                fastest = SWEEP_MARGIN[0] * found[0] * typical[1] / typical[0]
+                found = session.band(band, (low, high), found[0], fastest)
             if found[1] is not None and found[1] > fastest:
                 # The time step is one fiftieth of the fastest period, so a ring faster than its
                 # estimate is run again on a step sized from its own figure.
                 fastest = SWEEP_MARGIN[1] * found[1]
-                found = session.band(band, (low, high), [found[0] or guess[0], found[1]], fastest)
+                found = session.band(band, (low, high), found[0], fastest)
                 if found[1] is not None and found[1] > fastest:
                     raise sim.SimError(f"band {band} at {found[1] / 1e6:.0f} MHz outruns its time step")
-            # The estimates only rise, so a band that runs slow cannot shrink the next band's step.
             for level in (0, 1):
                 if found[level] is not None:
-                    scale[level] = max(scale[level], found[level] / _typical(band, (low, high)[level]))
+                    scale[level] = found[level] / typical[level]
             result.append(found)
     except BaseException:
         session.kill()
@@ -292,10 +297,14 @@ class _Session:
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=self.log, stderr=subprocess.STDOUT, text=True)
 
-    def band(self, band, levels, guess, fastest):
-        """Frequencies at both levels of one band, from a fresh transient."""
+    def band(self, band, levels, bottom, fastest):
+        """Frequencies at both levels of one band, from a fresh transient, with `bottom` the estimate
+        at the low level. The high level is left None, and not run, when the low level's figure
+        shows the band clearly faster than `fastest`."""
         vdd = self.where.vdd
         step = 1 / fastest / STEPS_PER_CYCLE
+        spread = _typical(band, levels[1]) / _typical(band, levels[0])
+        guess = [bottom, min(bottom * spread, fastest)]
         scale = guess[0] / _typical(band, levels[0])
         room = [(START_SETTLE + 2 * SWEEP_CYCLES + 1) / guess[0],
                 (STEP_SETTLE + 2 * SWEEP_CYCLES + 1) / guess[1]]
@@ -316,6 +325,8 @@ class _Session:
             waves = self._advance([], "resume", waves["time"][-1] + 1 / guess[0])
         if found[0] is None:
             self._unsettled(band, waves, SWEEP_ENABLE_S, levels[0])
+            return found
+        if found[0] * spread > SWEEP_CLEAR * fastest:
             return found
 
         # step to the high level
