@@ -229,7 +229,11 @@ START_SETTLE = 1
 STEP_SETTLE = 1
 START_S = 20e-9
 SWEEP_ENABLE_S = 0.2e-9
-SWEEP_MARGIN = (1.2, 1.05)
+# Step margins over the estimate of a band's top: with no corner estimate, with one, and from the
+# band below, whose ratio to the typical table differs from the next band's by under 2%.
+GUESS_MARGIN = 1.2
+CORNER_MARGIN = 1.1
+BAND_MARGIN = 1.03
 SWEEP_CLEAR = 1.1
 
 
@@ -245,28 +249,30 @@ def sweep(where, folder, low, high, name="sweep"):
     if not 0 < low < high < where.vdd:
         raise ValueError(f"levels {low} and {high} V")
     scale = [CORNER_SCALE.get(where.name, 1.0)] * 2
+    margin = CORNER_MARGIN if where.name in CORNER_SCALE else GUESS_MARGIN
     result = []
     session = _Session(where, folder, name)
     try:
         for band in range(BANDS):
             typical = [_typical(band, low), _typical(band, high)]
-            fastest = SWEEP_MARGIN[band > 0] * scale[1] * typical[1]
+            fastest = margin * scale[1] * typical[1]
             found = session.band(band, (low, high), scale[0] * typical[0], fastest)
             if found[1] is None and found[0] is not None:
                 # The low end showed the band too fast for its step: run it again on a step
                 # from the low end's figure, wasting only the low end's coarse steps.
-                fastest = SWEEP_MARGIN[0] * found[0] * typical[1] / typical[0]
+                fastest = CORNER_MARGIN * found[0] * typical[1] / typical[0]
                 found = session.band(band, (low, high), found[0], fastest)
             if found[1] is not None and found[1] > fastest:
                 # The time step is one fiftieth of the fastest period, so a ring faster than its
                 # estimate is run again on a step sized from its own figure.
-                fastest = SWEEP_MARGIN[1] * found[1]
+                fastest = BAND_MARGIN * found[1]
                 found = session.band(band, (low, high), found[0], fastest)
                 if found[1] is not None and found[1] > fastest:
                     raise sim.SimError(f"band {band} at {found[1] / 1e6:.0f} MHz outruns its time step")
             for level in (0, 1):
                 if found[level] is not None:
                     scale[level] = found[level] / typical[level]
+            margin = BAND_MARGIN
             result.append(found)
     except BaseException:
         session.kill()
