@@ -269,9 +269,11 @@ def sweep(where, folder, low, high, name="sweep"):
                 found = session.band(band, (low, high), found[0], fastest)
                 if found[1] is not None and found[1] > fastest:
                     raise sim.SimError(f"band {band} at {found[1] / 1e6:.0f} MHz outruns its time step")
+            # The estimates only rise, so that a band that runs slow, as under a fault in the band
+            # switches, cannot push the next band past its step and into a rerun.
             for level in (0, 1):
                 if found[level] is not None:
-                    scale[level] = found[level] / typical[level]
+                    scale[level] = max(scale[level], found[level] / typical[level])
             margin = BAND_MARGIN
             result.append(found)
     except BaseException:
