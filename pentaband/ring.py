@@ -256,17 +256,17 @@ def sweep(where, folder, low, high, name="sweep"):
         for band in range(BANDS):
             typical = [_typical(band, low), _typical(band, high)]
             fastest = margin * scale[1] * typical[1]
-            found = session.band(band, (low, high), scale[0] * typical[0], fastest)
-            if found[1] is None and found[0] is not None:
-                # The low end showed the band too fast for its step: run it again on a step
-                # from the low end's figure, wasting only the low end's coarse steps.
-                fastest = CORNER_MARGIN * found[0] * typical[1] / typical[0]
-                found = session.band(band, (low, high), found[0], fastest)
+            found, outran = session.band(band, (low, high), scale[0] * typical[0], fastest)
+            if outran:
+                # The low end showed the band too fast for its step, so it is run again on a step
+                # from the low end's figure, which wastes only the low end's coarse steps.
+                fastest = CORNER_MARGIN * outran
+                found, _ = session.band(band, (low, high), found[0], fastest)
             if found[1] is not None and found[1] > fastest:
                 # The time step is one fiftieth of the fastest period, so a ring faster than its
                 # estimate is run again on a step sized from its own figure.
                 fastest = BAND_MARGIN * found[1]
-                found = session.band(band, (low, high), found[0], fastest)
+                found, _ = session.band(band, (low, high), found[0], fastest)
                 if found[1] is not None and found[1] > fastest:
                     raise sim.SimError(f"band {band} at {found[1] / 1e6:.0f} MHz outruns its time step")
             # The estimates only rise, so that a band that runs slow, as under a fault in the band
@@ -306,9 +306,9 @@ class _Session:
                                         stdout=self.log, stderr=subprocess.STDOUT, text=True)
 
     def band(self, band, levels, bottom, fastest):
-        """Frequencies at both levels of one band, from a fresh transient, with `bottom` the estimate
-        at the low level. The high level is left None, and not run, when the low level's figure
-        shows the band clearly faster than `fastest`."""
+        """Frequencies at both levels of one band from a fresh transient, with `bottom` the estimate at
+        the low level, and the top that the low level's figure points to where that is clearly above
+        `fastest`, in which case the high level is not run."""
         vdd = self.where.vdd
         step = 1 / fastest / STEPS_PER_CYCLE
         spread = _typical(band, levels[1]) / _typical(band, levels[0])
@@ -333,9 +333,9 @@ class _Session:
             waves = self._advance([], "resume", waves["time"][-1] + 1 / guess[0])
         if found[0] is None:
             self._unsettled(band, waves, SWEEP_ENABLE_S, levels[0])
-            return found
+            return found, None
         if found[0] * spread > SWEEP_CLEAR * fastest:
-            return found
+            return found, found[0] * spread
 
         # step to the high level
         switch = waves["time"][-1]
@@ -348,7 +348,7 @@ class _Session:
             waves = self._advance([], "resume", min(waves["time"][-1] + 1 / guess[1], limits[1] - step))
         if found[1] is None:
             self._unsettled(band, waves, switch, levels[1])
-        return found
+        return found, None
 
     def _unsettled(self, band, waves, start, level):
         """A ring that swings but never settles is no pass and no start-up failure."""
