@@ -229,10 +229,10 @@ START_SETTLE = 1
 STEP_SETTLE = 1
 START_S = 20e-9
 SWEEP_ENABLE_S = 0.2e-9
-# Step margins over the estimate of a band's top: with no corner estimate, with one, and from the
-# band below, whose ratio to the typical table differs from the next band's by under 2%.
-GUESS_MARGIN = 1.2
-CORNER_MARGIN = 1.1
+# Step margins over the estimate of a band's top: for band 0 from the corner's rough speed, and
+# for the bands above from the band below, whose ratio to the typical table has differed from the
+# next band's by under 2% at tt, ss and ff.
+FIRST_MARGIN = 1.2
 BAND_MARGIN = 1.03
 SWEEP_CLEAR = 1.1
 
@@ -249,7 +249,7 @@ def sweep(where, folder, low, high, name="sweep"):
     if not 0 < low < high < where.vdd:
         raise ValueError(f"levels {low} and {high} V")
     scale = [CORNER_SCALE.get(where.name, 1.0)] * 2
-    margin = CORNER_MARGIN if where.name in CORNER_SCALE else GUESS_MARGIN
+    margin = FIRST_MARGIN
     result = []
     session = _Session(where, folder, name)
     try:
@@ -260,7 +260,7 @@ def sweep(where, folder, low, high, name="sweep"):
             if outran:
                 # The low end showed the band too fast for its step, so it is run again on a step
                 # from the low end's figure, which wastes only the low end's coarse steps.
-                fastest = CORNER_MARGIN * outran
+                fastest = BAND_MARGIN * outran
                 found, _ = session.band(band, (low, high), found[0], fastest)
             if found[1] is not None and found[1] > fastest:
                 # The time step is one fiftieth of the fastest period, so a ring faster than its
