@@ -10,7 +10,7 @@ COSIM   := build/cosim/pentaband_cosim.so
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test cpu pending plots clean logic reset cosim
+.PHONY: all sim unit test cpu pending plots crossings clean logic reset cosim
 
 all: $(OSDI) $(COSIM)
 
@@ -80,6 +80,11 @@ plots:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Ring bench at the crossing corners, outside CI
+crossings: all
+	$(SIGNOFF) sim -j 1 --out build/crossings/ss_cold signoff/pentaband.toml ring --corner ss --at temp=-40
+	$(SIGNOFF) sim -j 1 --out build/crossings/ff_hot signoff/pentaband.toml ring --corner ff --at temp=125 --at vdd=1.71
 
 clean:
 	rm -rf build
