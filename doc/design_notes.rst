@@ -249,6 +249,23 @@ pb_ring
   the smallest time step. pentaband.ring now runs two rings a deck, keeps
   pb_bias on from the operating point and holds pb_clkout's gate closed
   in the load instance, whose input load is unchanged.
+- Two rings a deck still cost 296 s at tt against the 180 s budget. The
+  ring bench now runs one ring in one ngspice, one transient a band,
+  each started from rest through en at 0.40 V and then stepped to
+  VDD − 0.45 V in the same transient (90 to 168 s a corner).
+- In band 4 at tt the frequency falls from 749 to about 735 MHz over the
+  25 ns after start-up and rises to 1127 MHz over about 8 ns after the
+  step to the top of the window. The old bench's fixed windows read
+  0.4 to 0.7% high, and 884 MHz at ss where the settled figure is
+  878 MHz. Part of the ring's bias settles with a time constant of about
+  5 ns, which is many periods in the fast bands. The bench now runs by
+  chunks until two successive pairs of periods agree within 0.15%.
+- The divide-by-two stage of pb_div8 loads ph0 differently on alternate
+  cycles, so the period alternates by about 0.3%. Frequencies are taken
+  over whole pairs of periods.
+- The crossing at ss −40 C 1.71 V gives 189.2 to 841.5 MHz, with bands 0
+  and 1 overlapping by 5.47% (limit 5%), because each band tunes only by
+  1.36 to 1.46 over the window there (make crossings, ring bench alone).
 
 pb_pwfd
 -------
