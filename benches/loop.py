@@ -110,7 +110,7 @@ VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})
 VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
 VPFD  pfd_en 0 {pfd}
 XCORE refclk en pwfd_en pwfd_rst_n band0 band1 band2 band3 icp0 icp1 icp2 preset ring_en pfd_en
-+ div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd 0 pb_core
++ div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd 0 slip pb_core
 CSPINE clk 0 {SPINE_LOAD}
 .ic v(vctrl)={vctrl:.6g} v(xcore.xlpf.nz)={vctrl:.6g}
 """

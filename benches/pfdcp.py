@@ -24,10 +24,24 @@ DEFAULT_CODES = (6, 4, 3, 2, 1)
 
 # fb clock offsets per segment, before the receiver and flop delays of
 # about 100 ps. The outer points reach past 1.2 ns on both sides, so a
-# large static error is still bracketed and reported.
-SCHEDULE = (-1400e-12, -900e-12, -250e-12, -100e-12, 50e-12, 200e-12, 1200e-12)
+# large static error is still bracketed and reported. The points near zero
+# come first, after lead cycles at the first, so they are measured in the
+# pump's steady state as in lock. After the 1.4 ns segments the dummy node
+# and its buffer take several cycles to recover, and measured first the
+# near points moved the zero by 10 to 25 ps.
+SCHEDULE = (-100e-12, 50e-12, -250e-12, 200e-12, -1400e-12, 1200e-12)
 SEGMENT_CYCLES = 2
 LEAD_CYCLES = 2
+# Lock window ladder, fb offsets before the receiver and flop delays. Each side climbs in
+# steps of WINDOW_STEP from just inside the least window that the architecture allows to
+# just outside the largest, so every edge has points just inside and just outside it.
+# Zero-error cycles lead and separate the sides.
+WINDOW_ZERO = -100e-12
+WINDOW_FIRST = 350e-12
+WINDOW_LAST = 1650e-12
+WINDOW_STEP = 100e-12
+WINDOW_LEAD_CYCLES = 2
+WINDOW_READ = 0.6
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 16
 STEPS_PER_PERIOD = 50
@@ -155,6 +169,33 @@ def detrended(t, v):
     return v - (slope * (t - t[0]) + intercept)
 
 
+def window_edge(sizes, slips):
+    """Edge of the lock window on one side, from error sizes and the slip decision of each cycle.
+
+    The edge is the size that splits the cycles without slip from those with slip with the fewest
+    cycles on the wrong side, half-way between its two neighbours. Returns the edge and that count."""
+    sizes = np.asarray(sizes, dtype=float)
+    slips = np.asarray(slips)
+    if sizes.ndim != 1 or sizes.shape != slips.shape or slips.dtype != bool or len(sizes) < 2:
+        raise measure.MeasureError("error sizes and slip decisions do not pair up")
+    if not np.all(np.isfinite(sizes)) or np.any(sizes < 0):
+        raise measure.MeasureError("an error size is negative or not finite")
+    if slips.all() or not slips.any():
+        raise measure.MeasureError("the window edge is not bracketed: every cycle made the same decision")
+    order = np.argsort(sizes, kind="stable")
+    sizes, slips = sizes[order], slips[order]
+    best = None
+    for split in range(1, len(sizes)):
+        if sizes[split] == sizes[split - 1]:
+            continue
+        wrong = int(slips[:split].sum() + (~slips[split:]).sum())
+        if best is None or wrong < best[0]:
+            best = (wrong, float((sizes[split - 1] + sizes[split]) / 2))
+    if best is None:
+        raise measure.MeasureError("every error size is the same")
+    return best[1], best[0]
+
+
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
@@ -172,8 +213,9 @@ def clock_pwl(rises, high, vdd):
     return "PWL(" + " ".join(f"{time:.6g} {value:.4g}" for time, value in points) + ")"
 
 
-def stage(index, schedule, code, vdd, vctrl_net):
-    """One PFD and pump with their bias, the REFCLK receiver and the divider's last flop."""
+def stage(index, schedule, code, vdd, vctrl_net, lockdet=False):
+    """One PFD and pump with their bias, the REFCLK receiver and the divider's last flop, and the lock
+    window samplers on the PFD's outputs when lockdet is set."""
     start = PERIOD / 2
     reference = [start + k * PERIOD for k in range(len(schedule))]
     fb_clock = []
@@ -196,6 +238,7 @@ def stage(index, schedule, code, vdd, vctrl_net):
         f"XCP{n}   up{n} upb{n} dn{n} dnb{n} {code_nets(code)} ibias{n} {vctrl_net} vdd vss pb_cp",
         f"XBIAS{n} vdd vmid{n} ibias{n} ipwfd{n} vbnring{n} vdd vss pb_bias",
         f"XPWFD{n} ipwfd{n} ipwfd{n} vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
+        *([f"XLOCK{n} ref{n} fb{n} up{n} dn{n} vdd slip{n} vdd vss pb_lockdet"] if lockdet else []),
     ])
 
 
@@ -222,6 +265,17 @@ def nearest_band(centres, target=TARGET_HZ):
     if len(centres) != len(LOCK_BANDS) or not np.all(np.isfinite(centres)):
         raise measure.MeasureError("band centres are garbled")
     return LOCK_BANDS[int(np.argmin([abs(value - target) for value in centres]))]
+
+
+def expected_band(where):
+    """The lock band picked from the ring's tabulated curve at vmid.
+
+    Device mismatch moves the ring by about 1%, while at tt the band picked lies about 8% nearer the
+    target at vmid than the next, so a mismatch sample takes this band and spends no ring run."""
+    centres = [ring.expected(where, band, 0.47 * where.vdd) for band in LOCK_BANDS]
+    if any(value is None for value in centres):
+        raise BenchError(f"no tabulated ring curve at corner {where.name}")
+    return nearest_band(centres)
 
 
 def band_centres(where, folder):
@@ -273,6 +327,56 @@ def static(where, folder, code):
     return results
 
 
+def window_schedule():
+    """fb offset of every cycle of the lock window run, and the side each belongs to (0 for zero error,
+    +1 late, -1 early)."""
+    ladder = np.arange(WINDOW_FIRST, WINDOW_LAST + WINDOW_STEP / 2, WINDOW_STEP)
+    offsets = [WINDOW_ZERO] * WINDOW_LEAD_CYCLES + [WINDOW_ZERO + size for size in ladder]
+    offsets += [WINDOW_ZERO] * WINDOW_LEAD_CYCLES + [WINDOW_ZERO - size for size in ladder]
+    sides = [0] * WINDOW_LEAD_CYCLES + [1] * len(ladder) + [0] * WINDOW_LEAD_CYCLES + [-1] * len(ladder)
+    return offsets, sides
+
+
+def lock_window(where, folder, code):
+    """Slip decision of pb_lockdet at each cycle of the window ladder, with vctrl held at vmid.
+
+    Returns the late and early edges and the count of wrong decisions: a slip at zero error, or a
+    cycle on the wrong side of its side's edge."""
+    offsets, sides = window_schedule()
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where),
+             stage(0, offsets, code, where.vdd, "vctrl", lockdet=True),
+             f"VHOLD vctrl vss {0.47 * where.vdd:.5g}"]
+    waves = sim.run("\n".join(lines), folder, "window", ["v(ref0)", "v(fb0)", "v(slip0)"],
+                    transient(len(offsets)))
+    t = waves["time"]
+    ref_edges = measure.crossings(t, waves["v(ref0)"], where.vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["v(fb0)"], where.vdd / 2, "rise")
+    errors, slips = [], []
+    for cycle in range(len(offsets)):
+        centre = PERIOD / 2 + cycle * PERIOD
+        ref_edge = edge_near(ref_edges, centre, PERIOD / 4)
+        errors.append(edge_near(fb_edges, ref_edge, PERIOD / 3) - ref_edge)
+        level = float(np.interp(ref_edge + WINDOW_READ * PERIOD, t, waves["v(slip0)"]))
+        if 0.2 * where.vdd < level < 0.8 * where.vdd:
+            raise measure.MeasureError(f"slip at {level:.3f} V, neither low nor high, in cycle {cycle}")
+        slips.append(level > where.vdd / 2)
+    return window_decisions(errors, slips, sides)
+
+
+def window_decisions(errors, slips, sides):
+    """Late and early window edges and the count of wrong slip decisions over a ladder run."""
+    if not len(errors) == len(slips) == len(sides):
+        raise measure.MeasureError("errors, decisions and sides do not pair up")
+    errors, slips, sides = np.asarray(errors, dtype=float), np.asarray(slips, dtype=bool), np.asarray(sides)
+    for side in (1, -1):
+        if np.any(np.sign(errors[sides == side]) != side):
+            raise measure.MeasureError("a ladder error has the wrong sign for its side")
+    late, late_wrong = window_edge(errors[sides == 1], slips[sides == 1])
+    early, early_wrong = window_edge(-errors[sides == -1], slips[sides == -1])
+    wrong = late_wrong + early_wrong + int(slips[sides == 0].sum())
+    return late, early, wrong
+
+
 def spur_ripple(where, folder, code, level, schedule_offset):
     """vctrl ripple at the reference on the real filter, started at the locked voltage."""
     cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
@@ -315,18 +419,18 @@ def report(results):
 def main():
     where = sim.corner()
     folder = sim.workdir()
-    centres = band_centres(where, folder)
 
-    # A mismatch sample is judged on its static error alone, so it skips the window-edge ring
-    # run and the spur run, which would double its CPU.
+    # A mismatch sample is judged on its static error alone, so it skips the ring runs, the spur
+    # run and the lock window, which would more than double its CPU.
     if mismatch_sample(where):
-        band = nearest_band(centres)
+        band = expected_band(where)
         code = DEFAULT_CODES[band]
         print(f"mismatch sample, band {band}, pump code {code}")
         report(static(where, folder, code))
         sim.figure("cpu_s", sim.cpu_seconds())
         return
 
+    centres = band_centres(where, folder)
     sweeps, middle = band_sweeps(where, folder, centres)
     band, lock_level, gain = locked_band(sweeps, middle)
     code = DEFAULT_CODES[band]
@@ -342,6 +446,11 @@ def main():
     print(f"ripple {ripple * 1e6:.2f} uV at {REFERENCE_HZ / 1e6:.0f} MHz")
 
     sim.figure("spur_dbc", measure.spur_dbc(ripple, gain, REFERENCE_HZ))
+
+    late, early, wrong = lock_window(where, folder, code)
+    sim.figure("window_late_ns", late * 1e9)
+    sim.figure("window_early_ns", early * 1e9)
+    sim.figure("slip_errors", wrong)
     sim.figure("cpu_s", sim.cpu_seconds())
 
 

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Kit paths used only outside signoff, for runs by hand
 KIT_LIB = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-CELLS = ["pb_bias", "pb_pwfd", "pb_ring", "pb_div8", "pb_pfd", "pb_cp", "pb_lpf", "pb_clkout"]
+CELLS = ["pb_bias", "pb_pwfd", "pb_ring", "pb_div8", "pb_pfd", "pb_cp", "pb_lpf", "pb_clkout", "pb_lockdet"]
 
 ERROR = re.compile(r"(?im)^(?:error|.*\berror:|.*fatal|.*singular matrix|.*timestep too small|"
                    r".*could not find|.*unknown subckt|.*no such vector|.*simulation\(s\) aborted)")

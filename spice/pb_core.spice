@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 
 .subckt pb_core refclk en pwfd_en pwfd_rst_n band0 band1 band2 band3 icp0 icp1 icp2 preset ring_en pfd_en
-+ div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd vss
++ div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd vss slip
 
 * ----------------------------------------------------------------------
 * REFCLK receiver
@@ -26,6 +26,7 @@ XDIV  ph0 div_rst fb vdd vss pb_div8
 XPFD  ref fb pfd_en reflost up upb dn dnb vdd vss pb_pfd
 XCP   up upb dn dnb icp0 icp1 icp2 ibias_cp vctrl vdd vss pb_cp
 XLPF  vctrl preset vmid vdd vss pb_lpf
+XLOCK ref fb up dn pfd_en slip vdd vss pb_lockdet
 XOUT  ph0 ph4 clk_en reflost clk vdd vss pb_clkout
 
 * Spare phases carry the load of ph0 and ph4, for equal phase spacing

@@ -33,10 +33,10 @@ XMPS0  pu0    vbp     vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2
 XMPS1  pu1    vbp     vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ icp0
 XMPS2  pu2    vbp     vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2  $ icp1
 XMPS3  pu3    vbp     vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4  $ icp2
-XMPB0  pu0    vss     nu    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMPB1  pu1    icp0b   nu    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMPB2  pu2    icp1b   nu    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
-XMPB3  pu3    icp2b   nu    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4
+XMPB0  pu0    vss     nu    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ narrow, small drain area on nu
+XMPB1  pu1    icp0b   nu    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMPB2  pu2    icp1b   nu    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
+XMPB3  pu3    icp2b   nu    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4
 
 * ----------------------------------------------------------------------
 * DN sinks, 2 uA per unit
@@ -46,10 +46,10 @@ XMNS0  pd0    ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=
 XMNS1  pd1    ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ icp0
 XMNS2  pd2    ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2  $ icp1
 XMNS3  pd3    ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4  $ icp2
-XMNB0  pd0    vdd     nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMNB1  pd1    icp0    nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMNB2  pd2    icp1    nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
-XMNB3  pd3    icp2    nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4
+XMNB0  pd0    vdd     nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ narrow, small drain area on nd
+XMNB1  pd1    icp0    nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMNB2  pd2    icp1    nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
+XMNB3  pd3    icp2    nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4
 
 * ----------------------------------------------------------------------
 * Steering switches
@@ -65,10 +65,10 @@ XMND2  dum    dnb     nd    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0
 * ----------------------------------------------------------------------
 
 XMPSR  pur    vbp     vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2  $ two units, averages its own mismatch
-XMPBR  pur    vss     nur   vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
+XMPBR  pur    vss     nur   vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.5    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
 XMPUR  rep    vss     nur   vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMNDR  rep    vdd     ndr   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMNBR  pdr    vdd     ndr   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
+XMNBR  pdr    vdd     ndr   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
 XMNSR  pdr    ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2
 XCR    rep    vss     sky130_fd_pr__cap_mim_m3_1 W=45 L=45 m=1  $ 4 pF, dominant pole of the matching loop
 
@@ -93,9 +93,9 @@ XMCN4  vbp    cpa     vss   vss  sky130_fd_pr__nfet_01v8 L=2    W=1    nf=1 ad=0
 
 XMBN1  fa     vctrl   bnt   vss  sky130_fd_pr__nfet_01v8 L=1    W=10   nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ folded so the pair works up to the window top
 XMBN2  fb     dum     bnt   vss  sky130_fd_pr__nfet_01v8 L=1    W=10   nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMBNT  bnt    ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3
-XMBF1  fa     vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3  $ 6 uA, covers the whole tail
-XMBF2  fb     vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3
+XMBNT  bnt    ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=6
+XMBF1  fa     vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=6  $ 12 uA, covers the whole tail
+XMBF2  fb     vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=6
 XMBC1  fm     vcas    fa    vdd  sky130_fd_pr__pfet_01v8 L=1    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMBC2  dum    vcas    fb    vdd  sky130_fd_pr__pfet_01v8 L=1    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMBM1  fm     fm      vss   vss  sky130_fd_pr__nfet_01v8 L=8    W=6    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ long, low offset at the window bottom
@@ -104,7 +104,7 @@ XMBQ   vcas   vcas    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=1    nf=1 ad=0
 XMBQN  vcas   ibias_cp vss   vss  sky130_fd_pr__nfet_01v8 L=4    W=4    nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ 2 uA cascode bias
 XMBP1  bpa    vctrl   bpt   vdd  sky130_fd_pr__pfet_01v8 L=1    W=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMBP2  dum    dum     bpt   vdd  sky130_fd_pr__pfet_01v8 L=1    W=20   nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMBPT  bpt    vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3
+XMBPT  bpt    vbpf    vdd   vdd  sky130_fd_pr__pfet_01v8 L=4    W=8    nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=6
 XMBN3  bpa    bpa     vss   vss  sky130_fd_pr__nfet_01v8 L=2    W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XMBN4  dum    bpa     vss   vss  sky130_fd_pr__nfet_01v8 L=2    W=2    nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XCD    dum    vss     sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4 m=1  $ 1 pF, absorbs single-sided pulses

@@ -26,44 +26,42 @@ XDLY1  clear_n                vss vss vdd vdd  clear     sky130_fd_sc_hd__inv_1
 XDLY2  clear                  vss vss vdd vdd  rst_n     sky130_fd_sc_hd__inv_2
 
 * ----------------------------------------------------------------------
-* Output splitters
+* Output drivers
 * ----------------------------------------------------------------------
 
-* Both polarities pass two stages, an inverter on one side and an always-on
-* pass gate on the other. The cross pair on the outputs pulls the up/upb and
-* dn/dnb crossings together because the pump steers its current with them.
-* The last stages are skewed so that up/upb cross low and dn/dnb cross high.
-* With crossings at mid-supply all four pump switches were off together in
-* the middle of the control window, and charge parked on the pump's source
-* nodes went to vctrl or the dummy depending on the edge shapes.
+* Each pump switch pair is driven by a cross-coupled pair of gates, NOR on
+* the UP side and NAND on the DN side, so the switch that turns on always
+* does so before its partner turns off. The pump's source nodes then hold
+* their level through every edge. Crossings near mid-supply let them swing
+* by several hundred millivolts and spill charge set by device mismatch.
 
-* up side
-XMUPN1  up_x  up_q  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum width
-XMUPP1  up_x  up_q  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ narrow to match pass gate
-XMUPN2  up_q  vdd   up_y vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pass gate matches inverter
-XMUPP2  up_q  vss   up_y vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pass gate matches inverter
-XMUPN3  up    up_x  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ strong fall, pfet pair crosses low
-XMUPP3  up    up_x  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.65  nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak rise
-XMUPN4  upb   up_y  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ strong fall, pfet pair crosses low
-XMUPP4  upb   up_y  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.65  nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak rise
-XMUPN5  upb   up    vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
-XMUPP5  upb   up    vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
-XMUPN6  up    upb   vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
-XMUPP6  up    upb   vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
+* up side, upb = NOR(up_q, up), up = NOR(up_qb, upb)
+XMUPI1  up_qb  up_q   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ input inverter
+XMUPI2  up_qb  up_q   vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMUNA1  upb    up_q   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.7 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak, delays the UP start to trim the static error
+XMUNA2  upb    up     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMUPA1  up_sA  up_q   vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ series pull-up, three times the nfet
+XMUPA2  upb    up     up_sA  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMUNB1  up     up_qb  vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nor pull-down
+XMUNB2  up     upb    vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMUPB1  up_sB  up_qb  vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ series pull-up, three times the nfet
+XMUPB2  up     upb    up_sB  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=3.0 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
-* dn side
-XMDNN1  dn_x  dn_q  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ minimum width
-XMDNP1  dn_x  dn_q  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.64 nf=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ narrow to match pass gate
-XMDNN2  dn_q  vdd   dn_y vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pass gate matches inverter
-XMDNP2  dn_q  vss   dn_y vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ pass gate matches inverter
-XMDNN3  dn    dn_x  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak fall
-XMDNP3  dn    dn_x  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2.6  nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ strong rise, nfet pair crosses high
-XMDNN4  dnb   dn_y  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak fall
-XMDNP4  dnb   dn_y  vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2.6  nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ strong rise, nfet pair crosses high
-XMDNN5  dnb   dn    vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
-XMDNP5  dnb   dn    vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
-XMDNN6  dn    dnb   vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
-XMDNP6  dn    dnb   vdd  vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ cross pair pulls crossings together
+* dn side, dn = NAND(dn_qb, dnb), dnb = NAND(dn_qd, dn)
+XMDNI1  dn_qb  dn_q   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ input inverter
+XMDNI2  dn_qb  dn_q   vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMDNI3  dn_qi  dn_q   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ two inverters, so dnb falls as late as up rises
+XMDNI4  dn_qi  dn_q   vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMDNI5  dn_qd  dn_qi  vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMDNI6  dn_qd  dn_qi  vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMDPA1  dn     dn_qb  vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nand pull-up
+XMDPA2  dn     dnb    vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMDNA1  dn_sA  dn_qb  vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ series pull-down
+XMDNA2  dn     dnb    dn_sA  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMDPB1  dnb    dn_qd  vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nand pull-up
+XMDPB2  dnb    dn     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMDNB1  dn_sB  dn_qd  vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ series pull-down
+XMDNB2  dnb    dn     dn_sB  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.0 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ----------------------------------------------------------------------
 * Wire loads
@@ -75,10 +73,10 @@ CW_hold     hold     vss  2f    $ 5 um
 CW_clear_n  clear_n  vss  1.6f  $ 3 um
 CW_clear    clear    vss  1.6f  $ 3 um
 CW_rst_n    rst_n    vss  4f    $ 15 um
-CW_up_x     up_x     vss  1.6f  $ 3 um
-CW_up_y     up_y     vss  1.6f  $ 3 um
-CW_dn_x     dn_x     vss  1.6f  $ 3 um
-CW_dn_y     dn_y     vss  1.6f  $ 3 um
+CW_up_qb    up_qb    vss  1.6f  $ 3 um
+CW_dn_qb    dn_qb    vss  1.6f  $ 3 um
+CW_dn_qi    dn_qi    vss  1.6f  $ 3 um
+CW_dn_qd    dn_qd    vss  1.6f  $ 3 um
 CW_up       up       vss  7f    $ 30 um
 CW_upb      upb      vss  7f    $ 30 um
 CW_dn       dn       vss  7f    $ 30 um

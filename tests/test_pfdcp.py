@@ -192,3 +192,71 @@ def test_mismatch_sample_without_switch_fails(tmp_path):
     path.write_text("* tt\n.param MC_MM_SWITCH=maybe\n")
     with pytest.raises(pfdcp.BenchError):
         pfdcp.mismatch_sample(Header(path))
+
+
+# ----------------------------------------------------------------------
+# Lock window
+# ----------------------------------------------------------------------
+
+SIZES = [0.4e-9, 0.5e-9, 0.6e-9, 0.7e-9, 0.8e-9, 0.9e-9]
+
+
+def test_window_edge_of_a_clean_ladder():
+    slips = [False, False, False, True, True, True]
+    assert pfdcp.window_edge(SIZES, slips) == (pytest.approx(0.65e-9), 0)
+    assert pfdcp.window_edge(SIZES[::-1], slips[::-1]) == (pytest.approx(0.65e-9), 0)
+
+
+def test_window_edge_counts_a_wrong_decision():
+    edge, wrong = pfdcp.window_edge(SIZES, [False, True, False, False, True, True])
+    assert wrong == 1
+    assert edge == pytest.approx(0.75e-9)
+
+
+def test_window_edge_needs_both_decisions():
+    with pytest.raises(MeasureError):
+        pfdcp.window_edge(SIZES, [True] * 6)
+    with pytest.raises(MeasureError):
+        pfdcp.window_edge(SIZES, [False] * 6)
+    with pytest.raises(MeasureError):
+        pfdcp.window_edge(SIZES[:-1], [False, True] * 3)
+    with pytest.raises(MeasureError):
+        pfdcp.window_edge([0.4e-9, -0.5e-9], [False, True])
+
+
+def test_window_decisions_by_side():
+    errors = [0.0, 0.5e-9, 1.0e-9, 1.5e-9, 0.01e-9, -0.5e-9, -0.9e-9, -1.3e-9]
+    sides = [0, 1, 1, 1, 0, -1, -1, -1]
+    slips = [False, False, True, True, False, False, False, True]
+    late, early, wrong = pfdcp.window_decisions(errors, slips, sides)
+    assert late == pytest.approx(0.75e-9)
+    assert early == pytest.approx(1.1e-9)
+    assert wrong == 0
+    # a slip at zero error and a late cycle that missed both count
+    slips = [True, False, True, False, False, False, False, True]
+    assert pfdcp.window_decisions(errors, slips, sides)[2] == 2
+
+
+def test_window_decisions_reject_a_wrong_sign():
+    with pytest.raises(MeasureError):
+        pfdcp.window_decisions([0.0, -0.5e-9, 1e-9, -0.5e-9, -1e-9], [False] * 2 + [True] + [False, True],
+                               [0, 1, 1, -1, -1])
+
+
+def test_window_schedule_brackets_the_limits():
+    offsets, sides = pfdcp.window_schedule()
+    late = [offset - pfdcp.WINDOW_ZERO for offset, side in zip(offsets, sides) if side == 1]
+    early = [pfdcp.WINDOW_ZERO - offset for offset, side in zip(offsets, sides) if side == -1]
+    for ladder in (late, early):
+        assert min(ladder) < 0.5e-9 - 40e-12 and max(ladder) > 1.5e-9 + 40e-12
+        assert max(np.diff(sorted(ladder))) <= 100e-12 + 1e-15
+    assert sides.count(0) >= 2
+
+
+def test_expected_band_at_tt():
+    class Where:
+        name, vdd = "tt", 1.8
+    assert pfdcp.expected_band(Where) == 3
+    Where.name = "nokit"
+    with pytest.raises(pfdcp.BenchError):
+        pfdcp.expected_band(Where)
