@@ -18,7 +18,7 @@ PERIOD = 1 / REFERENCE_HZ
 EDGE = 200e-12
 WINDOW_LOW = 0.40
 WINDOW_MARGIN = 0.45
-LEVELS = 5
+LEVELS = 4
 LOCK_BANDS = (2, 3, 4)
 DEFAULT_CODES = (6, 4, 3, 2, 1)
 
@@ -26,12 +26,12 @@ DEFAULT_CODES = (6, 4, 3, 2, 1)
 # about 100 ps. The outer points reach past 1.2 ns on both sides, so a
 # large static error is still bracketed and reported. The points near zero
 # come first, after lead cycles at the first, so they are measured in the
-# pump's steady state as in lock. After the 1.4 ns segments the dummy node
-# and its buffer take several cycles to recover, and measured first the
-# near points moved the zero by 10 to 25 ps.
+# pump's steady state as in lock. After a 1.4 ns segment the dummy node
+# and its buffer take several cycles to recover, which moved a zero
+# measured after it by 10 to 25 ps.
 SCHEDULE = (-100e-12, 50e-12, -250e-12, 200e-12, -1400e-12, 1200e-12)
-SEGMENT_CYCLES = 2
-LEAD_CYCLES = 2
+SEGMENT_CYCLES = 1
+LEAD_CYCLES = 3
 # Lock window ladder, fb offsets before the receiver and flop delays. Each side climbs in
 # steps of WINDOW_STEP from just inside the least window that the architecture allows to
 # just outside the largest, so every edge has points just inside and just outside it.
