@@ -37,8 +37,8 @@ LEAD_CYCLES = 3
 # just outside the largest, so every edge has points just inside and just outside it.
 # Zero-error cycles lead and separate the sides.
 WINDOW_ZERO = -100e-12
-WINDOW_FIRST = 350e-12
-WINDOW_LAST = 1650e-12
+WINDOW_FIRST = 450e-12
+WINDOW_LAST = 1550e-12
 WINDOW_STEP = 100e-12
 WINDOW_LEAD_CYCLES = 2
 WINDOW_READ = 0.6
@@ -270,28 +270,24 @@ def nearest_band(centres, target=TARGET_HZ):
 def expected_band(where):
     """The lock band picked from the ring's tabulated curve at vmid.
 
-    Device mismatch moves the ring by about 1%, while at tt the band picked lies about 8% nearer the
-    target at vmid than the next, so a mismatch sample takes this band and spends no ring run."""
+    It is the band that the ring bench's sweep puts nearest the target at tt, ss and ff, with at least
+    8% to spare against the next, which device mismatch (about 1%) cannot cross."""
     centres = [ring.expected(where, band, 0.47 * where.vdd) for band in LOCK_BANDS]
     if any(value is None for value in centres):
         raise BenchError(f"no tabulated ring curve at corner {where.name}")
     return nearest_band(centres)
 
 
-def band_centres(where, folder):
-    return ring.frequencies(where, folder, [(band, 0.47 * where.vdd) for band in LOCK_BANDS])
+def band_sweeps(where, folder, band):
+    """Ring frequencies of one band at the window edges and vmid.
 
-
-def band_sweeps(where, folder, centres):
-    """Ring frequencies of the band nearest the target at vmid, at the window edges and vmid.
-
-    The band is picked at vmid first, in its own short ring run, because every ring instance costs
-    about half a minute."""
+    The band is the one that the ring's tabulated curve puts nearest the target at vmid, the band
+    that the ring bench's sweep gives at tt, ss and ff, because every ring instance costs about half
+    a minute."""
     low, high = window(where.vdd)
     middle = 0.47 * where.vdd
-    band = nearest_band(centres)
-    edges = ring.frequencies(where, folder, [(band, low), (band, high)])
-    return {band: ([low, middle, high], [edges[0], centres[LOCK_BANDS.index(band)], edges[1]])}, 1
+    levels = [low, middle, high]
+    return {band: (levels, ring.frequencies(where, folder, [(band, level) for level in levels]))}, 1
 
 
 def static(where, folder, code):
@@ -430,8 +426,7 @@ def main():
         sim.figure("cpu_s", sim.cpu_seconds())
         return
 
-    centres = band_centres(where, folder)
-    sweeps, middle = band_sweeps(where, folder, centres)
+    sweeps, middle = band_sweeps(where, folder, expected_band(where))
     band, lock_level, gain = locked_band(sweeps, middle)
     code = DEFAULT_CODES[band]
     print(f"band {band}, pump code {code}, lock at {lock_level:.3f} V, Kv {gain / 1e6:.1f} MHz/V")
