@@ -18,8 +18,9 @@ ENABLE_S = 2e-9
 DUMMY = "sky130_fd_sc_hd__inv_2"
 
 # Band edges at 0.40 V and 1.35 V at tt, and each corner's rough speed against tt, from the scratch
-# sweep of the ring. They only size the runs: a point that lands outside its run's window is run
-# again on the slow settings.
+# sweep of the ring. They size the runs, where a point that lands outside its run's window is run
+# again on the slow settings, and pick the pfdcp bench's band, whose sweep there fails if the band
+# does not reach the target.
 TT_EDGES_MHZ = [(240, 415), (328, 560), (437, 735), (567, 929), (704, 1114)]
 CORNER_SCALE = {"tt": 1.0, "ss": 0.72, "ff": 1.4}
 WINDOW = (0.6, 1.5)
@@ -79,7 +80,7 @@ def analysis(cycles, slowest=SLOWEST_HZ, fastest=FASTEST_HZ):
 
 
 def expected(where, band, vctrl):
-    """Rough frequency of a point, which only sizes its run; None at a corner with no estimate."""
+    """Rough frequency of a point from the table above; None at a corner with no estimate."""
     scale = CORNER_SCALE.get(where.name)
     if scale is None:
         return None
