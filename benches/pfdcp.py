@@ -28,7 +28,7 @@ DEFAULT_CODES = (6, 4, 3, 2, 1)
 # come first, after lead cycles at the first, so they are measured in the
 # pump's steady state as in lock. After a 1.4 ns segment the dummy node
 # and its buffer take several cycles to recover, which moved a zero
-# measured after it by 10 to 25 ps.
+# measured after it by 10 to 24 ps.
 SCHEDULE = (-100e-12, 50e-12, -250e-12, 200e-12, -1400e-12, 1200e-12)
 SEGMENT_CYCLES = 1
 LEAD_CYCLES = 3
