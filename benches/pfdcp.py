@@ -18,16 +18,30 @@ PERIOD = 1 / REFERENCE_HZ
 EDGE = 200e-12
 WINDOW_LOW = 0.40
 WINDOW_MARGIN = 0.45
-LEVELS = 5
+LEVELS = 4
 LOCK_BANDS = (2, 3, 4)
 DEFAULT_CODES = (6, 4, 3, 2, 1)
 
 # fb clock offsets per segment, before the receiver and flop delays of
 # about 100 ps. The outer points reach past 1.2 ns on both sides, so a
-# large static error is still bracketed and reported.
-SCHEDULE = (-1400e-12, -900e-12, -250e-12, -100e-12, 50e-12, 200e-12, 1200e-12)
-SEGMENT_CYCLES = 2
-LEAD_CYCLES = 2
+# large static error is still bracketed and reported. The points near zero
+# come first, after lead cycles at the first, so they are measured in the
+# pump's steady state as in lock. After a 1.4 ns segment the dummy node
+# and its buffer take several cycles to recover, which moved a zero
+# measured after it by 10 to 24 ps.
+SCHEDULE = (-100e-12, 50e-12, -250e-12, 200e-12, -1400e-12, 1200e-12)
+SEGMENT_CYCLES = 1
+LEAD_CYCLES = 3
+# Lock window ladder, fb offsets before the receiver and flop delays. Each side climbs in
+# steps of WINDOW_STEP from just inside the least window that the architecture allows to
+# just outside the largest, so every edge has points just inside and just outside it.
+# Zero-error cycles lead and separate the sides.
+WINDOW_ZERO = -100e-12
+WINDOW_FIRST = 450e-12
+WINDOW_LAST = 1550e-12
+WINDOW_STEP = 100e-12
+WINDOW_LEAD_CYCLES = 2
+WINDOW_READ = 0.6
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 16
 STEPS_PER_PERIOD = 50
@@ -155,6 +169,33 @@ def detrended(t, v):
     return v - (slope * (t - t[0]) + intercept)
 
 
+def window_edge(sizes, slips):
+    """Edge of the lock window on one side, from error sizes and the slip decision of each cycle.
+
+    The edge is the size that splits the cycles without slip from those with slip with the fewest
+    cycles on the wrong side, half-way between its two neighbours. Returns the edge and that count."""
+    sizes = np.asarray(sizes, dtype=float)
+    slips = np.asarray(slips)
+    if sizes.ndim != 1 or sizes.shape != slips.shape or slips.dtype != bool or len(sizes) < 2:
+        raise measure.MeasureError("error sizes and slip decisions do not pair up")
+    if not np.all(np.isfinite(sizes)) or np.any(sizes < 0):
+        raise measure.MeasureError("an error size is negative or not finite")
+    if slips.all() or not slips.any():
+        raise measure.MeasureError("the window edge is not bracketed: every cycle made the same decision")
+    order = np.argsort(sizes, kind="stable")
+    sizes, slips = sizes[order], slips[order]
+    best = None
+    for split in range(1, len(sizes)):
+        if sizes[split] == sizes[split - 1]:
+            continue
+        wrong = int(slips[:split].sum() + (~slips[split:]).sum())
+        if best is None or wrong < best[0]:
+            best = (wrong, float((sizes[split - 1] + sizes[split]) / 2))
+    if best is None:
+        raise measure.MeasureError("every error size is the same")
+    return best[1], best[0]
+
+
 # ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
@@ -172,8 +213,9 @@ def clock_pwl(rises, high, vdd):
     return "PWL(" + " ".join(f"{time:.6g} {value:.4g}" for time, value in points) + ")"
 
 
-def stage(index, schedule, code, vdd, vctrl_net):
-    """One PFD and pump with their bias, the REFCLK receiver and the divider's last flop."""
+def stage(index, schedule, code, vdd, vctrl_net, lockdet=False):
+    """One PFD and pump with their bias, the REFCLK receiver and the divider's last flop, and the lock
+    window samplers on the PFD's outputs when lockdet is set."""
     start = PERIOD / 2
     reference = [start + k * PERIOD for k in range(len(schedule))]
     fb_clock = []
@@ -196,6 +238,7 @@ def stage(index, schedule, code, vdd, vctrl_net):
         f"XCP{n}   up{n} upb{n} dn{n} dnb{n} {code_nets(code)} ibias{n} {vctrl_net} vdd vss pb_cp",
         f"XBIAS{n} vdd vmid{n} ibias{n} ipwfd{n} vbnring{n} vdd vss pb_bias",
         f"XPWFD{n} ipwfd{n} ipwfd{n} vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
+        *([f"XLOCK{n} ref{n} fb{n} up{n} dn{n} vdd slip{n} vdd vss pb_lockdet"] if lockdet else []),
     ])
 
 
@@ -224,20 +267,27 @@ def nearest_band(centres, target=TARGET_HZ):
     return LOCK_BANDS[int(np.argmin([abs(value - target) for value in centres]))]
 
 
-def band_centres(where, folder):
-    return ring.frequencies(where, folder, [(band, 0.47 * where.vdd) for band in LOCK_BANDS])
+def expected_band(where):
+    """The lock band picked from the ring's tabulated curve at vmid.
+
+    It is the band that the ring bench's sweep puts nearest the target at tt, ss and ff, with at least
+    8% to spare against the next, which device mismatch (about 1%) cannot cross."""
+    centres = [ring.expected(where, band, 0.47 * where.vdd) for band in LOCK_BANDS]
+    if any(value is None for value in centres):
+        raise BenchError(f"no tabulated ring curve at corner {where.name}")
+    return nearest_band(centres)
 
 
-def band_sweeps(where, folder, centres):
-    """Ring frequencies of the band nearest the target at vmid, at the window edges and vmid.
+def band_sweeps(where, folder, band):
+    """Ring frequencies of one band at the window edges and vmid.
 
-    The band is picked at vmid first, in its own short ring run, because every ring instance costs
-    about half a minute."""
+    The band is the one that the ring's tabulated curve puts nearest the target at vmid, the band
+    that the ring bench's sweep gives at tt, ss and ff, because every ring instance costs about half
+    a minute."""
     low, high = window(where.vdd)
     middle = 0.47 * where.vdd
-    band = nearest_band(centres)
-    edges = ring.frequencies(where, folder, [(band, low), (band, high)])
-    return {band: ([low, middle, high], [edges[0], centres[LOCK_BANDS.index(band)], edges[1]])}, 1
+    levels = [low, middle, high]
+    return {band: (levels, ring.frequencies(where, folder, [(band, level) for level in levels]))}, 1
 
 
 def static(where, folder, code):
@@ -271,6 +321,56 @@ def static(where, folder, code):
         results.append({"vctrl": level, "error": zero_offset(offsets, charges), "up": up, "down": down,
                         "delay": float(np.mean(delays))})
     return results
+
+
+def window_schedule():
+    """fb offset of every cycle of the lock window run, and the side each belongs to (0 for zero error,
+    +1 late, -1 early)."""
+    ladder = np.arange(WINDOW_FIRST, WINDOW_LAST + WINDOW_STEP / 2, WINDOW_STEP)
+    offsets = [WINDOW_ZERO] * WINDOW_LEAD_CYCLES + [WINDOW_ZERO + size for size in ladder]
+    offsets += [WINDOW_ZERO] * WINDOW_LEAD_CYCLES + [WINDOW_ZERO - size for size in ladder]
+    sides = [0] * WINDOW_LEAD_CYCLES + [1] * len(ladder) + [0] * WINDOW_LEAD_CYCLES + [-1] * len(ladder)
+    return offsets, sides
+
+
+def lock_window(where, folder, code):
+    """Slip decision of pb_lockdet at each cycle of the window ladder, with vctrl held at vmid.
+
+    Returns the late and early edges and the count of wrong decisions: a slip at zero error, or a
+    cycle on the wrong side of its side's edge."""
+    offsets, sides = window_schedule()
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where),
+             stage(0, offsets, code, where.vdd, "vctrl", lockdet=True),
+             f"VHOLD vctrl vss {0.47 * where.vdd:.5g}"]
+    waves = sim.run("\n".join(lines), folder, "window", ["v(ref0)", "v(fb0)", "v(slip0)"],
+                    transient(len(offsets)))
+    t = waves["time"]
+    ref_edges = measure.crossings(t, waves["v(ref0)"], where.vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["v(fb0)"], where.vdd / 2, "rise")
+    errors, slips = [], []
+    for cycle in range(len(offsets)):
+        centre = PERIOD / 2 + cycle * PERIOD
+        ref_edge = edge_near(ref_edges, centre, PERIOD / 4)
+        errors.append(edge_near(fb_edges, ref_edge, PERIOD / 3) - ref_edge)
+        level = float(np.interp(ref_edge + WINDOW_READ * PERIOD, t, waves["v(slip0)"]))
+        if 0.2 * where.vdd < level < 0.8 * where.vdd:
+            raise measure.MeasureError(f"slip at {level:.3f} V, neither low nor high, in cycle {cycle}")
+        slips.append(level > where.vdd / 2)
+    return window_decisions(errors, slips, sides)
+
+
+def window_decisions(errors, slips, sides):
+    """Late and early window edges and the count of wrong slip decisions over a ladder run."""
+    if not len(errors) == len(slips) == len(sides):
+        raise measure.MeasureError("errors, decisions and sides do not pair up")
+    errors, slips, sides = np.asarray(errors, dtype=float), np.asarray(slips, dtype=bool), np.asarray(sides)
+    for side in (1, -1):
+        if np.any(np.sign(errors[sides == side]) != side):
+            raise measure.MeasureError("a ladder error has the wrong sign for its side")
+    late, late_wrong = window_edge(errors[sides == 1], slips[sides == 1])
+    early, early_wrong = window_edge(-errors[sides == -1], slips[sides == -1])
+    wrong = late_wrong + early_wrong + int(slips[sides == 0].sum())
+    return late, early, wrong
 
 
 def spur_ripple(where, folder, code, level, schedule_offset):
@@ -315,19 +415,18 @@ def report(results):
 def main():
     where = sim.corner()
     folder = sim.workdir()
-    centres = band_centres(where, folder)
 
-    # A mismatch sample is judged on its static error alone, so it skips the window-edge ring
-    # run and the spur run, which would double its CPU.
+    # A mismatch sample is judged on its static error alone, so it skips the ring runs, the spur
+    # run and the lock window, which would more than double its CPU.
     if mismatch_sample(where):
-        band = nearest_band(centres)
+        band = expected_band(where)
         code = DEFAULT_CODES[band]
         print(f"mismatch sample, band {band}, pump code {code}")
         report(static(where, folder, code))
         sim.figure("cpu_s", sim.cpu_seconds())
         return
 
-    sweeps, middle = band_sweeps(where, folder, centres)
+    sweeps, middle = band_sweeps(where, folder, expected_band(where))
     band, lock_level, gain = locked_band(sweeps, middle)
     code = DEFAULT_CODES[band]
     print(f"band {band}, pump code {code}, lock at {lock_level:.3f} V, Kv {gain / 1e6:.1f} MHz/V")
@@ -342,6 +441,11 @@ def main():
     print(f"ripple {ripple * 1e6:.2f} uV at {REFERENCE_HZ / 1e6:.0f} MHz")
 
     sim.figure("spur_dbc", measure.spur_dbc(ripple, gain, REFERENCE_HZ))
+
+    late, early, wrong = lock_window(where, folder, code)
+    sim.figure("window_late_ns", late * 1e9)
+    sim.figure("window_early_ns", early * 1e9)
+    sim.figure("slip_errors", wrong)
     sim.figure("cpu_s", sim.cpu_seconds())
 
 
