@@ -365,6 +365,52 @@ pb_cp
   at 0.40 V and gave 106.4 ps at ss in the pfdcp bench, so they were
   taken back.
 
+- The skewed splitter of the first cut still crossed up and upb 43 to
+  53 ps apart at turn-on, and the pump's source nodes followed whichever
+  gate was lower, so each crossing spilled charge that hung on the
+  crossing level. Mismatch sample 1 at tt gave −22 to −138 ps over the
+  window. The switch pairs are now driven from cross-coupled NOR gates
+  (UP) and NAND gates (DN), so the switch that turns on always leads
+  its partner, and a weak pull-down on the upb NOR (W = 0.7 µm) trims
+  the UP start. At W = 0.42 µm the trim overshot to +41 to +80 ps at tt.
+  The pfdcp bench then gave 14.9, 42.0 and 18.0 ps at tt, ss and ff.
+- With mismatch switched off block by block (MC_MM_SWITCH on one
+  subcircuit, scratch decks) the pump, not the PFD, set most of the
+  spread. Where a steering pair runs in triode its source node follows
+  the drain, so every switch-over moves it by the dummy buffer's offset
+  (about 3 mV sigma over 32 pumps), and that charge lands on vctrl. The
+  code switches, most of the capacitance on those nodes, are narrowed to
+  0.5 and 0.42 µm and the buffer's current is doubled. Over the ten
+  samples at tt the error now runs from 31.4 to 137.0 ps, with two
+  samples over 100 ps, both at 1.35 V (pfdcp bench), against 42.6 to
+  216.6 ps before.
+- The replica amplifier still loses regulation above 1.15 V, because
+  its nmos half's output sits at its own input source level and the
+  pmos half's tail needs vctrl + 0.7 V (scratch DC sweep at tt). The
+  mirrors alone match UP and DN within 0.05% below 1.15 V.
+
+pb_lockdet
+----------
+
+- The first cut, an inverter and two clkdlybuf4s50_1, gave a 0.538 and
+  0.513 ns window at tt, close to the 0.5 ns floor, because the
+  splitter's delay and the sampler's setup take about 0.3 ns of the
+  cells' 0.76 ns. A third clkdlybuf4s50_1 gives 0.919 and 0.892 ns at
+  tt, 1.244 and 1.256 ns at ss and 0.798 and 0.706 ns at ff (pfdcp
+  bench).
+
+pfdcp bench
+-----------
+
+- The dummy node drifted 13 mV in the long offset segments and took
+  about four cycles to recover, which moved the measured zero by 10 to
+  24 ps. The near offsets now come first, after three lead cycles, and
+  one and two cycles a segment then agree within 0.4 ps (scratch, tt).
+- At ss the corner took 379 s, 220 s of it in five ring instances. The
+  band now comes from the ring's tabulated curve and a mismatch sample
+  runs the static deck alone, which gives 256 to 310 s a corner and 107
+  to 136 s a sample.
+
 pb_div8
 -------
 
