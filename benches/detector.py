@@ -225,7 +225,7 @@ def instance(name, source, reset="rst_n"):
              f"XMCP{name} icp_{name} icp_{name} vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 "
              f"pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1\n"
              f"CVBN{name} vbn_{name} vss 20f\nCVMID{name} vmid_{name} vss 11f\n")
-    text += (f"XDUT{name} ref_{name} det_en {reset} ipwfd_{name} vc0_{name} vc1_{name} vc2_{name} vc3_{name} "
+    text += (f"XDUT{name} ref_{name} det_en measure {reset} ipwfd_{name} vc0_{name} vc1_{name} vc2_{name} vc3_{name} "
              f"lost_{name} vdd vss pb_pwfd\n")
     for bit in range(4):
         text += f"XLV{bit}{name} vc{bit}_{name} vss vss vdd vdd nvc{bit}_{name} sky130_fd_sc_hd__inv_1\n"
@@ -240,6 +240,7 @@ def supplies(where):
     text += f"VDD vdd 0 {vdd}\nVSS vss 0 0\n"
     text += f"VEN en 0 PWL(0 0 1n 0 1.2n {vdd})\n"
     text += f"VDEN det_en 0 PWL(0 0 {BIAS_S - 5e-9:.4e} 0 {BIAS_S - 4.8e-9:.4e} {vdd})\n"
+    text += f"VMEAS measure 0 PWL(0 0 {BIAS_S - 5e-9:.4e} 0 {BIAS_S - 4.8e-9:.4e} {vdd})\n"
     return text
 
 

@@ -71,7 +71,7 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
     vdd = where.vdd
     levels = {f"band{bit}": value for bit, value in enumerate(thermometer(band))}
     levels |= {f"icp{bit}": value for bit, value in enumerate(bits(PUMP_CODE[band], 3))}
-    levels |= {"en": 1, "pwfd_rst_n": 1, "preset": 0, "clk_en": 0 if fit else 1}
+    levels |= {"en": 1, "pwfd_rst_n": 1, "pwfd_measure": 0, "preset": 0, "clk_en": 0 if fit else 1}
     sources = [f"V{name} {name} 0 {value * vdd}" for name, value in levels.items()]
     half = 0.5 / REFERENCE_HZ
     pfd = f"PWL(0 0 {pfd_on:.6g} 0 {pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
@@ -92,7 +92,7 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
         text, spares = re.subn(r"(?m)^XPH\d .*\n", "", text)
         if spares != 6:
             raise sim.SimError(f"pb_core holds {spares} spare phase loads, not six")
-        quiet = (".subckt pb_pwfd_quiet ref en rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
+        quiet = (".subckt pb_pwfd_quiet ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
                  "XTIE ibias_pwfd ibias_pwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2\n"
                  "RLOST reflost vss 1k\n.ends\n"
                  ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n")
@@ -110,7 +110,7 @@ VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})
 VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
 VPFD  pfd_en 0 {pfd}
 XCORE refclk en pwfd_en pwfd_rst_n band0 band1 band2 band3 icp0 icp1 icp2 preset ring_en pfd_en
-+ div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd 0 pb_core
++ div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd 0 pwfd_measure pb_core
 CSPINE clk 0 {SPINE_LOAD}
 .ic v(vctrl)={vctrl:.6g} v(xcore.xlpf.nz)={vctrl:.6g}
 """

@@ -2,20 +2,34 @@
 * pb_pwfd.spice   Pulse-width frequency detector and REFLOST timeout
 * ----------------------------------------------------------------------
 
-.subckt pb_pwfd ref en rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss
+.subckt pb_pwfd ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss
 
 * ----------------------------------------------------------------------
-* Gated reference and restart pulses
+* Measuring clock and timer restart pulses
 * ----------------------------------------------------------------------
 
-XREFG  ref      en       vss vss vdd vdd refg     sky130_fd_sc_hd__and2_2
-XREFB  ref      en       vss vss vdd vdd refb     sky130_fd_sc_hd__nand2_2
+* With measure low the timers, latches and register get no clock edge at all, so they add
+* nothing to a long run once the band is preset.
+XREFG  ref      en       measure vss vss vdd vdd refg sky130_fd_sc_hd__and3_2
+XREFB  ref      en       measure vss vss vdd vdd refb sky130_fd_sc_hd__nand3_2
+XIDLE  en       measure  vss vss vdd vdd idle     sky130_fd_sc_hd__nand2_2   $ drives two W=16 headers
 XLATE1 refg              vss vss vdd vdd early    sky130_fd_sc_hd__clkdlybuf4s50_1  $ restart pulse about 0.8 ns
 XLATE2 early             vss vss vdd vdd late     sky130_fd_sc_hd__clkdlybuf4s50_1
 XLATEN late              vss vss vdd vdd laten    sky130_fd_sc_hd__clkinv_1
 XRISE  refg     laten    vss vss vdd vdd rise     sky130_fd_sc_hd__and2_2
 XFALL  refg     laten    vss vss vdd vdd fall     sky130_fd_sc_hd__nor2_2
 XENB   en                vss vss vdd vdd enb      sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------
+* REFLOST restart pulses
+* ----------------------------------------------------------------------
+
+XLREF  ref      en       vss vss vdd vdd lref     sky130_fd_sc_hd__and2_2
+XLLAT1 lref              vss vss vdd vdd learly   sky130_fd_sc_hd__clkdlybuf4s50_1  $ same 0.8 ns pulse as the timers
+XLLAT2 learly            vss vss vdd vdd llate    sky130_fd_sc_hd__clkdlybuf4s50_1
+XLLATN llate             vss vss vdd vdd llaten   sky130_fd_sc_hd__clkinv_1
+XLRISE lref     llaten   vss vss vdd vdd lrise    sky130_fd_sc_hd__and2_2
+XLFALL lref     llaten   vss vss vdd vdd lfall    sky130_fd_sc_hd__nor2_2
 
 * ----------------------------------------------------------------------
 * Threshold divider with HYST segment
@@ -34,13 +48,15 @@ XCREF  vref     vss      sky130_fd_pr__cap_mim_m3_1 W=7 L=7 m=1    $ 0.1 pF agai
 
 * The latch samples on the same edge that restarts its timer, so the restart pulse is
 * delayed by the and2 gate until the decision has been made.
-XRa3  vdd      atap3  vss sky130_fd_pr__res_high_po W=0.69 L=34.8   $ step 3, 20.8 ns
+XRa3  atop     atap3  vss sky130_fd_pr__res_high_po W=0.69 L=34.8   $ step 3, 20.8 ns
 XRa2  atap3  atap2  vss sky130_fd_pr__res_high_po W=0.69 L=26.0   $ step 2, 15.9 ns
 XRa1  atap2  atap1  vss sky130_fd_pr__res_high_po W=0.69 L=20.2   $ step 1, 12.2 ns
 XRa0  atap1  timera  vss sky130_fd_pr__res_high_po W=0.69 L=55.8   $ step 0, 9.3 ns
-XMa1   atap1      vc0        vdd        vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ one switch in series at any code
-XMa2   atap2      vc1        vdd        vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMa3   atap3      vc2        vdd        vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMa1   atap1      vc0        atop       vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ one switch in series at any code
+XMa2   atap2      vc1        atop       vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMa3   atap3      vc2        atop       vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMa0   atop       idle       vdd        vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ opens the chain while idle, about 0.5% of the step 0 set time
+XMa16  timera     idle       vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ holds the timer discharged while idle
 XCa   timera  vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 m=1   $ 0.40 pF
 XMa4   timera     rise       vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ discharges 0.4 pF in under 0.1 ns
 
@@ -63,13 +79,15 @@ XLA2   reseta   passa    vss vss vdd vdd passab   sky130_fd_sc_hd__nand2_1
 * Falling-edge timer and sampling latch
 * ----------------------------------------------------------------------
 
-XRb3  vdd      btap3  vss sky130_fd_pr__res_high_po W=0.69 L=34.8   $ step 3, 20.8 ns
+XRb3  btop     btap3  vss sky130_fd_pr__res_high_po W=0.69 L=34.8   $ step 3, 20.8 ns
 XRb2  btap3  btap2  vss sky130_fd_pr__res_high_po W=0.69 L=26.0   $ step 2, 15.9 ns
 XRb1  btap2  btap1  vss sky130_fd_pr__res_high_po W=0.69 L=20.2   $ step 1, 12.2 ns
 XRb0  btap1  timerb  vss sky130_fd_pr__res_high_po W=0.69 L=55.8   $ step 0, 9.3 ns
-XMb1   btap1      vc0        vdd        vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMb2   btap2      vc1        vdd        vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XMb3   btap3      vc2        vdd        vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMb1   btap1      vc0        btop       vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMb2   btap2      vc1        btop       vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMb3   btap3      vc2        btop       vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMb0   btop       idle       vdd        vdd        sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ opens the chain while idle, about 0.5% of the step 0 set time
+XMb16  timerb     idle       vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ holds the timer discharged while idle
 XCb   timerb  vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 m=1
 XMb4   timerb     fall       vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
@@ -93,8 +111,9 @@ XLB2   resetb   passb    vss vss vdd vdd passbb   sky130_fd_sc_hd__nand2_1
 * ----------------------------------------------------------------------
 
 * Updates come every second rising edge, once both timers have run a whole period on the
-* new code. The first two edges after enable are skipped because en may cut a high half short.
-XSTRN  rst_n    en       vss vss vdd vdd startn   sky130_fd_sc_hd__and2_1
+* new code. The first two edges after enable or measure are skipped because either may cut a
+* high half short. With measure low the start flops are held reset, so VC and HYST only hold.
+XSTRN  rst_n    en       measure vss vss vdd vdd startn sky130_fd_sc_hd__and3_1
 XS1    refg     vdd      startn vss vss vdd vdd started1 sky130_fd_sc_hd__dfrtp_1
 XS2    refg     started1 startn vss vss vdd vdd started2 sky130_fd_sc_hd__dfrtp_1
 XPHD   started2 phaseb   vss vss vdd vdd phased   sky130_fd_sc_hd__and2_1
@@ -126,8 +145,8 @@ XHYSB  hyst              vss vss vdd vdd hystb    sky130_fd_sc_hd__inv_1
 * runs whenever the detector is enabled whatever REFCLK does.
 XRLOST vdd      lost     vss sky130_fd_pr__res_high_po W=0.69 L=108    $ 51 kOhm, 22 ns with the comparator
 XCLOST lost     vss      sky130_fd_pr__cap_mim_m3_1 W=14 L=14 m=1
-XML1   lost       rise       vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XML2   lost       fall       vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XML1   lost       lrise      vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XML2   lost       lfall      vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 XML3   lost       enb        vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
 
 XMC0   ibias_pwfd ibias_pwfd vss        vss        sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1  $ 10 uA from pb_bias
@@ -152,6 +171,15 @@ CW_laten    laten    vss 3f         $ 10 um
 CW_rise     rise     vss 9f         $ 40 um
 CW_fall     fall     vss 9f         $ 40 um
 CW_enb      enb      vss 9f         $ 40 um
+CW_idle     idle     vss 9f         $ 40 um
+CW_lref     lref     vss 3f         $ 10 um
+CW_learly   learly   vss 2f         $ 5 um
+CW_llate    llate    vss 2f         $ 5 um
+CW_llaten   llaten   vss 3f         $ 10 um
+CW_lrise    lrise    vss 5f         $ 20 um
+CW_lfall    lfall    vss 5f         $ 20 um
+CW_atop     atop     vss 2f         $ 5 um
+CW_btop     btop     vss 2f         $ 5 um
 CW_vref     vref     vss 17f        $ 80 um
 CW_hystop   hystop   vss 2f         $ 5 um
 CW_divlow   divlow   vss 2f         $ 5 um
