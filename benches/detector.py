@@ -4,7 +4,7 @@
 
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,8 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pentaband import measure, search, sim  # noqa: E402
 
 RANGE_HZ = (50e6, 100e6)
-DUTIES = (0.4, 0.5, 0.6)
-STOPS = ((50e6, "high"), (50e6, "low"), (100e6, "high"), (100e6, "low"))
+DUTIES = (0.5, 0.4, 0.6)
 EDGE_S = 200e-12
 BIAS_S = 30e-9
 SETTLE_CYCLES = 16
@@ -24,19 +23,25 @@ MARGIN_S = 10e-9
 VMID_SHARE = 0.47
 RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1"]
 
-# Sequence runs
-STEPS_PER_PERIOD = 50
+# Sequence runs. Step limits of 0.2, 0.5 and 1 ns over one tt run gave the same codes, and REFLOST
+# delays within 0.3% at 0.5 ns and 2.5% at 1 ns, while the 0.2 ns limit cost 60% more CPU, so the
+# limit is a tenth of the fastest period rather than the fiftieth used for frequencies.
+STEPS_PER_PERIOD = 10
 LOST_PERIODS = 4
 LOST_SPARE_S = 5e-9
 RESET_S = (4e-9, 2e-9)
 READ_S = 4.5e-9
 SETTLED_S = 1.5e-9
-PROBE_SHARE = 0.01
-ROUNDS = 4
 NAME = "d"
 RING_WINDOW = (0.75, 1.3)
 RING_CYCLES = 3
 RING_SETTLE_CYCLES = 2
+
+# Threshold search
+PROBE_SHARE = 0.01
+RESOLUTION = 1.0205
+END_MARGIN = 0.03
+ROUNDS = 6
 
 # The ring's second edge comes 11 to 13 ns after en at tt whatever the band, so every ring run
 # waits that long, scaled by the corner's speed, before it counts settling cycles.
@@ -46,11 +51,9 @@ RING_START_S = 12e-9
 # (scratch probes at tt), so the first probes are centred there.
 CROSSING_SHARE = 0.972
 
-# Thresholds from the band plan and each corner's R·C against tt. They only size the segments: a
-# code that is still growing at the end of its segment is run again on a longer one.
+# Thresholds from the band plan and each corner's R·C against tt, used only for the first probes
 TT_THRESHOLDS_HZ = (107.6e6, 82.3e6, 63.0e6, 48.2e6)
 CORNER_SPEED = {"tt": 1.0, "ss": 1 / 1.37, "ff": 1 / 0.745}
-SIZE_SPARE = 0.08
 
 
 # ----------------------------------------------------------------------
@@ -77,20 +80,6 @@ def ones(value):
     if value not in (0b0000, 0b0001, 0b0011, 0b0111, 0b1111):
         raise measure.MeasureError(f"VC {value:04b} is not a thermometer code")
     return bin(value).count("1")
-
-
-def band_error(codes, ring_hz):
-    """Largest |preset - locked| over (reference Hz, VC) pairs, ring_hz the ring per band at vmid."""
-    if not codes:
-        raise measure.MeasureError("no detector codes")
-    if len(ring_hz) != search.BANDS:
-        raise measure.MeasureError(f"{len(ring_hz)} ring bands")
-    worst = 0
-    for reference_hz, value in codes:
-        start = search.preset(value)
-        counts = {band: search.count(hz, reference_hz) for band, hz in enumerate(ring_hz)}
-        worst = max(worst, abs(start - search.search(start, counts)))
-    return worst
 
 
 def outcomes(brackets, hz):
@@ -262,11 +251,27 @@ def deck(where, sweep, stops):
 
 @dataclass(frozen=True)
 class Segment:
-    hz: float
+    """A climb from reset that tests step j at tests[j], then tail periods and an optional stop.
+
+    Two edges after reset are skipped and updates come on every second rising edge, so each step
+    takes two periods at its own test frequency, and the timers of step j see only those periods.
+    """
     duty: float
-    periods: int
+    tests: tuple = ()
+    tail: tuple = ()
     stop: str = ""
-    step: int = -1
+
+    def periods(self):
+        """The first period and the one after the last update measure nothing, so they run at the
+        top of the range."""
+        climb = []
+        if self.tests:
+            climb = [RANGE_HZ[1]] + [hz for hz in self.tests for _ in range(2)] + [RANGE_HZ[1]]
+        return [1 / hz for hz in climb + list(self.tail)]
+
+    def read_index(self):
+        """Periods before the read, which falls at the end of the period after the last update."""
+        return 2 * len(self.tests) + 2 if self.tests else None
 
 
 @dataclass(frozen=True)
@@ -279,25 +284,13 @@ class Span:
     held: float
 
 
-def code_periods(hz, speed):
-    """Periods from reset to the update that ends the climb at hz, with a spare on every threshold."""
-    count = 0
-    while count < 4 and hz < speed * TT_THRESHOLDS_HZ[count] * (1 + SIZE_SPARE):
-        count += 1
-    return probe_periods(min(count, 3))
-
-
-def probe_periods(step):
-    """Two edges after reset are skipped and updates come on every second rising edge."""
-    return 4 + 2 * step
-
-
 def schedule(segments, vdd):
     """REFCLK and rst_n points for segments run back to back, and the span of each segment.
 
     Every segment starts on a rising edge from reset. rst_n is pulsed low between segments while
     REFCLK runs, so REFLOST keeps its timeout. A stop holds REFCLK at its level for the
-    specification's limit of periods and a spare before the next segment.
+    specification's limit of periods at the top of the range and a spare, because the timeout does
+    not depend on the reference, and a REFLOST later than that fails the 100 MHz stops anyway.
     """
     if not segments:
         raise ValueError("no segments")
@@ -306,19 +299,21 @@ def schedule(segments, vdd):
     spans = []
     start = BIAS_S
     for index, segment in enumerate(segments):
-        period = 1 / segment.hz
-        if not (0.2 < segment.duty < 0.8 and segment.periods >= 2 and period > 2 * RESET_S[0]):
+        periods = segment.periods()
+        if not (0.2 < segment.duty < 0.8 and len(periods) >= 2 and min(periods) > 2 * RESET_S[0]):
             raise ValueError(f"segment {segment}")
         if index:
             fall, rise = start - RESET_S[0], start - RESET_S[1]
             reset_points += [(fall, vdd), (fall + EDGE_S, 0.0), (rise, 0.0), (rise + EDGE_S, vdd)]
-        high = segment.duty * period - EDGE_S
-        for cycle in range(segment.periods):
-            edge = start + cycle * period
+        edges = start + np.concatenate([[0.0], np.cumsum(periods)])
+        for edge, period in zip(edges[:-1], periods):
+            high = segment.duty * period - EDGE_S
             clock_points += [(edge, 0.0), (edge + EDGE_S, vdd), (edge + EDGE_S + high, vdd),
                              (edge + 2 * EDGE_S + high, 0.0)]
-        end = start + segment.periods * period
-        hold = LOST_PERIODS * period + LOST_SPARE_S
+        end, period = edges[-1], periods[-1]
+        count = segment.read_index()
+        read = edges[count] - READ_S if count else end - READ_S
+        hold = LOST_PERIODS / RANGE_HZ[1] + LOST_SPARE_S
         if segment.stop == "high":
             last = end + EDGE_S / 2
             clock_points += [(end, 0.0), (end + EDGE_S, vdd), (last + hold, vdd), (last + hold + EDGE_S, 0.0)]
@@ -331,8 +326,8 @@ def schedule(segments, vdd):
             resume = held = end
         else:
             raise ValueError(f"stop {segment.stop!r}")
-        spans.append(Span(segment, start, end, resume, end - READ_S, held))
-        start = resume
+        spans.append(Span(segment, start, float(end), float(resume), float(read), float(held)))
+        start = float(resume)
     return clock_points, reset_points, spans
 
 
@@ -348,13 +343,12 @@ def sequence_deck(where, segments):
 def vectors():
     inside = f"xdut{NAME}"
     names = [f"v(pin_{NAME})", f"v(lost_{NAME})"] + [f"v(vc{bit}_{NAME})" for bit in range(4)]
-    names += [f"v({inside}.{node})" for node in ("refg", "refb", "timera", "timerb", "vref", "hyst")]
-    return names
+    return names + [f"v({inside}.{node})" for node in ("refg", "refb", "timera", "timerb", "vref", "hyst")]
 
 
 def run_sequence(where, folder, name, segments):
     text, spans = sequence_deck(where, segments)
-    step = 1 / max(segment.hz for segment in segments) / STEPS_PER_PERIOD
+    step = min(min(segment.periods()) for segment in segments) / STEPS_PER_PERIOD
     length = spans[-1].resume + 2e-9
     names = vectors()
     data = sim.run(text, folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}", save=names)
@@ -367,6 +361,17 @@ def run_sequence(where, folder, name, segments):
 
 def vc_at(data, at, vdd):
     return code(data["time"], [data[f"v(vc{bit}_{NAME})"] for bit in range(4)], at, vdd)
+
+
+def step_results(segment, value):
+    """(duty, step, Hz, passed) of every step that a climb tested, from the VC it ended on."""
+    count = ones(value)
+    if count > len(segment.tests):
+        raise measure.MeasureError(f"VC {value:04b} after {len(segment.tests)} tested steps")
+    found = [(segment.duty, step, segment.tests[step], True) for step in range(count)]
+    if count < len(segment.tests):
+        found.append((segment.duty, count, segment.tests[count], False))
+    return found
 
 
 def set_times(data, span, vdd):
@@ -402,64 +407,44 @@ def set_times(data, span, vdd):
 
 
 def read_run(data, spans, vdd):
-    """Codes, probe results, stop delays, false REFLOST events and set times of one run."""
-    result = {"codes": [], "probes": [], "lost": [], "false": 0, "set": []}
+    """Step results, stop delays and false REFLOST events of one run."""
+    result = {"steps": [], "lost": [], "false": 0, "set": []}
     for index, span in enumerate(spans):
         segment = span.segment
-        period = 1 / segment.hz
-        value = vc_at(data, span.read, vdd)
-        before = vc_at(data, span.read - 2 * period, vdd)
-        if segment.step < 0:
-            result["codes"].append((segment, value, value == before or value == 0b1111))
-        else:
-            # the code must reach the probed step one update before the read, so the read follows its update
-            if ones(before) != segment.step or ones(value) > segment.step + 1:
-                raise measure.MeasureError(f"probe of step {segment.step} at {segment.hz / 1e6:.2f} MHz "
-                                           f"read VC {before:04b} and then {value:04b}")
-            result["probes"].append((segment, ones(value) > segment.step))
+        if segment.tests:
+            result["steps"] += step_results(segment, vc_at(data, span.read, vdd))
         running = window(data, span.start if index else BIAS_S - 5e-9, span.end)
         result["false"] += lost_events(running["time"], running[f"v(lost_{NAME})"], vdd, running["time"][0])
         result["false"] += int(np.interp(span.read, data["time"], data[f"v(lost_{NAME})"]) > vdd / 2)
         if segment.stop:
             part = window(data, span.start, span.held)
+            period = segment.periods()[-1]
             periods = lost_periods(part["time"], part[f"v(pin_{NAME})"], part[f"v(lost_{NAME})"], vdd, period)
-            result["lost"].append((segment.hz, segment.stop, periods))
+            result["lost"].append((1 / period, segment.stop, periods))
         result["set"].append((segment.duty, set_times(data, span, vdd)))
     return result
 
 
 # ----------------------------------------------------------------------
-# Thresholds
+# Threshold search
 # ----------------------------------------------------------------------
 
-def estimates(samples):
-    """Threshold in Hz of each step at each duty from set times, None where a timer was not seen."""
-    pooled = {}
-    for duty, found in samples:
-        for key, delays in found.items():
-            pooled.setdefault((duty, *key), []).extend(delays)
-    result = {}
-    for duty in DUTIES:
-        values = []
-        for step in range(4):
-            a, b = pooled.get((duty, step, "a")), pooled.get((duty, step, "b"))
-            values.append(1 / max(np.mean(a), np.mean(b)) if a and b else None)
-        result[duty] = values
-    return result
-
-
-def step_brackets(codes, probes, duty):
-    """(pass_hz, fail_hz) of each step at one duty from its settled codes and its probes."""
+def brackets(results, duty):
+    """[pass_hz, fail_hz] of each step at one duty: the step passes at or below pass_hz and fails at
+    or above fail_hz. The thresholds fall with the step, so a fail of one step holds for the next
+    and a pass of one step holds for the one before."""
     known = [[0.0, math.inf] for _ in range(4)]
-    results = [(segment.hz, step, count > step)
-               for segment, value in codes if segment.duty == duty
-               for count in [ones(value)] for step in range(min(count + 1, 4))]
-    results += [(segment.hz, segment.step, passed) for segment, passed in probes if segment.duty == duty]
-    for hz, step, passed in results:
+    for result_duty, step, hz, passed in results:
+        if result_duty != duty:
+            continue
         if passed:
             known[step][0] = max(known[step][0], hz)
         else:
             known[step][1] = min(known[step][1], hz)
+    for step in range(1, 4):
+        known[step][1] = min(known[step][1], known[step - 1][1])
+    for step in range(2, -1, -1):
+        known[step][0] = max(known[step][0], known[step + 1][0])
     for step, (pass_hz, fail_hz) in enumerate(known):
         if pass_hz >= fail_hz:
             raise measure.MeasureError(f"step {step} passes at {pass_hz / 1e6:.2f} MHz and fails at "
@@ -467,52 +452,169 @@ def step_brackets(codes, probes, duty):
     return known
 
 
-def resolved(pass_hz, fail_hz):
-    return fail_hz / pass_hz <= (1 + PROBE_SHARE) / (1 - PROBE_SHARE) * (1 + 1e-6)
-
-
-def next_probes(pass_hz, fail_hz, probed, guess):
-    """Reference frequencies that narrow a step's bracket, from its first probes on.
-
-    probed holds the frequencies already probed at this step. The first pair sits either side of
-    the guess. A bracket that a probe opened on one side only is stepped out from that side, and
-    one closed by probes on both sides is split in three.
-    """
-    if resolved(pass_hz, fail_hz):
-        return []
-    if not probed:
-        points = [guess * (1 - PROBE_SHARE), guess * (1 + PROBE_SHARE)]
-    else:
-        near_pass, near_fail = pass_hz in probed, fail_hz in probed
-        stride = 1 + 2 * PROBE_SHARE
-        if near_pass and not near_fail:
-            points = [pass_hz * stride, pass_hz * stride ** 3]
-        elif near_fail and not near_pass:
-            points = [fail_hz / stride, fail_hz / stride ** 3]
-        else:
-            third = (fail_hz / pass_hz) ** (1 / 3)
-            points = [pass_hz * third, pass_hz * third ** 2]
-    return [hz for hz in points if pass_hz < hz < fail_hz]
-
-
-def place(own, centre, guess_duty, guess_half, low, high):
-    """Step brackets at one duty: the 50% duty brackets moved by the timers' own shift with duty,
-    within what this duty's codes show. A step after one that fails over the whole range is never
-    reached there, so it is taken to fail too."""
-    placed = []
+def estimates(samples, duty):
+    """Threshold in Hz of each step at one duty from its timers' set times, all None where no step
+    was seen. The slower timer decides, and the latch decides CROSSING_SHARE lower."""
+    pooled = {}
+    for sample_duty, found in samples:
+        if sample_duty == duty:
+            for key, delays in found.items():
+                pooled.setdefault(key, []).extend(delays)
+    seen = {}
     for step in range(4):
-        pass_hz, fail_hz = own[step]
-        if placed and placed[-1][1] <= low:
-            placed.append((0.0, low))
+        a, b = pooled.get((step, "a")), pooled.get((step, "b"))
+        if a and b:
+            seen[step] = CROSSING_SHARE / max(np.mean(a), np.mean(b))
+    if not seen:
+        return [None] * 4
+
+    # A step whose timers were not seen is scaled from the nearest one that was, because the
+    # ratios of the set times are ratios of resistors.
+    result = []
+    for step in range(4):
+        nearest = min(seen, key=lambda known: abs(known - step))
+        result.append(seen[nearest] * TT_THRESHOLDS_HZ[step] / TT_THRESHOLDS_HZ[nearest])
+    return result
+
+
+def settled(bracket, low, high):
+    pass_hz, fail_hz = bracket
+    return pass_hz >= high or fail_hz <= low or (pass_hz > 0 and fail_hz / pass_hz <= RESOLUTION)
+
+
+def queries(bracket, first, low, high, guess=None):
+    """Reference frequencies of the next tests of one step, within the range: first where nothing is
+    known yet, a halving (in log) of a bracket up to eight shares wide, a pair about the timers' guess
+    where that lies inside a wider one, and otherwise a step out from the side nearer the first
+    tests, since a far side may come from another step's climb."""
+    pass_hz, fail_hz = bracket
+    if settled(bracket, low, high):
+        return []
+    if pass_hz == 0 and fail_hz == math.inf:
+        return sorted({min(max(hz, low), high) for hz in first})
+    if first in ([low], [high]) and pass_hz < first[0] < fail_hz:
+        return first
+    stride = 1 + 2 * PROBE_SHARE
+    if pass_hz > 0 and fail_hz / pass_hz <= stride ** 4:
+        middle = math.sqrt(pass_hz * fail_hz)
+    elif guess is not None and pass_hz * stride < guess < fail_hz / stride:
+        return [min(max(hz, low), high) for hz in (guess / (1 + PROBE_SHARE / 2), guess * (1 + PROBE_SHARE / 2))]
+    else:
+        centre = math.log(math.prod(first)) / len(first)
+        down = fail_hz < math.inf and (pass_hz == 0 or
+                                        abs(math.log(fail_hz) - centre) <= abs(math.log(pass_hz) - centre))
+        middle = fail_hz / stride if down else pass_hz * stride
+    return [min(max(middle, low), high)]
+
+
+def first_tests(estimate, low, high, share=PROBE_SHARE):
+    """First tests of a step from an estimate of its threshold: the range end that it lies beyond,
+    or a pair either side of it."""
+    if estimate >= high * (1 + END_MARGIN):
+        return [high]
+    if estimate <= low * (1 - END_MARGIN):
+        return [low]
+    return [estimate * (1 - share), estimate * (1 + share)]
+
+
+def plan(known, firsts, duty, low, high, guesses=(None,) * 4):
+    """Climbs for the next round at one duty.
+
+    A step expected to pass at the top of the range is tested there on the climb of the next step.
+    The lower of a pair of tests, the likelier pass, goes on to the lower test of the next step,
+    and then to the steps expected to fail at the bottom of the range, so that most range ends and
+    pairs cost no climb of their own.
+    """
+    wanted = [queries(known[step], firsts[step], low, high, guesses[step]) for step in range(4)]
+    done = set()
+    segments = []
+    for step in range(4):
+        for hz in wanted[step]:
+            if (step, hz) in done or wanted[step] in ([high], [low]):
+                continue
+            tests = [high if wanted[before] == [high] else hz for before in range(step)]
+            done.update((before, high) for before in range(step) if wanted[before] == [high])
+            tests.append(hz)
+            done.add((step, hz))
+            last, probe = step, hz
+            while (len(wanted[last]) == 2 and probe == wanted[last][0] and last < 3
+                   and len(wanted[last + 1]) == 2 and (last + 1, wanted[last + 1][0]) not in done):
+                last, probe = last + 1, wanted[last + 1][0]
+                tests.append(probe)
+                done.add((last, probe))
+            if probe == min(wanted[last]):
+                tests += lower_ends(wanted, last + 1, low, done)
+            segments.append(Segment(duty, tuple(tests)))
+    for step in range(4):
+        for hz in wanted[step]:
+            if (step, hz) not in done:
+                tests = [hz] * (step + 1)
+                done.update((before, hz) for before in range(step + 1))
+                if hz == low:
+                    tests += lower_ends(wanted, step + 1, low, done)
+                segments.append(Segment(duty, tuple(tests)))
+    return segments
+
+
+def lower_ends(wanted, step, low, done):
+    """Tests at the bottom of the range of the steps from step on that are expected to fail there."""
+    tests = []
+    while step < 4 and wanted[step] == [low] and (step, low) not in done:
+        tests.append(low)
+        done.add((step, low))
+        step += 1
+    return tests
+
+
+def with_tails(segments, duty, tails):
+    """Tail periods and stops, one to a segment, standing alone where segments run short. A climb
+    ends on a period at the top of the range, so a stop there needs no tail of its own."""
+    result = list(segments)
+    for index, (hz, stop) in enumerate(tails):
+        count = (0 if hz == RANGE_HZ[1] else 1) if stop else 2
+        if index < len(result) and result[index].tests:
+            result[index] = replace(result[index], tail=(hz,) * count, stop=stop)
+        else:
+            result.append(Segment(duty, (), (hz,) * 2, stop))
+    return result
+
+
+def next_round(results, samples, tails, estimate, low, high):
+    """Climbs of the next run: 50% duty from the estimates until every step is bracketed, then 40
+    and 60% from either end of the 50% brackets. Each duty's tails go on its first climbs, and a
+    tail without a stop is left out where a climb already runs at its frequency."""
+    segments = []
+    half = brackets(results, 0.5)
+    for duty in DUTIES:
+        if duty != 0.5 and not all(settled(bracket, low, high) for bracket in half):
             continue
-        if fail_hz <= low or pass_hz >= high:
-            placed.append((pass_hz, fail_hz))
-            continue
-        if guess_duty[step] is None or guess_half[step] is None:
-            raise measure.MeasureError(f"step {step} lies in the range but its timers were not seen")
-        scale = guess_duty[step] / guess_half[step]
-        placed.append((max(pass_hz, centre[step][0] * scale), min(fail_hz, centre[step][1] * scale)))
-    return placed
+        if duty == 0.5:
+            firsts = [first_tests(hz, low, high) for hz in estimate]
+        else:
+            firsts = [[high] if pass_hz >= high else [low] if fail_hz <= low else [pass_hz, fail_hz]
+                      for pass_hz, fail_hz in half]
+        planned = plan(brackets(results, duty), firsts, duty, low, high, estimates(samples, duty))
+        if duty in tails and planned:
+            wanted = [(hz, stop) for hz, stop in tails.pop(duty)
+                      if stop or not any(hz in segment.tests for segment in planned)]
+            planned = with_tails(planned, duty, wanted)
+        segments += planned
+    return segments
+
+
+def threshold_text(bracket, low, high):
+    pass_hz, fail_hz = bracket
+    if fail_hz <= low:
+        return f"<{low / 1e6:.0f}"
+    if pass_hz >= high:
+        return f">{high / 1e6:.0f}"
+    return f"{pass_hz / 1e6:.2f}-{fail_hz / 1e6:.2f}"
+
+
+def in_range(known, low, high):
+    """Threshold of each step at one duty, the middle of its bracket, None outside the range."""
+    return [None if (fail_hz <= low or pass_hz >= high) else math.sqrt(pass_hz * fail_hz)
+            for pass_hz, fail_hz in known]
 
 
 # ----------------------------------------------------------------------
@@ -558,84 +660,54 @@ def main():
     vdd = where.vdd
     speed = CORNER_SPEED.get(where.name, 1.0)
     low, high = RANGE_HZ
+    estimate = [hz * speed * CROSSING_SHARE for hz in TT_THRESHOLDS_HZ]
 
-    # codes at both ends of the range with the stops, one run for each end
-    stop_after = {(hz, duty): level for (hz, level), duty in zip(STOPS, (0.5, 0.6, 0.5, 0.6))}
-    segments = [Segment(hz, duty, code_periods(hz, speed), stop_after.get((hz, duty), ""))
-                for hz in RANGE_HZ for duty in DUTIES]
-    codes, probes, lost, false, samples = [], [], [], 0, []
-    runs = [[segment for segment in segments if segment.hz == hz] for hz in RANGE_HZ]
-    for number in range(ROUNDS + 1):
-        pending = []
-        for part, group in enumerate(runs):
-            data, spans = run_sequence(where, folder, f"detector_{number}_{part}", group)
-            found = read_run(data, spans, vdd)
-            codes += [(segment, value) for segment, value, settled in found["codes"] if settled]
-            pending += [Segment(segment.hz, segment.duty, segment.periods + 4)
-                        for segment, value, settled in found["codes"] if not settled]
-            probes += found["probes"]
-            lost += found["lost"]
-            false += found["false"]
-            samples += found["set"]
+    # REFLOST stops on either level at both ends of the range, and 50 MHz at 40 and 60% duty
+    tails = {0.5: [(high, "high"), (high, "low"), (low, "high"), (low, "low")], 0.4: [(low, "")], 0.6: [(low, "")]}
 
-        # probes either side of each threshold in the range, at 50% duty
-        guess = estimates(samples)
-        brackets = step_brackets(codes, probes, 0.5)
-        for step, (pass_hz, fail_hz) in enumerate(brackets):
-            if fail_hz <= low or pass_hz >= high or guess[0.5][step] is None:
-                continue
-            probed = [segment.hz for segment, _ in probes if segment.step == step]
-            pending += [Segment(hz, 0.5, probe_periods(step), step=step)
-                        for hz in next_probes(pass_hz, fail_hz, probed, guess[0.5][step] * CROSSING_SHARE)]
-        runs = [pending] if pending else []
-        if not runs:
+    # threshold search
+    results, samples, lost, false = [], [], [], 0
+    for number in range(ROUNDS):
+        segments = next_round(results, samples, tails, estimate, low, high)
+        if not segments:
             break
-    missing = [segment for segment in segments
-               if not any((entry.hz, entry.duty) == (segment.hz, segment.duty) for entry, _ in codes)]
-    if missing:
-        raise measure.MeasureError(f"VC still moving at the end of {missing}")
+        start = sim.cpu_seconds()
+        data, spans = run_sequence(where, folder, f"detector_{number}", segments)
+        found = read_run(data, spans, vdd)
+        results += found["steps"]
+        lost += found["lost"]
+        false += found["false"]
+        samples += found["set"]
+        print(f"# round {number}: {len(segments)} climbs, {sum(len(segment.periods()) for segment in segments)} periods, "
+              f"{spans[-1].resume * 1e9:.0f} ns, CPU {sim.cpu_seconds() - start:.1f} s")
+    known = {duty: brackets(results, duty) for duty in DUTIES}
+    open_steps = [(duty, step) for duty in DUTIES for step, bracket in enumerate(known[duty])
+                  if not settled(bracket, low, high)]
+    if open_steps or tails:
+        raise measure.MeasureError(f"after {ROUNDS} rounds, steps {open_steps} are not bracketed and stops "
+                                   f"{list(tails)} were not run")
 
-    # thresholds at each duty
-    guess = estimates(samples)
-    centre = step_brackets(codes, probes, 0.5)
-    by_duty = {duty: place(step_brackets(codes, probes, duty), centre, guess[duty], guess[0.5], low, high)
-               for duty in DUTIES}
-    for duty in DUTIES:
-        text = []
-        for step, (pass_hz, fail_hz) in enumerate(by_duty[duty]):
-            if fail_hz <= low:
-                text.append(f"<{low / 1e6:.0f}")
-            elif pass_hz >= high:
-                text.append(f">{high / 1e6:.0f}")
-            else:
-                text.append(f"{pass_hz / 1e6:.2f}-{fail_hz / 1e6:.2f}")
-        print(f"# {duty * 100:3.0f}% duty, step thresholds in MHz: " + "  ".join(text))
-    for segment, value in codes:
-        print(f"# {segment.hz / 1e6:6.1f} MHz {segment.duty * 100:3.0f}%  VC {value:04b}  "
-              f"preset band {search.preset(value)}")
-    for segment, passed in probes:
-        print(f"# probe {segment.hz / 1e6:7.2f} MHz step {segment.step}: {'pass' if passed else 'fail'}")
-
-    # kept band from the ring at vmid
-    ring_hz = ring_at_vmid(where, folder)
-    print("# ring at vmid, MHz: " + " ".join(f"{hz / 1e6:.0f}" for hz in ring_hz))
-    ratio = (ring_hz[-1] / ring_hz[0]) ** (1 / (search.BANDS - 1))
-
-    in_range = {duty: [None if (fail_hz <= low or pass_hz >= high) else guess[duty][step]
-                       for step, (pass_hz, fail_hz) in enumerate(by_duty[duty])] for duty in DUTIES}
-    top = [value for segment, value in codes if (segment.hz, segment.duty) == (high, 0.5)]
-    if len(lost) != len(STOPS) or not top:
-        raise measure.MeasureError(f"{len(lost)} stops and {len(top)} codes at {high / 1e6:.0f} MHz")
+    for duty in sorted(DUTIES):
+        print(f"# {duty * 100:3.0f}% duty, step thresholds in MHz: "
+              + "  ".join(threshold_text(bracket, low, high) for bracket in known[duty]))
+    for duty, step, hz, passed in results:
+        print(f"# {duty * 100:3.0f}% step {step} at {hz / 1e6:7.2f} MHz: {'pass' if passed else 'fail'}")
     for hz, level, periods in lost:
         print(f"# REFCLK stopped {level} at {hz / 1e6:.0f} MHz: REFLOST after {periods:.2f} periods")
+    if len(lost) != 4:
+        raise measure.MeasureError(f"{len(lost)} REFCLK stops, not 4")
 
-    errors = [band_error_over(by_duty[duty], ring_hz, low, high) for duty in DUTIES]
-    errors.append(band_error([(segment.hz, value) for segment, value in codes], ring_hz))
-    sim.figure("band_error_max", max(errors))
+    # kept band from the ring at vmid
+    start = sim.cpu_seconds()
+    ring_hz = ring_at_vmid(where, folder)
+    print("# ring at vmid, MHz: " + " ".join(f"{hz / 1e6:.0f}" for hz in ring_hz)
+          + f"; CPU {sim.cpu_seconds() - start:.1f} s")
+    ratio = (ring_hz[-1] / ring_hz[0]) ** (1 / (search.BANDS - 1))
+
+    sim.figure("band_error_max", max(band_error_over(known[duty], ring_hz, low, high) for duty in DUTIES))
     sim.figure("reflost_periods", max(periods for _, _, periods in lost), 3)
     sim.figure("false_reflost", false)
-    sim.figure("vc_100mhz", top[0])
-    sim.figure("duty_shift_bands", duty_shift(in_range, ratio), 3)
+    sim.figure("duty_shift_bands", duty_shift({duty: in_range(known[duty], low, high) for duty in DUTIES}, ratio), 3)
     sim.figure("cpu_s", sim.cpu_seconds(), 4)
 
 

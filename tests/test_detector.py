@@ -51,37 +51,6 @@ def test_code_rejects_mid_level_and_missing_bits():
 
 
 # ----------------------------------------------------------------------
-# Band error
-# ----------------------------------------------------------------------
-
-# band centres at vmid, 1.307 apart, with band 3 at 800 MHz
-RING_HZ = [800e6 / 1.307 ** (3 - band) for band in range(5)]
-
-
-def test_band_error_zero_when_preset_is_right():
-    assert detector.band_error([(100e6, 0b0001)], RING_HZ) == 0
-
-
-def test_band_error_counts_bands_and_takes_worst_in_both_orders():
-    wrong_by_two = (100e6, 0b0111)
-    right = (100e6, 0b0001)
-    wrong_by_one = (100e6, 0b0000)
-    assert detector.band_error([wrong_by_two], RING_HZ) == 2
-    assert detector.band_error([wrong_by_one], RING_HZ) == 1
-    assert detector.band_error([right, wrong_by_two], RING_HZ) == 2
-    assert detector.band_error([wrong_by_two, right], RING_HZ) == 2
-
-
-def test_band_error_rejects_bad_inputs():
-    with pytest.raises(measure.MeasureError):
-        detector.band_error([], RING_HZ)
-    with pytest.raises(measure.MeasureError):
-        detector.band_error([(100e6, 1)], RING_HZ[:4])
-    with pytest.raises(ValueError):
-        detector.band_error([(100e6, 0b10000)], RING_HZ)
-
-
-# ----------------------------------------------------------------------
 # REFLOST
 # ----------------------------------------------------------------------
 
@@ -129,7 +98,7 @@ def test_stopped_clock_ends_at_its_level():
 
 
 # ----------------------------------------------------------------------
-# Thermometer codes and step brackets
+# Thermometer codes
 # ----------------------------------------------------------------------
 
 INF = float("inf")
@@ -160,52 +129,12 @@ def test_outcomes_reject_garbled_brackets():
         detector.outcomes([(81e6, 80e6)] + TT_STEPS[1:], 70e6)
 
 
-def test_step_brackets_from_codes_and_probes():
-    codes = [(detector.Segment(50e6, 0.5, 10), 0b0111), (detector.Segment(100e6, 0.5, 6), 0b0001),
-             (detector.Segment(100e6, 0.4, 6), 0b0000)]
-    probes = [(detector.Segment(80.8e6, 0.5, 6, step=1), False), (detector.Segment(79.2e6, 0.5, 6, step=1), True)]
-    brackets = detector.step_brackets(codes, probes, 0.5)
-    assert brackets[0] == [100e6, INF]
-    assert brackets[1] == [79.2e6, 80.8e6]
-    assert brackets[2] == [50e6, INF]
-    assert brackets[3] == [0.0, 50e6]
-    assert detector.step_brackets(codes, probes, 0.4)[0] == [0.0, 100e6]
-
-
-def test_step_brackets_reject_contradiction():
-    codes = [(detector.Segment(50e6, 0.5, 10), 0b0001), (detector.Segment(100e6, 0.5, 6), 0b0011)]
-    with pytest.raises(measure.MeasureError):
-        detector.step_brackets(codes, [], 0.5)
-
-
-def test_next_probes_first_pair_step_out_and_split():
-    first = detector.next_probes(50e6, 100e6, [], 80e6)
-    assert first == pytest.approx([79.2e6, 80.8e6])
-    stride = 1 + 2 * detector.PROBE_SHARE
-    assert detector.next_probes(80.8e6, 100e6, [79.2e6, 80.8e6], 80e6) == pytest.approx([80.8e6 * stride,
-                                                                                          80.8e6 * stride ** 3])
-    assert detector.next_probes(50e6, 79.2e6, [79.2e6, 80.8e6], 80e6) == pytest.approx([79.2e6 / stride,
-                                                                                         79.2e6 / stride ** 3])
-    split = detector.next_probes(80e6, 85e6, [80e6, 85e6], 80e6)
-    assert split == pytest.approx([80e6 * (85 / 80) ** (1 / 3), 80e6 * (85 / 80) ** (2 / 3)])
-    assert detector.next_probes(79.2e6, 80.8e6, [79.2e6, 80.8e6], 80e6) == []
-
-
-def test_place_moves_brackets_with_duty():
-    centre = [[100e6, INF], [79.2e6, 80.8e6], [50e6, INF], [0.0, 50e6]]
-    own = [[100e6, INF], [50e6, 100e6], [50e6, INF], [0.0, 50e6]]
-    placed = detector.place(own, centre, [None, 82e6, 63e6, None], [None, 80e6, 63e6, None], 50e6, 100e6)
-    assert placed[0] == (100e6, INF)
-    assert placed[1] == pytest.approx((79.2e6 * 82 / 80, 80.8e6 * 82 / 80))
-    assert placed[3] == (0.0, 50e6)
-    with pytest.raises(measure.MeasureError):
-        detector.place(own, centre, [None, None, 63e6, None], [None, 80e6, 63e6, None], 50e6, 100e6)
-
-
 # ----------------------------------------------------------------------
 # Band error over the range
 # ----------------------------------------------------------------------
 
+# band centres at vmid, 1.307 apart, with band 3 at 800 MHz
+RING_HZ = [800e6 / 1.307 ** (3 - band) for band in range(5)]
 CODE_0001 = [(100.01e6, INF), (0.0, 50e6), (0.0, 50e6), (0.0, 50e6)]
 
 
@@ -269,8 +198,10 @@ def test_duty_shift_rejects_bad_inputs():
         detector.duty_shift({0.4: [None, -80e6, 61e6, None], 0.5: good[0.5]}, 1.307)
 
 
+
+
 # ----------------------------------------------------------------------
-# Sequence of segments
+# Climbs and their schedule
 # ----------------------------------------------------------------------
 
 def level(points, at):
@@ -278,58 +209,84 @@ def level(points, at):
     return np.interp(at, times, values)
 
 
+def test_segment_periods_two_per_step_after_the_skip():
+    segment = detector.Segment(0.5, (100e6, 80e6), (50e6,) * 2)
+    assert segment.periods() == pytest.approx([10e-9, 10e-9, 10e-9, 12.5e-9, 12.5e-9, 10e-9, 20e-9, 20e-9])
+    assert segment.read_index() == 6
+    assert detector.Segment(0.5, (), (50e6,) * 2).read_index() is None
+
+
 def test_schedule_spans_stops_and_resets():
-    segments = [detector.Segment(50e6, 0.5, 10), detector.Segment(100e6, 0.4, 6, "high"),
-                detector.Segment(100e6, 0.6, 6, "low")]
+    segments = [detector.Segment(0.5, (50e6, 50e6)), detector.Segment(0.4, (100e6,), (100e6,) * 2, "high"),
+                detector.Segment(0.6, (100e6,), (100e6,) * 2, "low")]
     clock_points, reset_points, spans = detector.schedule(segments, VDD)
     for points in (clock_points, reset_points):
         times = [time for time, _ in points]
         assert all(later > earlier for earlier, later in zip(times[:-1], times[1:]))
     first, high, low = spans
     assert first.start == detector.BIAS_S
-    assert first.end == pytest.approx(detector.BIAS_S + 200e-9)
+    assert first.end == pytest.approx(detector.BIAS_S + 4 * 20e-9 + 2 * 10e-9)
+    assert first.read == pytest.approx(first.end - detector.READ_S)
     assert high.start == first.end
-    assert high.end == pytest.approx(high.start + 60e-9)
+    assert high.end == pytest.approx(high.start + 6 * 10e-9)
+    assert high.read == pytest.approx(high.start + 4 * 10e-9 - detector.READ_S)
+    hold = detector.LOST_PERIODS / detector.RANGE_HZ[1] + detector.LOST_SPARE_S
     assert level(clock_points, high.end + 1e-9) == VDD
     assert level(clock_points, high.held - 1e-9) == VDD
-    assert high.held - high.end == pytest.approx(detector.LOST_PERIODS * 10e-9 + detector.LOST_SPARE_S
-                                                 + detector.EDGE_S / 2)
+    assert high.held - high.end == pytest.approx(hold + detector.EDGE_S / 2)
     assert level(clock_points, low.end + 1e-9) == 0.0
     assert level(clock_points, low.held - 1e-9) == 0.0
-    assert low.held - (low.end - 0.4 * 10e-9) == pytest.approx(detector.LOST_PERIODS * 10e-9 + detector.LOST_SPARE_S
-                                                               + detector.EDGE_S / 2)
+    assert low.held - (low.end - 0.4 * 10e-9) == pytest.approx(hold + detector.EDGE_S / 2)
     # rst_n low just before the second and third segments only
     assert level(reset_points, high.start - 3e-9) == 0.0
     assert level(reset_points, low.start - 3e-9) == 0.0
     assert level(reset_points, first.read) == VDD
     assert level(reset_points, high.read) == VDD
-    assert first.read == pytest.approx(first.end - detector.READ_S)
+
+
+def test_schedule_uses_each_duty_and_period():
+    clock_points, _, spans = detector.schedule([detector.Segment(0.4, (100e6, 50e6))], VDD)
+    start = spans[0].start
+    # the fourth period is the first at 50 MHz, high for 40% of 20 ns
+    edge = start + 3 * 10e-9
+    assert level(clock_points, edge - 6.5e-9) == VDD
+    assert level(clock_points, edge - 5.5e-9) == 0.0
+    assert level(clock_points, edge + 7.5e-9) == VDD
+    assert level(clock_points, edge + 8.5e-9) == 0.0
+    assert level(clock_points, edge + 20e-9 + 1e-9) == VDD
 
 
 def test_schedule_rejects_bad_segments():
     with pytest.raises(ValueError):
         detector.schedule([], VDD)
     with pytest.raises(ValueError):
-        detector.schedule([detector.Segment(50e6, 0.9, 10)], VDD)
+        detector.schedule([detector.Segment(0.9, (50e6,))], VDD)
     with pytest.raises(ValueError):
-        detector.schedule([detector.Segment(50e6, 0.5, 10, "middle")], VDD)
-
-
-def test_code_periods_follow_the_corner():
-    assert detector.code_periods(50e6, 1.0) == 10
-    assert detector.code_periods(100e6, 1.0) == 6
-    assert detector.code_periods(100e6, 1 / 1.37) == 4
-    assert detector.probe_periods(2) == 8
+        detector.schedule([detector.Segment(0.5, (50e6,), (), "middle")], VDD)
+    with pytest.raises(ValueError):
+        detector.schedule([detector.Segment(0.5, (200e6,))], VDD)
 
 
 # ----------------------------------------------------------------------
 # Reading a sequence run
 # ----------------------------------------------------------------------
 
+def test_step_results_from_the_code():
+    segment = detector.Segment(0.5, (100e6, 80e6, 61e6, 50e6))
+    assert detector.step_results(segment, 0b0011) == [(0.5, 0, 100e6, True), (0.5, 1, 80e6, True),
+                                                       (0.5, 2, 61e6, False)]
+    assert detector.step_results(segment, 0b0000) == [(0.5, 0, 100e6, False)]
+    assert detector.step_results(segment, 0b1111)[-1] == (0.5, 3, 50e6, True)
+    with pytest.raises(measure.MeasureError):
+        detector.step_results(detector.Segment(0.5, (100e6,)), 0b0011)
+    with pytest.raises(measure.MeasureError):
+        detector.step_results(segment, 0b0101)
+
+
 def sequence_waves(lost_after=20e-9, glitch_at=None):
-    """Waveforms of one 100 MHz segment stopped high: VC climbs to 0001 on edge 4, REFLOST rises
-    lost_after the last edge, and the timers never reach vref."""
-    segments = [detector.Segment(100e6, 0.5, 6, "high")]
+    """Waveforms of one climb at 100 MHz stopped high: VC climbs to 0001 on the fourth edge,
+    REFLOST rises lost_after the last edge, and the timers never reach vref."""
+    segments = [detector.Segment(0.5, (100e6, 100e6), (), "high")]
     clock_points, _, spans = detector.schedule(segments, VDD)
     t = np.linspace(0, spans[-1].resume + 2e-9, 200001)
     pin = level(clock_points, t)
@@ -352,12 +309,11 @@ def sequence_waves(lost_after=20e-9, glitch_at=None):
 def test_read_run_known_code_and_stop():
     data, spans = sequence_waves()
     result = detector.read_run(data, spans, VDD)
-    segment, value, settled = result["codes"][0]
-    assert (value, settled) == (0b0001, True)
+    assert result["steps"] == [(0.5, 0, 100e6, True), (0.5, 1, 100e6, False)]
     assert result["lost"][0][:2] == (100e6, "high")
     assert result["lost"][0][2] == pytest.approx(2.0, abs=0.01)
     assert result["false"] == 0
-    assert result["set"][0][1] == {}
+    assert result["set"][0] == (0.5, {})
 
 
 def test_read_run_counts_false_reflost_and_fails_without_rise():
@@ -366,6 +322,7 @@ def test_read_run_counts_false_reflost_and_fails_without_rise():
     data, spans = sequence_waves(lost_after=1e-6)
     with pytest.raises(measure.MeasureError):
         detector.read_run(data, spans, VDD)
+
 
 def test_set_times_known_ramp_by_step():
     data, spans = sequence_waves()
@@ -381,9 +338,146 @@ def test_set_times_known_ramp_by_step():
     assert detector.set_times(data, spans[0], VDD) == {}
 
 
-def test_place_passes_over_steps_after_a_failing_one():
-    centre = [[50e6, 77e6], [50e6, INF], [0.0, INF], [0.0, INF]]
-    own = [[50e6, 100e6], [50e6, INF], [0.0, 50e6], [0.0, INF]]
-    placed = detector.place(own, centre, [78e6, 59e6, None, None], [78e6, 59e6, None, None], 50e6, 100e6)
-    assert placed[2] == (0.0, 50e6)
-    assert placed[3] == (0.0, 50e6)
+# ----------------------------------------------------------------------
+# Threshold search
+# ----------------------------------------------------------------------
+
+LOW, HIGH = detector.RANGE_HZ
+
+
+def test_brackets_take_the_nearest_results_and_carry_them_across_steps():
+    results = [(0.5, 0, 100e6, True), (0.5, 1, 80.8e6, False), (0.5, 1, 79.2e6, True), (0.5, 1, 61e6, True),
+               (0.5, 2, 60e6, True), (0.5, 3, 50e6, False), (0.4, 1, 90e6, False)]
+    known = detector.brackets(results, 0.5)
+    assert known[0] == [100e6, INF]
+    assert known[1] == [79.2e6, 80.8e6]
+    assert known[2] == [60e6, 80.8e6]
+    assert known[3] == [0.0, 50e6]
+    assert detector.brackets(results, 0.4) == [[0.0, INF], [0.0, 90e6], [0.0, 90e6], [0.0, 90e6]]
+    assert detector.brackets(results[::-1], 0.5) == known
+
+
+def test_brackets_reject_contradiction():
+    with pytest.raises(measure.MeasureError):
+        detector.brackets([(0.5, 1, 80e6, False), (0.5, 1, 81e6, True)], 0.5)
+    with pytest.raises(measure.MeasureError):
+        detector.brackets([(0.5, 1, 80e6, False), (0.5, 2, 81e6, True)], 0.5)
+
+
+def test_settled_inside_and_beyond_the_range():
+    assert detector.settled([100e6, INF], LOW, HIGH)
+    assert detector.settled([0.0, 50e6], LOW, HIGH)
+    assert detector.settled([79.2e6, 80.8e6], LOW, HIGH)
+    assert not detector.settled([79.2e6, 81.0e6], LOW, HIGH)
+    assert not detector.settled([0.0, 80e6], LOW, HIGH)
+
+
+def test_queries_first_halving_guess_and_step_out():
+    first = [79.2e6, 80.8e6]
+    assert detector.queries([0.0, INF], first, LOW, HIGH) == first
+    assert detector.queries([0.0, INF], [120e6], LOW, HIGH) == [HIGH]
+    assert detector.queries([79.2e6, 81.6e6], first, LOW, HIGH) == pytest.approx([np.sqrt(79.2e6 * 81.6e6)])
+    # both first tests failed, and a far pass came from a later step's climb: step down from the fail
+    assert detector.queries([61e6, 79.2e6], first, LOW, HIGH) == pytest.approx([79.2e6 / 1.02])
+    assert detector.queries([80.8e6, INF], first, LOW, HIGH) == pytest.approx([80.8e6 * 1.02])
+    assert detector.queries([61e6, 79.2e6], first, LOW, HIGH, 75e6) == pytest.approx([75e6 / 1.005, 75e6 * 1.005])
+    assert detector.queries([99e6, INF], [99e6], LOW, HIGH) == [HIGH]
+    assert detector.queries([79.2e6, 80.8e6], first, LOW, HIGH) == []
+
+
+def test_first_tests_from_the_estimate():
+    assert detector.first_tests(110e6, LOW, HIGH) == [HIGH]
+    assert detector.first_tests(47e6, LOW, HIGH) == [LOW]
+    assert detector.first_tests(80e6, LOW, HIGH) == pytest.approx([79.2e6, 80.8e6])
+    assert detector.first_tests(101e6, LOW, HIGH) == pytest.approx([99.99e6, 102.01e6])
+
+
+def test_plan_at_tt_folds_range_ends_into_pairs():
+    firsts = [[HIGH], [79.2e6, 80.8e6], [60.6e6, 61.8e6], [LOW]]
+    segments = detector.plan(detector.brackets([], 0.5), firsts, 0.5, LOW, HIGH)
+    assert [segment.tests for segment in segments] == [(HIGH, 79.2e6, 60.6e6, LOW), (HIGH, 80.8e6),
+                                                       (HIGH, 61.8e6, 61.8e6)]
+    assert all(segment.duty == 0.5 for segment in segments)
+
+
+def test_plan_gives_range_ends_their_own_climb_where_needed():
+    firsts = [[75.6e6, 77.1e6], [57.8e6, 59.0e6], [LOW], [LOW]]
+    segments = detector.plan(detector.brackets([], 0.6), firsts, 0.6, LOW, HIGH)
+    assert [segment.tests for segment in segments] == [(75.6e6, 57.8e6, LOW, LOW), (77.1e6,), (59.0e6, 59.0e6)]
+    known = detector.brackets([(0.6, 0, 75.6e6, True), (0.6, 1, 57.8e6, False)], 0.6)
+    known[0] = [75.6e6, 76.3e6]
+    segments = detector.plan(known, firsts, 0.6, LOW, HIGH)
+    assert [segment.tests for segment in segments] == [(57.8e6 / 1.02,) * 2 + (LOW, LOW)]
+
+
+def test_with_tails_one_to_a_segment_then_alone():
+    segments = [detector.Segment(0.5, (HIGH, 80e6)), detector.Segment(0.5, (HIGH, 81e6))]
+    tailed = detector.with_tails(segments, 0.5, [(HIGH, "high"), (LOW, "low"), (LOW, "")])
+    assert tailed[0] == detector.Segment(0.5, (HIGH, 80e6), (), "high")
+    assert tailed[1] == detector.Segment(0.5, (HIGH, 81e6), (LOW,), "low")
+    assert tailed[2] == detector.Segment(0.5, (), (LOW, LOW), "")
+    assert len(tailed) == 3
+
+
+def test_estimates_take_the_slower_timer():
+    samples = [(0.5, {(1, "a"): [12e-9], (1, "b"): [12.5e-9, 12.5e-9]}), (0.4, {(1, "a"): [20e-9]}),
+               (0.5, {(2, "a"): [16e-9]})]
+    guess = detector.estimates(samples, 0.5)
+    assert guess[1] == pytest.approx(detector.CROSSING_SHARE / 12.5e-9)
+    plan = detector.TT_THRESHOLDS_HZ
+    assert guess[0] == pytest.approx(guess[1] * plan[0] / plan[1])
+    assert guess[3] == pytest.approx(guess[1] * plan[3] / plan[1])
+    assert guess[2] == pytest.approx(guess[1] * plan[2] / plan[1])
+    assert detector.estimates(samples, 0.6) == [None] * 4
+
+
+def test_in_range_and_text():
+    known = [[100e6, INF], [79.2e6, 80.8e6], [60e6, 61e6], [0.0, 50e6]]
+    assert detector.in_range(known, LOW, HIGH) == [None, pytest.approx(np.sqrt(79.2e6 * 80.8e6)),
+                                                   pytest.approx(np.sqrt(60e6 * 61e6)), None]
+    assert [detector.threshold_text(bracket, LOW, HIGH) for bracket in known] == [">100", "79.20-80.80",
+                                                                                   "60.00-61.00", "<50"]
+
+
+def climbed(thresholds, segments):
+    """Step results of a detector whose step j passes below thresholds[duty][j]."""
+    results = []
+    for segment in segments:
+        count = 0
+        while count < len(segment.tests) and segment.tests[count] < thresholds[segment.duty][count]:
+            count += 1
+        if segment.tests:
+            results += detector.step_results(segment, (1 << count) - 1)
+    return results
+
+
+@pytest.mark.parametrize("corner, share", [("tt", 1.0), ("tt", 1.035), ("ss", 0.97), ("ff", 1.02)])
+def test_rounds_bracket_every_threshold_of_a_model(corner, share):
+    speed = detector.CORNER_SPEED[corner]
+    guess = [hz * speed * detector.CROSSING_SHARE for hz in detector.TT_THRESHOLDS_HZ]
+    thresholds = {duty: [hz * share * (1 + (duty - 0.5) * 0.02) for hz in guess] for duty in detector.DUTIES}
+    tails = {0.5: [(HIGH, "high"), (HIGH, "low"), (LOW, "high"), (LOW, "low")], 0.4: [(LOW, "")],
+             0.6: [(LOW, "")]}
+    results = []
+    for _ in range(detector.ROUNDS):
+        segments = detector.next_round(results, [], tails, guess, LOW, HIGH)
+        if not segments:
+            break
+        results += climbed(thresholds, segments)
+    assert not tails
+    for duty in detector.DUTIES:
+        for (pass_hz, fail_hz), hz in zip(detector.brackets(results, duty), thresholds[duty]):
+            assert detector.settled([pass_hz, fail_hz], LOW, HIGH)
+            assert pass_hz < hz <= fail_hz
+
+
+def test_next_round_waits_for_half_duty():
+    tails = {0.5: [], 0.4: [], 0.6: []}
+    guess = [hz * detector.CROSSING_SHARE for hz in detector.TT_THRESHOLDS_HZ]
+    first = detector.next_round([], [], tails, guess, LOW, HIGH)
+    assert {segment.duty for segment in first} == {0.5}
+    results = [(0.5, 0, HIGH, True), (0.5, 1, 79.2e6, True), (0.5, 1, 80.8e6, False), (0.5, 2, 60.6e6, True),
+               (0.5, 2, 61.8e6, False), (0.5, 3, LOW, False)]
+    second = detector.next_round(results, [], tails, guess, LOW, HIGH)
+    assert {segment.duty for segment in second} == {0.4, 0.6}
+    assert (HIGH, 79.2e6, 60.6e6, LOW) in [segment.tests for segment in second]
