@@ -602,6 +602,14 @@ def next_round(results, samples, tails, estimate, low, high):
     return segments
 
 
+def duty_bound(known, ratio, low, high):
+    """Largest spread of one step's threshold over the duties in bands, from the outer ends of its
+    brackets, over the steps inside the range at every duty."""
+    spreads = [math.log(max(known[duty][step][1] for duty in known) / min(known[duty][step][0] for duty in known))
+               for step in range(4) if all(in_range(known[duty], low, high)[step] for duty in known)]
+    return max(spreads, default=0.0) / math.log(ratio)
+
+
 def threshold_text(bracket, low, high):
     pass_hz, fail_hz = bracket
     if fail_hz <= low:
@@ -678,8 +686,9 @@ def main():
         lost += found["lost"]
         false += found["false"]
         samples += found["set"]
-        print(f"# round {number}: {len(segments)} climbs, {sum(len(segment.periods()) for segment in segments)} periods, "
-              f"{spans[-1].resume * 1e9:.0f} ns, CPU {sim.cpu_seconds() - start:.1f} s")
+        count = sum(len(segment.periods()) for segment in segments)
+        print(f"# round {number}: {len(segments)} climbs, {count} periods, {spans[-1].resume * 1e9:.0f} ns, "
+              f"CPU {sim.cpu_seconds() - start:.1f} s")
     known = {duty: brackets(results, duty) for duty in DUTIES}
     open_steps = [(duty, step) for duty in DUTIES for step, bracket in enumerate(known[duty])
                   if not settled(bracket, low, high)]
@@ -707,6 +716,7 @@ def main():
     sim.figure("band_error_max", max(band_error_over(known[duty], ring_hz, low, high) for duty in DUTIES))
     sim.figure("reflost_periods", max(periods for _, _, periods in lost), 3)
     sim.figure("false_reflost", false)
+    print(f"# threshold shift with duty, bracket ends included: under {duty_bound(known, ratio, low, high):.3f} bands")
     sim.figure("duty_shift_bands", duty_shift({duty: in_range(known[duty], low, high) for duty in DUTIES}, ratio), 3)
     sim.figure("cpu_s", sim.cpu_seconds(), 4)
 

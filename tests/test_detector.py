@@ -439,6 +439,15 @@ def test_in_range_and_text():
                                                                                    "60.00-61.00", "<50"]
 
 
+def test_duty_bound_from_bracket_ends():
+    known = {0.4: [[100e6, INF], [79e6, 80e6], [60e6, 61e6], [0.0, 50e6]],
+             0.5: [[100e6, INF], [79.5e6, 80.5e6], [60e6, 61e6], [0.0, 50e6]]}
+    assert detector.duty_bound(known, 1.307, LOW, HIGH) == pytest.approx(np.log(80.5 / 79) / np.log(1.307))
+    known[0.4][1] = [50e6, 51e6]
+    assert detector.duty_bound(known, 1.307, LOW, HIGH) == pytest.approx(np.log(80.5 / 50) / np.log(1.307))
+    assert detector.duty_bound({0.5: [[100e6, INF]] * 4}, 1.307, LOW, HIGH) == 0.0
+
+
 def climbed(thresholds, segments):
     """Step results of a detector whose step j passes below thresholds[duty][j]."""
     results = []
