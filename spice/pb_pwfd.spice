@@ -8,8 +8,8 @@
 * Measuring clock and timer restart pulses
 * ----------------------------------------------------------------------
 
-* With measure low the timers, latches and register get no clock edge at all, so they add
-* nothing to a long run once the band is preset.
+* With measure low the timers, latches and register see no clock edge and the timers are held
+* discharged with their chains open, so after the preset VC holds and they draw no current.
 XREFG  ref      en       measure vss vss vdd vdd refg sky130_fd_sc_hd__and3_2
 XREFB  ref      en       measure vss vss vdd vdd refb sky130_fd_sc_hd__nand3_2
 XIDLE  en       measure  vss vss vdd vdd idle     sky130_fd_sc_hd__nand2_2   $ drives two W=16 headers
@@ -141,8 +141,8 @@ XHYSB  hyst              vss vss vdd vdd hystb    sky130_fd_sc_hd__inv_1
 * REFLOST timeout
 * ----------------------------------------------------------------------
 
-* Every edge of either polarity restarts the timeout, and en low holds it discharged, so it
-* runs whenever the detector is enabled whatever REFCLK does.
+* Every edge of either polarity restarts the timeout through its own pulse chain, and en low
+* holds it discharged, so it runs whenever the detector is enabled, whatever REFCLK or measure does.
 XRLOST vdd      lost     vss sky130_fd_pr__res_high_po W=0.69 L=108    $ 51 kOhm, 22 ns with the comparator
 XCLOST lost     vss      sky130_fd_pr__cap_mim_m3_1 W=14 L=14 m=1
 XML1   lost       lrise      vss        vss        sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
