@@ -23,13 +23,12 @@ MARGIN_S = 10e-9
 VMID_SHARE = 0.47
 RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1"]
 
-# Sequence runs. The cost lies in the edges of every period, not in the step limit. Over one tt run,
-# step limits of 0.2 and 1 ns and trtol of 7 and 25 all gave the same codes, set times within 0.5%
-# and REFLOST delays within 2.5%, while the 1 ns limit with trtol = 25 took 40% of the CPU of the
-# 0.2 ns limit with the default. The limit is therefore a tenth of the fastest period, not the
-# fiftieth used for frequencies.
+# Sequence runs. The cost lies in the edges of every period, not in the step limit: over one tt run,
+# limits of 0.2, 0.5 and 1 ns gave the same codes and REFLOST delays within 2.5%, and the 1 ns limit
+# took 65% of the CPU of the 0.2 ns one. The limit is therefore a tenth of the fastest period, not the
+# fiftieth used for frequencies. A looser trtol (25) saved 40% more at tt but moved the ss and ff
+# thresholds by a bracket, so it is left at its default.
 STEPS_PER_PERIOD = 10
-TRTOL = 25
 LOST_PERIODS = 4
 LOST_SPARE_S = 5e-9
 RESET_S = (4e-9, 2e-9)
@@ -337,7 +336,7 @@ def schedule(segments, vdd):
 def sequence_deck(where, segments):
     """One detector instance driven through every segment in turn."""
     clock_points, reset_points, spans = schedule(segments, where.vdd)
-    text = supplies(where) + f".option trtol={TRTOL}\n"
+    text = supplies(where)
     text += pwl("VRST", "rst_n", reset_points)
     text += instance(NAME, pwl(f"V{NAME}", f"pad_{NAME}", clock_points))
     return text, spans
