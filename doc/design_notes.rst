@@ -175,6 +175,19 @@ at tt, 180 s at ss and 350 s at ff, which is over budget.
 *Run.* ``signoff sim signoff/pentaband.toml detector`` at tt, ss and ff,
 and two mismatch samples at tt (223 and 303 s).
 
+The thresholds at 40 and 60% duty were then probed in their own right.
+Each climb from reset tests each code step at its own frequency for two
+periods, so the range ends and the pairs about each threshold share
+climbs, and the stops ride on the first climbs. The step limit is a
+tenth of the fastest period. The cost lies in the edges of every
+reference period (50 to 100 time points a period) and in the five ring
+runs at vmid (71 to 110 s), and a step limit of 0.2 to 1 ns changes it
+by a third at most. A trtol of 25 saved 40% more at tt but moved the
+thresholds at ss and ff by one bracket, so it was not kept. The bench
+takes 229, 254 and 391 s at tt, ss and ff and 186 to 273 s a mismatch
+sample, still over at ss and ff (detector bench at each corner and five
+samples at tt).
+
 Detector thresholds
 -------------------
 
@@ -193,6 +206,13 @@ now brackets each threshold.
 
 *Run.* Scratch probe deck at tt (61 to 63, 79 to 82 and 104 to 108 MHz),
 then the detector bench's probes.
+
+With every threshold bracketed to 2% at 40, 50 and 60% duty, step 1
+lies at 79.20 to 80.80 MHz and step 2 at 60.62 to 61.85 MHz at tt at
+every duty, as in four of five mismatch samples (sample 2 puts step 1
+at 80.80 to 82.41 MHz). At ss step 1 moves one bracket up at 60% duty,
+0.075 band, so the 0.05 band budget for duty is neither shown nor ruled
+out at this bracket width (detector bench at tt, ss and ff).
 
 3. Blocks
 =========
@@ -284,6 +304,19 @@ pb_pwfd
   ngspice names are not case sensitive.
 - 31 detector instances in one deck took 5.5 GB a process. The bench
   runs one instance a deck.
+- With measure low the timers, latches and register see no clock edge,
+  the timers are held at 0 V with their chains opened by W = 16 µm
+  headers, and the REFLOST timeout runs from its own pulse chain on en.
+  At tt with a 50 MHz reference pb_pwfd drew 118.5 µA while measuring
+  and 55.8 µA with measure low, and VC held (scratch deck at tt).
+- Standing still does not make pb_pwfd cheap to simulate. At a 25 ps
+  step it cost 0.53 s of CPU per simulated ns while measuring and 0.51 s
+  with measure low, against 0.027 s for the same deck without it,
+  because ngspice evaluates every device at every time point (scratch
+  decks at tt).
+- The REFLOST timeout resistor (51 kΩ) draws about 35 µA while en is
+  low, because a switch holds its node at 0 V through it. It is not yet
+  mended.
 
 pb_pfd
 ------
