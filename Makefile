@@ -74,9 +74,6 @@ cpu:
 	@$(PYTHON) -m pentaband.cpu build/signoff/pentaband/spec
 
 # Phase noise by source of every corner in the last sign-off
-plots:
-	$(PYTHON) -m pentaband.noise build/signoff build/plots
-
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
