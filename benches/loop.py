@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import detector  # noqa: E402
-from pentaband import measure, ring, search, sim  # noqa: E402
+from pentaband import measure, response, ring, search, sim  # noqa: E402
 
 REFERENCE_HZ = 100e6
 TARGET_HZ    = 8 * REFERENCE_HZ
@@ -27,13 +27,17 @@ CHECK_CYCLES = 10
 RING_ON_S    = 1e-9
 DETECTOR_S   = 1.5e-9
 RELEASE_S    = 30e-9
+FIRST_EDGE_S = 15e-9
 LAST_CYCLES  = 20
-TUNING_POINTS = 5
+TUNING_SPAN  = 0.06
+KV_PER_HZ    = 0.39
 PUMP_CODE    = {0: 6, 1: 4, 2: 3, 3: 2, 4: 1}
 KIT_CELLS    = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
                 "sky130_fd_sc_hd__dfrbp_1"]
 SPINE_LOAD   = "250f"
 OSDI         = sim.ROOT / "build" / "model" / "pb_vco.osdi"
+BEHAVIOURAL  = sim.ROOT / "model" / "behavioural.spice"
+PWFD_LOAD    = "sky130_fd_pr__nfet_01v8 L=1 W=2"
 C1_OVER_C2   = 24.2 / 1.6
 
 
@@ -98,7 +102,7 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
                  ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n")
         Path(folder).mkdir(parents=True, exist_ok=True)
         core = Path(folder) / "pb_core_settling.spice"
-        core.write_text(f'.include "{sim.ROOT / "model" / "behavioural.spice"}"\n' + quiet + text)
+        core.write_text(f'.include "{BEHAVIOURAL}"\n' + quiet + text)
     return sim.preamble(where) + sim.kit_cells(where, KIT_CELLS) + f"""
 .include "{core}"
 VDD vdd 0 {vdd}
@@ -119,17 +123,27 @@ CSPINE clk 0 {SPINE_LOAD}
 def run_core(where, folder, name, band, vctrl, delay, pfd_on, stop, vectors, fit=None):
     deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
     start = sim.cpu_seconds()
-    data = sim.run(deck, folder, name, vectors, transient(stop), save=vectors, osdi=[OSDI] if fit else ())
+    analysis = settle_transient(stop) if fit else transient(stop)
+    data = sim.run(deck, folder, name, vectors, analysis, save=vectors, osdi=[OSDI] if fit else ())
     return data, sim.cpu_seconds() - start
 
 
 def transient(stop):
-    """Step limit of one fiftieth of the 800 MHz period, in the settling run too. There the fastest
-    transistor clock is the divider's 200 MHz, but with the limit at a fiftieth of that the settled
-    error at tt came out at 36 ps against 72 ps, because the pump's charge over the short UP and DN
-    overlap is not resolved."""
+    """Step limit of one fiftieth of the 800 MHz period, for runs with the transistor ring."""
     step = 1 / TARGET_HZ / 50
     return f".tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
+
+
+def settle_transient(stop):
+    """Step limit of one fiftieth of the divider's 200 MHz clock, the fastest clock that transistors
+    see in the settling run, with the tolerances of the pfdcp bench's static deck.
+
+    With the default tolerance the pump's gate edges pass in long steps, so the settled error moved
+    with the step limit (36, 51.6 and 72.1 ps at tt with 100, 50 and 25 ps). With reltol = 1e-4 the
+    error tracks at 100 ps kept within 8 ps of the 25 ps run over the first microsecond. Device bypass
+    is safe only at that tolerance: at the default one it moved the error by 165 ps."""
+    step = 4 / TARGET_HZ / 50
+    return f".options reltol=1e-4 bypass=1\n.tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
 
 
 def first_feedback(where, folder, name, band, vctrl, fit=None, extra=()):
@@ -137,11 +151,11 @@ def first_feedback(where, folder, name, band, vctrl, fit=None, extra=()):
     receiver and the run's vectors. The run matches the later one up to that edge, because REFCLK
     reaches only the detector and the held PFD before it."""
     vectors = ["v(fb)", "v(ref)", *extra]
-    data, _ = run_core(where, folder, name, band, vctrl, 0.0, None, RELEASE_S + 40e-9, vectors, fit)
+    data, _ = run_core(where, folder, name, band, vctrl, 0.0, None, RELEASE_S + FIRST_EDGE_S, vectors, fit)
     edges = measure.crossings(data["time"], data["v(fb)"], where.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S]
     if not len(edges):
-        raise sim.SimError(f"{name}: no divider edge within 40 ns of its release")
+        raise sim.SimError(f"{name}: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
     references = measure.crossings(data["time"], data["v(ref)"], where.vdd / 2, "rise")
     if not len(references):
         raise sim.SimError(f"{name}: no REFCLK edge at the PFD")
@@ -189,22 +203,84 @@ def detector_code(where, folder):
     return detector.code(data["time"], [data[vector] for vector in vectors], data["time"][-1], where.vdd)
 
 
-def band_counts(where, folder):
-    """Divider counts of every band at vmid, as the band search takes them."""
+class RingPoints:
+    """Ring frequencies at (band, vctrl) points, each run once as a deck of its own ring, two at a
+    time. A single ring a deck costs about a third of a pair, whose edges interleave."""
+
+    def __init__(self, where, folder):
+        self.where = where
+        self.folder = Path(folder)
+        self.found = {}
+
+    def run(self, points):
+        wanted = [point for point in dict.fromkeys(points) if point not in self.found]
+        for first in range(0, len(wanted), 2):
+            group = wanted[first:first + 2]
+            calls = [lambda point=point: self._one(point) for point in group]
+            for point, value in zip(group, side_by_side(*calls)):
+                self.found[point] = value
+        return [self.found[point] for point in points]
+
+    def _one(self, point):
+        band, vctrl = point
+        folder = self.folder / f"band{band}_{vctrl * 1e3:.0f}mv"
+        return ring.frequencies(self.where, folder, [point])[0]
+
+
+class BandCounts(dict):
+    """Counts at vmid, run only for the bands that the search asks for."""
+
+    def __init__(self, points, vmid):
+        super().__init__()
+        self.points = points
+        self.vmid = vmid
+
+    def __missing__(self, band):
+        if not 0 <= band < search.BANDS:
+            raise KeyError(band)
+        self[band] = search.count(self.points.run([(band, self.vmid)])[0], REFERENCE_HZ)
+        return self[band]
+
+
+def searched_band(where, points, preset):
+    """The band that the search keeps from the preset. The preset band and the neighbour that the
+    ring's rough curve points to run side by side."""
     vmid = detector.VMID_SHARE * where.vdd
-    frequencies = ring.frequencies(where, folder, [(band, vmid) for band in range(search.BANDS)])
-    return {band: search.count(hz, REFERENCE_HZ) for band, hz in enumerate(frequencies)}
+    guess = ring.expected(where, preset, vmid)
+    first = [(preset, vmid)]
+    if guess is not None:
+        neighbour = preset + (1 if guess < TARGET_HZ else -1)
+        if 0 <= neighbour < search.BANDS:
+            first.append((neighbour, vmid))
+    points.run(first)
+    counts = BandCounts(points, vmid)
+    band = search.search(preset, counts)
+    return band, dict(counts)
 
 
-def tuning(where, folder, band):
-    """Control voltage for 800 MHz in the band and the ring's gain there, from its tuning curve, run
-    as two decks side by side."""
-    window = np.linspace(0.40, where.vdd - 0.45, TUNING_POINTS)
-    split = (TUNING_POINTS + 1) // 2
-    parts = side_by_side(
-        lambda: ring.frequencies(where, Path(folder) / "tuning_low", [(band, float(level)) for level in window[:split]]),
-        lambda: ring.frequencies(where, Path(folder) / "tuning_high", [(band, float(level)) for level in window[split:]]))
-    return lock_point(window, np.array(parts[0] + parts[1]))
+def tuning(where, points, band):
+    """Control voltage for 800 MHz in the band and the ring's gain there. Two points TUNING_SPAN
+    either side of the estimate from vmid bracket the lock voltage, and further points are added
+    outwards, within the control window, until they do."""
+    low, high = 0.40, where.vdd - 0.45
+    vmid = detector.VMID_SHARE * where.vdd
+    at_mid = points.run([(band, vmid)])[0]
+    slope = KV_PER_HZ * at_mid
+    estimate = min(max(vmid + (TARGET_HZ - at_mid) / slope, low), high)
+    levels = sorted({vmid, max(estimate - TUNING_SPAN, low), min(estimate + TUNING_SPAN, high)})
+    frequencies = points.run([(band, level) for level in levels])
+    while True:
+        below = [level for level, value in zip(levels, frequencies) if value <= TARGET_HZ]
+        above = [level for level, value in zip(levels, frequencies) if value >= TARGET_HZ]
+        if below and above:
+            break
+        further = (min(levels) - 2 * TUNING_SPAN) if not below else (max(levels) + 2 * TUNING_SPAN)
+        further = min(max(further, low), high)
+        if further in levels:
+            break
+        levels = sorted(levels + [further])
+        frequencies = points.run([(band, level) for level in levels])
+    return lock_point(np.array(levels), np.array(frequencies))
 
 
 def lock_point(window, frequencies, target=TARGET_HZ):
@@ -217,6 +293,83 @@ def lock_point(window, frequencies, target=TARGET_HZ):
     segment = min(max(segment, 0), len(window) - 2)
     gain = (frequencies[segment + 1] - frequencies[segment]) / (window[segment + 1] - window[segment])
     return float(np.interp(target, frequencies, window)), float(gain)
+
+
+# ----------------------------------------------------------------------
+# Behavioural loop
+# ----------------------------------------------------------------------
+
+def pump_unit(where, folder, band, vctrl):
+    """Pump current per unit of code, the mean of UP alone and DN alone into vctrl, each pump with
+    its own pb_bias."""
+    code = PUMP_CODE[band]
+    levels = " ".join(f"{value * where.vdd}" for value in bits(code, 3))
+    lines = [sim.preamble(where), f"VDD vdd 0 {where.vdd}", f"VCODE0 code0 0 {levels.split()[0]}",
+             f"VCODE1 code1 0 {levels.split()[1]}", f"VCODE2 code2 0 {levels.split()[2]}"]
+    for way, nets in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
+        lines += [f"XBIAS{way} vdd vmid{way} ibias{way} ipwfd{way} vbn{way} vdd 0 pb_bias",
+                  f"XLOAD{way} ipwfd{way} ipwfd{way} 0 0 {PWFD_LOAD}",
+                  f"XCP{way} {nets} code0 code1 code2 ibias{way} out{way} vdd 0 pb_cp",
+                  f"VOUT{way} out{way} 0 {vctrl:.6g}"]
+    vectors = ["i(voutup)", "i(voutdn)"]
+    lines.append("VSWEEP sweep 0 0")
+    data = sim.run("\n".join(lines) + "\n", folder, "pump", vectors, ".dc VSWEEP 0 1 1")
+    up, down = -float(data["i(voutup)"][0]), float(data["i(voutdn)"][0])
+    if not (up > 0 and down > 0):
+        raise measure.MeasureError(f"pump code {code} gives UP {up:.4g} A and DN {down:.4g} A at {vctrl:.4g} V")
+    return 0.5 * (up + down) / (code + 1)
+
+
+def model_deck(where, band, vctrl, delay, pfd_on, fit, unit):
+    """The settling run's start on behavioural blocks: the fitted oscillator, the XSPICE divider on
+    ph0, the behavioural PFD and pump, and pb_lpf's kit R and C. REFCLK reaches the PFD directly."""
+    vdd = where.vdd
+    half = 0.5 / REFERENCE_HZ
+    pfd = f"PWL(0 0 {pfd_on:.6g} 0 {pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
+    sources = [f"VICP{bit} icp{bit} 0 {value * vdd}" for bit, value in enumerate(bits(PUMP_CODE[band], 3))]
+    return sim.preamble(where) + f"""
+.include "{BEHAVIOURAL}"
+VDD   vdd 0 {vdd}
+VMID  vmid 0 {detector.VMID_SHARE * vdd:.6g}
+VPRE  preset 0 0
+VREF  ref 0 PULSE(0 {vdd} {delay:.6g} 200p 200p {half - 200e-12:.6g} {1 / REFERENCE_HZ:.6g})
+{chr(10).join(sources)}
+VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})
+VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
+VPFD  pfd_en 0 {pfd}
+XRING vctrl 0 ring_en vdd vdd vdd vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 div4
++     bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} land=1
+XDIV  ph0 div_rst fb vdd 0 bhv_div8
+XPFD  ref fb pfd_en 0 up upb dn dnb vdd 0 bhv_pfd
+XCP   up upb dn dnb icp0 icp1 icp2 ibias vctrl vdd 0 bhv_cp iunit={unit:.6g}
+XLPF  vctrl preset vmid vdd 0 pb_lpf
+.ic v(vctrl)={vctrl:.6g} v(xlpf.nz)={vctrl:.6g}
+"""
+
+
+def model_run(where, folder, band, vctrl, fit, unit, cycles):
+    """The behavioural loop from 1 ns of phase error, over `cycles` reference cycles after the PFD
+    is enabled. Returns its waveforms, its PFD enable time and its CPU seconds."""
+    start = sim.cpu_seconds()
+    vectors = ["v(ref)", "v(fb)"]
+    probe = sim.run(model_deck(where, band, vctrl, 0.0, None, fit, unit), folder, "model_start", vectors,
+                    transient(RELEASE_S + FIRST_EDGE_S), save=vectors, osdi=[OSDI])
+    edges = measure.crossings(probe["time"], probe["v(fb)"], where.vdd / 2, "rise")
+    edges = edges[edges > RELEASE_S]
+    if not len(edges):
+        raise sim.SimError(f"model_start: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
+    delay, pfd_on = aligned(float(edges[0]), 0.0, PHASE_S)
+    stop = pfd_on + (cycles + 1) / REFERENCE_HZ
+    data = sim.run(model_deck(where, band, vctrl, delay, pfd_on, fit, unit), folder, "model", vectors,
+                   transient(stop), save=vectors, osdi=[OSDI])
+    return data, pfd_on, sim.cpu_seconds() - start
+
+
+def step_track(data, vdd, after):
+    """Reference edges after `after` that have an FB edge within half a period, and the errors there."""
+    references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, after)
+    paired = ~np.isnan(matched)
+    return references[paired], (matched - references)[paired]
 
 
 # ----------------------------------------------------------------------
@@ -290,16 +443,6 @@ def window_figures(references, matched, feedbacks, window=LAST_CYCLES):
     return float(np.max(errors)), float(np.max(np.abs(np.diff(inside) / period - 1)))
 
 
-def settling_figures(edges, errors):
-    """Peak error, its time and the 2% settling time, as the model comparison takes them."""
-    index = int(np.argmax(np.abs(errors)))
-    peak = errors[index]
-    outside = np.nonzero(np.abs(errors) > 0.02 * abs(peak))[0]
-    if outside[-1] == len(errors) - 1:
-        return peak, edges[index], None
-    return peak, edges[index], edges[outside[-1] + 1]
-
-
 def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
     """Change of the filter's charge over the check cycles, as the voltage it would give on C1 and C2 shared.
     The proportional step across R drops out, so the sign follows the pump's net charge: FB late on
@@ -321,7 +464,7 @@ def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit):
     deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
 
     # The transient's own end lies a cycle past the last step, so only the steps end the run.
-    run = sim.Stepped(deck, folder, "settle", vectors, transient((SETTLE_MAX_CYCLES + 1) * period),
+    run = sim.Stepped(deck, folder, "settle", vectors, settle_transient((SETTLE_MAX_CYCLES + 1) * period),
                       save=vectors, osdi=[OSDI])
     parts, settled = [], False
     cycle = int(np.ceil((pfd_on - delay - receiver) / period)) + 2 * LAST_CYCLES - 1
@@ -359,16 +502,19 @@ def main():
     vdd = where.vdd
 
     # band and tuning
-    code, counts = side_by_side(lambda: detector_code(where, folder), lambda: band_counts(where, folder / "bands"))
+    code = detector_code(where, folder)
     preset = search.preset(code)
-    band = search.search(preset, counts)
-    vlock, gain = tuning(where, folder, band)
+    points = RingPoints(where, folder / "rings")
+    band, counts = searched_band(where, points, preset)
+    vlock, gain = tuning(where, points, band)
+    print(f"# cpu after band and tuning {sim.cpu_seconds():.0f} s", flush=True)
 
     # start of the ten-cycle run, and the divider clock delay for the settling run
     extra = ["v(xcore.ph0)", "v(xcore.xdiv.q2)"]
     feedback, receiver, start = first_feedback(where, folder, "check_start", band, vlock, extra=extra)
     tdiv = divider_delay(start["time"], start["v(xcore.ph0)"], start["v(xcore.xdiv.q2)"], vdd, RELEASE_S)
     fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tdiv": tdiv}
+    print(f"# cpu after check start {sim.cpu_seconds():.0f} s", flush=True)
 
     # ten reference cycles on transistors, started in lock with FB late, beside the settling run
     delay, check_on = aligned(feedback, receiver, CHECK_PHASE)
@@ -380,6 +526,7 @@ def main():
         # settling run, behavioural ring and divider fitted at this corner
         settle_feedback, settle_receiver, _ = first_feedback(where, folder, "settle_start", band, vlock + OFFSET_V, fit)
         settle_delay, settle_on = aligned(settle_feedback, settle_receiver, PHASE_S)
+        print(f"# cpu after settle start {sim.cpu_seconds():.0f} s", flush=True)
         settle, settled, settle_cpu = settle_run(where, folder, band, vlock + OFFSET_V, settle_delay, settle_receiver,
                                                  settle_on, fit)
     except BaseException:
@@ -412,9 +559,17 @@ def main():
     if means is None:
         raise measure.MeasureError(f"settling run ended after {len(references)} cycles with no two whole windows")
     phase_max, period_max = window_figures(references, matched, feedbacks)
-    paired = ~np.isnan(matched)
-    peak, peak_at, settled_at = settling_figures(references[paired], (matched - references)[paired])
     settle_ok = settled and phase_max <= 100e-12 and period_max <= 1e-3
+
+    # behavioural loop from the same start, over as many cycles
+    unit = pump_unit(where, folder, band, vlock)
+    model, model_on, model_cpu = model_run(where, folder, band, vlock + OFFSET_V, fit, unit,
+                                           int(np.ceil((references[-1] - settle_on) * REFERENCE_HZ)))
+    edges, errors = step_track(settle, vdd, settle_on)
+    model_edges, model_errors = step_track(model, vdd, model_on)
+    ours = response.figures(edges, errors, settle_on)
+    theirs = response.figures(model_edges, model_errors, model_on)
+    model_error, worst = response.error_pct(ours, theirs)
 
     sim.figure("locked", int(check_ok and settle_ok))
     sim.figure("power_mw", power * 1e3)
@@ -431,11 +586,16 @@ def main():
     sim.figure("settle_mean_before_ps", means[1] * 1e12)
     sim.figure("settle_phase_error_max_ps", phase_max * 1e12)
     sim.figure("settle_period_error_ppm", period_max * 1e6)
-    sim.figure("settle_peak_ps", peak * 1e12)
-    sim.figure("settle_peak_us", peak_at * 1e6)
-    if settled_at is not None:
-        sim.figure("settle_2pct_us", settled_at * 1e6)
-    sim.figure("settle_start_error_ps", (matched - references)[paired][0] * 1e12)
+    sim.figure("settle_peak_ps", ours[0] * 1e12)
+    sim.figure("settle_peak_us", ours[1] * 1e6)
+    sim.figure("settle_2pct_us", ours[2] * 1e6)
+    sim.figure("settle_start_error_ps", errors[0] * 1e12)
+    sim.figure("model_error_pct", model_error)
+    sim.figure("model_peak_ps", theirs[0] * 1e12)
+    sim.figure("model_peak_us", theirs[1] * 1e6)
+    sim.figure("model_2pct_us", theirs[2] * 1e6)
+    sim.figure("model_start_error_ps", model_errors[0] * 1e12)
+    sim.figure("model_pump_unit_ua", unit * 1e6)
     sim.figure("check_fb_edges", len(counted))
     sim.figure("check_ring_edges_min", min(per_cycle))
     sim.figure("check_ring_edges_max", max(per_cycle))
@@ -444,6 +604,7 @@ def main():
     sim.figure("check_vctrl_lift_mv", lift * 1e3)
     sim.figure("check_cpu_s", check_cpu)
     sim.figure("settle_cpu_s", settle_cpu)
+    sim.figure("model_cpu_s", model_cpu)
     sim.figure("cpu_s", sim.cpu_seconds())
     print("# counts at vmid: " + ", ".join(f"band {b} {c}" for b, c in sorted(counts.items())))
     print(f"# settling run, mean error of each {LAST_CYCLES} cycles up to the last, ps: "
@@ -451,12 +612,15 @@ def main():
     print(f"# runs: check = {CHECK_CYCLES} reference cycles on transistors from lock with FB "
           f"{CHECK_PHASE * 1e12:.0f} ps late; settle = fitted behavioural ring making the divider's clock "
           f"into pb_div8's last flop, until the mean error of {LAST_CYCLES} cycles has moved by under "
-          f"{SETTLE_DRIFT_S * 1e12:g} ps at each of the last {LAST_CYCLES} cycles, at most {SETTLE_MAX_CYCLES} cycles")
+          f"{SETTLE_DRIFT_S * 1e12:g} ps at each of the last {LAST_CYCLES} cycles, at most {SETTLE_MAX_CYCLES} cycles; "
+          f"model = behavioural loop from the settling run's start over as many cycles")
+    print(f"# model_error_pct falls on the {worst}; peak, peak time and 2% settling time are counted from "
+          f"each run's PFD enable")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimError, measure.MeasureError, ValueError) as error:
+    except (sim.SimError, measure.MeasureError, response.ResponseError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
-from pentaband import sim  # noqa: E402
+from pentaband import search, sim  # noqa: E402
 from pentaband.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -41,6 +41,59 @@ def train(errors, cycles=40):
         rise = k * PERIOD + errors[min(k, len(errors) - 1)]
         feedback[(t >= rise) & (t < rise + PERIOD / 2)] = VDD
     return t, reference, feedback
+
+
+class FakePoints:
+    """Ring points from a straight tuning line per band, recording what was run."""
+
+    def __init__(self, base_mhz, gain_mhz_per_v):
+        self.base = base_mhz
+        self.gain = gain_mhz_per_v
+        self.asked = []
+
+    def run(self, points):
+        self.asked += points
+        return [1e6 * (self.base[band] + self.gain * (vctrl - 0.846)) for band, vctrl in points]
+
+
+CORNER = sim.Corner("tt", "tt", VDD, 27.0, "", Path("header"), Path("netlist"))
+
+
+def test_searched_band_visits_only_what_the_search_needs():
+    points = FakePoints({0: 450, 1: 750, 2: 900, 3: 1050, 4: 1300}, 400)
+    band, counts = loop.searched_band(CORNER, points, 3)
+    full = {b: search.count(1e6 * points.base[b], loop.REFERENCE_HZ) for b in range(5)}
+    assert band == search.search(3, full) == 1
+    assert set(counts) == {1, 2, 3}
+    assert {b for b, _ in points.asked} <= {1, 2, 3, 4}
+    points = FakePoints({0: 450, 1: 600, 2: 700, 3: 790, 4: 1000}, 400)
+    band, counts = loop.searched_band(CORNER, points, 2)
+    full = {b: search.count(1e6 * points.base[b], loop.REFERENCE_HZ) for b in range(5)}
+    assert band == search.search(2, full) == 3
+
+
+def test_tuning_brackets_the_lock_voltage():
+    points = FakePoints({2: 760}, 450)
+    vlock, gain = loop.tuning(CORNER, points, 2)
+    assert vlock == pytest.approx(0.846 + 40 / 450, abs=1e-6)
+    assert gain == pytest.approx(450e6)
+    assert len(set(points.asked)) == 3
+
+
+def test_tuning_widens_when_the_estimate_misses():
+    points = FakePoints({2: 700}, 1500)
+    vlock, gain = loop.tuning(CORNER, points, 2)
+    assert vlock == pytest.approx(0.846 + 100 / 1500, abs=1e-6)
+    points = FakePoints({2: 760}, 150)
+    vlock, gain = loop.tuning(CORNER, points, 2)
+    assert vlock == pytest.approx(0.846 + 40 / 150, abs=1e-6)
+    assert gain == pytest.approx(150e6)
+    assert len(set(points.asked)) == 4
+
+
+def test_tuning_fails_outside_the_band():
+    with pytest.raises(MeasureError):
+        loop.tuning(CORNER, FakePoints({2: 300}, 100), 2)
 
 
 def test_lock_point_interpolates_and_gives_gain():
@@ -207,18 +260,10 @@ def test_transient_step_is_a_fiftieth_of_the_ring_period():
     assert loop.transient(1e-6).split()[4] == "2.5e-11"
 
 
-def test_settling_figures_peak_and_time():
-    edges = np.arange(10) * PERIOD
-    errors = np.array([1e-9, -3e-9, -2e-9, -1e-9, -0.5e-9, -0.1e-9, -0.05e-9, -0.01e-9, 0.0, 0.0])
-    peak, at, settled = loop.settling_figures(edges, errors)
-    assert peak == pytest.approx(-3e-9)
-    assert at == pytest.approx(PERIOD)
-    assert settled == pytest.approx(6 * PERIOD)
-    peak, at, settled = loop.settling_figures(edges, -errors)
-    assert peak == pytest.approx(3e-9)
-    assert settled == pytest.approx(6 * PERIOD)
-    _, _, settled = loop.settling_figures(edges[:5], errors[:5])
-    assert settled is None
+def test_settling_step_is_a_fiftieth_of_the_divider_clock():
+    lines = loop.settle_transient(1e-6).splitlines()
+    assert lines[-1].split()[4] == "1e-10"
+    assert "reltol=1e-4" in lines[0]
 
 
 def test_start_error_and_alignment():
