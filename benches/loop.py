@@ -37,6 +37,7 @@ KIT_CELLS    = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_f
 SPINE_LOAD   = "250f"
 OSDI         = sim.ROOT / "build" / "model" / "pb_vco.osdi"
 BEHAVIOURAL  = sim.ROOT / "model" / "behavioural.spice"
+SETTLE_QUIET = ("pb_pwfd", "pb_clkout")
 PWFD_LOAD    = "sky130_fd_pr__nfet_01v8 L=1 W=2"
 C1_OVER_C2   = 24.2 / 1.6
 
@@ -62,7 +63,7 @@ def side_by_side(*calls):
 # Decks
 # ----------------------------------------------------------------------
 
-def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
+def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=SETTLE_QUIET):
     """pb_core with the logic's outputs held as the sequencer holds them in step 6.
 
     With fit, the ring and divider are the behavioural ones of the settling run, set from fit,
@@ -84,8 +85,8 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
         text = core.read_text()
         swaps = {" pb_ring\n": f" div4 bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} "
                                 f"tdiv={fit['tdiv']:.4g} land=0\n",
-                 " ph0 div_rst fb vdd vss pb_div8\n": " div4 div_rst fb vdd vss bhv_div8_last\n",
-                 " pb_pwfd\n": " pb_pwfd_quiet\n", " pb_clkout\n": " pb_clkout_quiet\n"}
+                 " ph0 div_rst fb vdd vss pb_div8\n": " div4 div_rst fb vdd vss bhv_div8_last\n"}
+        swaps |= {f" {block}\n": f" {block}_quiet\n" for block in quiet}
         for old, new in swaps.items():
             if text.count(old) != 1:
                 raise sim.SimError(f"pb_core holds {text.count(old)} instances of{old.rstrip()}, not one")
@@ -96,13 +97,13 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None):
         text, spares = re.subn(r"(?m)^XPH\d .*\n", "", text)
         if spares != 6:
             raise sim.SimError(f"pb_core holds {spares} spare phase loads, not six")
-        quiet = (".subckt pb_pwfd_quiet ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
-                 "XTIE ibias_pwfd ibias_pwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2\n"
-                 "RLOST reflost vss 1k\n.ends\n"
-                 ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n")
+        stand_ins = {"pb_pwfd": ".subckt pb_pwfd_quiet ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
+                                "XTIE ibias_pwfd ibias_pwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2\n"
+                                "RLOST reflost vss 1k\n.ends\n",
+                     "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n"}
         Path(folder).mkdir(parents=True, exist_ok=True)
         core = Path(folder) / "pb_core_settling.spice"
-        core.write_text(f'.include "{BEHAVIOURAL}"\n' + quiet + text)
+        core.write_text(f'.include "{BEHAVIOURAL}"\n' + "".join(stand_ins[block] for block in quiet) + text)
     return sim.preamble(where) + sim.kit_cells(where, KIT_CELLS) + f"""
 .include "{core}"
 VDD vdd 0 {vdd}

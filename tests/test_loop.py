@@ -352,3 +352,24 @@ def test_background_run_known_answer_and_failure(tmp_path):
     job = sim.start(RC_DECK + "X1 a b nothing\n", tmp_path, "bad", ["v(b)"], ".tran 1p 2n 0 10p")
     with pytest.raises(sim.SimError):
         sim.finish(job)
+
+
+def test_step_track_drops_cycles_without_feedback():
+    t, reference, feedback = train([1e-9] * 10 + [-50e-12])
+    feedback[(t > 54e-9) & (t < 66e-9)] = 0.0
+    edges, errors = loop.step_track({"time": t, "v(ref)": reference, "v(fb)": feedback}, VDD, 25e-9)
+    assert len(edges) == len(errors) == 36
+    assert not np.any(np.isclose(edges, 60e-9, atol=STEP))
+    assert errors[0] == pytest.approx(1e-9, abs=STEP)
+    assert errors[-1] == pytest.approx(-50e-12, abs=STEP)
+
+
+def test_model_deck_takes_the_fit_and_the_start():
+    fit = {"f0": 800e6, "v0": 0.839, "kv": 466e6, "tdiv": 341e-12}
+    deck = loop.model_deck(CORNER, 3, 0.889, 2.5e-9, 28e-9, fit, 2.1e-6)
+    assert "f0=8e+08 v0=0.839 kv=4.66e+08 land=1" in deck
+    assert "bhv_cp iunit=2.1e-06" in deck
+    assert ".ic v(vctrl)=0.889 v(xlpf.nz)=0.889" in deck
+    code = [int(float(line.split()[3]) > 0) for line in deck.splitlines() if line.startswith("VICP")]
+    assert code == loop.bits(loop.PUMP_CODE[3], 3)
+    assert "PULSE(0 1.8 2.5e-09" in deck
