@@ -315,7 +315,9 @@ def pump_unit(where, folder, band, vctrl):
     vectors = ["i(voutup)", "i(voutdn)"]
     lines.append("VSWEEP sweep 0 0")
     data = sim.run("\n".join(lines) + "\n", folder, "pump", vectors, ".dc VSWEEP 0 1 1")
-    up, down = -float(data["i(voutup)"][0]), float(data["i(voutdn)"][0])
+    # ngspice counts a source's current from its plus node through the source, so UP's current into
+    # vctrl reads positive and DN's negative.
+    up, down = float(data["i(voutup)"][0]), -float(data["i(voutdn)"][0])
     if not (up > 0 and down > 0):
         raise measure.MeasureError(f"pump code {code} gives UP {up:.4g} A and DN {down:.4g} A at {vctrl:.4g} V")
     return 0.5 * (up + down) / (code + 1)
