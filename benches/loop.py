@@ -63,12 +63,12 @@ def side_by_side(*calls):
 # Decks
 # ----------------------------------------------------------------------
 
-def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=SETTLE_QUIET):
+def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=None):
     """pb_core with the logic's outputs held as the sequencer holds them in step 6.
 
-    With fit, the ring and divider are the behavioural ones of the settling run, set from fit,
-    and the detector and output buffer, which the settling run leaves out, are replaced by their
-    quiet states (REFLOST low). In the settling run the ring model also makes the divider's 200 MHz
+    With fit, the ring and divider are the behavioural ones of the settling run, set from fit.
+    The blocks named in quiet (by default the detector and output buffer in the settling run, and
+    none otherwise) are replaced by their quiet states (REFLOST low). In the settling run the ring model also makes the divider's 200 MHz
     clock in place of pb_div8's TSPC stage and first flop, and that clock drives pb_div8's own last
     flop (kit dfrbp_1 with pb_div8's reset inverter and wire loads), so FB reaches the PFD through
     pb_div8's own output edge.
@@ -81,12 +81,15 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=SE
     half = 0.5 / REFERENCE_HZ
     pfd = f"PWL(0 0 {pfd_on:.6g} 0 {pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
     core = sim.ROOT / "spice" / "pb_core.spice"
-    if fit:
+    if quiet is None:
+        quiet = SETTLE_QUIET if fit else ()
+    if fit or quiet:
         text = core.read_text()
-        swaps = {" pb_ring\n": f" div4 bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} "
-                                f"tdiv={fit['tdiv']:.4g} land=0\n",
-                 " ph0 div_rst fb vdd vss pb_div8\n": " div4 div_rst fb vdd vss bhv_div8_last\n"}
-        swaps |= {f" {block}\n": f" {block}_quiet\n" for block in quiet}
+        swaps = {f" {block}\n": f" {block}_quiet\n" for block in quiet}
+        if fit:
+            swaps |= {" pb_ring\n": f" div4 bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} "
+                                    f"tdiv={fit['tdiv']:.4g} land=0\n",
+                      " ph0 div_rst fb vdd vss pb_div8\n": " div4 div_rst fb vdd vss bhv_div8_last\n"}
         for old, new in swaps.items():
             if text.count(old) != 1:
                 raise sim.SimError(f"pb_core holds {text.count(old)} instances of{old.rstrip()}, not one")
@@ -94,18 +97,21 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=SE
 
         # The behavioural ring drives its phases as ideal sources, so the spare phase loads
         # change nothing there and only cost steps at 800 MHz.
-        text, spares = re.subn(r"(?m)^XPH\d .*\n", "", text)
-        if spares != 6:
-            raise sim.SimError(f"pb_core holds {spares} spare phase loads, not six")
+        if fit:
+            text, spares = re.subn(r"(?m)^XPH\d .*\n", "", text)
+            if spares != 6:
+                raise sim.SimError(f"pb_core holds {spares} spare phase loads, not six")
         stand_ins = {"pb_pwfd": ".subckt pb_pwfd_quiet ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
                                 "XTIE ibias_pwfd ibias_pwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2\n"
                                 "RLOST reflost vss 1k\n.ends\n",
                      "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n"}
         Path(folder).mkdir(parents=True, exist_ok=True)
-        core = Path(folder) / "pb_core_settling.spice"
+        core = Path(folder) / ("pb_core_settling.spice" if fit else "pb_core_start.spice")
         core.write_text(f'.include "{BEHAVIOURAL}"\n' + "".join(stand_ins[block] for block in quiet) + text)
+    # KLU moved FB edges by under 6 ps in 0.3 us of the settling run and cut its CPU by a sixth.
     return sim.preamble(where) + sim.kit_cells(where, KIT_CELLS) + f"""
 .include "{core}"
+.options klu
 VDD vdd 0 {vdd}
 VREF refsrc 0 PULSE(0 {vdd} {delay:.6g} 200p 200p {half - 200e-12:.6g} {1 / REFERENCE_HZ:.6g})
 RREF refsrc refclk 50
@@ -121,8 +127,8 @@ CSPINE clk 0 {SPINE_LOAD}
 """
 
 
-def run_core(where, folder, name, band, vctrl, delay, pfd_on, stop, vectors, fit=None):
-    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
+def run_core(where, folder, name, band, vctrl, delay, pfd_on, stop, vectors, fit=None, quiet=None):
+    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder, quiet)
     start = sim.cpu_seconds()
     analysis = settle_transient(stop) if fit else transient(stop)
     data = sim.run(deck, folder, name, vectors, analysis, save=vectors, osdi=[OSDI] if fit else ())
@@ -147,12 +153,15 @@ def settle_transient(stop):
     return f".options reltol=1e-4 bypass=1\n.tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
 
 
-def first_feedback(where, folder, name, band, vctrl, fit=None, extra=()):
+def first_feedback(where, folder, name, band, vctrl, fit=None, extra=(), quiet=None):
     """First rising FB edge after the divider's release, with the pump off, the delay of the REFCLK
     receiver and the run's vectors. The run matches the later one up to that edge, because REFCLK
-    reaches only the detector and the held PFD before it."""
+    reaches only the detector and the held PFD before it.
+
+    On transistors pb_pwfd is left out here (quiet), because with measure low it only times
+    REFLOST, and it would cost half of the run. The stand-in keeps its load on pb_bias."""
     vectors = ["v(fb)", "v(ref)", *extra]
-    data, _ = run_core(where, folder, name, band, vctrl, 0.0, None, RELEASE_S + FIRST_EDGE_S, vectors, fit)
+    data, _ = run_core(where, folder, name, band, vctrl, 0.0, None, RELEASE_S + FIRST_EDGE_S, vectors, fit, quiet)
     edges = measure.crossings(data["time"], data["v(fb)"], where.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S]
     if not len(edges):
@@ -514,7 +523,8 @@ def main():
 
     # start of the ten-cycle run, and the divider clock delay for the settling run
     extra = ["v(xcore.ph0)", "v(xcore.xdiv.q2)"]
-    feedback, receiver, start = first_feedback(where, folder, "check_start", band, vlock, extra=extra)
+    feedback, receiver, start = first_feedback(where, folder, "check_start", band, vlock, extra=extra,
+                                               quiet=("pb_pwfd",))
     tdiv = divider_delay(start["time"], start["v(xcore.ph0)"], start["v(xcore.xdiv.q2)"], vdd, RELEASE_S)
     fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tdiv": tdiv}
     print(f"# cpu after check start {sim.cpu_seconds():.0f} s", flush=True)

@@ -373,3 +373,23 @@ def test_model_deck_takes_the_fit_and_the_start():
     code = [int(float(line.split()[3]) > 0) for line in deck.splitlines() if line.startswith("VICP")]
     assert code == loop.bits(loop.PUMP_CODE[3], 3)
     assert "PULSE(0 1.8 2.5e-09" in deck
+
+
+def test_core_deck_stand_ins(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    where = sim.Corner("tt", "tt", VDD, 27.0, "", tmp_path / "header.spice", netlist)
+    deck = loop.core_deck(where, 3, 0.8, 1e-9, None)
+    assert '/spice/pb_core.spice"' in deck
+    deck = loop.core_deck(where, 3, 0.8, 1e-9, None, folder=tmp_path, quiet=("pb_pwfd",))
+    start = (tmp_path / "pb_core_start.spice").read_text()
+    assert " pb_pwfd_quiet\n" in start and " pb_clkout\n" in start and " pb_ring\n" in start
+    assert start.count("\nXPH") == 6
+    fit = {"f0": 800e6, "v0": 0.84, "kv": 466e6, "tdiv": 341e-12}
+    loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path)
+    settling = (tmp_path / "pb_core_settling.spice").read_text()
+    assert " pb_pwfd_quiet\n" in settling and " pb_clkout_quiet\n" in settling
+    assert "bhv_ring f0=8e+08" in settling and "bhv_div8_last" in settling and "\nXPH" not in settling
+    loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path, quiet=())
+    settling = (tmp_path / "pb_core_settling.spice").read_text()
+    assert " pb_pwfd\n" in settling and " pb_clkout\n" in settling
