@@ -215,7 +215,8 @@ def detector_code(where, folder):
 
 class RingPoints:
     """Ring frequencies at (band, vctrl) points, each run once as a deck of its own ring, two at a
-    time. A single ring a deck costs about a third of a pair, whose edges interleave."""
+    time. A single ring a deck costs about a third of a pair, whose edges interleave, and the points
+    run one after another where the next depends on the last, to spend no run on a point unused."""
 
     def __init__(self, where, folder):
         self.where = where
@@ -253,31 +254,23 @@ class BandCounts(dict):
 
 
 def searched_band(where, points, preset):
-    """The band that the search keeps from the preset. The preset band and the neighbour that the
-    ring's rough curve points to run side by side."""
-    vmid = detector.VMID_SHARE * where.vdd
-    guess = ring.expected(where, preset, vmid)
-    first = [(preset, vmid)]
-    if guess is not None:
-        neighbour = preset + (1 if guess < TARGET_HZ else -1)
-        if 0 <= neighbour < search.BANDS:
-            first.append((neighbour, vmid))
-    points.run(first)
-    counts = BandCounts(points, vmid)
+    """The band that the search keeps from the preset, running only the bands that it visits."""
+    counts = BandCounts(points, detector.VMID_SHARE * where.vdd)
     band = search.search(preset, counts)
     return band, dict(counts)
 
 
 def tuning(where, points, band):
-    """Control voltage for 800 MHz in the band and the ring's gain there. Two points TUNING_SPAN
-    either side of the estimate from vmid bracket the lock voltage, and further points are added
+    """Control voltage for 800 MHz in the band and the ring's gain there. vmid and a point
+    TUNING_SPAN past the estimate from vmid bracket the lock voltage, and further points are added
     outwards, within the control window, until they do."""
     low, high = 0.40, where.vdd - 0.45
     vmid = detector.VMID_SHARE * where.vdd
     at_mid = points.run([(band, vmid)])[0]
-    slope = KV_PER_HZ * at_mid
-    estimate = min(max(vmid + (TARGET_HZ - at_mid) / slope, low), high)
-    levels = sorted({vmid, max(estimate - TUNING_SPAN, low), min(estimate + TUNING_SPAN, high)})
+    rising = at_mid < TARGET_HZ
+    estimate = vmid + (TARGET_HZ - at_mid) / (KV_PER_HZ * at_mid)
+    beyond = estimate + TUNING_SPAN if rising else estimate - TUNING_SPAN
+    levels = sorted({vmid, min(max(beyond, low), high)})
     frequencies = points.run([(band, level) for level in levels])
     while True:
         below = [level for level, value in zip(levels, frequencies) if value <= TARGET_HZ]
@@ -368,9 +361,11 @@ def model_run(where, folder, band, vctrl, fit, unit, cycles):
                     transient(RELEASE_S + FIRST_EDGE_S), save=vectors, osdi=[OSDI])
     edges = measure.crossings(probe["time"], probe["v(fb)"], where.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S]
-    if not len(edges):
-        raise sim.SimError(f"model_start: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
-    delay, pfd_on = aligned(float(edges[0]), 0.0, PHASE_S)
+    references = measure.crossings(probe["time"], probe["v(ref)"], where.vdd / 2, "rise")
+    if not len(edges) or not len(references):
+        raise sim.SimError(f"model_start: {len(edges)} divider edges within {FIRST_EDGE_S * 1e9:g} ns of its "
+                           f"release and {len(references)} REFCLK edges")
+    delay, pfd_on = aligned(float(edges[0]), float(references[0] % (1 / REFERENCE_HZ)), PHASE_S)
     stop = pfd_on + (cycles + 1) / REFERENCE_HZ
     data = sim.run(model_deck(where, band, vctrl, delay, pfd_on, fit, unit), folder, "model", vectors,
                    transient(stop), save=vectors, osdi=[OSDI])

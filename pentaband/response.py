@@ -11,13 +11,14 @@ class ResponseError(ValueError):
     pass
 
 
-def figures(edges, errors, start, share=0.02):
+def figures(edges, errors, start, share=0.02, window=20):
     """Peak phase error, its time and the time after which the error stays within `share` of the
-    peak, the times counted from `start`."""
+    peak around its final value, the mean of the last `window` cycles. The times count from
+    `start`. Measured around the final value, a static phase error does not move the settling time."""
     edges = np.asarray(edges, dtype=float)
     errors = np.asarray(errors, dtype=float)
-    if edges.ndim != 1 or edges.shape != errors.shape or len(edges) < 3:
-        raise ResponseError(f"{edges.shape} edges against {errors.shape} errors")
+    if edges.ndim != 1 or edges.shape != errors.shape or len(edges) < window + 2:
+        raise ResponseError(f"{edges.shape} edges against {errors.shape} errors, {window + 2} at least")
     if not (np.all(np.isfinite(edges)) and np.all(np.isfinite(errors))):
         raise ResponseError("an edge or error is not finite")
     if np.any(np.diff(edges) <= 0):
@@ -28,9 +29,12 @@ def figures(edges, errors, start, share=0.02):
     peak = errors[index]
     if peak == 0:
         raise ResponseError("the error is zero throughout")
-    outside = np.nonzero(np.abs(errors) > share * abs(peak))[0]
-    if outside[-1] == len(errors) - 1:
-        raise ResponseError(f"error still outside {share:.0%} of its peak at the last edge")
+    final = np.mean(errors[-window:])
+    outside = np.nonzero(np.abs(errors - final) > share * abs(peak))[0]
+    if not len(outside):
+        raise ResponseError("the error never leaves its final value")
+    if outside[-1] >= len(errors) - window:
+        raise ResponseError(f"error still outside {share:.0%} of its peak in the last {window} cycles")
     return float(peak), float(edges[index] - start), float(edges[outside[-1] + 1] - start)
 
 

@@ -77,7 +77,7 @@ def test_tuning_brackets_the_lock_voltage():
     vlock, gain = loop.tuning(CORNER, points, 2)
     assert vlock == pytest.approx(0.846 + 40 / 450, abs=1e-6)
     assert gain == pytest.approx(450e6)
-    assert len(set(points.asked)) == 3
+    assert len(set(points.asked)) == 2
 
 
 def test_tuning_widens_when_the_estimate_misses():
@@ -88,7 +88,7 @@ def test_tuning_widens_when_the_estimate_misses():
     vlock, gain = loop.tuning(CORNER, points, 2)
     assert vlock == pytest.approx(0.846 + 40 / 150, abs=1e-6)
     assert gain == pytest.approx(150e6)
-    assert len(set(points.asked)) == 4
+    assert len(set(points.asked)) == 3
 
 
 def test_tuning_fails_outside_the_band():

@@ -20,8 +20,8 @@ def ringing(start=5e-9, cycles=600, peak=-3e-9, decay=60.0, offset=0.0):
 
 
 def test_figures_known_answer():
-    edges = 5e-9 + np.arange(10) * PERIOD
-    errors = np.array([1e-9, -3e-9, -2e-9, -1e-9, -0.5e-9, -0.1e-9, -0.05e-9, -0.01e-9, 0.0, 0.0])
+    edges = 5e-9 + np.arange(30) * PERIOD
+    errors = np.r_[[1e-9, -3e-9, -2e-9, -1e-9, -0.5e-9, -0.1e-9, -0.05e-9, -0.01e-9], np.zeros(22)]
     peak, at, settled = response.figures(edges, errors, 5e-9)
     assert peak == pytest.approx(-3e-9)
     assert at == pytest.approx(PERIOD)
@@ -29,6 +29,17 @@ def test_figures_known_answer():
     peak, at, settled = response.figures(edges, -errors, 5e-9)
     assert peak == pytest.approx(3e-9)
     assert settled == pytest.approx(6 * PERIOD)
+
+
+def test_figures_settle_around_the_final_value():
+    edges = 5e-9 + np.arange(30) * PERIOD
+    errors = np.r_[[1e-9, -3e-9, -2e-9, -1e-9, -0.5e-9, -0.1e-9, -0.05e-9, -0.01e-9], np.zeros(22)]
+    offset = 50e-12
+    _, _, settled = response.figures(edges, errors + offset, 5e-9)
+    assert settled == pytest.approx(6 * PERIOD)
+    errors[6] = -0.07e-9
+    _, _, settled = response.figures(edges, errors + offset, 5e-9)
+    assert settled == pytest.approx(7 * PERIOD)
 
 
 def test_figures_count_time_from_the_start():
@@ -59,6 +70,8 @@ def test_figures_fail_on_unsettled_garbled_or_empty():
         response.figures(edges, np.zeros_like(errors), 5e-9)
     with pytest.raises(ResponseError):
         response.figures([], [], 0.0)
+    with pytest.raises(ResponseError):
+        response.figures(edges[:21], errors[:21], 5e-9)
 
 
 def test_error_pct_takes_the_worst_figure_both_ways():
