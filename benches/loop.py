@@ -542,6 +542,7 @@ def main():
             job["process"].kill()
         raise
     check, check_cpu = sim.finish(job)
+    np.savez(folder / "settle.npz", **{name.replace("v(", "").rstrip(")"): value for name, value in settle.items()})
 
     # ten-cycle run
     time = check["time"]
