@@ -463,23 +463,30 @@ def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
 # ----------------------------------------------------------------------
 
 def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit):
-    """The settling run, stepped one reference cycle at a time once 2 * LAST_CYCLES cycles have passed
+    """The settling run until it has settled or SETTLE_MAX_CYCLES cycles have passed from the start.
+    Returns its waveforms, whether it settled and its CPU seconds."""
+    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
+    return until_settled(deck, folder, "settle", settle_transient, where.vdd, delay + receiver, pfd_on)
+
+
+def until_settled(deck, folder, name, analysis, vdd, first, pfd_on):
+    """Run a loop deck stepped one reference cycle at a time, once 2 * LAST_CYCLES cycles have passed
     since the PFD was enabled, until it has settled or SETTLE_MAX_CYCLES cycles have passed from the
-    start. Returns its waveforms, whether it settled and its CPU seconds."""
+    start. first is the time of a REFCLK edge at the PFD and analysis makes the .tran line from the
+    stop time. Returns the waveforms, whether the run settled and its CPU seconds."""
     period = 1 / REFERENCE_HZ
     vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
-    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
 
     # The transient's own end lies a cycle past the last step, so only the steps end the run.
-    run = sim.Stepped(deck, folder, "settle", vectors, settle_transient((SETTLE_MAX_CYCLES + 1) * period),
+    run = sim.Stepped(deck, folder, name, vectors, analysis((SETTLE_MAX_CYCLES + 1) * period),
                       save=vectors, osdi=[OSDI])
     parts, settled = [], False
-    cycle = int(np.ceil((pfd_on - delay - receiver) / period)) + 2 * LAST_CYCLES - 1
+    cycle = int(np.ceil((pfd_on - first) / period)) + 2 * LAST_CYCLES - 1
     try:
-        while delay + receiver + (cycle + 0.5) * period <= SETTLE_MAX_CYCLES * period:
-            parts.append(run.advance(delay + receiver + (cycle + 0.5) * period))
-            data = {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
-            references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], where.vdd, pfd_on)
+        while first + (cycle + 0.5) * period <= SETTLE_MAX_CYCLES * period:
+            parts.append(run.advance(first + (cycle + 0.5) * period))
+            data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
+            references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, pfd_on)
             # The two means also agree at the top of the first swing, where the windows straddle the
             # peak, so the agreement must have held at each of the last LAST_CYCLES cycles.
             if holding_cycles(references, matched) >= LAST_CYCLES:
@@ -491,7 +498,7 @@ def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit):
         run.kill()
         raise
     if not parts:
-        raise sim.SimError("settling run made no step")
+        raise sim.SimError(f"{name} made no step")
     return data, settled, cpu
 
 
