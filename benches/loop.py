@@ -147,8 +147,9 @@ def settle_transient(stop):
 
     With the default tolerance the pump's gate edges pass in long steps, so the settled error moved
     with the step limit (36, 51.6 and 72.1 ps at tt with 100, 50 and 25 ps). With reltol = 1e-4 the
-    error tracks at 100 ps kept within 8 ps of the 25 ps run over the first microsecond. Device bypass
-    is safe only at that tolerance: at the default one it moved the error by 165 ps."""
+    error track at 100 ps kept within 8 ps of the 25 ps run over the first microsecond, and within
+    17 ps with device bypass, against a 3 ns swing. Bypass is used only at that tolerance, because at
+    the default one it moved the error by 165 ps."""
     step = 4 / TARGET_HZ / 50
     return f".options reltol=1e-4 bypass=1\n.tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
 
