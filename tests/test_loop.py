@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import loop  # noqa: E402
-from pentaband import sim  # noqa: E402
+from pentaband import search, sim  # noqa: E402
 from pentaband.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
@@ -41,6 +41,59 @@ def train(errors, cycles=40):
         rise = k * PERIOD + errors[min(k, len(errors) - 1)]
         feedback[(t >= rise) & (t < rise + PERIOD / 2)] = VDD
     return t, reference, feedback
+
+
+class FakePoints:
+    """Ring points from a straight tuning line per band, recording what was run."""
+
+    def __init__(self, base_mhz, gain_mhz_per_v):
+        self.base = base_mhz
+        self.gain = gain_mhz_per_v
+        self.asked = []
+
+    def run(self, points):
+        self.asked += points
+        return [1e6 * (self.base[band] + self.gain * (vctrl - 0.846)) for band, vctrl in points]
+
+
+CORNER = sim.Corner("tt", "tt", VDD, 27.0, "", Path("header"), Path("netlist"))
+
+
+def test_searched_band_visits_only_what_the_search_needs():
+    points = FakePoints({0: 450, 1: 750, 2: 900, 3: 1050, 4: 1300}, 400)
+    band, counts = loop.searched_band(CORNER, points, 3)
+    full = {b: search.count(1e6 * points.base[b], loop.REFERENCE_HZ) for b in range(5)}
+    assert band == search.search(3, full) == 1
+    assert set(counts) == {1, 2, 3}
+    assert {b for b, _ in points.asked} <= {1, 2, 3, 4}
+    points = FakePoints({0: 450, 1: 600, 2: 700, 3: 790, 4: 1000}, 400)
+    band, counts = loop.searched_band(CORNER, points, 2)
+    full = {b: search.count(1e6 * points.base[b], loop.REFERENCE_HZ) for b in range(5)}
+    assert band == search.search(2, full) == 3
+
+
+def test_tuning_brackets_the_lock_voltage():
+    points = FakePoints({2: 760}, 450)
+    vlock, gain = loop.tuning(CORNER, points, 2)
+    assert vlock == pytest.approx(0.846 + 40 / 450, abs=1e-6)
+    assert gain == pytest.approx(450e6)
+    assert len(set(points.asked)) == 2
+
+
+def test_tuning_widens_when_the_estimate_misses():
+    points = FakePoints({2: 700}, 1500)
+    vlock, gain = loop.tuning(CORNER, points, 2)
+    assert vlock == pytest.approx(0.846 + 100 / 1500, abs=1e-6)
+    points = FakePoints({2: 760}, 150)
+    vlock, gain = loop.tuning(CORNER, points, 2)
+    assert vlock == pytest.approx(0.846 + 40 / 150, abs=1e-6)
+    assert gain == pytest.approx(150e6)
+    assert len(set(points.asked)) == 3
+
+
+def test_tuning_fails_outside_the_band():
+    with pytest.raises(MeasureError):
+        loop.tuning(CORNER, FakePoints({2: 300}, 100), 2)
 
 
 def test_lock_point_interpolates_and_gives_gain():
@@ -207,18 +260,10 @@ def test_transient_step_is_a_fiftieth_of_the_ring_period():
     assert loop.transient(1e-6).split()[4] == "2.5e-11"
 
 
-def test_settling_figures_peak_and_time():
-    edges = np.arange(10) * PERIOD
-    errors = np.array([1e-9, -3e-9, -2e-9, -1e-9, -0.5e-9, -0.1e-9, -0.05e-9, -0.01e-9, 0.0, 0.0])
-    peak, at, settled = loop.settling_figures(edges, errors)
-    assert peak == pytest.approx(-3e-9)
-    assert at == pytest.approx(PERIOD)
-    assert settled == pytest.approx(6 * PERIOD)
-    peak, at, settled = loop.settling_figures(edges, -errors)
-    assert peak == pytest.approx(3e-9)
-    assert settled == pytest.approx(6 * PERIOD)
-    _, _, settled = loop.settling_figures(edges[:5], errors[:5])
-    assert settled is None
+def test_settling_step_is_a_fiftieth_of_the_divider_clock():
+    lines = loop.settle_transient(1e-6).splitlines()
+    assert lines[-1].split()[4] == "1e-10"
+    assert "reltol=1e-4" in lines[0]
 
 
 def test_start_error_and_alignment():
@@ -307,3 +352,44 @@ def test_background_run_known_answer_and_failure(tmp_path):
     job = sim.start(RC_DECK + "X1 a b nothing\n", tmp_path, "bad", ["v(b)"], ".tran 1p 2n 0 10p")
     with pytest.raises(sim.SimError):
         sim.finish(job)
+
+
+def test_step_track_drops_cycles_without_feedback():
+    t, reference, feedback = train([1e-9] * 10 + [-50e-12])
+    feedback[(t > 54e-9) & (t < 66e-9)] = 0.0
+    edges, errors = loop.step_track({"time": t, "v(ref)": reference, "v(fb)": feedback}, VDD, 25e-9)
+    assert len(edges) == len(errors) == 36
+    assert not np.any(np.isclose(edges, 60e-9, atol=STEP))
+    assert errors[0] == pytest.approx(1e-9, abs=STEP)
+    assert errors[-1] == pytest.approx(-50e-12, abs=STEP)
+
+
+def test_model_deck_takes_the_fit_and_the_start():
+    fit = {"f0": 800e6, "v0": 0.839, "kv": 466e6, "tdiv": 341e-12}
+    deck = loop.model_deck(CORNER, 3, 0.889, 2.5e-9, 28e-9, fit, 2.1e-6)
+    assert "f0=8e+08 v0=0.839 kv=4.66e+08 land=1" in deck
+    assert "bhv_cp iunit=2.1e-06" in deck
+    assert ".ic v(vctrl)=0.889 v(xlpf.nz)=0.889" in deck
+    code = [int(float(line.split()[3]) > 0) for line in deck.splitlines() if line.startswith("VICP")]
+    assert code == loop.bits(loop.PUMP_CODE[3], 3)
+    assert "PULSE(0 1.8 2.5e-09" in deck
+
+
+def test_core_deck_stand_ins(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    where = sim.Corner("tt", "tt", VDD, 27.0, "", tmp_path / "header.spice", netlist)
+    deck = loop.core_deck(where, 3, 0.8, 1e-9, None)
+    assert '/spice/pb_core.spice"' in deck
+    deck = loop.core_deck(where, 3, 0.8, 1e-9, None, folder=tmp_path, quiet=("pb_pwfd",))
+    start = (tmp_path / "pb_core_start.spice").read_text()
+    assert " pb_pwfd_quiet\n" in start and " pb_clkout\n" in start and " pb_ring\n" in start
+    assert start.count("\nXPH") == 6
+    fit = {"f0": 800e6, "v0": 0.84, "kv": 466e6, "tdiv": 341e-12}
+    loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path)
+    settling = (tmp_path / "pb_core_settling.spice").read_text()
+    assert " pb_pwfd_quiet\n" in settling and " pb_clkout_quiet\n" in settling
+    assert "bhv_ring f0=8e+08" in settling and "bhv_div8_last" in settling and "\nXPH" not in settling
+    loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path, quiet=())
+    settling = (tmp_path / "pb_core_settling.spice").read_text()
+    assert " pb_pwfd\n" in settling and " pb_clkout\n" in settling
