@@ -152,6 +152,51 @@ model no longer bounds steps on ph0 when it makes the divider's clock.
 *Run.* Loop bench at tt with each limit, ``build/scratch`` step
 comparison decks.
 
+Those runs were at ngspice's default tolerance and had not converged.
+With reltol = 1e-4, as in the pfdcp bench's static deck, the settled
+mean no longer depends on the step limit, and the run now takes steps of
+100 ps with reltol = 1e-4, device bypass and KLU. Bypass at the default
+tolerance moved the error by 165 ps within 1 µs, because its test is
+scaled by reltol, so the two go together. At tt the settled mean is now
+47.8 ps, 20.7 ps above the pfdcp figure at the lock voltage, so the
+15 ps agreement stays open (loop bench at tt, ss and ff, and scratch
+settling decks at tt).
+
+Loop bench run time, second cut
+-------------------------------
+
+*Symptom.* The loop bench took 1721 to 2069 s a corner in CI, against
+900 s.
+
+*Cause.* Ten ring points ran in pairs, and a pair costs three single
+decks (261 s at tt). A separate 70 ns start run on the whole core took
+129 s, 44 s of it parsing. The settling run took about 410 points and
+1.3 s of CPU a reference cycle. Stepping through pipe mode costs
+nothing measurable (38.8 s stepped against 41.0 s in batch for 0.3 µs).
+
+*Fix.* The ring points run one a deck, only those the search and the
+tuning use. The start run ends 15 ns after the divider's release, with
+pb_pwfd's stand-in. The settling run uses the steps above. The bench
+then took 861, 771 and 937 s at tt, ss and ff, the ss figure with the
+machine quiet and 966 s with it loaded.
+
+*Run.* Loop bench at tt, ss and ff.
+
+Model comparison
+----------------
+
+- The behavioural loop from the same start read model_error_pct 26.4%
+  at tt on the 2% settling time, because that band was taken around
+  zero and the transistor loop's static error of +47 ps sits inside the
+  ±61 ps band. The band is now taken around each run's final value,
+  which gives 2.2 to 4.7% (loop bench at tt, ss and ff).
+- With land = 0 the behavioural loop's final error moved from −17 to
+  −107 ps with 14 ps of scatter, because the adc_bridge sees ph0 only at
+  time points, so the comparison keeps land = 1 (scratch at ss).
+- pb_pwfd with measure low in the settling run had used 202 s of CPU
+  for the first microsecond, against 90 s without it, so it stays out
+  of that run (scratch settling run at tt).
+
 Detector bench run time
 -----------------------
 
