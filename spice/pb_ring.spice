@@ -27,14 +27,30 @@ XRVN       sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=8 mult=1 $ trac
 XMVP       vbp    vctrl    sp     sp   sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, lower window
 XRVP       vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=8 mult=1 $ tracks R
 XMVE       vdden  en_n     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable
-XRFX       vdden  fx       vss  sky130_fd_pr__res_high_po_0p35 L=20 mult=1 $ fixed current, sets the window bottom
-XMFD       fx     fx       vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current diode
-XMFM       vbp    fx       vss    vss  sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, doubled
-XMFL       vbp    vbn_ring vss    vss  sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias
-XMREF      vbp    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode
+XRFX       vdden  fx       vss  sky130_fd_pr__res_high_po_0p35 L=14.6 mult=1 $ fixed current, sets the window bottom
+XMFD       fx     fx       sfd    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current diode, 25 um2 of gate for flicker
+XRFXD      sfd    vss      vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ 0.2 V of degeneration
+XMFM       vbp    fx       sfm    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, doubled
+XRFXM1     sfm    vss      vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
+XRFXM2     sfm    vss      vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
+XMFL1      vbp    vfl      fl     vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias, two in series for flicker
+XMFL2      fl     vfl      vss    vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias
+XRFL       vbn_ring vfl    vss  sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 $ 1 MOhm, filters pb_bias flicker
+XMFLC      vss    vfl      vss    vss  sky130_fd_pr__nfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ 3.3 pF gate capacitor, corner near 50 kHz
+XMFLS      vbn_ring en_n     vfl    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ charges the filter while disabled
+XMREF1     vbp    vbp      r1     vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=58 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode, three in series for flicker
+XMREF2     r1     vbp      r2     vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=58 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode
+XMREF3     r2     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=58 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode
 XMOFP      vbp    en       vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
-XMMIR      vbn    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail
-XMDIO      vbn    vbn      vss    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMMIR1     vbn    vbp      mi1    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=29 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail, as XMREF
+XMMIR2     mi1    vbp      mi2    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=29 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail
+XMMIR3     mi2    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=29 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail
+XMDIO1     vbn    vbn      di1    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode, six in series for flicker
+XMDIO2     di1    vbn      di2    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO3     di2    vbn      di3    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO4     di3    vbn      di4    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO5     di4    vbn      di5    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO6     di5    vbn      vss    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
 XMOFN      vbn    en_n     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
 XMOFF      fx     en_n     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current off while disabled
 
@@ -256,6 +272,7 @@ CW_sn        sn        vss 2f $ 5 um
 CW_sp        sp        vss 2f $ 5 um
 CW_vdden     vdden     vss 5f $ 20 um
 CW_fx        fx        vss 3f $ 10 um
+CW_vfl       vfl       vss 5f $ 20 um
 CW_vbp       vbp       vss 13f $ 60 um
 CW_vbn       vbn       vss 13f $ 60 um
 CW_tp0       tp0       vss 3f $ 10 um
