@@ -38,13 +38,9 @@ XMFL2      fl     vfl      vss    vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad
 XRFL       vbn_ring vfl    vss  sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 $ 1 MOhm, filters pb_bias flicker
 XMFLC      vss    vfl      vss    vss  sky130_fd_pr__nfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ 3.3 pF gate capacitor, corner near 50 kHz
 XMFLS      vbn_ring en_n     vfl    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ charges the filter while disabled
-XMREF1     vbp    vbp      r1     vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=58 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode, three in series for flicker
-XMREF2     r1     vbp      r2     vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=58 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode
-XMREF3     r2     vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=58 nf=1 ad=16.82 as=16.82 pd=116.58 ps=116.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode
+XMREF      vbp    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode
 XMOFP      vbp    en       vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
-XMMIR1     vbn    vbp      mi1    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=29 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail, as XMREF
-XMMIR2     mi1    vbp      mi2    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=29 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail
-XMMIR3     mi2    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=29 nf=1 ad=8.41 as=8.41 pd=58.58 ps=58.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail
+XMMIR      vbn    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail
 XMDIO1     vbn    vbn      di1    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode, six in series for flicker
 XMDIO2     di1    vbn      di2    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
 XMDIO3     di2    vbn      di3    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
