@@ -27,12 +27,14 @@ XRVN       sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=8 mult=1 $ trac
 XMVP       vbp    vctrl    sp     sp   sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, lower window
 XRVP       vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=8 mult=1 $ tracks R
 XMVE       vdden  en_n     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable
-XRFX       vdden  fx       vss  sky130_fd_pr__res_high_po_0p35 L=14.6 mult=1 $ fixed current, sets the window bottom
+XRFX       vdd    fx       vss  sky130_fd_pr__res_high_po_0p35 L=15.3 mult=1 $ fixed current, sets the window bottom
 XMFD       fx     fx       sfd    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current diode, 25 um2 of gate for flicker
-XRFXD      sfd    vss      vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ 0.2 V of degeneration
+XRFXD      sfd    sfde     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ 0.2 V of degeneration
+XMFDE      sfde   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, under 4% of the degeneration
 XMFM       vbp    fx       sfm    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, doubled
-XRFXM1     sfm    vss      vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
-XRFXM2     sfm    vss      vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
+XRFXM1     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
+XRFXM2     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
+XMFME      sfme   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, as XMFDE
 XMFL1      vbp    vfl      fl     vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias, two in series for flicker
 XMFL2      fl     vfl      vss    vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias
 XRFL       vbn_ring vfl    vss  sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 $ 1 MOhm, filters pb_bias flicker
@@ -48,7 +50,6 @@ XMDIO4     di3    vbn      di4    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 a
 XMDIO5     di4    vbn      di5    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
 XMDIO6     di5    vbn      vss    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
 XMOFN      vbn    en_n     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
-XMOFF      fx     en_n     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current off while disabled
 
 * ----------------------------------------------------------------------
 * Ring stages
