@@ -49,6 +49,7 @@ XMDIO3     di2    vbn      di3    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 a
 XMDIO4     di3    vbn      di4    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
 XMDIO5     di4    vbn      di5    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
 XMDIO6     di5    vbn      vss    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XCKN       en     vbn      sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1 m=1 $ kicks vbn at en, the stacked XMDIO charges slowly from XMMIR
 XMOFN      vbn    en_n     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
 
 * ----------------------------------------------------------------------
