@@ -34,7 +34,7 @@ XMFDE      sfde   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 a
 XMFM       vbp    fx       sfm    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, doubled
 XRFXM1     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
 XRFXM2     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
-XMFME      sfme   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, as XMFDE
+XMFME      sfme   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ enable, two units of XMFDE; one W = 8 bin gives a non-finite noise at ff
 XMFL1      vbp    vfl      fl     vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias, two in series for flicker
 XMFL2      fl     vfl      vss    vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias
 XRFL       vbn_ring vfl    vss  sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 $ 1 MOhm, filters pb_bias flicker
