@@ -22,8 +22,11 @@ XMD3P      bandb3 band3    vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=
 * ----------------------------------------------------------------------
 * The nfet branch adds current above about 0.65 V and the pfet branch takes it away below about
 * 0.75 V, so vctrl keeps its gain down to 0.40 V although neither device conducts over the whole window.
+* The fixed current is switched in its sources, so fx waits at vdd while disabled and the large
+* fixed mirror is ready at en. XMFL takes pb_bias's current through a 48 kHz filter, which its own
+* switch presets while the ring is disabled, so the floor does not creep after en.
 XMVN       vbp    vctrl    sn     vss  sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, upper window
-XRVN       sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=8.6 mult=1 $ tracks R, 0.6 um over the first cut for the stacked XMDIO
+XRVN       sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=8.6 mult=1 $ tracks R, 0.6 um longer to offset the gain of the stacked XMDIO
 XMVP       vbp    vctrl    sp     sp   sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, lower window
 XRVP       vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=8 mult=1 $ tracks R
 XMVE       vdden  en_n     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable
