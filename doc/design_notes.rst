@@ -332,6 +332,35 @@ pb_ring
   and 1 overlapping by 5.47% (limit 5%), because each band tunes only by
   1.36 to 1.46 over the window there (make crossings, ring bench alone).
 
+- The noise budget gave 60.1 ps of jitter at ss with the ring at
+  −79.4 dBc/Hz at 1 MHz. The V-to-I's fixed-current mirror had 1 and
+  2 µm² of gate, its nfet-rail diode (0.9 µm²) was amplified 16 times
+  into the starving nfets, and pb_bias's flicker came in through XMFL.
+  The fixed mirror now has 25 and 50 µm² with 0.2 V of res_high_po
+  degeneration, the diode is a stack of six L = 0.3 µm units, and XMFL's
+  gate is filtered at 48 kHz (1 MΩ and 3.3 pF, preset while the ring is
+  disabled). The budget then gave 16.2, 11.9 and 10.1 ps at ss, tt and
+  ff (noise bench, model estimate, ss with 50 settling cycles). Seven
+  attempts were made, each run at ss.
+- Three-unit stacks for the pfet reference diodes cut another 2.4 ps at
+  ss but moved Kv by 10 to 19%, because a stack of L = 0.3 µm units does
+  not follow the current law of the single starving pfets. The
+  reference diode stays single, and the nfet diode stack keeps a
+  0.6 µm longer degeneration resistor to take back the 3 to 7% of gain
+  that it adds.
+- The 75 µm² gate of the fixed mirror delayed start-up, because it
+  charged from 0 V at enable, and the noise budget stopped with the
+  ring's period drifting 2.07% over its kicks. The fixed current is now
+  switched in its sources, so the gate waits at vdd, and a 0.2 pF MIM
+  from en steps vbn at enable. The first edge came 10.6 ns after en
+  against 16.0 ns (scratch, ss, band 4).
+- A W = 8 µm, L = 0.15 µm nfet_01v8 switch, fully on, gave a non-finite
+  noise density at ff, −40 C. It is two W = 4 µm units.
+- With 12 cycles of settling before the kicks the noise budget read
+  9.0 ps at ss for the same circuit that gave 16.2 ps with 50, because
+  the ring's bias was still creeping, which changed the shape of the
+  measured sensitivity. The budget now settles 50 cycles.
+
 pb_pwfd
 -------
 
