@@ -37,7 +37,7 @@ KIT_CELLS    = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_f
 SPINE_LOAD   = "250f"
 OSDI         = sim.ROOT / "build" / "model" / "pb_vco.osdi"
 BEHAVIOURAL  = sim.ROOT / "model" / "behavioural.spice"
-SETTLE_QUIET = ("pb_pwfd", "pb_clkout")
+SETTLE_QUIET = ("pb_pwfd", "pb_clkout", "pb_lockdet")
 PWFD_LOAD    = "sky130_fd_pr__nfet_01v8 L=1 W=2"
 C1_OVER_C2   = 24.2 / 1.6
 
@@ -104,7 +104,11 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=No
         stand_ins = {"pb_pwfd": ".subckt pb_pwfd_quiet ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
                                 "XTIE ibias_pwfd ibias_pwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2\n"
                                 "RLOST reflost vss 1k\n.ends\n",
-                     "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n"}
+                     "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n",
+                     # the lock window keeps its kit flip-flops' clock and data pin loads
+                     "pb_lockdet": ".subckt pb_lockdet_quiet ref fb up dn en slip vdd vss\n"
+                                   "CREF ref vss 1.8f\nCFB fb vss 1.8f\nCUP up vss 1.7f\nCDN dn vss 1.7f\n"
+                                   "RSLIP slip vss 1k\n.ends\n"}
         Path(folder).mkdir(parents=True, exist_ok=True)
         core = Path(folder) / ("pb_core_settling.spice" if fit else "pb_core_start.spice")
         core.write_text(f'.include "{BEHAVIOURAL}"\n' + "".join(stand_ins[block] for block in quiet) + text)
