@@ -49,19 +49,6 @@ logic:
 reset:
 	$(PYTHON) benches/logic.py reset
 
-# Logic for d_cosim, built by Verilator through vlnggen
-COSIM := build/cosim/pentaband_cosim.so
-
-cosim: $(COSIM)
-
-$(COSIM): $(wildcard rtl/*.sv)
-	rm -rf build/cosim && mkdir -p build/cosim
-	for name in pkg sync reset gray search ctrl regs logic cosim; do \
-	  echo "\`include \"pentaband_$$name.sv\""; done > build/cosim/pentaband_cosim.v
-	cd build/cosim && ngspice vlnggen -- -Wno-fatal --default-language 1800-2017 -I../../rtl \
-	  --top-module pentaband_cosim pentaband_cosim.v > vlnggen.log 2>&1
-	test -f $@
-
 # Every configuration, then the open items
 test: all unit
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \

@@ -159,8 +159,10 @@ mean no longer depends on the step limit, and the run now takes steps of
 tolerance moved the error by 165 ps within 1 µs, because its test is
 scaled by reltol, so the two go together. At tt the settled mean is now
 47.8 ps, 20.7 ps above the pfdcp figure at the lock voltage, so the
-15 ps agreement stays open (loop bench at tt, ss and ff, and scratch
-settling decks at tt).
+15 ps agreement stayed open (loop bench at tt, ss and ff, and scratch
+settling decks at tt). With the mended pump and PFD the settled error
+lies 8.4, 7.1 and 6.5 ps from the pfdcp figure at the lock voltage at
+tt, ss and ff (loop and pfdcp benches in the CI run).
 
 Loop bench run time, second cut
 -------------------------------
@@ -615,20 +617,22 @@ Behavioural model
 4. Open items found here
 ========================
 
-- pb_pfd's splitter: in one scratch mismatch seed upb fell 64 ps ahead
-  of up, about −118 ps of static error. Under mismatch the static
-  phase error runs from 42.6 to 216.6 ps over the ten samples at tt,
-  seven over 100 ps (pfdcp bench in the CI run). The first cut
-  gave 189 ps worst with one sample unmeasured, so the skewed splitter
-  mended the nominal figure and not the spread.
-- The pump's replica loop has no gain, so DC matching rests on the
-  mirrors. The pfdcp figure at ss is 51.7 ps against the 50 ps budget.
-- In one of ten clkout mismatch samples at tt, CLK made an edge in the
-  gated interval after power-up, and the duty cycle over the samples
-  spans 43.9 to 53.0% (clkout bench in both CI runs). Neither is
-  yet diagnosed.
-- The ring's signal path is at L = 0.15 µm, not the planned 0.30 µm, so
-  its flicker noise is higher than planned and is not yet estimated.
+- Under mismatch the static phase error runs from 31.4 to 137.0 ps over
+  the ten samples at tt, two over 100 ps, both at the top of the window
+  where the UP switches run in triode and follow the dummy buffer's
+  offset. The pump's replica amplifier still loses regulation above
+  1.15 V (pfdcp bench in the CI run).
+- The jitter estimate is 12.0 to 14.3 ps against 10 ps. The ring's pfet
+  reference diode and the V-to-I's fixed and floor devices dominate it
+  (model bench in the CI run).
+- With pb_lockdet on transistors in the settling run, the ff run peaked
+  0.33 µs after the phase step against 0.24 µs in the behavioural loop
+  (model_error_pct 26.95%) and the run cost three times the CPU at tt.
+  With pb_lockdet standing in by its pin loads the ff figure is 3.94%.
+  Why the lock window moved the ff response is not yet diagnosed.
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
-- The loop, pfdcp and detector benches are over their CPU budgets.
+- The REFLOST timeout resistor of pb_pwfd draws about 35 µA while en is
+  low.
+- The loop, pfdcp, detector, clkout and model benches are over their CPU
+  budgets on a loaded machine, and CI takes longer than 30 minutes.

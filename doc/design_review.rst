@@ -33,8 +33,11 @@ built yet and has not been run.
        only from the lock time-out or from vctrl pinned at a window edge
        in an end band. A tie keeps the lower band.
      - ``tests/test_search.py`` (end band kept, tie keeps the lower band)
-       passes. The logic bench cases at 50 and 100 MHz with the ring
-       shifted by 20% and at 40 and 120 MHz are *planned*.
+       and ``tests/test_logic.py`` (the SystemVerilog search gives the
+       Python search's band on 409 count tables) pass. Logic bench cases
+       end_band_top_slow, end_band_bottom_fast, reference_40 and
+       reference_120 lock (CI). The vctrl-pinned CAL_FAIL was dropped
+       (R13).
    * - R2
      - high
      - The PDK moves R·C by 1.33 to 1.40 at ss and 0.73 to 0.76 at ff, so
@@ -46,7 +49,7 @@ built yet and has not been run.
      - ring bench at tt, ss and ff: fmin 251, 190 and 353 MHz, fmax 1132,
        884 and 1528 MHz (met). detector bench at tt, ss and ff: band
        error 1 at each (met). Crossings with passives against transistors
-       are *planned*.
+       have not been run (listed).
    * - R3
      - high
      - Equal MIM units give unequal band steps and 2.7% overlap over the
@@ -63,11 +66,12 @@ built yet and has not been run.
      - REFLOST resets pb_pfd and the synchroniser of pb_clkout directly.
        EN powers the REFLOST timer directly, so it runs whatever REFCLK
        does.
-     - clkout bench, four REFLOST pulses in several ring phases: no runt
-       at tt, ss and ff. detector bench, REFCLK stopped high and low:
-       REFLOST after 2.0, 2.68 and 1.5 periods. The transistor loop with
-       REFCLK stopped and restarted and the logic bench cases are
-       *planned*.
+     - clkout bench, REFLOST swept in phase at 800 MHz: no runt at tt,
+       ss and ff (CI). detector bench, REFCLK stopped high and low:
+       REFLOST after 1.93, 2.64 and 1.46 periods (CI). Logic bench loss cases in
+       every state ending on either REFCLK level pass (CI). The
+       transistor loop with REFCLK stopped and restarted has not been
+       run.
    * - R5
      - high
      - Loading band = VC put the preset four bands off at both ends.
@@ -91,37 +95,36 @@ built yet and has not been run.
        43° of margin and the bandwidth reaches 3.5 MHz.
      - Crossover held to 0.6 to 1.5 MHz by a pump code per band, the
        margin budget includes the sampling delay.
-     - Behavioural loop at tt: 0.91 MHz crossover, 61.8° (60.1° with the
-       sampling delay). The model bench over every band and corner is
-       *planned*.
+     - Model bench over every band with its pump code at tt, ss and ff
+       (CI): bandwidth 0.917 to 2.683 MHz, least margin 52.6° with the
+       sampling delay.
    * - R8
      - medium
      - The kit flip-flop's reset path at ss with 200 ps of added delay and
        10% pump mismatch gives 100 ps of static phase error.
      - About 50 ps of added reset delay and pump matching within 5% over
        the control window at every corner.
-     - pfdcp bench: 29.6, 51.7 and 33.9 ps at tt, ss and ff (met
-       against 100 ps, and at ss 1.7 ps over the 50 ps budget). Over the
-       ten mismatch samples at tt the figures run from 42.6 to 216.6 ps
-       with seven over 100 ps (unmet, listed). The breakdown of the
-       first cut's 67 ps is in the design notes. The UP and DN currents
-       over the pulses differ by 3.8, 2.9 and 5.3% at tt, ss and ff, so
-       the 5% matching is missed at ff (listed). All from the CI run.
+     - pfdcp bench (CI): 14.9, 42.0 and 18.0 ps at tt, ss and ff, within the 50 ps budget. Over the
+       ten mismatch samples at tt: 31.4 to 137.0 ps, two samples over 100 ps at 1.35 V (unmet, listed). The UP and
+       DN charge over the pulses differs by 2.9, 3.2 and 4.4% at tt, ss and ff.
+       The breakdown of the first cut's 67 ps is in the design notes.
    * - R9
      - medium
      - A ring at −95 dBc/Hz at 1 MHz gives 8 ps of integrated jitter.
      - The ring must reach −100 dBc/Hz at 1 MHz, flicker included, at ss.
-     - Model bench jitter with the phase noise by source is *planned*.
+     - Model bench jitter (CI): 12.6, 14.3 and 12.0 ps ps at tt, ss and ff, the ring
+       at −77 to −79 dBc/Hz at 1 MHz (unmet, listed).
    * - R10
      - medium
      - 6 µs of the transistor loop needs 0.5 to 0.8 million steps.
      - The transistor run lasts 4 µs, and steps per ring period are
        measured first.
-     - ring bench: 49.8, 51.9 and 47.3 steps per ring period on a 50 ns
-       run at tt, ss and ff. The whole pb_core took 508 s for 200 ns at
-       tt, so the loop bench uses the specification's two runs, and
-       each prints its CPU. The settling run stops once it has settled,
-       at most 600 cycles (finding L7).
+     - ring bench of the first CI run: 49.8, 51.9 and 47.3 steps per
+       ring period on a 50 ns run at tt, ss and ff (that run is no
+       longer part of the bench). The whole pb_core took 508 s for
+       200 ns at tt, so the loop bench uses the specification's two
+       runs, and each prints its CPU. The settling run stops once it has
+       settled, at most 600 cycles (finding L7).
 
 2. Cases of the second review
 =============================
@@ -147,8 +150,8 @@ plan, and what covers it now.
      - Open. The ring's tuning per band over the ss window is now 1.66
        to 1.85 (0.40 to 1.26 V, scratch sweep), above the planned 1.40,
        which leaves room for the budget. The case that searches at one
-       temperature extreme and holds lock at the other needs the model
-       and the logic, and is listed in signoff/pending.
+       temperature extreme and holds lock at the other has not been
+       run. make crossings has run the ring bench alone (listed).
    * - 2
      - Clearing EN stops the ring while the CLK gate is open, so CLK can
        end in a runt or stop high, and the gate's synchroniser keeps its
@@ -159,32 +162,34 @@ plan, and what covers it now.
        and a pfet holds CLK low while the gate is closed. The ring holds
        ph0 low when stopped. The clkout bench now stops and restarts the
        ring with clk_en cleared first (runts = 0 at tt). The order (clk_en
-       at least two ring periods before the ring's en) is a rule for the
-       logic, which is not built yet.
+       at least two ring periods before the ring's en) is kept by the
+       logic, whose bench checks that CLK makes no edge while clk_en is
+       low (CI).
    * - 3
      - After a one-second reference loss the held vctrl leaks to a rail
        and relock overruns the 600-cycle time-out.
      - yes
-     - Open, for the logic: drive vctrl to vmid while REFLOST is high
-       (pb_lpf now presets both capacitor nodes, so this takes well under
-       a microsecond) and make the time-out at least 10 µs. Listed.
+     - Fixed. The logic holds the preset, and so vctrl and C1 at vmid,
+       while REFLOST is high, and the time-out is 1200 cycles. Logic
+       bench case loss_long (40 µs stop with a 0.2 µA leak) ends with
+       vctrl within 10 mV of vmid and relocks in under 10 µs (CI).
    * - 4
      - If REFCLK stops high, the sequencer samples REFLOST low on the
        first rising edge after the return and never repeats steps 5
        to 7.
      - yes
-     - Open, for the logic: REFLOST sets a loss flag asynchronously,
-       cleared only after the restart. pb_pwfd raises REFLOST whether
-       REFCLK stops high or low (detector bench, 2.0 periods at tt).
-       Listed.
+     - Fixed. REFLOST sets a loss flag asynchronously, cleared by the
+       sequencer only once the restart has begun. Logic bench loss cases
+       ending on a high REFCLK level pass, and a copy with the flag
+       sampled on REFCLK failed six of them (scratch copy).
    * - 5
      - No block reports the phase error that LOCK depends on, so a
        frequency count would assert LOCK at a steady 3 ns error.
      - yes
-     - Open: a transistor lock-window block (phase error within 1 ns in
-       either direction) and vctrl edge comparators with ports to the
-       logic. Listed, with the rule that LOCK stays low at a steady
-       3 ns error.
+     - pb_lockdet reports slip for an error beyond its window either
+       way (pfdcp bench, R11), and the logic bench case phase_error_3ns
+       keeps LOCK low (CI). The transistor loop does not take LOCK from
+       the logic yet (listed).
    * - 6
      - The four-stage pseudo-differential ring can stay in the state
        with both nodes of each stage equal, and no run starts it without
@@ -202,7 +207,8 @@ plan, and what covers it now.
 
 The first closed loop was read again with its netlists, benches and CI
 results. The table gives each finding in the project's terms and what
-covers it now. Findings on parts not built yet have not been run.
+covers it now. Figures marked CI come from the clean-clone CI run
+recorded in the README, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -217,35 +223,43 @@ covers it now. Findings on parts not built yet have not been run.
      - high
      - The settling run at tt ended 107.6 ps late, with 67 ps of static
        error in the pfdcp bench and 189 ps in one mismatch sample.
-     - The PFD's last splitter stages are skewed so that a switch of
-       each pump pair is always on, the static deck resolves the gate
-       edges, and the settling run's FB passes through pb_div8's own
-       last flip-flop.
-     - pfdcp bench 29.6, 51.7 and 33.9 ps at tt, ss and ff. Loop bench
-       settled 41.2, 25.8 and 31.1 ps late at tt, ss and ff (locked at
-       each), within 15 ps of the pfdcp figure at the lock voltage at
-       tt and ff but 20.9 ps from it at ss. The mismatch row, the 50 ps
-       budget at ss and the agreement at ss are unmet and listed. All
-       from the CI run.
+     - The pump switch pairs are driven from cross-coupled NOR and NAND
+       gates so that the switch turning on always leads, a weak
+       pull-down trims the UP start, the code switches are narrowed and
+       the dummy buffer's current doubled. The settling run's FB passes
+       through pb_div8's own last flip-flop.
+     - pfdcp bench (CI): 14.9, 42.0 and 18.0 ps at tt, ss and ff. Ten mismatch samples at tt:
+       31.4 to 137.0 ps, two samples over 100 ps at 1.35 V (unmet, listed). Settling run against the pfdcp figure
+       at the lock voltage: 8.4, 7.1 and 6.5 ps at tt, ss and ff (15 ps allowed, met).
    * - L2
      - high
      - CLK made an edge while gated in one clkout mismatch sample.
-     - Not yet diagnosed.
-     - Listed.
+     - The gate's reset side was a dlclkp whose latch held an arbitrary
+       power-up state with the ring parked. It is now a kit and2_1, which
+       has no state.
+     - clkout bench at 800 MHz and at the top of band 4 (CI): runts and
+       gated_faults 0 at tt, ss and ff and in each of the ten samples at
+       tt (rows runt_pulses_mismatch, gated_low, gated_low_mismatch).
    * - L3
      - high
      - CI took 68 minutes on 8 cores.
-     - Every bench prints its CPU and ``make test`` prints a table of
-       it. The detector bench runs segments with resets in two runs
-       and brackets each threshold (219 s at tt against 942 s). The
-       loop bench runs its independent transients side by side.
-     - The CPU table of the CI run. The loop, pfdcp and detector benches
-       are still over budget (listed).
+     - Every bench prints its CPU and ``make test`` prints a table of it.
+       The ring bench runs one ring a deck until settled, the pfdcp
+       bench takes the band from the ring's tabulated curve and a sample
+       runs the static deck alone, the detector bench climbs through the
+       thresholds, and the loop bench runs single ring points and a
+       shorter start run.
+     - The CPU table of the CI run: 209.7 CPU-minutes for the benches, the faults' reruns on top; the loop, detector, pfdcp, clkout and model benches are over their budgets on the loaded machine and CI is over 30 minutes (listed).
    * - L4
      - medium
      - pb_pwfd and pb_clkout are left out of the settling run.
-     - pb_pwfd's measure input is not built yet.
-     - Listed.
+     - pb_pwfd has a measure input, and with it low the timers, latches
+       and register stand still while REFLOST runs. It still costs as
+       much CPU per time point, so both blocks stay out of the settling
+       run.
+     - Detector bench with the measure input (CI). A scratch settling run
+       with pb_pwfd took 202 s for its first microsecond against 90 s
+       without. Listed.
    * - L5
      - medium
      - An extracted ring can lose more than the 10% that the schematic
@@ -256,19 +270,83 @@ covers it now. Findings on parts not built yet have not been run.
      - medium
      - The ring's signal devices are at L = 0.15 µm, so its flicker noise
        is above plan.
-     - The noise budget is not built yet.
-     - Listed (model).
+     - The noise budget shows the ring's share by device. The L = 0.15 µm
+       signal devices gave 4.5 ps at ss and the V-to-I and bias devices,
+       which set every starving current together, nearly all of the
+       60 ps. Those devices were enlarged, degenerated and filtered,
+       and the signal devices kept at 0.15 µm.
+     - Model bench jitter (CI): 12.6, 14.3 and 12.0 ps at tt, ss and ff against 10 ps
+       (unmet, listed), with the phase noise by source plotted.
    * - L7
      - high
      - The settling run stopped at a fixed 4 µs while still drifting.
      - The run stops once the mean error of the last 20 cycles is within
        5 ps of the 20 before, held over 20 cycles, at most 600 cycles,
        and locked is judged there.
-     - Loop bench in the CI run: settled at 3.46, 4.08 and 2.81 µs at
-       tt, ss and ff, with the last two means within 3.8 ps of each
-       other.
+     - Loop bench (CI): settled at 3.44, 4.36 and 2.72 µs at tt, ss and ff, the last two 20-cycle means 10.8 and 7.0, 11.3 and 8.6, 16.2 and 15.1 ps, locked = 1 at each.
    * - L8
      - medium
      - The first pump codes put ff band 2 over 3 MHz of bandwidth.
-     - The model bench is not built yet.
-     - Listed (model).
+     - Pump codes of 10, 10, 6, 6 and 4 µA for bands 0 to 4, chosen over
+       both ends and the middle of every band's lock span at the three
+       corners.
+     - Model bench (CI): bandwidth 0.917 to 2.683 MHz and least margin
+       52.6° over every band at tt, ss and ff.
+
+4. Findings of the review of the changes
+========================================
+
+The changes made after the first loop's review were read with only the
+specification, the plan and the README's results. The table gives each
+fault shown and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R11
+     - high
+     - A sampler clocked 1 ns after REF lands inside UP's own pulse at
+       ss, so slip is high in lock and LOCK never rises.
+     - pb_lockdet passes each sampler's clock through a replica of the
+       PFD's clock-to-Q and reset path and then three kit delay cells.
+     - pfdcp bench (CI), errors just inside and outside the window, both
+       signs: window edges late and early of 0.919 and 0.892 ns at tt, 1.244 and 1.256 ns at ss and 0.798 and 0.706 ns at ff, no wrong slip. The transistor loop does not
+       take LOCK from the logic yet (listed).
+   * - R12
+     - high
+     - Relock from vmid at 100 MHz at ss in band 4 overruns a 600-cycle
+       time-out.
+     - Time-out of 1200 reference cycles.
+     - Model bench at ss, 100 MHz, band 4 with the lock point 5% below
+       the window top (CI): relock 7.79 µs. Logic bench case
+       calibration_failure checks the time-out's cycle count.
+   * - R13
+     - high
+     - References of 40 and 120 MHz lock, so the planned calibration
+       failure cannot fail.
+     - CAL_FAIL comes only from the lock time-out.
+     - Logic bench cases calibration_failure (ring 40% slow at 100 MHz:
+       CAL_FAIL, no LOCK, no CLK edge), reference_40 and reference_120
+       (lock), all passing in the CI run.
+   * - R14
+     - medium
+     - The CPU budget had no margin and the model fault reruns the model
+       at every corner.
+     - Budget of 240 CPU-minutes with each bench's share, the settling
+       run stops once settled, a pfdcp sample measures the static error
+       only.
+     - The CPU table of the CI run (see L3).
+   * - R15
+     - medium
+     - pb_pwfd and pb_clkout on transistors in the settling run would
+       cost as much as the whole transistor loop.
+     - pb_pwfd stands still with measure low, and the settling run's CPU
+       is printed.
+     - Loop bench CPU (CI): settling run 521, 590 and 400 s, whole bench 1049, 1096 and 1140 s at tt, ss and ff against 900 s (listed). pb_pwfd still costs as much per
+       time point standing still, so the omission stays listed.
