@@ -34,9 +34,10 @@ signoff/pending lists them with every row that is not met.
 
 The tables below give each figure of the specification that is measured today. Every figure comes from the
 schematic (junction areas and estimated wire loads, no extraction) or from the model fitted to it, and was made by the
-`signoff run` of a clean-clone `.ci/run` (@CI_MIN@ minutes on 8 cores), mismatch samples left out unless the row says
-so. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V, −40 C,
-resistors and capacitors low).
+`signoff run` of a clean-clone `.ci/run` (43 minutes on 8 cores), mismatch samples left out unless the row says
+so. That run ended in SIGNOFF FAIL for one reason only: signoff/pending still listed model_agreement, which the run
+met at every corner. The row has been removed since, and CI has not been run again. The corners are tt (1.8 V, 27 C), ss (1.71 V,
+125 C, resistors and capacitors high) and ff (1.89 V, −40 C, resistors and capacitors low).
 
 The block benches give the rows below, all from the schematic.
 
@@ -126,7 +127,7 @@ loss in every state ending on either REFCLK level.
 
 Three faults are planted in copies by signoff and each must be caught: the band search keeping the higher band on a
 tie (logic bench), the pump code decoded in reverse in pb_cp (bandwidth_high) and the ring's band units switched in
-reverse order (band_overlap). @FAULTS@
+reverse order (band_overlap). The CI run caught all three (faults, 3 of 3).
 
 `make crossings` has run the ring bench alone once, outside CI: at ss −40 C 1.71 V it gives 189.2 to 841.5 MHz with
 5.47% overlap, and at ff 125 C 1.71 V 327.7 to 1206 MHz with 18.39%. The other blocks, the passives against
@@ -146,7 +147,7 @@ Every bench prints its CPU, and `make test` prints the table below from the same
 
 The faults' reruns (the model and ring benches at three corners, the logic bench once) come on top and are not in
 the table. The loop, detector, pfdcp, clkout and model benches are over the budget of the architecture on this
-loaded machine, and CI took @CI_MIN@ minutes against 30, which is listed in signoff/pending.
+loaded machine, and CI took 43 minutes against 30, which is listed in signoff/pending.
 
 ## 2. Blocks
 
