@@ -36,7 +36,9 @@ The tables below give each figure of the specification that is measured today. E
 schematic (junction areas and estimated wire loads, no extraction) or from the model fitted to it, and was made by the
 `signoff run` of a clean-clone `.ci/run` (43 minutes on 8 cores), mismatch samples left out unless the row says
 so. That run ended in SIGNOFF FAIL for one reason only: signoff/pending still listed model_agreement, which the run
-met at every corner. The row has been removed since, and CI has not been run again. The corners are tt (1.8 V, 27 C), ss (1.71 V,
+met at every corner. The row has been removed since. A second clean-clone run of the
+commit that removed it gave the same figures, and its spec check ended OPEN; its fault reruns had not finished when
+these results were written. The corners are tt (1.8 V, 27 C), ss (1.71 V,
 125 C, resistors and capacitors high) and ff (1.89 V, −40 C, resistors and capacitors low).
 
 The block benches give the rows below, all from the schematic.
