@@ -60,7 +60,6 @@ cpu:
 	@echo "CPU by bench:"
 	@$(PYTHON) -m pentaband.cpu build/signoff/pentaband/spec
 
-# Phase noise by source of every corner in the last sign-off
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -67,11 +67,11 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=No
     """pb_core with the logic's outputs held as the sequencer holds them in step 6.
 
     With fit, the ring and divider are the behavioural ones of the settling run, set from fit.
-    The blocks named in quiet (by default the detector and output buffer in the settling run, and
-    none otherwise) are replaced by their quiet states (REFLOST low). In the settling run the ring model also makes the divider's 200 MHz
-    clock in place of pb_div8's TSPC stage and first flop, and that clock drives pb_div8's own last
-    flop (kit dfrbp_1 with pb_div8's reset inverter and wire loads), so FB reaches the PFD through
-    pb_div8's own output edge.
+    The blocks named in quiet (by default SETTLE_QUIET in the settling run, and none otherwise) are
+    replaced by stand-ins that keep their loads and hold REFLOST and slip low. In the settling run the
+    ring model also makes the divider's 200 MHz clock in place of pb_div8's TSPC stage and first
+    flop, and that clock drives pb_div8's own last flop (kit dfrbp_1 with pb_div8's reset inverter
+    and wire loads), so FB reaches the PFD through pb_div8's own output edge.
     """
     vdd = where.vdd
     levels = {f"band{bit}": value for bit, value in enumerate(thermometer(band))}
@@ -102,7 +102,7 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=No
             if spares != 6:
                 raise sim.SimError(f"pb_core holds {spares} spare phase loads, not six")
         stand_ins = {"pb_pwfd": ".subckt pb_pwfd_quiet ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
-                                "XTIE ibias_pwfd ibias_pwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2\n"
+                                f"XTIE ibias_pwfd ibias_pwfd vss vss {PWFD_LOAD}\n"
                                 "RLOST reflost vss 1k\n.ends\n",
                      "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n",
                      # the lock window keeps its kit flip-flops' clock and data pin loads
