@@ -55,7 +55,7 @@ CROSSING_SHARE = 0.972
 
 # Thresholds from the band plan and each corner's R·C against tt, used only for the first probes
 TT_THRESHOLDS_HZ = (107.6e6, 82.3e6, 63.0e6, 48.2e6)
-CORNER_SPEED = {"tt": 1.0, "ss": 1 / 1.37, "ff": 1 / 0.745}
+PROCESS_SPEED = {"tt": 1.0, "ss": 1 / 1.37, "ff": 1 / 0.745}
 
 
 # ----------------------------------------------------------------------
@@ -646,7 +646,7 @@ def ring_at_vmid(where, folder):
         found = None
         if guess:
             slowest, fastest = RING_WINDOW[0] * guess, RING_WINDOW[1] * guess
-            start = ring.ENABLE_S + RING_START_S / ring.CORNER_SCALE[where.name] + RING_SETTLE_CYCLES / slowest
+            start = ring.ENABLE_S + RING_START_S / ring.PROCESS_SCALE[where.process] + RING_SETTLE_CYCLES / slowest
             step = 1 / fastest / ring.STEPS_PER_CYCLE
             stop = start + (RING_CYCLES + 1) / slowest
             waves = sim.run(ring.deck(where, [(band, vmid)]), folder, f"detector_ring{band}", [name],
@@ -668,7 +668,7 @@ def main():
     where = sim.corner()
     folder = sim.workdir()
     vdd = where.vdd
-    speed = CORNER_SPEED.get(where.name, 1.0)
+    speed = PROCESS_SPEED.get(where.process, 1.0)
     low, high = RANGE_HZ
     estimate = [hz * speed * CROSSING_SHARE for hz in TT_THRESHOLDS_HZ]
 

@@ -274,7 +274,7 @@ def expected_band(where):
     8% to spare against the next, which device mismatch (about 1%) cannot cross."""
     centres = [ring.expected(where, band, 0.47 * where.vdd) for band in LOCK_BANDS]
     if any(value is None for value in centres):
-        raise BenchError(f"no tabulated ring curve at corner {where.name}")
+        raise BenchError(f"no tabulated ring curve for process {where.process}")
     return nearest_band(centres)
 
 

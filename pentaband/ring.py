@@ -26,7 +26,7 @@ DUMMY = "sky130_fd_sc_hd__inv_2"
 # again on the slow settings, and pick the pfdcp bench's band, whose sweep there fails if the band
 # does not reach the target.
 TT_EDGES_MHZ = [(240, 415), (328, 560), (437, 735), (567, 929), (704, 1114)]
-CORNER_SCALE = {"tt": 1.0, "ss": 0.72, "ff": 1.4}
+PROCESS_SCALE = {"tt": 1.0, "ss": 0.72, "ff": 1.4}
 WINDOW = (0.6, 1.5)
 
 
@@ -90,8 +90,8 @@ def analysis(cycles, slowest=SLOWEST_HZ, fastest=FASTEST_HZ):
 
 
 def expected(where, band, vctrl):
-    """Rough frequency of a point from the table above; None at a corner with no estimate."""
-    scale = CORNER_SCALE.get(where.name)
+    """Rough frequency of a point from the table above; None for a process with no estimate."""
+    scale = PROCESS_SCALE.get(where.process)
     if scale is None:
         return None
     return scale * _typical(band, vctrl)
@@ -249,7 +249,7 @@ def sweep(where, folder, low, high, name="sweep"):
     """
     if not 0 < low < high < where.vdd:
         raise ValueError(f"levels {low} and {high} V")
-    scale = [CORNER_SCALE.get(where.name, 1.0)] * 2
+    scale = [PROCESS_SCALE.get(where.process, 1.0)] * 2
     margin = FIRST_MARGIN
     result = []
     session = _Session(where, folder, name)

@@ -255,8 +255,8 @@ def test_window_schedule_brackets_the_limits():
 
 def test_expected_band_at_tt():
     class Where:
-        name, vdd = "tt", 1.8
+        name, process, vdd = "tt", "tt", 1.8
     assert pfdcp.expected_band(Where) == 3
-    Where.name = "nokit"
+    Where.process = "nokit"
     with pytest.raises(pfdcp.BenchError):
         pfdcp.expected_band(Where)
