@@ -462,7 +462,7 @@ def climbed(thresholds, segments):
 
 @pytest.mark.parametrize("corner, share", [("tt", 1.0), ("tt", 1.035), ("ss", 0.97), ("ff", 1.02)])
 def test_rounds_bracket_every_threshold_of_a_model(corner, share):
-    speed = detector.CORNER_SPEED[corner]
+    speed = detector.PROCESS_SPEED[corner]
     guess = [hz * speed * detector.CROSSING_SHARE for hz in detector.TT_THRESHOLDS_HZ]
     thresholds = {duty: [hz * share * (1 + (duty - 0.5) * 0.02) for hz in guess] for duty in detector.DUTIES}
     tails = {0.5: [(HIGH, "high"), (HIGH, "low"), (LOW, "high"), (LOW, "low")], 0.4: [(LOW, "")],
