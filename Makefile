@@ -64,10 +64,20 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Ring bench at the crossing corners, outside CI
+# Crossing corners and the searched band's drift, outside CI
+CROSSING      := signoff/crossings/pentaband.toml
+CROSSING_JOBS ?= 2
+DRIFT         := build/crossings/model/spec/model
+
 crossings: all
-	$(SIGNOFF) sim -j 1 --out build/crossings/ss_cold signoff/pentaband.toml ring --corner ss --at temp=-40
-	$(SIGNOFF) sim -j 1 --out build/crossings/ff_hot signoff/pentaband.toml ring --corner ff --at temp=125 --at vdd=1.71
+	@status=0; \
+	$(SIGNOFF) sim -j $(CROSSING_JOBS) --samples 0 --out build/crossings/model $(CROSSING) model \
+	  --corner ss,ss_cold,ff_hot,ff_cold_low || status=1; \
+	$(PYTHON) benches/drift.py $(DRIFT)/ss_cold/model.json $(DRIFT)/ss/model.json || status=1; \
+	$(PYTHON) benches/drift.py $(DRIFT)/ff_cold_low/model.json $(DRIFT)/ff_hot/model.json || status=1; \
+	$(SIGNOFF) sim -j $(CROSSING_JOBS) --samples 0 --out build/crossings/blocks $(CROSSING) ring detector pfdcp clkout \
+	  --corner ss_cold,ff_hot,ss_rc_low,ff_rc_high || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
