@@ -40,6 +40,15 @@ BEHAVIOURAL  = sim.ROOT / "model" / "behavioural.spice"
 SETTLE_QUIET = ("pb_pwfd", "pb_clkout", "pb_lockdet")
 PWFD_LOAD    = "sky130_fd_pr__nfet_01v8 L=1 W=2"
 C1_OVER_C2   = 24.2 / 1.6
+COSIM        = sim.ROOT / "build" / "cosim" / "pentaband_cosim.so"
+PCLK_HZ      = 25e6
+LOGIC_RESET_S = 20e-9
+LOGIC_WRITE_S = 120e-9
+LOGIC_PROBE_S = 2e-6
+LOCK_WINDOW_S = 1.0e-9
+BAND_REGISTER = 0x04
+CTRL_REGISTER = 0x00
+CTRL_RUN      = 0x07
 
 
 def bits(value, width):
@@ -60,15 +69,151 @@ def side_by_side(*calls):
 
 
 # ----------------------------------------------------------------------
+# Logic beside the core
+# ----------------------------------------------------------------------
+
+def lock_window(where):
+    """Stand-in for pb_lockdet in the settling run: its kit flip-flops' pin loads, and a window of
+    LOCK_WINDOW_S after each REFCLK and FB edge at which UP or DN still high raises slip for a cycle,
+    as pb_lockdet's samplers do. The pfdcp bench measures pb_lockdet's own window."""
+    half = where.vdd / 2
+    return f""".subckt pb_lockdet_quiet ref fb up dn en slip vdd vss
+CREF ref vss 1.8f
+CFB fb vss 1.8f
+CUP up vss 1.7f
+CDN dn vss 1.7f
+AIN [ref fb up dn en] [dref dfb dup ddn den] sense
+AREFW dref drefw window
+AFBW dfb dfbw window
+AOFF den doff inverse
+ALATE dup drefw NULL doff dlate dlateb sampler
+AEARLY ddn dfbw NULL doff dearly dearlyb sampler
+AEITHER [dlate dearly] dslip either
+AOUT [dslip] [slip] drive
+.model sense adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=1p fall_delay=1p)
+.model window d_buffer(rise_delay={LOCK_WINDOW_S:.4g} fall_delay={LOCK_WINDOW_S:.4g})
+.model inverse d_inverter(rise_delay=1p fall_delay=1p)
+.model sampler d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
+.model either d_or(rise_delay=10p fall_delay=10p)
+.model drive dac_bridge(out_low=0 out_high={where.vdd:.4g} out_undef={half:.4g} t_rise=50p t_fall=50p)
+.ends
+"""
+
+
+def register_writes(band):
+    """APB input bits of the logic, MSB first from psel to pwdata[0], each as (before, after)
+    LOGIC_WRITE_S: BAND is written with its override until then, and CTRL = EN, CLK_EN, SEARCH_EN
+    after it, one write on every PCLK edge."""
+    def fields(address, data):
+        return [1, 1, 1] + [(address >> bit) & 1 for bit in range(4, -1, -1)] + \
+               [(data >> bit) & 1 for bit in range(7, -1, -1)]
+    return list(zip(fields(BAND_REGISTER, 0x80 | band), fields(CTRL_REGISTER, CTRL_RUN)))
+
+
+def logic_lines(where, band, code):
+    """pentaband_logic through d_cosim beside pb_core: REFCLK from the pad, FB, slip and REFLOST
+    from the core, VC held at the detector's code and the band set over the register port, so the
+    sequence skips the search. Its LOCK, clk_en and pfd_en and its band and pump code are read as
+    logic_* nets; the core's own inputs stay on the bench's sources."""
+    vdd = where.vdd
+    half = vdd / 2
+    writes = register_writes(band)
+    apb = [f"apb{index}" for index in range(len(writes))]
+    lines = [f"VPRESETN presetn 0 PWL(0 0 {LOGIC_RESET_S:.4g} 0 {LOGIC_RESET_S + 1e-9:.4g} 1)"]
+    for net, (before, after) in zip(apb, writes):
+        lines.append(f"V{net.upper()} {net} 0 PWL(0 {before} {LOGIC_WRITE_S:.4g} {before} "
+                     f"{LOGIC_WRITE_S + 1e-9:.4g} {after})")
+    vc = [f"vcbit{bit}" for bit in (3, 2, 1, 0)]
+    lines += [f"V{net.upper()} {net} 0 {(code >> bit) & 1}" for net, bit in zip(vc, (3, 2, 1, 0))]
+    digital_apb = [f"d{net}" for net in apb]
+    digital_vc = [f"d{net}" for net in vc]
+    outputs = {"dlgen": None, "dlgring": None, "dlgb3": "logic_band3", "dlgb2": "logic_band2",
+               "dlgb1": "logic_band1", "dlgb0": "logic_band0", "dlgi2": "logic_icp2", "dlgi1": "logic_icp1",
+               "dlgi0": "logic_icp0", "dlgpreset": None, "dlgdivrst": None, "dlgpfden": "logic_pfd_en",
+               "dlgclken": "logic_clk_en", "dlglock": "logic_lock"}
+    read = {digital: net for digital, net in outputs.items() if net}
+    lines += [
+        f"ALGUNIT [presetn {' '.join(apb)} {' '.join(vc)}] [dpresetn {' '.join(digital_apb + digital_vc)}] unitsense",
+        "ALGCORE [refclk reflost slip fb] [dlgref dlglost dlgslip dlgfb] coresense",
+        "APCLK 0 dpclk pclkosc",
+        f"ALOGIC [dlgref dpclk dpresetn {' '.join(digital_apb)} {' '.join(digital_vc)} dlglost dlgslip dlgfb]",
+        "+ [dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dpready dlgen dlgmeasure dlgdetrst dlgring dlgb3 dlgb2 dlgb1 dlgb0",
+        "+ dlgi2 dlgi1 dlgi0 dlgpreset dlgdivrst dlgpfden dlgclken dlglock] logic",
+        f"ALGOUT [{' '.join(read)}] [{' '.join(read.values())}] logicdrive",
+        ".model unitsense adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)",
+        f".model coresense adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=10p fall_delay=10p)",
+        f".model pclkosc d_osc(cntl_array=[-1 1] freq_array=[{PCLK_HZ:.4g} {PCLK_HZ:.4g}] init_phase=90 "
+        "rise_delay=10p fall_delay=10p)",
+        f'.model logic d_cosim(simulation="{COSIM}")',
+        f".model logicdrive dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={half:.4g} t_rise=50p t_fall=50p)",
+    ]
+    return lines
+
+
+def logic_probe(where, folder, band, code, delay):
+    """Time at which the logic raises pfd_en, from reset with REFCLK delayed by `delay` as in the
+    settling run, and its band and pump code then. Before step 6 the logic reads none of FB, slip
+    or the count, so a run of the logic alone gives the same time as the settling run."""
+    vdd = where.vdd
+    half = 0.5 / REFERENCE_HZ
+    nets = ["logic_pfd_en", "logic_lock", *[f"logic_band{bit}" for bit in range(4)],
+            *[f"logic_icp{bit}" for bit in range(3)]]
+    vectors = [f"v({net})" for net in nets]
+    deck = "\n".join([
+        f"VREF refclk 0 PULSE(0 {vdd} {delay:.6g} 200p 200p {half - 200e-12:.6g} {1 / REFERENCE_HZ:.6g})",
+        "VFB fb 0 0", "VSLIP slip 0 0", "VLOST reflost 0 0",
+        *logic_lines(where, band, code)]) + "\n"
+    data = sim.run(deck, folder, "logic_probe", vectors, f".tran 1n {LOGIC_PROBE_S:.4g} 0 1n", save=vectors)
+    rises = measure.crossings(data["time"], data["v(logic_pfd_en)"], vdd / 2, "rise")
+    if not len(rises):
+        raise sim.SimError(f"the logic raised no pfd_en within {LOGIC_PROBE_S * 1e6:g} us")
+    levels = {net: int(data[f"v({net})"][-1] > vdd / 2) for net in nets}
+    band_bits = [levels[f"logic_band{bit}"] for bit in range(4)]
+    pump_bits = [levels[f"logic_icp{bit}"] for bit in range(3)]
+    if band_bits != thermometer(band) or pump_bits != bits(PUMP_CODE[band], 3):
+        raise sim.SimError(f"the logic holds band {band_bits} and pump {pump_bits}, not band {band} "
+                           f"with code {PUMP_CODE[band]}")
+    if np.interp(rises[0], data["time"], data["v(logic_lock)"]) > vdd / 2:
+        raise sim.SimError("the logic raised LOCK before it enabled the PFD")
+    return float(rises[0])
+
+
+def logic_shift(pfd_on, logic_on, period=1 / REFERENCE_HZ):
+    """Whole REFCLK periods by which the core's start moves so that the bench enables the PFD
+    within half a period of the logic's own pfd_en."""
+    cycles = round((logic_on - pfd_on) / period)
+    if cycles < 1:
+        raise sim.SimError(f"the logic enables the PFD at {logic_on * 1e9:.1f} ns, before the bench's "
+                           f"{pfd_on * 1e9:.1f} ns")
+    return cycles * period
+
+
+def lock_figures(time, lock, references, pfd_on, vdd, window=LAST_CYCLES):
+    """Whether LOCK was high at each of the last `window` REFCLK edges and low when the PFD was
+    enabled, and the time of its last rise after pfd_on (None if it never rose)."""
+    references = np.asarray(references)
+    if len(references) < window:
+        raise measure.MeasureError(f"{len(references)} reference edges, fewer than {window}")
+    early = bool(np.interp(pfd_on, time, lock) > vdd / 2)
+    held = bool(np.all(np.interp(references[-window:], time, lock) > vdd / 2))
+    rises = measure.crossings(time, lock, vdd / 2, "rise")
+    rises = rises[rises > pfd_on]
+    return held and not early, (float(rises[-1]) if len(rises) else None)
+
+
+# ----------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------
 
-def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=None):
+def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=None, shift=0.0, logic=None):
     """pb_core with the logic's outputs held as the sequencer holds them in step 6.
 
     With fit, the ring and divider are the behavioural ones of the settling run, set from fit.
     The blocks named in quiet (by default SETTLE_QUIET in the settling run, and none otherwise) are
-    replaced by stand-ins that keep their loads and hold REFLOST and slip low. In the settling run the
+    replaced by stand-ins that keep their loads and hold REFLOST low, pb_lockdet's with a window that
+    gives slip (lock_window). With logic = (band, code) the logic runs beside the core
+    (logic_lines), and the core's own start moves by `shift`, whole REFCLK periods, so that the
+    logic has reached step 6 when the bench enables the PFD. In the settling run the
     ring model also makes the divider's 200 MHz clock in place of pb_div8's TSPC stage and first
     flop, and that clock drives pb_div8's own last flop (kit dfrbp_1 with pb_div8's reset inverter
     and wire loads), so FB reaches the PFD through pb_div8's own output edge.
@@ -79,7 +224,7 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=No
     levels |= {"en": 1, "pwfd_rst_n": 1, "pwfd_measure": 0, "preset": 0, "clk_en": 0 if fit else 1}
     sources = [f"V{name} {name} 0 {value * vdd}" for name, value in levels.items()]
     half = 0.5 / REFERENCE_HZ
-    pfd = f"PWL(0 0 {pfd_on:.6g} 0 {pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
+    pfd = f"PWL(0 0 {shift + pfd_on:.6g} 0 {shift + pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
     core = sim.ROOT / "spice" / "pb_core.spice"
     if quiet is None:
         quiet = SETTLE_QUIET if fit else ()
@@ -105,10 +250,7 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=No
                                 f"XTIE ibias_pwfd ibias_pwfd vss vss {PWFD_LOAD}\n"
                                 "RLOST reflost vss 1k\n.ends\n",
                      "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n",
-                     # the lock window keeps its kit flip-flops' clock and data pin loads
-                     "pb_lockdet": ".subckt pb_lockdet_quiet ref fb up dn en slip vdd vss\n"
-                                   "CREF ref vss 1.8f\nCFB fb vss 1.8f\nCUP up vss 1.7f\nCDN dn vss 1.7f\n"
-                                   "RSLIP slip vss 1k\n.ends\n"}
+                     "pb_lockdet": lock_window(where)}
         Path(folder).mkdir(parents=True, exist_ok=True)
         core = Path(folder) / ("pb_core_settling.spice" if fit else "pb_core_start.spice")
         core.write_text(f'.include "{BEHAVIOURAL}"\n' + "".join(stand_ins[block] for block in quiet) + text)
@@ -120,15 +262,15 @@ VDD vdd 0 {vdd}
 VREF refsrc 0 PULSE(0 {vdd} {delay:.6g} 200p 200p {half - 200e-12:.6g} {1 / REFERENCE_HZ:.6g})
 RREF refsrc refclk 50
 {chr(10).join(sources)}
-VDET  pwfd_en 0 PWL(0 0 {DETECTOR_S:.6g} 0 {DETECTOR_S + 100e-12:.6g} {vdd})
-VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})
-VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
+VDET  pwfd_en 0 PWL(0 0 {shift + DETECTOR_S:.6g} 0 {shift + DETECTOR_S + 100e-12:.6g} {vdd})
+VRING ring_en 0 PWL(0 0 {shift + RING_ON_S:.6g} 0 {shift + RING_ON_S + 100e-12:.6g} {vdd})
+VDIV  div_rst 0 PWL(0 {vdd} {shift + RELEASE_S:.6g} {vdd} {shift + RELEASE_S + 100e-12:.6g} 0)
 VPFD  pfd_en 0 {pfd}
 XCORE refclk en pwfd_en pwfd_rst_n band0 band1 band2 band3 icp0 icp1 icp2 preset ring_en pfd_en
 + div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd 0 pwfd_measure slip pb_core
 CSPINE clk 0 {SPINE_LOAD}
 .ic v(vctrl)={vctrl:.6g} v(xcore.xlpf.nz)={vctrl:.6g}
-"""
+""" + ("\n".join(logic_lines(where, *logic)) + "\n" if logic else "")
 
 
 def run_core(where, folder, name, band, vctrl, delay, pfd_on, stop, vectors, fit=None, quiet=None):
@@ -467,28 +609,34 @@ def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
 # Bench
 # ----------------------------------------------------------------------
 
-def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit):
-    """The settling run until it has settled or SETTLE_MAX_CYCLES cycles have passed from the start.
-    Returns its waveforms, whether it settled and its CPU seconds."""
-    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
-    return until_settled(deck, folder, "settle", settle_transient, where.vdd, delay + receiver, pfd_on)
+def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit, shift=0.0, logic=None):
+    """The settling run until it has settled or SETTLE_MAX_CYCLES cycles have passed from the start,
+    the core's start moved by `shift` with the logic beside it (core_deck). Returns its waveforms,
+    whether it settled and its CPU seconds."""
+    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder, shift=shift, logic=logic)
+    extra = ["v(logic_lock)"] if logic else []
+    return until_settled(deck, folder, "settle", settle_transient, where.vdd, delay + receiver, shift + pfd_on,
+                         origin=shift, extra=extra)
 
 
-def until_settled(deck, folder, name, analysis, vdd, first, pfd_on):
+def until_settled(deck, folder, name, analysis, vdd, first, pfd_on, origin=0.0, extra=()):
     """Run a loop deck stepped one reference cycle at a time, once 2 * LAST_CYCLES cycles have passed
-    since the PFD was enabled, until it has settled or SETTLE_MAX_CYCLES cycles have passed from the
-    start. first is the time of a REFCLK edge at the PFD and analysis makes the .tran line from the
-    stop time. Returns the waveforms, whether the run settled and its CPU seconds."""
+    since the PFD was enabled, until it has settled or SETTLE_MAX_CYCLES cycles have passed from
+    `origin`, the core's start. first is the time of a REFCLK edge at the PFD, analysis makes the
+    .tran line from the stop time and extra names vectors to keep beside REFCLK, FB and vctrl.
+    Returns the waveforms, whether the run settled and its CPU seconds."""
     period = 1 / REFERENCE_HZ
-    vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", *extra]
 
     # The transient's own end lies a cycle past the last step, so only the steps end the run.
-    run = sim.Stepped(deck, folder, name, vectors, analysis((SETTLE_MAX_CYCLES + 1) * period),
-                      save=vectors, osdi=[OSDI])
+    # XSPICE devices would lower trtol to 1 for the whole deck; the settling run's tolerances were
+    # set and compared without them, and the logic's events set their own breakpoints.
+    run = sim.Stepped(deck, folder, name, vectors, analysis(origin + (SETTLE_MAX_CYCLES + 1) * period),
+                      save=vectors, osdi=[OSDI], commands=["set xtrtol=7"])
     parts, settled = [], False
     cycle = int(np.ceil((pfd_on - first) / period)) + 2 * LAST_CYCLES - 1
     try:
-        while first + (cycle + 0.5) * period <= SETTLE_MAX_CYCLES * period:
+        while first + (cycle + 0.5) * period <= origin + SETTLE_MAX_CYCLES * period:
             parts.append(run.advance(first + (cycle + 0.5) * period))
             data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
             references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, pfd_on)
@@ -546,9 +694,14 @@ def main():
         # settling run, behavioural ring and divider fitted at this corner
         settle_feedback, settle_receiver, _ = first_feedback(where, folder, "settle_start", band, vlock + OFFSET_V, fit)
         settle_delay, settle_on = aligned(settle_feedback, settle_receiver, PHASE_S)
+
+        # the logic beside the core, which reaches step 6 after about 60 REFCLK cycles
+        logic_on = logic_probe(where, folder, band, code, settle_delay)
+        shift = logic_shift(settle_on, logic_on)
         print(f"# cpu after settle start {sim.cpu_seconds():.0f} s", flush=True)
         settle, settled, settle_cpu = settle_run(where, folder, band, vlock + OFFSET_V, settle_delay, settle_receiver,
-                                                 settle_on, fit)
+                                                 settle_on, fit, shift, (band, code))
+        settle_on += shift
     except BaseException:
         if job["process"].poll() is None:
             job["process"].kill()
@@ -580,7 +733,8 @@ def main():
     if means is None:
         raise measure.MeasureError(f"settling run ended after {len(references)} cycles with no two whole windows")
     phase_max, period_max = window_figures(references, matched, feedbacks)
-    settle_ok = settled and phase_max <= 100e-12 and period_max <= 1e-3
+    lock_held, lock_rise = lock_figures(settle["time"], settle["v(logic_lock)"], references, settle_on, vdd)
+    settle_ok = settled and phase_max <= 100e-12 and period_max <= 1e-3 and lock_held
 
     # behavioural loop from the same start, over as many cycles
     unit = pump_unit(where, folder, band, vlock)
@@ -601,7 +755,13 @@ def main():
     sim.figure("kv_mhz_per_v", gain / 1e6)
     sim.figure("divider_delay_ps", tdiv * 1e12)
     sim.figure("settle_settled", int(settled))
-    sim.figure("settle_time_us", references[-1] * 1e6)
+    sim.figure("settle_time_us", (references[-1] - shift) * 1e6)
+    sim.figure("settle_lock_held", int(lock_held))
+    if lock_rise is not None:
+        sim.figure("settle_lock_us", (lock_rise - settle_on) * 1e6)
+    else:
+        print("# LOCK did not rise in the settling run")
+    sim.figure("logic_pfd_offset_ns", (logic_on - settle_on) * 1e9)
     sim.figure("settle_cycles", len(references))
     sim.figure("settle_mean_last_ps", means[0] * 1e12)
     sim.figure("settle_mean_before_ps", means[1] * 1e12)
@@ -634,7 +794,8 @@ def main():
           f"{CHECK_PHASE * 1e12:.0f} ps late; settle = fitted behavioural ring making the divider's clock "
           f"into pb_div8's last flop, until the mean error of {LAST_CYCLES} cycles has moved by under "
           f"{SETTLE_DRIFT_S * 1e12:g} ps at each of the last {LAST_CYCLES} cycles, at most {SETTLE_MAX_CYCLES} cycles; "
-          f"model = behavioural loop from the settling run's start over as many cycles")
+          f"model = behavioural loop from the settling run's start over as many cycles; LOCK is the logic's, "
+          f"through d_cosim beside the core, with slip from a {LOCK_WINDOW_S * 1e9:g} ns window in pb_lockdet's place")
     print(f"# model_error_pct falls on the {worst}; peak, peak time and 2% settling time are counted from "
           f"each run's PFD enable")
 

@@ -196,7 +196,7 @@ class Stepped:
 
     PLOT = "tran1"
 
-    def __init__(self, deck, folder, name, vectors, analysis, save=None, osdi=()):
+    def __init__(self, deck, folder, name, vectors, analysis, save=None, osdi=(), commands=()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.name = name
@@ -205,7 +205,7 @@ class Stepped:
         self.last = None
         self.steps = 0
         path = self.folder / f"{name}.sp"
-        path.write_text(_deck_text(deck, name, analysis, save, osdi, []))
+        path.write_text(_deck_text(deck, name, analysis, save, osdi, list(commands)))
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=self.log, stderr=subprocess.STDOUT, text=True)

@@ -393,3 +393,69 @@ def test_core_deck_stand_ins(tmp_path):
     loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path, quiet=())
     settling = (tmp_path / "pb_core_settling.spice").read_text()
     assert " pb_pwfd\n" in settling and " pb_clkout\n" in settling
+
+
+# ----------------------------------------------------------------------
+# Logic beside the core
+# ----------------------------------------------------------------------
+
+def test_register_writes_set_the_band_then_run():
+    writes = loop.register_writes(3)
+    assert len(writes) == 16
+    before = [bit for bit, _ in writes]
+    after = [bit for _, bit in writes]
+    # psel penable pwrite, paddr[4:0], pwdata[7:0]
+    assert before == [1, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]
+    assert after == [1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+    assert [bit for bit, _ in loop.register_writes(4)][-3:] == [1, 0, 0]
+
+
+def test_logic_shift_whole_periods_and_order():
+    assert loop.logic_shift(45e-9, 744e-9) == pytest.approx(70 * PERIOD)
+    assert loop.logic_shift(45e-9, 751e-9) == pytest.approx(71 * PERIOD)
+    with pytest.raises(sim.SimError):
+        loop.logic_shift(744e-9, 45e-9)
+
+
+def lock_wave(rise, fall=None, stop=40 * PERIOD):
+    t = np.arange(0, stop, STEP)
+    lock = np.where(t >= rise, VDD, 0.0)
+    if fall is not None:
+        lock[t >= fall] = 0.0
+    return t, lock
+
+
+def test_lock_figures_held_early_and_late():
+    references = np.arange(1, 40) * PERIOD
+    t, lock = lock_wave(10.2 * PERIOD)
+    held, rise = loop.lock_figures(t, lock, references, 5.4 * PERIOD, VDD)
+    assert held and rise == pytest.approx(10.2 * PERIOD, abs=2 * STEP)
+
+    # LOCK rising inside the last 20 cycles is not held there
+    t, lock = lock_wave(25.2 * PERIOD)
+    assert not loop.lock_figures(t, lock, references, 5.4 * PERIOD, VDD)[0]
+
+    # LOCK already high when the PFD was enabled
+    t, lock = lock_wave(2.2 * PERIOD)
+    held, rise = loop.lock_figures(t, lock, references, 5.4 * PERIOD, VDD)
+    assert not held and rise is None
+
+    # LOCK lost in the window
+    t, lock = lock_wave(10.2 * PERIOD, fall=30.5 * PERIOD)
+    assert not loop.lock_figures(t, lock, references, 5.4 * PERIOD, VDD)[0]
+    with pytest.raises(MeasureError):
+        loop.lock_figures(t, lock, references[:10], 5.4 * PERIOD, VDD)
+
+
+def test_settling_deck_holds_the_logic_and_window(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    where = sim.Corner("tt", "tt", VDD, 27.0, "", tmp_path / "header.spice", netlist)
+    fit = {"f0": 800e6, "v0": 0.84, "kv": 466e6, "tdiv": 341e-12}
+    deck = loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path, shift=700e-9, logic=(3, 1))
+    settling = (tmp_path / "pb_core_settling.spice").read_text()
+    assert " pb_lockdet_quiet\n" in settling and "d_buffer(rise_delay=1e-09" in settling
+    assert "d_cosim(simulation=" in deck and "[dlgref dpclk dpresetn" in deck
+    assert "VPFD  pfd_en 0 PWL(0 0 7.28e-07 0" in deck
+    assert "VDIV  div_rst 0 PWL(0 1.8 7.3e-07" in deck
+    assert "VREF refsrc 0 PULSE(0 1.8 1e-09 " in deck
