@@ -74,20 +74,24 @@ def side_by_side(*calls):
 
 def lock_window(where):
     """Stand-in for pb_lockdet in the settling run: its kit flip-flops' pin loads, and a window of
-    LOCK_WINDOW_S after each REFCLK and FB edge at which UP or DN still high raises slip for a cycle,
-    as pb_lockdet's samplers do. The pfdcp bench measures pb_lockdet's own window."""
+    LOCK_WINDOW_S on the PFD's inputs. FB still low LOCK_WINDOW_S after REFCLK, or REFCLK still low
+    that long after FB, raises slip for a cycle, as pb_lockdet's samplers do for an error beyond
+    its window. Sampling UP and DN at a fixed delay instead would read UP's own pulse at ss (R11),
+    which pb_lockdet's replicas take out. The pfdcp bench measures pb_lockdet's own window."""
     half = where.vdd / 2
     return f""".subckt pb_lockdet_quiet ref fb up dn en slip vdd vss
 CREF ref vss 1.8f
 CFB fb vss 1.8f
 CUP up vss 1.7f
 CDN dn vss 1.7f
-AIN [ref fb up dn en] [dref dfb dup ddn den] sense
+AIN [ref fb en] [dref dfb den] sense
 AREFW dref drefw window
 AFBW dfb dfbw window
+ANOREF dref drefn inverse
+ANOFB dfb dfbn inverse
 AOFF den doff inverse
-ALATE dup drefw NULL doff dlate dlateb sampler
-AEARLY ddn dfbw NULL doff dearly dearlyb sampler
+ALATE dfbn drefw NULL doff dlate dlateb sampler
+AEARLY drefn dfbw NULL doff dearly dearlyb sampler
 AEITHER [dlate dearly] dslip either
 AOUT [dslip] [slip] drive
 .model sense adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=1p fall_delay=1p)

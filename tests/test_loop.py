@@ -459,3 +459,24 @@ def test_settling_deck_holds_the_logic_and_window(tmp_path):
     assert "VPFD  pfd_en 0 PWL(0 0 7.28e-07 0" in deck
     assert "VDIV  div_rst 0 PWL(0 1.8 7.3e-07" in deck
     assert "VREF refsrc 0 PULSE(0 1.8 1e-09 " in deck
+
+
+@pytest.mark.parametrize("lag, slips", [(0.0, 0), (0.6e-9, 0), (-0.6e-9, 0), (1.4e-9, 1), (-1.4e-9, 1)])
+def test_lock_window_slips_beyond_its_window(tmp_path, lag, slips):
+    """REFCLK and FB at 100 MHz with FB late by `lag`, through the pb_lockdet stand-in."""
+    class Where:
+        vdd = VDD
+    ref_delay, fb_delay = 2e-9 + max(-lag, 0), 2e-9 + max(lag, 0)
+    deck = loop.lock_window(Where) + f"""
+VREF ref 0 PULSE(0 {VDD} {ref_delay} 100p 100p 4.9n 10n)
+VFB fb 0 PULSE(0 {VDD} {fb_delay} 100p 100p 4.9n 10n)
+VEN en 0 PWL(0 0 1n 0 1.1n {VDD})
+VUP up 0 0
+VDN dn 0 0
+X1 ref fb up dn en slip vdd 0 pb_lockdet_quiet
+"""
+    data = sim.run(deck, tmp_path, "window", ["v(slip)"], ".tran 10p 60n 0 10p")
+    late = data["v(slip)"][data["time"] > 20e-9]
+    assert int(np.max(late) > VDD / 2) == slips
+    if slips:
+        assert np.min(late) > VDD / 2
