@@ -22,37 +22,39 @@ XMD3P      bandb3 band3    vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=
 * ----------------------------------------------------------------------
 * The nfet branch adds current above about 0.65 V and the pfet branch takes it away below about
 * 0.75 V, so vctrl keeps its gain down to 0.40 V although neither device conducts over the whole window.
-* The fixed current is switched in its sources, so fx waits at vdd while disabled and the large
-* fixed mirror is ready at en. XMFL takes pb_bias's current through a 48 kHz filter, which its own
-* switch presets while the ring is disabled, so the floor does not creep after en.
-XMVN       vbp    vctrl    sn     vss  sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, upper window
-XRVN       sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=8.6 mult=1 $ tracks R, 0.6 um longer to offset the gain of the stacked XMDIO
-XMVP       vbp    vctrl    sp     sp   sky130_fd_pr__pfet_01v8 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, lower window
-XRVP       vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=8 mult=1 $ tracks R
-XMVE       vdden  en_n     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable
-XRFX       vdd    fx       vss  sky130_fd_pr__res_high_po_0p35 L=15.3 mult=1 $ fixed current, sets the window bottom
+* The fixed current is XMFM, switched in its sources so that fx waits at vdd while disabled, and
+* XRFB from vbp, a resistor that adds no flicker. The two track the old fixed and floor currents
+* within 2% over the corners. XRFB takes part of every change of the diode current, so the tuning
+* devices are 1.08 times the scale of the reference. The ring no longer uses vbn_ring.
+XMVN       vbp    vctrl    sn     vss  sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, upper window, 2.4 times the old unit for the larger reference current and XRFB's share
+XRVN1      sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=7.1 mult=1 $ two in parallel, the old drop at 2.4 times the current
+XRVN2      sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=7.1 mult=1 $ tracks R
+XMVP       vbp    vctrl    sp     sp   sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, lower window; scaled as XMVN
+XRVP1      vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=6.6 mult=1 $ two in parallel, the old drop at 2.4 times the current
+XRVP2      vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=6.6 mult=1 $ tracks R
+XMVE       vdden  en_n     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, for the doubled XMVP current
+XRFX       vdd    fx       vss  sky130_fd_pr__res_high_po_0p35 L=15.3 mult=1 $ fixed current reference
 XMFD       fx     fx       sfd    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current diode, 25 um2 of gate for flicker
 XRFXD      sfd    sfde     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ 0.2 V of degeneration
 XMFDE      sfde   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, under 4% of the degeneration
-XMFM       vbp    fx       sfm    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, doubled
-XRFXM1     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
-XRFXM2     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ two units of XRFXD, doubled current
-XMFME      sfme   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ enable, two units of XMFDE; one W = 8 bin gives a non-finite noise at ff
-XMFL1      vbp    vfl      fl     vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias, two in series for flicker
-XMFL2      fl     vfl      vss    vss  sky130_fd_pr__nfet_01v8 L=1 W=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ floor from pb_bias
-XRFL       vbn_ring vfl    vss  sky130_fd_pr__res_xhigh_po_0p35 L=175 mult=1 $ 1 MOhm, filters pb_bias flicker
-XMFLC      vss    vfl      vss    vss  sky130_fd_pr__nfet_01v8 L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=4 $ 3.3 pF gate capacitor, corner near 50 kHz
-XMFLS      vbn_ring en_n     vfl    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ charges the filter while disabled
-XMREF      vbp    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode
+XMFM       vbp    fx       sfm    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, 1.5 times the old unit
+XRFXM1     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ units of XRFXD
+XRFXM2     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ units of XRFXD
+XRFXM3     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ units of XRFXD
+XMFME      sfme   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3 $ enable, units of XMFDE; one wide bin gives a non-finite noise at ff
+XRFB1      vbp    sfb      vss  sky130_fd_pr__res_high_po_0p35 L=11 mult=1 $ fixed current with XMFM, two in parallel, 0.68 V at ss
+XRFB2      vbp    sfb      vss  sky130_fd_pr__res_high_po_0p35 L=11 mult=1 $ fixed current
+XMFBE      sfb    en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ enable, two units; a W = 8 bin gives a non-finite noise at ff
+XMREF      vbp    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode, 2.25 times the current for flicker and thermal noise, ratio 3.6 to the stages
 XMOFP      vbp    en       vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
-XMMIR      vbn    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail
-XMDIO1     vbn    vbn      di1    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode, six in series for flicker
-XMDIO2     di1    vbn      di2    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XMDIO3     di2    vbn      di3    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XMDIO4     di3    vbn      di4    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XMDIO5     di4    vbn      di5    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XMDIO6     di5    vbn      vss    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=19 nf=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XCKN       en     vbn      sky130_fd_pr__cap_mim_m3_1 W=10 L=10 mult=1 m=1 $ kicks vbn at en, the stacked XMDIO charges slowly from XMMIR
+XMMIR      vbn    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail, 2.25 times the current for noise
+XMDIO1     vbn    vbn      di1    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode, six in series for flicker, 2.25 times as wide for XMMIR
+XMDIO2     di1    vbn      di2    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO3     di2    vbn      di3    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO4     di3    vbn      di4    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO5     di4    vbn      di5    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO6     di5    vbn      vss    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XCKN       en     vbn      sky130_fd_pr__cap_mim_m3_1 W=12 L=12 mult=1 m=1 $ kicks vbn at en, sized for the wider XMDIO stack
 XMOFN      vbn    en_n     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
 
 * ----------------------------------------------------------------------
@@ -273,7 +275,7 @@ CW_sn        sn        vss 2f $ 5 um
 CW_sp        sp        vss 2f $ 5 um
 CW_vdden     vdden     vss 5f $ 20 um
 CW_fx        fx        vss 3f $ 10 um
-CW_vfl       vfl       vss 5f $ 20 um
+CW_sfb       sfb       vss 3f $ 10 um
 CW_vbp       vbp       vss 13f $ 60 um
 CW_vbn       vbn       vss 13f $ 60 um
 CW_tp0       tp0       vss 3f $ 10 um
