@@ -7,6 +7,7 @@ import json
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -60,9 +61,20 @@ STEP_ERROR_S      = 1e-9
 STEP_REFERENCE_HZ = 100e6
 STEP_RUN_S        = 4e-6
 
+RUNS = 2
+
 OSDI = sim.ROOT / "build" / "model" / "pb_vco.osdi"
 COSIM = sim.ROOT / "build" / "cosim" / "pentaband_cosim.so"
 BEHAVIOURAL = sim.ROOT / "model" / "behavioural.spice"
+
+
+SPENT = {}
+
+
+def simulate(deck, folder, name, vectors, analysis, save=None, osdi=()):
+    """sim.run that keeps the run's own CPU seconds in SPENT, since runs share the bench's time."""
+    data, SPENT[name] = sim.finish(sim.start(deck, folder, name, vectors, analysis, save, osdi))
+    return data
 
 
 def window(vdd):
@@ -113,8 +125,8 @@ def band_tuning(where, folder, band):
         if count != 1:
             raise sim.SimError(f"ring deck holds no single line for {pattern}")
     step = 1 / (GUESS_SPREAD * guesses[-1]) / ring.STEPS_PER_CYCLE
-    waves = sim.run(deck, folder, f"tuning{band}", ["v(ph0_0)"], f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-                    save=["v(ph0_0)"])
+    waves = simulate(deck, folder, f"tuning{band}", ["v(ph0_0)"], f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                     save=["v(ph0_0)"])
     # The ring takes about 10 ns from en to its first full cycles, whatever the band.
     frequencies, ends = [], np.cumsum([hold + 100e-12 for hold in holds]) - 100e-12
     for end, guess in zip(ends, guesses):
@@ -202,7 +214,9 @@ def pump_deck(where):
     """Every code with UP on and with DN on, vctrl swept by a follower. One pb_bias feeds the first
     pump, and the others take copies of its current, because sixteen bias start-up circuits cost
     minutes of gmin stepping at ff."""
-    lines = [sim.preamble(where), f"VDD vdd 0 {where.vdd}", "VSS vss 0 0", "VSWEEP sweep 0 0.8",
+    # Every level needs gmin stepping, so Newton's first try from the previous level is skipped:
+    # at tt the currents agreed within 1e-12 with a quarter less CPU.
+    lines = [sim.preamble(where), ".options noopiter", f"VDD vdd 0 {where.vdd}", "VSS vss 0 0", "VSWEEP sweep 0 0.8",
              "XBIAS vdd vmid ibias ipwfd vbnring vdd vss pb_bias",
              "XPWFD ipwfd ipwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 "
              "pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1"]
@@ -227,7 +241,7 @@ def pump_currents(where, folder):
     low, high = window(where.vdd)
     step = (high - low) / (PUMP_LEVELS - 1)
     vectors = [f"i(vsense{way}{code})" for code in CODES for way in ("up", "dn")]
-    data = sim.run(pump_deck(where), folder, "pump", vectors, f".dc VSWEEP {low:.4g} {high + step / 2:.4g} {step:.4g}")
+    data = simulate(pump_deck(where), folder, "pump", vectors, f".dc VSWEEP {low:.4g} {high + step / 2:.4g} {step:.4g}")
     levels = next(value for name, value in data.items() if name not in vectors)
     table = {}
     for code in CODES:
@@ -257,7 +271,7 @@ IAC 0 vctrl DC 0 AC 1
 XLPF vctrl preset vmid vdd 0 pb_lpf
 """
     vectors = ["real(v(vctrl))", "imag(v(vctrl))"]
-    data = sim.run(deck, folder, "filter", vectors, f".ac dec 6 10k 100meg")
+    data = simulate(deck, folder, "filter", vectors, f".ac dec 6 10k 100meg")
     frequency = next(value for name, value in data.items() if name not in vectors)
     return linear.fit_filter(frequency, data[vectors[0]] + 1j * data[vectors[1]])
 
@@ -284,7 +298,7 @@ VCTRL vctrl 0 {VMID_SHARE * vdd:.5g}
 """
     step = period / 100
     vectors = ["v(clk)", "v(fb)", "v(ref)", "v(up)", "v(dn)"]
-    data = sim.run(deck, folder, "delays", vectors, f".tran {step:.4g} {3 * reference:.4g} 0 {step:.4g}", save=vectors)
+    data = simulate(deck, folder, "delays", vectors, f".tran {step:.4g} {3 * reference:.4g} 0 {step:.4g}", save=vectors)
     return delays_from(data, vdd)
 
 
@@ -550,7 +564,7 @@ def logic_run(where, folder, name, vco, pfd, reference_hz, vc, chunk=100):
         data, relocked = until_lock(back, back + (CLOSE_CYCLES + TIMEOUT_CYCLES + 50) * period)
         if relocked is None:
             raise measure.MeasureError(f"{name}: no LOCK within the time-out after REFCLK returned")
-        cpu = run.close()
+        cpu = SPENT[name] = run.close()
     except BaseException:
         run.kill()
         raise
@@ -589,12 +603,11 @@ def step_run(where, folder, vco, band, lock, gain, code, pfd, reference_hz=STEP_
     deck = loop_deck(where, vco, pfd, sequence_control(sequence, code), reference_pwl(vdd, period, first, STEP_RUN_S + period),
                      initial=lock + STEP_OFFSET_V)
     vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
-    start = sim.cpu_seconds()
-    data = sim.run(deck, folder, "step", vectors, loop_transient(STEP_RUN_S, reference_hz), save=vectors, osdi=[OSDI])
+    data = simulate(deck, folder, "step", vectors, loop_transient(STEP_RUN_S, reference_hz), save=vectors, osdi=[OSDI])
     edges, errors = error_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, first - 2e-9, period)
     if not len(edges) or np.any(np.isnan(errors)):
         raise measure.MeasureError("step run lost an FB edge")
-    return edges - edges[0], errors, data, sim.cpu_seconds() - start
+    return edges - edges[0], errors, data, SPENT["step"]
 
 
 # ----------------------------------------------------------------------
@@ -618,22 +631,66 @@ def band_loops(curves, spans, levels, pumps, network, divider, pfd, codes):
 def main():
     where = sim.corner()
     folder = sim.workdir()
+    with ThreadPoolExecutor(max_workers=RUNS) as pool, ThreadPoolExecutor(max_workers=1) as waiter:
+        try:
+            bench(where, folder, pool, waiter)
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    sim.figure("cpu_s", sim.cpu_seconds())
+
+
+def bench(where, folder, pool, waiter):
+    """Every run of the bench, RUNS ngspice runs at a time: the blocks, then the noise budget beside
+    the behavioural runs. The budget's runs are queued first because its ISF transient is the longest."""
     vdd = where.vdd
     vmid = VMID_SHARE * vdd
 
     # blocks
-    spent = {}
-    curves = {band: Tuning(*band_tuning(where, folder, band)) for band in range(search.BANDS)}
-    spent["tuning"] = sim.cpu_seconds()
-    levels, pumps = pump_currents(where, folder)
-    spent["pump"] = sim.cpu_seconds()
-    network = filter_fit(where, folder)
-    spent["filter"] = sim.cpu_seconds()
-    divider, pfd = delays(where, folder)
-    spent["delays"] = sim.cpu_seconds()
-    blocks_cpu = sim.cpu_seconds()
-    print("# CPU of the block runs, s: " + ", ".join(
-        f"{name} {value - previous:.0f}" for (name, value), previous in zip(spent.items(), [0, *spent.values()])))
+    tunings = {band: pool.submit(band_tuning, where, folder, band) for band in range(search.BANDS)}
+    fitted = pool.submit(filter_fit, where, folder)
+    pumped = pool.submit(pump_currents, where, folder)
+    delayed = pool.submit(delays, where, folder)
+    curves = {band: Tuning(*run.result()) for band, run in tunings.items()}
+    network = fitted.result()
+
+    # noise budget at 800 MHz from a 100 MHz reference, in the step run's band and lock point
+    band = searched_band(curves, vmid, STEP_REFERENCE_HZ)
+    lines, lock = band_lines(curves, vmid, band, search.DIVIDE * STEP_REFERENCE_HZ, local=True)
+    gain = lines[band][1]
+    code = search.PUMP_CODE[band]
+    budgeted = waiter.submit(noise.budget, where, folder / "noise", band, lock, 2e-6 * (code + 1), network.r,
+                             network.c1, network.c2, gain, reference_hz=STEP_REFERENCE_HZ, pool=pool)
+
+    levels, pumps = pumped.result()
+    divider, pfd = delayed.result()
+    spent = {name: sum(cpu for run, cpu in SPENT.items() if run.startswith(name))
+             for name in ("tuning", "pump", "filter", "delays")}
+    print("# CPU of the block runs, s: " + ", ".join(f"{name} {value:.0f}" for name, value in spent.items()))
+
+    # behavioural loop with the logic
+    cases = [(reference_hz, 1.0, f"loop{int(reference_hz / 1e6)}") for reference_hz in REFERENCES_HZ]
+    if where.name == "ss":
+        low, high = window(vdd)
+        top = high - R12_SHARE * (high - low)
+        cases.append((100e6, LOCK_HIGH_HZ / curves[search.BANDS - 1].frequency(top), "loop100_top"))
+    behavioural = []
+    for reference_hz, scale, name in cases:
+        target = search.DIVIDE * reference_hz
+        chosen = search.BANDS - 1 if scale != 1.0 else searched_band(curves, vmid, reference_hz)
+        case_lines, case_lock = band_lines(curves, vmid, chosen, target, scale)
+        case_code = search.PUMP_CODE[chosen]
+        behaviour = {"tclock": pfd, "treset": PFD_OVERLAP_S,
+                     "unit": pump_current(levels, pumps, case_code, case_lock) / (case_code + 1)}
+        vc = detector_code(reference_hz, network)
+        run = pool.submit(logic_run, where, folder, name, {"lines": case_lines, "tdiv": divider}, behaviour,
+                          reference_hz, vc)
+        behavioural.append((reference_hz, name, chosen, case_lock, vc, run))
+
+    # step response against the linear loop
+    current = pump_current(levels, pumps, code, lock)
+    behaviour = {"tclock": pfd, "treset": PFD_OVERLAP_S, "unit": current / (code + 1)}
+    stepped = pool.submit(step_run, where, folder, {"lines": lines, "tdiv": divider}, band, lock, gain, code, behaviour)
 
     # linear loop
     centres = [curves[band].frequency(vmid) for band in range(search.BANDS)]
@@ -653,7 +710,7 @@ def main():
     sim.figure("filter_c2_pf", network.c2 * 1e12)
     sim.figure("divider_delay_ps", divider * 1e12)
     sim.figure("pfd_delay_ps", pfd * 1e12)
-    sim.figure("blocks_cpu_s", blocks_cpu)
+    sim.figure("blocks_cpu_s", sum(spent.values()))
 
     print(f"# {'band':>4} {'code':>4} {'lock MHz':>9} {'vctrl V':>8} {'Kv MHz/V':>9} {'Icp uA':>7} "
           f"{'fc MHz':>7} {'BW MHz':>7} {'PM deg':>7}")
@@ -674,44 +731,24 @@ def main():
         "loops": [{key: value for key, value in case.items() if key != "loop"} for case in loops],
     }
 
-    # behavioural loop with the logic
+    # behavioural runs in the order that they were queued
     runs, locks, relocks = {}, [], []
-    cases = [(reference_hz, 1.0, f"loop{int(reference_hz / 1e6)}") for reference_hz in REFERENCES_HZ]
-    if where.name == "ss":
-        low, high = window(vdd)
-        top = high - R12_SHARE * (high - low)
-        cases.append((100e6, LOCK_HIGH_HZ / curves[search.BANDS - 1].frequency(top), "loop100_top"))
-    for reference_hz, scale, name in cases:
-        target = search.DIVIDE * reference_hz
-        band = search.BANDS - 1 if scale != 1.0 else searched_band(curves, vmid, reference_hz)
-        lines, lock = band_lines(curves, vmid, band, target, scale)
-        code = search.PUMP_CODE[band]
-        behaviour = {"tclock": pfd, "treset": PFD_OVERLAP_S, "unit": pump_current(levels, pumps, code, lock) / (code + 1)}
-        vc = detector_code(reference_hz, network)
-        data, enabled, locked, back, relocked, cpu = logic_run(where, folder, name, {"lines": lines, "tdiv": divider},
-                                                               behaviour, reference_hz, vc)
+    for reference_hz, name, expected, case_lock, vc, run in behavioural:
+        data, enabled, locked, back, relocked, cpu = run.result()
         locks.append(locked - enabled)
         relocks.append(relocked - back)
         runs[name] = reduced(data)
         chosen = band_at(data, vdd, relocked)
-        if chosen != band:
-            raise measure.MeasureError(f"{name}: the logic locked in band {chosen}, not in band {band} whose lock "
+        if chosen != expected:
+            raise measure.MeasureError(f"{name}: the logic locked in band {chosen}, not in band {expected} whose lock "
                                        "point the oscillator was fitted to")
-        print(f"# {name}: {reference_hz / 1e6:.0f} MHz, VC {vc:04b}, band {chosen}, lock point {lock:.3f} V, "
+        print(f"# {name}: {reference_hz / 1e6:.0f} MHz, VC {vc:04b}, band {chosen}, lock point {case_lock:.3f} V, "
               f"LOCK {(locked - enabled) * 1e6:.2f} us after EN, {(relocked - back) * 1e6:.2f} us after REFCLK "
               f"returned, {cpu:.0f} s of CPU")
     sim.figure("lock_us", max(locks) * 1e6)
     sim.figure("relock_us", max(relocks) * 1e6)
 
-    # step response against the linear loop
-    band = searched_band(curves, vmid, STEP_REFERENCE_HZ)
-    lines, lock = band_lines(curves, vmid, band, search.DIVIDE * STEP_REFERENCE_HZ, local=True)
-    gain = lines[band][1]
-    code = search.PUMP_CODE[band]
-    current = pump_current(levels, pumps, code, lock)
-    behaviour = {"tclock": pfd, "treset": PFD_OVERLAP_S, "unit": current / (code + 1)}
-    edges, errors, data, cpu = step_run(where, folder, {"lines": lines, "tdiv": divider}, band, lock, gain, code,
-                                        behaviour)
+    edges, errors, data, cpu = stepped.result()
     behaviour = linear.settling(edges, errors)
     loop = linear.Loop(current, gain, network, 0.5 / STEP_REFERENCE_HZ + divider + pfd)
     model_edges, model_errors = linear.step_response(loop, STEP_REFERENCE_HZ, STEP_OFFSET_V, errors[0], STEP_RUN_S)
@@ -721,10 +758,8 @@ def main():
     print(f"# step from {errors[0] * 1e12:.0f} ps and {STEP_OFFSET_V * 1e3:.0f} mV: peak {behaviour[0] * 1e12:.0f} ps at "
           f"{behaviour[1] * 1e6:.3f} us, 2% at {behaviour[2] * 1e6:.3f} us; linear loop {expected[0] * 1e12:.0f} ps at "
           f"{expected[1] * 1e6:.3f} us, 2% at {expected[2] * 1e6:.3f} us; {cpu:.0f} s of CPU")
-    # noise budget at 800 MHz from a 100 MHz reference
-    nominal = 2e-6 * (code + 1)
-    budget = noise.budget(where, folder / "noise", band, lock, nominal, network.r, network.c1, network.c2, gain,
-                          reference_hz=STEP_REFERENCE_HZ)
+
+    budget = budgeted.result()
     noise.save(budget, folder / f"noise_budget_{where.name}.npz")
     sim.figure("jitter_ps", budget.jitter_ps)
     for source, value in budget.by_source.items():
@@ -735,7 +770,6 @@ def main():
                       "model_errors": list(model_errors)}
     record["runs"] = runs
     (folder / "model.json").write_text(json.dumps(record, indent=1))
-    sim.figure("cpu_s", sim.cpu_seconds())
 
 
 def reduced(data, points=4000):

@@ -5,6 +5,7 @@
 import math
 import re
 import subprocess
+from concurrent.futures import Future
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,8 @@ KICK_CHARGE_C   = 1e-15
 KICK_WIDTH      = 0.01
 CYCLES_PER_KICK = 2
 SETTLE_CYCLES   = 50
+SETTLE_STEPS    = 50
+RESTART_CYCLES  = 4
 RING_STEPS      = 200
 NOISE_POINTS    = 5
 NOISE_LOW_HZ    = 1e3
@@ -192,27 +195,89 @@ def _ring_lines(name, band, enable, bias, suffix):
     return lines
 
 
+def settle_deck(where, band, vctrl, period):
+    """One ring on the bias, enabled at ENABLE_S and run for SETTLE_CYCLES at a coarse step, keeping
+    only its last cycle."""
+    vdd = where.vdd
+    lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
+             f"VDD vdd 0 {vdd}",
+             f"VEN en_src 0 PWL(0 0 {ring.ENABLE_S:.4g} 0 {ring.ENABLE_S + 200e-12:.4g} {vdd})",
+             "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
+    lines += _bias_lines(where) + _ring_lines("KICK", band, "en", "vbn_ring", "k")
+    stop = ring.ENABLE_S + SETTLE_CYCLES * period
+    step = period / SETTLE_STEPS
+    return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} {stop - period:.6g} {step:.4g}"
+
+
+def settled_state(where, folder, band, vctrl, period):
+    """Node voltages of the settled ring and its bias at the end of the settling run."""
+    deck, analysis = settle_deck(where, band, vctrl, period)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    raw = folder / "settle.raw"
+    raw.unlink(missing_ok=True)
+    (folder / "settle.sp").write_text("\n".join([
+        "* settle", deck.strip(), analysis, ".control", "set num_threads=1", "set filetype=binary", "run",
+        f"write {raw}", ".endc", ".end", ""]))
+    with open(folder / "settle.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "settle.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    code, cpu = sim._reap(process)
+    sim._checked_log(folder, "settle", code)
+    return settled(read_raw(raw)), cpu
+
+
+def settled(vectors):
+    """Last voltage of every node of the settling run's ring and its loads, and of vbn_ring."""
+    state = {name[2:-1]: float(value[-1]) for name, value in vectors.items()
+             if re.fullmatch(r"v\((xkick\.[^#]*|xlkick_\d+\.[^#]*|(ph|load)\dk|vbn_ring)\)", name)}
+    if not any(name.startswith("xkick.") for name in state) or "vbn_ring" not in state:
+        raise NoiseError(f"the settling run saved no ring node or no vbn_ring: {sorted(state)[:5]}")
+    return state
+
+
+def initial_lines(state, rings):
+    """.ic lines that start each ring named in rings (instance name and net suffix, as in
+    _ring_lines) from the settled ring's state."""
+    lines = []
+    for name, suffix in rings:
+        for node, value in sorted(state.items()):
+            if node.startswith("xkick."):
+                node = f"x{name}." + node[len("xkick."):]
+            elif node.startswith("xlkick_"):
+                node = f"xl{name}_" + node[len("xlkick_"):]
+            elif re.fullmatch(r"(ph|load)\dk", node):
+                node = node[:-1] + suffix
+            else:
+                continue
+            lines.append(f".ic v({node})={value:.9g}")
+    return lines
+
+
 def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
     """Kick i lands i/kicks of a period later in its own group of cycles, so one run covers the cycle."""
     return np.array([start + (i * cycles + (i + 0.5) / kicks) * period for i in range(kicks)])
 
 
-def isf_deck(where, band, vctrl, period):
-    """Two equal rings on one bias, one of them kicked into n0 once every few cycles."""
+def isf_deck(where, band, vctrl, period, state):
+    """Two equal rings started from the settled state, one of them kicked into n0 once every few
+    cycles. vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so a source at its settled
+    voltage stands in for pb_bias."""
     vdd = where.vdd
-    start = ring.ENABLE_S + SETTLE_CYCLES * period
+    start = RESTART_CYCLES * period
     width = KICK_WIDTH * period
     peak = KICK_CHARGE_C / width
     points = ["0 0"]
     for t in kick_times(period, start):
         points += [f"{t - width:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + width:.6e} 0"]
     lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
-             f"VDD vdd 0 {vdd}",
-             f"VEN en_src 0 PWL(0 0 {ring.ENABLE_S:.4g} 0 {ring.ENABLE_S + 200e-12:.4g} {vdd})",
-             "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
-    lines += _bias_lines(where)
-    lines += _ring_lines("KICK", band, "en", "vbn_ring", "k") + _ring_lines("QUIET", band, "en", "vbn_ring", "q")
+             f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}",
+             f"VBN vbn_ring 0 {state['vbn_ring']:.9g}"]
+    rings = [("kick", "k"), ("quiet", "q")]
+    for name, suffix in rings:
+        lines += _ring_lines(name.upper(), band, "en", "vbn_ring", suffix)
     lines.append(f"IKICK 0 xkick.n0 PWL({' '.join(points)})")
+    lines += initial_lines(state, rings)
     stop = start + (KICKS * CYCLES_PER_KICK + 1) * period
     step = period / RING_STEPS
     return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} 0 {step:.4g}", start
@@ -278,11 +343,11 @@ def sensitivity(where, folder, band, vctrl, hz):
     """Impulse sensitivity of the ring at (band, vctrl) from one kicked transient, with the node
     voltages at INSTANTS points of one quiet cycle."""
     period = 1 / hz
-    deck, analysis, start = isf_deck(where, band, vctrl, period)
+    state, spent = settled_state(where, folder, band, vctrl, period)
+    deck, analysis, start = isf_deck(where, band, vctrl, period, state)
     vectors = ["v(xkick.n0)"] + [f"v(xquiet.{node})" for node in RING_NODES]
-    begin = sim.cpu_seconds()
-    waves = sim.run(deck, folder, "isf", vectors, analysis, save=vectors)
-    spent = sim.cpu_seconds() - begin
+    waves, cpu = sim.finish(sim.start(deck, folder, "isf", vectors, analysis, save=vectors))
+    spent += cpu
     t = waves["time"]
     level = where.vdd / 2
     quiet = waves["v(xquiet.n0)"]
@@ -291,8 +356,7 @@ def sensitivity(where, folder, band, vctrl, hz):
     if len(running) < 8:
         raise NoiseError(f"ring in band {band} at {vctrl:.3f} V did not run through the kicks")
 
-    # The quiet ring is never kicked, so its own period over the kicks sets the phases. Its bias
-    # still creeps by about 1% over the run, which moves a phase by under 0.01 of a cycle.
+    # The quiet ring is never kicked, so its own period over the kicks sets the phases.
     periods = np.diff(running)
     quarter = len(periods) // 4
     measured = float(np.mean(periods))
@@ -324,7 +388,8 @@ def sensitivity(where, folder, band, vctrl, hz):
 # ----------------------------------------------------------------------
 
 def noise_run(deck, folder, name, output, source, low=NOISE_LOW_HZ, high=NOISE_HIGH_HZ, points=NOISE_POINTS):
-    """One .noise run; returns frequency and every density of the noise1 plot in V/sqrt(Hz).
+    """One .noise run; returns frequency and every density of the noise1 plot in V/sqrt(Hz), and
+    its CPU seconds.
 
     The run asks for the Sparse solver by name, because KLU breaks .noise.
     """
@@ -340,9 +405,9 @@ def noise_run(deck, folder, name, output, source, low=NOISE_LOW_HZ, high=NOISE_H
     with open(folder / f"{name}.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    code, _ = sim._reap(process)
+    code, cpu = sim._reap(process)
     sim._checked_log(folder, name, code)
-    return read_raw(raw)
+    return read_raw(raw), cpu
 
 
 def read_raw(path):
@@ -435,17 +500,21 @@ def ring_noise_deck(where, band, vctrl, found, instant):
     return "\n".join(lines) + "\n"
 
 
-def ring_noise(where, folder, band, vctrl, found):
-    """Timing-rate density of the ring and its white and flicker parts by device.
+def ring_noise(where, folder, band, vctrl, found, pool=None):
+    """Timing-rate density of the ring, its white and flicker parts by device, and the CPU seconds.
 
     Each instant is its own run, because ngspice slows with the square of the count of noise
     vectors in one plot.
     """
+    pool = pool or Inline()
+    runs = [pool.submit(noise_run, ring_noise_deck(where, band, vctrl, found, instant), folder,
+                        f"ring_noise{instant}", "v(sum)", "VC") for instant in range(INSTANTS)]
     table = {}
     frequency = None
-    for instant in range(INSTANTS):
-        vectors = noise_run(ring_noise_deck(where, band, vctrl, found, instant), folder,
-                            f"ring_noise{instant}", "v(sum)", "VC")
+    spent = 0.0
+    for instant, run in enumerate(runs):
+        vectors, cpu = run.result()
+        spent += cpu
         if frequency is None:
             frequency = vectors["frequency"]
         elif not np.allclose(frequency, vectors["frequency"]):
@@ -460,7 +529,7 @@ def ring_noise(where, folder, band, vctrl, found):
                 raise NoiseError(f"noise from {path}, outside ring and bias")
             table[(name, instant)] = densities
     rate, white, flicker = ring_rate(table, INSTANTS)
-    return frequency, rate, white, flicker
+    return frequency, rate, white, flicker, spent
 
 
 # ----------------------------------------------------------------------
@@ -547,16 +616,32 @@ def trip(where, folder, name, deck_of, output):
     around its crossing, because the receiver's gain is near 10^4."""
     vdd = where.vdd
     low, high = 0.0, vdd
+    spent = 0.0
     for attempt in range(3):
         step = (high - low) / 400
-        data = sim.run(deck_of(None), folder, f"{name}{attempt}", [f"v({output})"],
-                       f".dc VIN {low:.12g} {high:.12g} {step:.6g}")
+        data, cpu = sim.finish(sim.start(deck_of(None), folder, f"{name}{attempt}", [f"v({output})"],
+                                         f".dc VIN {low:.12g} {high:.12g} {step:.6g}"))
+        spent += cpu
         levels = data[next(iter(data))]
         crossing = measure.crossings(levels, data[f"v({output})"], vdd / 2, "both")
         if len(crossing) != 1:
             raise NoiseError(f"{output} crosses half the supply {len(crossing)} times in the sweep")
         low, high = crossing[0] - 2 * step, crossing[0] + 2 * step
-    return float(crossing[0])
+    return float(crossing[0]), spent
+
+
+def edge_noise(where, folder, name, deck_of, output):
+    """Noise plot of an edge path at its trip level, and the CPU seconds of its runs."""
+    level, spent = trip(where, folder, f"{name}_trip", deck_of, output)
+    plot, cpu = noise_run(deck_of(level), folder, f"{name}_noise", f"v({output})", "VIN", high=EDGE_HIGH_HZ)
+    return plot, spent + cpu
+
+
+def edge_slews(where, folder, reference_hz):
+    """Slew of REFCLK and of a flop stage at half the supply, and the CPU seconds of the run."""
+    waves, cpu = sim.finish(sim.start(edge_deck(where, tran=True), folder, "edges", ["v(refclk)", "v(s0)"],
+                                      f".tran 2p {2 / reference_hz + 1e-9:.6g} 0 2p", save=["v(refclk)", "v(s0)"]))
+    return slew(waves["time"], waves["v(refclk)"], where.vdd / 2), slew(waves["time"], waves["v(s0)"], where.vdd / 2), cpu
 
 
 def edge_timing(vectors, count, slope, reference_hz=REFERENCE_HZ):
@@ -586,9 +671,10 @@ def overlap(where, folder, vctrl, code):
         "XPFD ref fb vdd low up upb dn dnb vdd low pb_pfd",
         f"XCP up upb dn dnb {icp} ibias_cp vctrl vdd low pb_cp",
         f"VCT vctrl 0 {vctrl:.6g}"]) + "\n"
+    # two pulses after the first cycle
     step = 5e-12
-    data = sim.run(deck, folder, "overlap", ["v(up)", "v(dn)"], f".tran {step} {3 * period + 1e-9:.6g} 0 {step}",
-                   save=["v(up)", "v(dn)"])
+    data, cpu = sim.finish(sim.start(deck, folder, "overlap", ["v(up)", "v(dn)"],
+                                     f".tran {step} {2 * period + 3e-9:.6g} 0 {step}", save=["v(up)", "v(dn)"]))
     widths = []
     for wave in ("v(up)", "v(dn)"):
         rises = measure.crossings(data["time"], data[wave], vdd / 2, "rise")
@@ -597,7 +683,7 @@ def overlap(where, folder, vctrl, code):
         if len(late) < 2:
             raise NoiseError(f"{wave} made {len(late)} pulses after the first cycle")
         widths += [falls[falls > start][0] - start for start in late]
-    return float(np.mean(widths))
+    return float(np.mean(widths)), cpu
 
 
 # ----------------------------------------------------------------------
@@ -633,12 +719,25 @@ class Budget:
         return dbc(self.timing[source])
 
 
-def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, reference_hz=REFERENCE_HZ):
+class Inline:
+    """Stands in for an executor by running each call as it is submitted."""
+
+    def submit(self, call, *args, **kwargs):
+        future = Future()
+        try:
+            future.set_result(call(*args, **kwargs))
+        except Exception as error:
+            future.set_exception(error)
+        return future
+
+
+def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, reference_hz=REFERENCE_HZ, pool=None):
     """Jitter budget of the loop locked in `band` at `vctrl`, at the corner `where`.
 
     current is the pump current in A (2 uA x (icp + 1)), r, c1 and c2 pb_lpf's values in ohm and F,
     kv the ring's gain at the lock point in Hz/V and divide the feedback ratio. Every figure is an
     estimate from simulated sensitivity and device noise: ngspice devices are silent in transient.
+    The runs go through pool (an executor) when one is given, in the order that they are needed.
     """
     _positive(vctrl=vctrl, r=r, c1=c1, c2=c2, kv=kv, divide=divide, reference_hz=reference_hz)
     code = pump_code(current)
@@ -650,14 +749,24 @@ def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, re
         if not Path(path).exists():
             raise NoiseError(f"{path} is missing")
     folder = Path(folder)
-    begin = sim.cpu_seconds()
+    pool = pool or Inline()
     output_hz = divide * reference_hz
     grid = np.geomspace(BAND_LOW_HZ, BAND_HIGH_HZ, GRID_POINTS)
     gain = open_loop(grid, current, r, c1, c2, kv, divide, 0.5 / reference_hz)
 
+    # runs
+    kicked = pool.submit(sensitivity, where, folder, band, vctrl, output_hz)
+    pumped = pool.submit(overlap, where, folder, vctrl, code)
+    pump_plot = pool.submit(noise_run, pump_deck(where, vctrl, code), folder, "pump_noise", "v(sum)", "VCT")
+    filter_plot = pool.submit(noise_run, filter_deck(where, vctrl), folder, "filter_noise", "v(vctrl)", "VLOCK")
+    slews = pool.submit(edge_slews, where, folder, reference_hz)
+    receiver_plot = pool.submit(edge_noise, where, folder, "receiver", lambda value: edge_deck(where, value), "ref")
+    stage_plot = pool.submit(edge_noise, where, folder, "stage", lambda value: stage_deck(where, value), "s1")
+    found = kicked.result()
+    points, _, white, flicker, spent = ring_noise(where, folder, band, vctrl, found, pool)
+    spent += found.cpu_s
+
     # ring
-    found = sensitivity(where, folder, band, vctrl, output_hz)
-    points, _, white, flicker = ring_noise(where, folder, band, vctrl, found)
     by_device = {}
     for device in white:
         rate = loglog(grid, points, white[device] + flicker[device])
@@ -671,25 +780,24 @@ def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, re
     free_dbc = float(dbc(loglog([1e6], points, free_rate) / (2 * np.pi * 1e6) ** 2, output_hz)[0])
 
     # pump, on only over the reset overlap
-    width = overlap(where, folder, vctrl, code)
+    width, cpu = pumped.result()
+    spent += cpu
     share = width * reference_hz
-    pump = noise_run(pump_deck(where, vctrl, code), folder, "pump_noise", "v(sum)", "VCT")
+    pump, cpu = pump_plot.result()
+    spent += cpu
     slow, fast = split(pump)
     pump_a2 = loglog(grid, pump["frequency"], fast) * share + loglog(grid, pump["frequency"], slow) * share ** 2
 
     # filter
-    lpf = noise_run(filter_deck(where, vctrl), folder, "filter_noise", "v(vctrl)", "VLOCK")
+    lpf, cpu = filter_plot.result()
+    spent += cpu
     control_v2 = loglog(grid, lpf["frequency"], lpf["onoise_spectrum"] ** 2)
 
     # receiver and the stages of the PFD and divider flops
-    waves = sim.run(edge_deck(where, tran=True), folder, "edges", ["v(refclk)", "v(s0)"],
-                    f".tran 2p {2 / reference_hz + 1e-9:.6g} 0 2p", save=["v(refclk)", "v(s0)"])
-    input_slew = slew(waves["time"], waves["v(refclk)"], where.vdd / 2)
-    stage_slew = slew(waves["time"], waves["v(s0)"], where.vdd / 2)
-    level = trip(where, folder, "receiver_trip", lambda value: edge_deck(where, value), "ref")
-    receiver = noise_run(edge_deck(where, level), folder, "receiver_noise", "v(ref)", "VIN", high=EDGE_HIGH_HZ)
-    level = trip(where, folder, "stage_trip", lambda value: stage_deck(where, value), "s1")
-    stage = noise_run(stage_deck(where, level), folder, "stage_noise", "v(s1)", "VIN", high=EDGE_HIGH_HZ)
+    input_slew, stage_slew, cpu = slews.result()
+    receiver, receiver_cpu = receiver_plot.result()
+    stage, stage_cpu = stage_plot.result()
+    spent += cpu + receiver_cpu + stage_cpu
     edges = {}
     for name, plot, count, rate in (("receiver", receiver, 1, input_slew), ("pfd", stage, PFD_STAGES, stage_slew),
                                     ("divider", stage, DIVIDER_STAGES, stage_slew)):
@@ -709,7 +817,7 @@ def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, re
     return Budget(total, by_source, grid, timing,
                   {name: integrated_ps(grid, value) for name, value in roles.items()},
                   {device: integrated_ps(grid, value) for device, value in by_device.items()},
-                  free_dbc, 1 / found.period, width, crossover, sim.cpu_seconds() - begin,
+                  free_dbc, 1 / found.period, width, crossover, spent,
                   integrated_ps(grid, flicker_timing), integrated_ps(grid, signal_timing), found.cpu_s)
 
 
