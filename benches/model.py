@@ -7,6 +7,7 @@ import json
 import math
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -642,15 +643,15 @@ def main():
 
 def bench(where, folder, pool, waiter):
     """Every run of the bench, RUNS ngspice runs at a time: the blocks, then the noise budget beside
-    the behavioural runs. The budget's runs are queued first because its ISF transient is the longest."""
+    the behavioural runs. The budget's ISF runs are the longest chain, so they are queued as soon as
+    the tuning gives their lock point, ahead of the delays and the behavioural runs."""
     vdd = where.vdd
     vmid = VMID_SHARE * vdd
 
     # blocks
     tunings = {band: pool.submit(band_tuning, where, folder, band) for band in range(search.BANDS)}
-    fitted = pool.submit(filter_fit, where, folder)
     pumped = pool.submit(pump_currents, where, folder)
-    delayed = pool.submit(delays, where, folder)
+    fitted = pool.submit(filter_fit, where, folder)
     curves = {band: Tuning(*run.result()) for band, run in tunings.items()}
     network = fitted.result()
 
@@ -659,8 +660,14 @@ def bench(where, folder, pool, waiter):
     lines, lock = band_lines(curves, vmid, band, search.DIVIDE * STEP_REFERENCE_HZ, local=True)
     gain = lines[band][1]
     code = search.PUMP_CODE[band]
+    queued = threading.Event()
     budgeted = waiter.submit(noise.budget, where, folder / "noise", band, lock, 2e-6 * (code + 1), network.r,
-                             network.c1, network.c2, gain, reference_hz=STEP_REFERENCE_HZ, pool=pool)
+                             network.c1, network.c2, gain, reference_hz=STEP_REFERENCE_HZ, pool=pool, queued=queued)
+    while not queued.wait(1.0):
+        if budgeted.done():
+            budgeted.result()
+            raise noise.NoiseError("the noise budget ended before it queued its runs")
+    delayed = pool.submit(delays, where, folder)
 
     levels, pumps = pumped.result()
     divider, pfd = delayed.result()

@@ -24,7 +24,6 @@ KICK_CHARGE_C   = 1e-15
 KICK_WIDTH      = 0.01
 CYCLES_PER_KICK = 2
 SETTLE_CYCLES   = 50
-SETTLE_STEPS    = 50
 RESTART_CYCLES  = 4
 RING_STEPS      = 200
 NOISE_POINTS    = 5
@@ -196,16 +195,16 @@ def _ring_lines(name, band, enable, bias, suffix):
 
 
 def settle_deck(where, band, vctrl, period):
-    """One ring on the bias, enabled at ENABLE_S and run for SETTLE_CYCLES at a coarse step, keeping
-    only its last cycle."""
+    """One ring on the bias, enabled at ENABLE_S and run to RESTART_CYCLES short of SETTLE_CYCLES,
+    keeping only its last cycle."""
     vdd = where.vdd
     lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
              f"VDD vdd 0 {vdd}",
              f"VEN en_src 0 PWL(0 0 {ring.ENABLE_S:.4g} 0 {ring.ENABLE_S + 200e-12:.4g} {vdd})",
              "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
     lines += _bias_lines(where) + _ring_lines("KICK", band, "en", "vbn_ring", "k")
-    stop = ring.ENABLE_S + SETTLE_CYCLES * period
-    step = period / SETTLE_STEPS
+    stop = ring.ENABLE_S + (SETTLE_CYCLES - RESTART_CYCLES) * period
+    step = period / RING_STEPS
     return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} {stop - period:.6g} {step:.4g}"
 
 
@@ -343,6 +342,12 @@ def sensitivity(where, folder, band, vctrl, hz):
     """Impulse sensitivity of the ring at (band, vctrl) from one kicked transient, with the node
     voltages at INSTANTS points of one quiet cycle."""
     period = 1 / hz
+
+    # The ring's bias takes about 50 cycles to settle after en (at ss the budget read 9.0 ps after
+    # 12 cycles, against 16.2 ps settled), so one ring settles alone and both rings start from its
+    # state. The settling keeps the kicks' step and the kicks keep their times from en, because the
+    # 32 kicks sample a sharp ISF at phases that the whole start sets: a coarse settling step moved
+    # the jitter by 0.55 ps at tt through the phases alone.
     state, spent = settled_state(where, folder, band, vctrl, period)
     deck, analysis, start = isf_deck(where, band, vctrl, period, state)
     vectors = ["v(xkick.n0)"] + [f"v(xquiet.{node})" for node in RING_NODES]
@@ -731,13 +736,15 @@ class Inline:
         return future
 
 
-def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, reference_hz=REFERENCE_HZ, pool=None):
+def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, reference_hz=REFERENCE_HZ, pool=None,
+           queued=None):
     """Jitter budget of the loop locked in `band` at `vctrl`, at the corner `where`.
 
     current is the pump current in A (2 uA x (icp + 1)), r, c1 and c2 pb_lpf's values in ohm and F,
     kv the ring's gain at the lock point in Hz/V and divide the feedback ratio. Every figure is an
     estimate from simulated sensitivity and device noise: ngspice devices are silent in transient.
-    The runs go through pool (an executor) when one is given, in the order that they are needed.
+    The runs go through pool (an executor) when one is given, the ISF transient first, and queued
+    (an Event) is set once the runs that need no ISF are queued too.
     """
     _positive(vctrl=vctrl, r=r, c1=c1, c2=c2, kv=kv, divide=divide, reference_hz=reference_hz)
     code = pump_code(current)
@@ -762,6 +769,8 @@ def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, re
     slews = pool.submit(edge_slews, where, folder, reference_hz)
     receiver_plot = pool.submit(edge_noise, where, folder, "receiver", lambda value: edge_deck(where, value), "ref")
     stage_plot = pool.submit(edge_noise, where, folder, "stage", lambda value: stage_deck(where, value), "s1")
+    if queued is not None:
+        queued.set()
     found = kicked.result()
     points, _, white, flicker, spent = ring_noise(where, folder, band, vctrl, found, pool)
     spent += found.cpu_s
