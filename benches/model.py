@@ -104,7 +104,18 @@ def staircase(levels, holds):
     return "PWL(" + " ".join(f"{t:.6g} {v:.5g}" for t, v in points) + ")", time
 
 
-def band_tuning(where, folder, band):
+def bias_level(where, folder):
+    """vbn_ring of pb_bias alone, with the loads that ring.py's deck gives its other outputs."""
+    deck = "\n".join([sim.preamble(where), f"VDD vdd 0 {where.vdd}", "VOFF low 0 0",
+                      *[line for line in ring.deck(where, [(0, 0.5)]).split("\n")
+                        if line.startswith(("XBIAS", "XMCP", "XMPW"))]])
+    if deck.count("\nX") != 3:
+        raise sim.SimError("ring deck holds no single XBIAS, XMCP and XMPW")
+    data = simulate(deck + "\n", folder, "bias", ["v(vbn_ring)"], ".tran 0.1n 1n")
+    return float(data["v(vbn_ring)"][-1])
+
+
+def band_tuning(where, folder, band, vbn):
     """Ring frequency of one band at every tuning level, from one run of ring.py's deck whose vctrl
     steps up through the levels. A step costs a few ring periods of settling, against a whole start-up
     for each point run alone."""
@@ -117,10 +128,14 @@ def band_tuning(where, folder, band):
     swaps = {r"(?m)^VCTRL0 vc0 0 \S+$": f"VCTRL0 vc0 0 {pwl}",
              r"(?m)^XDIV0 ph0_0 .*$": f"XDIV0 ph0_0 low low vdd vdd load0_0 {ring.DUMMY}",
              r"(?m)^XOUT0 ph0_0 ph4_0 .*$": f"XOUT0 ph4_0 low low vdd vdd load0_4 {ring.DUMMY}",
-             r"(?m)^CSPINE0 .*$": ""}
+             r"(?m)^CSPINE0 .*$": "",
+             r"(?m)^XBIAS .*$": f"VBN vbn_ring 0 {vbn:.9g}",
+             r"(?m)^XMCP .*$": "",
+             r"(?m)^XMPW .*$": ""}
 
     # pb_div8 and pb_clkout load ph0 and ph4 about as much as one more phase load each: at tt in
-    # band 2 the frequencies agreed within 0.1% at every level with half the CPU.
+    # band 2 the frequencies agreed within 0.1% at every level with half the CPU. vbn_ring drives
+    # only a gate behind the ring's 1 MOhm filter, so a source at pb_bias's level stands in for it.
     for pattern, line in swaps.items():
         deck, count = re.subn(pattern, line, deck)
         if count != 1:
@@ -649,7 +664,8 @@ def bench(where, folder, pool, waiter):
     vmid = VMID_SHARE * vdd
 
     # blocks
-    tunings = {band: pool.submit(band_tuning, where, folder, band) for band in range(search.BANDS)}
+    vbn = bias_level(where, folder)
+    tunings = {band: pool.submit(band_tuning, where, folder, band, vbn) for band in range(search.BANDS)}
     pumped = pool.submit(pump_currents, where, folder)
     fitted = pool.submit(filter_fit, where, folder)
     curves = {band: Tuning(*run.result()) for band, run in tunings.items()}
