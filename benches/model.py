@@ -104,17 +104,6 @@ def staircase(levels, holds):
     return "PWL(" + " ".join(f"{t:.6g} {v:.5g}" for t, v in points) + ")", time
 
 
-def bias_level(where, folder):
-    """vbn_ring of pb_bias alone, with the loads that ring.py's deck gives its other outputs."""
-    deck = "\n".join([sim.preamble(where), f"VDD vdd 0 {where.vdd}", "VOFF low 0 0",
-                      *[line for line in ring.deck(where, [(0, 0.5)]).split("\n")
-                        if line.startswith(("XBIAS", "XMCP", "XMPW"))]])
-    if deck.count("\nX") != 3:
-        raise sim.SimError("ring deck holds no single XBIAS, XMCP and XMPW")
-    data = simulate(deck + "\n", folder, "bias", ["v(vbn_ring)"], ".tran 0.1n 1n")
-    return float(data["v(vbn_ring)"][-1])
-
-
 def band_tuning(where, folder, band, vbn):
     """Ring frequency of one band at every tuning level, from one run of ring.py's deck whose vctrl
     steps up through the levels. A step costs a few ring periods of settling, against a whole start-up
@@ -134,8 +123,8 @@ def band_tuning(where, folder, band, vbn):
              r"(?m)^XMPW .*$": ""}
 
     # pb_div8 and pb_clkout load ph0 and ph4 about as much as one more phase load each: at tt in
-    # band 2 the frequencies agreed within 0.1% at every level with half the CPU. vbn_ring drives
-    # only a gate behind the ring's 1 MOhm filter, so a source at pb_bias's level stands in for it.
+    # band 2 the frequencies agreed within 0.1% at every level with half the CPU. A source at
+    # pb_bias's vbn_ring stands in for pb_bias: within 0.003% at tt.
     for pattern, line in swaps.items():
         deck, count = re.subn(pattern, line, deck)
         if count != 1:
@@ -664,7 +653,7 @@ def bench(where, folder, pool, waiter):
     vmid = VMID_SHARE * vdd
 
     # blocks
-    vbn = bias_level(where, folder)
+    vbn, SPENT["bias"] = noise.bias_level(where, folder)
     tunings = {band: pool.submit(band_tuning, where, folder, band, vbn) for band in range(search.BANDS)}
     pumped = pool.submit(pump_currents, where, folder)
     fitted = pool.submit(filter_fit, where, folder)

@@ -194,25 +194,35 @@ def _ring_lines(name, band, enable, bias, suffix):
     return lines
 
 
-def settle_deck(where, band, vctrl, period):
-    """One ring on the bias, enabled at ENABLE_S and run to RESTART_CYCLES short of SETTLE_CYCLES,
-    keeping only its last cycle."""
+def bias_level(where, folder):
+    """vbn_ring of pb_bias alone and the CPU seconds of its run.
+
+    vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so in the ring's transients a
+    source at this level stands in for pb_bias."""
+    deck = "\n".join([sim.preamble(where), f"VDD vdd 0 {where.vdd}", "VOFF low 0 0", *_bias_lines(where)]) + "\n"
+    data, cpu = sim.finish(sim.start(deck, folder, "bias", ["v(vbn_ring)"], ".tran 0.1n 1n"))
+    return float(data["v(vbn_ring)"][-1]), cpu
+
+
+def settle_deck(where, band, vctrl, period, vbn):
+    """One ring at vbn_ring = vbn, enabled at ENABLE_S and run to RESTART_CYCLES short of
+    SETTLE_CYCLES, keeping only its last cycle."""
     vdd = where.vdd
     lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
              f"VDD vdd 0 {vdd}",
              f"VEN en_src 0 PWL(0 0 {ring.ENABLE_S:.4g} 0 {ring.ENABLE_S + 200e-12:.4g} {vdd})",
-             "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
-    lines += _bias_lines(where) + _ring_lines("KICK", band, "en", "vbn_ring", "k")
+             "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}", f"VBN vbn_ring 0 {vbn:.9g}"]
+    lines += _ring_lines("KICK", band, "en", "vbn_ring", "k")
     stop = ring.ENABLE_S + (SETTLE_CYCLES - RESTART_CYCLES) * period
     step = period / RING_STEPS
     return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} {stop - period:.6g} {step:.4g}"
 
 
 def settled_state(where, folder, band, vctrl, period):
-    """Node voltages of the settled ring and its bias at the end of the settling run."""
-    deck, analysis = settle_deck(where, band, vctrl, period)
+    """Node voltages of the settled ring at the end of the settling run, and the CPU seconds."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    vbn, spent = bias_level(where, folder)
+    deck, analysis = settle_deck(where, band, vctrl, period, vbn)
     raw = folder / "settle.raw"
     raw.unlink(missing_ok=True)
     (folder / "settle.sp").write_text("\n".join([
@@ -223,7 +233,7 @@ def settled_state(where, folder, band, vctrl, period):
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     code, cpu = sim._reap(process)
     sim._checked_log(folder, "settle", code)
-    return settled(read_raw(raw)), cpu
+    return settled(read_raw(raw)), spent + cpu
 
 
 def settled(vectors):
@@ -260,8 +270,7 @@ def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
 
 def isf_deck(where, band, vctrl, period, state):
     """Two equal rings started from the settled state, one of them kicked into n0 once every few
-    cycles. vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so a source at its settled
-    voltage stands in for pb_bias."""
+    cycles, at the settling run's vbn_ring."""
     vdd = where.vdd
     start = RESTART_CYCLES * period
     width = KICK_WIDTH * period
@@ -677,7 +686,7 @@ def overlap(where, folder, vctrl, code):
         f"XCP up upb dn dnb {icp} ibias_cp vctrl vdd low pb_cp",
         f"VCT vctrl 0 {vctrl:.6g}"]) + "\n"
     # two pulses after the first cycle
-    step = 5e-12
+    step = 10e-12
     data, cpu = sim.finish(sim.start(deck, folder, "overlap", ["v(up)", "v(dn)"],
                                      f".tran {step} {2 * period + 3e-9:.6g} 0 {step}", save=["v(up)", "v(dn)"]))
     widths = []
