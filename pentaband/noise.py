@@ -197,22 +197,23 @@ def _ring_lines(name, band, enable, bias, suffix):
 def bias_level(where, folder):
     """vbn_ring of pb_bias alone and the CPU seconds of its run.
 
-    vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so in the ring's transients a
-    source at this level stands in for pb_bias."""
+    vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so a source at this level can
+    stand in for pb_bias in a ring's transient. It is not used in the settling run: there the
+    XMFLS switch kicks vbn_ring at en, and at tt the jitter moved by 0.08 ps without pb_bias."""
     deck = "\n".join([sim.preamble(where), f"VDD vdd 0 {where.vdd}", "VOFF low 0 0", *_bias_lines(where)]) + "\n"
     data, cpu = sim.finish(sim.start(deck, folder, "bias", ["v(vbn_ring)"], ".tran 0.1n 1n"))
     return float(data["v(vbn_ring)"][-1]), cpu
 
 
-def settle_deck(where, band, vctrl, period, vbn):
-    """One ring at vbn_ring = vbn, enabled at ENABLE_S and run to RESTART_CYCLES short of
-    SETTLE_CYCLES, keeping only its last cycle."""
+def settle_deck(where, band, vctrl, period):
+    """One ring on the bias, enabled at ENABLE_S and run to RESTART_CYCLES short of SETTLE_CYCLES,
+    keeping only its last cycle."""
     vdd = where.vdd
     lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
              f"VDD vdd 0 {vdd}",
              f"VEN en_src 0 PWL(0 0 {ring.ENABLE_S:.4g} 0 {ring.ENABLE_S + 200e-12:.4g} {vdd})",
-             "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}", f"VBN vbn_ring 0 {vbn:.9g}"]
-    lines += _ring_lines("KICK", band, "en", "vbn_ring", "k")
+             "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
+    lines += _bias_lines(where) + _ring_lines("KICK", band, "en", "vbn_ring", "k")
     stop = ring.ENABLE_S + (SETTLE_CYCLES - RESTART_CYCLES) * period
     step = period / RING_STEPS
     return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} {stop - period:.6g} {step:.4g}"
@@ -221,8 +222,8 @@ def settle_deck(where, band, vctrl, period, vbn):
 def settled_state(where, folder, band, vctrl, period):
     """Node voltages of the settled ring at the end of the settling run, and the CPU seconds."""
     folder = Path(folder)
-    vbn, spent = bias_level(where, folder)
-    deck, analysis = settle_deck(where, band, vctrl, period, vbn)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, analysis = settle_deck(where, band, vctrl, period)
     raw = folder / "settle.raw"
     raw.unlink(missing_ok=True)
     (folder / "settle.sp").write_text("\n".join([
@@ -233,7 +234,7 @@ def settled_state(where, folder, band, vctrl, period):
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     code, cpu = sim._reap(process)
     sim._checked_log(folder, "settle", code)
-    return settled(read_raw(raw)), spent + cpu
+    return settled(read_raw(raw)), cpu
 
 
 def settled(vectors):
@@ -270,7 +271,7 @@ def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
 
 def isf_deck(where, band, vctrl, period, state):
     """Two equal rings started from the settled state, one of them kicked into n0 once every few
-    cycles, at the settling run's vbn_ring."""
+    cycles, with a source at the settling run's vbn_ring in place of pb_bias."""
     vdd = where.vdd
     start = RESTART_CYCLES * period
     width = KICK_WIDTH * period
