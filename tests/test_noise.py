@@ -237,6 +237,13 @@ def test_periodic_wraps():
 # Settled start of the kicked rings
 # ----------------------------------------------------------------------
 
+def test_inline_runs_at_once_and_keeps_the_error():
+    assert noise.Inline().submit(lambda value, scale=1: value * scale, 3, scale=2).result() == 6
+    failed = noise.Inline().submit(noise.pump_code, 5e-6)
+    with pytest.raises(noise.NoiseError):
+        failed.result()
+
+
 def test_settled_keeps_the_ring_its_loads_and_vbn_ring():
     vectors = {"time": np.array([0.0, 1e-9]), "v(xkick.n0)": np.array([0.2, 1.3]), "v(vbn_ring)": np.array([0.5, 0.6]),
                "v(ph3k)": np.array([0.0, 1.7]), "v(xlkick_3.y)": np.array([0.1, 0.4]), "v(vdd)": np.array([1.8, 1.8]),
