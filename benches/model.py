@@ -104,7 +104,7 @@ def staircase(levels, holds):
     return "PWL(" + " ".join(f"{t:.6g} {v:.5g}" for t, v in points) + ")", time
 
 
-def band_tuning(where, folder, band, vbn):
+def band_tuning(where, folder, band):
     """Ring frequency of one band at every tuning level, from one run of ring.py's deck whose vctrl
     steps up through the levels. A step costs a few ring periods of settling, against a whole start-up
     for each point run alone."""
@@ -117,14 +117,10 @@ def band_tuning(where, folder, band, vbn):
     swaps = {r"(?m)^VCTRL0 vc0 0 \S+$": f"VCTRL0 vc0 0 {pwl}",
              r"(?m)^XDIV0 ph0_0 .*$": f"XDIV0 ph0_0 low low vdd vdd load0_0 {ring.DUMMY}",
              r"(?m)^XOUT0 ph0_0 ph4_0 .*$": f"XOUT0 ph4_0 low low vdd vdd load0_4 {ring.DUMMY}",
-             r"(?m)^CSPINE0 .*$": "",
-             r"(?m)^XBIAS .*$": f"VBN vbn_ring 0 {vbn:.9g}",
-             r"(?m)^XMCP .*$": "",
-             r"(?m)^XMPW .*$": ""}
+             r"(?m)^CSPINE0 .*$": ""}
 
     # pb_div8 and pb_clkout load ph0 and ph4 about as much as one more phase load each: at tt in
-    # band 2 the frequencies agreed within 0.1% at every level with half the CPU. A source at
-    # pb_bias's vbn_ring stands in for pb_bias: within 0.003% at tt.
+    # band 2 the frequencies agreed within 0.1% at every level with half the CPU.
     for pattern, line in swaps.items():
         deck, count = re.subn(pattern, line, deck)
         if count != 1:
@@ -653,8 +649,7 @@ def bench(where, folder, pool, waiter):
     vmid = VMID_SHARE * vdd
 
     # blocks
-    vbn, SPENT["bias"] = noise.bias_level(where, folder)
-    tunings = {band: pool.submit(band_tuning, where, folder, band, vbn) for band in range(search.BANDS)}
+    tunings = {band: pool.submit(band_tuning, where, folder, band) for band in range(search.BANDS)}
     pumped = pool.submit(pump_currents, where, folder)
     fitted = pool.submit(filter_fit, where, folder)
     curves = {band: Tuning(*run.result()) for band, run in tunings.items()}

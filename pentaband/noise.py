@@ -194,17 +194,6 @@ def _ring_lines(name, band, enable, bias, suffix):
     return lines
 
 
-def bias_level(where, folder):
-    """vbn_ring of pb_bias alone and the CPU seconds of its run.
-
-    vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so a source at this level can
-    stand in for pb_bias in a ring's transient. It is not used in the settling run: there the
-    XMFLS switch kicks vbn_ring at en, and at tt the jitter moved by 0.08 ps without pb_bias."""
-    deck = "\n".join([sim.preamble(where), f"VDD vdd 0 {where.vdd}", "VOFF low 0 0", *_bias_lines(where)]) + "\n"
-    data, cpu = sim.finish(sim.start(deck, folder, "bias", ["v(vbn_ring)"], ".tran 0.1n 1n"))
-    return float(data["v(vbn_ring)"][-1]), cpu
-
-
 def settle_deck(where, band, vctrl, period):
     """One ring on the bias, enabled at ENABLE_S and run to RESTART_CYCLES short of SETTLE_CYCLES,
     keeping only its last cycle."""
@@ -271,7 +260,8 @@ def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
 
 def isf_deck(where, band, vctrl, period, state):
     """Two equal rings started from the settled state, one of them kicked into n0 once every few
-    cycles, with a source at the settling run's vbn_ring in place of pb_bias."""
+    cycles. vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so a source at the settling
+    run's level stands in for pb_bias."""
     vdd = where.vdd
     start = RESTART_CYCLES * period
     width = KICK_WIDTH * period
