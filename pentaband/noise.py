@@ -347,7 +347,8 @@ def sensitivity(where, folder, band, vctrl, hz):
     # 12 cycles, against 16.2 ps settled), so one ring settles alone and both rings start from its
     # state. The settling keeps the kicks' step and the kicks keep their times from en, because the
     # 32 kicks sample a sharp ISF at phases that the whole start sets: a coarse settling step moved
-    # the jitter by 0.55 ps at tt through the phases alone.
+    # the jitter by 0.55 ps at tt through the phases alone. The restart itself still shifts the rings
+    # by about 0.01 of a cycle at ff, which moved the jitter there by 0.26 ps.
     state, spent = settled_state(where, folder, band, vctrl, period)
     deck, analysis, start = isf_deck(where, band, vctrl, period, state)
     vectors = ["v(xkick.n0)"] + [f"v(xquiet.{node})" for node in RING_NODES]
