@@ -653,6 +653,12 @@ def bench(where, folder, pool, waiter):
     pumped = pool.submit(pump_currents, where, folder)
     fitted = pool.submit(filter_fit, where, folder)
     curves = {band: Tuning(*run.result()) for band, run in tunings.items()}
+    tuned = {band: {"levels": list(curve.levels), "frequencies": list(curve.frequencies)}
+             for band, curve in curves.items()}
+
+    # written again in full at the end; a later failure still leaves the curves for the drift check
+    (folder / "model.json").write_text(json.dumps({"corner": where.name, "vdd": vdd, "vmid": vmid,
+                                                   "tuning": tuned}, indent=1))
     network = fitted.result()
 
     # noise budget at 800 MHz from a 100 MHz reference, in the step run's band and lock point
@@ -728,8 +734,7 @@ def bench(where, folder, pool, waiter):
 
     record = {
         "corner": where.name, "vdd": vdd, "vmid": vmid,
-        "tuning": {band: {"levels": list(curve.levels), "frequencies": list(curve.frequencies)}
-                   for band, curve in curves.items()},
+        "tuning": tuned,
         "spans": spans,
         "pump": {"levels": list(levels), "up": {code: list(pumps[code][0]) for code in CODES},
                  "dn": {code: list(pumps[code][1]) for code in CODES}},
