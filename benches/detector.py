@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -353,7 +354,8 @@ def run_sequence(where, folder, name, segments):
     step = min(min(segment.periods()) for segment in segments) / STEPS_PER_PERIOD
     length = spans[-1].resume + 2e-9
     names = vectors()
-    data = sim.run(text, folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}", save=names)
+    data = sim.run(text + ".option klu\n", folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}",
+                   save=names)
     return data, spans
 
 
@@ -582,19 +584,18 @@ def with_tails(segments, duty, tails):
 
 
 def next_round(results, samples, tails, estimate, low, high):
-    """Climbs of the next run: 50% duty from the estimates until every step is bracketed, then 40
-    and 60% from either end of the 50% brackets. Each duty's tails go on its first climbs, and a
-    tail without a stop is left out where a climb already runs at its frequency."""
+    """Climbs of the next run at every duty. A step starts from the estimates at 50% duty, and at 40
+    and 60% from either end of its 50% bracket once that is settled, from the estimates before.
+    Each duty's tails go on its first climbs, and a tail without a stop is left out where a climb
+    already runs at its frequency."""
     segments = []
     half = brackets(results, 0.5)
+    guessed = [first_tests(hz, low, high) for hz in estimate]
     for duty in DUTIES:
-        if duty != 0.5 and not all(settled(bracket, low, high) for bracket in half):
-            continue
-        if duty == 0.5:
-            firsts = [first_tests(hz, low, high) for hz in estimate]
-        else:
-            firsts = [[high] if pass_hz >= high else [low] if fail_hz <= low else [pass_hz, fail_hz]
-                      for pass_hz, fail_hz in half]
+        firsts = guessed
+        if duty != 0.5:
+            firsts = [bracket_ends(bracket, low, high) if settled(bracket, low, high) else first
+                      for bracket, first in zip(half, guessed)]
         planned = plan(brackets(results, duty), firsts, duty, low, high, estimates(samples, duty))
         if duty in tails and planned:
             wanted = [(hz, stop) for hz, stop in tails.pop(duty)
@@ -602,6 +603,16 @@ def next_round(results, samples, tails, estimate, low, high):
             planned = with_tails(planned, duty, wanted)
         segments += planned
     return segments
+
+
+def bracket_ends(bracket, low, high):
+    """First tests of a step at another duty from its settled bracket at 50%."""
+    pass_hz, fail_hz = bracket
+    if pass_hz >= high:
+        return [high]
+    if fail_hz <= low:
+        return [low]
+    return [pass_hz, fail_hz]
 
 
 def duty_bound(known, ratio, low, high):
@@ -632,32 +643,62 @@ def in_range(known, low, high):
 # ----------------------------------------------------------------------
 
 def ring_at_vmid(where, folder):
-    """Ring frequency of every band at vmid, one band a deck on a window about its expected value.
+    """Ring frequency of every band at vmid, one transient a band on a window about its expected
+    value, all from one load of the deck with the band bits altered between them.
 
-    A band that lands outside its window, or has no estimate, is run again by ring.frequencies.
+    Loading the deck costs about as much CPU as one band's transient, so it is loaded once. A band
+    that lands outside its window, or has no estimate, is run again by ring.frequencies.
     """
     from pentaband import ring
 
     vmid = VMID_SHARE * where.vdd
     name = "v(ph0_0)"
-    result = []
+    lines = ring._supplies(where) + [f"VCTRL0 vc0 0 {vmid:.5g}"]
+    lines += [f"VBAND{bit} band{bit} 0 0" for bit in range(4)]
+    lines += ring._instance(0, "band0 band1 band2 band3")
+    runs = []
     for band in range(search.BANDS):
         guess = ring.expected(where, band, vmid)
-        found = None
         if guess:
             slowest, fastest = RING_WINDOW[0] * guess, RING_WINDOW[1] * guess
             start = ring.ENABLE_S + RING_START_S / ring.CORNER_SCALE[where.name] + RING_SETTLE_CYCLES / slowest
             step = 1 / fastest / ring.STEPS_PER_CYCLE
             stop = start + (RING_CYCLES + 1) / slowest
-            waves = sim.run(ring.deck(where, [(band, vmid)]), folder, f"detector_ring{band}", [name],
-                            f".tran {step:.4g} {stop:.4g} 0 {step:.4g}", save=[name])
-            found = ring.oscillation(waves["time"], waves[name], where.vdd, RING_CYCLES, start)
-            if found is not None and not slowest <= found <= fastest:
-                found = None
-        if found is None:
-            found = ring.frequencies(where, folder, [(band, vmid)])[0]
-        result.append(found)
+            levels = [where.vdd * bit for bit in ring.band_bits(band)]
+            runs.append((band, slowest, fastest, start, levels, f".tran {step:.4g} {stop:.4g} 0 {step:.4g}"))
+    waves = run_series("\n".join(lines) + "\n.option klu\n", folder, "detector_ring", [name],
+                       [(levels, analysis) for _, _, _, _, levels, analysis in runs]) if runs else []
+
+    result = [None] * search.BANDS
+    for (band, slowest, fastest, start, _, _), data in zip(runs, waves):
+        found = ring.oscillation(data["time"], data[name], where.vdd, RING_CYCLES, start)
+        if found is not None and slowest <= found <= fastest:
+            result[band] = found
+    for band in range(search.BANDS):
+        if result[band] is None:
+            result[band] = ring.frequencies(where, folder, [(band, vmid)])[0]
     return result
+
+
+def run_series(deck, folder, name, vectors, runs):
+    """Transients of one deck in a single ngspice session, one for each (levels, analysis) of runs,
+    where levels are the voltages of VBAND0 to VBAND3 for that run. Returns the vectors of each."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    commands, paths = [], []
+    for index, (levels, analysis) in enumerate(runs):
+        path = folder / f"{name}{index}.dat"
+        path.unlink(missing_ok=True)
+        paths.append(path)
+        commands += [f"alter vband{bit} dc = {level:.6g}" for bit, level in enumerate(levels)]
+        commands += [analysis.lstrip("."), f"wrdata {path} " + " ".join(vectors), "destroy all"]
+    (folder / f"{name}.sp").write_text(sim._deck_text(deck, name, "", vectors, (), commands))
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    code, _ = sim._reap(process)
+    sim._checked_log(folder, name, code)
+    return [sim.read(path, vectors) for path in paths]
 
 
 # ----------------------------------------------------------------------

@@ -480,13 +480,31 @@ def test_rounds_bracket_every_threshold_of_a_model(corner, share):
             assert pass_hz < hz <= fail_hz
 
 
-def test_next_round_waits_for_half_duty():
+def test_next_round_plans_every_duty_at_once():
     tails = {0.5: [], 0.4: [], 0.6: []}
     guess = [hz * detector.CROSSING_SHARE for hz in detector.TT_THRESHOLDS_HZ]
     first = detector.next_round([], [], tails, guess, LOW, HIGH)
-    assert {segment.duty for segment in first} == {0.5}
-    results = [(0.5, 0, HIGH, True), (0.5, 1, 79.2e6, True), (0.5, 1, 80.8e6, False), (0.5, 2, 60.6e6, True),
-               (0.5, 2, 61.8e6, False), (0.5, 3, LOW, False)]
+    tests = {duty: [segment.tests for segment in first if segment.duty == duty] for duty in detector.DUTIES}
+    assert tests[0.4] == tests[0.5] == tests[0.6]
+    assert tests[0.5] == [(HIGH, pytest.approx(79.2e6, rel=1e-3), pytest.approx(60.62e6, rel=1e-3), LOW),
+                          (HIGH, pytest.approx(80.8e6, rel=1e-3)),
+                          (HIGH, pytest.approx(61.85e6, rel=1e-3), pytest.approx(61.85e6, rel=1e-3))]
+
+
+def test_next_round_follows_a_duty_that_moved():
+    guess = [hz * detector.CROSSING_SHARE for hz in detector.TT_THRESHOLDS_HZ]
+    usual = [110e6, 80e6, 61.2e6, 47e6]
+    thresholds = {0.5: usual, 0.6: usual, 0.4: [110e6, 81.5e6, 61.2e6, 47e6]}
+    tails = {0.5: [], 0.4: [], 0.6: []}
+    results = climbed(thresholds, detector.next_round([], [], tails, guess, LOW, HIGH))
     second = detector.next_round(results, [], tails, guess, LOW, HIGH)
-    assert {segment.duty for segment in second} == {0.4, 0.6}
-    assert (HIGH, 79.2e6, 60.6e6, LOW) in [segment.tests for segment in second]
+    assert {segment.duty for segment in second} == {0.4}
+    assert any(segment.tests[1:] == (pytest.approx(80.8e6 * 1.02, rel=1e-3),) for segment in second)
+    for duty in (0.5, 0.6):
+        assert all(detector.settled(bracket, LOW, HIGH) for bracket in detector.brackets(results, duty))
+
+
+def test_bracket_ends_for_the_other_duties():
+    assert detector.bracket_ends([100e6, INF], LOW, HIGH) == [HIGH]
+    assert detector.bracket_ends([0.0, 50e6], LOW, HIGH) == [LOW]
+    assert detector.bracket_ends([79.2e6, 80.8e6], LOW, HIGH) == [79.2e6, 80.8e6]
