@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import math
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -39,6 +38,7 @@ NAME = "d"
 RING_WINDOW = (0.75, 1.3)
 RING_CYCLES = 3
 RING_SETTLE_CYCLES = 2
+RING_ENABLE_S = 0.2e-9
 
 # Threshold search
 PROBE_SHARE = 0.01
@@ -643,62 +643,67 @@ def in_range(known, low, high):
 # ----------------------------------------------------------------------
 
 def ring_at_vmid(where, folder):
-    """Ring frequency of every band at vmid, one transient a band on a window about its expected
-    value, all from one load of the deck with the band bits altered between them.
+    """Ring frequency of every band at vmid, from one run that starts in band 4 and steps down a
+    band each time the last has shown its settling and measured cycles.
 
-    Loading the deck costs about as much CPU as one band's transient, so it is loaded once. A band
-    that lands outside its window, or has no estimate, is run again by ring.frequencies.
+    The ring's start-up takes most of a band's own run, so the bands share one start-up and one
+    load of the deck. A band that lands outside its window, or has no estimate, is run again by
+    ring.frequencies.
     """
     from pentaband import ring
 
     vmid = VMID_SHARE * where.vdd
-    name = "v(ph0_0)"
-    lines = ring._supplies(where) + [f"VCTRL0 vc0 0 {vmid:.5g}"]
-    lines += [f"VBAND{bit} band{bit} 0 0" for bit in range(4)]
-    lines += ring._instance(0, "band0 band1 band2 band3")
-    runs = []
-    for band in range(search.BANDS):
-        guess = ring.expected(where, band, vmid)
-        if guess:
-            slowest, fastest = RING_WINDOW[0] * guess, RING_WINDOW[1] * guess
-            start = ring.ENABLE_S + RING_START_S / ring.CORNER_SCALE[where.name] + RING_SETTLE_CYCLES / slowest
-            step = 1 / fastest / ring.STEPS_PER_CYCLE
-            stop = start + (RING_CYCLES + 1) / slowest
-            levels = [where.vdd * bit for bit in ring.band_bits(band)]
-            runs.append((band, slowest, fastest, start, levels, f".tran {step:.4g} {stop:.4g} 0 {step:.4g}"))
-    waves = run_series("\n".join(lines) + "\n.option klu\n", folder, "detector_ring", [name],
-                       [(levels, analysis) for _, _, _, _, levels, analysis in runs]) if runs else []
-
-    result = [None] * search.BANDS
-    for (band, slowest, fastest, start, _, _), data in zip(runs, waves):
-        found = ring.oscillation(data["time"], data[name], where.vdd, RING_CYCLES, start)
-        if found is not None and slowest <= found <= fastest:
-            result[band] = found
-    for band in range(search.BANDS):
+    bands = list(range(search.BANDS - 1, -1, -1))
+    guesses = {band: ring.expected(where, band, vmid) for band in bands}
+    result = {band: None for band in bands}
+    if all(guesses.values()):
+        result.update(ring_steps(where, folder, vmid, bands, guesses))
+    for band in bands:
         if result[band] is None:
             result[band] = ring.frequencies(where, folder, [(band, vmid)])[0]
-    return result
+    return [result[band] for band in range(search.BANDS)]
 
 
-def run_series(deck, folder, name, vectors, runs):
-    """Transients of one deck in a single ngspice session, one for each (levels, analysis) of runs,
-    where levels are the voltages of VBAND0 to VBAND3 for that run. Returns the vectors of each."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    commands, paths = [], []
-    for index, (levels, analysis) in enumerate(runs):
-        path = folder / f"{name}{index}.dat"
-        path.unlink(missing_ok=True)
-        paths.append(path)
-        commands += [f"alter vband{bit} dc = {level:.6g}" for bit, level in enumerate(levels)]
-        commands += [analysis.lstrip("."), f"wrdata {path} " + " ".join(vectors), "destroy all"]
-    (folder / f"{name}.sp").write_text(sim._deck_text(deck, name, "", vectors, (), commands))
-    with open(folder / f"{name}.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    code, _ = sim._reap(process)
-    sim._checked_log(folder, name, code)
-    return [sim.read(path, vectors) for path in paths]
+def ring_steps(where, folder, vmid, bands, guesses):
+    """Frequency of each band in turn in one stepped run, None where it left its window."""
+    from pentaband import ring
+
+    name = "v(ph0_0)"
+    lines = ring._supplies(where, RING_ENABLE_S) + [f"VCTRL0 vc0 0 {vmid:.5g}"]
+    lines += [f"VBAND{bit} band{bit} 0 {where.vdd * level:.6g}" for bit, level in enumerate(ring.band_bits(bands[0]))]
+    lines += ring._instance(0, "band0 band1 band2 band3")
+    step = 1 / (RING_WINDOW[1] * max(guesses.values())) / ring.STEPS_PER_CYCLE
+    first = RING_ENABLE_S + RING_START_S / ring.CORNER_SCALE[where.name]
+    longest = first + sum((RING_SETTLE_CYCLES + RING_CYCLES + 2) / (RING_WINDOW[0] * guesses[band]) for band in bands)
+    run = sim.Stepped("\n".join(lines) + "\n.option klu\n", folder, "detector_ring", [name],
+                      f".tran {step:.4g} {longest:.4g} 0 {step:.4g}", save=[name])
+    found = {}
+    try:
+        times, levels = np.empty(0), np.empty(0)
+        for index, band in enumerate(bands):
+            slowest, fastest = RING_WINDOW[0] * guesses[band], RING_WINDOW[1] * guesses[band]
+
+            # The first band is still drifting up out of start-up, so it also waits the settling
+            # cycles in time. After a band change the ring settles within a cycle at tt.
+            if index:
+                for bit, level in enumerate(ring.band_bits(band)):
+                    run.alter(f"vband{bit}", where.vdd * level)
+                start = float(times[-1])
+            else:
+                start = first + RING_SETTLE_CYCLES / slowest
+            limit = start + (RING_SETTLE_CYCLES + RING_CYCLES + 1) / slowest
+            found[band] = None
+            while found[band] is None and (len(times) == 0 or times[-1] < limit):
+                part = run.advance(max(start, float(times[-1]) if len(times) else 0.0) + 1 / guesses[band])
+                times, levels = np.concatenate([times, part["time"]]), np.concatenate([levels, part[name]])
+                if times[-1] > start:
+                    found[band] = ring.oscillation(times, levels, where.vdd, RING_CYCLES, start,
+                                                   settle=RING_SETTLE_CYCLES)
+            if found[band] is not None and not slowest <= found[band] <= fastest:
+                found[band] = None
+    finally:
+        run.close()
+    return found
 
 
 # ----------------------------------------------------------------------
