@@ -36,7 +36,7 @@ READ_S = 4.5e-9
 SETTLED_S = 1.5e-9
 NAME = "d"
 RING_WINDOW = (0.75, 1.3)
-RING_CYCLES = 3
+RING_CYCLES = 2
 RING_SETTLE_CYCLES = 2
 RING_ENABLE_S = 0.2e-9
 
@@ -266,10 +266,12 @@ class Segment:
 
     def periods(self):
         """The first period and the one after the last update measure nothing, so they run at the
-        top of the range."""
+        top of the range, or the latter as the first of the tail where there is one."""
         climb = []
         if self.tests:
-            climb = [RANGE_HZ[1]] + [hz for hz in self.tests for _ in range(2)] + [RANGE_HZ[1]]
+            climb = [RANGE_HZ[1]] + [hz for hz in self.tests for _ in range(2)]
+            if not self.tail:
+                climb.append(RANGE_HZ[1])
         return [1 / hz for hz in climb + list(self.tail)]
 
     def read_index(self):
@@ -424,7 +426,7 @@ def read_run(data, spans, vdd):
             part = window(data, span.start, span.held)
             period = segment.periods()[-1]
             periods = lost_periods(part["time"], part[f"v(pin_{NAME})"], part[f"v(lost_{NAME})"], vdd, period)
-            result["lost"].append((1 / period, segment.stop, periods))
+            result["lost"].append((1 / period, segment.stop, periods, segment.duty))
         result["set"].append((segment.duty, set_times(data, span, vdd)))
     return result
 
@@ -571,11 +573,11 @@ def lower_ends(wanted, step, low, done):
 
 
 def with_tails(segments, duty, tails):
-    """Tail periods and stops, one to a segment, standing alone where segments run short. A climb
-    ends on a period at the top of the range, so a stop there needs no tail of its own."""
+    """Tail periods and stops, one to a segment, standing alone where segments run short. The
+    period after a climb's last update is the first of its tail, so a stop takes one period."""
     result = list(segments)
     for index, (hz, stop) in enumerate(tails):
-        count = (0 if hz == RANGE_HZ[1] else 1) if stop else 2
+        count = 1 if stop else 2
         if index < len(result) and result[index].tests:
             result[index] = replace(result[index], tail=(hz,) * count, stop=stop)
         else:
@@ -587,8 +589,9 @@ def next_round(results, samples, tails, estimate, low, high):
     """Climbs of the next run at every duty. A step starts from the estimates at 50% duty, and at 40
     and 60% from either end of its 50% bracket once that is settled, from the estimates before.
     Each duty's tails go on its first climbs, and a tail without a stop is left out where a climb
-    already runs at its frequency."""
-    segments = []
+    already runs at its frequency. A stop that finds no climb at its own duty goes on a spare climb
+    of another, because the timeout does not depend on the duty, and stands alone after that."""
+    planned = {}
     half = brackets(results, 0.5)
     guessed = [first_tests(hz, low, high) for hz in estimate]
     for duty in DUTIES:
@@ -596,13 +599,27 @@ def next_round(results, samples, tails, estimate, low, high):
         if duty != 0.5:
             firsts = [bracket_ends(bracket, low, high) if settled(bracket, low, high) else first
                       for bracket, first in zip(half, guessed)]
-        planned = plan(brackets(results, duty), firsts, duty, low, high, estimates(samples, duty))
-        if duty in tails and planned:
+        planned[duty] = plan(brackets(results, duty), firsts, duty, low, high, estimates(samples, duty))
+
+    # own tails first, then stops left over on spare climbs of the other duties
+    spare = []
+    for duty in DUTIES:
+        if duty in tails and planned[duty]:
             wanted = [(hz, stop) for hz, stop in tails.pop(duty)
-                      if stop or not any(hz in segment.tests for segment in planned)]
-            planned = with_tails(planned, duty, wanted)
-        segments += planned
-    return segments
+                      if stop or not any(hz in segment.tests for segment in planned[duty])]
+            room = sum(1 for segment in planned[duty] if segment.tests)
+            spare += [(duty, tail) for tail in wanted[room:] if tail[1]]
+            wanted = wanted[:room] + [tail for tail in wanted[room:] if not tail[1]]
+            planned[duty] = with_tails(planned[duty], duty, wanted)
+    for own, tail in spare:
+        free = [(duty, index) for duty in DUTIES for index, segment in enumerate(planned[duty])
+                if segment.tests and not segment.tail]
+        if free:
+            duty, index = free[0]
+            planned[duty][index] = with_tails([planned[duty][index]], duty, [tail])[0]
+        else:
+            planned[own].append(Segment(own, (), (tail[0],) * 2, tail[1]))
+    return [segment for duty in DUTIES for segment in planned[duty]]
 
 
 def bracket_ends(bracket, low, high):
@@ -749,8 +766,8 @@ def main():
               + "  ".join(threshold_text(bracket, low, high) for bracket in known[duty]))
     for duty, step, hz, passed in results:
         print(f"# {duty * 100:3.0f}% step {step} at {hz / 1e6:7.2f} MHz: {'pass' if passed else 'fail'}")
-    for hz, level, periods in lost:
-        print(f"# REFCLK stopped {level} at {hz / 1e6:.0f} MHz: REFLOST after {periods:.2f} periods")
+    for hz, level, periods, duty in lost:
+        print(f"# REFCLK stopped {level} at {hz / 1e6:.0f} MHz, {duty * 100:.0f}% duty: REFLOST after {periods:.2f} periods")
     if len(lost) != 4:
         raise measure.MeasureError(f"{len(lost)} REFCLK stops, not 4")
 
@@ -762,7 +779,7 @@ def main():
     ratio = (ring_hz[-1] / ring_hz[0]) ** (1 / (search.BANDS - 1))
 
     sim.figure("band_error_max", max(band_error_over(known[duty], ring_hz, low, high) for duty in DUTIES))
-    sim.figure("reflost_periods", max(periods for _, _, periods in lost), 3)
+    sim.figure("reflost_periods", max(periods for _, _, periods, _ in lost), 3)
     sim.figure("false_reflost", false)
     print(f"# threshold shift with duty, bracket ends included: under {duty_bound(known, ratio, low, high):.3f} bands")
     sim.figure("duty_shift_bands", duty_shift({duty: in_range(known[duty], low, high) for duty in DUTIES}, ratio), 3)

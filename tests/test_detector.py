@@ -211,14 +211,15 @@ def level(points, at):
 
 def test_segment_periods_two_per_step_after_the_skip():
     segment = detector.Segment(0.5, (100e6, 80e6), (50e6,) * 2)
-    assert segment.periods() == pytest.approx([10e-9, 10e-9, 10e-9, 12.5e-9, 12.5e-9, 10e-9, 20e-9, 20e-9])
+    assert segment.periods() == pytest.approx([10e-9, 10e-9, 10e-9, 12.5e-9, 12.5e-9, 20e-9, 20e-9])
     assert segment.read_index() == 6
+    assert detector.Segment(0.5, (100e6, 80e6)).periods()[-1] == pytest.approx(10e-9)
     assert detector.Segment(0.5, (), (50e6,) * 2).read_index() is None
 
 
 def test_schedule_spans_stops_and_resets():
-    segments = [detector.Segment(0.5, (50e6, 50e6)), detector.Segment(0.4, (100e6,), (100e6,) * 2, "high"),
-                detector.Segment(0.6, (100e6,), (100e6,) * 2, "low")]
+    segments = [detector.Segment(0.5, (50e6, 50e6)), detector.Segment(0.4, (100e6,), (100e6,) * 3, "high"),
+                detector.Segment(0.6, (100e6,), (100e6,) * 3, "low")]
     clock_points, reset_points, spans = detector.schedule(segments, VDD)
     for points in (clock_points, reset_points):
         times = [time for time, _ in points]
@@ -311,6 +312,7 @@ def test_read_run_known_code_and_stop():
     result = detector.read_run(data, spans, VDD)
     assert result["steps"] == [(0.5, 0, 100e6, True), (0.5, 1, 100e6, False)]
     assert result["lost"][0][:2] == (100e6, "high")
+    assert result["lost"][0][3] == 0.5
     assert result["lost"][0][2] == pytest.approx(2.0, abs=0.01)
     assert result["false"] == 0
     assert result["set"][0] == (0.5, {})
@@ -413,7 +415,7 @@ def test_plan_gives_range_ends_their_own_climb_where_needed():
 def test_with_tails_one_to_a_segment_then_alone():
     segments = [detector.Segment(0.5, (HIGH, 80e6)), detector.Segment(0.5, (HIGH, 81e6))]
     tailed = detector.with_tails(segments, 0.5, [(HIGH, "high"), (LOW, "low"), (LOW, "")])
-    assert tailed[0] == detector.Segment(0.5, (HIGH, 80e6), (), "high")
+    assert tailed[0] == detector.Segment(0.5, (HIGH, 80e6), (HIGH,), "high")
     assert tailed[1] == detector.Segment(0.5, (HIGH, 81e6), (LOW,), "low")
     assert tailed[2] == detector.Segment(0.5, (), (LOW, LOW), "")
     assert len(tailed) == 3
@@ -508,3 +510,24 @@ def test_bracket_ends_for_the_other_duties():
     assert detector.bracket_ends([100e6, INF], LOW, HIGH) == [HIGH]
     assert detector.bracket_ends([0.0, 50e6], LOW, HIGH) == [LOW]
     assert detector.bracket_ends([79.2e6, 80.8e6], LOW, HIGH) == [79.2e6, 80.8e6]
+
+
+def test_next_round_puts_spare_stops_on_other_duties():
+    guess = [hz * detector.CROSSING_SHARE for hz in detector.TT_THRESHOLDS_HZ]
+    stops = [(HIGH, "high"), (HIGH, "low"), (LOW, "high"), (LOW, "low")]
+    tails = {0.5: list(stops), 0.4: [(LOW, "")], 0.6: [(LOW, "")]}
+    segments = detector.next_round([], [], tails, guess, LOW, HIGH)
+    assert not tails
+    placed = [(segment.duty, segment.tail[0], segment.stop) for segment in segments if segment.stop]
+    assert placed == [(0.5, HIGH, "high"), (0.5, HIGH, "low"), (0.5, LOW, "high"), (0.4, LOW, "low")]
+    assert all(segment.tests for segment in segments)
+
+    # with no spare climb anywhere the stop stands alone at its own duty
+    known = [[HIGH, INF], [79.2e6, 80.8e6], [60.62e6, 61.85e6], [0.0, LOW]]
+    results = [(duty, step, hz, passed) for duty in (0.4, 0.6) for step, bracket in enumerate(known)
+               for hz, passed in ((bracket[0], True), (bracket[1], False)) if 0 < hz < INF]
+    results += [(0.5, 0, HIGH, True), (0.5, 1, 79.2e6, True), (0.5, 2, 60.62e6, True), (0.5, 3, LOW, False)]
+    tails = {0.5: list(stops)}
+    segments = detector.next_round(results, [], tails, guess, LOW, HIGH)
+    assert {segment.duty for segment in segments} == {0.5}
+    assert segments[-1] == detector.Segment(0.5, (), (LOW, LOW), "low")
