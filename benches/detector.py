@@ -691,7 +691,8 @@ def ring_steps(where, folder, vmid, bands, guesses):
     lines += ring._instance(0, "band0 band1 band2 band3")
     step = 1 / (RING_WINDOW[1] * max(guesses.values())) / ring.STEPS_PER_CYCLE
     first = RING_ENABLE_S + RING_START_S / ring.CORNER_SCALE[where.name]
-    longest = first + sum((RING_SETTLE_CYCLES + RING_CYCLES + 2) / (RING_WINDOW[0] * guesses[band]) for band in bands)
+    longest = first + sum((2 * RING_SETTLE_CYCLES + RING_CYCLES + 2) / (RING_WINDOW[0] * guesses[band])
+                          for band in bands)
     run = sim.Stepped("\n".join(lines) + "\n.option klu\n", folder, "detector_ring", [name],
                       f".tran {step:.4g} {longest:.4g} 0 {step:.4g}", save=[name])
     found = {}

@@ -531,3 +531,64 @@ def test_next_round_puts_spare_stops_on_other_duties():
     segments = detector.next_round(results, [], tails, guess, LOW, HIGH)
     assert {segment.duty for segment in segments} == {0.5}
     assert segments[-1] == detector.Segment(0.5, (), (LOW, LOW), "low")
+
+
+# ----------------------------------------------------------------------
+# Ring at vmid
+# ----------------------------------------------------------------------
+
+class FakeRing:
+    """Stands in for sim.Stepped: a rail-to-rail square wave at the frequency of the band that
+    the VBAND sources select, continuous in phase across band changes."""
+
+    hz = {}
+
+    def __init__(self, deck, folder, name, vectors, analysis, save=None):
+        self.bits = [float(line.split()[3]) > VDD / 2 for line in deck.splitlines() if line.startswith("VBAND")]
+        self.now, self.phase = 0.0, 0.0
+        self.bands = []
+
+    def band(self):
+        return sum(self.bits)
+
+    def alter(self, device, value):
+        self.bits[int(device[-1])] = value > VDD / 2
+
+    def advance(self, until):
+        self.bands.append(self.band())
+        t = np.arange(self.now, until + 20e-12, 5e-12)[1:]
+        phase = self.phase + (t - self.now) * self.hz[self.band()]
+        self.now, self.phase = float(t[-1]), float(phase[-1])
+        return {"time": t, "v(ph0_0)": np.where(phase % 1 < 0.5, VDD, 0.0)}
+
+    def close(self):
+        return 0.0
+
+
+@pytest.fixture
+def fake_ring(monkeypatch):
+    from pentaband import ring, sim
+    monkeypatch.setattr(sim, "Stepped", FakeRing)
+    monkeypatch.setattr(ring, "_supplies", lambda where, enable: [])
+    return sim.Corner("tt", "tt", VDD, 27, "", None, None)
+
+
+def test_ring_at_vmid_reads_each_band_in_turn(fake_ring):
+    from pentaband import ring
+    vmid = detector.VMID_SHARE * VDD
+    FakeRing.hz = {band: 1.1 * ring.expected(fake_ring, band, vmid) for band in range(5)}
+    found = detector.ring_at_vmid(fake_ring, "unused")
+    assert found == pytest.approx([FakeRing.hz[band] for band in range(5)], rel=2e-3)
+
+
+def test_ring_at_vmid_runs_a_band_out_of_its_window_again(fake_ring, monkeypatch):
+    from pentaband import ring
+    vmid = detector.VMID_SHARE * VDD
+    FakeRing.hz = {band: 1.1 * ring.expected(fake_ring, band, vmid) for band in range(5)}
+    FakeRing.hz[2] = 0.5 * ring.expected(fake_ring, 2, vmid)
+    again = []
+    monkeypatch.setattr(ring, "frequencies", lambda where, folder, points: again.append(points) or [123e6])
+    found = detector.ring_at_vmid(fake_ring, "unused")
+    assert again == [[(2, vmid)]]
+    assert found[2] == 123e6
+    assert found[3] == pytest.approx(FakeRing.hz[3], rel=2e-3)
