@@ -35,6 +35,10 @@ RESET_S = (4e-9, 2e-9)
 READ_S = 4.5e-9
 SETTLED_S = 1.5e-9
 NAME = "d"
+
+# Ring at vmid. Two measured cycles after two settling edges gave every band within 0.15% of three
+# cycles in a run of its own at tt. The ring is enabled at 0.2 ns, not 2 ns, because the deck
+# stands still until then.
 RING_WINDOW = (0.75, 1.3)
 RING_CYCLES = 2
 RING_SETTLE_CYCLES = 2
@@ -46,8 +50,8 @@ RESOLUTION = 1.0205
 END_MARGIN = 0.03
 ROUNDS = 6
 
-# The ring's second edge comes 11 to 13 ns after en at tt whatever the band, so every ring run
-# waits that long, scaled by the corner's speed, before it counts settling cycles.
+# The ring's second edge comes 11 to 13 ns after en at tt whatever the band, so the ring run waits
+# that long, scaled by the corner's speed, before it counts the first band's settling cycles.
 RING_START_S = 12e-9
 
 # The latch decides about 2.5% lower in reference frequency than the timer's crossing of vref
@@ -356,6 +360,8 @@ def run_sequence(where, folder, name, segments):
     step = min(min(segment.periods()) for segment in segments) / STEPS_PER_PERIOD
     length = spans[-1].resume + 2e-9
     names = vectors()
+
+    # KLU took the same time points as the default solver on a tt run, with less CPU in the solve
     data = sim.run(text + ".option klu\n", folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}",
                    save=names)
     return data, spans
