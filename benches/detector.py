@@ -361,8 +361,11 @@ def run_sequence(where, folder, name, segments):
     length = spans[-1].resume + 2e-9
     names = vectors()
 
-    # KLU took the same time points as the default solver on a tt run, with less CPU in the solve
-    data = sim.run(text + ".option klu\n", folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}",
+    # KLU took the same time points as the default solver on a tt run, with less CPU in the solve.
+    # Device bypass kept every code, the REFLOST delays within 0.001 period and the set times
+    # within 0.004% there, for 23% less CPU in the devices. It is kept out of the ring run,
+    # whose bands it raised by 0.4%.
+    data = sim.run(text + ".option klu bypass=1\n", folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}",
                    save=names)
     return data, spans
 
