@@ -35,9 +35,14 @@ RESET_S = (4e-9, 2e-9)
 READ_S = 4.5e-9
 SETTLED_S = 1.5e-9
 NAME = "d"
+
+# Ring at vmid. Two measured cycles after two settling edges gave every band within 0.15% of three
+# cycles in a run of its own at tt. The ring is enabled at 0.2 ns, not 2 ns, because the deck
+# stands still until then.
 RING_WINDOW = (0.75, 1.3)
-RING_CYCLES = 3
+RING_CYCLES = 2
 RING_SETTLE_CYCLES = 2
+RING_ENABLE_S = 0.2e-9
 
 # Threshold search
 PROBE_SHARE = 0.01
@@ -45,8 +50,8 @@ RESOLUTION = 1.0205
 END_MARGIN = 0.03
 ROUNDS = 6
 
-# The ring's second edge comes 11 to 13 ns after en at tt whatever the band, so every ring run
-# waits that long, scaled by the corner's speed, before it counts settling cycles.
+# The ring's second edge comes 11 to 13 ns after en at tt whatever the band, so the ring run waits
+# that long, scaled by the corner's speed, before it counts the first band's settling cycles.
 RING_START_S = 12e-9
 
 # The latch decides about 2.5% lower in reference frequency than the timer's crossing of vref
@@ -265,10 +270,12 @@ class Segment:
 
     def periods(self):
         """The first period and the one after the last update measure nothing, so they run at the
-        top of the range."""
+        top of the range, or the latter as the first of the tail where there is one."""
         climb = []
         if self.tests:
-            climb = [RANGE_HZ[1]] + [hz for hz in self.tests for _ in range(2)] + [RANGE_HZ[1]]
+            climb = [RANGE_HZ[1]] + [hz for hz in self.tests for _ in range(2)]
+            if not self.tail:
+                climb.append(RANGE_HZ[1])
         return [1 / hz for hz in climb + list(self.tail)]
 
     def read_index(self):
@@ -353,7 +360,13 @@ def run_sequence(where, folder, name, segments):
     step = min(min(segment.periods()) for segment in segments) / STEPS_PER_PERIOD
     length = spans[-1].resume + 2e-9
     names = vectors()
-    data = sim.run(text, folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}", save=names)
+
+    # KLU took the same time points as the default solver on a tt run, with less CPU in the solve.
+    # Device bypass kept every code, the REFLOST delays within 0.001 period and the set times
+    # within 0.004% there, for 23% less CPU in the devices. It is kept out of the ring run,
+    # whose bands it raised by 0.4%.
+    data = sim.run(text + ".option klu bypass=1\n", folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}",
+                   save=names)
     return data, spans
 
 
@@ -422,7 +435,7 @@ def read_run(data, spans, vdd):
             part = window(data, span.start, span.held)
             period = segment.periods()[-1]
             periods = lost_periods(part["time"], part[f"v(pin_{NAME})"], part[f"v(lost_{NAME})"], vdd, period)
-            result["lost"].append((1 / period, segment.stop, periods))
+            result["lost"].append((1 / period, segment.stop, periods, segment.duty))
         result["set"].append((segment.duty, set_times(data, span, vdd)))
     return result
 
@@ -569,11 +582,11 @@ def lower_ends(wanted, step, low, done):
 
 
 def with_tails(segments, duty, tails):
-    """Tail periods and stops, one to a segment, standing alone where segments run short. A climb
-    ends on a period at the top of the range, so a stop there needs no tail of its own."""
+    """Tail periods and stops, one to a segment, standing alone where segments run short. The
+    period after a climb's last update is the first of its tail, so a stop takes one period."""
     result = list(segments)
     for index, (hz, stop) in enumerate(tails):
-        count = (0 if hz == RANGE_HZ[1] else 1) if stop else 2
+        count = 1 if stop else 2
         if index < len(result) and result[index].tests:
             result[index] = replace(result[index], tail=(hz,) * count, stop=stop)
         else:
@@ -582,26 +595,50 @@ def with_tails(segments, duty, tails):
 
 
 def next_round(results, samples, tails, estimate, low, high):
-    """Climbs of the next run: 50% duty from the estimates until every step is bracketed, then 40
-    and 60% from either end of the 50% brackets. Each duty's tails go on its first climbs, and a
-    tail without a stop is left out where a climb already runs at its frequency."""
-    segments = []
+    """Climbs of the next run at every duty. A step starts from the estimates at 50% duty, and at 40
+    and 60% from either end of its 50% bracket once that is settled, from the estimates before.
+    Each duty's tails go on its first climbs, and a tail without a stop is left out where a climb
+    already runs at its frequency. A stop that finds no climb at its own duty goes on a spare climb
+    of another, because the timeout does not depend on the duty, and stands alone after that."""
+    planned = {}
     half = brackets(results, 0.5)
+    guessed = [first_tests(hz, low, high) for hz in estimate]
     for duty in DUTIES:
-        if duty != 0.5 and not all(settled(bracket, low, high) for bracket in half):
-            continue
-        if duty == 0.5:
-            firsts = [first_tests(hz, low, high) for hz in estimate]
-        else:
-            firsts = [[high] if pass_hz >= high else [low] if fail_hz <= low else [pass_hz, fail_hz]
-                      for pass_hz, fail_hz in half]
-        planned = plan(brackets(results, duty), firsts, duty, low, high, estimates(samples, duty))
-        if duty in tails and planned:
+        firsts = guessed
+        if duty != 0.5:
+            firsts = [bracket_ends(bracket, low, high) if settled(bracket, low, high) else first
+                      for bracket, first in zip(half, guessed)]
+        planned[duty] = plan(brackets(results, duty), firsts, duty, low, high, estimates(samples, duty))
+
+    # own tails first, then stops left over on spare climbs of the other duties
+    spare = []
+    for duty in DUTIES:
+        if duty in tails and planned[duty]:
             wanted = [(hz, stop) for hz, stop in tails.pop(duty)
-                      if stop or not any(hz in segment.tests for segment in planned)]
-            planned = with_tails(planned, duty, wanted)
-        segments += planned
-    return segments
+                      if stop or not any(hz in segment.tests for segment in planned[duty])]
+            room = sum(1 for segment in planned[duty] if segment.tests)
+            spare += [(duty, tail) for tail in wanted[room:] if tail[1]]
+            wanted = wanted[:room] + [tail for tail in wanted[room:] if not tail[1]]
+            planned[duty] = with_tails(planned[duty], duty, wanted)
+    for own, tail in spare:
+        free = [(duty, index) for duty in DUTIES for index, segment in enumerate(planned[duty])
+                if segment.tests and not segment.tail]
+        if free:
+            duty, index = free[0]
+            planned[duty][index] = with_tails([planned[duty][index]], duty, [tail])[0]
+        else:
+            planned[own].append(Segment(own, (), (tail[0],) * 2, tail[1]))
+    return [segment for duty in DUTIES for segment in planned[duty]]
+
+
+def bracket_ends(bracket, low, high):
+    """First tests of a step at another duty from its settled bracket at 50%."""
+    pass_hz, fail_hz = bracket
+    if pass_hz >= high:
+        return [high]
+    if fail_hz <= low:
+        return [low]
+    return [pass_hz, fail_hz]
 
 
 def duty_bound(known, ratio, low, high):
@@ -632,32 +669,68 @@ def in_range(known, low, high):
 # ----------------------------------------------------------------------
 
 def ring_at_vmid(where, folder):
-    """Ring frequency of every band at vmid, one band a deck on a window about its expected value.
+    """Ring frequency of every band at vmid, from one run that starts in band 4 and steps down a
+    band each time the last has shown its settling and measured cycles.
 
-    A band that lands outside its window, or has no estimate, is run again by ring.frequencies.
+    The ring's start-up takes most of a band's own run, so the bands share one start-up and one
+    load of the deck. A band that lands outside its window, or has no estimate, is run again by
+    ring.frequencies.
     """
     from pentaband import ring
 
     vmid = VMID_SHARE * where.vdd
+    bands = list(range(search.BANDS - 1, -1, -1))
+    guesses = {band: ring.expected(where, band, vmid) for band in bands}
+    result = {band: None for band in bands}
+    if all(guesses.values()):
+        result.update(ring_steps(where, folder, vmid, bands, guesses))
+    for band in bands:
+        if result[band] is None:
+            result[band] = ring.frequencies(where, folder, [(band, vmid)])[0]
+    return [result[band] for band in range(search.BANDS)]
+
+
+def ring_steps(where, folder, vmid, bands, guesses):
+    """Frequency of each band in turn in one stepped run, None where it left its window."""
+    from pentaband import ring
+
     name = "v(ph0_0)"
-    result = []
-    for band in range(search.BANDS):
-        guess = ring.expected(where, band, vmid)
-        found = None
-        if guess:
-            slowest, fastest = RING_WINDOW[0] * guess, RING_WINDOW[1] * guess
-            start = ring.ENABLE_S + RING_START_S / ring.PROCESS_SCALE[where.process] + RING_SETTLE_CYCLES / slowest
-            step = 1 / fastest / ring.STEPS_PER_CYCLE
-            stop = start + (RING_CYCLES + 1) / slowest
-            waves = sim.run(ring.deck(where, [(band, vmid)]), folder, f"detector_ring{band}", [name],
-                            f".tran {step:.4g} {stop:.4g} 0 {step:.4g}", save=[name])
-            found = ring.oscillation(waves["time"], waves[name], where.vdd, RING_CYCLES, start)
-            if found is not None and not slowest <= found <= fastest:
-                found = None
-        if found is None:
-            found = ring.frequencies(where, folder, [(band, vmid)])[0]
-        result.append(found)
-    return result
+    lines = ring._supplies(where, RING_ENABLE_S) + [f"VCTRL0 vc0 0 {vmid:.5g}"]
+    lines += [f"VBAND{bit} band{bit} 0 {where.vdd * level:.6g}" for bit, level in enumerate(ring.band_bits(bands[0]))]
+    lines += ring._instance(0, "band0 band1 band2 band3")
+    step = 1 / (RING_WINDOW[1] * max(guesses.values())) / ring.STEPS_PER_CYCLE
+    first = RING_ENABLE_S + RING_START_S / ring.PROCESS_SCALE[where.process]
+    longest = first + sum((2 * RING_SETTLE_CYCLES + RING_CYCLES + 2) / (RING_WINDOW[0] * guesses[band])
+                          for band in bands)
+    run = sim.Stepped("\n".join(lines) + "\n.option klu\n", folder, "detector_ring", [name],
+                      f".tran {step:.4g} {longest:.4g} 0 {step:.4g}", save=[name])
+    found = {}
+    try:
+        times, levels = np.empty(0), np.empty(0)
+        for index, band in enumerate(bands):
+            slowest, fastest = RING_WINDOW[0] * guesses[band], RING_WINDOW[1] * guesses[band]
+
+            # The first band is still drifting up out of start-up, so it also waits the settling
+            # cycles in time. After a band change the ring settles within a cycle at tt.
+            if index:
+                for bit, level in enumerate(ring.band_bits(band)):
+                    run.alter(f"vband{bit}", where.vdd * level)
+                start = float(times[-1])
+            else:
+                start = first + RING_SETTLE_CYCLES / slowest
+            limit = start + (RING_SETTLE_CYCLES + RING_CYCLES + 1) / slowest
+            found[band] = None
+            while found[band] is None and (len(times) == 0 or times[-1] < limit):
+                part = run.advance(max(start, float(times[-1]) if len(times) else 0.0) + 1 / guesses[band])
+                times, levels = np.concatenate([times, part["time"]]), np.concatenate([levels, part[name]])
+                if times[-1] > start:
+                    found[band] = ring.oscillation(times, levels, where.vdd, RING_CYCLES, start,
+                                                   settle=RING_SETTLE_CYCLES)
+            if found[band] is not None and not slowest <= found[band] <= fastest:
+                found[band] = None
+    finally:
+        run.close()
+    return found
 
 
 # ----------------------------------------------------------------------
@@ -703,8 +776,8 @@ def main():
               + "  ".join(threshold_text(bracket, low, high) for bracket in known[duty]))
     for duty, step, hz, passed in results:
         print(f"# {duty * 100:3.0f}% step {step} at {hz / 1e6:7.2f} MHz: {'pass' if passed else 'fail'}")
-    for hz, level, periods in lost:
-        print(f"# REFCLK stopped {level} at {hz / 1e6:.0f} MHz: REFLOST after {periods:.2f} periods")
+    for hz, level, periods, duty in lost:
+        print(f"# REFCLK stopped {level} at {hz / 1e6:.0f} MHz, {duty * 100:.0f}% duty: REFLOST after {periods:.2f} periods")
     if len(lost) != 4:
         raise measure.MeasureError(f"{len(lost)} REFCLK stops, not 4")
 
@@ -716,7 +789,7 @@ def main():
     ratio = (ring_hz[-1] / ring_hz[0]) ** (1 / (search.BANDS - 1))
 
     sim.figure("band_error_max", max(band_error_over(known[duty], ring_hz, low, high) for duty in DUTIES))
-    sim.figure("reflost_periods", max(periods for _, _, periods in lost), 3)
+    sim.figure("reflost_periods", max(periods for _, _, periods, _ in lost), 3)
     sim.figure("false_reflost", false)
     print(f"# threshold shift with duty, bracket ends included: under {duty_bound(known, ratio, low, high):.3f} bands")
     sim.figure("duty_shift_bands", duty_shift({duty: in_range(known[duty], low, high) for duty in DUTIES}, ratio), 3)
