@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -28,10 +29,13 @@ DEFAULT_CODES = (6, 4, 3, 2, 1)
 # come first, after lead cycles at the first, so they are measured in the
 # pump's steady state as in lock. After a 1.4 ns segment the dummy node
 # and its buffer take several cycles to recover, which moved a zero
-# measured after it by 10 to 24 ps.
+# measured after it by 10 to 24 ps. One lead cycle clears whatever state
+# the operating point left in the PFD; zeros after none, one and three
+# lead cycles agree within 0.8 ps at tt.
 SCHEDULE = (-100e-12, 50e-12, -250e-12, 200e-12, -1400e-12, 1200e-12)
 SEGMENT_CYCLES = 1
-LEAD_CYCLES = 3
+LEAD_CYCLES = 1
+STATIC_TAIL = 0.1
 # Lock window ladder, fb offsets before the receiver and flop delays. Each side climbs in
 # steps of WINDOW_STEP from just inside the least window that the architecture allows to
 # just outside the largest, so every edge has points just inside and just outside it.
@@ -40,15 +44,23 @@ WINDOW_ZERO = -100e-12
 WINDOW_FIRST = 450e-12
 WINDOW_LAST = 1550e-12
 WINDOW_STEP = 100e-12
-WINDOW_LEAD_CYCLES = 2
+WINDOW_LEAD_CYCLES = 1
 WINDOW_READ = 0.6
+# The window run's decisions are digital, so its step limit is a tenth of the period and
+# devices whose bias did not move are not evaluated again. Against a fiftieth and no bypass,
+# every decision and every error to 0.1 ps stayed the same at tt.
+WINDOW_STEPS_PER_PERIOD = 10
+WINDOW_OPTIONS = ".options bypass=1"
+RING_CYCLES = 3
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 16
 STEPS_PER_PERIOD = 50
 
 # The default relative tolerance lets the pump gate edges pass in 80 ps steps, which
 # moved the zero of the charge by up to 30 ps at one level against a 10 ps step run.
-STATIC_OPTIONS = ".options reltol=1e-4"
+# With reltol = 1e-4 alone the zeros still sat up to 5 ps from a reltol = 1e-6 run at tt,
+# and with trtol = 1 as well they agree within 0.4 ps.
+STATIC_OPTIONS = ".options reltol=1e-4 trtol=1"
 
 RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrbp_1"]
 
@@ -251,9 +263,9 @@ def expand(schedule):
     return [schedule[0]] * LEAD_CYCLES + [offset for offset in schedule for _ in range(SEGMENT_CYCLES)]
 
 
-def transient(cycles):
-    step = PERIOD / STEPS_PER_PERIOD
-    return f".tran {step:.4g} {(cycles + 0.5) * PERIOD:.4g} 0 {step:.4g}"
+def transient(cycles, tail=0.5, steps=STEPS_PER_PERIOD):
+    step = PERIOD / steps
+    return f".tran {step:.4g} {(cycles + tail) * PERIOD:.4g} 0 {step:.4g}"
 
 
 # ----------------------------------------------------------------------
@@ -279,48 +291,89 @@ def expected_band(where):
 
 
 def band_sweeps(where, folder, band):
-    """Ring frequencies of one band at the window edges and vmid.
+    """Ring frequencies of one band at vmid and at the window edge on the target's side.
 
     The band is the one that the ring's tabulated curve puts nearest the target at vmid, the band
     that the ring bench's sweep gives at tt, ss and ff, because every ring instance costs about half
-    a minute."""
+    a minute. The frequency rises with vctrl, so the edge beyond vmid away from the target cannot
+    bracket it and is not run."""
     low, high = window(where.vdd)
     middle = 0.47 * where.vdd
-    levels = [low, middle, high]
-    return {band: (levels, ring.frequencies(where, folder, [(band, level) for level in levels]))}, 1
+    centre = ring_frequency(where, folder, "ring_vmid", band, middle)
+    if centre > TARGET_HZ:
+        return {band: ([low, middle], [ring_frequency(where, folder, "ring_low", band, low), centre])}, 1
+    return {band: ([middle, high], [centre, ring_frequency(where, folder, "ring_high", band, high)])}, 0
+
+
+def ring_frequency(where, folder, name, band, level):
+    """Ring frequency over RING_CYCLES periods, one ring a deck.
+
+    Against six periods this moved the frequencies by 0.1% and the gain by 0.05% at tt, and one
+    ring a deck costs less than the ring module's two."""
+    found = ring.run(where, folder, [(band, level)], name=name, cycles=RING_CYCLES)[0]
+    if found is None:
+        raise sim.SimError(f"ring does not oscillate in band {band} at {level:.3f} V")
+    return found
+
+
+def held_runs(deck, folder, name, vectors, analysis, source, levels):
+    """Vectors of a transient at each DC value of a source, each from its own operating point.
+
+    The runs share one ngspice, because reading the kit's models and expanding the cells costs about
+    4 s a deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = [folder / f"{name}{index}.dat" for index in range(len(levels))]
+    commands = []
+    for level, path in zip(levels, files):
+        path.unlink(missing_ok=True)
+        commands += [f"alter {source} dc = {level:.6g}", "run", f"wrdata {path} " + " ".join(vectors)]
+    lines = [f"* {name}", deck.strip(), ".save " + " ".join(vectors), analysis, ".control",
+             "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             *commands, ".endc", ".end", ""]
+    (folder / f"{name}.sp").write_text("\n".join(lines))
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.call(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    found = sim.ERROR.search((folder / f"{name}.log").read_text(errors="replace"))
+    if code != 0 or found:
+        raise sim.SimError(f"{name}: ngspice failed ({found[0].strip() if found else 'exit ' + str(code)}); "
+                           f"see {folder / (name + '.log')}")
+    return [sim.read(path, vectors) for path in files]
 
 
 def static(where, folder, code):
-    """Charge per cycle against offset at each held control voltage."""
+    """Charge per cycle against offset at each held control voltage.
+
+    Each control voltage has its own transient, because four stages in one deck cost ten times one
+    stage alone (128 s against 12 s at tt), the shared time step taking every stage's edges."""
     low, high = window(where.vdd)
     levels = np.linspace(low, high, LEVELS)
     schedule = expand(SCHEDULE)
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), STATIC_OPTIONS]
-    for index, level in enumerate(levels):
-        lines += [stage(index, schedule, code, where.vdd, f"vctrl{index}"), f"VHOLD{index} vctrl{index} vss {level:.5g}"]
-    vectors = []
-    for index in range(LEVELS):
-        vectors += [f"v(ref{index})", f"v(fb{index})", f"i(VHOLD{index})"]
-    waves = sim.run("\n".join(lines), folder, "static", vectors, transient(len(schedule)))
-    t = waves["time"]
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), STATIC_OPTIONS,
+             stage(0, schedule, code, where.vdd, "vctrl0"), f"VHOLD0 vctrl0 vss {levels[0]:.5g}"]
+    vectors = ["v(ref0)", "v(fb0)", "i(VHOLD0)"]
+    runs = held_runs("\n".join(lines), folder, "static", vectors, transient(len(schedule), STATIC_TAIL),
+                     "VHOLD0", levels)
+    return [{"vctrl": level, **sweep_point(where, waves)} for level, waves in zip(levels, runs)]
 
-    results = []
-    for index, level in enumerate(levels):
-        ref_edges = measure.crossings(t, waves[f"v(ref{index})"], where.vdd / 2, "rise")
-        fb_edges = measure.crossings(t, waves[f"v(fb{index})"], where.vdd / 2, "rise")
-        offsets, charges, delays = [], [], []
-        for segment, nominal in enumerate(SCHEDULE):
-            cycle = LEAD_CYCLES + segment * SEGMENT_CYCLES + SEGMENT_CYCLES - 1
-            centre = PERIOD / 2 + cycle * PERIOD
-            ref_edge = edge_near(ref_edges, centre, PERIOD / 4)
-            fb_edge = edge_near(fb_edges, ref_edge, PERIOD / 3)
-            offsets.append(fb_edge - ref_edge)
-            delays.append(fb_edge - ref_edge - nominal)
-            charges.append(charge(t, waves[f"i(VHOLD{index})"], centre - PERIOD / 2, centre + PERIOD / 2))
-        up, down = pump_currents(offsets, charges)
-        results.append({"vctrl": level, "error": zero_offset(offsets, charges), "up": up, "down": down,
-                        "delay": float(np.mean(delays))})
-    return results
+
+def sweep_point(where, waves):
+    """Zero of the charge, pump currents and receiver delay from one held control voltage's run."""
+    t = waves["time"]
+    ref_edges = measure.crossings(t, waves["v(ref0)"], where.vdd / 2, "rise")
+    fb_edges = measure.crossings(t, waves["v(fb0)"], where.vdd / 2, "rise")
+    offsets, charges, delays = [], [], []
+    for segment, nominal in enumerate(SCHEDULE):
+        cycle = LEAD_CYCLES + segment * SEGMENT_CYCLES + SEGMENT_CYCLES - 1
+        centre = PERIOD / 2 + cycle * PERIOD
+        ref_edge = edge_near(ref_edges, centre, PERIOD / 4)
+        fb_edge = edge_near(fb_edges, ref_edge, PERIOD / 3)
+        offsets.append(fb_edge - ref_edge)
+        delays.append(fb_edge - ref_edge - nominal)
+        charges.append(charge(t, waves["i(VHOLD0)"], centre - PERIOD / 2, centre + PERIOD / 2))
+    up, down = pump_currents(offsets, charges)
+    return {"error": zero_offset(offsets, charges), "up": up, "down": down, "delay": float(np.mean(delays))}
 
 
 def window_schedule():
@@ -339,11 +392,12 @@ def lock_window(where, folder, code):
     Returns the late and early edges and the count of wrong decisions: a slip at zero error, or a
     cycle on the wrong side of its side's edge."""
     offsets, sides = window_schedule()
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where),
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), WINDOW_OPTIONS,
              stage(0, offsets, code, where.vdd, "vctrl", lockdet=True),
              f"VHOLD vctrl vss {0.47 * where.vdd:.5g}"]
-    waves = sim.run("\n".join(lines), folder, "window", ["v(ref0)", "v(fb0)", "v(slip0)"],
-                    transient(len(offsets)))
+    vectors = ["v(ref0)", "v(fb0)", "v(slip0)"]
+    waves = sim.run("\n".join(lines), folder, "window", vectors,
+                    transient(len(offsets), steps=WINDOW_STEPS_PER_PERIOD), save=vectors)
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref0)"], where.vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["v(fb0)"], where.vdd / 2, "rise")
@@ -381,7 +435,7 @@ def spur_ripple(where, folder, code, level, schedule_offset):
              stage(0, schedule, code, where.vdd, "vctrl"),
              "XLPF vctrl vss vmid0 vdd vss pb_lpf",
              f".ic v(vctrl)={level:.5g} v(xlpf.nz)={level:.5g}"]
-    waves = sim.run("\n".join(lines), folder, "spur", ["v(vctrl)"], transient(cycles))
+    waves = sim.run("\n".join(lines), folder, "spur", ["v(vctrl)"], transient(cycles), save=["v(vctrl)"])
     t, v = waves["time"], waves["v(vctrl)"]
     start = PERIOD / 2 + SPUR_SETTLE_CYCLES * PERIOD
     stop = start + SPUR_CYCLES * PERIOD
