@@ -35,6 +35,7 @@ DEFAULT_CODES = (6, 4, 3, 2, 1)
 SCHEDULE = (-100e-12, 50e-12, -250e-12, 200e-12, -1400e-12, 1200e-12)
 SEGMENT_CYCLES = 1
 LEAD_CYCLES = 1
+# run end after the last charge window, in periods
 STATIC_TAIL = 0.1
 # Lock window ladder, fb offsets before the receiver and flop delays. Each side climbs in
 # steps of WINDOW_STEP from just inside the least window that the architecture allows to

@@ -2,6 +2,7 @@
 # test_pfdcp.py   Measurements of the PFD and pump bench
 # ----------------------------------------------------------------------
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pfdcp  # noqa: E402
 from pentaband.measure import MeasureError  # noqa: E402
+from pentaband.sim import SimError  # noqa: E402
 
 
 # ----------------------------------------------------------------------
@@ -260,3 +262,96 @@ def test_expected_band_at_tt():
     Where.name = "nokit"
     with pytest.raises(pfdcp.BenchError):
         pfdcp.expected_band(Where)
+
+
+# ----------------------------------------------------------------------
+# Static sweep runs
+# ----------------------------------------------------------------------
+
+def square(t, rises, vdd=1.8, edge=50e-12):
+    """Clock rising at each of rises and high for a quarter period."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, vdd * np.clip((t - rise) / edge, 0, 1) * (t < rise + pfdcp.PERIOD / 4))
+    return v
+
+
+def held_run(error, up=6e-6, down=5.7e-6, delay=100e-12):
+    """Waveforms of one held control voltage for a pump whose charge is zero at `error`."""
+    schedule = pfdcp.expand(pfdcp.SCHEDULE)
+    t = np.linspace(0, (len(schedule) + pfdcp.STATIC_TAIL) * pfdcp.PERIOD, 200001)
+    references = [pfdcp.PERIOD / 2 + k * pfdcp.PERIOD for k in range(len(schedule))]
+    feedback = [edge + offset + delay for edge, offset in zip(references, schedule)]
+    current = np.zeros_like(t)
+    for edge, late in zip(references, feedback):
+        offset = late - edge - error
+        gain = up if offset > 0 else down
+        # the cycle's charge as a 1 ns pulse
+        current += np.where((t >= edge + 2e-9) & (t < edge + 3e-9), gain * offset / 1e-9, 0.0)
+    return {"time": t, "v(ref0)": square(t, references), "v(fb0)": square(t, feedback), "i(VHOLD0)": current}
+
+
+class Where:
+    vdd = 1.8
+
+
+@pytest.mark.parametrize("error", [-30e-12, 45e-12])
+def test_sweep_point_of_a_known_pump(error):
+    # Equal currents keep the charge linear across its zero, which the interpolation assumes
+    point = pfdcp.sweep_point(Where, held_run(error, down=6e-6))
+    assert point["error"] == pytest.approx(error, abs=1e-12)
+    assert point["delay"] == pytest.approx(100e-12, abs=1e-12)
+
+
+def test_sweep_point_pump_currents():
+    point = pfdcp.sweep_point(Where, held_run(20e-12, delay=150e-12))
+    assert point["up"] == pytest.approx(6e-6, rel=1e-3)
+    assert point["down"] == pytest.approx(5.7e-6, rel=1e-3)
+    assert point["delay"] == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_sweep_point_needs_every_edge():
+    waves = held_run(0.0)
+    cut = waves["time"] < (pfdcp.LEAD_CYCLES + 3) * pfdcp.PERIOD
+    waves["v(fb0)"] = np.where(cut, waves["v(fb0)"], 0.0)
+    with pytest.raises(MeasureError):
+        pfdcp.sweep_point(Where, waves)
+
+
+@pytest.mark.parametrize("centre, side", [(850e6, "ring_low"), (760e6, "ring_high")])
+def test_band_sweeps_run_the_target_side(monkeypatch, centre, side):
+    class Corner:
+        vdd = 1.8
+    asked = []
+
+    def frequency(where, folder, name, band, level):
+        asked.append(name)
+        return {"ring_vmid": centre, "ring_low": 600e6, "ring_high": 950e6}[name]
+    monkeypatch.setattr(pfdcp, "ring_frequency", frequency)
+    sweeps, middle = pfdcp.band_sweeps(Corner, "unused", 3)
+    assert asked == ["ring_vmid", side]
+    levels, frequencies = sweeps[3]
+    assert frequencies[middle] == centre and levels[middle] == pytest.approx(0.846)
+    band, level, gain = pfdcp.locked_band(sweeps, middle)
+    assert band == 3 and min(levels) < level < max(levels)
+    assert gain == pytest.approx((frequencies[1] - frequencies[0]) / (levels[1] - levels[0]))
+
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_held_runs_restart_at_each_level(tmp_path):
+    deck = "V1 in 0 0\nR1 in out 1k\nC1 out 0 1p"
+    runs = pfdcp.held_runs(deck, tmp_path, "rc", ["v(out)"], ".tran 0.1n 10n", "V1", [0.5, 1.5])
+    assert [run["v(out)"][0] for run in runs] == [pytest.approx(0.5, abs=1e-6), pytest.approx(1.5, abs=1e-6)]
+    assert [run["v(out)"][-1] for run in runs] == [pytest.approx(0.5, abs=1e-6), pytest.approx(1.5, abs=1e-6)]
+
+
+@needs_ngspice
+def test_held_runs_fail_on_a_garbled_deck(tmp_path):
+    with pytest.raises(SimError):
+        pfdcp.held_runs("V1 in 0 0\nX1 in out nosuch", tmp_path, "bad", ["v(out)"], ".tran 0.1n 1n", "V1", [1.0])
+    with pytest.raises(SimError):
+        pfdcp.held_runs("V1 in 0 0\nR1 in out 1k\nC1 out 0 1p", tmp_path, "missing", ["v(nowhere)"],
+                        ".tran 0.1n 1n", "V1", [1.0])
