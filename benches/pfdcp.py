@@ -51,7 +51,7 @@ WINDOW_READ = 0.6
 # devices whose bias did not move are not evaluated again. Against a fiftieth and no bypass,
 # every decision and every error to 0.1 ps stayed the same at tt.
 WINDOW_STEPS_PER_PERIOD = 10
-WINDOW_OPTIONS = ".options bypass=1"
+WINDOW_OPTIONS = ".options bypass=1 klu"
 RING_CYCLES = 3
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 16
@@ -60,8 +60,10 @@ STEPS_PER_PERIOD = 50
 # The default relative tolerance lets the pump gate edges pass in 80 ps steps, which
 # moved the zero of the charge by up to 30 ps at one level against a 10 ps step run.
 # With reltol = 1e-4 alone the zeros still sat up to 5 ps from a reltol = 1e-6 run at tt,
-# and with trtol = 1 as well they agree within 0.4 ps.
-STATIC_OPTIONS = ".options reltol=1e-4 trtol=1"
+# and with trtol = 1 as well they agree within 0.4 ps. KLU takes about a third less CPU
+# than the default solver and moved no zero by more than 0.3 ps.
+STATIC_OPTIONS = ".options reltol=1e-4 trtol=1 klu"
+SPUR_OPTIONS = ".options klu"
 
 RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrbp_1"]
 
@@ -432,7 +434,7 @@ def spur_ripple(where, folder, code, level, schedule_offset):
     """vctrl ripple at the reference on the real filter, started at the locked voltage."""
     cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
     schedule = [schedule_offset] * cycles
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where),
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), SPUR_OPTIONS,
              stage(0, schedule, code, where.vdd, "vctrl"),
              "XLPF vctrl vss vmid0 vdd vss pb_lpf",
              f".ic v(vctrl)={level:.5g} v(xlpf.nz)={level:.5g}"]
