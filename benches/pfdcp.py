@@ -48,8 +48,9 @@ WINDOW_STEP = 100e-12
 WINDOW_LEAD_CYCLES = 1
 WINDOW_READ = 0.6
 # The window run's decisions are digital, so its step limit is a tenth of the period and
-# devices whose bias did not move are not evaluated again. Against a fiftieth and no bypass,
-# every decision and every error to 0.1 ps stayed the same at tt.
+# devices whose bias did not move are not evaluated again. Against a fiftieth, no bypass and
+# the default solver, every decision stayed the same at tt and ff, and the edges moved by at
+# most 7 ps at ff.
 WINDOW_STEPS_PER_PERIOD = 10
 WINDOW_OPTIONS = ".options bypass=1 klu"
 RING_CYCLES = 3
@@ -63,7 +64,6 @@ STEPS_PER_PERIOD = 50
 # and with trtol = 1 as well they agree within 0.4 ps. KLU takes about a third less CPU
 # than the default solver and moved no zero by more than 0.3 ps.
 STATIC_OPTIONS = ".options reltol=1e-4 trtol=1 klu"
-SPUR_OPTIONS = ".options klu"
 
 RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrbp_1"]
 
@@ -431,10 +431,14 @@ def window_decisions(errors, slips, sides):
 
 
 def spur_ripple(where, folder, code, level, schedule_offset):
-    """vctrl ripple at the reference on the real filter, started at the locked voltage."""
+    """vctrl ripple at the reference on the real filter, started at the locked voltage.
+
+    The ripple follows the pump's residual charge per cycle, which this deck's default tolerance
+    leaves uncertain by a few ps of offset, so the figure moves by several dB with a change of
+    the start offset or of the solver."""
     cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
     schedule = [schedule_offset] * cycles
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), SPUR_OPTIONS,
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where),
              stage(0, schedule, code, where.vdd, "vctrl"),
              "XLPF vctrl vss vmid0 vdd vss pb_lpf",
              f".ic v(vctrl)={level:.5g} v(xlpf.nz)={level:.5g}"]
