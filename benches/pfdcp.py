@@ -434,8 +434,8 @@ def spur_ripple(where, folder, code, level, schedule_offset):
     """vctrl ripple at the reference on the real filter, started at the locked voltage.
 
     The ripple follows the pump's residual charge per cycle, which this deck's default tolerance
-    leaves uncertain by a few ps of offset, so the figure moves by several dB with a change of
-    the start offset or of the solver."""
+    leaves uncertain by a few ps of offset, so the figure moves by several dB when the start
+    offset moves by less than a picosecond."""
     cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
     schedule = [schedule_offset] * cycles
     lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where),
