@@ -323,7 +323,8 @@ def held_runs(deck, folder, name, vectors, analysis, source, levels):
     """Vectors of a transient at each DC value of a source, each from its own operating point.
 
     The runs share one ngspice, because reading the kit's models and expanding the cells costs about
-    4 s a deck."""
+    4 s a deck. Every run keeps the deck's one mismatch draw, and two mismatch samples gave the same
+    zeros to 0.1 ps as one ngspice a level."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = [folder / f"{name}{index}.dat" for index in range(len(levels))]
