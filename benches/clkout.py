@@ -43,6 +43,18 @@ PAIR = 4.75
 OPEN_FOR = 3.25
 DUTY_PERIODS = 6
 
+# The phase sweeps run on one ring cycle of the transistor run, repeated, which costs a sixth
+# of the transistor deck per time point. They start LEAD periods into the replay.
+LEAD = 3
+
+# Critical window search: bisection steps for REFLOST then clk_en from the bracket that the
+# sweep's closes give, a quarter period, so about 2.4 and 4.9 ps at 800 MHz; the widest span
+# of close offsets before a ph0 rise, the length of a try and its reopen, in periods
+WINDOW_STEPS = (7, 6)
+WINDOW_SPAN = (0.02, 0.98)
+WINDOW_TRY = 4
+REOPEN = 0.8
+
 # The gate opens no sooner than two clkp edges after the open command. After a close, the
 # reset of its synchroniser can lose the race with the next clkp edge, so one more whole
 # pulse may follow; at the top of band 4 it ends 1.7 periods after the close. CLK must stay
@@ -51,7 +63,7 @@ CLOSED_AFTER = 2.25
 OPENED_AFTER = 1.5
 LOW_SHARE = 0.1
 
-VECTORS = ["v(clk)", "v(ph0)", "v(vmid)"]
+VECTORS = ["v(clk)", "v(ph0)", "v(ph4)", "v(vmid)"]
 
 
 class BenchError(RuntimeError):
@@ -85,14 +97,15 @@ def _steps(events, edge):
     return points + [(1e6, level)]
 
 
-def sequence(full, edge):
-    """The gate sequence of one case. full adds two band changes and a stop of the ring, each with
-    clk_en cleared first, and a steady run for the duty cycle to the phase sweep of enable,
-    disable and REFLOST."""
-    pairs = PAIRS if full else PAIRS_TOP
+def sequence(pairs, edge, steady=False, band_change=False, stop=False):
+    """The gate sequence of one case: `pairs` pairs of an open and a close swept in phase, the first
+    half by clk_en and the rest by REFLOST, then clk_en open. steady holds it open for the duty
+    cycle, then clk_en clears. band_change moves the band and back while it is clear, and stop
+    stops the ring and restarts it. Band moves and the stop come two periods or more after
+    clk_en clears, as the logic must order them."""
     opens = [PAIR * pair for pair in range(pairs + 1)]
     closes = [open_at + OPEN_FOR for open_at in opens[:pairs]]
-    half = pairs // 2
+    half = (pairs + 1) // 2
 
     # clk_en pairs, then clk_en held on while REFLOST pulses
     enable = []
@@ -104,32 +117,30 @@ def sequence(full, edge):
         lost += [closes[pair], opens[pair + 1]]
     closed = [(-np.inf, opens[0])] + [(closes[pair], opens[pair + 1]) for pair in range(pairs)]
     time = opens[pairs]
-    flips, stops = [], []
 
-    # Band changes with clk_en cleared two periods before the band moves, then the steady run,
-    # then the ring stopped two periods after clk_en clears, as the logic must order them. The
-    # ring restarts at once and the second case reopens the gate on it.
-    steady_start = None
-    if full:
-        for wait in (OPEN_FOR, OPEN_FOR + 1):
-            close, open_at = time + wait, time + wait + 3.5
-            enable += [close, open_at]
-            flips.append(close + 2)
-            closed.append((close, open_at))
-            time = open_at
-        steady_start = time + 3
-        steady_end = steady_start + DUTY_PERIODS + 0.25
-        stops += [steady_end + 2, steady_end + 3]
-        end = steady_end + 4
+    window = None
+    if steady:
+        window = (time + 3, time + 3 + DUTY_PERIODS + 0.25)
+        close = window[1]
     else:
-        steady_end = time + OPEN_FOR
-        end = steady_end + CLOSED_AFTER + 1
-    enable.append(steady_end)
-    closed.append((steady_end, end - OPENED_AFTER))
+        close = time + OPEN_FOR
+    # The band moves and returns in one closed interval, and the ring stops after it, so the
+    # next case's first open is the reopen after a band change.
+    flips = [close + 2, close + 3.5] if band_change else []
+    quiet = close + (5.5 if band_change else 2)
+    stops = [quiet, quiet + 1] if stop else []
+    if stop:
+        end = quiet + 2
+    elif band_change:
+        end = quiet + OPENED_AFTER
+    else:
+        end = close + CLOSED_AFTER + 1
+    enable.append(close)
+    closed.append((close, end - OPENED_AFTER))
     ring_en = [(x, 1 - level) for x, level in _steps(stops, edge)]
     return Sequence(clk_en=_steps(enable, edge), reflost=_steps(lost, edge), ring_en=ring_en,
-                    flip=_steps(flips, edge), closed=closed, steady=(steady_start, steady_end) if full else None,
-                    end=end)
+                    flip=_steps(flips, edge), closed=closed,
+                    steady=window, end=end)
 
 
 def pwl(points, variable="x"):
@@ -271,10 +282,10 @@ class Run:
 def started(run, after=0.0):
     """Run on until the ring has made three rising edges after `after`."""
     run.advance(max(run.now, POWER_UP_S) + 3 * run.period)
-    for _ in range(100):
+    for _ in range(200):
         if len(run.edges(after)) >= 3:
             return
-        run.advance(run.now + 2 * run.period)
+        run.advance(run.now + run.period)
     raise BenchError("ring did not start")
 
 
@@ -293,14 +304,13 @@ def tune(run, window):
             return self[band]
 
     # A band left for its neighbour is set again without a new count, and the first vctrl step
-    # gives it time to settle; the play arms on the period measured last, so a band already
-    # within tolerance is measured again.
+    # gives it time to settle. A band already within tolerance keeps the period of its count,
+    # because the phase sweeps are timed on a cycle from the steady window instead.
     band = search.search(nearest_expected(run.where, vmid), Counts())
     level, frequency = vmid, measured[band]
     if run.band != band:
         run.set_band(band)
-        if abs(frequency / TARGET_HZ - 1) < TOLERANCE:
-            frequency = 1 / run.period_now()
+        run.period = 1 / frequency
     # Newton steps on a fixed gain of 0.55 f per volt, near the measured 277 to 482 MHz/V at
     # 800 MHz, converge for any true gain below twice that. A secant on the last two points
     # wandered off on periods that had not settled.
@@ -326,6 +336,214 @@ def nearest_expected(where, vmid):
     if None in guesses:
         return ring.BANDS - 1
     return int(np.argmin([abs(guess - TARGET_HZ) for guess in guesses]))
+
+
+# ----------------------------------------------------------------------
+# Replayed ring
+# ----------------------------------------------------------------------
+
+def cycle(t, ph0, ph4, vdd, begin, end):
+    """One ring cycle of ph0 and ph4 from the last whole one between begin and end, as times from 0
+    to the period. It starts a quarter period after a ph0 fall, where ph0 is low and ph4 high as
+    in a parked ring, and both ends take the mean of the two end values so that it repeats."""
+    falls = measure.crossings(t, ph0, vdd / 2, "fall")
+    falls = falls[(falls >= begin) & (falls <= end)]
+    if len(falls) < 3:
+        raise BenchError(f"{len(falls)} ph0 falls between {begin:.4g} and {end:.4g} s, 3 needed")
+    period = float(falls[-1] - falls[-2])
+    first = float(falls[-3] + period / 4)
+    last = first + period
+    # A point within a fifth of a step of an end would add a breakpoint pair that the replay
+    # resolves with steps of femtoseconds.
+    margin = period / STEPS_PER_PERIOD / 5
+    inside = (t > first + margin) & (t < last - margin)
+    times = np.concatenate([[0.0], t[inside] - first, [period]])
+    waves = []
+    for wave in (ph0, ph4):
+        ends = (np.interp(first, t, wave) + np.interp(last, t, wave)) / 2
+        waves.append(np.concatenate([[ends], wave[inside], [ends]]))
+    return times, waves[0], waves[1], period
+
+
+def switches(points):
+    """Times at which a 0/1 waveform of the sequence starts to rise and to fall."""
+    ups, downs = [], []
+    for (x, level), (_, following) in zip(points[:-1], points[1:]):
+        if following > level:
+            ups.append(x)
+        elif following < level:
+            downs.append(x)
+    return ups, downs
+
+
+def _ramp(node):
+    return f"min(max((time*1e9 - v({node}))/{EDGE_S * 1e9:.4g}, 0), 1)"
+
+
+def replay_deck(where, ring_cycle, plan, spare=0):
+    """pb_clkout on the ring cycle repeated from time 0, the sequence LEAD periods in, every
+    control through 50 ohms. Each switch of a control is a 200 ps ramp that starts at the value
+    of its own DC source in ns, and `spare` more of each kind wait at 1 ms to be set later."""
+    times, ph0, ph4, period = ring_cycle
+    lines = [
+        sim.preamble(where),
+        f"VDD     vdd     0   {where.vdd}",
+        "VSS     low     0   0",
+        "XOUT    ph0 ph4 clk_en reflost clk vdd low pb_clkout",
+        f"CSPINE  clk low {SPINE_F:.4g}",
+    ]
+
+    # ring phases from pwl() of the time folded into one cycle, in ns, because a PWL source puts
+    # a breakpoint at every point, and ngspice starts each one with a step of picoseconds
+    folded = f"(time*1e9 - {period * 1e9:.9g}*floor(time*1e9/{period * 1e9:.9g}))"
+    for name, wave in (("ph0", ph0), ("ph4", ph4)):
+        points = ", ".join(f"{x * 1e9:.6g},{v:.6g}" for x, v in zip(times, wave))
+        lines.append(f"B{name.upper()} {name} 0 V = pwl({folded}, {points})")
+
+    # controls
+    for name, points in (("clk_en", plan.clk_en), ("reflost", plan.reflost)):
+        terms = []
+        for kind, sign, planned in zip(("up", "down"), ("+", "-"), switches(points)):
+            for index, value in enumerate([(LEAD + x) * period * 1e9 for x in planned] + [1e6] * spare):
+                node = f"{name}_{kind}{index}"
+                lines.append(f"V{node.upper()} {node} 0 DC {value:.9g}")
+                terms.append(f"{sign}{_ramp(node)}")
+        lines += [f"B{name.upper()} {name}_s 0 V = {where.vdd}*(0{''.join(terms)})",
+                  f"R{name.upper()} {name}_s {name} {SOURCE_OHMS}"]
+    return "\n".join(lines) + "\n"
+
+
+def replay(where, folder, name, ring_cycle, plan):
+    """CLK of pb_clkout on a replayed ring cycle through one sequence, and the sequence start. The
+    step is that of the transistor run, a fiftieth of the 800 MHz period."""
+    period = ring_cycle[3]
+    step = 1 / TARGET_HZ / STEPS_PER_PERIOD
+    waves = sim.run(replay_deck(where, ring_cycle, plan), folder, name, ["v(clk)"],
+                    f".tran {step:.4g} {(LEAD + plan.end) * period:.6g} 0 {step:.4g}", save=["v(clk)"])
+    return waves["time"], waves["v(clk)"], LEAD * period
+
+
+# ----------------------------------------------------------------------
+# Critical window
+# ----------------------------------------------------------------------
+
+class Window:
+    """The 800 MHz phase sweep on the replayed ring, then a search by bisection for the close
+    offset before a ph0 rise at which that rise just stops making a CLK pulse. There the gate's
+    reset reaches the dlclkp latch as it closes, and gclkp can be cut short. The window is about
+    10 ps wide at tt, far finer than the sweep's quarter periods.
+
+    The search closes the gate at `offset` periods before a ph0 rise, looks for a CLK rise within
+    the following period, and reopens at REOPEN periods after the rise, so each try takes four
+    periods. Each signal is searched from the bracket that its closes in the sweep give."""
+
+    def __init__(self, where, folder, ring_cycle, plan):
+        self.vdd = where.vdd
+        self.period = ring_cycle[3]
+        self.plan = plan
+        step = 1 / TARGET_HZ / STEPS_PER_PERIOD
+        tries = sum(WINDOW_STEPS)
+        self.run = sim.Stepped(replay_deck(where, ring_cycle, plan, spare=tries + 1), folder, "sweep",
+                               ["v(clk)"], f".tran {step:.4g} 1e-5 0 {step:.4g}", save=["v(clk)"])
+        self.parts = []
+        self.used = {(name, kind): len(switches(points)[index])
+                     for name, points in (("clk_en", plan.clk_en), ("reflost", plan.reflost))
+                     for index, kind in enumerate(("up", "down"))}
+        times, ph0 = ring_cycle[0], ring_cycle[1]
+        self.first_rise = float(measure.crossings(times, ph0, self.vdd / 2, "rise")[0])
+        self.tries = []
+
+    def advance(self, until):
+        part = self.run.advance(until)
+        self.parts.append((part["time"], part["v(clk)"]))
+
+    def wave(self):
+        return (np.concatenate([part[0] for part in self.parts]),
+                np.concatenate([part[1] for part in self.parts]))
+
+    def switch(self, name, kind, at):
+        index = self.used[(name, kind)]
+        self.used[(name, kind)] += 1
+        self.run.alter(f"v{name}_{kind}{index}", at * 1e9)
+
+    def pulse_after(self, name, rise, offset):
+        """Close by `name` at offset periods before the ph0 rise at `rise` and say whether that
+        rise still made a CLK pulse."""
+        close, reopen = rise - offset * self.period, rise + REOPEN * self.period
+        if name == "reflost":
+            self.switch(name, "up", close)
+            self.switch(name, "down", reopen)
+        else:
+            self.switch(name, "down", close)
+            self.switch(name, "up", reopen)
+        self.advance(rise + self.period)
+        made = self.made_at(rise)
+        self.tries.append((name, offset, made))
+        return made
+
+    def made_at(self, rise):
+        t, clk = self.wave()
+        inside = (t > rise - self.period) & (t < rise + 1.5 * self.period)
+        rises = measure.crossings(t[inside], clk[inside], self.vdd / 2, "rise")
+        return bool(np.any((rises > rise) & (rises < rise + self.period)))
+
+    def next_rise(self, after):
+        return self.first_rise + self.period * np.ceil((after - self.first_rise) / self.period)
+
+    def bracket(self, name):
+        """Offsets that bracket the edge from the closes of the sweep by `name`, or the whole span
+        where they do not."""
+        points = self.plan.reflost if name == "reflost" else self.plan.clk_en
+        closes = switches(points)[0 if name == "reflost" else 1]
+        made, missed = [WINDOW_SPAN[0]], [WINDOW_SPAN[1]]
+        for x in closes:
+            close = (LEAD + x) * self.period
+            rise = self.next_rise(close)
+            offset = (rise - close) / self.period
+            if WINDOW_SPAN[0] < offset < WINDOW_SPAN[1]:
+                (made if self.made_at(rise) else missed).append(offset)
+        low, high = max(made), min(missed)
+        return (low, high) if low < high else WINDOW_SPAN
+
+    def bisect(self, name, low, high, steps, rise):
+        """Offsets in periods that bracket the edge between a pulse (low) and none (high)."""
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if self.pulse_after(name, rise, middle):
+                low = middle
+            else:
+                high = middle
+            rise += WINDOW_TRY * self.period
+        return low, high, rise
+
+    def search(self):
+        """Run the sweep, then the search. Returns the brackets of REFLOST and clk_en."""
+        end = (LEAD + self.plan.end) * self.period
+        self.advance(end)
+
+        # open, then the first rise at which the gate has been open for three periods
+        self.switch("clk_en", "up", end)
+        rise = self.next_rise(end + 3 * self.period)
+        lost = self.bisect("reflost", *self.bracket("reflost"), WINDOW_STEPS[0], rise)
+        enable = self.bisect("clk_en", *self.bracket("clk_en"), WINDOW_STEPS[1], lost[2])
+
+        # The ends of the whole span are assumed, not seen, so a bracket still on one has missed.
+        for name, (low, high, _) in (("REFLOST", lost), ("clk_en", enable)):
+            if low == WINDOW_SPAN[0] or high == WINDOW_SPAN[1]:
+                raise BenchError(f"no edge between a pulse and none for {name} closes from {WINDOW_SPAN[0]} "
+                                 f"to {WINDOW_SPAN[1]} periods before a ph0 rise, so the search missed the "
+                                 f"critical window")
+
+        # close and let the last pulse out
+        self.switch("clk_en", "down", enable[2])
+        self.advance(enable[2] + 2 * self.period)
+        return lost[:2], enable[:2]
+
+    def close(self):
+        return self.run.close()
+
+    def kill(self):
+        self.run.kill()
 
 
 # ----------------------------------------------------------------------
@@ -362,24 +580,57 @@ def figures(t, clk, vdd, period, start, plan):
     return runts, faults, duty
 
 
+def sweeps(where, folder, cycles):
+    """Runts, gated faults and duty cycle of the phase sweeps on the replayed 800 MHz and top
+    cycles, with the critical window search after the 800 MHz sweep."""
+    plans = [sequence(PAIRS, EDGE_S / cycles[0][3], steady=True), sequence(PAIRS_TOP, EDGE_S / cycles[1][3])]
+    window = Window(where, folder, cycles[0], plans[0])
+    try:
+        lost, enable = window.search()
+    except BaseException:
+        window.kill()
+        raise
+    window.close()
+    t, clk = window.wave()
+    period = cycles[0][3]
+    lead = LEAD * period
+    swept = t <= lead + plans[0].end * period
+    results = [figures(t[swept], clk[swept], where.vdd, period, lead, plans[0])]
+    top_t, top_clk, top_lead = replay(where, folder, "sweep_top", cycles[1], plans[1])
+    results.append(figures(top_t, top_clk, where.vdd, cycles[1][3], top_lead, plans[1]))
+    for name, ring_cycle, (runts, faults, duty) in zip(("800 MHz sweep", "top sweep"), cycles, results):
+        text = f", duty {duty:.2f}%" if duty is not None else ""
+        print(f"{name} on a {1e-6 / ring_cycle[3]:.1f} MHz ring cycle: runts {runts}, gated faults {faults}{text}")
+
+    # Every pulse of the search counts as a runt or not. Its closed intervals are too short to
+    # judge, and the offsets are printed from the 50% point of the control at its source.
+    searched = ~swept
+    widths = [width for _, width, high in measure.pulses(t[searched], clk[searched], where.vdd / 2) if high]
+    runts = measure.runts(t[searched], clk[searched], where.vdd / 2, period)
+    low, high = ((edge * period - EDGE_S / 2) * 1e12 for edge in lost)
+    print(f"critical window: a ph0 rise makes no pulse once REFLOST rises {low:.1f} to {high:.1f} ps before it")
+    low, high = ((edge * period - EDGE_S / 2) * 1e12 for edge in enable)
+    print(f"critical window: a ph0 rise makes no pulse once clk_en falls {low:.1f} to {high:.1f} ps before it; "
+          f"runts {runts}, narrowest pulse {100 * min(widths) / period:.1f}% of the period")
+    return results[0][0] + results[1][0] + runts, results[0][1] + results[1][1], results[0][2]
+
+
 def main():
     where = sim.corner()
     folder = sim.workdir()
     window = (WINDOW_LOW, where.vdd - WINDOW_MARGIN)
     guess = ring.expected(where, ring.BANDS - 1, window[1]) or ring.FASTEST_HZ
-    plans = [sequence(True, EDGE_S * TARGET_HZ), sequence(False, EDGE_S * guess)]
+    plans = [sequence(0, EDGE_S * TARGET_HZ, band_change=True, stop=True), sequence(0, EDGE_S * guess)]
 
     # The time step is a fiftieth of the 800 MHz period for both cases, about 26 steps a period
-    # at the top of band 4 at ff, which is enough for pulse widths; only the 800 MHz case gives
-    # a duty cycle.
+    # at the top of band 4 at ff, which is enough for pulse widths.
     run = Run(where, folder, plans, ring.BANDS - 1, VMID_SHARE * where.vdd)
     try:
         # 800 MHz in the band that the search keeps
         started(run)
         band, vctrl, frequency = tune(run, window)
         print(f"800 MHz case: band {band}, vctrl {vctrl:.4f} V, ring {frequency / 1e6:.1f} MHz")
-        if len(plans[0].flip) > 2:
-            run.run.alter(f"vflip{band - 1 if band > 0 else 0}", 1)
+        run.run.alter(f"vflip{band - 1 if band > 0 else 0}", 1)
         period = run.period
         start = run.play(1, plans[0])
         split = run.now
@@ -397,17 +648,27 @@ def main():
     cpu = run.run.close()
 
     t, clk = run.wave("time"), run.wave("v(clk)")
-    np.savetxt(Path(folder) / "clkout.dat", np.column_stack([t, clk, run.wave("v(ph0)")]),
-               header="time v(clk) v(ph0)", comments="")
+    ph0, ph4 = run.wave("v(ph0)"), run.wave("v(ph4)")
+    np.savetxt(Path(folder) / "clkout.dat", np.column_stack([t, clk, ph0, ph4]),
+               header="time v(clk) v(ph0) v(ph4)", comments="")
     first = t <= split
-    runts, faults, duty = figures(t[first], clk[first], where.vdd, period, start, plans[0])
-    print(f"800 MHz case from {start * 1e9:.2f} ns: runts {runts}, gated faults {faults}, duty {duty:.2f}%")
+    runts, faults, _ = figures(t[first], clk[first], where.vdd, period, start, plans[0])
+    print(f"800 MHz case from {start * 1e9:.2f} ns: runts {runts}, gated faults {faults}")
     top_runts, top_faults, _ = figures(t[~first], clk[~first], where.vdd, top_period, top_start, plans[1])
     print(f"top case from {top_start * 1e9:.2f} ns: runts {top_runts}, gated faults {top_faults}")
     print(f"ngspice CPU {cpu:.1f} s")
 
-    sim.figure("runts", runts + top_runts)
-    sim.figure("gated_faults", faults + top_faults)
+    # Phase sweeps and the duty cycle on the last ring cycles while each case's gate is open.
+    # The duty cycle on the replayed 800 MHz ring came within 0.12% of that on the transistor
+    # ring at tt, ss and ff, so the transistor run holds no steady window.
+    cycles = [cycle(t, ph0, ph4, where.vdd, start, start + OPEN_FOR * period),
+              cycle(t, ph0, ph4, where.vdd, top_start, top_start + OPEN_FOR * top_period)]
+    if abs(1 / cycles[0][3] / TARGET_HZ - 1) >= TOLERANCE:
+        raise BenchError(f"ring at {1e-6 / cycles[0][3]:.1f} MHz with the gate open")
+    more_runts, more_faults, duty = sweeps(where, folder, cycles)
+
+    sim.figure("runts", runts + top_runts + more_runts)
+    sim.figure("gated_faults", faults + top_faults + more_faults)
     sim.figure("duty_pct", duty)
     sim.figure("cpu_s", sim.cpu_seconds())
 
