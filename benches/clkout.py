@@ -252,7 +252,13 @@ class Run:
     def period_now(self, settle=SETTLE, counted=COUNTED):
         """Ring period over `counted` periods, after `settle` periods from now."""
         start = self.now + settle * self.period
-        self.advance(start + (counted + 0.2) * self.period)
+
+        # run to just past the edge that should complete the count, reckoned from the last edge
+        seen = self.edges(0.0)
+        first = start + self.period
+        if len(seen):
+            first = seen[-1] + self.period * max(1.0, np.ceil((start - seen[-1]) / self.period))
+        self.advance(first + (counted + 0.1) * self.period)
         for _ in range(20):
             edges = self.edges(start)
             if len(edges) >= counted + 1:
