@@ -32,6 +32,10 @@ SETTLE = 1.5
 SETTLE_VCTRL = 4
 COUNTED = 2
 
+# The ring creeps on after the last vctrl step, by 0.3% in mismatch samples that ended 1.15%
+# above 800 MHz, so the cycle that the sweeps replay is held to a looser tolerance than the tuning.
+CYCLE_TOLERANCE = 0.02
+
 # Gate events, in periods from the start of the sequence. Pairs of an open and a close are
 # 4.75 periods apart, so the opens and the closes each step by three quarters of a period.
 # At 800 MHz four pairs by clk_en and four by REFLOST put each kind of event in every quarter
@@ -484,7 +488,7 @@ class Window:
             self.switch(name, "up", reopen)
         self.advance(rise + self.period)
         made = self.made_at(rise)
-        self.tries.append((name, offset, made))
+        self.tries.append((name, offset, made, rise))
         return made
 
     def made_at(self, rise):
@@ -611,13 +615,17 @@ def sweeps(where, folder, cycles):
     # Every pulse of the search counts as a runt or not. Its closed intervals are too short to
     # judge, and the offsets are printed from the 50% point of the control at its source.
     searched = ~swept
-    widths = [width for _, width, high in measure.pulses(t[searched], clk[searched], where.vdd / 2) if high]
+    np.savetxt(Path(folder) / "sweep_clk.dat", np.column_stack([t, clk]), header="time v(clk)", comments="")
     runts = measure.runts(t[searched], clk[searched], where.vdd / 2, period)
-    low, high = ((edge * period - EDGE_S / 2) * 1e12 for edge in lost)
-    print(f"critical window: a ph0 rise makes no pulse once REFLOST rises {low:.1f} to {high:.1f} ps before it")
-    low, high = ((edge * period - EDGE_S / 2) * 1e12 for edge in enable)
-    print(f"critical window: a ph0 rise makes no pulse once clk_en falls {low:.1f} to {high:.1f} ps before it; "
-          f"runts {runts}, narrowest pulse {100 * min(widths) / period:.1f}% of the period")
+    highs = [(start, width) for start, width, high in measure.pulses(t[searched], clk[searched], where.vdd / 2) if high]
+    for name, edges, verb in (("reflost", lost, "rises"), ("clk_en", enable, "falls")):
+        rises = [rise for who, _, _, rise in window.tries if who == name]
+        widths = [width for start, width in highs if any(rise < start < rise + period for rise in rises)]
+        low, high = ((edge * period - EDGE_S / 2) * 1e12 for edge in edges)
+        narrowest = f"{100 * min(widths) / period:.1f}% of the period" if widths else "none"
+        print(f"critical window: a ph0 rise makes no pulse once {name} {verb} {low:.1f} to {high:.1f} ps "
+              f"before it; narrowest pulse after a try {narrowest}")
+    print(f"critical window search: runts {runts}")
     return results[0][0] + results[1][0] + runts, results[0][1] + results[1][1], results[0][2]
 
 
@@ -669,7 +677,7 @@ def main():
     # ring at tt, ss and ff, so the transistor run holds no steady window.
     cycles = [cycle(t, ph0, ph4, where.vdd, start, start + OPEN_FOR * period),
               cycle(t, ph0, ph4, where.vdd, top_start, top_start + OPEN_FOR * top_period)]
-    if abs(1 / cycles[0][3] / TARGET_HZ - 1) >= TOLERANCE:
+    if abs(1 / cycles[0][3] / TARGET_HZ - 1) >= CYCLE_TOLERANCE:
         raise BenchError(f"ring at {1e-6 / cycles[0][3]:.1f} MHz with the gate open")
     more_runts, more_faults, duty = sweeps(where, folder, cycles)
 

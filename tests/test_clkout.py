@@ -332,7 +332,7 @@ def test_search_that_never_crosses_the_edge_fails():
         window = bare_window(0.1e-9 + PERIOD * np.arange(60) if answer else [])
         window.advance = lambda until: None
         window.switch = lambda name, kind, at: None
-        window.pulse_after = lambda name, rise, offset, answer=answer: window.tries.append((name, offset, answer)) or answer
+        window.pulse_after = lambda name, rise, offset, answer=answer: window.tries.append((name, offset, answer, rise)) or answer
         with pytest.raises(BenchError):
             window.search()
 
@@ -353,13 +353,13 @@ def test_search_returns_both_brackets():
     window.switch = lambda name, kind, at: None
 
     def pulse_after(name, rise, offset):
-        window.tries.append((name, offset, offset < edges[name]))
+        window.tries.append((name, offset, offset < edges[name], rise))
         return offset < edges[name]
 
     window.pulse_after = pulse_after
     lost, enable = window.search()
     assert lost[0] < edges["reflost"] < lost[1] and enable[0] < edges["clk_en"] < enable[1]
-    assert [name for name, _, _ in window.tries] == ["reflost"] * clkout.WINDOW_STEPS[0] + ["clk_en"] * clkout.WINDOW_STEPS[1]
+    assert [name for name, _, _, _ in window.tries] == ["reflost"] * clkout.WINDOW_STEPS[0] + ["clk_en"] * clkout.WINDOW_STEPS[1]
 
 
 # ----------------------------------------------------------------------
