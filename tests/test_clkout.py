@@ -274,6 +274,10 @@ def test_replay_deck_repeats_the_cycle_and_starts_the_sequence_late():
     deck = clkout.replay_deck(where, ring_cycle, plan, spare=2)
     assert f"{period * 1e9:.9g}*floor(time*1e9/{period * 1e9:.9g})" in deck
     assert deck.count("= pwl(") == 2
+    for name, level in (("BPH0 ph0", 0), ("BPH4 ph4", VDD)):
+        line = next(line for line in deck.splitlines() if line.startswith(name))
+        first_value = float(line.split("),")[1].split(",")[1])
+        assert first_value == pytest.approx(level, abs=0.05)
     values = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("VCLK_EN_")}
     assert values["VCLK_EN_UP0"] == pytest.approx(clkout.LEAD * period * 1e9)
     assert values["VCLK_EN_DOWN0"] == pytest.approx((clkout.LEAD + clkout.OPEN_FOR) * period * 1e9)
@@ -281,7 +285,8 @@ def test_replay_deck_repeats_the_cycle_and_starts_the_sequence_late():
     assert values["VCLK_EN_UP4"] == values["VCLK_EN_DOWN4"] == 1e6
     source = next(line for line in deck.splitlines() if line.startswith("BCLK_EN"))
     assert source.count("+min(") == 5 and source.count("-min(") == 5
-    assert "v(clk_en_up0))/0.2" in source
+    assert "+min(max((time*1e9 - v(clk_en_up0))/0.2" in source
+    assert "-min(max((time*1e9 - v(clk_en_down0))/0.2" in source
 
 
 def bare_window(clk_pulses, first_rise=0.1e-9):
