@@ -52,9 +52,10 @@ DUTY_PERIODS = 6
 LEAD = 3
 
 # Critical window search: bisection steps for REFLOST then clk_en from the bracket that the
-# sweep's closes give, a quarter period, so about 2.4 and 4.9 ps at 800 MHz; the widest span
-# of close offsets before a ph0 rise, the length of a try and its reopen, in periods
-WINDOW_STEPS = (7, 6)
+# sweep's closes give, a quarter period, so about 0.6 and 1.2 ps at 800 MHz; the widest span
+# of close offsets before a ph0 rise, the length of a try and its reopen, in periods. CLK
+# pulses narrow from 49% to none within about 2 ps of the edge, so coarser steps can miss a runt.
+WINDOW_STEPS = (9, 8)
 WINDOW_SPAN = (0.02, 0.98)
 WINDOW_TRY = 4
 REOPEN = 0.8
