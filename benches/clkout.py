@@ -442,7 +442,7 @@ class Window:
     """The 800 MHz phase sweep on the replayed ring, then a search by bisection for the close
     offset before a ph0 rise at which that rise just stops making a CLK pulse. There the gate's
     reset reaches the dlclkp latch as it closes, and gclkp can be cut short. The window is about
-    10 ps wide at tt, far finer than the sweep's quarter periods.
+    12 ps wide at tt, far finer than the sweep's quarter periods.
 
     The search closes the gate at `offset` periods before a ph0 rise, looks for a CLK rise within
     the following period, and reopens at REOPEN periods after the rise, so each try takes four
