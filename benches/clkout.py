@@ -37,13 +37,13 @@ COUNTED = 2
 CYCLE_TOLERANCE = 0.02
 
 # Gate events, in periods from the start of the sequence. Pairs of an open and a close are
-# 4.75 periods apart, so the opens and the closes each step by three quarters of a period.
+# 5.75 periods apart, so the opens and the closes each step by three quarters of a period.
 # At 800 MHz four pairs by clk_en and four by REFLOST put each kind of event in every quarter
 # of the ring cycle. At the top of band 4 two pairs of each put the closes and the opens,
 # whichever signal makes them, in every quarter.
 PAIRS = 8
 PAIRS_TOP = 4
-PAIR = 4.75
+PAIR = 5.75
 OPEN_FOR = 3.25
 DUTY_PERIODS = 6
 
@@ -60,11 +60,16 @@ WINDOW_SPAN = (0.02, 0.98)
 WINDOW_TRY = 4
 REOPEN = 0.8
 
+# The gate falls on a clkp edge, so the ph0 rise that a close precedes always makes its pulse
+# and the close is decided at the rise LAST_RISE periods later.
+LAST_RISE = 1
+
 # The gate opens no sooner than two clkp edges after the open command. After a close, the
-# reset of its synchroniser can lose the race with the next clkp edge, so one more whole
-# pulse may follow; at the top of band 4 it ends 1.7 periods after the close. CLK must stay
-# low from CLOSED_AFTER periods past a close until OPENED_AFTER periods past the next open.
-CLOSED_AFTER = 2.25
+# synchroniser's second flop can sample the reset first flop one edge late, so the two
+# following rises may both make whole pulses; at the top of band 4 at ss the last ends 2.4
+# periods after the close. CLK must stay low from CLOSED_AFTER periods past a close until
+# OPENED_AFTER periods past the next open.
+CLOSED_AFTER = 3.25
 OPENED_AFTER = 1.5
 LOW_SHARE = 0.1
 
@@ -440,13 +445,14 @@ def replay(where, folder, name, ring_cycle, plan):
 
 class Window:
     """The 800 MHz phase sweep on the replayed ring, then a search by bisection for the close
-    offset before a ph0 rise at which that rise just stops making a CLK pulse. There the gate's
-    reset reaches the dlclkp latch as it closes, and gclkp can be cut short. The window is about
-    12 ps wide at tt, far finer than the sweep's quarter periods.
+    offset before a ph0 rise at which the rise LAST_RISE periods later just stops making a CLK
+    pulse. There the close meets the gate's synchroniser as it samples, and a gate that changed
+    there would reach the dlclkp latch as it closes. The window is about 12 ps wide at tt, far
+    finer than the sweep's quarter periods.
 
     The search closes the gate at `offset` periods before a ph0 rise, looks for a CLK rise within
-    the following period, and reopens at REOPEN periods after the rise, so each try takes four
-    periods. Each signal is searched from the bracket that its closes in the sweep give."""
+    the period after the rise LAST_RISE periods later, and reopens at REOPEN periods after that
+    rise. Each signal is searched from the bracket that its closes in the sweep give."""
 
     def __init__(self, where, folder, ring_cycle, plan):
         self.vdd = where.vdd
@@ -478,18 +484,19 @@ class Window:
         self.run.alter(f"v{name}_{kind}{index}", at * 1e9)
 
     def pulse_after(self, name, rise, offset):
-        """Close by `name` at offset periods before the ph0 rise at `rise` and say whether that
-        rise still made a CLK pulse."""
-        close, reopen = rise - offset * self.period, rise + REOPEN * self.period
+        """Close by `name` at offset periods before the ph0 rise at `rise` and say whether the
+        rise LAST_RISE periods later still made a CLK pulse."""
+        judged = rise + LAST_RISE * self.period
+        close, reopen = rise - offset * self.period, judged + REOPEN * self.period
         if name == "reflost":
             self.switch(name, "up", close)
             self.switch(name, "down", reopen)
         else:
             self.switch(name, "down", close)
             self.switch(name, "up", reopen)
-        self.advance(rise + self.period)
-        made = self.made_at(rise)
-        self.tries.append((name, offset, made, rise))
+        self.advance(judged + self.period)
+        made = self.made_at(judged)
+        self.tries.append((name, offset, made, judged))
         return made
 
     def made_at(self, rise):
@@ -512,7 +519,7 @@ class Window:
             rise = self.next_rise(close)
             offset = (rise - close) / self.period
             if WINDOW_SPAN[0] < offset < WINDOW_SPAN[1]:
-                (made if self.made_at(rise) else missed).append(offset)
+                (made if self.made_at(rise + LAST_RISE * self.period) else missed).append(offset)
         low, high = max(made), min(missed)
         return (low, high) if low < high else WINDOW_SPAN
 
@@ -624,8 +631,8 @@ def sweeps(where, folder, cycles):
         widths = [width for start, width in highs if any(rise < start < rise + period for rise in rises)]
         low, high = ((edge * period - EDGE_S / 2) * 1e12 for edge in edges)
         narrowest = f"{100 * min(widths) / period:.1f}% of the period" if widths else "none"
-        print(f"critical window: a ph0 rise makes no pulse once {name} {verb} {low:.1f} to {high:.1f} ps "
-              f"before it; narrowest pulse after a try {narrowest}")
+        print(f"critical window: the ph0 rise {LAST_RISE} period(s) on makes no pulse once {name} {verb} "
+              f"{low:.1f} to {high:.1f} ps before a rise; narrowest pulse after a try {narrowest}")
     print(f"critical window search: runts {runts}")
     return results[0][0] + results[1][0] + runts, results[0][1] + results[1][1], results[0][2]
 

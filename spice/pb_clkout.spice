@@ -11,10 +11,21 @@
 * rst_n = en & !reflost
 XRST   reflost en      vss vss vdd vdd rst_n   sky130_fd_sc_hd__nor2b_1
 
-* Reset is asserted asynchronously and released on clkp, so the gate
-* closes even after the ring has stopped.
-XSYNC1 clkp vdd  rst_n vss vss vdd vdd meta    sky130_fd_sc_hd__dfrtp_1
-XSYNC2 clkp meta rst_n vss vss vdd vdd gate    sky130_fd_sc_hd__dfrtp_1
+* While the ring runs the gate falls through XSYNC2 just after a clkp
+* rise, with the dlclkp latch opaque. Only XSYNC1 is reset at once. An
+* asynchronous fall of the gate could meet the latch as it closes and
+* cut gclkp short.
+XSYNC1 clkp vdd  rst_n  vss vss vdd vdd meta   sky130_fd_sc_hd__dfrtp_1
+XSYNC2 clkp meta late_n vss vss vdd vdd gate   sky130_fd_sc_hd__dfrtp_1
+
+* Late reset of XSYNC2 for power-up and a stopped ring. It asserts once
+* rst_n has been low for 5 to 11 ns (ff to ss), longer than two periods
+* at 400 MHz, so a running ring has already cleared the gate. It releases
+* 0.2 to 0.35 ns after rst_n rises, before meta can rise.
+XMP18 slow  rst_n vdd vdd sky130_fd_pr__pfet_01v8 L=4     W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak charge sets the delay
+XMN18 slow  rst_n vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.26  nf=1 ad=0.3654  as=0.3654  pd=3.1    ps=3.1    nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fast clear on release
+XMC18 vss   slow  vss vss sky130_fd_pr__nfet_01v8 L=2     W=1.8   nf=1 ad=0.522   as=0.522   pd=4.18   ps=4.18   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 30 fF timing cap
+XLATE  slow vss vss vdd vdd late_n             sky130_fd_sc_hd__inv_1
 
 * Dummy on clkn for the clock pins of the two flops and the part of the
 * dlclkp clock pin that the and2 lacks, to keep the ring phases equally loaded.
@@ -96,6 +107,8 @@ XMN15 clk   clkd  vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=6     nf=1 ad=1.74  
 
 CW_rst_n  rst_n  vss 3f   $ 10 um
 CW_meta   meta   vss 2f   $ 5 um
+CW_slow   slow   vss 1f   $ 0 um
+CW_late_n late_n vss 2f   $ 5 um
 CW_gate   gate   vss 3f   $ 10 um
 CW_dummy  dummy  vss 1f   $ 0 um
 CW_gclkp  gclkp  vss 3f   $ 10 um

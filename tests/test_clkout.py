@@ -141,7 +141,7 @@ def test_top_case_gives_no_duty():
 
 def test_sliver_while_running_is_a_runt_and_not_a_fault():
     plan = sweep_plan()
-    t, clk = gate_record(plan, extra=(START + 35.6 * PERIOD, 0.3e-9))
+    t, clk = gate_record(plan, extra=(START + 36.6 * PERIOD, 0.3e-9))
     runts, faults, _ = clkout.figures(t, clk, VDD, PERIOD, START, plan)
     assert runts >= 1
     assert faults == 0
@@ -150,7 +150,7 @@ def test_sliver_while_running_is_a_runt_and_not_a_fault():
 def test_pulse_inside_a_closed_interval_is_a_fault():
     plan = sweep_plan()
     close, open_at = plan.closed[3]
-    t, clk = gate_record(plan, extra=(START + (close + 2.6) * PERIOD, 0.6e-9))
+    t, clk = gate_record(plan, extra=(START + (close + 3.4) * PERIOD, 0.6e-9))
     _, faults, _ = clkout.figures(t, clk, VDD, PERIOD, START, plan)
     assert faults == 1
 
@@ -258,11 +258,11 @@ def test_cycle_without_three_falls_fails():
 def test_switches_of_the_sweep():
     plan = sweep_plan()
     ups, downs = clkout.switches(plan.reflost)
-    assert ups == [22.25, 27.0, 31.75, 36.5]
-    assert downs == [23.75, 28.5, 33.25, 38.0]
+    assert ups == [26.25, 32.0, 37.75, 43.5]
+    assert downs == [28.75, 34.5, 40.25, 46.0]
     ups, downs = clkout.switches(plan.clk_en)
-    assert ups == [0.0, 4.75, 9.5, 14.25, 19.0]
-    assert downs == [3.25, 8.0, 12.75, 17.5, 47.25]
+    assert ups == [0.0, 5.75, 11.5, 17.25, 23.0]
+    assert downs == [3.25, 9.0, 14.75, 20.5, 55.25]
 
 
 def test_replay_deck_repeats_the_cycle_and_starts_the_sequence_late():
@@ -294,7 +294,7 @@ def bare_window(clk_pulses, first_rise=0.1e-9):
     window = object.__new__(clkout.Window)
     window.vdd, window.period, window.first_rise = VDD, PERIOD, first_rise
     window.plan = sweep_plan()
-    t = np.arange(0, 80e-9, STEP)
+    t = np.arange(0, 120e-9, STEP)
     clk = np.zeros_like(t)
     for rise in clk_pulses:
         clk[(t > rise + SET_DELAY) & (t < rise + SET_DELAY + PERIOD / 2)] = VDD
@@ -304,16 +304,17 @@ def bare_window(clk_pulses, first_rise=0.1e-9):
 
 
 def test_bracket_from_the_sweep_closes():
-    # the first ph0 rise after a REFLOST close makes no pulse once the close leads it by 0.3 periods
+    # the second ph0 rise after a REFLOST close makes no pulse once the close leads the first by
+    # 0.3 periods, and the first always makes one
     lead = clkout.LEAD * PERIOD
     closes = [lead + x * PERIOD for x in clkout.switches(sweep_plan().reflost)[0]]
-    rises = 0.1e-9 + PERIOD * np.arange(60)
+    rises = 0.1e-9 + PERIOD * np.arange(90)
     offsets, blocked = [], []
     for close in closes:
         first = rises[rises > close][0]
         offsets.append((first - close) / PERIOD)
         if offsets[-1] > 0.3:
-            blocked.append(first)
+            blocked.append(rises[rises > close][clkout.LAST_RISE])
     window = bare_window([rise for rise in rises if rise not in blocked])
     low, high = window.bracket("reflost")
     assert low == pytest.approx(max(x for x in offsets if x < 0.3))
@@ -334,7 +335,7 @@ def test_bisection_closes_in_on_the_edge_from_either_side():
 
 def test_search_that_never_crosses_the_edge_fails():
     for answer in (True, False):
-        window = bare_window(0.1e-9 + PERIOD * np.arange(60) if answer else [])
+        window = bare_window(0.1e-9 + PERIOD * np.arange(90) if answer else [])
         window.advance = lambda until: None
         window.switch = lambda name, kind, at: None
         window.pulse_after = lambda name, rise, offset, answer=answer: window.tries.append((name, offset, answer, rise)) or answer
@@ -345,14 +346,14 @@ def test_search_that_never_crosses_the_edge_fails():
 def test_search_returns_both_brackets():
     edges = {"reflost": 0.2711, "clk_en": 0.3303}
     plan = sweep_plan()
-    rises = 0.1e-9 + PERIOD * np.arange(60)
+    rises = 0.1e-9 + PERIOD * np.arange(90)
     blocked = []
     for name, closes in (("reflost", clkout.switches(plan.reflost)[0]), ("clk_en", clkout.switches(plan.clk_en)[1])):
         for x in closes:
             close = (clkout.LEAD + x) * PERIOD
             first = rises[rises > close][0]
             if (first - close) / PERIOD > edges[name]:
-                blocked.append(first)
+                blocked.append(rises[rises > close][clkout.LAST_RISE])
     window = bare_window([rise for rise in rises if rise not in blocked])
     window.advance = lambda until: None
     window.switch = lambda name, kind, at: None
