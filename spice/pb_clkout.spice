@@ -18,15 +18,6 @@ XRST   reflost en      vss vss vdd vdd rst_n   sky130_fd_sc_hd__nor2b_1
 XSYNC1 clkp vdd  rst_n  vss vss vdd vdd meta   sky130_fd_sc_hd__dfrtp_1
 XSYNC2 clkp meta late_n vss vss vdd vdd gate   sky130_fd_sc_hd__dfrtp_1
 
-* Late reset of XSYNC2 for power-up and a stopped ring. It asserts once
-* rst_n has been low for 5 to 11 ns (ff to ss), longer than two periods
-* at 400 MHz, so a running ring has already cleared the gate. It releases
-* 0.2 to 0.35 ns after rst_n rises, before meta can rise.
-XMP18 slow  rst_n vdd vdd sky130_fd_pr__pfet_01v8 L=4     W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak charge sets the delay
-XMN18 slow  rst_n vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.26  nf=1 ad=0.3654  as=0.3654  pd=3.1    ps=3.1    nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fast clear on release
-XMC18 vss   slow  vss vss sky130_fd_pr__nfet_01v8 L=2     W=1.8   nf=1 ad=0.522   as=0.522   pd=4.18   ps=4.18   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 30 fF timing cap
-XLATE  slow vss vss vdd vdd late_n             sky130_fd_sc_hd__inv_1
-
 * Dummy on clkn for the clock pins of the two flops and the part of the
 * dlclkp clock pin that the and2 lacks, to keep the ring phases equally loaded.
 XMP16 dummy clkn  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=2.14  nf=1 ad=0.6206  as=0.6206  pd=4.86   ps=4.86   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ flop clocks and dlclkp less and2
@@ -100,6 +91,19 @@ XMP14 clkd  xb    vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=4.8   nf=1 ad=1.392 
 XMN14 clkd  xb    vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=2.4   nf=1 ad=0.696   as=0.696   pd=5.38   ps=5.38   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 4x of first cut, duty spread under mismatch
 XMP15 clk   clkd  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15  W=12    nf=1 ad=3.48    as=3.48    pd=24.58  ps=24.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 250 fF spine
 XMN15 clk   clkd  vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=6     nf=1 ad=1.74    as=1.74    pd=12.58  ps=12.58  nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 250 fF spine
+
+* ----------------------------------------------------------------------
+* Late reset
+* ----------------------------------------------------------------------
+
+* XSYNC2 is reset here for power-up and a stopped ring. It asserts once
+* rst_n has been low for 5 to 11 ns (ff to ss), longer than two periods
+* at 400 MHz, so a running ring has already cleared the gate. It releases
+* 0.2 to 0.35 ns after rst_n rises, before meta can rise.
+XMP18 slow  rst_n vdd vdd sky130_fd_pr__pfet_01v8 L=4     W=0.42  nf=1 ad=0.1218  as=0.1218  pd=1.42   ps=1.42   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ weak charge sets the delay
+XMN18 slow  rst_n vss vss sky130_fd_pr__nfet_01v8 L=0.15  W=1.26  nf=1 ad=0.3654  as=0.3654  pd=3.1    ps=3.1    nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fast clear on release
+XMC18 vss   slow  vss vss sky130_fd_pr__nfet_01v8 L=2     W=1.8   nf=1 ad=0.522   as=0.522   pd=4.18   ps=4.18   nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ 30 fF timing cap
+XLATE  slow vss vss vdd vdd late_n             sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------
 * Wire loads
