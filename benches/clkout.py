@@ -447,8 +447,8 @@ class Window:
     """The 800 MHz phase sweep on the replayed ring, then a search by bisection for the close
     offset before a ph0 rise at which the rise LAST_RISE periods later just stops making a CLK
     pulse. There the close meets the gate's synchroniser as it samples, and a gate that changed
-    there would reach the dlclkp latch as it closes. The window is about 12 ps wide at tt, far
-    finer than the sweep's quarter periods.
+    there would reach the dlclkp latch as it closes. Where the gate fell asynchronously the
+    window was about 12 ps wide at tt, far finer than the sweep's quarter periods.
 
     The search closes the gate at `offset` periods before a ph0 rise, looks for a CLK rise within
     the period after the rise LAST_RISE periods later, and reopens at REOPEN periods after that
