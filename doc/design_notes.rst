@@ -184,6 +184,38 @@ machine quiet and 966 s with it loaded.
 
 *Run.* Loop bench at tt, ss and ff.
 
+LOCK from the logic
+-------------------
+
+*Symptom.* With the logic beside pb_core and slip from a stand-in that
+sampled UP and DN 1 ns after REFCLK and FB, the settling run at ss
+settled at 12.2 ps of mean error but LOCK never rose, while tt and ff
+locked.
+
+*Cause.* At ss the PFD's own UP pulse at zero error (clock-to-Q plus the
+reset overlap) is longer than 1 ns, so the sampler read UP high in every
+cycle. pb_lockdet avoids this with replicas of the PFD's reset path
+(R11), which the stand-in lacked.
+
+*Fix.* The stand-in now compares the PFD's input edges: FB still low
+1 ns after REFCLK, or REFCLK still low 1 ns after FB, raises slip. At ss
+LOCK then rose 2.03 µs after the PFD was enabled and held over the last
+20 cycles, and locked = 1 (loop bench at ss). The logic runs from reset
+with its band written over the register port, so it skips the search
+and reaches step 6 after about 70 REFCLK cycles. The core's start moves
+by whole REFCLK periods so that the bench enables the PFD within half a
+period of the logic's own pfd_en (4.7 to 4.8 ns at tt, ss and ff).
+ngspice lowers trtol to 1 for the whole deck once XSPICE devices are
+present, so the run sets xtrtol to keep the tolerance under which the
+settling run was compared. The first run with the logic was stopped
+when that message appeared.
+
+*Run.* ``signoff sim signoff/pentaband.toml loop`` at tt, ss and ff
+(build/try_lock_tt, build/try_lock_ssff, build/try_lock_ss): LOCK 2.60,
+2.03 and 1.81 µs after the PFD enable, settled means 9.7, 13.6 and
+16.4 ps, settling CPU 612, 657 and 611 s against 521, 590 and 400 s
+before.
+
 Model comparison
 ----------------
 
