@@ -4,7 +4,9 @@
 # ----------------------------------------------------------------------
 
 import re
+import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,11 +26,14 @@ OFFSET_V     = 0.050
 PHASE_S      = 1e-9
 CHECK_PHASE  = 0.3e-9
 CHECK_CYCLES = 10
+REF_EDGE_S   = 200e-12
 RING_ON_S    = 1e-9
 DETECTOR_S   = 1.5e-9
 RELEASE_S    = 30e-9
+CHECK_RELEASE_S = 20e-9
 FIRST_EDGE_S = 15e-9
 LAST_CYCLES  = 20
+MODEL_CHUNK  = 20
 TUNING_SPAN  = 0.06
 KV_PER_HZ    = 0.39
 PUMP_CODE    = search.PUMP_CODE
@@ -63,7 +68,7 @@ def side_by_side(*calls):
 # Decks
 # ----------------------------------------------------------------------
 
-def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=None):
+def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=None, release=RELEASE_S):
     """pb_core with the logic's outputs held as the sequencer holds them in step 6.
 
     With fit, the ring and divider are the behavioural ones of the settling run, set from fit.
@@ -117,26 +122,18 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=No
 .include "{core}"
 .options klu
 VDD vdd 0 {vdd}
-VREF refsrc 0 PULSE(0 {vdd} {delay:.6g} 200p 200p {half - 200e-12:.6g} {1 / REFERENCE_HZ:.6g})
+VREF refsrc 0 PULSE(0 {vdd} {delay:.6g} {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} {1 / REFERENCE_HZ:.6g})
 RREF refsrc refclk 50
 {chr(10).join(sources)}
 VDET  pwfd_en 0 PWL(0 0 {DETECTOR_S:.6g} 0 {DETECTOR_S + 100e-12:.6g} {vdd})
 VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})
-VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
+VDIV  div_rst 0 PWL(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0)
 VPFD  pfd_en 0 {pfd}
 XCORE refclk en pwfd_en pwfd_rst_n band0 band1 band2 band3 icp0 icp1 icp2 preset ring_en pfd_en
 + div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd 0 pwfd_measure slip pb_core
 CSPINE clk 0 {SPINE_LOAD}
 .ic v(vctrl)={vctrl:.6g} v(xcore.xlpf.nz)={vctrl:.6g}
 """
-
-
-def run_core(where, folder, name, band, vctrl, delay, pfd_on, stop, vectors, fit=None, quiet=None):
-    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder, quiet)
-    start = sim.cpu_seconds()
-    analysis = settle_transient(stop) if fit else transient(stop)
-    data = sim.run(deck, folder, name, vectors, analysis, save=vectors, osdi=[OSDI] if fit else ())
-    return data, sim.cpu_seconds() - start
 
 
 def transient(stop):
@@ -158,23 +155,35 @@ def settle_transient(stop):
     return f".options reltol=1e-4 bypass=1\n.tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
 
 
-def first_feedback(where, folder, name, band, vctrl, fit=None, extra=(), quiet=None):
-    """First rising FB edge after the divider's release, with the pump off, the delay of the REFCLK
-    receiver and the run's vectors. The run matches the later one up to that edge, because REFCLK
-    reaches only the detector and the held PFD before it.
-
-    On transistors pb_pwfd is left out here (quiet), because with measure low it only times
-    REFLOST, and it would cost half of the run. The stand-in keeps its load on pb_bias."""
-    vectors = ["v(fb)", "v(ref)", *extra]
-    data, _ = run_core(where, folder, name, band, vctrl, 0.0, None, RELEASE_S + FIRST_EDGE_S, vectors, fit, quiet)
-    edges = measure.crossings(data["time"], data["v(fb)"], where.vdd / 2, "rise")
-    edges = edges[edges > RELEASE_S]
+def first_feedback(where, folder, name, band, vctrl, fit):
+    """First rising FB edge of the settling run after the divider's release, with the pump off,
+    and the delay of the REFCLK receiver. The run matches the later one up to that edge, because
+    REFCLK reaches only the held PFD before it. It is stepped a nanosecond at a time from just
+    after the release and ends once the edge has passed."""
+    vectors = ["v(fb)", "v(ref)"]
+    deck = core_deck(where, band, vctrl, 0.0, None, fit, folder)
+    last = RELEASE_S + FIRST_EDGE_S
+    run = sim.Stepped(deck, folder, name, vectors, settle_transient(last + 1e-9), save=vectors, osdi=[OSDI])
+    parts, until = [], RELEASE_S + 2e-9
+    try:
+        while True:
+            parts.append(run.advance(until))
+            data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
+            edges = measure.crossings(data["time"], data["v(fb)"], where.vdd / 2, "rise")
+            edges = edges[edges > RELEASE_S]
+            if len(edges) or until >= last:
+                break
+            until = min(until + 1e-9, last)
+        run.close()
+    except BaseException:
+        run.kill()
+        raise
     if not len(edges):
         raise sim.SimError(f"{name}: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
     references = measure.crossings(data["time"], data["v(ref)"], where.vdd / 2, "rise")
     if not len(references):
         raise sim.SimError(f"{name}: no REFCLK edge at the PFD")
-    return float(edges[0]), float(references[0] % (1 / REFERENCE_HZ)), data
+    return float(edges[0]), float(references[0] % (1 / REFERENCE_HZ))
 
 
 def divider_delay(time, ring, clock, vdd, after):
@@ -221,48 +230,106 @@ def detector_code(where, folder):
 class RingPoints:
     """Ring frequencies at (band, vctrl) points, each run once as a deck of its own ring, two at a
     time. A single ring a deck costs about a third of a pair, whose edges interleave, and the points
-    run one after another where the next depends on the last, to spend no run on a point unused."""
+    run one after another where the next depends on the last, to spend no run on a point unused.
+    Each run also gives the delay of pb_div8's 200 MHz clock behind ph0 at its point."""
 
     def __init__(self, where, folder):
         self.where = where
         self.folder = Path(folder)
         self.found = {}
+        self.delays = {}
 
     def run(self, points):
         wanted = [point for point in dict.fromkeys(points) if point not in self.found]
         for first in range(0, len(wanted), 2):
             group = wanted[first:first + 2]
             calls = [lambda point=point: self._one(point) for point in group]
-            for point, value in zip(group, side_by_side(*calls)):
+            for point, (value, delay) in zip(group, side_by_side(*calls)):
                 self.found[point] = value
+                self.delays[point] = delay
         return [self.found[point] for point in points]
+
+    def delay(self, band, vctrl):
+        """Divider clock delay at vctrl, interpolated between the band's points."""
+        levels = sorted(level for number, level in self.delays if number == band)
+        if not levels:
+            raise measure.MeasureError(f"no ring point in band {band}")
+        return float(np.interp(vctrl, levels, [self.delays[(band, level)] for level in levels]))
 
     def _one(self, point):
         band, vctrl = point
-        folder = self.folder / f"band{band}_{vctrl * 1e3:.0f}mv"
-        return ring.frequencies(self.where, folder, [point])[0]
+        return ring_point(self.where, self.folder / f"band{band}_{vctrl * 1e3:.0f}mv", point)
+
+
+def ring_point(where, folder, point):
+    """Frequency of one (band, vctrl) point on the ring bench's deck and windows, as
+    ring.frequencies gives it, and the delay of pb_div8's 200 MHz clock behind ph0 there."""
+    band, vctrl = point
+    guess = ring.expected(where, band, vctrl)
+    windows = [(ring.WINDOW[0] * guess, min(ring.FASTEST_HZ, ring.WINDOW[1] * guess))] if guess else []
+    windows.append((ring.SLOWEST_HZ, ring.FASTEST_HZ))
+    vectors = ["v(ph0_0)", "v(xdiv0.q2)"]
+    for number, (slowest, fastest) in enumerate(windows):
+        waves = sim.run(ring.deck(where, [point]), folder, f"ring{number}", vectors,
+                        ring.analysis(ring.MEASURE_CYCLES, slowest, fastest), save=vectors)
+        start = ring.ENABLE_S + ring.SETTLE_CYCLES / slowest
+        found = ring.oscillation(waves["time"], waves["v(ph0_0)"], where.vdd, ring.MEASURE_CYCLES, start)
+        if found is not None and slowest <= found <= fastest:
+            break
+    if found is None:
+        raise sim.SimError(f"ring does not oscillate in band {band} at {vctrl} V")
+    if found > ring.FASTEST_HZ:
+        raise sim.SimError(f"ring at {found / 1e6:.0f} MHz is above the {ring.FASTEST_HZ / 1e6:.0f} MHz "
+                           f"that sets the time step")
+    return found, divider_delay(waves["time"], waves["v(ph0_0)"], waves["v(xdiv0.q2)"], where.vdd, start)
 
 
 class BandCounts(dict):
-    """Counts at vmid, run only for the bands that the search asks for."""
+    """Counts at vmid, run only for the bands that the search asks for. Beside each band after the
+    first runs the first tuning point of the band before it, which the search keeps where the
+    step overshoots, so that the second ngspice slot is not left idle."""
 
-    def __init__(self, points, vmid):
+    def __init__(self, where, points, vmid):
         super().__init__()
+        self.where = where
         self.points = points
         self.vmid = vmid
+        self.last = None
 
     def __missing__(self, band):
         if not 0 <= band < search.BANDS:
             raise KeyError(band)
-        self[band] = search.count(self.points.run([(band, self.vmid)])[0], REFERENCE_HZ)
+        spare = [] if self.last is None else [(self.last[0], beyond_level(self.where, self.last[1]))]
+        found = self.points.run([(band, self.vmid)] + spare)[0]
+        self.last = (band, found)
+        self[band] = search.count(found, REFERENCE_HZ)
         return self[band]
+
+
+def likely_band(where):
+    """The band whose frequency at vmid lies nearest 800 MHz on the ring's rough table, or None at
+    a corner that the table does not cover."""
+    vmid = detector.VMID_SHARE * where.vdd
+    guesses = [ring.expected(where, band, vmid) for band in range(search.BANDS)]
+    if None in guesses:
+        return None
+    return int(np.argmin([abs(guess - TARGET_HZ) for guess in guesses]))
 
 
 def searched_band(where, points, preset):
     """The band that the search keeps from the preset, running only the bands that it visits."""
-    counts = BandCounts(points, detector.VMID_SHARE * where.vdd)
+    counts = BandCounts(where, points, detector.VMID_SHARE * where.vdd)
     band = search.search(preset, counts)
     return band, dict(counts)
+
+
+def beyond_level(where, at_mid):
+    """The level TUNING_SPAN past the estimate of the lock voltage from the frequency at vmid,
+    within the control window."""
+    vmid = detector.VMID_SHARE * where.vdd
+    estimate = vmid + (TARGET_HZ - at_mid) / (KV_PER_HZ * at_mid)
+    beyond = estimate + TUNING_SPAN if at_mid < TARGET_HZ else estimate - TUNING_SPAN
+    return min(max(beyond, 0.40), where.vdd - 0.45)
 
 
 def tuning(where, points, band):
@@ -271,11 +338,7 @@ def tuning(where, points, band):
     outwards, within the control window, until they do."""
     low, high = 0.40, where.vdd - 0.45
     vmid = detector.VMID_SHARE * where.vdd
-    at_mid = points.run([(band, vmid)])[0]
-    rising = at_mid < TARGET_HZ
-    estimate = vmid + (TARGET_HZ - at_mid) / (KV_PER_HZ * at_mid)
-    beyond = estimate + TUNING_SPAN if rising else estimate - TUNING_SPAN
-    levels = sorted({vmid, min(max(beyond, low), high)})
+    levels = sorted({vmid, beyond_level(where, points.run([(band, vmid)])[0])})
     frequencies = points.run([(band, level) for level in levels])
     while True:
         below = [level for level, value in zip(levels, frequencies) if value <= TARGET_HZ]
@@ -342,7 +405,7 @@ def model_deck(where, band, vctrl, delay, pfd_on, fit, unit):
 VDD   vdd 0 {vdd}
 VMID  vmid 0 {detector.VMID_SHARE * vdd:.6g}
 VPRE  preset 0 0
-VREF  ref 0 PULSE(0 {vdd} {delay:.6g} 200p 200p {half - 200e-12:.6g} {1 / REFERENCE_HZ:.6g})
+VREF  ref 0 PULSE(0 {vdd} {delay:.6g} {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} {1 / REFERENCE_HZ:.6g})
 {chr(10).join(sources)}
 VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})
 VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
@@ -357,24 +420,70 @@ XLPF  vctrl preset vmid vdd 0 pb_lpf
 """
 
 
-def model_run(where, folder, band, vctrl, fit, unit, cycles):
-    """The behavioural loop from 1 ns of phase error, over `cycles` reference cycles after the PFD
-    is enabled. Returns its waveforms, its PFD enable time and its CPU seconds."""
-    start = sim.cpu_seconds()
+class Progress:
+    """Cycles of the settling run since its PFD enable, shared with the model run that follows it,
+    and at the end the count of cycles that the comparison takes."""
+
+    def __init__(self):
+        self.condition = threading.Condition()
+        self.done = 0
+        self.final = None
+        self.failed = False
+
+    def update(self, done=None, final=None, failed=False):
+        with self.condition:
+            self.done = self.done if done is None else done
+            self.final = self.final if final is None else final
+            self.failed = self.failed or failed
+            self.condition.notify_all()
+
+    def wait(self, beyond):
+        """(cycles done, final count or None) once more than `beyond` cycles are done or the run has ended."""
+        with self.condition:
+            self.condition.wait_for(lambda: self.failed or self.final is not None or self.done > beyond)
+            if self.failed:
+                raise sim.SimError("model: stopped, because the settling run failed")
+            return self.done, self.final
+
+
+def model_run(where, folder, band, vctrl, fit, unit, progress):
+    """The behavioural loop from 1 ns of phase error, over as many reference cycles after the PFD
+    enable as the settling run takes. It is stepped behind the settling run, as far as that has
+    come, so that it ends soon after it. Returns its waveforms, its PFD enable time and its CPU
+    seconds."""
+    period = 1 / REFERENCE_HZ
     vectors = ["v(ref)", "v(fb)"]
-    probe = sim.run(model_deck(where, band, vctrl, 0.0, None, fit, unit), folder, "model_start", vectors,
-                    transient(RELEASE_S + FIRST_EDGE_S), save=vectors, osdi=[OSDI])
+    probe, cpu = sim.finish(sim.start(model_deck(where, band, vctrl, 0.0, None, fit, unit), folder, "model_start",
+                                      vectors, transient(RELEASE_S + FIRST_EDGE_S), save=vectors, osdi=[OSDI]))
     edges = measure.crossings(probe["time"], probe["v(fb)"], where.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S]
     references = measure.crossings(probe["time"], probe["v(ref)"], where.vdd / 2, "rise")
     if not len(edges) or not len(references):
         raise sim.SimError(f"model_start: {len(edges)} divider edges within {FIRST_EDGE_S * 1e9:g} ns of its "
                            f"release and {len(references)} REFCLK edges")
-    delay, pfd_on = aligned(float(edges[0]), float(references[0] % (1 / REFERENCE_HZ)), PHASE_S)
-    stop = pfd_on + (cycles + 1) / REFERENCE_HZ
-    data = sim.run(model_deck(where, band, vctrl, delay, pfd_on, fit, unit), folder, "model", vectors,
-                   transient(stop), save=vectors, osdi=[OSDI])
-    return data, pfd_on, sim.cpu_seconds() - start
+    delay, pfd_on = aligned(float(edges[0]), float(references[0] % period), PHASE_S)
+
+    # The transient's own end lies past the longest settling run, so only the steps end the run.
+    run = sim.Stepped(model_deck(where, band, vctrl, delay, pfd_on, fit, unit), folder, "model", vectors,
+                      transient(pfd_on + (SETTLE_MAX_CYCLES + 2) * period), save=vectors, osdi=[OSDI])
+    parts, reached = [], 0
+    try:
+        while True:
+            done, final = progress.wait(reached + MODEL_CHUNK)
+            if final is not None:
+                stop = pfd_on + (final + 1) * period
+                if not parts or parts[-1]["time"][-1] < stop:
+                    parts.append(run.advance(stop))
+                break
+            parts.append(run.advance(pfd_on + done * period))
+            reached = done
+        cpu += run.close()
+    except BaseException:
+        run.kill()
+        raise
+    data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
+    kept = data["time"] <= stop
+    return {vector: value[kept] for vector, value in data.items()}, pfd_on, cpu
 
 
 def step_track(data, vdd, after):
@@ -467,18 +576,19 @@ def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
 # Bench
 # ----------------------------------------------------------------------
 
-def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit):
+def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit, progress=None):
     """The settling run until it has settled or SETTLE_MAX_CYCLES cycles have passed from the start.
     Returns its waveforms, whether it settled and its CPU seconds."""
     deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
-    return until_settled(deck, folder, "settle", settle_transient, where.vdd, delay + receiver, pfd_on)
+    return until_settled(deck, folder, "settle", settle_transient, where.vdd, delay + receiver, pfd_on, progress)
 
 
-def until_settled(deck, folder, name, analysis, vdd, first, pfd_on):
+def until_settled(deck, folder, name, analysis, vdd, first, pfd_on, progress=None):
     """Run a loop deck stepped one reference cycle at a time, once 2 * LAST_CYCLES cycles have passed
     since the PFD was enabled, until it has settled or SETTLE_MAX_CYCLES cycles have passed from the
     start. first is the time of a REFCLK edge at the PFD and analysis makes the .tran line from the
-    stop time. Returns the waveforms, whether the run settled and its CPU seconds."""
+    stop time. The cycles done go to progress after each step. Returns the waveforms, whether the
+    run settled and its CPU seconds."""
     period = 1 / REFERENCE_HZ
     vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
 
@@ -490,6 +600,8 @@ def until_settled(deck, folder, name, analysis, vdd, first, pfd_on):
     try:
         while first + (cycle + 0.5) * period <= SETTLE_MAX_CYCLES * period:
             parts.append(run.advance(first + (cycle + 0.5) * period))
+            if progress is not None:
+                progress.update(done=int((parts[-1]["time"][-1] - pfd_on) * REFERENCE_HZ))
             data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
             references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, pfd_on)
             # The two means also agree at the top of the first swing, where the windows straddle the
@@ -515,46 +627,187 @@ def block_means(references, matched, window=LAST_CYCLES):
     return np.nanmean(tail.reshape(blocks, window), axis=1) if blocks else np.array([])
 
 
+class Movable(sim.Stepped):
+    """A stepped core run whose REFCLK phase and PFD enable can be set between steps."""
+
+    def move(self, delay, pfd_on, vdd):
+        period = 1 / REFERENCE_HZ
+        self._send([f"alter @vref[pulse] = [ 0 {vdd} {delay:.12g} {REF_EDGE_S:.12g} {REF_EDGE_S:.12g} "
+                    f"{period / 2 - REF_EDGE_S:.12g} {period:.12g} ]",
+                    f"alter @vpfd[pwl] = [ 0 0 {pfd_on:.12g} 0 {pfd_on + 100e-12:.12g} {vdd} ]"])
+
+
+def realignment(now, first, fb_period, receiver, error=CHECK_PHASE, margin=0.3e-9, grid=50e-12):
+    """How to move REFCLK, which runs with no delay, so that its edge at the PFD comes error ahead
+    of a later FB edge, predicted from the first FB edge and the FB period. Returns the moves as
+    (time, REFCLK delay), the PFD enable and the FB edge.
+
+    A move falls where REFCLK at the pad is flat at the same level on its old phase and its new
+    one, margin clear of their edges, so the pad sees no step. Each move delays the next edge by
+    under 0.4 of a period, so the pad sees periods of 10 to 14.5 ns, as from a reference between
+    69 and 100 MHz, inside the detector's range. A larger delay takes several moves."""
+    period = 1 / REFERENCE_HZ
+    for count in range(1, 5):
+        edge = first + count * fb_period
+        delay, pfd_on = aligned(edge, receiver, error)
+        shift = delay % period
+        parts = max(1, int(np.ceil(shift / (0.4 * period))))
+        times = np.arange(now + margin, pfd_on - margin, grid)
+        moves, phase = [], 0.0
+        for part in range(1, parts + 1):
+            new = shift * part / parts
+            later = times[times > (moves[-1][0] + margin if moves else 0.0)]
+            chosen = next((float(time) for time in later if together(time, phase, new, margin) and
+                           spaced(moves + [(float(time), new)], time + 2 * period)), None)
+            if chosen is None:
+                break
+            moves.append((chosen, new))
+            phase = new
+        if len(moves) == parts and spaced(moves, pfd_on + period):
+            return moves, delay, pfd_on, edge
+    raise measure.MeasureError(f"no time to move REFCLK within four FB periods of {now * 1e9:.3f} ns")
+
+
+def spaced(moves, until):
+    """Whether every period at the pad up to `until` lies between 1 and 1.45 reference periods."""
+    gaps = np.diff(pad_rises(moves, until))
+    return bool(np.all((gaps > (1 - 1e-6) / REFERENCE_HZ) & (gaps < 1.45 / REFERENCE_HZ)))
+
+
+def flat(time, delay, margin):
+    """REFCLK's level at the pad (1 high, 0 low) where it is flat, margin clear of its edges, else None."""
+    position = (time - delay) % (1 / REFERENCE_HZ)
+    if REF_EDGE_S + margin <= position <= 0.5 / REFERENCE_HZ - margin:
+        return 1
+    if 0.5 / REFERENCE_HZ + REF_EDGE_S + margin <= position <= 1 / REFERENCE_HZ - margin:
+        return 0
+    return None
+
+
+def together(time, old, new, margin):
+    return flat(time, old, margin) is not None and flat(time, old, margin) == flat(time, new, margin)
+
+
+def pad_rises(moves, until):
+    """Rising edges of REFCLK at the pad up to `until`, from no delay through each move."""
+    period = 1 / REFERENCE_HZ
+    bounds = [0.0] + [time for time, _ in moves] + [until]
+    phases = [0.0] + [phase for _, phase in moves]
+    rises = []
+    for start, end, phase in zip(bounds[:-1], bounds[1:], phases):
+        rises += [edge for edge in phase + period * np.arange(np.floor((start - phase) / period), 
+                                                               np.ceil((end - phase) / period) + 1)
+                  if start <= edge < end]
+    return np.array(rises)
+
+
+def ten_cycles(where, folder, band, vlock, guard):
+    """Ten reference cycles on every block's transistors, started in lock with FB late. The run
+    starts with REFCLK undelayed and the PFD held, is stepped until the first FB edge after the
+    divider's release, and then moves REFCLK and the PFD enable for a later FB edge, predicted from
+    the ring's period. Returns that FB edge, the PFD enable, the waveforms and the CPU seconds.
+    Once guard["stopped"] is set no step is started, and the run goes into guard["jobs"]."""
+    vdd = where.vdd
+    period = 1 / REFERENCE_HZ
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(xcore.ph0)", "v(reflost)", "v(clk)", "i(vdd)"]
+    last = CHECK_RELEASE_S + FIRST_EDGE_S
+    stop = last + (CHECK_CYCLES + 4) * period
+    deck = core_deck(where, band, vlock, 0.0, stop + period, release=CHECK_RELEASE_S)
+    with guard["lock"]:
+        if guard["stopped"]:
+            raise sim.SimError("check: not started, because the settling run failed")
+        run = Movable(deck, folder, "check", vectors, transient(stop), save=vectors)
+        guard["jobs"].append(run)
+    parts, until = [], CHECK_RELEASE_S + 2e-9
+
+    def joined():
+        return {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
+
+    try:
+        # first FB edge
+        while True:
+            parts.append(run.advance(until))
+            data = joined()
+            edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+            edges = edges[edges > CHECK_RELEASE_S]
+            if len(edges) or until >= last:
+                break
+            until = min(until + 1e-9, last)
+        if not len(edges):
+            raise sim.SimError(f"check: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
+        references = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        rings = measure.crossings(data["time"], data["v(xcore.ph0)"], vdd / 2, "rise")
+        if not len(references) or len(rings) < 9:
+            raise sim.SimError(f"check: {len(references)} REFCLK and {len(rings)} ring edges by the first FB edge")
+
+        # REFCLK and PFD enable for a later FB edge, with the FB period from the last four ring
+        # periods, because the ring's start-up still shows in the eight before the first FB edge.
+        moves, delay, check_on, predicted = realignment(data["time"][-1], float(edges[0]), 2 * (rings[-1] - rings[-5]),
+                                                        float(references[0] % period))
+        for time, phase in moves:
+            parts.append(run.advance(time))
+            run.move(phase, check_on, vdd)
+        parts.append(run.advance(predicted + (CHECK_CYCLES + 0.5) * period))
+        cpu = run.close()
+    except BaseException:
+        run.kill()
+        raise
+    check = joined()
+    feedbacks = measure.crossings(check["time"], check["v(fb)"], vdd / 2, "rise")
+    feedback = float(feedbacks[np.argmin(np.abs(feedbacks - predicted))])
+    return feedback, check_on, check, cpu
+
+
 def main():
     where = sim.corner()
     folder = sim.workdir()
     vdd = where.vdd
 
-    # band and tuning
-    code = detector_code(where, folder)
-    preset = search.preset(code)
+    # band and tuning, with the likely band's first point beside the detector run
     points = RingPoints(where, folder / "rings")
+    likely = likely_band(where)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        ahead = pool.submit(points.run, [] if likely is None else [(likely, detector.VMID_SHARE * vdd)])
+        code = detector_code(where, folder)
+        ahead.result()
+    preset = search.preset(code)
     band, counts = searched_band(where, points, preset)
     vlock, gain = tuning(where, points, band)
+    tdiv = points.delay(band, vlock)
+    fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tdiv": tdiv}
     print(f"# cpu after band and tuning {sim.cpu_seconds():.0f} s", flush=True)
 
-    # start of the ten-cycle run, and the divider clock delay for the settling run
-    extra = ["v(xcore.ph0)", "v(xcore.xdiv.q2)"]
-    feedback, receiver, start = first_feedback(where, folder, "check_start", band, vlock, extra=extra,
-                                               quiet=("pb_pwfd",))
-    tdiv = divider_delay(start["time"], start["v(xcore.ph0)"], start["v(xcore.xdiv.q2)"], vdd, RELEASE_S)
-    fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tdiv": tdiv}
-    print(f"# cpu after check start {sim.cpu_seconds():.0f} s", flush=True)
+    # ten-cycle run and the behavioural loop beside the settling run
+    guard = {"lock": threading.Lock(), "stopped": False, "jobs": []}
+    progress = Progress()
 
-    # ten reference cycles on transistors, started in lock with FB late, beside the settling run
-    delay, check_on = aligned(feedback, receiver, CHECK_PHASE)
-    check_stop = feedback + (CHECK_CYCLES + 0.5) / REFERENCE_HZ
-    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(xcore.ph0)", "v(reflost)", "v(clk)", "i(vdd)"]
-    job = sim.start(core_deck(where, band, vlock, delay, check_on), folder, "check", vectors,
-                    transient(check_stop), save=vectors)
-    try:
-        # settling run, behavioural ring and divider fitted at this corner
-        settle_feedback, settle_receiver, _ = first_feedback(where, folder, "settle_start", band, vlock + OFFSET_V, fit)
-        settle_delay, settle_on = aligned(settle_feedback, settle_receiver, PHASE_S)
-        print(f"# cpu after settle start {sim.cpu_seconds():.0f} s", flush=True)
-        settle, settled, settle_cpu = settle_run(where, folder, band, vlock + OFFSET_V, settle_delay, settle_receiver,
-                                                 settle_on, fit)
-    except BaseException:
-        if job["process"].poll() is None:
-            job["process"].kill()
-        raise
-    check, check_cpu = sim.finish(job)
-    np.savez(folder / "settle.npz", **{name.replace("v(", "").rstrip(")"): value for name, value in settle.items()})
+    def beside():
+        check_run = ten_cycles(where, folder, band, vlock, guard)
+        unit = pump_unit(where, folder, band, vlock)
+        return check_run, unit, model_run(where, folder, band, vlock + OFFSET_V, fit, unit, progress)
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        other = pool.submit(beside)
+        try:
+            settle_feedback, settle_receiver = first_feedback(where, folder, "settle_start", band,
+                                                              vlock + OFFSET_V, fit)
+            settle_delay, settle_on = aligned(settle_feedback, settle_receiver, PHASE_S)
+            print(f"# cpu after settle start {sim.cpu_seconds():.0f} s", flush=True)
+            settle, settled, settle_cpu = settle_run(where, folder, band, vlock + OFFSET_V, settle_delay,
+                                                     settle_receiver, settle_on, fit, progress)
+            references, matched, feedbacks = cycle_track(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd,
+                                                         settle_on)
+            progress.update(final=int(np.ceil((references[-1] - settle_on) * REFERENCE_HZ)))
+        except BaseException:
+            progress.update(failed=True)
+            with guard["lock"]:
+                guard["stopped"] = True
+                for job in guard["jobs"]:
+                    job.kill()
+            raise
+        (feedback, check_on, check, check_cpu), unit, (model, model_on, model_cpu) = other.result()
+    for name, waves in (("settle", settle), ("check", check), ("model", model)):
+        np.savez(folder / f"{name}.npz", **{re.sub(r"\W", "", vector): value for vector, value in waves.items()})
 
     # ten-cycle run
     time = check["time"]
@@ -575,7 +828,6 @@ def main():
                 and mean * lift > 0 and not lost)
 
     # settling run, judged on its last cycles
-    references, matched, feedbacks = cycle_track(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd, settle_on)
     means = settle_means(references, matched)
     if means is None:
         raise measure.MeasureError(f"settling run ended after {len(references)} cycles with no two whole windows")
@@ -583,9 +835,6 @@ def main():
     settle_ok = settled and phase_max <= 100e-12 and period_max <= 1e-3
 
     # behavioural loop from the same start, over as many cycles
-    unit = pump_unit(where, folder, band, vlock)
-    model, model_on, model_cpu = model_run(where, folder, band, vlock + OFFSET_V, fit, unit,
-                                           int(np.ceil((references[-1] - settle_on) * REFERENCE_HZ)))
     edges, errors = step_track(settle, vdd, settle_on)
     model_edges, model_errors = step_track(model, vdd, model_on)
     ours = response.figures(edges, errors, settle_on)
@@ -637,6 +886,8 @@ def main():
           f"model = behavioural loop from the settling run's start over as many cycles")
     print(f"# model_error_pct falls on the {worst}; peak, peak time and 2% settling time are counted from "
           f"each run's PFD enable")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"# cpu of the bench's own Python, stepping and measurement included: {own.ru_utime + own.ru_stime:.1f} s")
 
 
 if __name__ == "__main__":

@@ -72,6 +72,21 @@ def test_searched_band_visits_only_what_the_search_needs():
     assert band == search.search(2, full) == 3
 
 
+def test_search_runs_the_first_tuning_point_beside_the_next_band():
+    points = FakePoints({1: 650, 2: 850, 3: 1050}, 400)
+    band, counts = loop.searched_band(CORNER, points, 2)
+    assert band == 2 and set(counts) == {1, 2}
+    vmid = 0.47 * VDD
+    assert points.asked[0] == (2, vmid)
+    assert points.asked[1] == (1, vmid)
+    beyond = points.asked[2]
+    assert beyond[0] == 2 and beyond[1] == pytest.approx(loop.beyond_level(CORNER, 850e6))
+    assert beyond[1] < vmid - 0.06
+    asked = len(points.asked)
+    loop.tuning(CORNER, points, 2)
+    assert {point for point in points.asked[asked:]} <= set(points.asked[:asked])
+
+
 def test_tuning_brackets_the_lock_voltage():
     points = FakePoints({2: 760}, 450)
     vlock, gain = loop.tuning(CORNER, points, 2)
@@ -393,3 +408,119 @@ def test_core_deck_stand_ins(tmp_path):
     loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path, quiet=())
     settling = (tmp_path / "pb_core_settling.spice").read_text()
     assert " pb_pwfd\n" in settling and " pb_clkout\n" in settling
+
+
+# ----------------------------------------------------------------------
+# Ten-cycle run start
+# ----------------------------------------------------------------------
+
+def test_realignment_known_answer():
+    moves, delay, enable, edge = loop.realignment(33.5e-9, 32.739e-9, 10e-9, 0.385e-9)
+    assert edge == pytest.approx(42.739e-9)
+    assert delay == pytest.approx(2.054e-9)
+    assert enable == pytest.approx(38.439e-9)
+    assert moves == [(pytest.approx(33.8e-9), pytest.approx(2.054e-9))]
+
+
+def test_realignment_moves_where_both_phases_are_flat():
+    for receiver in (0.385e-9, 0.9e-9, 4.6e-9, 7.3e-9):
+        for first in (32.739e-9, 36.1e-9, 39.95e-9):
+            for fb_period in (9.9e-9, 10.1e-9):
+                now = first + 0.6e-9
+                moves, delay, enable, edge = loop.realignment(now, first, fb_period, receiver)
+                count = round((edge - first) / fb_period)
+                assert count in (1, 2, 3, 4) and edge == pytest.approx(first + count * fb_period)
+                offset = (edge - 0.3e-9 - receiver - delay) % PERIOD
+                assert min(offset, PERIOD - offset) == pytest.approx(0, abs=1e-15)
+                assert enable == pytest.approx(edge - 0.3e-9 - 4e-9)
+                assert moves[-1][1] == pytest.approx(delay) and 1 <= len(moves) <= 3
+                assert [time for time, _ in moves] == sorted(time for time, _ in moves)
+                phase = 0.0
+                for time, new in moves:
+                    assert now < time < enable
+                    assert loop.flat(time, phase, 0.3e-9) is not None
+                    assert loop.flat(time, phase, 0.3e-9) == loop.flat(time, new, 0.3e-9)
+                    phase = new
+                gaps = np.diff(loop.pad_rises(moves, enable + 20e-9))
+                assert np.all((gaps >= 10e-9 - 1e-15) & (gaps <= 14.5e-9))
+
+
+def test_realignment_in_steps_of_under_four_nanoseconds():
+    moves, delay, enable, edge = loop.realignment(33.3e-9, 35.7e-9, 10e-9, 0.4e-9)
+    assert delay == pytest.approx(5.0e-9)
+    assert [phase for _, phase in moves] == pytest.approx([2.5e-9, 5.0e-9])
+    moves, delay, enable, edge = loop.realignment(33.3e-9, 39.7e-9, 10e-9, 0.4e-9)
+    assert delay == pytest.approx(9.0e-9)
+    assert [phase for _, phase in moves] == pytest.approx([3e-9, 6e-9, 9e-9])
+
+
+def test_spaced_periods():
+    assert loop.spaced([(25e-9, 3e-9)], 60e-9)
+    assert not loop.spaced([(2e-9, 3e-9)], 60e-9)
+    assert not loop.spaced([(25e-9, 9.5e-9), (40e-9, 9.5e-9)], 40e-9)
+    assert not loop.spaced([(9.6e-9, 2.65e-9), (12.6e-9, 5.3e-9)], 40e-9)
+
+
+def test_flat_levels_of_the_pad():
+    assert loop.flat(1e-9, 0.0, 0.3e-9) == 1
+    assert loop.flat(7e-9, 0.0, 0.3e-9) == 0
+    assert loop.flat(0.3e-9, 0.0, 0.3e-9) is None
+    assert loop.flat(5.1e-9, 0.0, 0.3e-9) is None
+    assert loop.flat(9.8e-9, 0.0, 0.3e-9) is None
+    assert loop.flat(3e-9, 2.5e-9, 0.3e-9) is None
+    assert loop.flat(4e-9, 2.5e-9, 0.3e-9) == 1
+
+
+def test_pad_rises_follow_each_move():
+    rises = loop.pad_rises([(25e-9, 3e-9)], 50e-9)
+    assert rises == pytest.approx([0, 10e-9, 20e-9, 33e-9, 43e-9])
+    rises = loop.pad_rises([(27e-9, 8e-9), (31e-9, 3e-9)], 45e-9)
+    assert rises == pytest.approx([0, 10e-9, 20e-9, 28e-9, 33e-9, 43e-9])
+
+
+def test_realignment_takes_the_first_edge_it_can():
+    moves, _, _, edge = loop.realignment(33.5e-9, 32.739e-9, 10e-9, 0.385e-9)
+    assert edge == pytest.approx(42.739e-9)
+    late = loop.realignment(39.0e-9, 32.739e-9, 10e-9, 0.385e-9)
+    assert late[3] == pytest.approx(52.739e-9) and late[0][0][0] > 39.0e-9
+
+
+def test_realignment_fails_when_too_late():
+    with pytest.raises(MeasureError):
+        loop.realignment(70e-9, 32.739e-9, 10e-9, 0.385e-9)
+
+
+def test_divider_delay_interpolates_within_the_band():
+    points = loop.RingPoints(CORNER, Path("unused"))
+    points.delays = {(3, 0.78): 340e-12, (3, 0.85): 354e-12, (2, 0.80): 500e-12}
+    assert points.delay(3, 0.815) == pytest.approx(347e-12)
+    points.delays = {(3, 0.85): 354e-12, (3, 0.78): 340e-12}
+    assert points.delay(3, 0.799) == pytest.approx(343.8e-12)
+    with pytest.raises(MeasureError):
+        points.delay(4, 0.8)
+
+
+def test_progress_wakes_the_model_run():
+    import threading
+    progress = loop.Progress()
+    seen = []
+    waiter = threading.Thread(target=lambda: seen.append(progress.wait(20)))
+    waiter.start()
+    progress.update(done=10)
+    waiter.join(0.2)
+    assert waiter.is_alive()
+    progress.update(done=25)
+    waiter.join(2)
+    assert seen == [(25, None)]
+    progress.update(final=31)
+    assert progress.wait(100) == (25, 31)
+    progress.update(failed=True)
+    with pytest.raises(sim.SimError):
+        progress.wait(0)
+
+
+def test_likely_band_from_the_rough_table():
+    assert loop.likely_band(CORNER) == 3
+    assert loop.likely_band(sim.Corner("ff", "ff", 1.89, -40.0, "", Path("header"), Path("netlist"))) == 2
+    assert loop.likely_band(sim.Corner("ss", "ss", 1.71, 125.0, "", Path("header"), Path("netlist"))) == 4
+    assert loop.likely_band(sim.Corner("hot", "tt", 1.8, 27.0, "", Path("header"), Path("netlist"))) is None
