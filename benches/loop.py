@@ -31,6 +31,7 @@ RING_ON_S    = 1e-9
 DETECTOR_S   = 1.5e-9
 RELEASE_S    = 30e-9
 CHECK_RELEASE_S = 20e-9
+PREDICT_S    = 3e-9
 FIRST_EDGE_S = 15e-9
 LAST_CYCLES  = 20
 MODEL_CHUNK  = 20
@@ -735,13 +736,16 @@ def ten_cycles(where, folder, band, vlock, guard):
             until = min(until + 1e-9, last)
         if not len(edges):
             raise sim.SimError(f"check: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
+
+        # REFCLK and PFD enable for a later FB edge. The FB period comes from the four ring periods
+        # up to PREDICT_S past the first FB edge, because at ss the ring still speeds up by 2% over
+        # the eight periods before it.
+        parts.append(run.advance(float(edges[0]) + PREDICT_S))
+        data = joined()
         references = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
         rings = measure.crossings(data["time"], data["v(xcore.ph0)"], vdd / 2, "rise")
-        if not len(references) or len(rings) < 9:
+        if not len(references) or len(rings) < 5:
             raise sim.SimError(f"check: {len(references)} REFCLK and {len(rings)} ring edges by the first FB edge")
-
-        # REFCLK and PFD enable for a later FB edge, with the FB period from the last four ring
-        # periods, because the ring's start-up still shows in the eight before the first FB edge.
         moves, delay, check_on, predicted = realignment(data["time"][-1], float(edges[0]), 2 * (rings[-1] - rings[-5]),
                                                         float(references[0] % period))
         for time, phase in moves:
