@@ -34,7 +34,6 @@ CHECK_RELEASE_S = 20e-9
 PREDICT_S    = 3e-9
 FIRST_EDGE_S = 15e-9
 LAST_CYCLES  = 20
-MODEL_CHUNK  = 20
 TUNING_SPAN  = 0.06
 KV_PER_HZ    = 0.39
 PUMP_CODE    = search.PUMP_CODE
@@ -421,38 +420,12 @@ XLPF  vctrl preset vmid vdd 0 pb_lpf
 """
 
 
-class Progress:
-    """Cycles of the settling run since its PFD enable, shared with the model run that follows it,
-    and at the end the count of cycles that the comparison takes."""
+def model_run(where, folder, band, vctrl, fit, unit, cycles):
+    """The behavioural loop from 1 ns of phase error, over `cycles` reference cycles after the PFD
+    is enabled. Returns its waveforms, its PFD enable time and its CPU seconds.
 
-    def __init__(self):
-        self.condition = threading.Condition()
-        self.done = 0
-        self.final = None
-        self.failed = False
-
-    def update(self, done=None, final=None, failed=False):
-        with self.condition:
-            self.done = self.done if done is None else done
-            self.final = self.final if final is None else final
-            self.failed = self.failed or failed
-            self.condition.notify_all()
-
-    def wait(self, beyond):
-        """(cycles done, final count or None) once more than `beyond` cycles are done or the run has ended."""
-        with self.condition:
-            self.condition.wait_for(lambda: self.failed or self.final is not None or self.done > beyond)
-            if self.failed:
-                raise sim.SimError("model: stopped, because the settling run failed")
-            return self.done, self.final
-
-
-def model_run(where, folder, band, vctrl, fit, unit, progress):
-    """The behavioural loop from 1 ns of phase error, over as many reference cycles after the PFD
-    enable as the settling run takes. It is stepped behind the settling run, as far as that has
-    come, so that it ends soon after it. Returns its waveforms, its PFD enable time and its CPU
-    seconds."""
-    period = 1 / REFERENCE_HZ
+    The run is one batch transient and is not stepped beside the settling run, because its 2%
+    settling time moved by a cycle at ss with where the steps fell."""
     vectors = ["v(ref)", "v(fb)"]
     probe, cpu = sim.finish(sim.start(model_deck(where, band, vctrl, 0.0, None, fit, unit), folder, "model_start",
                                       vectors, transient(RELEASE_S + FIRST_EDGE_S), save=vectors, osdi=[OSDI]))
@@ -462,29 +435,11 @@ def model_run(where, folder, band, vctrl, fit, unit, progress):
     if not len(edges) or not len(references):
         raise sim.SimError(f"model_start: {len(edges)} divider edges within {FIRST_EDGE_S * 1e9:g} ns of its "
                            f"release and {len(references)} REFCLK edges")
-    delay, pfd_on = aligned(float(edges[0]), float(references[0] % period), PHASE_S)
-
-    # The transient's own end lies past the longest settling run, so only the steps end the run.
-    run = sim.Stepped(model_deck(where, band, vctrl, delay, pfd_on, fit, unit), folder, "model", vectors,
-                      transient(pfd_on + (SETTLE_MAX_CYCLES + 2) * period), save=vectors, osdi=[OSDI])
-    parts, reached = [], 0
-    try:
-        while True:
-            done, final = progress.wait(reached + MODEL_CHUNK)
-            if final is not None:
-                stop = pfd_on + (final + 1) * period
-                if not parts or parts[-1]["time"][-1] < stop:
-                    parts.append(run.advance(stop))
-                break
-            parts.append(run.advance(pfd_on + done * period))
-            reached = done
-        cpu += run.close()
-    except BaseException:
-        run.kill()
-        raise
-    data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
-    kept = data["time"] <= stop
-    return {vector: value[kept] for vector, value in data.items()}, pfd_on, cpu
+    delay, pfd_on = aligned(float(edges[0]), float(references[0] % (1 / REFERENCE_HZ)), PHASE_S)
+    stop = pfd_on + (cycles + 1) / REFERENCE_HZ
+    data, more = sim.finish(sim.start(model_deck(where, band, vctrl, delay, pfd_on, fit, unit), folder, "model",
+                                      vectors, transient(stop), save=vectors, osdi=[OSDI]))
+    return data, pfd_on, cpu + more
 
 
 def step_track(data, vdd, after):
@@ -577,19 +532,18 @@ def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
 # Bench
 # ----------------------------------------------------------------------
 
-def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit, progress=None):
+def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit):
     """The settling run until it has settled or SETTLE_MAX_CYCLES cycles have passed from the start.
     Returns its waveforms, whether it settled and its CPU seconds."""
     deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder)
-    return until_settled(deck, folder, "settle", settle_transient, where.vdd, delay + receiver, pfd_on, progress)
+    return until_settled(deck, folder, "settle", settle_transient, where.vdd, delay + receiver, pfd_on)
 
 
-def until_settled(deck, folder, name, analysis, vdd, first, pfd_on, progress=None):
+def until_settled(deck, folder, name, analysis, vdd, first, pfd_on):
     """Run a loop deck stepped one reference cycle at a time, once 2 * LAST_CYCLES cycles have passed
     since the PFD was enabled, until it has settled or SETTLE_MAX_CYCLES cycles have passed from the
     start. first is the time of a REFCLK edge at the PFD and analysis makes the .tran line from the
-    stop time. The cycles done go to progress after each step. Returns the waveforms, whether the
-    run settled and its CPU seconds."""
+    stop time. Returns the waveforms, whether the run settled and its CPU seconds."""
     period = 1 / REFERENCE_HZ
     vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
 
@@ -601,8 +555,6 @@ def until_settled(deck, folder, name, analysis, vdd, first, pfd_on, progress=Non
     try:
         while first + (cycle + 0.5) * period <= SETTLE_MAX_CYCLES * period:
             parts.append(run.advance(first + (cycle + 0.5) * period))
-            if progress is not None:
-                progress.update(done=int((parts[-1]["time"][-1] - pfd_on) * REFERENCE_HZ))
             data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
             references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, pfd_on)
             # The two means also agree at the top of the first swing, where the windows straddle the
@@ -781,35 +733,29 @@ def main():
     fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tdiv": tdiv}
     print(f"# cpu after band and tuning {sim.cpu_seconds():.0f} s", flush=True)
 
-    # ten-cycle run and the behavioural loop beside the settling run
+    # ten-cycle run beside the settling run
     guard = {"lock": threading.Lock(), "stopped": False, "jobs": []}
-    progress = Progress()
-
-    def beside():
-        check_run = ten_cycles(where, folder, band, vlock, guard)
-        unit = pump_unit(where, folder, band, vlock)
-        return check_run, unit, model_run(where, folder, band, vlock + OFFSET_V, fit, unit, progress)
-
     with ThreadPoolExecutor(max_workers=1) as pool:
-        other = pool.submit(beside)
+        other = pool.submit(lambda: (ten_cycles(where, folder, band, vlock, guard), pump_unit(where, folder, band, vlock)))
         try:
             settle_feedback, settle_receiver = first_feedback(where, folder, "settle_start", band,
                                                               vlock + OFFSET_V, fit)
             settle_delay, settle_on = aligned(settle_feedback, settle_receiver, PHASE_S)
             print(f"# cpu after settle start {sim.cpu_seconds():.0f} s", flush=True)
             settle, settled, settle_cpu = settle_run(where, folder, band, vlock + OFFSET_V, settle_delay,
-                                                     settle_receiver, settle_on, fit, progress)
-            references, matched, feedbacks = cycle_track(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd,
-                                                         settle_on)
-            progress.update(final=int(np.ceil((references[-1] - settle_on) * REFERENCE_HZ)))
+                                                     settle_receiver, settle_on, fit)
         except BaseException:
-            progress.update(failed=True)
             with guard["lock"]:
                 guard["stopped"] = True
                 for job in guard["jobs"]:
                     job.kill()
             raise
-        (feedback, check_on, check, check_cpu), unit, (model, model_on, model_cpu) = other.result()
+        (feedback, check_on, check, check_cpu), unit = other.result()
+
+    # behavioural loop from the same start, over as many cycles
+    references, matched, feedbacks = cycle_track(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd, settle_on)
+    model, model_on, model_cpu = model_run(where, folder, band, vlock + OFFSET_V, fit, unit,
+                                           int(np.ceil((references[-1] - settle_on) * REFERENCE_HZ)))
     for name, waves in (("settle", settle), ("check", check), ("model", model)):
         np.savez(folder / f"{name}.npz", **{re.sub(r"\W", "", vector): value for vector, value in waves.items()})
 
@@ -838,7 +784,7 @@ def main():
     phase_max, period_max = window_figures(references, matched, feedbacks)
     settle_ok = settled and phase_max <= 100e-12 and period_max <= 1e-3
 
-    # behavioural loop from the same start, over as many cycles
+    # comparison with the behavioural loop
     edges, errors = step_track(settle, vdd, settle_on)
     model_edges, model_errors = step_track(model, vdd, model_on)
     ours = response.figures(edges, errors, settle_on)

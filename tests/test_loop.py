@@ -500,25 +500,6 @@ def test_divider_delay_interpolates_within_the_band():
         points.delay(4, 0.8)
 
 
-def test_progress_wakes_the_model_run():
-    import threading
-    progress = loop.Progress()
-    seen = []
-    waiter = threading.Thread(target=lambda: seen.append(progress.wait(20)))
-    waiter.start()
-    progress.update(done=10)
-    waiter.join(0.2)
-    assert waiter.is_alive()
-    progress.update(done=25)
-    waiter.join(2)
-    assert seen == [(25, None)]
-    progress.update(final=31)
-    assert progress.wait(100) == (25, 31)
-    progress.update(failed=True)
-    with pytest.raises(sim.SimError):
-        progress.wait(0)
-
-
 def test_likely_band_from_the_rough_table():
     assert loop.likely_band(CORNER) == 3
     assert loop.likely_band(sim.Corner("ff", "ff", 1.89, -40.0, "", Path("header"), Path("netlist"))) == 2
