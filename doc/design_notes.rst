@@ -216,6 +216,34 @@ when that message appeared.
 16.4 ps, settling CPU 612, 657 and 611 s against 521, 590 and 400 s
 before.
 
+Loop bench run time, third cut
+------------------------------
+
+*Symptom.* The loop bench took 1049 to 1140 s of CPU and 14 to 16
+minutes a corner in CI, and it ends the spec phase.
+
+*Cause.* A separate 45 ns start run of the whole core (61 s at tt, 98 s
+at ff, much of it parsing) only found the first FB edge and the divider
+clock delay, and the settling run waited for it. The detector run and
+the ring points ran one after another.
+
+*Fix.* The ten-cycle run aligns itself. It is stepped to 3 ns past its
+first FB edge, and REFCLK's PULSE and the PFD enable are then altered
+between steps for the next FB edge, only where the pad is flat. The
+divider clock delay comes from the ring-point runs, so the ten-cycle
+run starts beside the settling run once tuning ends. The likely band's
+first ring point runs beside the detector run. A model run stepped
+behind the settling run gave 2.914 and 2.924 µs of 2% settling in two
+runs of the same code at ss, because its stops followed the machine's
+timing, so it stays one batch run after the settling run. Looser
+settling tolerances were tried and dropped: reltol = 3e-4 moved the
+settled mean from 10.8 to 18.5 ps, and chgtol of 1e-12 to 3e-14 moved
+the mean to −49 ps or the 2% settling time by −8 to +6%.
+
+*Run.* Loop bench at tt, ss and ff before the logic joined the settling
+run: 906, 876 and 1002 s and 10.0, 9.2 and 9.2 minutes, against 958 s
+and 13.7 minutes at tt with the earlier code at the same load.
+
 Model comparison
 ----------------
 
@@ -266,6 +294,18 @@ thresholds at ss and ff by one bracket, so it was not kept. The bench
 takes 229, 254 and 391 s at tt, ss and ff and 186 to 273 s a mismatch
 sample, still over at ss and ff (detector bench at each corner and five
 samples at tt).
+
+Every ngspice load costs 7 to 10 s in subcircuit expansion, which grows
+faster than the device count, and each of the five ring runs spent most
+of its points in the ring's 12 ns start-up. One sequence run now holds
+the climbs of all three duties, with KLU and device bypass, which kept
+every code and delay. The ring at vmid is one stepped run that starts in
+band 4 and steps the band sources down to band 0, with two measured
+cycles a band (within 0.15% of the five separate runs at tt, 0.5% in
+band 4 at ff). Device bypass stays out of the ring run, where it raised
+every band by 0.4%. The bench took 175, 152 and 198 s at tt, ss and ff
+and 156 and 174 s in two ss mismatch samples, at a lighter load than CI
+(detector bench at each corner).
 
 Detector thresholds
 -------------------
@@ -394,6 +434,31 @@ pb_ring
   9.0 ps at ss for the same circuit that gave 16.2 ps with 50, because
   the ring's bias was still creeping, which changed the shape of the
   measured sensitivity. The budget now settles 50 cycles.
+
+- After the V-to-I devices were enlarged the jitter was still 14.32 ps
+  at ss, and 9.7 ps of the ring's 14.0 ps was white noise. The reference
+  carried only 107 µA at a ratio of 8 to the stages, 81% of it from the
+  fixed mirror and pb_bias's floor mirror. A mirror's relative white
+  noise falls only with its current, and the kit's flicker model gives
+  little for extra length at the same current (a diode at XMREF's bias
+  lost 35% of its noise power for 3.3 times the length). The reference
+  and the nfet rail now run at 2.25 times the current (ratio 3.6), part
+  of the fixed current comes from a resistor on vbp, and the floor
+  mirror is gone. The jitter became 9.69, 8.27 and 8.60 ps at ss, tt and
+  ff for 0.32 to 0.42 mW more at 800 MHz (model bench at each corner).
+- A resistor alone on vbp gave a reference 8% low at tt and 11% low at
+  ff when matched at ss, because vbp/R follows the corners less than a
+  mirrored current. The fixed current is half resistor and half a 1.5
+  times larger XMFM, which matches the old current within 2% at every
+  corner and moves Kv at the lock point by −2.6 to −1.1%.
+- Starving pfets split into two L = 0.3 µm devices in series ran the
+  ring 12 to 14% faster at the same vctrl, because the stack's inner
+  node feeds the stage in switching. They stay single (scratch
+  transients at each corner).
+- ngspice gives the kit's res_xhigh_po body no thermal noise, so the
+  1 MΩ floor filter added nothing to the budget. A plain resistor in
+  its place added 3.75 ps at ss (scratch). The filter went with the
+  floor mirror.
 
 pb_pwfd
 -------
@@ -552,6 +617,19 @@ pfdcp bench
   runs the static deck alone, which gives 256 to 310 s a corner and 107
   to 136 s a sample.
 
+- Four vctrl levels in one static deck cost 128 s against 12 s for one
+  level at tt, because the shared time step follows every stage. Each
+  level now has its own transient in one ngspice. With reltol = 1e-4
+  alone the zeros sat up to 5 ps from a reltol = 1e-6 run, and with
+  trtol = 1 they agree within 0.4 ps at tt and ss, so the static error
+  now reads 18.95, 46.98 and 15.89 ps at tt, ss and ff. A mismatch
+  sample is now one circuit swept over the window, where each level was
+  its own draw before, so ten samples see ten circuits (pfdcp bench).
+- The spur figure follows the pump's residual charge per cycle, which
+  the spur deck resolves to a few ps of offset, so it moved by up to
+  12 dB for sub-ps changes of its start (−85.1 and −97.3 dBc at ss). It
+  stays at least 38 dB inside its limit.
+
 pb_div8
 -------
 
@@ -585,6 +663,28 @@ pb_clkout
   size. The edge stages are two to four times wider and the set and
   reset stacks equal (3.2 µm), which gives 48.7 to 51.1% over the ten
   samples (clkout bench at 800 MHz).
+
+- The clkout bench now finds the close offset that just stops the next
+  pulse by bisection, to about 1 ps. There a close by REFLOST or clk_en
+  gave CLK pulses of 35.3% and 38.7% of the period at ss (two runts),
+  35.1% in ss mismatch sample 2 and 39.9% in tt mismatch sample 2,
+  which the old quarter-period sweep never reached. rst_n reset both
+  synchroniser flops at once, so the gate could reach the dlclkp latch
+  just as clkp rose and cut gclkp short. Only the first flop is now
+  reset at once. The second samples it on the next clkp rise, so the
+  gate falls while the latch is opaque, and its own reset asserts only
+  after rst_n has been low for 5 to 11 ns (ff to ss), longer than two
+  periods at 400 MHz, and releases within 0.35 ns, to close the gate at
+  power-up and on a stopped ring. A close now lets out one more whole
+  pulse. The bench gives 0 runts and at least 47.8% of the period at tt,
+  ss and ff, in two samples at ss and in ten at tt.
+- The clkout bench replays one measured ring cycle to drive pb_clkout
+  alone for the phase sweeps, at about a sixth of the cost per time
+  point. The duty from the replayed ring came within 0.12% of the
+  transistor ring at tt, ss and ff.
+- Mismatch draws follow the order of the devices in a netlist, so the
+  added devices go after the others and each sample stays the same
+  instance.
 
 Logic
 -----
@@ -633,6 +733,17 @@ Model and noise budget
   minutes against 38 s for sixteen separate decks, so the budget runs
   one deck per instant.
 
+- The model bench ran 557 to 615 s a corner in CI and set the fault
+  phase's length. Its runs now go two at a time, one ring with pb_bias
+  settles alone and both rings of the kicked run start from its state,
+  and the pump's DC sweep skips Newton's first try. It took 389 to
+  457 s and 260 to 343 s of wall time a corner, with every figure but
+  jitter unchanged to the printed digit (model bench at each corner).
+- The 32 kicks were spaced by the nominal 1.25 ns, but the ring runs at
+  812 MHz at tt, so they landed at only 16 distinct phases of a sharply
+  peaked sensitivity, and a shift of the ring's phase at the first kick
+  moved the jitter by up to 0.5 ps.
+
 Behavioural model
 -----------------
 
@@ -649,22 +760,33 @@ Behavioural model
 4. Open items found here
 ========================
 
-- Under mismatch the static phase error runs from 31.4 to 137.0 ps over
-  the ten samples at tt, two over 100 ps, both at the top of the window
-  where the UP switches run in triode and follow the dummy buffer's
-  offset. The pump's replica amplifier still loses regulation above
-  1.15 V (pfdcp bench in the CI run).
-- The jitter estimate is 12.0 to 14.3 ps against 10 ps. The ring's pfet
-  reference diode and the V-to-I's fixed and floor devices dominate it
-  (model bench in the CI run).
-- With pb_lockdet on transistors in the settling run, the ff run peaked
-  0.33 µs after the phase step against 0.24 µs in the behavioural loop
-  (model_error_pct 26.95%) and the run cost three times the CPU at tt.
-  With pb_lockdet standing in by its pin loads the ff figure is 3.94%.
-  Why the lock window moved the ff response is not yet diagnosed.
+- The searched band does not hold its lock point from one temperature
+  end to the other. Searched at ss 125 C and kept at ss −40 C (1.71 V),
+  band 1 at 52 MHz misses by 44% of its span, because band 1 tops at
+  363 MHz cold against 433 MHz hot. Searched at ff 125 C and kept at ff
+  −40 C (1.71 V), band 0 at 63 MHz misses by 13% (make crossings, model
+  bench tuning and drift check, schematic).
+- pb_bias's beta multiplier follows the mobility, so the pump unit runs
+  at 1.29 µA at ss −40 C and 3.3 µA at ff 125 C against 2 µA. At ss
+  −40 C the behavioural loop at 100 MHz gives no LOCK within the
+  time-out, and at ff 125 C 1.71 V bandwidth reaches 4.41 MHz with
+  47.9° of margin (make crossings, model bench).
+- With the passives against the transistors the detector bench stops
+  without bracketing its thresholds, and the pfdcp bench's tabulated
+  band misses 800 MHz at ff with high passives, so neither gives
+  figures there (make crossings).
+- The pump's replica amplifier still loses regulation above 1.15 V, and
+  the UP switches run in triode at the top of the window. The static
+  error under mismatch now spans 18.2 to 97.7 ps over the ten samples
+  at tt (pfdcp bench).
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
 - The REFLOST timeout resistor of pb_pwfd draws about 35 µA while en is
-  low.
-- The loop, pfdcp, detector, clkout and model benches are over their CPU
-  budgets on a loaded machine, and CI takes longer than 30 minutes.
+  low, and the ring's V-to-I draws 48 µA while the ring is off.
+- The loop bench's settling run still takes pb_pwfd and pb_clkout by
+  their pin loads, and a window on the PFD's inputs in pb_lockdet's
+  place.
+- With pb_lockdet on transistors in the settling run, the ff run peaked
+  0.33 µs after the phase step against 0.24 µs in the behavioural loop
+  (model_error_pct 26.95%) and the run cost three times the CPU at tt.
+  Why the lock window moved the ff response is not yet diagnosed.
