@@ -25,6 +25,7 @@ KICK_WIDTH      = 0.01
 CYCLES_PER_KICK = 2
 SETTLE_CYCLES   = 50
 RESTART_CYCLES  = 4
+SETTLED_CYCLES  = 5
 RING_STEPS      = 200
 NOISE_POINTS    = 5
 NOISE_LOW_HZ    = 1e3
@@ -45,7 +46,7 @@ ROLES = [("starving",  r"^xms\d[pn]$"),
          ("main",      r"^xm[ab]\d[pn]$"),
          ("latch",     r"^xm[lk]\d[pn]$"),
          ("band",      r"^xm(sw|ke)\d"),
-         ("v-to-i",    r"^(xmv[np]|xrv[np]|xmve|xrfx|xmfd|xmfm|xmfl|xmref|xmmir|xmdio|xmo[f]?[fpn])"),
+         ("v-to-i",    r"^(xmv[np]|xrv[np]|xmve|xrfx|xmfd|xmfm|xmfl|xrfb|xmfbe|xmref|xmmir|xmdio|xmo[f]?[fpn])"),
          ("bias",      r"^bias\."),
          ("buffers",   r"^xm[12][np]ph")]
 
@@ -196,7 +197,7 @@ def _ring_lines(name, band, enable, bias, suffix):
 
 def settle_deck(where, band, vctrl, period):
     """One ring on the bias, enabled at ENABLE_S and run to RESTART_CYCLES short of SETTLE_CYCLES,
-    keeping only its last cycle."""
+    keeping only its last SETTLED_CYCLES cycles."""
     vdd = where.vdd
     lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
              f"VDD vdd 0 {vdd}",
@@ -205,11 +206,12 @@ def settle_deck(where, band, vctrl, period):
     lines += _bias_lines(where) + _ring_lines("KICK", band, "en", "vbn_ring", "k")
     stop = ring.ENABLE_S + (SETTLE_CYCLES - RESTART_CYCLES) * period
     step = period / RING_STEPS
-    return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} {stop - period:.6g} {step:.4g}"
+    return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} {stop - SETTLED_CYCLES * period:.6g} {step:.4g}"
 
 
 def settled_state(where, folder, band, vctrl, period):
-    """Node voltages of the settled ring at the end of the settling run, and the CPU seconds."""
+    """Node voltages of the settled ring at the end of the settling run, its own period and the
+    time from the end to its next rising edge, and the CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, analysis = settle_deck(where, band, vctrl, period)
@@ -223,7 +225,27 @@ def settled_state(where, folder, band, vctrl, period):
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     code, cpu = sim._reap(process)
     sim._checked_log(folder, "settle", code)
-    return settled(read_raw(raw)), cpu
+    vectors = read_raw(raw)
+    own, lead = settled_cycle(vectors, where.vdd / 2, period)
+    return settled(vectors), own, lead, cpu
+
+
+def settled_cycle(vectors, level, period):
+    """Period of the settling run's ring from its rising edges at n0, and the time from the end of
+    the run to the next rising edge, taken one period after the last one."""
+    if "time" not in vectors or "v(xkick.n0)" not in vectors:
+        raise NoiseError("the settling run saved no time or no n0")
+    time = vectors["time"]
+    rises = measure.crossings(time, vectors["v(xkick.n0)"], level, "rise")
+    if len(rises) < 3:
+        raise NoiseError(f"the settled ring rose {len(rises)} times in its last cycles")
+    own = float((rises[-1] - rises[0]) / (len(rises) - 1))
+    if abs(own / period - 1) > 0.15:
+        raise NoiseError(f"settled ring runs at {1e-6 / own:.1f} MHz, not near {1e-6 / period:.1f} MHz")
+    lead = float(rises[-1] + own - time[-1])
+    if not 0 < lead <= own:
+        raise NoiseError(f"settled ring's last rising edge is {(time[-1] - rises[-1]) * 1e12:.1f} ps before the end")
+    return own, lead
 
 
 def settled(vectors):
@@ -254,20 +276,22 @@ def initial_lines(state, rings):
 
 
 def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
-    """Kick i lands i/kicks of a period later in its own group of cycles, so one run covers the cycle."""
+    """Kick i lands (i + 0.5)/kicks of a period after the rising edge at start in its own group of
+    cycles, so one run covers the cycle evenly when period is the ring's own."""
     return np.array([start + (i * cycles + (i + 0.5) / kicks) * period for i in range(kicks)])
 
 
-def isf_deck(where, band, vctrl, period, state):
+def isf_deck(where, band, vctrl, period, state, own, lead):
     """Two equal rings started from the settled state, one of them kicked into n0 once every few
-    cycles. vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so a source at the settling
-    run's level stands in for pb_bias."""
+    of its own cycles (own), from the rising edge RESTART_CYCLES after the first one (lead).
+    vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so a source at the settling run's
+    level stands in for pb_bias."""
     vdd = where.vdd
-    start = RESTART_CYCLES * period
-    width = KICK_WIDTH * period
+    start = lead + (RESTART_CYCLES - 1) * own
+    width = KICK_WIDTH * own
     peak = KICK_CHARGE_C / width
     points = ["0 0"]
-    for t in kick_times(period, start):
+    for t in kick_times(own, start):
         points += [f"{t - width:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + width:.6e} 0"]
     lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
              f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}",
@@ -277,7 +301,7 @@ def isf_deck(where, band, vctrl, period, state):
         lines += _ring_lines(name.upper(), band, "en", "vbn_ring", suffix)
     lines.append(f"IKICK 0 xkick.n0 PWL({' '.join(points)})")
     lines += initial_lines(state, rings)
-    stop = start + (KICKS * CYCLES_PER_KICK + 1) * period
+    stop = start + (KICKS * CYCLES_PER_KICK + 1) * own
     step = period / RING_STEPS
     return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} 0 {step:.4g}", start
 
@@ -314,6 +338,14 @@ def phases_of(times, rises, period):
     return np.array(out)
 
 
+def widest_gap(phases):
+    """Largest distance between neighbouring phases (0 to 1) round the cycle."""
+    order = np.sort(np.asarray(phases) % 1.0)
+    if not len(order):
+        raise NoiseError("no phases")
+    return float(np.max(np.diff(np.concatenate([order, order[:1] + 1]))))
+
+
 def periodic(phase, points, values):
     """Linear interpolation of a function of phase (0 to 1) sampled at points, wrapping round."""
     order = np.argsort(points)
@@ -345,12 +377,11 @@ def sensitivity(where, folder, band, vctrl, hz):
 
     # The ring's bias takes about 50 cycles to settle after en (at ss the budget read 9.0 ps after
     # 12 cycles, against 16.2 ps settled), so one ring settles alone and both rings start from its
-    # state. The settling keeps the kicks' step and the kicks keep their times from en, because the
-    # 32 kicks sample a sharp ISF at phases that the whole start sets: a coarse settling step moved
-    # the jitter by 0.55 ps at tt through the phases alone. The restart itself still shifts the rings
-    # by about 0.01 of a cycle at ff, which moved the jitter there by 0.26 ps.
-    state, spent = settled_state(where, folder, band, vctrl, period)
-    deck, analysis, start = isf_deck(where, band, vctrl, period, state)
+    # state. The kicks are spaced by the settled ring's own period, not the nominal one, because the
+    # ISF is sharp: at the nominal spacing 32 kicks fell on 16 phases at tt, and where they fell
+    # moved the jitter by up to 0.5 ps.
+    state, cycle, lead, spent = settled_state(where, folder, band, vctrl, period)
+    deck, analysis, start = isf_deck(where, band, vctrl, period, state, cycle, lead)
     vectors = ["v(xkick.n0)"] + [f"v(xquiet.{node})" for node in RING_NODES]
     waves, cpu = sim.finish(sim.start(deck, folder, "isf", vectors, analysis, save=vectors))
     spent += cpu
@@ -371,9 +402,11 @@ def sensitivity(where, folder, band, vctrl, hz):
         raise NoiseError(f"ring period drifts by {drift * 100:.2f}% over the kicks, so it had not settled")
     if abs(measured * hz - 1) > 0.15:
         raise NoiseError(f"ring runs at {1e-6 / measured:.1f} MHz, not near {hz / 1e6:.1f} MHz")
-    kicks = kick_times(period, start)
+    kicks = kick_times(cycle, start)
     moved = shifts(t, waves["v(xkick.n0)"], quiet, level, kicks, measured)
     phases = phases_of(kicks, rises, measured)
+    if widest_gap(phases) > 1.5 / KICKS:
+        raise NoiseError(f"kicks leave {widest_gap(phases):.3f} of the cycle unsampled, not 1/{KICKS}")
 
     # node lags and voltages over a late quiet cycle
     origin = running[-3]
