@@ -173,6 +173,8 @@ def test_roles():
     assert noise.role("xmk3p") == "latch"
     assert noise.role("xmsw1n2") == "band"
     assert noise.role("xmfd") == "v-to-i"
+    assert noise.role("xrfb1.x0.rbody") == "v-to-i"
+    assert noise.role("xmfbe") == "v-to-i"
     assert noise.role("bias.xbias.xmn1") == "bias"
 
 
@@ -224,6 +226,30 @@ def test_kicks_cover_the_cycle():
     assert np.allclose(np.sort(phases), (np.arange(noise.KICKS) + 0.5) / noise.KICKS)
 
 
+def test_kick_phases_in_order():
+    period = 1.2315e-9
+    start = 7e-9
+    kicks = noise.kick_times(period, start)
+    phases = noise.phases_of(kicks, start + np.arange(-3, 200) * period, period)
+    assert np.allclose(phases, (np.arange(noise.KICKS) + 0.5) / noise.KICKS, atol=1e-9)
+    assert noise.widest_gap(phases) == pytest.approx(1 / noise.KICKS)
+
+
+def test_nominal_spacing_on_a_faster_ring_halves_the_phases():
+    own = 1 / 812e6
+    kicks = noise.kick_times(1.25e-9, 0.0)
+    phases = noise.phases_of(kicks, np.arange(0, 200) * own, own)
+    assert noise.widest_gap(phases) > 1.5 / noise.KICKS
+
+
+def test_widest_gap_wraps():
+    assert noise.widest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert noise.widest_gap([0.9, 0.1, 0.2]) == pytest.approx(0.7)
+    assert noise.widest_gap([0.05, 0.8]) == pytest.approx(0.75)
+    with pytest.raises(noise.NoiseError):
+        noise.widest_gap([])
+
+
 def test_periodic_wraps():
     points = np.array([0.25, 0.75])
     values = np.array([1.0, 3.0])
@@ -258,6 +284,32 @@ def test_settled_without_ring_or_bias_fails(drop):
     del vectors[drop]
     with pytest.raises(noise.NoiseError):
         noise.settled(vectors)
+
+
+def settling_waves(period, end, offset=0.0):
+    time = np.linspace(end - 5 * period, end, 1001)
+    return {"time": time, "v(xkick.n0)": 0.9 + 0.9 * np.sin(2 * np.pi * (time - offset) / period)}
+
+
+@pytest.mark.parametrize("period", [1.2315e-9, 1.26e-9])
+def test_settled_cycle_period_and_lead(period):
+    end = 100 * period + 0.3 * period
+    own, lead = noise.settled_cycle(settling_waves(period, end), 0.9, 1.25e-9)
+    assert own == pytest.approx(period, rel=1e-5)
+    assert lead == pytest.approx(0.7 * period, rel=1e-4)
+    own, lead = noise.settled_cycle(settling_waves(period, end, 0.5 * period), 0.9, 1.25e-9)
+    assert lead == pytest.approx(0.2 * period, rel=1e-4)
+
+
+def test_settled_cycle_bad_runs_fail():
+    period = 1.2315e-9
+    waves = settling_waves(period, 100 * period)
+    with pytest.raises(noise.NoiseError):
+        noise.settled_cycle({"time": waves["time"]}, 0.9, 1.25e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.settled_cycle({**waves, "v(xkick.n0)": np.zeros_like(waves["time"])}, 0.9, 1.25e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.settled_cycle(waves, 0.9, 2.5e-9)
 
 
 def test_initial_lines_start_every_ring_alike():
