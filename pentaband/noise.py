@@ -378,8 +378,8 @@ def sensitivity(where, folder, band, vctrl, hz):
     # The ring's bias takes about 50 cycles to settle after en (at ss the budget read 9.0 ps after
     # 12 cycles, against 16.2 ps settled), so one ring settles alone and both rings start from its
     # state. The kicks are spaced by the settled ring's own period, not the nominal one, because the
-    # ISF is sharp: at the nominal spacing 32 kicks fell on 16 phases at tt, and where they fell
-    # moved the jitter by up to 0.5 ps.
+    # ISF is sharp: at the nominal spacing 32 kicks fell on as few as 16 phases at tt, and where
+    # they fell moved the jitter by up to 0.5 ps.
     state, cycle, lead, spent = settled_state(where, folder, band, vctrl, period)
     deck, analysis, start = isf_deck(where, band, vctrl, period, state, cycle, lead)
     vectors = ["v(xkick.n0)"] + [f"v(xquiet.{node})" for node in RING_NODES]
