@@ -25,7 +25,8 @@ KICK_WIDTH      = 0.01
 CYCLES_PER_KICK = 2
 SETTLE_CYCLES   = 50
 RESTART_CYCLES  = 4
-SETTLED_CYCLES  = 5
+SETTLED_CYCLES  = 8
+CREEP_CYCLES    = 10
 RING_STEPS      = 200
 NOISE_POINTS    = 5
 NOISE_LOW_HZ    = 1e3
@@ -231,18 +232,25 @@ def settled_state(where, folder, band, vctrl, period):
 
 
 def settled_cycle(vectors, level, period):
-    """Period of the settling run's ring from its rising edges at n0, and the time from the end of
-    the run to the next rising edge, taken one period after the last one."""
+    """Period of the settling run's ring over the kicks from its rising edges at n0, and the time
+    from the end of the run to the next rising edge.
+
+    At ss the period still creeps up by about 0.1 ps a cycle when the settling ends, and the creep
+    carried on through the kicks, so the kicks slipped 0.07 of a cycle and left a 0.1 gap. Over the
+    kicks the mean period came to CREEP_CYCLES cycles of the settling's last slope beyond its last
+    period at ss and tt, so that is added."""
     if "time" not in vectors or "v(xkick.n0)" not in vectors:
         raise NoiseError("the settling run saved no time or no n0")
     time = vectors["time"]
     rises = measure.crossings(time, vectors["v(xkick.n0)"], level, "rise")
-    if len(rises) < 3:
+    if len(rises) < 4:
         raise NoiseError(f"the settled ring rose {len(rises)} times in its last cycles")
-    own = float((rises[-1] - rises[0]) / (len(rises) - 1))
+    periods = np.diff(rises)
+    slope, last = np.polyfit(np.arange(len(periods)) - (len(periods) - 1), periods, 1)
+    own = float(last + CREEP_CYCLES * slope)
     if abs(own / period - 1) > 0.15:
         raise NoiseError(f"settled ring runs at {1e-6 / own:.1f} MHz, not near {1e-6 / period:.1f} MHz")
-    lead = float(rises[-1] + own - time[-1])
+    lead = float(rises[-1] + last - time[-1])
     if not 0 < lead <= own:
         raise NoiseError(f"settled ring's last rising edge is {(time[-1] - rises[-1]) * 1e12:.1f} ps before the end")
     return own, lead

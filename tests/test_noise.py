@@ -295,10 +295,20 @@ def settling_waves(period, end, offset=0.0):
 def test_settled_cycle_period_and_lead(period):
     end = 100 * period + 0.3 * period
     own, lead = noise.settled_cycle(settling_waves(period, end), 0.9, 1.25e-9)
-    assert own == pytest.approx(period, rel=1e-5)
-    assert lead == pytest.approx(0.7 * period, rel=1e-4)
+    assert own == pytest.approx(period, rel=1e-5, abs=0)
+    assert lead == pytest.approx(0.7 * period, rel=1e-4, abs=0)
     own, lead = noise.settled_cycle(settling_waves(period, end, 0.5 * period), 0.9, 1.25e-9)
-    assert lead == pytest.approx(0.2 * period, rel=1e-4)
+    assert lead == pytest.approx(0.2 * period, rel=1e-4, abs=0)
+
+
+def test_settled_cycle_adds_the_creep():
+    base, creep = 1.2444e-9, 0.1e-12
+    rises = np.cumsum(base + creep * np.arange(12))
+    time = np.linspace(rises[2] - 0.2e-9, rises[-1] + 0.4e-9, 20001)
+    wave = np.interp(time, np.repeat(rises, 2) + np.tile([0, 1e-12], len(rises)), np.tile([0.0, 1.8], len(rises)))
+    own, lead = noise.settled_cycle({"time": time, "v(xkick.n0)": wave}, 0.9, 1.25e-9)
+    assert own == pytest.approx(base + creep * (11 + noise.CREEP_CYCLES), rel=2e-6, abs=0)
+    assert lead == pytest.approx(base + creep * 11 - 0.4e-9 + 0.5e-12, rel=1e-4, abs=0)
 
 
 def test_settled_cycle_bad_runs_fail():
