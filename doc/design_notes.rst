@@ -742,7 +742,13 @@ Model and noise budget
 - The 32 kicks were spaced by the nominal 1.25 ns, but the ring runs at
   812 MHz at tt, so they landed at only 16 distinct phases of a sharply
   peaked sensitivity, and a shift of the ring's phase at the first kick
-  moved the jitter by up to 0.5 ps.
+  moved the jitter by up to 0.5 ps. The kicks are now spaced by the
+  settled ring's own period, with the creep of its last settling cycles
+  added, so they land at 32 distinct phases and the widest gap is 0.031
+  to 0.036 of a cycle. The bench fails if a gap exceeds 1.5/32 of a
+  cycle. The ring share moved by +0.20, +0.07 and −0.29 ps at ss, tt and
+  ff, and the jitter reads 9.88, 8.34 and 8.32 ps (model bench at each
+  corner).
 
 Behavioural model
 -----------------
