@@ -18,42 +18,42 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import detector  # noqa: E402
 from pentaband import measure, response, ring, search, sim  # noqa: E402
 
-REFERENCE_HZ = 100e6
-TARGET_HZ    = 8 * REFERENCE_HZ
+REFERENCE_HZ      = 100e6
+TARGET_HZ         = 8 * REFERENCE_HZ
 SETTLE_MAX_CYCLES = 600
 SETTLE_DRIFT_S    = 5e-12
-OFFSET_V     = 0.050
-PHASE_S      = 1e-9
-CHECK_PHASE  = 0.3e-9
-CHECK_CYCLES = 10
-REF_EDGE_S   = 200e-12
-RING_ON_S    = 1e-9
-DETECTOR_S   = 1.5e-9
-RELEASE_S    = 30e-9
-CHECK_RELEASE_S = 20e-9
-PREDICT_S    = 3e-9
-FIRST_EDGE_S = 15e-9
-LAST_CYCLES  = 20
-TUNING_SPAN  = 0.06
-KV_PER_HZ    = 0.39
-PUMP_CODE    = search.PUMP_CODE
-KIT_CELLS    = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
-                "sky130_fd_sc_hd__dfrbp_1"]
-SPINE_LOAD   = "250f"
-OSDI         = sim.ROOT / "build" / "model" / "pb_vco.osdi"
-BEHAVIOURAL  = sim.ROOT / "model" / "behavioural.spice"
-SETTLE_QUIET = ("pb_pwfd", "pb_clkout", "pb_lockdet")
-PWFD_LOAD    = "sky130_fd_pr__nfet_01v8 L=1 W=2"
-C1_OVER_C2   = 24.2 / 1.6
-COSIM        = sim.ROOT / "build" / "cosim" / "pentaband_cosim.so"
-PCLK_HZ      = 25e6
-LOGIC_RESET_S = 20e-9
-LOGIC_WRITE_S = 120e-9
-LOGIC_PROBE_S = 2e-6
-LOCK_WINDOW_S = 1.0e-9
-BAND_REGISTER = 0x04
-CTRL_REGISTER = 0x00
-CTRL_RUN      = 0x07
+OFFSET_V          = 0.050
+PHASE_S           = 1e-9
+CHECK_PHASE       = 0.3e-9
+CHECK_CYCLES      = 10
+REF_EDGE_S        = 200e-12
+RING_ON_S         = 1e-9
+DETECTOR_S        = 1.5e-9
+RELEASE_S         = 30e-9
+CHECK_RELEASE_S   = 20e-9
+PREDICT_S         = 3e-9
+FIRST_EDGE_S      = 15e-9
+LAST_CYCLES       = 20
+TUNING_SPAN       = 0.06
+KV_PER_HZ         = 0.39
+PUMP_CODE         = search.PUMP_CODE
+KIT_CELLS         = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
+                     "sky130_fd_sc_hd__dfrbp_1"]
+SPINE_LOAD        = "250f"
+OSDI              = sim.ROOT / "build" / "model" / "pb_vco.osdi"
+BEHAVIOURAL       = sim.ROOT / "model" / "behavioural.spice"
+SETTLE_QUIET      = ("pb_pwfd", "pb_clkout", "pb_lockdet")
+PWFD_LOAD         = "sky130_fd_pr__nfet_01v8 L=1 W=2"
+C1_OVER_C2        = 24.2 / 1.6
+COSIM             = sim.ROOT / "build" / "cosim" / "pentaband_cosim.so"
+PCLK_HZ           = 25e6
+LOGIC_RESET_S     = 20e-9
+LOGIC_WRITE_S     = 120e-9
+LOGIC_PROBE_S     = 2e-6
+LOCK_WINDOW_S     = 1.0e-9
+BAND_REGISTER     = 0x04
+CTRL_REGISTER     = 0x00
+CTRL_RUN          = 0x07
 
 
 def bits(value, width):
@@ -291,7 +291,7 @@ def transient(stop):
 
 def settle_transient(stop):
     """Step limit of one fiftieth of the divider's 200 MHz clock, the fastest clock that transistors
-    see in the settling run, with the tolerances of the pfdcp bench's static deck.
+    see in the settling run, with reltol = 1e-4.
 
     With the default tolerance the pump's gate edges pass in long steps, so the settled error moved
     with the step limit (36, 51.6 and 72.1 ps at tt with 100, 50 and 25 ps). With reltol = 1e-4 the

@@ -48,8 +48,9 @@ built yet and has not been run.
        follow the detector's R·C.
      - ring bench at tt, ss and ff: fmin 251, 190 and 353 MHz, fmax 1132,
        884 and 1528 MHz (met). detector bench at tt, ss and ff: band
-       error 1 at each (met). Crossings with passives against transistors
-       have not been run (listed).
+       error 1 at each (met). make crossings with the passives against
+       the transistors: the ring bench meets its rows, the detector bench
+       stops without bracketing its thresholds (listed).
    * - R3
      - high
      - Equal MIM units give unequal band steps and 2.7% overlap over the
@@ -147,19 +148,23 @@ plan, and what covers it now.
        window, loses lock after the chip heats to 125 C, because no
        drift is budgeted and nothing searches again.
      - yes
-     - Open. The ring's tuning per band over the ss window is now 1.66
-       to 1.85 (0.40 to 1.26 V, scratch sweep), above the planned 1.40,
-       which leaves room for the budget. The case that searches at one
-       temperature extreme and holds lock at the other has not been
-       run. make crossings has run the ring bench alone (listed).
+     - Open. make crossings searches the band on the model bench's
+       tuning curves at one temperature end and holds it at the other,
+       at the same process and 1.71 V. Searched at ss 125 C and held at
+       ss −40 C, band 1 at 52 MHz misses by 44% of its span, and searched
+       at ff 125 C and held at ff −40 C, band 0 at 63 MHz misses by 13%
+       (schematic, listed).
    * - 2
      - Clearing EN stops the ring while the CLK gate is open, so CLK can
        end in a runt or stop high, and the gate's synchroniser keeps its
        state with no clock.
      - yes
-     - Fixed in pb_clkout: the synchroniser is held in reset while en is
-       low or REFLOST is high, the dlclkp latch keeps that glitch-free,
-       and a pfet holds CLK low while the gate is closed. The ring holds
+     - Fixed in pb_clkout: while en is low or REFLOST is high the
+       synchroniser's first flop is reset at once and the second passes
+       the close on the next clkp rise, so the gate falls while the
+       dlclkp latch is opaque. The second flop's own reset follows 5 to
+       11 ns later, which closes the gate at power-up and on a stopped
+       ring, and a pfet holds CLK low while the gate is closed. The ring holds
        ph0 low when stopped. The clkout bench now stops and restarts the
        ring with clk_en cleared first (runts = 0 at tt). The order (clk_en
        at least two ring periods before the ring's en) is kept by the
@@ -188,8 +193,10 @@ plan, and what covers it now.
      - yes
      - pb_lockdet reports slip for an error beyond its window either
        way (pfdcp bench, R11), and the logic bench case phase_error_3ns
-       keeps LOCK low (CI). The transistor loop does not take LOCK from
-       the logic yet (listed).
+       keeps LOCK low (CI). The loop bench's settling run takes LOCK
+       from the logic through d_cosim, with a 1 ns window on the PFD's
+       inputs in pb_lockdet's place, and locked needs LOCK over its last
+       20 cycles (CI).
    * - 6
      - The four-stage pseudo-differential ring can stay in the state
        with both nodes of each stage equal, and no run starts it without
@@ -256,7 +263,8 @@ recorded in the README, on the schematic.
      - pb_pwfd has a measure input, and with it low the timers, latches
        and register stand still while REFLOST runs. It still costs as
        much CPU per time point, so both blocks stay out of the settling
-       run.
+       run, and pb_lockdet is replaced there by a window on the PFD's
+       inputs that gives the logic its slip.
      - Detector bench with the measure input (CI). A scratch settling run
        with pb_pwfd took 202 s for its first microsecond against 90 s
        without. Listed.
