@@ -587,9 +587,11 @@ pb_cp
   (about 3 mV sigma over 32 pumps), and that charge lands on vctrl. The
   code switches, most of the capacitance on those nodes, are narrowed to
   0.5 and 0.42 µm and the buffer's current is doubled. Over the ten
-  samples at tt the error now runs from 31.4 to 137.0 ps, with two
-  samples over 100 ps, both at 1.35 V (pfdcp bench), against 42.6 to
-  216.6 ps before.
+  samples at tt the error then ran from 31.4 to 137.0 ps, with two
+  samples over 100 ps, both at 1.35 V, against 42.6 to 216.6 ps before,
+  when each level was its own draw. With one circuit a sample swept
+  over the window it runs from 18.2 to 97.7 ps (pfdcp bench in the CI
+  run).
 - The replica amplifier still loses regulation above 1.15 V, because
   its nmos half's output sits at its own input source level and the
   pmos half's tail needs vctrl + 0.7 V (scratch DC sweep at tt). The

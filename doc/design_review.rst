@@ -46,8 +46,8 @@ built yet and has not been run.
      - pb_ring takes its current through a res_high_po degenerated V-to-I
        and carries a fixed MIM share in every band, so its band centres
        follow the detector's R·C.
-     - ring bench at tt, ss and ff: fmin 251, 190 and 353 MHz, fmax 1132,
-       884 and 1528 MHz (met). detector bench at tt, ss and ff: band
+     - ring bench at tt, ss and ff (CI): fmin 249.4, 191.2 and
+       354.7 MHz, fmax 1115, 872.3 and 1519 MHz (met). detector bench at tt, ss and ff: band
        error 1 at each (met). make crossings with the passives against
        the transistors: the ring bench meets its rows, the detector bench
        stops without bracketing its thresholds (listed).
@@ -57,8 +57,8 @@ built yet and has not been run.
        ss window.
      - Graded MIM units (about 0.23, 0.29, 0.35 and 0.44 of the band-4
        node) and at least 1.40 tuning per band over the ss window.
-     - ring bench band_overlap at tt, ss and ff: 23.3, 23.0 and 24.4%
-       (met).
+     - ring bench band_overlap at tt, ss and ff (CI): 22.3, 21.0 and
+       23.0% (met).
    * - R4
      - high
      - clk_en and pfd_en are REFCLK flops, so on a reference loss CLK runs
@@ -67,8 +67,9 @@ built yet and has not been run.
      - REFLOST resets pb_pfd and the synchroniser of pb_clkout directly.
        EN powers the REFLOST timer directly, so it runs whatever REFCLK
        does.
-     - clkout bench, REFLOST swept in phase at 800 MHz: no runt at tt,
-       ss and ff (CI). detector bench, REFCLK stopped high and low:
+     - clkout bench at 800 MHz, closes by REFLOST and clk_en swept in
+       phase and the critical offset found by bisection: no runt at tt,
+       ss and ff or in ten samples at tt (CI). detector bench, REFCLK stopped high and low:
        REFLOST after 1.93, 2.64 and 1.46 periods (CI). Logic bench loss cases in
        every state ending on either REFCLK level pass (CI). The
        transistor loop with REFCLK stopped and restarted has not been
@@ -105,16 +106,16 @@ built yet and has not been run.
        10% pump mismatch gives 100 ps of static phase error.
      - About 50 ps of added reset delay and pump matching within 5% over
        the control window at every corner.
-     - pfdcp bench (CI): 14.9, 42.0 and 18.0 ps at tt, ss and ff, within the 50 ps budget. Over the
-       ten mismatch samples at tt: 31.4 to 137.0 ps, two samples over 100 ps at 1.35 V (unmet, listed). The UP and
-       DN charge over the pulses differs by 2.9, 3.2 and 4.4% at tt, ss and ff.
+     - pfdcp bench (CI): 18.95, 46.98 and 15.89 ps at tt, ss and ff, within the 50 ps budget. Over the
+       ten mismatch samples at tt, each one circuit swept over the window: 18.2 to 97.7 ps (met). The UP and
+       DN charge over the pulses differs by 3.0, 2.6 and 3.4% at tt, ss and ff.
        The breakdown of the first cut's 67 ps is in the design notes.
    * - R9
      - medium
      - A ring at −95 dBc/Hz at 1 MHz gives 8 ps of integrated jitter.
      - The ring must reach −100 dBc/Hz at 1 MHz, flicker included, at ss.
-     - Model bench jitter (CI): 12.6, 14.3 and 12.0 ps ps at tt, ss and ff, the ring
-       at −77 to −79 dBc/Hz at 1 MHz (unmet, listed).
+     - Model bench jitter (CI): 8.34, 9.88 and 8.32 ps at tt, ss and ff
+       (met), the ring's share 7.96, 9.42 and 8.00 ps.
    * - R10
      - medium
      - 6 µs of the transistor loop needs 0.5 to 0.8 million steps.
@@ -235,9 +236,9 @@ recorded in the README, on the schematic.
        pull-down trims the UP start, the code switches are narrowed and
        the dummy buffer's current doubled. The settling run's FB passes
        through pb_div8's own last flip-flop.
-     - pfdcp bench (CI): 14.9, 42.0 and 18.0 ps at tt, ss and ff. Ten mismatch samples at tt:
-       31.4 to 137.0 ps, two samples over 100 ps at 1.35 V (unmet, listed). Settling run against the pfdcp figure
-       at the lock voltage: 8.4, 7.1 and 6.5 ps at tt, ss and ff (15 ps allowed, met).
+     - pfdcp bench (CI): 18.95, 46.98 and 15.89 ps at tt, ss and ff. Ten mismatch samples at tt:
+       18.2 to 97.7 ps (met). Settling run against the pfdcp figure
+       at the lock voltage: 6.1, 7.5 and 7.8 ps at tt, ss and ff (15 ps allowed, met).
    * - L2
      - high
      - CLK made an edge while gated in one clkout mismatch sample.
@@ -246,7 +247,8 @@ recorded in the README, on the schematic.
        has no state.
      - clkout bench at 800 MHz and at the top of band 4 (CI): runts and
        gated_faults 0 at tt, ss and ff and in each of the ten samples at
-       tt (rows runt_pulses_mismatch, gated_low, gated_low_mismatch).
+       tt (rows runt_pulses_mismatch, gated_low, gated_low_mismatch),
+       with the close's critical offset found by bisection.
    * - L3
      - high
      - CI took 68 minutes on 8 cores.
@@ -256,7 +258,7 @@ recorded in the README, on the schematic.
        runs the static deck alone, the detector bench climbs through the
        thresholds, and the loop bench runs single ring points and a
        shorter start run.
-     - The CPU table of the CI run: 209.7 CPU-minutes for the benches, the faults' reruns on top; the loop, detector, pfdcp, clkout and model benches are over their budgets on the loaded machine and CI is over 30 minutes (listed).
+     - The CPU table of the CI run: 170.1 CPU-minutes for the benches and 539 s of wall time for the faults' reruns. The loop bench, the ring, detector and pfdcp benches at ff and the clkout bench are over their budgets on the loaded machine, and CI took 36.5 minutes against 30 (listed).
    * - L4
      - medium
      - pb_pwfd and pb_clkout are left out of the settling run.
@@ -283,23 +285,23 @@ recorded in the README, on the schematic.
        which set every starving current together, nearly all of the
        60 ps. Those devices were enlarged, degenerated and filtered,
        and the signal devices kept at 0.15 µm.
-     - Model bench jitter (CI): 12.6, 14.3 and 12.0 ps at tt, ss and ff against 10 ps
-       (unmet, listed), with the phase noise by source plotted.
+     - Model bench jitter (CI): 8.34, 9.88 and 8.32 ps at tt, ss and ff against 10 ps
+       (met), with the phase noise by source plotted.
    * - L7
      - high
      - The settling run stopped at a fixed 4 µs while still drifting.
      - The run stops once the mean error of the last 20 cycles is within
        5 ps of the 20 before, held over 20 cycles, at most 600 cycles,
        and locked is judged there.
-     - Loop bench (CI): settled at 3.44, 4.36 and 2.72 µs at tt, ss and ff, the last two 20-cycle means 10.8 and 7.0, 11.3 and 8.6, 16.2 and 15.1 ps, locked = 1 at each.
+     - Loop bench (CI): settled at 3.41, 4.37 and 2.64 µs at tt, ss and ff, the last two 20-cycle means 11.6 and 10.0, 13.0 and 9.5, 16.7 and 14.4 ps, LOCK from the logic over the last 20 cycles, locked = 1 at each.
    * - L8
      - medium
      - The first pump codes put ff band 2 over 3 MHz of bandwidth.
      - Pump codes of 10, 10, 6, 6 and 4 µA for bands 0 to 4, chosen over
        both ends and the middle of every band's lock span at the three
        corners.
-     - Model bench (CI): bandwidth 0.917 to 2.683 MHz and least margin
-       52.6° over every band at tt, ss and ff.
+     - Model bench (CI): bandwidth 0.905 to 2.602 MHz and least margin
+       53.5° over every band at tt, ss and ff.
 
 4. Findings of the review of the changes
 ========================================
@@ -324,15 +326,15 @@ fault shown and what covers it now.
      - pb_lockdet passes each sampler's clock through a replica of the
        PFD's clock-to-Q and reset path and then three kit delay cells.
      - pfdcp bench (CI), errors just inside and outside the window, both
-       signs: window edges late and early of 0.919 and 0.892 ns at tt, 1.244 and 1.256 ns at ss and 0.798 and 0.706 ns at ff, no wrong slip. The transistor loop does not
-       take LOCK from the logic yet (listed).
+       signs: window edges late and early of 0.919 and 0.891 ns at tt, 1.244 and 1.256 ns at ss and 0.696 and 0.707 ns at ff, no wrong slip. The transistor loop's
+       settling run takes LOCK from the logic with a window on the PFD's inputs in pb_lockdet's place (CI).
    * - R12
      - high
      - Relock from vmid at 100 MHz at ss in band 4 overruns a 600-cycle
        time-out.
      - Time-out of 1200 reference cycles.
      - Model bench at ss, 100 MHz, band 4 with the lock point 5% below
-       the window top (CI): relock 7.79 µs. Logic bench case
+       the window top (CI): relock 7.82 µs. Logic bench case
        calibration_failure checks the time-out's cycle count.
    * - R13
      - high
@@ -356,5 +358,5 @@ fault shown and what covers it now.
        cost as much as the whole transistor loop.
      - pb_pwfd stands still with measure low, and the settling run's CPU
        is printed.
-     - Loop bench CPU (CI): settling run 521, 590 and 400 s, whole bench 1049, 1096 and 1140 s at tt, ss and ff against 900 s (listed). pb_pwfd still costs as much per
+     - Loop bench CPU (CI): settling run 625, 692 and 518 s, whole bench 1162, 1185 and 1235 s at tt, ss and ff against 900 s (listed). pb_pwfd still costs as much per
        time point standing still, so the omission stays listed.

@@ -34,60 +34,62 @@ signoff/pending lists them with every row that is not met.
 
 The tables below give each figure of the specification that is measured today. Every figure comes from the
 schematic (junction areas and estimated wire loads, no extraction) or from the model fitted to it, and was made by the
-`signoff run` of a clean-clone `.ci/run` (43 minutes on 8 cores), mismatch samples left out unless the row says
-so. That run ended in SIGNOFF FAIL for one reason only: signoff/pending still listed model_agreement, which the run
-met at every corner. The row has been removed since. A second clean-clone run of the
-commit that removed it gave the same figures, and its spec check ended OPEN; its fault reruns had not finished when
-these results were written. The corners are tt (1.8 V, 27 C), ss (1.71 V,
-125 C, resistors and capacitors high) and ff (1.89 V, −40 C, resistors and capacitors low).
+`signoff run` of a clean-clone `.ci/run` of commit 8ccbee4 with the shared folder beside it and an empty HOME
+(36.5 minutes on 8 cores, ending in SIGNOFF OPEN), mismatch samples left out unless the row says so. Its spec check ended OPEN with 32 of 40 items
+passed and every failure on signoff/pending. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and
+capacitors high) and ff (1.89 V, −40 C, resistors and capacitors low).
 
 The block benches give the rows below, all from the schematic.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | ring.fmin_mhz | ≤ 400 MHz | 246.9 | 186.3 | 348.5 |
-| range_high | ring.fmax_mhz | ≥ 800 MHz | 1122 | 874.6 | 1526 |
-| band_overlap | ring.overlap_min_pct | ≥ 5 % | 24.19 | 24.46 | 25.08 |
+| range_low | ring.fmin_mhz | ≤ 400 MHz | 249.4 | 191.2 | 354.7 |
+| range_high | ring.fmax_mhz | ≥ 800 MHz | 1115 | 872.3 | 1519 |
+| band_overlap | ring.overlap_min_pct | ≥ 5 % | 22.31 | 21.04 | 22.99 |
 | ring_startup (own) | ring.startup_failures | 0 bands | 0 | 0 | 0 |
 | preset | detector.band_error_max | ≤ 2 bands | 1 | 1 | 1 |
 | preset_mismatch | detector.band_error_max, 5 samples at tt | ≤ 2 bands | 1 in every sample | | |
 | reflost_detect | detector.reflost_periods | ≤ 4 periods | 1.93 | 2.64 | 1.46 |
 | reflost_false | detector.false_reflost | 0 events | 0 | 0 | 0 |
-| static_phase_error | pfdcp.static_phase_error_ps | ≤ 100 ps | 14.89 | 42.0 | 17.95 |
-| static_phase_error_mismatch | pfdcp.static_phase_error_ps, 10 samples at tt | ≤ 100 ps | 31.4 to 137.0, 2 samples over (unmet) | | |
-| reference_spur | pfdcp.spur_dbc | ≤ −35 dBc | −77.5 | −88.6 | −78.6 |
-| lock_window_late, lock_window_early (own) | pfdcp.window_late_ns, window_early_ns | 0.5 to 1.5 ns | 0.919, 0.892 | 1.244, 1.256 | 0.798, 0.706 |
+| static_phase_error | pfdcp.static_phase_error_ps | ≤ 100 ps | 18.95 | 46.98 | 15.89 |
+| static_phase_error_mismatch | pfdcp.static_phase_error_ps, 10 samples at tt | ≤ 100 ps | 18.17 to 97.7 | | |
+| reference_spur | pfdcp.spur_dbc | ≤ −35 dBc | −81.14 | −96.64 | −81.40 |
+| lock_window_late, lock_window_early (own) | pfdcp.window_late_ns, window_early_ns | 0.5 to 1.5 ns | 0.919, 0.891 | 1.244, 1.256 | 0.696, 0.707 |
 | lock_window_decisions (own) | pfdcp.slip_errors | 0 cycles | 0 | 0 | 0 |
 | runt_pulses | clkout.runts, 800 MHz and top of band 4 | 0 pulses | 0 | 0 | 0 |
 | runt_pulses_mismatch (own) | clkout.runts, 10 samples at tt | 0 pulses | 0 in every sample | | |
 | gated_low, gated_low_mismatch (own) | clkout.gated_faults, nominal and 10 samples at tt | 0 intervals | 0 | 0 | 0 |
-| duty_cycle (stretch) | clkout.duty_pct, nominal | 48 to 52 % | 49.67 | 50.17 | 48.71 |
-| duty_cycle (stretch) | clkout.duty_pct, 10 samples at tt | 48 to 52 % | 48.20 to 50.38 | | |
+| duty_cycle (stretch) | clkout.duty_pct, nominal | 48 to 52 % | 49.82 | 50.51 | 48.90 |
+| duty_cycle (stretch) | clkout.duty_pct, 10 samples at tt | 48 to 52 % | 48.49 to 51.29 | | |
 
-The pfdcp bench's UP and DN charge over the pulses differs by 2.9, 3.2 and 4.4% at tt, ss and ff, within the 5% of
-the architecture. The detector bench brackets each code threshold to 2% at 40, 50 and 60% duty. The largest shift with
-duty is 0.075 band at ss (one bracket) and none at tt and ff.
+The pfdcp bench sweeps one circuit over the control window in each mismatch sample. Its UP and DN charge over the
+pulses differs by 3.0, 2.6 and 3.4% at tt, ss and ff, within the 5% of the architecture. The detector bench brackets
+each code threshold to 2% at 40, 50 and 60% duty. The largest shift with duty is 0.076 band at ss (one bracket) and
+none at tt and ff. The clkout bench finds the offset at which a close by clk_en or REFLOST just stops the next pulse
+by bisection, to about 1 ps, and counts any pulse there shorter than 40% of the period.
 
 The model bench measures the blocks at the corner, fits the linear loop over every band with its pump code, runs the
 behavioural loop with the logic through d_cosim (Verilator) from EN to LOCK and through a 2 µs reference stop, and
 builds the noise budget. Its figures are from the model. The jitter is an estimate from simulated sensitivity and
-device noise (charge kicks into the ring and .noise at 16 points of its cycle), because ngspice devices are silent
-in transient.
+device noise (32 charge kicks into the ring at evenly spread phases of its own cycle and .noise at 16 points of it),
+because ngspice devices are silent in transient.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bandwidth_low | model.bandwidth_min_mhz | ≥ 0.3 MHz | 0.917 | 0.983 | 1.147 |
-| bandwidth_high | model.bandwidth_max_mhz | ≤ 3 MHz | 2.471 | 2.401 | 2.683 |
-| phase_margin | model.phase_margin_min_deg | ≥ 50° | 54.7 | 52.6 | 56.1 |
-| lock_time | model.lock_us, from EN, worst case | ≤ 20 µs | 6.48 | 7.34 | 5.18 |
-| relock_time | model.relock_us, worst case | ≤ 10 µs | 4.00 | 7.79 | 3.68 |
-| model_step_agreement (own) | model.step_error_pct, behavioural against linear loop | ≤ 20 % | 3.57 | 2.99 | 3.85 |
-| jitter | model.jitter_ps, 100 MHz reference, 800 MHz | ≤ 10 ps | 12.64 | 14.32 | 12.02 |
+| bandwidth_low | model.bandwidth_min_mhz | ≥ 0.3 MHz | 0.905 | 0.910 | 1.115 |
+| bandwidth_high | model.bandwidth_max_mhz | ≤ 3 MHz | 2.389 | 2.279 | 2.602 |
+| phase_margin | model.phase_margin_min_deg | ≥ 50° | 55.1 | 53.5 | 55.8 |
+| lock_time | model.lock_us, from EN, worst case | ≤ 20 µs | 6.46 | 7.38 | 5.32 |
+| relock_time | model.relock_us, worst case | ≤ 10 µs | 4.00 | 7.82 | 3.60 |
+| model_step_agreement (own) | model.step_error_pct, behavioural against linear loop | ≤ 20 % | 3.57 | 2.67 | 3.70 |
+| jitter | model.jitter_ps, 100 MHz reference, 800 MHz | ≤ 10 ps | 8.34 | 9.88 | 8.32 |
+| jitter_stretch (stretch) | model.jitter_ps | ≤ 7 ps | 8.34 | 9.88 | 8.32 |
 
 The relock figure at ss is the case of the second design review (100 MHz, band 4, lock point 5% below the top of the
-window). The jitter row is not met: after the ring's V-to-I and bias devices were enlarged and filtered it fell from
-44 to 60 ps to the figures above, and the ring's pfet reference diode and the V-to-I's fixed devices still dominate.
-The pump code of each band is 4, 4, 2, 2 and 1 (10, 10, 6, 6 and 4 µA for bands 0 to 4).
+window). Of the jitter, the ring gives 7.96, 9.42 and 8.00 ps at tt, ss and ff, the pump 1.66, 1.83 and 1.45 ps and
+the filter 1.83, 2.35 and 1.75 ps. The ring's V-to-I runs its reference at 2.25 times its earlier current and takes
+part of its fixed current from a resistor, which cut the ring's share from 12 to 14 ps. The jitter row holds at ss
+with 0.12 ps to spare. The pump code of each band is 4, 4, 2, 2 and 1 (10, 10, 6, 6 and 4 µA for bands 0 to 4).
 
 `make plots` draws the figures in doc/ from the model bench of the same run: the ring's tuning per band
 (model_tuning.png), the lock transient from EN (model_lock.png), the behavioural against the linear step response
@@ -95,32 +97,35 @@ The pump code of each band is 4, 4, 2, 2 and 1 (10, 10, 6, 6 and 4 µA for bands
 phase_noise_ff.png), all from the model fitted to the schematic.
 
 The loop bench runs two transistor runs at each corner. The settling run has the transistor PFD, pump, filter,
-bias, lock window and REFCLK receiver around a behavioural oscillator fitted to the ring at the corner, whose divided
-clock drives pb_div8's own last flip-flop. It starts 50 mV off lock with FB 1 ns late and stops once the mean phase
-error of the last 20 reference cycles is within 5 ps of that of the 20 before, held over 20 cycles. The ten-cycle run
-has every block on transistors and starts in lock. The behavioural loop runs from the same start for model_error_pct.
+bias and REFCLK receiver around a behavioural oscillator fitted to the ring at the corner, whose divided clock drives
+pb_div8's own last flip-flop. The logic runs beside the core through d_cosim from reset, with its band written over
+the register port, and its LOCK counts slip from a 1 ns window on the PFD's inputs, which stands in for pb_lockdet.
+The run starts 50 mV off lock with FB 1 ns late and stops once the mean phase error of the last 20 reference cycles is
+within 5 ps of that of the 20 before, held over 20 cycles, and locked needs LOCK over those cycles too. The ten-cycle
+run has every block on transistors and starts in lock. The behavioural loop runs from the same start for
+model_error_pct.
 
 | Run | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 |
-| power | loop.power_mw, pb_core in the ten-cycle run (limit 14 mW at tt) | 5.91 | 4.97 | 7.07 |
-| model_agreement | loop.model_error_pct (limit 20 %) | 3.79 | 2.84 | 3.94 |
+| power | loop.power_mw, pb_core in the ten-cycle run (limit 14 mW at tt) | 6.30 | 5.31 | 7.51 |
+| model_agreement | loop.model_error_pct (limit 20 %) | 3.18 | 2.78 | 3.29 |
 | both | detector code, preset band, band used | 0001, 3, 3 | 0000, 4, 4 | 0011, 2, 2 |
-| both | lock voltage, Kv at 800 MHz | 0.842 V, 436 MHz/V | 0.904 V, 335 MHz/V | 0.749 V, 507 MHz/V |
-| settling | settled at, cycles | 3.44 µs, 342 | 4.36 µs, 434 | 2.72 µs, 270 |
-| settling | mean FB error, last 20 and 20 before | 10.8, 7.0 ps | 11.3, 8.6 ps | 16.2, 15.1 ps |
-| settling | largest FB error in the last 20 cycles | 14.0 ps | 14.7 ps | 18.4 ps |
-| settling | largest FB period error in the last 20 cycles | 283 ppm | 364 ppm | 285 ppm |
-| settling, model | peak error, at | −3098, −3006 ps at 0.264, 0.254 µs | −3595, −3493 ps at 0.394, 0.394 µs | −3372, −3267 ps at 0.254, 0.244 µs |
-| settling, model | 2% settling | 2.17, 2.19 µs | 2.85, 2.91 µs | 1.58, 1.58 µs |
-| ten-cycle | mean FB error | +352 ps | +300 ps | −60 ps |
-| both | CPU of the ten-cycle run, settling run, whole bench | 305, 521, 1049 s | 284, 590, 1096 s | 409, 400, 1140 s |
+| both | lock voltage, Kv at 800 MHz | 0.854 V, 356 MHz/V | 0.908 V, 325 MHz/V | 0.746 V, 492 MHz/V |
+| settling | LOCK from the logic after the PFD enable | 1.60 µs | 2.04 µs | 1.45 µs |
+| settling | settled at, cycles | 3.41 µs, 339 | 4.37 µs, 435 | 2.64 µs, 262 |
+| settling | mean FB error, last 20 and 20 before | 11.6, 10.0 ps | 13.0, 9.5 ps | 16.7, 14.4 ps |
+| settling | largest FB error in the last 20 cycles | 13.5 ps | 16.9 ps | 18.8 ps |
+| settling | largest FB period error in the last 20 cycles | 287 ppm | 370 ppm | 316 ppm |
+| settling, model | peak error, at | −2924, −2853 ps at 0.314, 0.304 µs | −3564, −3465 ps at 0.394, 0.404 µs | −3352, −3242 ps at 0.254, 0.254 µs |
+| settling, model | 2% settling | 2.14, 2.16 µs | 2.84, 2.90 µs | 1.57, 1.57 µs |
+| ten-cycle | mean FB error | +330 ps | +310 ps | −20 ps |
+| both | CPU of the ten-cycle run, settling run, whole bench | 305, 625, 1162 s | 288, 692, 1185 s | 457, 518, 1235 s |
 
-The settled error lies 8.4, 7.1 and 6.5 ps from the pfdcp bench's static error at the lock voltage (interpolated
-between its four levels of the same run), within the 15 ps of the architecture. pb_pwfd, pb_clkout and pb_lockdet
-stand in by their pin loads in the settling run, because they would more than double its CPU, and run on transistors
-in the ten-cycle run. LOCK is not yet taken from the logic in the transistor loop, so gated_until_lock has no
-figure.
+The settled error lies 6.1, 7.5 and 7.8 ps from the pfdcp bench's static error at the lock voltage (interpolated
+between its four levels of the same run), within the 15 ps of the architecture. pb_pwfd and pb_clkout stand in by
+their pin loads in the settling run, because they would more than double its CPU, and run on transistors in the
+ten-cycle run with pb_lockdet. So the settling run has no CLK, and gated_until_lock (early_pulses) has no figure.
 
 The logic bench (Icarus, 31 self-checking cases around a SystemVerilog model of the analog blocks, a Yosys latch
 check and a reset test) gives logic.failures 0, logic.cases 31 and logic.reset_unknowns 0. Its cases include a ring
@@ -129,27 +134,42 @@ loss in every state ending on either REFCLK level.
 
 Three faults are planted in copies by signoff and each must be caught: the band search keeping the higher band on a
 tie (logic bench), the pump code decoded in reverse in pb_cp (bandwidth_high) and the ring's band units switched in
-reverse order (band_overlap). The CI run caught all three (faults, 3 of 3).
+reverse order (band_overlap). The CI run caught all three (faults, 3 of 3, 539 s).
 
-`make crossings` has run the ring bench alone once, outside CI: at ss −40 C 1.71 V it gives 189.2 to 841.5 MHz with
-5.47% overlap, and at ff 125 C 1.71 V 327.7 to 1206 MHz with 18.39%. The other blocks, the passives against
-transistors and the band held across temperature have not been run.
+`make crossings` ran once, outside CI, on the schematic. The ring bench meets its rows at ss −40 C 1.71 V (174.8 to
+808.7 MHz, overlap 8.8%), ff 125 C 1.71 V (326.4 to 1200 MHz, 18.2%), ss with low passives (294.4 to 1013 MHz, 11.1%)
+and ff with high passives (223.1 to 1234 MHz, 28.1%). The other crossings fail and are listed in signoff/pending.
+
+| Crossing | Bench | Result |
+|---|---|---|
+| ss −40 C 1.71 V | model | no LOCK within the time-out at 100 MHz: the pump unit runs at 1.29 µA against 2 µA, and band 4 reaches 800 MHz 0.04 V below the top of the window |
+| ff 125 C 1.71 V | model | bandwidth 4.41 MHz and margin 47.9° (pump unit 3.3 µA) |
+| ss 125 C against −40 C | drift check | searched hot and held cold, band 1 at 52 MHz misses by 44% of its span |
+| ff 125 C against −40 C, 1.71 V | drift check | searched hot and held cold, band 0 at 63 MHz misses by 13% of its span |
+| ss −40 C, ff 125 C 1.71 V | detector, pfdcp, clkout | band error 1, static error 56.8 and 29.7 ps, runts 0 |
+| ss low passives, ff high passives | detector, pfdcp | the detector bench stops without bracketing its thresholds, the pfdcp bench's tabulated band misses 800 MHz at ff; at ss the static error is 77.2 ps |
+
+The detector, pfdcp and clkout crossing runs were made before the ring's V-to-I and pb_clkout's close were last
+changed, and have not been repeated.
 
 Every bench prints its CPU, and `make test` prints the table below from the same run, on a fully loaded machine.
+
 | Bench | Runs | CPU minutes | Largest run |
 |---|---|---|---|
-| ring | 3 | 8.3 | 3.4 (ff) |
-| detector | 8 | 48.9 | 8.4 (ff) |
-| pfdcp | 13 | 43.3 | 7.9 (ff) |
-| clkout | 13 | 24.7 | 2.7 (ff) |
-| model | 3 | 29.5 | 10.3 (ff) |
-| loop | 3 | 54.8 | 19.0 (ff) |
+| ring | 3 | 9.0 | 3.8 (ff) |
+| detector | 8 | 28.2 | 4.4 (ff) |
+| pfdcp | 13 | 28.1 | 4.6 (ff) |
+| clkout | 13 | 17.5 | 2.5 (ff) |
+| model | 3 | 27.3 | 9.4 (ss) |
+| loop | 3 | 59.7 | 20.6 (ff) |
 | logic | 1 | 0.2 | 0.2 |
-| Total | 44 | 209.7 | |
+| Total | 44 | 170.1 | |
 
-The faults' reruns (the model and ring benches at three corners, the logic bench once) come on top and are not in
-the table. The loop, detector, pfdcp, clkout and model benches are over the budget of the architecture on this
-loaded machine, and CI took 43 minutes against 30, which is listed in signoff/pending.
+The faults' reruns (the model and ring benches at three corners, the logic bench once) come on top and took 539 s
+of wall time after the spec check's 1610 s. The model bench runs two ngspice runs at a time and the loop bench its
+settling and ten-cycle runs side by side. The loop bench (19 to 21 minutes a corner against 15), the ring, detector
+and pfdcp benches at ff and the clkout bench (57 to 147 s a run against 60 s) are over the budget of the
+architecture on this loaded machine, and CI took 36.5 minutes against 30, which is listed in signoff/pending.
 
 ## 2. Blocks
 
@@ -159,12 +179,12 @@ Each leaf cell is one file in spice/. pb_core.spice wires them with the REFCLK r
 |---|---|
 | pb_bias | Beta multiplier with res_high_po, start-up, power-down, vmid = 0.47·VDD |
 | pb_pwfd | Two opposite-phase full-period RC timers, StrongARM latches, thermometer register, HYST, REFLOST timeout; the timers, latches and register stand still while measure is low |
-| pb_ring | Four pseudo-differential current-starved stages, fixed and graded switched MIM loads, phase buffers, degenerated V-to-I with a filtered floor current |
+| pb_ring | Four pseudo-differential current-starved stages, fixed and graded switched MIM loads, phase buffers, degenerated V-to-I whose fixed current comes half from a resistor |
 | pb_div8 | TSPC divide-by-2, then two kit flip-flops |
 | pb_pfd | Two kit reset flip-flops, reset delay, cross-coupled NOR and NAND switch drivers, held in reset by en low or REFLOST |
 | pb_cp | Current-steering pump, 2 µA·(icp + 1), buffered dummy branch, replica matching loop |
 | pb_lpf | 27 kΩ res_high_po, 24 pF and 1.6 pF cap_mim_m3_1, preset switches to vmid |
-| pb_clkout | Two-flop synchroniser, kit dlclkp gate with a stateless reset side, duty set by both ring phases, spine driver |
+| pb_clkout | Two-flop synchroniser that closes the gate on the ring clock, a late reset for a stopped ring, kit dlclkp gate with a stateless reset side, duty set by both ring phases, spine driver |
 | pb_lockdet | Lock window: kit flip-flops sample UP and DN through a replica of the PFD's clock-to-Q and reset path and three kit delay cells |
 
 The logic in rtl/ holds the sequencer pentaband_ctrl on REFCLK, its band search, the register block on PCLK with
