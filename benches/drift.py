@@ -40,7 +40,8 @@ def load(path):
 
 def margin_pct(curve, target, low, high):
     """Distance of the lock voltage for target from the nearer end of the window, in percent of the
-    window; negative by the missing span in percent when the band cannot reach target."""
+    window. A band that cannot reach target gives the shortfall, negative, in percent of the band's
+    frequency span."""
     span = high - low
     if target < curve.frequencies[0]:
         return -100 * (curve.frequencies[0] - target) / (curve.frequencies[-1] - curve.frequencies[0])
@@ -74,8 +75,9 @@ def report(first, second):
     for searched, kept in ((first, second), (second, first)):
         rows = held(searched, kept)
         reference, band, margin = min(rows, key=lambda row: row[2])
-        print(f"# searched at {searched[0]}, held at {kept[0]}: least margin {margin:.1f}% of the window, "
-              f"band {band} at {reference / 1e6:.0f} MHz")
+        found = (f"{margin:.1f}% of the window to spare" if margin >= 0 else
+                 f"misses by {-margin:.1f}% of the band's span")
+        print(f"# searched at {searched[0]}, held at {kept[0]}: band {band} at {reference / 1e6:.0f} MHz {found}")
         worst = margin if worst is None else min(worst, margin)
     print(f"drift_margin_min_pct = {worst:.4g}")
     print(f"# {'held' if worst >= SPARE_PCT else 'NOT held'} with {SPARE_PCT:g}% of the window to spare")

@@ -161,7 +161,7 @@ def logic_lines(where, band, code):
 
 def logic_probe(where, folder, band, code, delay):
     """Time at which the logic raises pfd_en, from reset with REFCLK delayed by `delay` as in the
-    settling run, and its band and pump code then. Before step 6 the logic reads none of FB, slip
+    settling run, after checking its band and pump code. Before step 6 the logic reads none of FB, slip
     or the count, so a run of the logic alone gives the same time as the settling run."""
     vdd = where.vdd
     half = 0.5 / REFERENCE_HZ

@@ -144,7 +144,7 @@ and ff with high passives (223.1 to 1234 MHz, 28.1%). The other crossings fail a
 |---|---|---|
 | ss −40 C 1.71 V | model | no LOCK within the time-out at 100 MHz: the pump unit runs at 1.29 µA against 2 µA, and band 4 reaches 800 MHz 0.04 V below the top of the window |
 | ff 125 C 1.71 V | model | bandwidth 4.41 MHz and margin 47.9° (pump unit 3.3 µA) |
-| ss 125 C against −40 C | drift check | searched hot and held cold, band 1 at 52 MHz misses by 44% of its span |
+| ss 125 C against −40 C | drift check | searched hot and held cold, band 1 at 52 MHz misses by 44% of its span; searched cold and held hot, band 3 at 59 MHz keeps 2.5% of the window against 5% |
 | ff 125 C against −40 C, 1.71 V | drift check | searched hot and held cold, band 0 at 63 MHz misses by 13% of its span |
 | ss −40 C, ff 125 C 1.71 V | detector, pfdcp, clkout | band error 1, static error 56.8 and 29.7 ps, runts 0 |
 | ss low passives, ff high passives | detector, pfdcp | the detector bench stops without bracketing its thresholds, the pfdcp bench's tabulated band misses 800 MHz at ff; at ss the static error is 77.2 ps |
