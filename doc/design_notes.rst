@@ -791,6 +791,8 @@ Behavioural model
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
 - The REFLOST timeout resistor of pb_pwfd draws about 35 µA while en is
   low, and the ring's V-to-I draws 48 µA while the ring is off.
+- pb_bias still makes vbn_ring (10 µA), although the ring's V-to-I no
+  longer uses that port.
 - The loop bench's settling run still takes pb_pwfd and pb_clkout by
   their pin loads, and a window on the PFD's inputs in pb_lockdet's
   place.

@@ -23,7 +23,7 @@ REFCLK --[refin]---+-->|  pwfd   |---------------------+
                    |          FB        +------+                |
                    +--------------------| div8 |<---------------+
                                         +------+
-                        pb_bias feeds cp, ring, pwfd, lpf and clkout
+                        pb_bias feeds cp and pwfd, and vmid to lpf
 ```
 
 The logic (pentaband_ctrl, with its APB register block) is SystemVerilog in rtl/, and the behavioural model with its
