@@ -258,7 +258,7 @@ recorded in the README, on the schematic.
        runs the static deck alone, the detector bench climbs through the
        thresholds, and the loop bench runs single ring points and a
        shorter start run.
-     - The CPU table of the CI run: 170.1 CPU-minutes for the benches and 539 s of wall time for the faults' reruns. The loop bench, the ring, detector and pfdcp benches at ff and the clkout bench are over their budgets on the loaded machine, and CI took 36.5 minutes against 30 (listed).
+     - The CPU table of the CI run: 170.1 CPU-minutes for the benches and 539 s of wall time for the faults' reruns. The loop bench, the ring, detector and pfdcp benches at ff and the clkout bench are over their budgets on the loaded machine, and CI took 36.5 minutes against 30, 38.7 minutes in a second run (listed).
    * - L4
      - medium
      - pb_pwfd and pb_clkout are left out of the settling run.

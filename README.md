@@ -36,7 +36,9 @@ The tables below give each figure of the specification that is measured today. E
 schematic (junction areas and estimated wire loads, no extraction) or from the model fitted to it, and was made by the
 `signoff run` of a clean-clone `.ci/run` of commit 8ccbee4 with the shared folder beside it and an empty HOME
 (36.5 minutes on 8 cores, ending in SIGNOFF OPEN), mismatch samples left out unless the row says so. Its spec check ended OPEN with 32 of 40 items
-passed and every failure on signoff/pending. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and
+passed and every failure on signoff/pending. A second clean-clone run of baefd6c, which changes only documents, a
+docstring and the alignment of the loop bench's constants, gave the same figures in 38.7 minutes (181.2 CPU-minutes
+of benches). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and
 capacitors high) and ff (1.89 V, −40 C, resistors and capacitors low).
 
 The block benches give the rows below, all from the schematic.
@@ -169,7 +171,8 @@ The faults' reruns (the model and ring benches at three corners, the logic bench
 of wall time after the spec check's 1610 s. The model bench runs two ngspice runs at a time and the loop bench its
 settling and ten-cycle runs side by side. The loop bench (19 to 21 minutes a corner against 15), the ring, detector
 and pfdcp benches at ff and the clkout bench (57 to 147 s a run against 60 s) are over the budget of the
-architecture on this loaded machine, and CI took 36.5 minutes against 30, which is listed in signoff/pending.
+architecture on this loaded machine, and CI took 36.5 and 38.7 minutes in the two runs against 30, which is listed in
+signoff/pending.
 
 ## 2. Blocks
 
