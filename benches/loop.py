@@ -169,7 +169,8 @@ def logic_probe(where, folder, band, code, delay):
             *[f"logic_icp{bit}" for bit in range(3)]]
     vectors = [f"v({net})" for net in nets]
     deck = "\n".join([
-        f"VREF refclk 0 PULSE(0 {vdd} {delay:.6g} 200p 200p {half - 200e-12:.6g} {1 / REFERENCE_HZ:.6g})",
+        f"VREF refclk 0 PULSE(0 {vdd} {delay:.6g} {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} "
+        f"{1 / REFERENCE_HZ:.6g})",
         "VFB fb 0 0", "VSLIP slip 0 0", "VLOST reflost 0 0",
         *logic_lines(where, band, code)]) + "\n"
     data = sim.run(deck, folder, "logic_probe", vectors, f".tran 1n {LOGIC_PROBE_S:.4g} 0 1n", save=vectors)
@@ -302,6 +303,27 @@ def settle_transient(stop):
     return f".options reltol=1e-4 bypass=1\n.tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
 
 
+def joined(parts):
+    """The steps of a stepped run as one set of waveforms."""
+    return {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
+
+
+def step_to_first_edge(run, parts, release, vdd):
+    """Step `run` a nanosecond at a time from 2 ns after the divider's release at `release` until
+    an FB edge has passed or FIRST_EDGE_S have, adding each step to parts. Returns the waveforms so
+    far and the FB rising edges after the release."""
+    last = release + FIRST_EDGE_S
+    until = release + 2e-9
+    while True:
+        parts.append(run.advance(until))
+        data = joined(parts)
+        edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+        edges = edges[edges > release]
+        if len(edges) or until >= last:
+            return data, edges
+        until = min(until + 1e-9, last)
+
+
 def first_feedback(where, folder, name, band, vctrl, fit):
     """First rising FB edge of the settling run after the divider's release, with the pump off,
     and the delay of the REFCLK receiver. The run matches the later one up to that edge, because
@@ -309,18 +331,10 @@ def first_feedback(where, folder, name, band, vctrl, fit):
     after the release and ends once the edge has passed."""
     vectors = ["v(fb)", "v(ref)"]
     deck = core_deck(where, band, vctrl, 0.0, None, fit, folder)
-    last = RELEASE_S + FIRST_EDGE_S
-    run = sim.Stepped(deck, folder, name, vectors, settle_transient(last + 1e-9), save=vectors, osdi=[OSDI])
-    parts, until = [], RELEASE_S + 2e-9
+    run = sim.Stepped(deck, folder, name, vectors, settle_transient(RELEASE_S + FIRST_EDGE_S + 1e-9), save=vectors,
+                      osdi=[OSDI])
     try:
-        while True:
-            parts.append(run.advance(until))
-            data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
-            edges = measure.crossings(data["time"], data["v(fb)"], where.vdd / 2, "rise")
-            edges = edges[edges > RELEASE_S]
-            if len(edges) or until >= last:
-                break
-            until = min(until + 1e-9, last)
+        data, edges = step_to_first_edge(run, [], RELEASE_S, where.vdd)
         run.close()
     except BaseException:
         run.kill()
@@ -708,7 +722,7 @@ def until_settled(deck, folder, name, analysis, vdd, first, pfd_on, origin=0.0, 
     try:
         while first + (cycle + 0.5) * period <= origin + SETTLE_MAX_CYCLES * period:
             parts.append(run.advance(first + (cycle + 0.5) * period))
-            data = {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
+            data = joined(parts)
             references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, pfd_on)
             # The two means also agree at the top of the first swing, where the windows straddle the
             # peak, so the agreement must have held at each of the last LAST_CYCLES cycles.
@@ -824,21 +838,9 @@ def ten_cycles(where, folder, band, vlock, guard):
             raise sim.SimError("check: not started, because the settling run failed")
         run = Movable(deck, folder, "check", vectors, transient(stop), save=vectors)
         guard["jobs"].append(run)
-    parts, until = [], CHECK_RELEASE_S + 2e-9
-
-    def joined():
-        return {vector: np.concatenate([part[vector] for part in parts]) for vector in parts[0]}
-
+    parts = []
     try:
-        # first FB edge
-        while True:
-            parts.append(run.advance(until))
-            data = joined()
-            edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-            edges = edges[edges > CHECK_RELEASE_S]
-            if len(edges) or until >= last:
-                break
-            until = min(until + 1e-9, last)
+        _, edges = step_to_first_edge(run, parts, CHECK_RELEASE_S, vdd)
         if not len(edges):
             raise sim.SimError(f"check: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
 
@@ -846,7 +848,7 @@ def ten_cycles(where, folder, band, vlock, guard):
         # up to PREDICT_S past the first FB edge, because at ss the ring still speeds up by 2% over
         # the eight periods before it.
         parts.append(run.advance(float(edges[0]) + PREDICT_S))
-        data = joined()
+        data = joined(parts)
         references = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
         rings = measure.crossings(data["time"], data["v(xcore.ph0)"], vdd / 2, "rise")
         if not len(references) or len(rings) < 5:
@@ -861,7 +863,7 @@ def ten_cycles(where, folder, band, vlock, guard):
     except BaseException:
         run.kill()
         raise
-    check = joined()
+    check = joined(parts)
     feedbacks = measure.crossings(check["time"], check["v(fb)"], vdd / 2, "rise")
     feedback = float(feedbacks[np.argmin(np.abs(feedbacks - predicted))])
     return feedback, check_on, check, cpu
