@@ -292,8 +292,8 @@ def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
 def isf_deck(where, band, vctrl, period, state, own, lead):
     """Two equal rings started from the settled state, one of them kicked into n0 once every few
     of its own cycles (own), from the rising edge RESTART_CYCLES after the first one (lead).
-    vbn_ring feeds only a gate behind each ring's 1 MOhm filter, so a source at the settling run's
-    level stands in for pb_bias."""
+    The ring does not use vbn_ring, so a source at the settling run's level stands in
+    for pb_bias there."""
     vdd = where.vdd
     start = lead + (RESTART_CYCLES - 1) * own
     width = KICK_WIDTH * own
