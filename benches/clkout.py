@@ -183,7 +183,7 @@ def deck(where, plans, band, vctrl):
         "XBIAS   vdd vmid ibias_cp ibias_pwfd vbn_ring vdd low pb_bias",
         "XMCP    ibias_cp   ibias_cp   low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
         "XMPW    ibias_pwfd ibias_pwfd low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-        "XRING   vctrl vbn_ring ring_en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd low pb_ring",
+        "XRING   vctrl ring_en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd low pb_ring",
         "XDIV    ph0 low fb vdd low pb_div8",
         "XOUT    ph0 ph4 clk_en reflost clk vdd low pb_clkout",
         f"CSPINE  clk low {SPINE_F:.4g}",

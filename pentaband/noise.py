@@ -188,10 +188,10 @@ def _bias_lines(where, suffix=""):
             "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1"]
 
 
-def _ring_lines(name, band, enable, bias, suffix):
+def _ring_lines(name, band, enable, suffix):
     bits = " ".join("vdd" if bit else "low" for bit in ring.band_bits(band))
     phases = " ".join(f"ph{k}{suffix}" for k in range(8))
-    lines = [f"X{name} vc {bias} {enable} {bits} {phases} vdd low pb_ring"]
+    lines = [f"X{name} vc {enable} {bits} {phases} vdd low pb_ring"]
     lines += [f"XL{name}_{k} ph{k}{suffix} low low vdd vdd load{k}{suffix} {LOAD_CELL}" for k in range(8)]
     return lines
 
@@ -204,7 +204,7 @@ def settle_deck(where, band, vctrl, period):
              f"VDD vdd 0 {vdd}",
              f"VEN en_src 0 PWL(0 0 {ring.ENABLE_S:.4g} 0 {ring.ENABLE_S + 200e-12:.4g} {vdd})",
              "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
-    lines += _bias_lines(where) + _ring_lines("KICK", band, "en", "vbn_ring", "k")
+    lines += _bias_lines(where) + _ring_lines("KICK", band, "en", "k")
     stop = ring.ENABLE_S + (SETTLE_CYCLES - RESTART_CYCLES) * period
     step = period / RING_STEPS
     return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} {stop - SETTLED_CYCLES * period:.6g} {step:.4g}"
@@ -257,11 +257,11 @@ def settled_cycle(vectors, level, period):
 
 
 def settled(vectors):
-    """Last voltage of every node of the settling run's ring and its loads, and of vbn_ring."""
+    """Last voltage of every node of the settling run's ring and its loads."""
     state = {name[2:-1]: float(value[-1]) for name, value in vectors.items()
-             if re.fullmatch(r"v\((xkick\.[^#]*|xlkick_\d+\.[^#]*|(ph|load)\dk|vbn_ring)\)", name)}
-    if not any(name.startswith("xkick.") for name in state) or "vbn_ring" not in state:
-        raise NoiseError(f"the settling run saved no ring node or no vbn_ring: {sorted(state)[:5]}")
+             if re.fullmatch(r"v\((xkick\.[^#]*|xlkick_\d+\.[^#]*|(ph|load)\dk)\)", name)}
+    if not any(name.startswith("xkick.") for name in state):
+        raise NoiseError(f"the settling run saved no ring node: {sorted(state)[:5]}")
     return state
 
 
@@ -292,8 +292,7 @@ def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
 def isf_deck(where, band, vctrl, period, state, own, lead):
     """Two equal rings started from the settled state, one of them kicked into n0 once every few
     of its own cycles (own), from the rising edge RESTART_CYCLES after the first one (lead).
-    The ring does not use vbn_ring, so a source at the settling run's level stands in
-    for pb_bias there."""
+    The ring takes no bias, so pb_bias is left out."""
     vdd = where.vdd
     start = lead + (RESTART_CYCLES - 1) * own
     width = KICK_WIDTH * own
@@ -302,11 +301,10 @@ def isf_deck(where, band, vctrl, period, state, own, lead):
     for t in kick_times(own, start):
         points += [f"{t - width:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + width:.6e} 0"]
     lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
-             f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}",
-             f"VBN vbn_ring 0 {state['vbn_ring']:.9g}"]
+             f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
     rings = [("kick", "k"), ("quiet", "q")]
     for name, suffix in rings:
-        lines += _ring_lines(name.upper(), band, "en", "vbn_ring", suffix)
+        lines += _ring_lines(name.upper(), band, "en", suffix)
     lines.append(f"IKICK 0 xkick.n0 PWL({' '.join(points)})")
     lines += initial_lines(state, rings)
     stop = start + (KICKS * CYCLES_PER_KICK + 1) * own
@@ -536,7 +534,7 @@ def ring_noise_deck(where, band, vctrl, found, instant):
              f"VEN en 0 {where.vdd}"]
     lines += _bias_lines(where)
     bits = " ".join("vdd" if bit else "low" for bit in ring.band_bits(band))
-    lines.append(f"XR vc vbn_ring en {bits} {' '.join(f'ph{k}' for k in range(8))} vdd low pb_ring")
+    lines.append(f"XR vc en {bits} {' '.join(f'ph{k}' for k in range(8))} vdd low pb_ring")
     chain = "0"
     for k, node in enumerate(RING_NODES):
         weight = float(found.weight(node, phase))

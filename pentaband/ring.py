@@ -73,7 +73,7 @@ def _supplies(where, enable=ENABLE_S):
 def _instance(index, band_nets):
     phases = " ".join(f"ph{k}_{index}" for k in range(8))
     lines = [
-        f"XRING{index} vc{index} vbn_ring en {band_nets} {phases} vdd low pb_ring",
+        f"XRING{index} vc{index} en {band_nets} {phases} vdd low pb_ring",
         f"XDIV{index} ph0_{index} low fb{index} vdd low pb_div8",
         f"XOUT{index} ph0_{index} ph4_{index} low low clk{index} vdd low pb_clkout",
         f"CSPINE{index} clk{index} low 250f",

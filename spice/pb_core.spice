@@ -21,7 +21,7 @@ CW_ref    ref    vss 41f  $ 200 um to detector, PFD and logic
 
 XBIAS en vmid ibias_cp ibias_pwfd vbn_ring vdd vss pb_bias
 XPWFD ref pwfd_en pwfd_measure pwfd_rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss pb_pwfd
-XRING vctrl vbn_ring ring_en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss pb_ring
+XRING vctrl ring_en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss pb_ring
 XDIV  ph0 div_rst fb vdd vss pb_div8
 XPFD  ref fb pfd_en reflost up upb dn dnb vdd vss pb_pfd
 XCP   up upb dn dnb icp0 icp1 icp2 ibias_cp vctrl vdd vss pb_cp

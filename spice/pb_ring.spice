@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------
 * pb_ring.spice   Five-band current-starved ring oscillator
 * ----------------------------------------------------------------------
-.subckt pb_ring vctrl vbn_ring en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+.subckt pb_ring vctrl en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
 
 * ----------------------------------------------------------------------
 * Enable and band decode
@@ -25,8 +25,9 @@ XMD3P      bandb3 band3    vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=
 * The window bottom is XMFM, switched in its sources so that fx waits at vdd while disabled, and
 * XRFB from vbp, a resistor that adds no flicker. XMFM follows vdd less an nfet Vgs and XRFB follows
 * vbp, both over R, and their sum holds the tuning curves at every corner. XRFB also takes about 8%
-* of every change of the diode current, so the tuning devices are sized up by that much. vbn_ring
-* from pb_bias is not used, because its mirror was the noisiest source of the window bottom.
+* of every change of the diode current, so the tuning devices are sized up by that much. The ring
+* takes no bias from pb_bias, because the mirror of its vbn_ring was the noisiest source of the
+* window bottom.
 XMVN       vbp    vctrl    sn     vss  sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, upper window, sized with the reference current and XRFB's share
 XRVN1      sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=7.1 mult=1 $ two in parallel, keeps the onset near 0.65 V
 XRVN2      sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=7.1 mult=1 $ tracks R

@@ -270,18 +270,16 @@ def test_inline_runs_at_once_and_keeps_the_error():
         failed.result()
 
 
-def test_settled_keeps_the_ring_its_loads_and_vbn_ring():
+def test_settled_keeps_the_ring_and_its_loads():
     vectors = {"time": np.array([0.0, 1e-9]), "v(xkick.n0)": np.array([0.2, 1.3]), "v(vbn_ring)": np.array([0.5, 0.6]),
                "v(ph3k)": np.array([0.0, 1.7]), "v(xlkick_3.y)": np.array([0.1, 0.4]), "v(vdd)": np.array([1.8, 1.8]),
                "v(en)": np.array([0.0, 1.8]), "i(vdd)": np.array([1e-3, 2e-3]), "v(xbias.nd1)": np.array([0.3, 0.3]),
                "v(xkick.xm#dbody)": np.array([0.1, 0.1])}
-    assert noise.settled(vectors) == {"xkick.n0": 1.3, "vbn_ring": 0.6, "ph3k": 1.7, "xlkick_3.y": 0.4}
+    assert noise.settled(vectors) == {"xkick.n0": 1.3, "ph3k": 1.7, "xlkick_3.y": 0.4}
 
 
-@pytest.mark.parametrize("drop", ["v(xkick.n0)", "v(vbn_ring)"])
-def test_settled_without_ring_or_bias_fails(drop):
-    vectors = {"time": np.array([0.0, 1e-9]), "v(xkick.n0)": np.array([0.2, 1.3]), "v(vbn_ring)": np.array([0.5, 0.6])}
-    del vectors[drop]
+def test_settled_without_ring_fails():
+    vectors = {"time": np.array([0.0, 1e-9]), "v(ph3k)": np.array([0.0, 1.7]), "v(vbn_ring)": np.array([0.5, 0.6])}
     with pytest.raises(noise.NoiseError):
         noise.settled(vectors)
 
