@@ -58,7 +58,7 @@ test: all unit
 # CPU of every bench run in the last sign-off
 cpu:
 	@echo "CPU by bench:"
-	@$(PYTHON) -m pentaband.cpu build/signoff/pentaband/spec
+	@$(PYTHON) -m pentaband.cpu build/signoff/pentaband/spec build/signoff/pb_ring/spec
 
 pending:
 	@echo "signoff/pending:"

@@ -41,9 +41,22 @@ def report(table):
     return lines
 
 
+def merged(folders):
+    """bench_cpu of several spec folders in one table; a bench may stand in only one of them."""
+    if not folders:
+        raise FileNotFoundError("give the spec folder of a signoff run")
+    table = {}
+    for folder in folders:
+        for bench, runs in bench_cpu(folder).items():
+            if bench in table:
+                raise FileNotFoundError(f"bench {bench} stands in two spec folders")
+            table[bench] = runs
+    return table
+
+
 if __name__ == "__main__":
     try:
-        print("\n".join(report(bench_cpu(sys.argv[1]))))
-    except (IndexError, FileNotFoundError) as error:
-        print(f"cpu: {error or 'give the spec folder of a signoff run'}", file=sys.stderr)
+        print("\n".join(report(merged(sys.argv[1:]))))
+    except FileNotFoundError as error:
+        print(f"cpu: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,6 +2,7 @@
 # ring.py   Ring oscillator frequency runs with real loads
 # ----------------------------------------------------------------------
 
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -236,6 +237,7 @@ SWEEP_ENABLE_S = 0.2e-9
 FIRST_MARGIN = 1.2
 BAND_MARGIN = 1.03
 SWEEP_CLEAR = 1.1
+ALONE_CYCLES = 6
 
 
 def sweep(where, folder, low, high, name="sweep"):
@@ -409,3 +411,46 @@ class _Session:
             self.process.kill()
             self.process.wait()
         self.log.close()
+
+
+# ----------------------------------------------------------------------
+# Ring alone
+# ----------------------------------------------------------------------
+
+def alone_deck(where, vctrl, root=sim.ROOT):
+    """The ring in band 4 at vctrl with its phase loads, pb_div8 and pb_clkout read from their
+    schematics, for a netlist that holds pb_ring alone."""
+    if not 0 < vctrl < where.vdd:
+        raise ValueError(f"vctrl {vctrl} outside the supply")
+    loads = [Path(root) / "spice" / f"{cell}.spice" for cell in ("pb_div8", "pb_clkout")]
+    kit = sorted({name for path in loads for name in re.findall(r"sky130_fd_sc_hd__\w+", path.read_text())})
+    edge = 200e-12
+    lines = [
+        sim.preamble(where),
+        sim.kit_cells(where, kit + [DUMMY]),
+        *(f'.include "{path}"' for path in loads),
+        f"VDD   vdd     0   {where.vdd}",
+        f"VEN   en_src  0   PWL(0 0 {ENABLE_S:.4g} 0 {ENABLE_S + edge:.4g} {where.vdd})",
+        "REN   en_src  en  50",
+        "VOFF  low     0   0",
+        f"VCTRL0 vc0 0 {vctrl:.5g}",
+    ]
+    lines += _instance(0, " ".join(["vdd"] * 4))
+    return "\n".join(lines) + "\n"
+
+
+def alone(where, folder, vctrl, name="alone"):
+    """Settled frequency in Hz of the ring alone in band 4 at vctrl (alone_deck)."""
+    guess = expected(where, BANDS - 1, vctrl) or _typical(BANDS - 1, vctrl)
+    slowest, fastest = WINDOW[0] * guess, min(FASTEST_HZ, WINDOW[1] * guess)
+    stop = ENABLE_S + START_S * guess / _typical(BANDS - 1, vctrl) + (START_SETTLE + 2 * ALONE_CYCLES + 2) / slowest
+    step = 1 / fastest / STEPS_PER_CYCLE
+    waves = sim.run(alone_deck(where, vctrl), folder, name, ["v(ph0_0)"],
+                    f".tran {step:.4g} {stop:.4g} 0 {step:.4g}", save=["v(ph0_0)"])
+    found = settled(waves["time"], waves["v(ph0_0)"], where.vdd, ALONE_CYCLES, ENABLE_S, START_SETTLE, SETTLED)
+    if found is None:
+        raise sim.SimError(f"ring alone at {vctrl:.3g} V did not settle to {SETTLED:.1%} by {stop:.4g} s")
+    if not slowest <= found <= fastest:
+        raise sim.SimError(f"ring alone at {found / 1e6:.0f} MHz is outside its run's window "
+                           f"{slowest / 1e6:.0f} to {fastest / 1e6:.0f} MHz")
+    return found

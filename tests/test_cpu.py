@@ -46,3 +46,22 @@ def test_missing_folder_fails(tmp_path):
         cpu.bench_cpu(tmp_path / "absent")
     with pytest.raises(FileNotFoundError):
         cpu.bench_cpu(tmp_path)
+
+
+def test_folders_merge_into_one_table(tmp_path):
+    make_run(tmp_path / "a", "loop", "tt", "cpu_s = 600\n")
+    make_run(tmp_path / "b", "ring_alone", "ss", "cpu_s = 30\n")
+    table = cpu.merged([tmp_path / "a", tmp_path / "b"])
+    assert table == {"loop": {"tt": 600.0}, "ring_alone": {"ss": 30.0}}
+    assert cpu.report(table)[-1].split()[:3] == ["total", "2", "10.5"]
+
+
+def test_a_bench_in_two_folders_or_no_folder_fails(tmp_path):
+    make_run(tmp_path / "a", "ring", "tt", "cpu_s = 60\n")
+    make_run(tmp_path / "b", "ring", "ss", "cpu_s = 60\n")
+    with pytest.raises(FileNotFoundError):
+        cpu.merged([tmp_path / "a", tmp_path / "b"])
+    with pytest.raises(FileNotFoundError):
+        cpu.merged([])
+    with pytest.raises(FileNotFoundError):
+        cpu.merged([tmp_path / "a", tmp_path / "missing"])

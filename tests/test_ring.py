@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from pentaband import measure, ring
+from pentaband import measure, ring, sim
 
 VDD = 1.8
 
@@ -166,3 +166,48 @@ def test_gain_sign_and_order():
     assert ring.gain(600e6, 500e6, 0.8, 0.9) == pytest.approx(-1e9)
     with pytest.raises(measure.MeasureError):
         ring.gain(500e6, 600e6, 0.9, 0.8)
+
+
+# ----------------------------------------------------------------------
+# Ring alone
+# ----------------------------------------------------------------------
+
+def alone_corner(tmp_path, process="ss", vdd=1.71):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text("* models\n")
+    netlist.write_text(".subckt pb_ring vctrl en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss\n.ends\n")
+    return sim.Corner("ss", process, vdd, 125.0, "", header, netlist)
+
+
+def test_alone_deck_band_four_with_loads(tmp_path):
+    text = ring.alone_deck(alone_corner(tmp_path), 1.26)
+    assert "XRING0 vc0 en vdd vdd vdd vdd ph0_0 ph1_0" in text
+    assert "VCTRL0 vc0 0 1.26" in text
+    assert 'pb_div8.spice"' in text and 'pb_clkout.spice"' in text
+    for cell in ("sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dlclkp_1", ring.DUMMY):
+        assert f".subckt {cell}" in text.lower()
+    assert "pb_bias" not in text
+
+
+@pytest.mark.parametrize("vctrl", [0.0, 1.71, 2.0])
+def test_alone_deck_outside_the_supply(tmp_path, vctrl):
+    with pytest.raises(ValueError):
+        ring.alone_deck(alone_corner(tmp_path), vctrl)
+
+
+@pytest.mark.parametrize("frequency", [812e6, 905e6])
+def test_alone_known_frequency(tmp_path, monkeypatch, frequency):
+    monkeypatch.setattr(sim, "run", lambda deck, folder, name, vectors, analysis, save=None:
+                        dict(zip(["time", "v(ph0_0)"], square(frequency, stop=60e-9, points=60000))))
+    assert ring.alone(alone_corner(tmp_path), tmp_path, 1.26) == pytest.approx(frequency, rel=2e-3)
+
+
+@pytest.mark.parametrize("wave", ["stuck", "slow"])
+def test_alone_stuck_or_outside_its_window_fails(tmp_path, monkeypatch, wave):
+    t, v = square(200e6, stop=60e-9, points=60000)
+    if wave == "stuck":
+        v = np.zeros_like(t)
+    monkeypatch.setattr(sim, "run", lambda *args, **kwargs: {"time": t, "v(ph0_0)": v})
+    with pytest.raises(sim.SimError):
+        ring.alone(alone_corner(tmp_path), tmp_path, 1.26)
