@@ -49,9 +49,17 @@ logic:
 reset:
 	$(PYTHON) benches/logic.py reset
 
-# Every configuration, then the open items
+# Every configuration at once, each into its own log, then the open items
 test: all unit
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  ( $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1; \
+	    echo $$? > build/logs/$$(basename $$config .toml).status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
 	$(MAKE) --no-print-directory cpu || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
