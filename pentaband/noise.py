@@ -170,10 +170,60 @@ def ring_rate(contributions, instants):
 
 
 def role(device):
+    """Role of a ring device, by its schematic name; an extracted finger is keyed NAME/FINGER."""
+    device = device.split("/")[0]
     for name, pattern in ROLES:
         if re.search(pattern, device):
             return name
     return "other"
+
+
+def _devices(text, cell):
+    """(instance, model, nets) of every kit device in one subcircuit of a netlist."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", text)
+    if not found:
+        raise NoiseError(f"no subcircuit {cell} in the netlist")
+    body = re.sub(r"\n\+", " ", found[0]).split("\n")[1:-1]
+    result = []
+    for line in body:
+        words = line.split("$")[0].split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        models = [index for index, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")]
+        if len(models) != 1:
+            raise NoiseError(f"{cell}: unreadable device line {line.strip()!r}")
+        nets = [word.lower() for word in words[1:models[0]]]
+        result.append((words[0].lower(), words[models[0]].lower(), nets))
+    if not result:
+        raise NoiseError(f"no devices in {cell}")
+    return result
+
+
+def _terminals(model, nets):
+    """Nets of a device in a form that does not depend on which end is drain or source."""
+    if len(nets) == 4:
+        drain, gate, source, bulk = nets
+        return model, gate, frozenset((drain, source)), bulk
+    if len(nets) == 3:
+        return model, frozenset(nets[:2]), nets[2]
+    if len(nets) == 2:
+        return model, tuple(nets)
+    raise NoiseError(f"{model} with nets {nets}")
+
+
+def schematic_names(netlist, schematic, cell="pb_ring"):
+    """Schematic instance of every device of cell in netlist, found by model and nets, so that an
+    extracted finger keeps its schematic device's role. A schematic netlist maps to itself."""
+    known = {}
+    for name, model, nets in _devices(schematic, cell):
+        known.setdefault(_terminals(model, nets), name)
+    result = {}
+    for name, model, nets in _devices(netlist, cell):
+        key = _terminals(model, nets)
+        if key not in known:
+            raise NoiseError(f"{cell} device {name} ({model} on {' '.join(nets)}) has no schematic device")
+        result[name] = known[key] if known[key] == name else f"{known[key]}/{name}"
+    return result
 
 
 # ----------------------------------------------------------------------
@@ -552,6 +602,7 @@ def ring_noise(where, folder, band, vctrl, found, pool=None):
     vectors in one plot.
     """
     pool = pool or Inline()
+    names = schematic_names(where.netlist.read_text(), (sim.ROOT / "spice" / "pb_ring.spice").read_text())
     runs = [pool.submit(noise_run, ring_noise_deck(where, band, vctrl, found, instant), folder,
                         f"ring_noise{instant}", "v(sum)", "VC") for instant in range(INSTANTS)]
     table = {}
@@ -566,8 +617,10 @@ def ring_noise(where, folder, band, vctrl, found, pool=None):
             raise NoiseError("ring noise runs differ in frequency")
         for path, densities in devices(vectors).items():
             parts = instance(path)
-            if parts[0] == "xr":
-                name = ".".join(parts[1:])
+            if parts[0] == "xr" and len(parts) > 1:
+                if parts[1] not in names:
+                    raise NoiseError(f"noise from {path}, a device that pb_ring does not hold")
+                name = ".".join([names[parts[1]], *parts[2:]])
             elif parts[0] in ("xbias", "xmcp", "xmpw"):
                 name = "bias." + ".".join(parts)
             else:

@@ -460,3 +460,56 @@ def test_load_garbled_fails(tmp_path):
     (tmp_path / "bad.npz").write_bytes(b"not a zip")
     with pytest.raises(noise.NoiseError):
         noise.load(tmp_path / "bad.npz")
+
+
+# ----------------------------------------------------------------------
+# Extracted ring devices
+# ----------------------------------------------------------------------
+
+SCHEMATIC = """.subckt pb_ring vctrl en vdd vss
+XMS0P      tp0    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=16 nf=1 m=1 $ starving
+XMA0P      n0     n3       tp0    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 m=1 $ main
+XRFX       vdd    fx       vss  sky130_fd_pr__res_high_po_0p35 L=15.3 mult=1 $ fixed current
+XCU0p0     p0     c0p0     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
+.ends pb_ring
+"""
+
+EXTRACTED = """* pb_ring, extracted by Magic
+.subckt pb_ring vctrl en vdd vss
+X0 tp0 vbp vdd vdd sky130_fd_pr__pfet_01v8 ad=1.32 pd=8.33 as=1.32 ps=8.33 w=8 l=0.3
+X1 vdd vbp tp0 vdd sky130_fd_pr__pfet_01v8 ad=1.32 pd=8.33 as=1.32 ps=8.33 w=8 l=0.3
+X2 tp0 n3 n0 vdd sky130_fd_pr__pfet_01v8 ad=0.495 pd=3.33 as=0.495 ps=3.33 w=12 l=0.15
+X3 fx vdd vss sky130_fd_pr__res_high_po_0p35 l=15.3
+X4 p0 c0p0 sky130_fd_pr__cap_mim_m3_1 l=6 w=6
+Cw0 n0 p0 1e-15
+.ends
+"""
+
+
+def test_extracted_fingers_keep_their_schematic_device():
+    names = noise.schematic_names(EXTRACTED, SCHEMATIC)
+    assert names == {"x0": "xms0p/x0", "x1": "xms0p/x1", "x2": "xma0p/x2", "x3": "xrfx/x3", "x4": "xcu0p0/x4"}
+    assert [noise.role(names[name]) for name in ("x0", "x1", "x2", "x3", "x4")] == \
+        ["starving", "starving", "main", "v-to-i", "other"]
+
+
+def test_schematic_maps_to_itself():
+    names = noise.schematic_names(SCHEMATIC, SCHEMATIC)
+    assert names == {name: name for name in ("xms0p", "xma0p", "xrfx", "xcu0p0")}
+
+
+@pytest.mark.parametrize("wrong", ["X4 c0p0 p0 sky130_fd_pr__cap_mim_m3_1 l=6 w=6",
+                                   "X4 p0 c0p0 sky130_fd_pr__cap_mim_m3_1a l=6 w=6",
+                                   "X4 tp0 n3 n0 vss sky130_fd_pr__pfet_01v8 w=12 l=0.15",
+                                   "X4 p0 c0p0 l=6 w=6"])
+def test_extracted_device_with_no_schematic_device_fails(wrong):
+    text = EXTRACTED.replace("X4 p0 c0p0 sky130_fd_pr__cap_mim_m3_1 l=6 w=6", wrong)
+    with pytest.raises(noise.NoiseError):
+        noise.schematic_names(text, SCHEMATIC)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.schematic_names(EXTRACTED.replace("pb_ring", "pb_div8"), SCHEMATIC)
+    with pytest.raises(noise.NoiseError):
+        noise.schematic_names(".subckt pb_ring a b\nCw0 a b 1f\n.ends\n", SCHEMATIC)
