@@ -3,16 +3,18 @@
 # ----------------------------------------------------------------------
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI    := build/model/pb_vco.osdi
 COSIM   := build/cosim/pentaband_cosim.so
+RING_GDS := build/gds/pb_ring.gds
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test cpu pending plots crossings clean logic reset cosim
+.PHONY: all sim unit test cpu pending plots crossings clean logic reset cosim layout-png
 
-all: $(OSDI) $(COSIM)
+all: $(OSDI) $(COSIM) $(RING_GDS)
 
 # Behavioural oscillator
 $(OSDI): model/pb_vco.va
@@ -29,6 +31,14 @@ $(COSIM): $(wildcard rtl/*.sv)
 	cd build/cosim && ngspice vlnggen -- -Wno-fatal --default-language 1800-2017 -I../../rtl \
 	  --top-module pentaband_cosim pentaband_cosim.v > vlnggen.log 2>&1
 	test -f $@
+
+# Drawn ring core and its picture
+$(RING_GDS): layout/pb_ring.py
+	mkdir -p $(dir $@)
+	$(KLAYOUT_PYTHON) $< $@
+
+layout-png: $(RING_GDS)
+	$(KLAYOUT_PYTHON) layout/png.py $< doc/pb_ring_layout.png 700
 
 # Figures of the model bench from the last sign-off
 plots:

@@ -265,84 +265,4 @@ XM1Pph7    bph7   n3       vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1
 XM2Nph7    ph7    bph7     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ drives div8 and clkout
 XM2Pph7    ph7    bph7     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=2.4 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ drives div8 and clkout
 
-* ----------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------
-CW_en_n      en_n      vss 13f $ 60 um
-CW_bandb0    bandb0    vss 21f $ 100 um
-CW_bandb1    bandb1    vss 21f $ 100 um
-CW_bandb2    bandb2    vss 21f $ 100 um
-CW_bandb3    bandb3    vss 21f $ 100 um
-CW_sn        sn        vss 2f $ 5 um
-CW_sp        sp        vss 2f $ 5 um
-CW_vdden     vdden     vss 5f $ 20 um
-CW_fx        fx        vss 3f $ 10 um
-CW_sfb       sfb       vss 3f $ 10 um
-CW_vbp       vbp       vss 13f $ 60 um
-CW_vbn       vbn       vss 13f $ 60 um
-CW_tp0       tp0       vss 3f $ 10 um
-CW_tn0       tn0       vss 3f $ 10 um
-CW_tp1       tp1       vss 3f $ 10 um
-CW_tn1       tn1       vss 3f $ 10 um
-CW_tp2       tp2       vss 3f $ 10 um
-CW_tn2       tn2       vss 3f $ 10 um
-CW_tp3       tp3       vss 3f $ 10 um
-CW_tn3       tn3       vss 3f $ 10 um
-CW_p0        p0        vss 7f $ 30 um
-CW_c0p0      c0p0      vss 1.4f $ 2 um
-CW_c1p0      c1p0      vss 1.4f $ 2 um
-CW_c2p0      c2p0      vss 1.4f $ 2 um
-CW_c3p0      c3p0      vss 1.4f $ 2 um
-CW_p1        p1        vss 7f $ 30 um
-CW_c0p1      c0p1      vss 1.4f $ 2 um
-CW_c1p1      c1p1      vss 1.4f $ 2 um
-CW_c2p1      c2p1      vss 1.4f $ 2 um
-CW_c3p1      c3p1      vss 1.4f $ 2 um
-CW_p2        p2        vss 7f $ 30 um
-CW_c0p2      c0p2      vss 1.4f $ 2 um
-CW_c1p2      c1p2      vss 1.4f $ 2 um
-CW_c2p2      c2p2      vss 1.4f $ 2 um
-CW_c3p2      c3p2      vss 1.4f $ 2 um
-CW_p3        p3        vss 7f $ 30 um
-CW_c0p3      c0p3      vss 1.4f $ 2 um
-CW_c1p3      c1p3      vss 1.4f $ 2 um
-CW_c2p3      c2p3      vss 1.4f $ 2 um
-CW_c3p3      c3p3      vss 1.4f $ 2 um
-CW_n0        n0        vss 7f $ 30 um
-CW_c0n0      c0n0      vss 1.4f $ 2 um
-CW_c1n0      c1n0      vss 1.4f $ 2 um
-CW_c2n0      c2n0      vss 1.4f $ 2 um
-CW_c3n0      c3n0      vss 1.4f $ 2 um
-CW_n1        n1        vss 7f $ 30 um
-CW_c0n1      c0n1      vss 1.4f $ 2 um
-CW_c1n1      c1n1      vss 1.4f $ 2 um
-CW_c2n1      c2n1      vss 1.4f $ 2 um
-CW_c3n1      c3n1      vss 1.4f $ 2 um
-CW_n2        n2        vss 7f $ 30 um
-CW_c0n2      c0n2      vss 1.4f $ 2 um
-CW_c1n2      c1n2      vss 1.4f $ 2 um
-CW_c2n2      c2n2      vss 1.4f $ 2 um
-CW_c3n2      c3n2      vss 1.4f $ 2 um
-CW_n3        n3        vss 7f $ 30 um
-CW_c0n3      c0n3      vss 1.4f $ 2 um
-CW_c1n3      c1n3      vss 1.4f $ 2 um
-CW_c2n3      c2n3      vss 1.4f $ 2 um
-CW_c3n3      c3n3      vss 1.4f $ 2 um
-CW_bph0      bph0      vss 1.6f $ 3 um
-CW_ph0       ph0       vss 11f $ 50 um
-CW_bph1      bph1      vss 1.6f $ 3 um
-CW_ph1       ph1       vss 11f $ 50 um
-CW_bph2      bph2      vss 1.6f $ 3 um
-CW_ph2       ph2       vss 11f $ 50 um
-CW_bph3      bph3      vss 1.6f $ 3 um
-CW_ph3       ph3       vss 11f $ 50 um
-CW_bph4      bph4      vss 1.6f $ 3 um
-CW_ph4       ph4       vss 11f $ 50 um
-CW_bph5      bph5      vss 1.6f $ 3 um
-CW_ph5       ph5       vss 11f $ 50 um
-CW_bph6      bph6      vss 1.6f $ 3 um
-CW_ph6       ph6       vss 11f $ 50 um
-CW_bph7      bph7      vss 1.6f $ 3 um
-CW_ph7       ph7       vss 11f $ 50 um
-
 .ends pb_ring

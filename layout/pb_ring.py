@@ -1,0 +1,478 @@
+# ----------------------------------------------------------------------
+# pb_ring.py   Layout of the five-band ring core
+# ----------------------------------------------------------------------
+import sys
+
+import klayout.db as db
+
+LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), nsdm=(93, 44), psdm=(94, 20), poly=(66, 20),
+              licon=(66, 44), npc=(95, 20), rpm=(86, 20), polyres=(66, 13), li=(67, 20), mcon=(67, 44),
+              met1=(68, 20), via=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20), via3=(70, 44),
+              met4=(71, 20), capm=(89, 44), boundary=(235, 4))
+PIN = dict(met1=68, met2=69, met3=70, met4=71)
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("pb_ring")
+shapes = {name: top.shapes(layout.layer(*number)) for name, number in LAYERS.items()}
+ndiff, pdiff, ntap, ptap = db.Region(), db.Region(), db.Region(), db.Region()
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def rect(layer, x1, y1, x2, y2):
+    box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
+    shapes[layer].insert(box)
+    return box
+
+
+def square(layer, x, y, half):
+    return rect(layer, x - half, y - half, x + half, y + half)
+
+
+def label(layer, net, x, y):
+    rect_pin = db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1))
+    top.shapes(layout.layer(PIN[layer], 16)).insert(rect_pin)
+    top.shapes(layout.layer(PIN[layer], 5)).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+
+
+# ----------------------------------------------------------------------
+# Channels of met2 tracks
+# ----------------------------------------------------------------------
+class Channel:
+    def __init__(self, levels, pitch=0.5):
+        self.level = {net: index for index, group in enumerate(levels)
+                      for net in ((group,) if isinstance(group, str) else group)}
+        self.count, self.pitch, self.xs = len(levels), pitch, {}
+
+    def place(self, y0):
+        self.y0 = y0
+        return y0 + (self.count - 1) * self.pitch + 0.16
+
+    def y(self, net):
+        return self.y0 + self.level[net] * self.pitch
+
+    def via(self, net, x):
+        y = self.y(net)
+        self.xs.setdefault(net, []).append(x)
+        square("met1", x, y, 0.16)
+        square("via", x, y, 0.075)
+        return y
+
+    def draw(self):
+        for net, xs in self.xs.items():
+            rect("met2", min(xs) - 0.2, self.y(net) - 0.16, max(xs) + 0.2, self.y(net) + 0.16)
+
+
+def jumper(net, x, channels):
+    """A met3 riser at x joining the tracks of net in channels."""
+    ys = []
+    for channel in channels:
+        channel.xs.setdefault(net, []).append(x)
+        ys.append(channel.y(net))
+        square("via2", x, ys[-1], 0.1)
+    rect("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+def contacts(x, y1, y2, layer, pitch):
+    count = max(1, int((y2 - y1 - 0.17) / pitch) + 1)
+    start = (y1 + y2) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        square(layer, x, start + index * pitch, 0.085)
+    return start - 0.085, start + (count - 1) * pitch + 0.085
+
+
+def column(x, y1, y2, end, inset=0.06):
+    """Source or drain contacts over y1..y2 and a met1 strap running to end."""
+    low, high = contacts(x, y1 + inset, y2 - inset, "licon", 0.34)
+    rect("li", x - 0.085, low - 0.08, x + 0.085, high + 0.08)
+    low, high = contacts(x, low, high, "mcon", 0.36)
+    rect("met1", x - 0.115, min(low - 0.06, end), x + 0.115, max(high + 0.06, end))
+
+
+def gate_contact(x, edge, side):
+    """Poly pad, licon, li, mcon and met1 just outside a diffusion edge."""
+    centre = edge + side * 0.38
+    square("poly", x, centre, 0.165)
+    square("licon", x, centre, 0.085)
+    rect("li", x - 0.085, centre - 0.175, x + 0.085, centre + 0.175)
+    square("mcon", x, centre, 0.085)
+    rect("met1", x - 0.115, centre - 0.145, x + 0.115, centre + 0.145)
+    return centre
+
+
+def mos(x, edge, kind, w, l, nets, gates, dirs, side, up, down):
+    """One diffusion with a finger between each pair of nets, gate contacts on side (+1 up, -1 down).
+
+    The diffusion runs from edge away from its gate side. dirs holds u or d for each source or
+    drain, the channel that its strap joins. Returns the right end of what was drawn.
+    """
+    pitch = l + 0.33
+    towards = "u" if side > 0 else "d"
+    runs, start = [], 0
+    for index in range(1, len(gates) + 1):
+        if index == len(gates) or gates[index] != gates[start]:
+            runs.append((start, index - 1))
+            start = index
+
+    # A run with no free spot for its contact gets one beyond the diffusion's end
+    spots = []
+    for first, last in runs:
+        inner = [k for k in range(first + 1, last + 1) if dirs[k] != towards]
+        centred = [k for k in range(first, last + 1) if dirs[k] != towards and dirs[k + 1] != towards]
+        spots.append(("column", inner[len(inner) // 2]) if inner else ("finger", centred[len(centred) // 2])
+                     if centred else ("left", 0) if first == 0 else ("right", 0))
+    if any(place == "left" for place, _ in spots):
+        x += pitch + 0.02
+    xs = [x + 0.145 + index * pitch for index in range(len(nets))]
+    right = xs[-1] + 0.145
+    y1, y2 = (edge - w, edge) if side > 0 else (edge, edge + w)
+    gate_edge = y2 if side > 0 else y1
+    (ndiff if kind == "n" else pdiff).insert(db.Box(nm(x), nm(y1), nm(right), nm(y2)))
+    rect("diff", x, y1, right, y2)
+    for cx, net, way in zip(xs, nets, dirs):
+        column(cx, y1, y2, (up if way == "u" else down).via(net, cx))
+
+    # Fingers under one poly bar a run
+    channel = up if side > 0 else down
+    bar = sorted((gate_edge + side * 0.13, gate_edge + side * 0.55))
+    centres = []
+    for (first, last), (place, k) in zip(runs, spots):
+        for index in range(first, last + 1):
+            rect("poly", xs[index] + 0.165, y1 - 0.13, xs[index] + 0.165 + l, y2 + 0.13)
+        spot = {"column": lambda: xs[k], "finger": lambda: xs[k] + 0.165 + l / 2,
+                "left": lambda: xs[0] - pitch, "right": lambda: xs[-1] + pitch}[place]()
+        rect("poly", min(xs[first] + 0.165, spot - 0.165), bar[0], max(xs[last] + 0.165 + l, spot + 0.165), bar[1])
+        centre = gate_contact(spot, gate_edge, side)
+        rect("met1", spot - 0.115, centre, spot + 0.115, channel.via(gates[first], spot))
+        centres.append(spot)
+    rect("npc", min(centres) - 0.185, centre - 0.185, max(centres) + 0.185, centre + 0.185)
+    return max([right] + [spot + 0.165 for spot in centres])
+
+
+def tap(x, edge, kind, w, net, side, channel):
+    """A substrate (p) or well (n) tap in a row with gates on side, strapped to net in channel."""
+    y1, y2 = (edge - w, edge) if side > 0 else (edge, edge + w)
+    (ptap if kind == "p" else ntap).insert(db.Box(nm(x), nm(y1), nm(x + 0.29), nm(y2)))
+    rect("tap", x, y1, x + 0.29, y2)
+    column(x + 0.145, y1, y2, channel.via(net, x + 0.145), 0.12)
+    return x + 0.29
+
+
+def resistor(x, bottom, length, low_net, high_net, down, up):
+    """A res_high_po_0p35 bar with slotted contacts at both ends."""
+    top_body = bottom + length
+    rect("poly", x - 0.175, bottom - 2.16, x + 0.175, top_body + 2.16)
+    rect("polyres", x - 0.175, bottom, x + 0.175, top_body)
+    rect("npc", x - 0.27, bottom - 2.255, x + 0.27, top_body + 2.255)
+    for low, high, channel, net in ((bottom - 2.08, bottom - 0.08, down, low_net),
+                                    (top_body + 0.08, top_body + 2.08, up, high_net)):
+        rect("licon", x - 0.095, low, x + 0.095, high)
+        rect("li", x - 0.175, low - 0.08, x + 0.175, high + 0.08)
+        contacts(x, low + 0.05, high - 0.05, "mcon", 0.36)
+        end = channel.via(net, x)
+        rect("met1", x - 0.125, min(low - 0.06, end), x + 0.125, max(high + 0.06, end))
+
+
+def mim(x, y, size, bottom_via, node_width=0.6):
+    """cap_mim_m3_1 of size x size centred at x, y; via3 columns under the node's met4 line."""
+    half = size / 2
+    rect("capm", x - half, y - half, x + half, y + half)
+    rect("met3", x - half - 0.2, y - half - 0.2, x + half + 0.2, y + half + 0.2)
+    count = int((size - 0.6 - 0.2) / 0.4) + 1
+    for row in range(count):
+        cy = y - (count - 1) * 0.2 + row * 0.4
+        for cx in (x - 0.2, x + 0.2):
+            square("via3", cx, cy, 0.1)
+    rect("met4", x - 0.4, y - (count - 1) * 0.2 - 0.2, x + 0.4, y + (count - 1) * 0.2 + 0.2)
+    if bottom_via:
+        bx, by = bottom_via
+        square("via2", bx, by, 0.1)
+        rect("met3", bx - 0.2, min(by - 0.2, y - half), bx + 0.2, max(by + 0.2, y + half))
+
+
+def row(cursor, side, down, up, devices, dry=False):
+    """Place a row of devices above cursor, gates towards side; returns the cursor above it."""
+    height = max(device[2] for device in devices)
+    edge = cursor + 0.34 + height if side > 0 else cursor + 0.7
+    if dry:
+        return edge + 0.58 if side > 0 else edge + height + 0.34
+    x = 0
+    for device in devices:
+        kind, at = device[0], device[1]
+        x = x + 0.5 if at is None else x - at if at < 0 else at
+        if kind in ("n", "p"):
+            x = mos(x, edge, kind, *device[2:], side=side, up=up, down=down)
+        else:
+            _, _, w, net, way = device
+            x = tap(x, edge, kind[0], w, net, side, up if way == "u" else down)
+    return edge + 0.58 if side > 0 else edge + height + 0.34
+
+
+def stacked(cursor, parts):
+    """Channels and rows from cursor upwards; a row is drawn once the channel above it is placed."""
+    pending = None
+    for part in parts:
+        if isinstance(part, Channel):
+            cursor = part.place(cursor + 0.36)
+            if pending:
+                pending()
+                pending = None
+        else:
+            start, cursor = cursor, part(cursor, True)
+            pending = lambda part=part, start=start: part(start, False)
+    return cursor
+
+
+# ----------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------
+SLOT     = 16.5
+LINE     = 8.25
+STAGES   = 4
+UNITS    = [(6.0, 1.5), (5.0, 1.25), (4.2, 1.0), (3.5, 0.84)]
+FIXED    = 3.0
+NODE_TRACKS = ["n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3"]
+
+
+def node_in(stage):
+    return ("n3", "p3") if stage == 0 else (f"p{stage - 1}", f"n{stage - 1}")
+
+
+def stage_devices(kind):
+    """The stage row of one type: tap, main pair, latch pair, stop device, two phase buffers each stage."""
+    inner, outer = ("u", "d") if kind == "n" else ("d", "u")
+    rail = "vss" if kind == "n" else "vdd"
+    width = 1.5 if kind == "n" else 3.0
+    devices = []
+    for stage in range(STAGES):
+        p, n, tail = f"p{stage}", f"n{stage}", f"t{kind}{stage}"
+        a, b = node_in(stage)
+        dirs = (inner + outer) * 3 + inner
+        devices += [("ptap" if kind == "n" else "ntap", stage * SLOT + 0.3, 1.0, rail, outer),
+                    (kind, None, width, 0.15, [p, tail] * 3 + [p], [n, n, b, b, b, b], dirs),
+                    (kind, None, width, 0.15, [n, tail] * 3 + [n], [p, p, a, a, a, a], dirs)]
+        if kind == "n":
+            devices.append(("n", None, 0.42, 0.15, [p, "vss"], ["en_n"], "ud"))
+        else:
+            devices.append(("p", None, 0.84, 0.15, ["vdd", n], ["en"], "ud"))
+        for node, phase in ((p, stage), (n, stage + 4)):
+            devices.append((kind, None, 0.6 if kind == "n" else 1.2, 0.15, [f"bph{phase}", rail, f"ph{phase}", rail],
+                            [node, f"bph{phase}", f"bph{phase}"], (inner + outer) * 2))
+    devices.append(("ptap" if kind == "n" else "ntap", None, 1.0, rail, outer))
+    return devices
+
+
+def starving(kind, fingers, width):
+    """ABCD DCBA pairs of the four starving devices around a shared rail."""
+    rail, order = ("vss", "d") if kind == "n" else ("vdd", "u")
+    drain = "u" if kind == "n" else "d"
+    gate = "vbn" if kind == "n" else "vbp"
+    tap_kind = "ptap" if kind == "n" else "ntap"
+    devices = [(tap_kind, 0.3, 1.0, rail, order)]
+    for group in range(fingers // 16):
+        nets, dirs = [rail], order
+        for stage in [0, 1, 2, 3, 3, 2, 1, 0]:
+            nets += [f"t{kind}{stage}", rail]
+            dirs += drain + order
+        devices += [(kind, None, width, 0.3, nets, [gate] * 16, dirs), (tap_kind, None, 1.0, rail, order)]
+    return devices
+
+
+def switch_devices(unit, side):
+    size, width = UNITS[unit]
+    devices = []
+    for stage in range(STAGES):
+        plate = f"c{unit}{side}{stage}"
+        devices += [("ptap", stage * SLOT + 2.0, 0.42, "vss", "u"),
+                    ("n", None, width, 0.15, ["vss", plate], [f"bandb{unit}"], "uu"),
+                    ("p", -1.0, 0.42, 4.0, [plate, "vdd"], [f"bandb{unit}"], "uu"),
+                    ("ntap", None, 0.42, "vdd", "u")]
+    return devices
+
+
+def switch_row(unit, side, cursor, last):
+    """A switch row with its units drawn over it; last is the previous row's plate track."""
+    size = UNITS[unit][0]
+    down = Channel([f"bandb{unit}"])
+    up = Channel(["vdd", "vss", tuple(f"c{unit}{side}{stage}" for stage in range(STAGES))])
+    plate_track = cursor + 0.32 + 0.7 + max(UNITS[unit][1], 0.42) + 0.34 + 0.16 + 2 * 0.5
+    if last is not None and plate_track - last < size + 1.7:
+        cursor += size + 1.7 - (plate_track - last)
+    end = stacked(cursor, [down, lambda y, dry: row(y, -1, down, up, switch_devices(unit, side), dry), up])
+    track = up.y(f"c{unit}{side}0")
+    for stage in range(STAGES):
+        x = stage * SLOT + LINE
+        mim(x, track - size / 2 + 0.4, size, (x - size / 2 - 0.25, track))
+        up.xs[f"c{unit}{side}{stage}"].append(x - size / 2 - 0.25)
+        if unit == 3:
+            fixed_x, fixed_y = x + size / 2 + 1.6 + FIXED / 2, track - 1.1
+            mim(fixed_x, fixed_y, FIXED, (fixed_x + FIXED / 2 + 0.25, up.y("vss")))
+            up.xs["vss"].append(fixed_x + FIXED / 2 + 0.25)
+            rect("met4", x, fixed_y - 0.4, fixed_x + 0.4, fixed_y + 0.4)
+    channels.extend([down, up])
+    return end, track
+
+
+# ----------------------------------------------------------------------
+# Bias, decode and resistor rows
+# ----------------------------------------------------------------------
+RESISTORS = [("vss", "sn", 7.1), ("vss", "sn", 7.1), ("sp", "vdden", 6.6), ("sp", "vdden", 6.6),
+             ("fx", "vdd", 15.3), ("sfde", "sfd", 4.3), ("sfme", "sfm", 4.3), ("sfme", "sfm", 4.3),
+             ("sfme", "sfm", 4.3), ("sfb", "vbp", 11.0), ("sfb", "vbp", 11.0)]
+
+BIAS_N = [("ptap", 0.3, 1.0, "vss", "d"),
+          ("n", None, 4.0, 0.5, ["vbp", "sn"] * 3 + ["vbp"], ["vctrl"] * 6, "d" * 7),
+          ("n", None, 5.0, 2.5, ["fx", "sfd", "fx"], ["fx"] * 2, "ddd"),
+          ("ptap", None, 1.0, "vss", "d"),
+          ("n", None, 5.0, 2.5, ["vbp", "sfm"] * 3 + ["vbp"], ["fx"] * 6, "d" * 7),
+          ("ptap", None, 1.0, "vss", "d"),
+          ("n", None, 4.0, 0.15, ["sfde", "vss"], ["en"], "dd"),
+          ("n", None, 4.0, 0.15, ["sfme", "vss"] * 2, ["en"] * 3, "dddd"),
+          ("n", None, 4.0, 0.15, ["sfb", "vss", "sfb"], ["en"] * 2, "ddd"),
+          ("ptap", None, 1.0, "vss", "d"),
+          ("n", None, 0.42, 0.15, ["en_n", "vss"], ["en"], "dd"),
+          ("n", None, 0.42, 0.15, ["vbn", "vss"], ["en_n"], "dd")]
+BIAS_N += [("n", None, 0.84, 0.15, [f"bandb{unit}", "vss"], [f"band{unit}"], "dd") for unit in range(4)]
+BIAS_N += [("ptap", None, 1.0, "vss", "d")]
+BIAS_N_DOWN = ["vss", "vbp", "sn", "fx", "sfd", "sfm", "sfme", "sfb", "sfde", "en_n", "vbn",
+               "bandb0", "bandb1", "bandb2", "bandb3"]
+BIAS_N_UP = ["vctrl", "fx", "en", "en_n", "band0", "band1", "band2", "band3"]
+
+DIODES = [("ptap", 0.3, 1.0, "vss", "d")]
+for index, (drain, source) in enumerate(zip(["vbn", "di1", "di2", "di3", "di4", "di5"],
+                                            ["di1", "di2", "di3", "di4", "di5", "vss"])):
+    DIODES += [("n", None, 4.75, 0.3, [drain, source] * 5, ["vbn"] * 9, "d" * 10), ("ptap", None, 1.0, "vss", "d")]
+
+BIAS_P = [("ntap", 0.3, 1.0, "vdd", "u"),
+          ("p", None, 4.0, 0.3, ["vbp", "vdd"] * 5, ["vbp"] * 9, "u" * 10),
+          ("ntap", None, 1.0, "vdd", "u"),
+          ("p", None, 4.5, 0.3, ["vbn", "vdd"] * 2 + ["vbn"], ["vbp"] * 4, "u" * 5),
+          ("p", None, 4.0, 0.15, ["vdden", "vdd", "vdden"], ["en_n"] * 2, "uuu"),
+          ("p", None, 0.84, 0.15, ["vbp", "vdd"], ["en"], "uu"),
+          ("p", None, 0.84, 0.15, ["en_n", "vdd"], ["en"], "uu")]
+BIAS_P += [("p", None, 1.68, 0.15, [f"bandb{unit}", "vdd"], [f"band{unit}"], "uu") for unit in range(4)]
+BIAS_P += [("ntap", None, 1.0, "vdd", "u"),
+           ("ntap", 33.0, 1.0, "sp", "u"),
+           ("p", None, 4.0, 0.5, ["vbp", "sp"] * 6 + ["vbp"], ["vctrl"] * 12, "u" * 13),
+           ("ntap", None, 1.0, "sp", "u")]
+BIAS_P_DOWN = ["vbp", "en_n", "en", "band0", "band1", "band2", "band3", "vctrl"]
+BIAS_P_UP = ["vdd", "vbp", "vbn", "vdden", "en_n", "bandb0", "bandb1", "bandb2", "bandb3", "sp"]
+
+# ----------------------------------------------------------------------
+# Stack
+# ----------------------------------------------------------------------
+channels = []
+
+
+def chan(levels, pitch=0.5):
+    channels.append(Channel(levels, pitch))
+    return channels[-1]
+
+
+def resistor_row(cursor, down, up, dry):
+    bottom = cursor + 2.16 + 0.6
+    span = max(length for _, _, length in RESISTORS)
+    if dry:
+        return bottom + span + 2.16 + 0.4
+    for index, (low, high, length) in enumerate(RESISTORS):
+        resistor(1.0 + index * 1.2, bottom, length, low, high, down, up)
+    rect("rpm", 1.0 - 0.635, bottom - 2.36, 1.0 + (len(RESISTORS) - 1) * 1.2 + 0.635, bottom + span + 2.36)
+    rect("psdm", 1.0 - 0.635, bottom - 2.36, 1.0 + (len(RESISTORS) - 1) * 1.2 + 0.635, bottom + span + 2.36)
+    return bottom + span + 2.16 + 0.4
+
+
+cursor, track = 0.0, None
+for unit in range(4):
+    cursor, track = switch_row(unit, "n", cursor, track)
+
+r_down, r_up = chan(["vss", "sp", "fx", "sfde", "sfme", "sfb"]), chan(["sn", "vdden", "vdd", "sfd", "sfm", "vbp"])
+d_down, d_up = chan(["vss", "vbn", "di1", "di2", "di3", "di4", "di5"]), chan(["vbn"])
+bn_down, bn_up = chan(BIAS_N_DOWN), chan(BIAS_N_UP)
+sn_down, sn_up = chan(["vss", "vbn"]), chan(["tn0", "tn1", "tn2", "tn3"])
+tn, middle = chan(["vss", "tn0", "tn1", "tn2", "tn3"]), chan([
+    "en_n", tuple(f"bph{phase}" for phase in range(8)), tuple(f"ph{phase}" for phase in range(8))] + NODE_TRACKS + ["en"], 0.6)
+tp, sp_down = chan(["vdd", "tp0", "tp1", "tp2", "tp3"]), chan(["tp0", "tp1", "tp2", "tp3"])
+sp_up, bp_down, bp_up = chan(["vdd", "vbp"]), chan(BIAS_P_DOWN), chan(BIAS_P_UP)
+
+cursor = stacked(cursor + 1.0, [
+    r_down, lambda y, dry: resistor_row(y, r_down, r_up, dry), r_up,
+    d_down, lambda y, dry: row(y, 1, d_down, d_up, DIODES, dry), d_up,
+    bn_down, lambda y, dry: row(y, 1, bn_down, bn_up, BIAS_N, dry), bn_up,
+    sn_down, lambda y, dry: row(y, -1, sn_down, sn_up, starving("n", 48, 4.0), dry), sn_up,
+    tn, lambda y, dry: row(y, 1, tn, middle, stage_devices("n"), dry), middle,
+    lambda y, dry: row(y, -1, middle, tp, stage_devices("p"), dry), tp,
+    sp_down, lambda y, dry: row(y, 1, sp_down, sp_up, starving("p", 64, 8.0), dry), sp_up,
+    bp_down, lambda y, dry: row(y, -1, bp_down, bp_up, BIAS_P, dry), bp_up])
+
+track = None
+for unit in (3, 2, 1, 0):
+    cursor, track = switch_row(unit, "p", cursor + 0.5, track)
+
+# ----------------------------------------------------------------------
+# Risers
+# ----------------------------------------------------------------------
+# Node lines on met4 from the middle channel straight over their units
+arrays = {"n": (0.0, middle.y("n0")), "p": (middle.y("p3"), cursor)}
+for stage in range(STAGES):
+    x = stage * SLOT + LINE
+    for side in "pn":
+        net = f"{side}{stage}"
+        y = middle.y(net)
+        middle.xs[net].append(x)
+        square("via2", x, y, 0.1)
+        square("met3", x, y, 0.25)
+        square("via3", x, y, 0.1)
+        low, high = (y - 0.4, cursor) if side == "p" else (0.0, y + 0.4)
+        rect("met4", x - 0.4, low, x + 0.4, high)
+
+for stage in range(STAGES):
+    jumper(f"tn{stage}", stage * SLOT + 0.6, [sn_up, tn])
+    jumper(f"tp{stage}", stage * SLOT + 0.6, [tp, sp_down])
+
+# Shared nets rise on met3 left of the core
+bus = ["vss", "vdd", "vbp", "vbn", "en", "en_n", "vctrl", "band0", "band1", "band2", "band3",
+       "bandb0", "bandb1", "bandb2", "bandb3", "vdden", "sp", "fx", "sn", "sfd", "sfde", "sfm", "sfme", "sfb"]
+for index, net in enumerate(bus):
+    holders = [channel for channel in channels if net in channel.level and channel.xs.get(net)]
+    if len(holders) > 1:
+        jumper(net, -1.0 - 0.8 * index, holders)
+
+# XCKN over the diode row: vbn below, en on met4 above
+kick_x, kick_y = 33.0, d_down.y("vbn") + 5.6
+mim(kick_x, kick_y, 12.0, (kick_x - 6.25, d_down.y("vbn")))
+d_down.xs["vbn"].append(kick_x - 6.25)
+en_y = bn_up.y("en")
+rect("met4", kick_x - 0.4, kick_y, kick_x + 0.4, en_y + 0.4)
+bn_up.xs["en"].append(kick_x)
+square("via2", kick_x, en_y, 0.1)
+square("met3", kick_x, en_y, 0.25)
+square("via3", kick_x, en_y, 0.1)
+
+for channel in channels:
+    channel.draw()
+
+# ----------------------------------------------------------------------
+# Wells, implants and labels
+# ----------------------------------------------------------------------
+def closed(region, grow, gap):
+    return region.sized(nm(grow)).sized(nm(gap / 2)).sized(-nm(gap / 2)).merged()
+
+
+shapes["nwell"].insert(closed(pdiff.sized(nm(0.18), nm(0.25), 2) + ntap.sized(nm(0.3), nm(0.25), 2), 0, 1.3))
+shapes["nsdm"].insert(closed(ndiff + ntap, 0.125, 0.38))
+shapes["psdm"].insert(closed(pdiff + ptap, 0.125, 0.38))
+
+for net in ["vss", "vdd", "vctrl", "en", "band0", "band1", "band2", "band3"]:
+    x = -1.0 - 0.8 * bus.index(net)
+    holder = next(channel for channel in channels if net in channel.level and channel.xs.get(net))
+    label("met2", net, x, holder.y(net))
+for phase in range(8):
+    label("met2", f"ph{phase}", middle.xs[f"ph{phase}"][0], middle.y(f"ph{phase}"))
+
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "pb_ring.gds")
