@@ -88,9 +88,17 @@ def contacts(x, y1, y2, layer, pitch):
 
 
 def column(x, y1, y2, end, inset=0.06):
-    """Source or drain contacts over y1..y2 and a met1 strap running to end."""
+    """Source or drain contacts over y1..y2 and a met1 strap running to end.
+
+    The mcon sit only in the metre of li nearest the strap's end, so that neighbouring straps of
+    other nets run side by side over as little diffusion as possible.
+    """
     low, high = contacts(x, y1 + inset, y2 - inset, "licon", 0.34)
     rect("li", x - 0.085, low - 0.08, x + 0.085, high + 0.08)
+    if end > high:
+        low = max(low, high - 0.9)
+    elif end < low:
+        high = min(high, low + 0.9)
     low, high = contacts(x, low, high, "mcon", 0.36)
     rect("met1", x - 0.115, min(low - 0.06, end), x + 0.115, max(high + 0.06, end))
 
@@ -106,11 +114,12 @@ def gate_contact(x, edge, side):
     return centre
 
 
-def mos(x, edge, kind, w, l, nets, gates, dirs, side, up, down):
+def mos(x, edge, kind, w, l, nets, gates, dirs, ends="", *, side, up, down):
     """One diffusion with a finger between each pair of nets, gate contacts on side (+1 up, -1 down).
 
     The diffusion runs from edge away from its gate side. dirs holds u or d for each source or
-    drain, the channel that its strap joins. Returns the right end of what was drawn.
+    drain, the channel that its strap joins. ends names the runs whose contact must sit beyond
+    the diffusion's right end (r) instead. Returns the right end of what was drawn.
     """
     pitch = l + 0.33
     towards = "u" if side > 0 else "d"
@@ -122,7 +131,10 @@ def mos(x, edge, kind, w, l, nets, gates, dirs, side, up, down):
 
     # A run with no free spot for its contact gets one beyond the diffusion's end
     spots = []
-    for first, last in runs:
+    for number, (first, last) in enumerate(runs):
+        if ends[number:number + 1] in ("l", "r"):
+            spots.append(({"l": "left", "r": "right"}[ends[number]], 0))
+            continue
         inner = [k for k in range(first + 1, last + 1) if dirs[k] != towards]
         centred = [k for k in range(first, last + 1) if dirs[k] != towards and dirs[k + 1] != towards]
         spots.append(("column", inner[len(inner) // 2]) if inner else ("finger", centred[len(centred) // 2])
@@ -135,8 +147,17 @@ def mos(x, edge, kind, w, l, nets, gates, dirs, side, up, down):
     gate_edge = y2 if side > 0 else y1
     (ndiff if kind == "n" else pdiff).insert(db.Box(nm(x), nm(y1), nm(right), nm(y2)))
     rect("diff", x, y1, right, y2)
-    for cx, net, way in zip(xs, nets, dirs):
-        column(cx, y1, y2, (up if way == "u" else down).via(net, cx))
+    # Joined drains share one met1 bar along the gate side and one strap to their track
+    bar_y = gate_edge + side * 0.36
+    joined = [k for k, way in enumerate(dirs) if way == towards] if "j" in ends else []
+    for k, (cx, net, way) in enumerate(zip(xs, nets, dirs)):
+        column(cx, y1, y2, bar_y if k in joined else (up if way == "u" else down).via(net, cx))
+    if joined:
+        assert len({nets[k] for k in joined}) == 1
+        rect("met1", xs[joined[0]] - 0.115, bar_y - 0.15, xs[joined[-1]] + 0.115, bar_y + 0.15)
+        middle_column = xs[joined[len(joined) // 2]]
+        end = (up if towards == "u" else down).via(nets[joined[0]], middle_column)
+        rect("met1", middle_column - 0.115, min(bar_y, end), middle_column + 0.115, max(bar_y, end))
 
     # Fingers under one poly bar a run
     channel = up if side > 0 else down
@@ -232,40 +253,79 @@ def stacked(cursor, parts):
 # ----------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------
-SLOT     = 16.5
-LINE     = 8.25
+SLOT     = 12.0
+LINE     = 6.0
 STAGES   = 4
 UNITS    = [(6.0, 1.5), (5.0, 1.25), (4.2, 1.0), (3.5, 0.84)]
 FIXED    = 3.0
-NODE_TRACKS = ["n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3"]
+
+# Folded order, so that no node runs across all four stages
+ORDER    = [0, 3, 1, 2]
+MIDDLE   = ["en_n", "n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3", "en"]
 
 
 def node_in(stage):
     return ("n3", "p3") if stage == 0 else (f"p{stage - 1}", f"n{stage - 1}")
 
 
+def line(stage):
+    return ORDER.index(stage) * SLOT + LINE
+
+
 def stage_devices(kind):
-    """The stage row of one type: tap, main pair, latch pair, stop device, two phase buffers each stage."""
+    """The stage row of one type: tap, main and latch pairs, and the stop device of each stage.
+
+    Every gate contact sits beyond its diffusion, so that no input strap runs between two strap
+    of the stage's output, and the drains of a diffusion join on one bar with one strap.
+    """
     inner, outer = ("u", "d") if kind == "n" else ("d", "u")
     rail = "vss" if kind == "n" else "vdd"
     width = 1.5 if kind == "n" else 3.0
+    dirs = (inner + outer) * 3 + inner
     devices = []
-    for stage in range(STAGES):
+    for slot, stage in enumerate(ORDER):
         p, n, tail = f"p{stage}", f"n{stage}", f"t{kind}{stage}"
         a, b = node_in(stage)
-        dirs = (inner + outer) * 3 + inner
-        devices += [("ptap" if kind == "n" else "ntap", stage * SLOT + 0.3, 1.0, rail, outer),
-                    (kind, None, width, 0.15, [p, tail] * 3 + [p], [n, n, b, b, b, b], dirs),
-                    (kind, None, width, 0.15, [n, tail] * 3 + [n], [p, p, a, a, a, a], dirs)]
+        devices += [("ptap" if kind == "n" else "ntap", slot * SLOT + 0.3, 1.0, rail, outer),
+                    (kind, None, width, 0.15, [p, tail] * 3 + [p], [b, b, b, b, n, n], dirs, "lrj"),
+                    (kind, None, width, 0.15, [n, tail] * 3 + [n], [a, a, a, a, p, p], dirs, "lrj")]
         if kind == "n":
             devices.append(("n", None, 0.42, 0.15, [p, "vss"], ["en_n"], "ud"))
         else:
             devices.append(("p", None, 0.84, 0.15, ["vdd", n], ["en"], "ud"))
-        for node, phase in ((p, stage), (n, stage + 4)):
-            devices.append((kind, None, 0.6 if kind == "n" else 1.2, 0.15, [f"bph{phase}", rail, f"ph{phase}", rail],
-                            [node, f"bph{phase}", f"bph{phase}"], (inner + outer) * 2))
     devices.append(("ptap" if kind == "n" else "ntap", None, 1.0, rail, outer))
     return devices
+
+
+def buffer_devices(side):
+    """Phase buffers under the node lines of one side, each an inverter pair of n and p."""
+    devices = []
+    for stage in range(STAGES):
+        phase = stage if side == "p" else stage + 4
+        node, inner = f"{side}{stage}", f"bph{phase}"
+        x = line(stage) - 3.2
+        devices += [("ptap", x, 0.6, "vss", "u"),
+                    ("n", None, 0.6, 0.15, [inner, "vss", f"ph{phase}", "vss"], [node, inner, inner], "uuuu"),
+                    ("p", -1.6, 1.2, 0.15, [inner, "vdd", f"ph{phase}", "vdd"], [node, inner, inner], "uuuu"),
+                    ("ntap", None, 0.6, "vdd", "u")]
+    return devices
+
+
+def buffer_row(side, cursor):
+    phases = range(4) if side == "p" else range(4, 8)
+    down = chan([tuple(f"{side}{stage}" for stage in range(STAGES)), tuple(f"bph{phase}" for phase in phases)])
+    up = chan(["vss", "vdd", tuple(f"bph{phase}" for phase in phases), tuple(f"ph{phase}" for phase in phases)])
+    cursor = stacked(cursor, [down, lambda y, dry: row(y, -1, down, up, buffer_devices(side), dry), up])
+    for stage in range(STAGES):
+        phase = stage if side == "p" else stage + 4
+        x = line(stage)
+        down.xs[f"{side}{stage}"].append(x)
+        square("via2", x, down.y(f"{side}{stage}"), 0.1)
+        square("met3", x, down.y(f"{side}{stage}"), 0.25)
+        square("via3", x, down.y(f"{side}{stage}"), 0.1)
+        jumper(f"bph{phase}", x - 2.0, [down, up])
+        label("met2", f"ph{phase}", up.xs[f"ph{phase}"][0], up.y(f"ph{phase}"))
+    return cursor
 
 
 def starving(kind, fingers, width):
@@ -287,9 +347,9 @@ def starving(kind, fingers, width):
 def switch_devices(unit, side):
     size, width = UNITS[unit]
     devices = []
-    for stage in range(STAGES):
+    for slot, stage in enumerate(ORDER):
         plate = f"c{unit}{side}{stage}"
-        devices += [("ptap", stage * SLOT + 2.0, 0.42, "vss", "u"),
+        devices += [("ptap", slot * SLOT + 1.0, 0.42, "vss", "u"),
                     ("n", None, width, 0.15, ["vss", plate], [f"bandb{unit}"], "uu"),
                     ("p", -1.0, 0.42, 4.0, [plate, "vdd"], [f"bandb{unit}"], "uu"),
                     ("ntap", None, 0.42, "vdd", "u")]
@@ -307,7 +367,7 @@ def switch_row(unit, side, cursor, last):
     end = stacked(cursor, [down, lambda y, dry: row(y, -1, down, up, switch_devices(unit, side), dry), up])
     track = up.y(f"c{unit}{side}0")
     for stage in range(STAGES):
-        x = stage * SLOT + LINE
+        x = line(stage)
         mim(x, track - size / 2 + 0.4, size, (x - size / 2 - 0.25, track))
         up.xs[f"c{unit}{side}{stage}"].append(x - size / 2 - 0.25)
         if unit == 3:
@@ -387,40 +447,44 @@ def resistor_row(cursor, down, up, dry):
     return bottom + span + 2.16 + 0.4
 
 
-cursor, track = 0.0, None
-for unit in range(4):
-    cursor, track = switch_row(unit, "n", cursor, track)
-
 r_down, r_up = chan(["vss", "sp", "fx", "sfde", "sfme", "sfb"]), chan(["sn", "vdden", "vdd", "sfd", "sfm", "vbp"])
 d_down, d_up = chan(["vss", "vbn", "di1", "di2", "di3", "di4", "di5"]), chan(["vbn"])
 bn_down, bn_up = chan(BIAS_N_DOWN), chan(BIAS_N_UP)
-sn_down, sn_up = chan(["vss", "vbn"]), chan(["tn0", "tn1", "tn2", "tn3"])
-tn, middle = chan(["vss", "tn0", "tn1", "tn2", "tn3"]), chan([
-    "en_n", tuple(f"bph{phase}" for phase in range(8)), tuple(f"ph{phase}" for phase in range(8))] + NODE_TRACKS + ["en"], 0.6)
-tp, sp_down = chan(["vdd", "tp0", "tp1", "tp2", "tp3"]), chan(["tp0", "tp1", "tp2", "tp3"])
-sp_up, bp_down, bp_up = chan(["vdd", "vbp"]), chan(BIAS_P_DOWN), chan(BIAS_P_UP)
-
-cursor = stacked(cursor + 1.0, [
+cursor = stacked(0.0, [
     r_down, lambda y, dry: resistor_row(y, r_down, r_up, dry), r_up,
     d_down, lambda y, dry: row(y, 1, d_down, d_up, DIODES, dry), d_up,
-    bn_down, lambda y, dry: row(y, 1, bn_down, bn_up, BIAS_N, dry), bn_up,
+    bn_down, lambda y, dry: row(y, 1, bn_down, bn_up, BIAS_N, dry), bn_up])
+
+bottom, track = cursor + 1.5, None
+cursor = bottom
+for unit in range(4):
+    cursor, track = switch_row(unit, "n", cursor + 0.5, track)
+cursor = buffer_row("n", cursor + 1.5)
+
+sn_down, sn_up = chan(["vss", "vbn"]), chan(["tn0", "tn1", "tn2", "tn3"])
+tn, middle = chan(["vss", "tn0", "tn1", "tn2", "tn3"]), chan(MIDDLE, 0.6)
+tp, sp_down = chan(["vdd", "tp0", "tp1", "tp2", "tp3"]), chan(["tp0", "tp1", "tp2", "tp3"])
+sp_up = chan(["vdd", "vbp"])
+cursor = stacked(cursor, [
     sn_down, lambda y, dry: row(y, -1, sn_down, sn_up, starving("n", 48, 4.0), dry), sn_up,
     tn, lambda y, dry: row(y, 1, tn, middle, stage_devices("n"), dry), middle,
     lambda y, dry: row(y, -1, middle, tp, stage_devices("p"), dry), tp,
-    sp_down, lambda y, dry: row(y, 1, sp_down, sp_up, starving("p", 64, 8.0), dry), sp_up,
-    bp_down, lambda y, dry: row(y, -1, bp_down, bp_up, BIAS_P, dry), bp_up])
+    sp_down, lambda y, dry: row(y, 1, sp_down, sp_up, starving("p", 64, 8.0), dry), sp_up])
 
-track = None
+cursor, track = buffer_row("p", cursor + 0.5), None
 for unit in (3, 2, 1, 0):
-    cursor, track = switch_row(unit, "p", cursor + 0.5, track)
+    cursor, track = switch_row(unit, "p", cursor + 1.5, track)
+top_line = cursor
+
+bp_down, bp_up = chan(BIAS_P_DOWN), chan(BIAS_P_UP)
+cursor = stacked(cursor + 1.0, [bp_down, lambda y, dry: row(y, -1, bp_down, bp_up, BIAS_P, dry), bp_up])
 
 # ----------------------------------------------------------------------
 # Risers
 # ----------------------------------------------------------------------
 # Node lines on met4 from the middle channel straight over their units
-arrays = {"n": (0.0, middle.y("n0")), "p": (middle.y("p3"), cursor)}
 for stage in range(STAGES):
-    x = stage * SLOT + LINE
+    x = line(stage)
     for side in "pn":
         net = f"{side}{stage}"
         y = middle.y(net)
@@ -428,12 +492,12 @@ for stage in range(STAGES):
         square("via2", x, y, 0.1)
         square("met3", x, y, 0.25)
         square("via3", x, y, 0.1)
-        low, high = (y - 0.4, cursor) if side == "p" else (0.0, y + 0.4)
+        low, high = (y - 0.4, top_line) if side == "p" else (bottom, y + 0.4)
         rect("met4", x - 0.4, low, x + 0.4, high)
 
-for stage in range(STAGES):
-    jumper(f"tn{stage}", stage * SLOT + 0.6, [sn_up, tn])
-    jumper(f"tp{stage}", stage * SLOT + 0.6, [tp, sp_down])
+for slot, stage in enumerate(ORDER):
+    jumper(f"tn{stage}", slot * SLOT + 0.6, [sn_up, tn])
+    jumper(f"tp{stage}", slot * SLOT + 0.6, [tp, sp_down])
 
 # Shared nets rise on met3 left of the core
 bus = ["vss", "vdd", "vbp", "vbn", "en", "en_n", "vctrl", "band0", "band1", "band2", "band3",
@@ -472,7 +536,5 @@ for net in ["vss", "vdd", "vctrl", "en", "band0", "band1", "band2", "band3"]:
     x = -1.0 - 0.8 * bus.index(net)
     holder = next(channel for channel in channels if net in channel.level and channel.xs.get(net))
     label("met2", net, x, holder.y(net))
-for phase in range(8):
-    label("met2", f"ph{phase}", middle.xs[f"ph{phase}"][0], middle.y(f"ph{phase}"))
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "pb_ring.gds")
