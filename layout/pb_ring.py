@@ -261,7 +261,8 @@ FIXED    = 3.0
 
 # Folded order, so that no node runs across all four stages
 ORDER    = [0, 3, 1, 2]
-MIDDLE   = ["en_n", "n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3", "en"]
+# Nodes in phase order, so that neighbouring tracks are 45 degrees apart, and kept off the enables
+MIDDLE   = ["en_n", (), "n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3", (), "en"]
 
 
 def node_in(stage):
