@@ -357,27 +357,29 @@ def switch_devices(unit, side):
     return devices
 
 
-def switch_row(unit, side, cursor, last):
-    """A switch row with its units drawn over it; last is the previous row's plate track."""
+def switch_row(unit, side, cursor):
+    """A switch row and, above its tracks, the units that it switches.
+
+    No track runs under a plate: each one would add a femtofarad to a removed unit's plate,
+    and the removed units of band 4 load the ring with their plates' own capacitance.
+    """
     size = UNITS[unit][0]
     down = Channel([f"bandb{unit}"])
     up = Channel(["vdd", "vss", tuple(f"c{unit}{side}{stage}" for stage in range(STAGES))])
-    plate_track = cursor + 0.32 + 0.7 + max(UNITS[unit][1], 0.42) + 0.34 + 0.16 + 2 * 0.5
-    if last is not None and plate_track - last < size + 1.7:
-        cursor += size + 1.7 - (plate_track - last)
-    end = stacked(cursor, [down, lambda y, dry: row(y, -1, down, up, switch_devices(unit, side), dry), up])
+    stacked(cursor, [down, lambda y, dry: row(y, -1, down, up, switch_devices(unit, side), dry), up])
     track = up.y(f"c{unit}{side}0")
+    plate = track - 0.21
     for stage in range(STAGES):
         x = line(stage)
-        mim(x, track - size / 2 + 0.4, size, (x - size / 2 - 0.25, track))
+        mim(x, plate + 0.2 + size / 2, size, (x - size / 2 - 0.25, track))
         up.xs[f"c{unit}{side}{stage}"].append(x - size / 2 - 0.25)
         if unit == 3:
-            fixed_x, fixed_y = x + size / 2 + 1.6 + FIXED / 2, track - 1.1
+            fixed_x, fixed_y = x + size / 2 + 1.6 + FIXED / 2, plate + 0.2 + FIXED / 2
             mim(fixed_x, fixed_y, FIXED, (fixed_x + FIXED / 2 + 0.25, up.y("vss")))
             up.xs["vss"].append(fixed_x + FIXED / 2 + 0.25)
             rect("met4", x, fixed_y - 0.4, fixed_x + 0.4, fixed_y + 0.4)
     channels.extend([down, up])
-    return end, track
+    return plate + size + 0.7
 
 
 # ----------------------------------------------------------------------
@@ -456,10 +458,9 @@ cursor = stacked(0.0, [
     d_down, lambda y, dry: row(y, 1, d_down, d_up, DIODES, dry), d_up,
     bn_down, lambda y, dry: row(y, 1, bn_down, bn_up, BIAS_N, dry), bn_up])
 
-bottom, track = cursor + 1.5, None
-cursor = bottom
+bottom = cursor = cursor + 1.5
 for unit in range(4):
-    cursor, track = switch_row(unit, "n", cursor + 0.5, track)
+    cursor = switch_row(unit, "n", cursor + 0.5)
 cursor = buffer_row("n", cursor + 1.5)
 
 sn_down, sn_up = chan(["vss", "vbn"]), chan(["tn0", "tn1", "tn2", "tn3"])
@@ -472,9 +473,9 @@ cursor = stacked(cursor, [
     lambda y, dry: row(y, -1, middle, tp, stage_devices("p"), dry), tp,
     sp_down, lambda y, dry: row(y, 1, sp_down, sp_up, starving("p", 64, 8.0), dry), sp_up])
 
-cursor, track = buffer_row("p", cursor + 0.5), None
+cursor = buffer_row("p", cursor + 0.5)
 for unit in (3, 2, 1, 0):
-    cursor, track = switch_row(unit, "p", cursor + 1.5, track)
+    cursor = switch_row(unit, "p", cursor + 0.5)
 top_line = cursor
 
 bp_down, bp_up = chan(BIAS_P_DOWN), chan(BIAS_P_UP)
