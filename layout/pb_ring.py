@@ -218,21 +218,28 @@ def mim(x, y, size, bottom_via, node_width=0.6):
 
 
 def row(cursor, side, down, up, devices, dry=False):
-    """Place a row of devices above cursor, gates towards side; returns the cursor above it."""
+    """Place a row of devices above cursor, gates towards side; returns the cursor above it.
+
+    A device whose ends hold f is flipped: its gates face the other channel.
+    """
     height = max(device[2] for device in devices)
-    edge = cursor + 0.34 + height if side > 0 else cursor + 0.7
+    flipped = any("f" in device[7] for device in devices if len(device) > 7)
+    edge = cursor + (0.8 if flipped else 0.34) + height if side > 0 else cursor + 0.7
+    top = edge + 0.58 if side > 0 else edge + height + (0.8 if flipped else 0.34)
     if dry:
-        return edge + 0.58 if side > 0 else edge + height + 0.34
+        return top
     x = 0
     for device in devices:
         kind, at = device[0], device[1]
         x = x + 0.5 if at is None else x - at if at < 0 else at
-        if kind in ("n", "p"):
+        if kind in ("n", "p") and "f" in (device[7:] or [""])[0]:
+            x = mos(x, edge - side * height, kind, *device[2:], side=-side, up=up, down=down)
+        elif kind in ("n", "p"):
             x = mos(x, edge, kind, *device[2:], side=side, up=up, down=down)
         else:
             _, _, w, net, way = device
             x = tap(x, edge, kind[0], w, net, side, up if way == "u" else down)
-    return edge + 0.58 if side > 0 else edge + height + 0.34
+    return top
 
 
 def stacked(cursor, parts):
@@ -261,8 +268,8 @@ FIXED    = 3.0
 
 # Folded order, so that no node runs across all four stages
 ORDER    = [0, 3, 1, 2]
-# Nodes in phase order, so that neighbouring tracks are 45 degrees apart, and kept off the enables
-MIDDLE   = ["en_n", (), "n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3", (), "en"]
+# Nodes in phase order, so that neighbouring tracks are 45 degrees apart
+MIDDLE   = ["n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3"]
 
 
 def node_in(stage):
@@ -287,46 +294,50 @@ def stage_devices(kind):
     for slot, stage in enumerate(ORDER):
         p, n, tail = f"p{stage}", f"n{stage}", f"t{kind}{stage}"
         a, b = node_in(stage)
-        devices += [("ptap" if kind == "n" else "ntap", slot * SLOT + 0.3, 1.0, rail, outer),
+        devices += [("ptap" if kind == "n" else "ntap", slot * SLOT + 0.3, width, rail, outer),
                     (kind, None, width, 0.15, [p, tail] * 3 + [p], [b, b, b, b, n, n], dirs, "lrj"),
                     (kind, None, width, 0.15, [n, tail] * 3 + [n], [a, a, a, a, p, p], dirs, "lrj")]
         if kind == "n":
-            devices.append(("n", None, 0.42, 0.15, [p, "vss"], ["en_n"], "ud"))
+            devices.append(("n", None, 0.42, 0.15, [p, "vss"], ["en_n"], "ud", "lf"))
         else:
-            devices.append(("p", None, 0.84, 0.15, ["vdd", n], ["en"], "ud"))
-    devices.append(("ptap" if kind == "n" else "ntap", None, 1.0, rail, outer))
+            devices.append(("p", None, 0.84, 0.15, ["vdd", n], ["en"], "ud", "lf"))
+    devices.append(("ptap" if kind == "n" else "ntap", None, width, rail, outer))
     return devices
 
 
 def buffer_devices(side):
     """Phase buffers under the node lines of one side, each an inverter pair of n and p."""
+    way = "u" if side == "p" else "d"
     devices = []
     for stage in range(STAGES):
         phase = stage if side == "p" else stage + 4
         node, inner = f"{side}{stage}", f"bph{phase}"
         x = line(stage) - 3.2
-        devices += [("ptap", x, 0.6, "vss", "u"),
-                    ("n", None, 0.6, 0.15, [inner, "vss", f"ph{phase}", "vss"], [node, inner, inner], "uuuu"),
-                    ("p", -1.6, 1.2, 0.15, [inner, "vdd", f"ph{phase}", "vdd"], [node, inner, inner], "uuuu"),
-                    ("ntap", None, 0.6, "vdd", "u")]
+        devices += [("ptap", x, 0.6, "vss", way),
+                    ("n", None, 0.6, 0.15, [inner, "vss", f"ph{phase}", "vss"], [node, inner, inner], way * 4),
+                    ("p", -1.6, 1.2, 0.15, [inner, "vdd", f"ph{phase}", "vdd"], [node, inner, inner], way * 4),
+                    ("ntap", None, 0.6, "vdd", way)]
     return devices
 
 
 def buffer_row(side, cursor):
+    """The phase buffers of one side with their gates towards the array; returns the cursor and the
+    height of the node lines' via stacks."""
     phases = range(4) if side == "p" else range(4, 8)
-    down = chan([tuple(f"{side}{stage}" for stage in range(STAGES)), tuple(f"bph{phase}" for phase in phases)])
-    up = chan(["vss", "vdd", tuple(f"bph{phase}" for phase in phases), tuple(f"ph{phase}" for phase in phases)])
-    cursor = stacked(cursor, [down, lambda y, dry: row(y, -1, down, up, buffer_devices(side), dry), up])
+    inputs = chan([tuple(f"{side}{stage}" for stage in range(STAGES)), tuple(f"bph{phase}" for phase in phases)][::1 if side == "p" else -1])
+    outputs = chan(["vss", "vdd", tuple(f"bph{phase}" for phase in phases), tuple(f"ph{phase}" for phase in phases)][::1 if side == "p" else -1])
+    down, up, facing = (inputs, outputs, -1) if side == "p" else (outputs, inputs, 1)
+    cursor = stacked(cursor, [down, lambda y, dry: row(y, facing, down, up, buffer_devices(side), dry), up])
     for stage in range(STAGES):
         phase = stage if side == "p" else stage + 4
-        x = line(stage)
-        down.xs[f"{side}{stage}"].append(x)
-        square("via2", x, down.y(f"{side}{stage}"), 0.1)
-        square("met3", x, down.y(f"{side}{stage}"), 0.25)
-        square("via3", x, down.y(f"{side}{stage}"), 0.1)
+        x, y = line(stage), inputs.y(f"{side}{stage}")
+        inputs.xs[f"{side}{stage}"].append(x)
+        square("via2", x, y, 0.1)
+        square("met3", x, y, 0.25)
+        square("via3", x, y, 0.1)
         jumper(f"bph{phase}", x - 2.0, [down, up])
-        label("met2", f"ph{phase}", up.xs[f"ph{phase}"][0], up.y(f"ph{phase}"))
-    return cursor
+        label("met2", f"ph{phase}", outputs.xs[f"ph{phase}"][0], outputs.y(f"ph{phase}"))
+    return cursor, inputs.y(f"{side}0")
 
 
 def starving(kind, fingers, width):
@@ -458,33 +469,33 @@ cursor = stacked(0.0, [
     d_down, lambda y, dry: row(y, 1, d_down, d_up, DIODES, dry), d_up,
     bn_down, lambda y, dry: row(y, 1, bn_down, bn_up, BIAS_N, dry), bn_up])
 
-bottom = cursor = cursor + 1.5
+sn_down, sn_up = chan(["vss", "vbn"]), chan(["tn0", "tn1", "tn2", "tn3"])
+cursor = stacked(cursor, [
+    sn_down, lambda y, dry: row(y, -1, sn_down, sn_up, starving("n", 48, 4.0), dry), sn_up])
+cursor, bottom = buffer_row("n", cursor + 0.5)
 for unit in range(4):
     cursor = switch_row(unit, "n", cursor + 0.5)
-cursor = buffer_row("n", cursor + 1.5)
 
-sn_down, sn_up = chan(["vss", "vbn"]), chan(["tn0", "tn1", "tn2", "tn3"])
-tn, middle = chan(["vss", "tn0", "tn1", "tn2", "tn3"]), chan(MIDDLE, 0.6)
-tp, sp_down = chan(["vdd", "tp0", "tp1", "tp2", "tp3"]), chan(["tp0", "tp1", "tp2", "tp3"])
-sp_up = chan(["vdd", "vbp"])
+tn, middle = chan(["vss", "tn0", "tn1", "tn2", "tn3", "en_n"]), chan(MIDDLE, 0.55)
+tp = chan(["en", "tp0", "tp1", "tp2", "tp3", "vdd"])
 cursor = stacked(cursor, [
-    sn_down, lambda y, dry: row(y, -1, sn_down, sn_up, starving("n", 48, 4.0), dry), sn_up,
     tn, lambda y, dry: row(y, 1, tn, middle, stage_devices("n"), dry), middle,
-    lambda y, dry: row(y, -1, middle, tp, stage_devices("p"), dry), tp,
-    sp_down, lambda y, dry: row(y, 1, sp_down, sp_up, starving("p", 64, 8.0), dry), sp_up])
+    lambda y, dry: row(y, -1, middle, tp, stage_devices("p"), dry), tp])
 
-cursor = buffer_row("p", cursor + 0.5)
 for unit in (3, 2, 1, 0):
     cursor = switch_row(unit, "p", cursor + 0.5)
-top_line = cursor
+cursor, top_line = buffer_row("p", cursor + 1.0)
 
+sp_down, sp_up = chan(["tp0", "tp1", "tp2", "tp3"]), chan(["vdd", "vbp"])
 bp_down, bp_up = chan(BIAS_P_DOWN), chan(BIAS_P_UP)
-cursor = stacked(cursor + 1.0, [bp_down, lambda y, dry: row(y, -1, bp_down, bp_up, BIAS_P, dry), bp_up])
+cursor = stacked(cursor + 0.5, [
+    sp_down, lambda y, dry: row(y, 1, sp_down, sp_up, starving("p", 64, 8.0), dry), sp_up,
+    bp_down, lambda y, dry: row(y, -1, bp_down, bp_up, BIAS_P, dry), bp_up])
 
 # ----------------------------------------------------------------------
 # Risers
 # ----------------------------------------------------------------------
-# Node lines on met4 from the middle channel straight over their units
+# Node lines on met4 from the middle channel straight over their units to the phase buffers
 for stage in range(STAGES):
     x = line(stage)
     for side in "pn":
@@ -494,16 +505,13 @@ for stage in range(STAGES):
         square("via2", x, y, 0.1)
         square("met3", x, y, 0.25)
         square("via3", x, y, 0.1)
-        low, high = (y - 0.4, top_line) if side == "p" else (bottom, y + 0.4)
+        low, high = (y - 0.4, top_line + 0.4) if side == "p" else (bottom - 0.4, y + 0.4)
         rect("met4", x - 0.4, low, x + 0.4, high)
-
-for slot, stage in enumerate(ORDER):
-    jumper(f"tn{stage}", slot * SLOT + 0.6, [sn_up, tn])
-    jumper(f"tp{stage}", slot * SLOT + 0.6, [tp, sp_down])
 
 # Shared nets rise on met3 left of the core
 bus = ["vss", "vdd", "vbp", "vbn", "en", "en_n", "vctrl", "band0", "band1", "band2", "band3",
-       "bandb0", "bandb1", "bandb2", "bandb3", "vdden", "sp", "fx", "sn", "sfd", "sfde", "sfm", "sfme", "sfb"]
+       "bandb0", "bandb1", "bandb2", "bandb3", "vdden", "sp", "fx", "sn", "sfd", "sfde", "sfm", "sfme", "sfb",
+       "tn0", "tn1", "tn2", "tn3", "tp0", "tp1", "tp2", "tp3"]
 for index, net in enumerate(bus):
     holders = [channel for channel in channels if net in channel.level and channel.xs.get(net)]
     if len(holders) > 1:
