@@ -63,7 +63,7 @@ class Channel:
 
     def draw(self):
         for net, xs in self.xs.items():
-            rect("met2", min(xs) - 0.2, self.y(net) - 0.16, max(xs) + 0.2, self.y(net) + 0.16)
+            rect("met2", min(xs) - 0.2, self.y(net) - 0.14, max(xs) + 0.2, self.y(net) + 0.14)
 
 
 def jumper(net, x, channels):
@@ -476,7 +476,7 @@ cursor, bottom = buffer_row("n", cursor + 0.5)
 for unit in range(4):
     cursor = switch_row(unit, "n", cursor + 0.5)
 
-tn, middle = chan(["vss", "tn0", "tn1", "tn2", "tn3", "en_n"]), chan(MIDDLE, 0.55)
+tn, middle = chan(["vss", "tn0", "tn1", "tn2", "tn3", "en_n"]), chan(MIDDLE, 0.5)
 tp = chan(["en", "tp0", "tp1", "tp2", "tp3", "vdd"])
 cursor = stacked(cursor, [
     tn, lambda y, dry: row(y, 1, tn, middle, stage_devices("n"), dry), middle,
