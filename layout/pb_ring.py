@@ -8,7 +8,7 @@ import klayout.db as db
 LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), nsdm=(93, 44), psdm=(94, 20), poly=(66, 20),
               licon=(66, 44), npc=(95, 20), rpm=(86, 20), polyres=(66, 13), li=(67, 20), mcon=(67, 44),
               met1=(68, 20), via=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20), via3=(70, 44),
-              met4=(71, 20), capm=(89, 44), boundary=(235, 4))
+              met4=(71, 20), capm=(89, 44))
 PIN = dict(met1=68, met2=69, met3=70, met4=71)
 
 layout = db.Layout()
@@ -33,8 +33,8 @@ def square(layer, x, y, half):
 
 
 def label(layer, net, x, y):
-    rect_pin = db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1))
-    top.shapes(layout.layer(PIN[layer], 16)).insert(rect_pin)
+    """A port: pin shape and text on the metal under x, y."""
+    top.shapes(layout.layer(PIN[layer], 16)).insert(db.Box(nm(x - 0.1), nm(y - 0.1), nm(x + 0.1), nm(y + 0.1)))
     top.shapes(layout.layer(PIN[layer], 5)).insert(db.Text(net, db.Trans(nm(x), nm(y))))
 
 
@@ -42,6 +42,11 @@ def label(layer, net, x, y):
 # Channels of met2 tracks
 # ----------------------------------------------------------------------
 class Channel:
+    """Horizontal met2 tracks, one level a net or a group of nets that never overlap in x.
+
+    Straps land on a track through via1; a track spans the straps and risers that it meets.
+    """
+
     def __init__(self, levels, pitch=0.5):
         self.level = {net: index for index, group in enumerate(levels)
                       for net in ((group,) if isinstance(group, str) else group)}
@@ -90,8 +95,8 @@ def contacts(x, y1, y2, layer, pitch):
 def column(x, y1, y2, end, inset=0.06):
     """Source or drain contacts over y1..y2 and a met1 strap running to end.
 
-    The mcon sit only in the metre of li nearest the strap's end, so that neighbouring straps of
-    other nets run side by side over as little diffusion as possible.
+    Mcon sit only in the 0.9 um of li nearest the strap's end, so that the straps of neighbouring
+    columns, which leave in opposite directions, run side by side as little as possible.
     """
     low, high = contacts(x, y1 + inset, y2 - inset, "licon", 0.34)
     rect("li", x - 0.085, low - 0.08, x + 0.085, high + 0.08)
@@ -118,8 +123,9 @@ def mos(x, edge, kind, w, l, nets, gates, dirs, ends="", *, side, up, down):
     """One diffusion with a finger between each pair of nets, gate contacts on side (+1 up, -1 down).
 
     The diffusion runs from edge away from its gate side. dirs holds u or d for each source or
-    drain, the channel that its strap joins. ends names the runs whose contact must sit beyond
-    the diffusion's right end (r) instead. Returns the right end of what was drawn.
+    drain, the channel that its strap joins. In ends, the letter of each run of one gate net puts
+    its contact beyond the diffusion's left (l) or right (r) end, and j joins the drains on the
+    gate side. Returns the right end of what was drawn.
     """
     pitch = l + 0.33
     towards = "u" if side > 0 else "d"
@@ -200,8 +206,11 @@ def resistor(x, bottom, length, low_net, high_net, down, up):
         rect("met1", x - 0.125, min(low - 0.06, end), x + 0.125, max(high + 0.06, end))
 
 
-def mim(x, y, size, bottom_via, node_width=0.6):
-    """cap_mim_m3_1 of size x size centred at x, y; via3 columns under the node's met4 line."""
+def mim(x, y, size, bottom_via):
+    """cap_mim_m3_1 of size x size centred at x, y, with two via3 columns under a met4 patch.
+
+    The bottom plate reaches bottom_via, which sits outside capm as Magic's rules ask.
+    """
     half = size / 2
     rect("capm", x - half, y - half, x + half, y + half)
     rect("met3", x - half - 0.2, y - half - 0.2, x + half + 0.2, y + half + 0.2)
@@ -220,7 +229,9 @@ def mim(x, y, size, bottom_via, node_width=0.6):
 def row(cursor, side, down, up, devices, dry=False):
     """Place a row of devices above cursor, gates towards side; returns the cursor above it.
 
-    A device whose ends hold f is flipped: its gates face the other channel.
+    A device is (kind, x, w, l, nets, gates, dirs, ends) or a tap (kind, x, w, net, dir); x is
+    absolute, None for 0.5 um after the last device, or a negative gap. A device whose ends
+    hold f is flipped, so that its gates face the other channel.
     """
     height = max(device[2] for device in devices)
     flipped = any("f" in device[7] for device in devices if len(device) > 7)
@@ -232,10 +243,10 @@ def row(cursor, side, down, up, devices, dry=False):
     for device in devices:
         kind, at = device[0], device[1]
         x = x + 0.5 if at is None else x - at if at < 0 else at
-        if kind in ("n", "p") and "f" in (device[7:] or [""])[0]:
-            x = mos(x, edge - side * height, kind, *device[2:], side=-side, up=up, down=down)
-        elif kind in ("n", "p"):
-            x = mos(x, edge, kind, *device[2:], side=side, up=up, down=down)
+        if kind in ("n", "p"):
+            flip = len(device) > 7 and "f" in device[7]
+            x = mos(x, edge - side * height if flip else edge, kind, *device[2:],
+                    side=-side if flip else side, up=up, down=down)
         else:
             _, _, w, net, way = device
             x = tap(x, edge, kind[0], w, net, side, up if way == "u" else down)
@@ -283,8 +294,9 @@ def line(stage):
 def stage_devices(kind):
     """The stage row of one type: tap, main and latch pairs, and the stop device of each stage.
 
-    Every gate contact sits beyond its diffusion, so that no input strap runs between two strap
-    of the stage's output, and the drains of a diffusion join on one bar with one strap.
+    Every gate contact sits beyond its diffusion, so that no input strap runs between two straps
+    of the stage's output, and the drains of a diffusion join on one bar with one strap. The stop
+    devices take their enables from the tail channels, which keeps them off the node tracks.
     """
     inner, outer = ("u", "d") if kind == "n" else ("d", "u")
     rail = "vss" if kind == "n" else "vdd"
@@ -357,7 +369,8 @@ def starving(kind, fingers, width):
 
 
 def switch_devices(unit, side):
-    size, width = UNITS[unit]
+    """Each node's switch and plate keeper of one unit."""
+    width = UNITS[unit][1]
     devices = []
     for slot, stage in enumerate(ORDER):
         plate = f"c{unit}{side}{stage}"
@@ -450,6 +463,7 @@ def chan(levels, pitch=0.5):
 
 
 def resistor_row(cursor, down, up, dry):
+    """The res_high_po bars side by side under one rpm and psdm."""
     bottom = cursor + 2.16 + 0.6
     span = max(length for _, _, length in RESISTORS)
     if dry:
@@ -535,6 +549,7 @@ for channel in channels:
 # Wells, implants and labels
 # ----------------------------------------------------------------------
 def closed(region, grow, gap):
+    """region grown by grow, with notches and gaps under gap filled."""
     return region.sized(nm(grow)).sized(nm(gap / 2)).sized(-nm(gap / 2)).merged()
 
 
