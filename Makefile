@@ -2,13 +2,13 @@
 # Makefile   Build, simulate and sign off Pentaband
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
+PYTHON         ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-SIGNOFF ?= signoff
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-OSDI    := build/model/pb_vco.osdi
-COSIM   := build/cosim/pentaband_cosim.so
-RING_GDS := build/gds/pb_ring.gds
+SIGNOFF        ?= signoff
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OSDI           := build/model/pb_vco.osdi
+COSIM          := build/cosim/pentaband_cosim.so
+RING_GDS       := build/gds/pb_ring.gds
 
 export TMPDIR := /tmp
 
