@@ -522,14 +522,15 @@ for stage in range(STAGES):
         low, high = (y - 0.4, top_line + 0.4) if side == "p" else (bottom - 0.4, y + 0.4)
         rect("met4", x - 0.4, low, x + 0.4, high)
 
-# Shared nets rise on met3 left of the core
+# Shared nets rise on met3 left of the core, the V-to-I's own beside its resistors
 bus = ["vss", "vdd", "vbp", "vbn", "en", "en_n", "vctrl", "band0", "band1", "band2", "band3",
-       "bandb0", "bandb1", "bandb2", "bandb3", "vdden", "sp", "fx", "sn", "sfd", "sfde", "sfm", "sfme", "sfb",
-       "tn0", "tn1", "tn2", "tn3", "tp0", "tp1", "tp2", "tp3"]
-for index, net in enumerate(bus):
+       "bandb0", "bandb1", "bandb2", "bandb3", "vdden", "sp", "tn0", "tn1", "tn2", "tn3", "tp0", "tp1", "tp2", "tp3"]
+local = ["fx", "sn", "sfd", "sfde", "sfm", "sfme", "sfb"]
+for net in bus + local:
     holders = [channel for channel in channels if net in channel.level and channel.xs.get(net)]
+    x = -1.0 - 0.8 * bus.index(net) if net in bus else 15.0 + 0.8 * local.index(net)
     if len(holders) > 1:
-        jumper(net, -1.0 - 0.8 * index, holders)
+        jumper(net, x, holders)
 
 # XCKN over the diode row: vbn below, en on met4 above
 kick_x, kick_y = 33.0, d_down.y("vbn") + 5.6
