@@ -9,12 +9,13 @@ CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI           := build/model/pb_vco.osdi
 COSIM          := build/cosim/pentaband_cosim.so
 RING_GDS       := build/gds/pb_ring.gds
+RING_NETLIST   := build/parallel/pb_ring.spice
 
 export TMPDIR := /tmp
 
 .PHONY: all sim unit test cpu pending plots crossings clean logic reset cosim layout-png
 
-all: $(OSDI) $(COSIM) $(RING_GDS)
+all: $(OSDI) $(COSIM) $(RING_GDS) $(RING_NETLIST)
 
 # Behavioural oscillator
 $(OSDI): model/pb_vco.va
@@ -36,6 +37,13 @@ $(COSIM): $(wildcard rtl/*.sv)
 $(RING_GDS): layout/pb_ring.py
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) $< $@
+
+# Magic's extraction with its parallel fingers written once each, which every bench simulates.
+# The empty entry lets signoff extract before the merged netlist exists.
+$(RING_NETLIST): $(RING_GDS) spice/pb_ring.spice pentaband/parallel.py
+	$(SIGNOFF) extract -D parallel= --out build/signoff/pb_ring_extract signoff/pb_ring.toml pb_ring
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pentaband.parallel build/extracted/pb_ring.spice $@
 
 layout-png: $(RING_GDS)
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/pb_ring_layout.png 700

@@ -275,7 +275,6 @@ SLOT     = 12.0
 LINE     = 6.0
 STAGES   = 4
 UNITS    = [(6.0, 1.5), (5.0, 1.25), (4.2, 1.0), (3.5, 0.84)]
-FIXED    = 3.0
 
 # Folded order, so that no node runs across all four stages
 ORDER    = [0, 3, 1, 2]
@@ -397,11 +396,6 @@ def switch_row(unit, side, cursor):
         x = line(stage)
         mim(x, plate + 0.2 + size / 2, size, (x - size / 2 - 0.25, track))
         up.xs[f"c{unit}{side}{stage}"].append(x - size / 2 - 0.25)
-        if unit == 3:
-            fixed_x, fixed_y = x + size / 2 + 1.6 + FIXED / 2, plate + 0.2 + FIXED / 2
-            mim(fixed_x, fixed_y, FIXED, (fixed_x + FIXED / 2 + 0.25, up.y("vss")))
-            up.xs["vss"].append(fixed_x + FIXED / 2 + 0.25)
-            rect("met4", x, fixed_y - 0.4, fixed_x + 0.4, fixed_y + 0.4)
     channels.extend([down, up])
     return plate + size + 0.7
 

@@ -123,8 +123,8 @@ XMST3P     n3     en       vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=
 * Band capacitors
 * ----------------------------------------------------------------------
 * A removed unit keeps its plate near vdd through a long weak pfet, so the plate swings
-* between the rails and no junction is forward biased.
-XCFp0      p0     vss      sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1 $ fixed share
+* between the rails and no junction is forward biased. The nodes have no fixed MIM share: the
+* drawn ring's wiring, about 23 fF a node, took its place, and band 4 keeps 800 MHz at ss.
 XCU0p0     p0     c0p0     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
 XMSW0p0    c0p0   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE0p0    c0p0   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
@@ -137,7 +137,6 @@ XMKE2p0    c2p0   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 a
 XCU3p0     p0     c3p0     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
 XMSW3p0    c3p0   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE3p0    c3p0   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
-XCFp1      p1     vss      sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1 $ fixed share
 XCU0p1     p1     c0p1     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
 XMSW0p1    c0p1   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE0p1    c0p1   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
@@ -150,7 +149,6 @@ XMKE2p1    c2p1   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 a
 XCU3p1     p1     c3p1     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
 XMSW3p1    c3p1   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE3p1    c3p1   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
-XCFp2      p2     vss      sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1 $ fixed share
 XCU0p2     p2     c0p2     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
 XMSW0p2    c0p2   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE0p2    c0p2   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
@@ -163,7 +161,6 @@ XMKE2p2    c2p2   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 a
 XCU3p2     p2     c3p2     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
 XMSW3p2    c3p2   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE3p2    c3p2   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
-XCFp3      p3     vss      sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1 $ fixed share
 XCU0p3     p3     c0p3     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
 XMSW0p3    c0p3   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE0p3    c0p3   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
@@ -176,7 +173,6 @@ XMKE2p3    c2p3   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 a
 XCU3p3     p3     c3p3     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
 XMSW3p3    c3p3   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE3p3    c3p3   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
-XCFn0      n0     vss      sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1 $ fixed share
 XCU0n0     n0     c0n0     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
 XMSW0n0    c0n0   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE0n0    c0n0   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
@@ -189,7 +185,6 @@ XMKE2n0    c2n0   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 a
 XCU3n0     n0     c3n0     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
 XMSW3n0    c3n0   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE3n0    c3n0   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
-XCFn1      n1     vss      sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1 $ fixed share
 XCU0n1     n1     c0n1     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
 XMSW0n1    c0n1   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE0n1    c0n1   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
@@ -202,7 +197,6 @@ XMKE2n1    c2n1   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 a
 XCU3n1     n1     c3n1     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
 XMSW3n1    c3n1   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE3n1    c3n1   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
-XCFn2      n2     vss      sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1 $ fixed share
 XCU0n2     n2     c0n2     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
 XMSW0n2    c0n2   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE0n2    c0n2   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
@@ -215,7 +209,6 @@ XMKE2n2    c2n2   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 a
 XCU3n2     n2     c3n2     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
 XMSW3n2    c3n2   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE3n2    c3n2   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
-XCFn3      n3     vss      sky130_fd_pr__cap_mim_m3_1 W=3 L=3 mult=1 m=1 $ fixed share
 XCU0n3     n3     c0n3     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
 XMSW0n3    c0n3   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
 XMKE0n3    c0n3   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
