@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 PYTHON         ?= python3
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF        ?= signoff
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OSDI           := build/model/pb_vco.osdi

@@ -571,7 +571,7 @@ VREF  ref 0 PULSE(0 {vdd} {delay:.6g} {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - 
 VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})
 VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
 VPFD  pfd_en 0 {pfd}
-XRING vctrl 0 ring_en vdd vdd vdd vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 div4
+XRING vctrl ring_en vdd vdd vdd vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 div4
 +     bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} land=1
 XDIV  ph0 div_rst fb vdd 0 bhv_div8
 XPFD  ref fb pfd_en 0 up upb dn dnb vdd 0 bhv_pfd

@@ -10,7 +10,7 @@
 * Ring oscillator
 * ----------------------------------------------------------------------
 
-.subckt bhv_ring vctrl vbn_ring en band0 band1 band2 band3
+.subckt bhv_ring vctrl en band0 band1 band2 band3
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss div4
 + f0=800e6 v0=0.846 kv=300e6 fmin=50e6 tdiv=300p land=1
 
@@ -21,7 +21,6 @@
 * first flop. Where nothing samples ph0, land=0 lands no time points on
 * its edges.
 NVCO  vctrl en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div4 vdd vss ring_vco
-RVBN  vbn_ring vss 1e12
 RB0   band0    vss 1e12
 RB1   band1    vss 1e12
 RB2   band2    vss 1e12

@@ -60,7 +60,7 @@ RREF   refclk ref 50
 XPFD   ref fb vdd vss up upb dn dnb vdd vss                          bhv_pfd
 XCP    up upb dn dnb icp0 icp1 icp2 ibias_cp vctrl vdd vss           bhv_cp
 XLPF   vctrl vss vmid vdd vss                                        pb_lpf
-XRING  vctrl vbn_ring vdd vdd vdd vdd vss
+XRING  vctrl vdd vdd vdd vdd vss
 +      ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss div4                  bhv_ring f0={f0} v0={v0} kv={kv}
 XDIV   ph0 vss fb vdd vss                                            bhv_div8 tstage={tstage} tedge={tedge}
 
