@@ -460,6 +460,75 @@ pb_ring
   its place added 3.75 ps at ss (scratch). The filter went with the
   floor mirror.
 
+pb_ring layout
+--------------
+
+Figures in this part are from the extracted ring (Magic, capacitance
+only) unless a note says otherwise. ring_alone is the drawn ring's
+bench: band 4 at the top of the window with pb_div8, pb_clkout and kit
+inverters on the phases.
+
+- The first drawing reached 595 MHz at ss in ring_alone, against
+  874.8 MHz for the schematic with estimated wire loads (ring_alone on
+  the schematic). Each ring node carried about 33 fF of wiring against
+  the 7 fF estimated: full-width node tracks, a strap to the middle
+  channel for every drain finger, and input straps between output
+  straps. The tracks under the unit plates also loaded the removed
+  units. The layout went through the folded stage order 0, 3, 1, 2,
+  phase buffers off the stage rows, the drains of a diffusion joined on
+  one bar with one strap, gate contacts beyond the diffusions, units
+  above their switch rows clear of every track, arrays beside the stage
+  rows and narrower tracks. These gave 641, 667, 673, 694 and 696 MHz
+  at ss (ring_alone after each step), with 21 to 25 fF of wiring a node.
+- A track under a unit's plate added about 0.7 fF to the plate's ground,
+  and a removed unit loads its node with about that ground capacitance.
+  Units above their switch rows cut it from 2.9 to 4.7 fF to 2.3 to
+  3.2 fF (ring_alone at ss, 664.9 to 672.6 MHz).
+- With every wiring capacitor on the eight nodes deleted, the extracted
+  ring still reached only 846 MHz at ss (scratch run of ring_alone's
+  deck), so no wiring change could give 800 MHz with margin. Scratch
+  runs on the extracted netlist at ss compared the fixes: starving
+  devices 1.5 and 2 times wider gave 706 and 767 MHz (from 595 on the
+  first drawing), and removing the fixed 3 × 3 µm MIM share of every
+  node gave 709 MHz. On the final drawing, removing the fixed share gave
+  860 MHz with the same current, and 949 MHz with the starving devices
+  1.25 times wider. The fixed share went, since the nodes' wiring now
+  takes its place, and the current stays: ring_alone gives 1095, 874.7
+  and 1362 MHz at tt, ss and ff, and the ring bench 232.6 to 1091,
+  181.5 to 872.2 and 310 to 1359 MHz with a smallest band overlap of
+  23.4, 19.5 and 25.5%.
+- With the extracted ring the model's jitter at ss rose from 9.88 to
+  9.97 ps, 0.03 ps under the specification's 10 ps (model bench at ss,
+  ring share 9.53 ps), and to 8.65 ps at tt. The V-to-I (reference
+  diode, nfet rail, tuning devices and fixed current) gave about two
+  thirds of the ring's noise power at ss. It now runs at 1.5 times the
+  current that the stages need, with its devices 1.5 times wider and
+  its resistors a third lower, and the mirror ratio of 2.4 keeps the
+  stage current and Kv. The jitter at ss became 9.16 ps (ring 8.68 ps),
+  Kv at 800 MHz 301 against 306 MHz/V, and band 4 tops at 867.6 against
+  872.2 MHz (model and ring benches at ss on the extracted ring).
+- Magic writes every finger as its own device, 485 against the
+  schematic's 224, and ring_alone at ss took 111.6 s against 63.6 s
+  with the parallel fingers written once each with m and mult set to
+  their count, for the same 875.3 MHz. The kit's mismatch scales with
+  mult, so samples keep their spread. Every bench simulates the merged
+  netlist (pentaband/parallel.py on Magic's extraction), which signoff
+  checks against the schematic and Magic's capacitance.
+- The first DRC run had 24 items. The keeper wells were 0.78 µm wide
+  (nwell.1), adjacent channels had touching tracks (via2.2), resistor
+  heads lacked met1 (m1.4, m1.5), met3 pads were small (m3.6), via3 had
+  no met4 patch (m4.3), unit plate vias sat inside capm (Magic capm.8),
+  tap contacts were too near the tap ends (licon.7), and rows lacked
+  taps within 15 µm (LU.2, LU.3). klayout.db's Region.sized(dx, dy)
+  took the second number as its mode, which made the 0.78 µm wells.
+  Gate contacts beyond the diffusions widened a stage slot past its
+  11.2 µm, so the next slot's tap overlapped the stop device; slots are
+  12 µm (``signoff run signoff/pb_ring.toml --only drc`` after each
+  change).
+- The circuit fault of the ring bench patched the schematic alone, which
+  no bench simulates once the ring is drawn. It now reverses the band
+  decode in the schematic and the layout alike.
+
 pb_pwfd
 -------
 

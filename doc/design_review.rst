@@ -274,8 +274,15 @@ recorded in the README, on the schematic.
      - medium
      - An extracted ring can lose more than the 10% that the schematic
        has over 800 MHz at ss.
-     - The ring is not drawn yet.
-     - Listed (drawn ring configuration).
+     - The ring is drawn (layout/pb_ring.py) with short node lines over
+       their units and the switches under them. The first drawing lost
+       32% at ss and the last of six layout changes 20%, so the fixed
+       MIM share of every node was removed, its place taken by the
+       nodes' wiring.
+     - ring_alone on the extracted ring gives 1095, 874.7 and 1362 MHz
+       at tt, ss and ff (``signoff run signoff/pb_ring.toml``, drawn
+       checks passed), and the ring bench's range_high on the extracted
+       ring holds at every corner (CI run).
    * - L6
      - medium
      - The ring's signal devices are at L = 0.15 µm, so its flicker noise

@@ -403,19 +403,20 @@ def switch_row(unit, side, cursor):
 # ----------------------------------------------------------------------
 # Bias, decode and resistor rows
 # ----------------------------------------------------------------------
-RESISTORS = [("vss", "sn", 7.1), ("vss", "sn", 7.1), ("sp", "vdden", 6.6), ("sp", "vdden", 6.6),
-             ("fx", "vdd", 15.3), ("sfde", "sfd", 4.3), ("sfme", "sfm", 4.3), ("sfme", "sfm", 4.3),
-             ("sfme", "sfm", 4.3), ("sfb", "vbp", 11.0), ("sfb", "vbp", 11.0)]
+RESISTORS = [("vss", "sn", 7.1), ("vss", "sn", 7.1), ("vss", "sn", 7.1), ("sp", "vdden", 6.6),
+             ("sp", "vdden", 6.6), ("sp", "vdden", 6.6), ("fx", "vdd", 10.2), ("sfde", "sfd", 2.87),
+             ("sfme", "sfm", 2.87), ("sfme", "sfm", 2.87), ("sfme", "sfm", 2.87), ("sfb", "vbp", 11.0),
+             ("sfb", "vbp", 11.0), ("sfb", "vbp", 11.0)]
 
 BIAS_N = [("ptap", 0.3, 1.0, "vss", "d"),
-          ("n", None, 4.0, 0.5, ["vbp", "sn"] * 3 + ["vbp"], ["vctrl"] * 6, "d" * 7),
-          ("n", None, 5.0, 2.5, ["fx", "sfd", "fx"], ["fx"] * 2, "ddd"),
+          ("n", None, 4.0, 0.5, ["vbp", "sn"] * 5, ["vctrl"] * 9, "d" * 10),
+          ("n", None, 5.0, 2.5, ["fx", "sfd"] * 2, ["fx"] * 3, "dddd"),
           ("ptap", None, 1.0, "vss", "d"),
-          ("n", None, 5.0, 2.5, ["vbp", "sfm"] * 3 + ["vbp"], ["fx"] * 6, "d" * 7),
+          ("n", None, 5.0, 2.5, ["vbp", "sfm"] * 5, ["fx"] * 9, "d" * 10),
           ("ptap", None, 1.0, "vss", "d"),
-          ("n", None, 4.0, 0.15, ["sfde", "vss"], ["en"], "dd"),
-          ("n", None, 4.0, 0.15, ["sfme", "vss"] * 2, ["en"] * 3, "dddd"),
-          ("n", None, 4.0, 0.15, ["sfb", "vss", "sfb"], ["en"] * 2, "ddd"),
+          ("n", None, 3.0, 0.15, ["sfde", "vss", "sfde"], ["en"] * 2, "ddd"),
+          ("n", None, 3.0, 0.15, ["sfme", "vss"] * 3 + ["sfme"], ["en"] * 6, "d" * 7),
+          ("n", None, 4.0, 0.15, ["sfb", "vss"] * 2, ["en"] * 3, "dddd"),
           ("ptap", None, 1.0, "vss", "d"),
           ("n", None, 0.42, 0.15, ["en_n", "vss"], ["en"], "dd"),
           ("n", None, 0.42, 0.15, ["vbn", "vss"], ["en_n"], "dd")]
@@ -428,19 +429,19 @@ BIAS_N_UP = ["vctrl", "fx", "en", "en_n", "band0", "band1", "band2", "band3"]
 DIODES = [("ptap", 0.3, 1.0, "vss", "d")]
 for index, (drain, source) in enumerate(zip(["vbn", "di1", "di2", "di3", "di4", "di5"],
                                             ["di1", "di2", "di3", "di4", "di5", "vss"])):
-    DIODES += [("n", None, 4.75, 0.3, [drain, source] * 5, ["vbn"] * 9, "d" * 10), ("ptap", None, 1.0, "vss", "d")]
+    DIODES += [("n", None, 7.1, 0.3, [drain, source] * 5, ["vbn"] * 9, "d" * 10), ("ptap", None, 1.0, "vss", "d")]
 
 BIAS_P = [("ntap", 0.3, 1.0, "vdd", "u"),
-          ("p", None, 4.0, 0.3, ["vbp", "vdd"] * 5, ["vbp"] * 9, "u" * 10),
+          ("p", None, 6.0, 0.3, ["vbp", "vdd"] * 5, ["vbp"] * 9, "u" * 10),
           ("ntap", None, 1.0, "vdd", "u"),
-          ("p", None, 4.5, 0.3, ["vbn", "vdd"] * 2 + ["vbn"], ["vbp"] * 4, "u" * 5),
-          ("p", None, 4.0, 0.15, ["vdden", "vdd", "vdden"], ["en_n"] * 2, "uuu"),
+          ("p", None, 4.5, 0.3, ["vbn", "vdd"] * 3 + ["vbn"], ["vbp"] * 6, "u" * 7),
+          ("p", None, 4.0, 0.15, ["vdden", "vdd"] * 2, ["en_n"] * 3, "uuuu"),
           ("p", None, 0.84, 0.15, ["vbp", "vdd"], ["en"], "uu"),
           ("p", None, 0.84, 0.15, ["en_n", "vdd"], ["en"], "uu")]
 BIAS_P += [("p", None, 1.68, 0.15, [f"bandb{unit}", "vdd"], [f"band{unit}"], "uu") for unit in range(4)]
 BIAS_P += [("ntap", None, 1.0, "vdd", "u"),
            ("ntap", 33.0, 1.0, "sp", "u"),
-           ("p", None, 4.0, 0.5, ["vbp", "sp"] * 6 + ["vbp"], ["vctrl"] * 12, "u" * 13),
+           ("p", None, 4.0, 0.5, ["vbp", "sp"] * 9 + ["vbp"], ["vctrl"] * 18, "u" * 19),
            ("ntap", None, 1.0, "sp", "u")]
 BIAS_P_DOWN = ["vbp", "en_n", "en", "band0", "band1", "band2", "band3", "vctrl"]
 BIAS_P_UP = ["vdd", "vbp", "vbn", "vdden", "en_n", "bandb0", "bandb1", "bandb2", "bandb3", "sp"]

@@ -25,37 +25,42 @@ XMD3P      bandb3 band3    vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=
 * The window bottom is XMFM, switched in its sources so that fx waits at vdd while disabled, and
 * XRFB from vbp, a resistor that adds no flicker. XMFM follows vdd less an nfet Vgs and XRFB follows
 * vbp, both over R, and their sum holds the tuning curves at every corner. XRFB also takes about 8%
-* of every change of the diode current, so the tuning devices are sized up by that much. The ring
+* of every change of the diode current, so the tuning devices are sized up by that much. The whole
+* V-to-I runs at 1.5 times the current that the stages need, which cuts its noise at the stages
+* by that ratio in power, while the mirror ratio keeps the stage current and Kv. The ring
 * takes no bias from pb_bias, because the mirror of its vbn_ring was the noisiest source of the
 * window bottom.
-XMVN       vbp    vctrl    sn     vss  sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, upper window, sized with the reference current and XRFB's share
-XRVN1      sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=7.1 mult=1 $ two in parallel, keeps the onset near 0.65 V
+XMVN       vbp    vctrl    sn     vss  sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=1 ad=10.44 as=10.44 pd=72.87 ps=72.87 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, upper window, sized with the reference current and XRFB's share
+XRVN1      sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=7.1 mult=1 $ three in parallel, keeps the onset near 0.65 V
 XRVN2      sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=7.1 mult=1 $ tracks R
-XMVP       vbp    vctrl    sp     sp   sky130_fd_pr__pfet_01v8 L=0.5 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, lower window, scaled as XMVN
-XRVP1      vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=6.6 mult=1 $ two in parallel, keeps the onset near 0.75 V
+XRVN3      sn     vss      vss  sky130_fd_pr__res_high_po_0p35 L=7.1 mult=1 $ tracks R
+XMVP       vbp    vctrl    sp     sp   sky130_fd_pr__pfet_01v8 L=0.5 W=72 nf=1 ad=20.88 as=20.88 pd=144.9 ps=144.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ tuning, lower window, scaled as XMVN
+XRVP1      vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=6.6 mult=1 $ three in parallel, keeps the onset near 0.75 V
 XRVP2      vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=6.6 mult=1 $ tracks R
-XMVE       vdden  en_n     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, sized for the XMVP current
-XRFX       vdd    fx       vss  sky130_fd_pr__res_high_po_0p35 L=15.3 mult=1 $ fixed current, sets fx
-XMFD       fx     fx       sfd    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current diode, 25 um2 of gate for flicker
-XRFXD      sfd    sfde     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ 0.2 V of degeneration
-XMFDE      sfde   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, under 4% of the degeneration
-XMFM       vbp    fx       sfm    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, three times XMFD
-XRFXM1     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ units of XRFXD
-XRFXM2     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ units of XRFXD
-XRFXM3     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=4.3 mult=1 $ units of XRFXD
-XMFME      sfme   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3 $ enable, units of XMFDE; one wide bin gives a non-finite noise at ff
-XRFB1      vbp    sfb      vss  sky130_fd_pr__res_high_po_0p35 L=11 mult=1 $ fixed current with XMFM, two in parallel, 0.68 V at ss
+XRVP3      vdden  sp       vss  sky130_fd_pr__res_high_po_0p35 L=6.6 mult=1 $ tracks R
+XMVE       vdden  en_n     vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, sized for the XMVP current
+XRFX       vdd    fx       vss  sky130_fd_pr__res_high_po_0p35 L=10.2 mult=1 $ fixed current, sets fx
+XMFD       fx     fx       sfd    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=15 nf=1 ad=4.35 as=4.35 pd=30.87 ps=30.87 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current diode, 37 um2 of gate for flicker
+XRFXD      sfd    sfde     vss  sky130_fd_pr__res_high_po_0p35 L=2.87 mult=1 $ 0.2 V of degeneration
+XMFDE      sfde   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.87 ps=12.87 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ enable, under 4% of the degeneration
+XMFM       vbp    fx       sfm    vss  sky130_fd_pr__nfet_01v8 L=2.5 W=45 nf=1 ad=13.05 as=13.05 pd=90.87 ps=90.87 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ fixed current, three times XMFD
+XRFXM1     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=2.87 mult=1 $ units of XRFXD
+XRFXM2     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=2.87 mult=1 $ units of XRFXD
+XRFXM3     sfm    sfme     vss  sky130_fd_pr__res_high_po_0p35 L=2.87 mult=1 $ units of XRFXD
+XMFME      sfme   en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.87 ps=12.87 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3 $ enable, units of XMFDE; one wide bin gives a non-finite noise at ff
+XRFB1      vbp    sfb      vss  sky130_fd_pr__res_high_po_0p35 L=11 mult=1 $ fixed current with XMFM, three in parallel, 0.68 V at ss
 XRFB2      vbp    sfb      vss  sky130_fd_pr__res_high_po_0p35 L=11 mult=1 $ fixed current
-XMFBE      sfb    en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=2 $ enable, two units; a W = 8 bin gives a non-finite noise at ff
-XMREF      vbp    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=36 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode, ratio 3.6 to the stages, so its current is large for flicker and thermal noise
+XRFB3      vbp    sfb      vss  sky130_fd_pr__res_high_po_0p35 L=11 mult=1 $ fixed current
+XMFBE      sfb    en       vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=3 $ enable, three units; a wide bin gives a non-finite noise at ff
+XMREF      vbp    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=54 nf=1 ad=15.66 as=15.66 pd=108.9 ps=108.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ reference diode, ratio 2.4 to the stages, so its current is large for flicker and thermal noise
 XMOFP      vbp    en       vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
-XMMIR      vbn    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail, half of XMREF
-XMDIO1     vbn    vbn      di1    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode, six in series for flicker, width for XMMIR's current
-XMDIO2     di1    vbn      di2    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XMDIO3     di2    vbn      di3    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XMDIO4     di3    vbn      di4    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XMDIO5     di4    vbn      di5    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
-XMDIO6     di5    vbn      vss    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=42.75 nf=1 ad=12.4 as=12.4 pd=86.08 ps=86.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMMIR      vbn    vbp      vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.3 W=27 nf=1 ad=7.83 as=7.83 pd=54.87 ps=54.87 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ copy for the nfet rail, half of XMREF
+XMDIO1     vbn    vbn      di1    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=63.9 nf=1 ad=18.53 as=18.53 pd=128.4 ps=128.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode, six in series for flicker, width for XMMIR's current
+XMDIO2     di1    vbn      di2    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=63.9 nf=1 ad=18.53 as=18.53 pd=128.4 ps=128.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO3     di2    vbn      di3    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=63.9 nf=1 ad=18.53 as=18.53 pd=128.4 ps=128.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO4     di3    vbn      di4    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=63.9 nf=1 ad=18.53 as=18.53 pd=128.4 ps=128.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO5     di4    vbn      di5    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=63.9 nf=1 ad=18.53 as=18.53 pd=128.4 ps=128.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
+XMDIO6     di5    vbn      vss    vss  sky130_fd_pr__nfet_01v8 L=0.3 W=63.9 nf=1 ad=18.53 as=18.53 pd=128.4 ps=128.4 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ nfet rail diode
 XCKN       en     vbn      sky130_fd_pr__cap_mim_m3_1 W=12 L=12 mult=1 m=1 $ kicks vbn at en, the stacked XMDIO charges slowly from XMMIR
 XMOFN      vbn    en_n     vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ starving off while disabled
 
