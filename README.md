@@ -27,7 +27,8 @@ REFCLK --[refin]---+-->|  pwfd   |---------------------+
 ```
 
 The logic (pentaband_ctrl, with its APB register block) is SystemVerilog in rtl/, and the behavioural model with its
-noise budget runs in the model bench. The flow, the C bring-up, the datasheet and the layout are not built yet.
+noise budget runs in the model bench. The ring core is drawn (layout/pb_ring.py, a klayout.db script), and every
+bench simulates its extracted netlist. The flow, the C bring-up and the datasheet are not built yet.
 signoff/pending lists them with every row that is not met.
 
 ## 1. Results
@@ -182,7 +183,7 @@ Each leaf cell is one file in spice/. pb_core.spice wires them with the REFCLK r
 |---|---|
 | pb_bias | Beta multiplier with res_high_po, start-up, power-down, vmid = 0.47·VDD |
 | pb_pwfd | Two opposite-phase full-period RC timers, StrongARM latches, thermometer register, HYST, REFLOST timeout; the timers, latches and register stand still while measure is low |
-| pb_ring | Four pseudo-differential current-starved stages, fixed and graded switched MIM loads, phase buffers, degenerated V-to-I whose fixed current comes half from a resistor |
+| pb_ring | Four pseudo-differential current-starved stages, graded switched MIM loads (the drawn nodes' wiring is the fixed load), phase buffers, degenerated V-to-I at 1.5 times the stage current whose fixed current comes half from a resistor; drawn |
 | pb_div8 | TSPC divide-by-2, then two kit flip-flops |
 | pb_pfd | Two kit reset flip-flops, reset delay, cross-coupled NOR and NAND switch drivers, held in reset by en low or REFLOST |
 | pb_cp | Current-steering pump, 2 µA·(icp + 1), buffered dummy branch, replica matching loop |
@@ -196,8 +197,9 @@ its two-flop synchronisers and Gray-coded counts, and a wrapper with one input a
 ## 3. Use
 
 The project needs these tools on PATH: ngspice, OpenVAF (openvaf), Icarus Verilog (iverilog, vvp), Verilator, Yosys
-with read_slang, a C++ compiler for ngspice's vlnggen, and `signoff`, the sign-off command installed on the machine
-(`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything
+with read_slang, a C++ compiler for ngspice's vlnggen, Magic and Netgen (which signoff runs for the drawn ring), the
+klayout Python module (in $PYTHON_EXE, or installed by `.ci/run` from PyPI), and `signoff`, the sign-off command
+installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything
 that failed is on signoff/pending. d_cosim runs the logic through Verilator, because its Icarus interface loads but
 runs no Verilog on this machine.
 
@@ -208,10 +210,10 @@ Two commands do all the work:
 | `make sim` | Builds the behavioural oscillator and the logic library and runs the closed loop at the typical corner (100 MHz reference, 800 MHz output), printing its figures |
 | `make test` | Builds everything from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the CPU of every bench run and signoff/pending |
 
-`.ci/run` installs what these need (pytest and numpy from PyPI) and calls `make test`. `make plots` redraws the
+`.ci/run` installs what these need (pytest, numpy and klayout from PyPI) and calls `make test`. `make plots` redraws the
 figures in doc/ from the model bench of the last sign-off (it needs matplotlib), and `make crossings` runs the
-crossing corners outside CI. signoff/pb_ring.toml holds the drawn ring core's own row, which stays open until the
-ring is drawn.
+crossing corners outside CI. `make layout-png` redraws doc/pb_ring_layout.png from the ring's GDS. signoff/pb_ring.toml
+holds the drawn ring core's DRC, LVS, extraction, its own row and its layout fault.
 
 ## 4. Documents
 
