@@ -26,6 +26,7 @@ OFFSET_V          = 0.050
 PHASE_S           = 1e-9
 CHECK_PHASE       = 0.3e-9
 CHECK_CYCLES      = 10
+START_TOLERANCE_V = 5e-3
 REF_EDGE_S        = 200e-12
 RING_ON_S         = 1e-9
 DETECTOR_S        = 1.5e-9
@@ -288,6 +289,15 @@ def transient(stop):
     """Step limit of one fiftieth of the 800 MHz period, for runs with the transistor ring."""
     step = 1 / TARGET_HZ / 50
     return f".tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
+
+
+def check_transient(stop):
+    """transient() with a 1 TOhm shunt on every node for the ten-cycle run.
+
+    At ff the operating point of the whole core with the extracted ring failed gmin and source
+    stepping, and ngspice's transient operating point that followed dropped the .ic, so vctrl
+    started at 0.22 V. The shunts, about 2 pA a node, let true gmin stepping converge."""
+    return ".options rshunt=1e12\n" + transient(stop)
 
 
 def settle_transient(stop):
@@ -836,11 +846,13 @@ def ten_cycles(where, folder, band, vlock, guard):
     with guard["lock"]:
         if guard["stopped"]:
             raise sim.SimError("check: not started, because the settling run failed")
-        run = Movable(deck, folder, "check", vectors, transient(stop), save=vectors)
+        run = Movable(deck, folder, "check", vectors, check_transient(stop), save=vectors)
         guard["jobs"].append(run)
     parts = []
     try:
-        _, edges = step_to_first_edge(run, parts, CHECK_RELEASE_S, vdd)
+        data, edges = step_to_first_edge(run, parts, CHECK_RELEASE_S, vdd)
+        if abs(data["v(vctrl)"][0] - vlock) > START_TOLERANCE_V:
+            raise sim.SimError(f"check: vctrl starts at {data['v(vctrl)'][0]:.4g} V, not at {vlock:.4g} V")
         if not len(edges):
             raise sim.SimError(f"check: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
 

@@ -525,6 +525,15 @@ inverters on the phases.
   11.2 µm, so the next slot's tap overlapped the stop device; slots are
   12 µm (``signoff run signoff/pb_ring.toml --only drc`` after each
   change).
+- The loop bench at ff gave locked = 0 on the extracted ring with a
+  settled, locked settling run: the ten-cycle run's ring ran at 450 to
+  520 MHz. The operating point of the whole core failed gmin and source
+  stepping there, and ngspice's transient operating point that followed
+  dropped the .ic, so vctrl started at 0.22 V and not at 0.939 V (CI run
+  of 6261cbf; the same deck under signoff's spinit failed again, and
+  passed with a 1 TΩ shunt on every node). The ten-cycle run now has
+  the shunts, about 2 pA a node, and fails if vctrl does not start
+  within 5 mV of the lock voltage.
 - The circuit fault of the ring bench patched the schematic alone, which
   no bench simulates once the ring is drawn. It now reverses the band
   decode in the schematic and the layout alike.

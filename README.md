@@ -71,6 +71,32 @@ each code threshold to 2% at 40, 50 and 60% duty. The largest shift with duty is
 none at tt and ff. The clkout bench finds the offset at which a close by clk_en or REFLOST just stops the next pulse
 by bisection, to about 1 ps, and counts any pulse there shorter than 40% of the period.
 
+The ring core is drawn in layout/pb_ring.py (doc/pb_ring_layout.png) and passes the kit's KLayout DRC deck, Magic's
+full rules, netgen LVS and extraction in `signoff run signoff/pb_ring.toml`, whose planted layout slip (the band
+units drawn in stage order, not the folded order) LVS catches. The core is 16,304 µm² (pb_ring.area_um2), four times
+the architecture's 4,000 µm² (listed), with 1433 fF of extracted wiring. Every bench simulates Magic's extraction
+(capacitance only) with its parallel fingers written once each, which gave the same ring_alone frequency as the
+unmerged netlist in 57% of its CPU. ring_alone runs the extracted ring alone in band 4 at the top of the window with
+pb_div8, pb_clkout and kit inverters on its phases.
+
+| Row | Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| drawn_range_high | ring_alone.fmax_mhz, extracted ring | ≥ 800 MHz | 1092 | 870.8 | 1366 |
+
+The table below gives how far extraction moved the ring, from the ring bench on the bare schematic (the same sizes
+without wire loads, `signoff sim --schematic`, run outside CI) to the ring bench on the extracted ring. A band's
+gain is its frequency span over the control window (0.40 V to VDD − 0.45 V).
+
+| Corner | Range, schematic | Range, extracted | Band 4 gain, schematic to extracted | Band 0 gain, schematic to extracted |
+|---|---|---|---|---|
+| tt | 272.8 to 1650 MHz | 234.0 to 1088 MHz (−14%, −34%) | 560 to 389 MHz/V (−31%) | 199 to 169 MHz/V (−15%) |
+| ss | 209.8 to 1316 MHz | 179.6 to 867.6 MHz (−14%, −34%) | 473 to 330 MHz/V (−30%) | 169 to 139 MHz/V (−18%) |
+| ff | 387.8 to 2195 MHz | 317.2 to 1363 MHz (−18%, −38%) | 703 to 448 MHz/V (−36%) | 258 to 207 MHz/V (−20%) |
+
+The fixed MIM share that each node carried on the schematic with estimated wire loads was removed once the drawn
+nodes' wiring (21 to 25 fF each) had taken its place. The model and loop benches take Kv, the pump codes' bandwidth
+and the oscillator fit from the extracted ring's own tuning runs.
+
 The model bench measures the blocks at the corner, fits the linear loop over every band with its pump code, runs the
 behavioural loop with the logic through d_cosim (Verilator) from EN to LOCK and through a 2 µs reference stop, and
 builds the noise budget. Its figures are from the model. The jitter is an estimate from simulated sensitivity and
