@@ -244,6 +244,26 @@ the mean to −49 ps or the 2% settling time by −8 to +6%.
 run: 906, 876 and 1002 s and 10.0, 9.2 and 9.2 minutes, against 958 s
 and 13.7 minutes at tt with the earlier code at the same load.
 
+CI run time with the extracted ring
+-----------------------------------
+
+*Symptom.* With the extracted ring the faults' reruns took 952 s
+against 539 s, and CI 44.1 minutes against 36.5 (CI run of 6261cbf).
+
+*Cause.* The ring fault now rebuilds the extraction before its ring
+runs, and the model bench's runs cost more with the extracted ring's
+coupling capacitors: 38.4 CPU-minutes for three corners against 27.3 on
+the schematic, 427 to 448 s a corner of it in the noise budget. Listing the loop and model benches first in the
+configuration did not change the order in which signoff starts runs:
+the detector and ring runs started first in both orders.
+
+*Fix.* The two configurations run at once in ``make test``, and the
+benches simulate the extraction with its parallel fingers merged. CI is
+still over 30 minutes (listed).
+
+*Run.* CI runs of 8ccbee4, 6261cbf and a509c51 (42.2 minutes, the
+faults' reruns 813 s).
+
 Model comparison
 ----------------
 

@@ -258,7 +258,7 @@ recorded in the README, on the schematic.
        runs the static deck alone, the detector bench climbs through the
        thresholds, and the loop bench runs single ring points and a
        shorter start run.
-     - The CPU table of the CI run: 170.1 CPU-minutes for the benches and 539 s of wall time for the faults' reruns. The loop bench, the ring, detector and pfdcp benches at ff and the clkout bench are over their budgets on the loaded machine, and CI took 36.5 minutes against 30, 38.7 minutes in a second run (listed).
+     - The CPU table of the CI run of a509c51: 176.3 CPU-minutes for the benches and 813 s of wall time for the faults' reruns. The loop, model and clkout benches are over their budgets on the loaded machine, and CI took 42.2 minutes against 30 (listed).
    * - L4
      - medium
      - pb_pwfd and pb_clkout are left out of the settling run.
@@ -280,9 +280,10 @@ recorded in the README, on the schematic.
        MIM share of every node was removed, its place taken by the
        nodes' wiring.
      - ring_alone on the extracted ring gives 1095, 874.7 and 1362 MHz
-       at tt, ss and ff (``signoff run signoff/pb_ring.toml``, drawn
-       checks passed), and the ring bench's range_high on the extracted
-       ring holds at every corner (CI run).
+       at tt, ss and ff before the V-to-I change and 1092, 870.8 and
+       1366 MHz after it (``signoff run signoff/pb_ring.toml`` in the CI
+       run of a509c51, SIGNOFF PASS), and the ring bench's range_high on
+       the extracted ring is 1088, 867.6 and 1363 MHz (same run).
    * - L6
      - medium
      - The ring's signal devices are at L = 0.15 µm, so its flicker noise

@@ -33,22 +33,23 @@ signoff/pending lists them with every row that is not met.
 
 ## 1. Results
 
-The tables below give each figure of the specification that is measured today. Every figure comes from the
-schematic (junction areas and estimated wire loads, no extraction) or from the model fitted to it, and was made by the
-`signoff run` of a clean-clone `.ci/run` of commit 8ccbee4 with the shared folder beside it and an empty HOME
-(36.5 minutes on 8 cores, ending in SIGNOFF OPEN), mismatch samples left out unless the row says so. Its spec check ended OPEN with 32 of 40 items
-passed and every failure on signoff/pending. A second clean-clone run of baefd6c, which changes only documents, a
-docstring and the alignment of the loop bench's constants, gave the same figures in 38.7 minutes (181.2 CPU-minutes
-of benches). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and
-capacitors high) and ff (1.89 V, −40 C, resistors and capacitors low).
+The tables below give each figure of the specification that is measured today. The ring core is its extracted
+layout (Magic, capacitance only) in every bench, and every other block is its schematic with junction areas and
+estimated wire loads. Model figures come from the model fitted to those runs. Every figure was made by the
+`signoff run` of a clean-clone `.ci/run` of commit a509c51 with the shared folder beside it and an empty HOME
+(42.2 minutes on 8 cores), mismatch samples left out unless the row says so. It ended in SIGNOFF PASS for
+pb_ring and SIGNOFF OPEN for pentaband, whose spec check passed 32 of 40 items with every failure on
+signoff/pending. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
+−40 C, resistors and capacitors low).
 
-The block benches give the rows below, all from the schematic.
+The block benches give the rows below. The ring rows come from the extracted ring, and every other block is its
+schematic with the extracted ring beside it.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | ring.fmin_mhz | ≤ 400 MHz | 249.4 | 191.2 | 354.7 |
-| range_high | ring.fmax_mhz | ≥ 800 MHz | 1115 | 872.3 | 1519 |
-| band_overlap | ring.overlap_min_pct | ≥ 5 % | 22.31 | 21.04 | 22.99 |
+| range_low | ring.fmin_mhz, extracted ring | ≤ 400 MHz | 234.0 | 179.6 | 317.2 |
+| range_high | ring.fmax_mhz, extracted ring | ≥ 800 MHz | 1088 | 867.6 | 1363 |
+| band_overlap | ring.overlap_min_pct, extracted ring | ≥ 5 % | 22.55 | 20.13 | 23.60 |
 | ring_startup (own) | ring.startup_failures | 0 bands | 0 | 0 | 0 |
 | preset | detector.band_error_max | ≤ 2 bands | 1 | 1 | 1 |
 | preset_mismatch | detector.band_error_max, 5 samples at tt | ≤ 2 bands | 1 in every sample | | |
@@ -56,18 +57,18 @@ The block benches give the rows below, all from the schematic.
 | reflost_false | detector.false_reflost | 0 events | 0 | 0 | 0 |
 | static_phase_error | pfdcp.static_phase_error_ps | ≤ 100 ps | 18.95 | 46.98 | 15.89 |
 | static_phase_error_mismatch | pfdcp.static_phase_error_ps, 10 samples at tt | ≤ 100 ps | 18.17 to 97.7 | | |
-| reference_spur | pfdcp.spur_dbc | ≤ −35 dBc | −81.14 | −96.64 | −81.40 |
+| reference_spur | pfdcp.spur_dbc | ≤ −35 dBc | −81.52 | −96.64 | −83.64 |
 | lock_window_late, lock_window_early (own) | pfdcp.window_late_ns, window_early_ns | 0.5 to 1.5 ns | 0.919, 0.891 | 1.244, 1.256 | 0.696, 0.707 |
 | lock_window_decisions (own) | pfdcp.slip_errors | 0 cycles | 0 | 0 | 0 |
 | runt_pulses | clkout.runts, 800 MHz and top of band 4 | 0 pulses | 0 | 0 | 0 |
 | runt_pulses_mismatch (own) | clkout.runts, 10 samples at tt | 0 pulses | 0 in every sample | | |
 | gated_low, gated_low_mismatch (own) | clkout.gated_faults, nominal and 10 samples at tt | 0 intervals | 0 | 0 | 0 |
-| duty_cycle (stretch) | clkout.duty_pct, nominal | 48 to 52 % | 49.82 | 50.51 | 48.90 |
-| duty_cycle (stretch) | clkout.duty_pct, 10 samples at tt | 48 to 52 % | 48.49 to 51.29 | | |
+| duty_cycle (stretch) | clkout.duty_pct, nominal | 48 to 52 % | 49.66 | 50.00 | 48.80 |
+| duty_cycle (stretch) | clkout.duty_pct, 10 samples at tt | 48 to 52 % | 48.98 to 50.90 | | |
 
 The pfdcp bench sweeps one circuit over the control window in each mismatch sample. Its UP and DN charge over the
 pulses differs by 3.0, 2.6 and 3.4% at tt, ss and ff, within the 5% of the architecture. The detector bench brackets
-each code threshold to 2% at 40, 50 and 60% duty. The largest shift with duty is 0.076 band at ss (one bracket) and
+each code threshold to 2% at 40, 50 and 60% duty. The largest shift with duty is 0.072 band at ss (one bracket) and
 none at tt and ff. The clkout bench finds the offset at which a close by clk_en or REFLOST just stops the next pulse
 by bisection, to about 1 ps, and counts any pulse there shorter than 40% of the period.
 
@@ -105,20 +106,21 @@ because ngspice devices are silent in transient.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bandwidth_low | model.bandwidth_min_mhz | ≥ 0.3 MHz | 0.905 | 0.910 | 1.115 |
-| bandwidth_high | model.bandwidth_max_mhz | ≤ 3 MHz | 2.389 | 2.279 | 2.602 |
-| phase_margin | model.phase_margin_min_deg | ≥ 50° | 55.1 | 53.5 | 55.8 |
-| lock_time | model.lock_us, from EN, worst case | ≤ 20 µs | 6.46 | 7.38 | 5.32 |
-| relock_time | model.relock_us, worst case | ≤ 10 µs | 4.00 | 7.82 | 3.60 |
-| model_step_agreement (own) | model.step_error_pct, behavioural against linear loop | ≤ 20 % | 3.57 | 2.67 | 3.70 |
-| jitter | model.jitter_ps, 100 MHz reference, 800 MHz | ≤ 10 ps | 8.34 | 9.88 | 8.32 |
-| jitter_stretch (stretch) | model.jitter_ps | ≤ 7 ps | 8.34 | 9.88 | 8.32 |
+| bandwidth_low | model.bandwidth_min_mhz | ≥ 0.3 MHz | 0.921 | 0.697 | 0.993 |
+| bandwidth_high | model.bandwidth_max_mhz | ≤ 3 MHz | 2.274 | 2.272 | 2.373 |
+| phase_margin | model.phase_margin_min_deg | ≥ 50° | 55.6 | 53.5 | 54.1 |
+| lock_time | model.lock_us, from EN, worst case | ≤ 20 µs | 6.28 | 7.62 | 4.66 |
+| relock_time | model.relock_us, worst case | ≤ 10 µs | 3.88 | 7.56 | 2.94 |
+| model_step_agreement (own) | model.step_error_pct, behavioural against linear loop | ≤ 20 % | 2.27 | 2.69 | 3.03 |
+| jitter | model.jitter_ps, 100 MHz reference, 800 MHz | ≤ 10 ps | 7.83 | 9.16 | 7.68 |
+| jitter_stretch (stretch) | model.jitter_ps | ≤ 7 ps | 7.83 | 9.16 | 7.68 |
 
 The relock figure at ss is the case of the second design review (100 MHz, band 4, lock point 5% below the top of the
-window). Of the jitter, the ring gives 7.96, 9.42 and 8.00 ps at tt, ss and ff, the pump 1.66, 1.83 and 1.45 ps and
-the filter 1.83, 2.35 and 1.75 ps. The ring's V-to-I runs its reference at 2.25 times its earlier current and takes
-part of its fixed current from a resistor, which cut the ring's share from 12 to 14 ps. The jitter row holds at ss
-with 0.12 ps to spare. The pump code of each band is 4, 4, 2, 2 and 1 (10, 10, 6, 6 and 4 µA for bands 0 to 4).
+window). Of the jitter, the ring gives 7.46, 8.68 and 7.42 ps at tt, ss and ff, the pump 1.58, 1.80 and 1.27 ps and
+the filter 1.74, 2.30 and 1.52 ps. The ring's V-to-I runs at 1.5 times the current that the stages need, which took
+the jitter at ss on the extracted ring from 9.97 to 9.16 ps. The jitter row holds at ss with 0.84 ps to spare. At
+800 MHz the loop locks in band 3, 4 and 2 at tt, ss and ff, at 0.929, 0.913 and 0.950 V with Kv of 338, 301 and
+333 MHz/V. The pump code of each band is 4, 4, 2, 2 and 1 (10, 10, 6, 6 and 4 µA for bands 0 to 4).
 
 `make plots` draws the figures in doc/ from the model bench of the same run: the ring's tuning per band
 (model_tuning.png), the lock transient from EN (model_lock.png), the behavioural against the linear step response
@@ -137,21 +139,21 @@ model_error_pct.
 | Run | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 |
-| power | loop.power_mw, pb_core in the ten-cycle run (limit 14 mW at tt) | 6.30 | 5.31 | 7.51 |
-| model_agreement | loop.model_error_pct (limit 20 %) | 3.18 | 2.78 | 3.29 |
+| power | loop.power_mw, pb_core in the ten-cycle run (limit 14 mW at tt) | 6.50 | 5.35 | 7.99 |
+| model_agreement | loop.model_error_pct (limit 20 %) | 2.34 | 2.56 | 3.61 |
 | both | detector code, preset band, band used | 0001, 3, 3 | 0000, 4, 4 | 0011, 2, 2 |
-| both | lock voltage, Kv at 800 MHz | 0.854 V, 356 MHz/V | 0.908 V, 325 MHz/V | 0.746 V, 492 MHz/V |
-| settling | LOCK from the logic after the PFD enable | 1.60 µs | 2.04 µs | 1.45 µs |
-| settling | settled at, cycles | 3.41 µs, 339 | 4.37 µs, 435 | 2.64 µs, 262 |
-| settling | mean FB error, last 20 and 20 before | 11.6, 10.0 ps | 13.0, 9.5 ps | 16.7, 14.4 ps |
-| settling | largest FB error in the last 20 cycles | 13.5 ps | 16.9 ps | 18.8 ps |
-| settling | largest FB period error in the last 20 cycles | 287 ppm | 370 ppm | 316 ppm |
-| settling, model | peak error, at | −2924, −2853 ps at 0.314, 0.304 µs | −3564, −3465 ps at 0.394, 0.404 µs | −3352, −3242 ps at 0.254, 0.254 µs |
-| settling, model | 2% settling | 2.14, 2.16 µs | 2.84, 2.90 µs | 1.57, 1.57 µs |
-| ten-cycle | mean FB error | +330 ps | +310 ps | −20 ps |
-| both | CPU of the ten-cycle run, settling run, whole bench | 305, 625, 1162 s | 288, 692, 1185 s | 457, 518, 1235 s |
+| both | lock voltage, Kv at 800 MHz | 0.919 V, 322 MHz/V | 0.906 V, 315 MHz/V | 0.939 V, 304 MHz/V |
+| settling | LOCK from the logic after the PFD enable | 1.63 µs | 2.04 µs | 1.59 µs |
+| settling | settled at, cycles | 3.34 µs, 332 | 4.35 µs, 433 | 3.03 µs, 301 |
+| settling | mean FB error, last 20 and 20 before | 10.5, 7.7 ps | 13.2, 10.4 ps | 16.2, 19.1 ps |
+| settling | largest FB error in the last 20 cycles | 12.4 ps | 16.8 ps | 18.5 ps |
+| settling | largest FB period error in the last 20 cycles | 259 ppm | 390 ppm | 352 ppm |
+| settling, model | peak error, at | −2845, −2778 ps at 0.334, 0.334 µs | −3527, −3436 ps at 0.414, 0.414 µs | −2919, −2866 ps at 0.364, 0.374 µs |
+| settling, model | 2% settling | 2.10, 2.11 µs | 2.82, 2.88 µs | 1.38, 1.43 µs |
+| ten-cycle | mean FB error | +240 ps | +333 ps | +273 ps |
+| both | CPU of the ten-cycle run, settling run, whole bench | 370, 645, 1271 s | 331, 729, 1273 s | 581, 591, 1468 s |
 
-The settled error lies 6.1, 7.5 and 7.8 ps from the pfdcp bench's static error at the lock voltage (interpolated
+The settled error lies 5.1, 7.7 and 8.2 ps from the pfdcp bench's static error at the lock voltage (interpolated
 between its four levels of the same run), within the 15 ps of the architecture. pb_pwfd and pb_clkout stand in by
 their pin loads in the settling run, because they would more than double its CPU, and run on transistors in the
 ten-cycle run with pb_lockdet. So the settling run has no CLK, and gated_until_lock (early_pulses) has no figure.
@@ -161,11 +163,14 @@ check and a reset test) gives logic.failures 0, logic.cases 31 and logic.reset_u
 40% slow at 100 MHz (CAL_FAIL, no CLK), references of 40 and 120 MHz (lock), a steady 3 ns error (no LOCK) and a
 loss in every state ending on either REFCLK level.
 
-Three faults are planted in copies by signoff and each must be caught: the band search keeping the higher band on a
-tie (logic bench), the pump code decoded in reverse in pb_cp (bandwidth_high) and the ring's band units switched in
-reverse order (band_overlap). The CI run caught all three (faults, 3 of 3, 539 s).
+Four faults are planted in copies by signoff and each must be caught: the band search keeping the higher band on a
+tie (logic bench), the pump code decoded in reverse in pb_cp (bandwidth_high), the ring's band decode fed its bits in
+reverse order in the schematic and the layout alike (band_overlap, on the extracted ring), and the ring's band units
+drawn in stage order rather than the folded order (LVS, in signoff/pb_ring.toml). The CI run caught all four (faults,
+3 of 3 in 813 s for pentaband and 1 of 1 for pb_ring).
 
-`make crossings` ran once, outside CI, on the schematic. The ring bench meets its rows at ss −40 C 1.71 V (174.8 to
+`make crossings` ran once, outside CI, on the schematic before the ring was drawn, and has not been repeated on the
+extracted ring. The ring bench meets its rows at ss −40 C 1.71 V (174.8 to
 808.7 MHz, overlap 8.8%), ff 125 C 1.71 V (326.4 to 1200 MHz, 18.2%), ss with low passives (294.4 to 1013 MHz, 11.1%)
 and ff with high passives (223.1 to 1234 MHz, 28.1%). The other crossings fail and are listed in signoff/pending.
 
@@ -178,28 +183,29 @@ and ff with high passives (223.1 to 1234 MHz, 28.1%). The other crossings fail a
 | ss −40 C, ff 125 C 1.71 V | detector, pfdcp, clkout | band error 1, static error 56.8 and 29.7 ps, runts 0 |
 | ss low passives, ff high passives | detector, pfdcp | the detector bench stops without bracketing its thresholds, the pfdcp bench's tabulated band misses 800 MHz at ff; at ss the static error is 77.2 ps |
 
-The detector, pfdcp and clkout crossing runs were made before the ring's V-to-I and pb_clkout's close were last
-changed, and have not been repeated.
+The detector, pfdcp and clkout crossing runs were also made before the ring's V-to-I and pb_clkout's close were
+last changed.
 
 Every bench prints its CPU, and `make test` prints the table below from the same run, on a fully loaded machine.
 
 | Bench | Runs | CPU minutes | Largest run |
 |---|---|---|---|
-| ring | 3 | 9.0 | 3.8 (ff) |
-| detector | 8 | 28.2 | 4.4 (ff) |
-| pfdcp | 13 | 28.1 | 4.6 (ff) |
-| clkout | 13 | 17.5 | 2.5 (ff) |
-| model | 3 | 27.3 | 9.4 (ss) |
-| loop | 3 | 59.7 | 20.6 (ff) |
+| ring | 3 | 6.8 | 2.7 (ff) |
+| ring_alone (pb_ring.toml) | 3 | 3.2 | 1.4 (ff) |
+| detector | 8 | 20.0 | 3.2 (ff) |
+| pfdcp | 13 | 19.0 | 3.4 (ff) |
+| clkout | 13 | 22.6 | 2.5 (ff) |
+| model | 3 | 37.8 | 12.9 (ff) |
+| loop | 3 | 66.9 | 24.5 (ff) |
 | logic | 1 | 0.2 | 0.2 |
-| Total | 44 | 170.1 | |
+| Total | 47 | 176.3 | |
 
-The faults' reruns (the model and ring benches at three corners, the logic bench once) come on top and took 539 s
-of wall time after the spec check's 1610 s. The model bench runs two ngspice runs at a time and the loop bench its
-settling and ten-cycle runs side by side. The loop bench (19 to 21 minutes a corner against 15), the ring, detector
-and pfdcp benches at ff and the clkout bench (57 to 147 s a run against 60 s) are over the budget of the
-architecture on this loaded machine, and CI took 36.5 and 38.7 minutes in the two runs against 30, which is listed in
-signoff/pending.
+The faults' reruns (the model bench and the ring bench with its extraction at three corners, the logic bench once)
+come on top and took 813 s of wall time after the spec check's 1629 s, and the drawn ring's configuration ran beside
+them (DRC, LVS and extraction in under 30 s). The model bench runs two ngspice runs at a time and the loop bench its
+settling and ten-cycle runs side by side. The loop bench (21.2 to 24.5 minutes a corner against 15), the model bench
+(12.2 to 12.9 minutes against 10) and the clkout bench (1.7 minutes a run on average against 1) are over the budget of
+the architecture on this loaded machine, and CI took 42.2 minutes against 30, which is listed in signoff/pending.
 
 ## 2. Blocks
 
