@@ -125,7 +125,7 @@ the jitter at ss on the extracted ring from 9.97 to 9.16 ps. The jitter row hold
 `make plots` draws the figures in doc/ from the model bench of the same run: the ring's tuning per band
 (model_tuning.png), the lock transient from EN (model_lock.png), the behavioural against the linear step response
 (model_step.png) and the phase noise by source at each corner (phase_noise_tt.png, phase_noise_ss.png,
-phase_noise_ff.png), all from the model fitted to the schematic.
+phase_noise_ff.png), all from the model fitted to the extracted ring and the other blocks' schematics.
 
 The loop bench runs two transistor runs at each corner. The settling run has the transistor PFD, pump, filter,
 bias and REFCLK receiver around a behavioural oscillator fitted to the ring at the corner, whose divided clock drives
