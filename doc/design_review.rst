@@ -308,8 +308,11 @@ recorded in the README, on the schematic.
      - Pump codes of 10, 10, 6, 6 and 4 µA for bands 0 to 4, chosen over
        both ends and the middle of every band's lock span at the three
        corners.
-     - Model bench (CI): bandwidth 0.905 to 2.602 MHz and least margin
-       53.5° over every band at tt, ss and ff.
+     - Model bench on the extracted ring (CI run of a509c51): bandwidth
+       0.697 to 2.373 MHz and least margin 53.5° over every band at tt,
+       ss and ff. At ss the 400 MHz lock point lies at the top of band 1
+       (1.23 V, Kv 68.9 MHz/V), where crossover falls to 0.451 MHz, under
+       the architecture's 0.6 MHz (listed).
 
 4. Findings of the review of the changes
 ========================================

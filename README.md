@@ -120,7 +120,9 @@ window). Of the jitter, the ring gives 7.46, 8.68 and 7.42 ps at tt, ss and ff, 
 the filter 1.74, 2.30 and 1.52 ps. The ring's V-to-I runs at 1.5 times the current that the stages need, which took
 the jitter at ss on the extracted ring from 9.97 to 9.16 ps. The jitter row holds at ss with 0.84 ps to spare. At
 800 MHz the loop locks in band 3, 4 and 2 at tt, ss and ff, at 0.929, 0.913 and 0.950 V with Kv of 338, 301 and
-333 MHz/V. The pump code of each band is 4, 4, 2, 2 and 1 (10, 10, 6, 6 and 4 µA for bands 0 to 4).
+333 MHz/V. The pump code of each band is 4, 4, 2, 2 and 1 (10, 10, 6, 6 and 4 µA for bands 0 to 4). At ss the 400 MHz
+lock point lies at the top of band 1 (1.23 V, Kv 68.9 MHz/V), where crossover falls to 0.45 MHz, under the
+architecture's 0.6 to 1.5 MHz, with a bandwidth of 0.70 MHz against the specification's 0.3 MHz (listed).
 
 `make plots` draws the figures in doc/ from the model bench of the same run: the ring's tuning per band
 (model_tuning.png), the lock transient from EN (model_lock.png), the behavioural against the linear step response
