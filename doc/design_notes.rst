@@ -871,12 +871,16 @@ Behavioural model
   band 1 at 52 MHz misses by 44% of its span, because band 1 tops at
   363 MHz cold against 433 MHz hot. Searched at ff 125 C and kept at ff
   −40 C (1.71 V), band 0 at 63 MHz misses by 13% (make crossings, model
-  bench tuning and drift check, schematic).
+  bench tuning and drift check, schematic). On the extracted ring the
+  misses are 47.6% (band 1 at 51 MHz) and 25.2% (band 0 at 59 MHz).
 - pb_bias's beta multiplier follows the mobility, so the pump unit runs
   at 1.29 µA at ss −40 C and 3.3 µA at ff 125 C against 2 µA. At ss
   −40 C the behavioural loop at 100 MHz gives no LOCK within the
   time-out, and at ff 125 C 1.71 V bandwidth reaches 4.41 MHz with
-  47.9° of margin (make crossings, model bench).
+  47.9° of margin (make crossings, model bench, schematic). On the
+  extracted ring the loop at ss −40 C relocks in 11.09 µs against
+  10 µs, and the model bench stops at the three crossings that it runs
+  before giving every figure (README, crossing table).
 - With the passives against the transistors the detector bench stops
   without bracketing its thresholds, and the pfdcp bench's tabulated
   band misses 800 MHz at ff with high passives, so neither gives

@@ -44,13 +44,14 @@ built yet and has not been run.
        the detector's set times move that much while a ring without
        tracking does not.
      - pb_ring takes its current through a res_high_po degenerated V-to-I
-       and carries a fixed MIM share in every band, so its band centres
-       follow the detector's R·C.
-     - ring bench at tt, ss and ff (CI): fmin 249.4, 191.2 and
-       354.7 MHz, fmax 1115, 872.3 and 1519 MHz (met). detector bench at tt, ss and ff: band
-       error 1 at each (met). make crossings with the passives against
-       the transistors: the ring bench meets its rows, the detector bench
-       stops without bracketing its thresholds (listed).
+       and carries a fixed load in every band (its drawn nodes' wiring),
+       so its band centres follow the detector's R·C.
+     - ring bench on the extracted ring at tt, ss and ff (CI run of
+       a509c51): fmin 234.0, 179.6 and 317.2 MHz, fmax 1088, 867.6 and
+       1363 MHz (met). detector bench at tt, ss and ff: band error 1 at
+       each (met). make crossings on the extracted ring with the passives
+       against the transistors: the ring bench meets its rows, the
+       detector bench stops without bracketing its thresholds (listed).
    * - R3
      - high
      - Equal MIM units give unequal band steps and 2.7% overlap over the
@@ -152,9 +153,9 @@ plan, and what covers it now.
      - Open. make crossings searches the band on the model bench's
        tuning curves at one temperature end and holds it at the other,
        at the same process and 1.71 V. Searched at ss 125 C and held at
-       ss −40 C, band 1 at 52 MHz misses by 44% of its span, and searched
-       at ff 125 C and held at ff −40 C, band 0 at 63 MHz misses by 13%
-       (schematic, listed).
+       ss −40 C, band 1 at 51 MHz misses by 47.6% of its span, and
+       searched at ff 125 C and held at ff −40 C, band 0 at 59 MHz misses
+       by 25.2% (extracted ring, listed).
    * - 2
      - Clearing EN stops the ring while the CLK gate is open, so CLK can
        end in a runt or stop high, and the gate's synchroniser keeps its

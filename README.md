@@ -171,22 +171,20 @@ reverse order in the schematic and the layout alike (band_overlap, on the extrac
 drawn in stage order rather than the folded order (LVS, in signoff/pb_ring.toml). The CI run caught all four (faults,
 3 of 3 in 813 s for pentaband and 1 of 1 for pb_ring).
 
-`make crossings` ran once, outside CI, on the schematic before the ring was drawn, and has not been repeated on the
-extracted ring. The ring bench meets its rows at ss −40 C 1.71 V (174.8 to
-808.7 MHz, overlap 8.8%), ff 125 C 1.71 V (326.4 to 1200 MHz, 18.2%), ss with low passives (294.4 to 1013 MHz, 11.1%)
-and ff with high passives (223.1 to 1234 MHz, 28.1%). The other crossings fail and are listed in signoff/pending.
+`make crossings` ran outside CI on the extracted ring at commit 31b93d8. The ring bench meets its rows at ss −40 C
+1.71 V (166.1 to 824.6 MHz, overlap 8.0%), ff 125 C 1.71 V (301.4 to 1149 MHz, 20.5%), ss with low passives (270.9
+to 936.8 MHz, 10.1%) and ff with high passives (204.1 to 1207 MHz, 28.3%), and the clkout bench gives no runt at any
+crossing. The other results are below, and every failure is listed in signoff/pending.
 
 | Crossing | Bench | Result |
 |---|---|---|
-| ss −40 C 1.71 V | model | no LOCK within the time-out at 100 MHz: the pump unit runs at 1.29 µA against 2 µA, and band 4 reaches 800 MHz 0.04 V below the top of the window |
-| ff 125 C 1.71 V | model | bandwidth 4.41 MHz and margin 47.9° (pump unit 3.3 µA) |
-| ss 125 C against −40 C | drift check | searched hot and held cold, band 1 at 52 MHz misses by 44% of its span; searched cold and held hot, band 3 at 59 MHz keeps 2.5% of the window against 5% |
-| ff 125 C against −40 C, 1.71 V | drift check | searched hot and held cold, band 0 at 63 MHz misses by 13% of its span |
-| ss −40 C, ff 125 C 1.71 V | detector, pfdcp, clkout | band error 1, static error 56.8 and 29.7 ps, runts 0 |
-| ss low passives, ff high passives | detector, pfdcp | the detector bench stops without bracketing its thresholds, the pfdcp bench's tabulated band misses 800 MHz at ff; at ss the static error is 77.2 ps |
-
-The detector, pfdcp and clkout crossing runs were also made before the ring's V-to-I and pb_clkout's close were
-last changed.
+| ss −40 C 1.71 V | model | at 100 MHz the loop locks in band 4 at 1.148 V, 11.86 µs after EN, and relocks 11.09 µs after REFCLK returns, over the 10 µs of relock_time; the bench then stops on its step run, which has not settled to 2% by its last edge |
+| ff 125 C 1.71 V | model | at 100 MHz the logic locks in band 2, not in band 3 to which the bench fitted its oscillator, and the bench stops |
+| ff −40 C 1.71 V | model | the bench stops in the noise budget, whose kicked ring shows one crossing more than the quiet one |
+| ss 125 C against −40 C | drift check | searched hot and held cold, band 1 at 51 MHz misses by 47.6% of its span; searched cold and held hot, band 3 at 60 MHz keeps 6.0% of the window |
+| ff 125 C against −40 C, 1.71 V | drift check | searched hot and held cold, band 0 at 59 MHz misses by 25.2% of its span; searched cold and held hot, band 1 at 54 MHz keeps 8.4% |
+| ss −40 C, ff 125 C 1.71 V | detector, pfdcp | band error 1 and 1, static error 57.0 and 30.4 ps |
+| ss low passives, ff high passives | detector, pfdcp | the detector bench stops without bracketing its thresholds at both, the pfdcp bench finds no band that reaches 800 MHz in its table at ff, and at ss the static error is 80.0 ps |
 
 Every bench prints its CPU, and `make test` prints the table below from the same run, on a fully loaded machine.
 
