@@ -95,8 +95,8 @@ gain is its frequency span over the control window (0.40 V to VDD − 0.45 V).
 | ff | 387.8 to 2195 MHz | 317.2 to 1363 MHz (−18%, −38%) | 703 to 448 MHz/V (−36%) | 258 to 207 MHz/V (−20%) |
 
 The fixed MIM share that each node carried on the schematic with estimated wire loads was removed once the drawn
-nodes' wiring (21 to 25 fF each) had taken its place. The model and loop benches take Kv, the pump codes' bandwidth
-and the oscillator fit from the extracted ring's own tuning runs.
+nodes' wiring (21 to 25 fF each) had taken its place. The model and loop benches take Kv, and with it the bandwidth
+of each pump code, and the oscillator fit from the extracted ring's own tuning runs.
 
 The model bench measures the blocks at the corner, fits the linear loop over every band with its pump code, runs the
 behavioural loop with the logic through d_cosim (Verilator) from EN to LOCK and through a 2 µs reference stop, and
@@ -171,7 +171,7 @@ reverse order in the schematic and the layout alike (band_overlap, on the extrac
 drawn in stage order rather than the folded order (LVS, in signoff/pb_ring.toml). The CI run caught all four (faults,
 3 of 3 in 813 s for pentaband and 1 of 1 for pb_ring).
 
-`make crossings` ran outside CI on the extracted ring at commit 31b93d8. The ring bench meets its rows at ss −40 C
+`make crossings` ran outside CI on the extracted ring at commit fff969f. The ring bench meets its rows at ss −40 C
 1.71 V (166.1 to 824.6 MHz, overlap 8.0%), ff 125 C 1.71 V (301.4 to 1149 MHz, 20.5%), ss with low passives (270.9
 to 936.8 MHz, 10.1%) and ff with high passives (204.1 to 1207 MHz, 28.3%), and the clkout bench gives no runt at any
 crossing. The other results are below, and every failure is listed in signoff/pending.
