@@ -253,9 +253,10 @@ against 539 s, and CI 44.1 minutes against 36.5 (CI run of 6261cbf).
 *Cause.* The ring fault now rebuilds the extraction before its ring
 runs, and the model bench's runs cost more with the extracted ring's
 coupling capacitors: 38.4 CPU-minutes for three corners against 27.3 on
-the schematic, 427 to 448 s a corner of it in the noise budget. Listing the loop and model benches first in the
-configuration did not change the order in which signoff starts runs:
-the detector and ring runs started first in both orders.
+the schematic, 427 to 448 s a corner of it in the noise budget. Listing
+the loop and model benches first in the configuration did not change
+the order in which signoff starts runs: the detector and ring runs
+started first in both orders.
 
 *Fix.* The two configurations run at once in ``make test``, and the
 benches simulate the extraction with its parallel fingers merged. CI is
@@ -521,7 +522,8 @@ inverters on the phases.
   9.97 ps, 0.03 ps under the specification's 10 ps (model bench at ss,
   ring share 9.53 ps), and to 8.65 ps at tt. The V-to-I (reference
   diode, nfet rail, tuning devices and fixed current) gave about two
-  thirds of the ring's noise power at ss. It now runs at 1.5 times the
+  thirds of the ring's noise power at ss in the by-device breakdown of
+  its last redesign on the schematic. It now runs at 1.5 times the
   current that the stages need, with its devices 1.5 times wider and
   its resistors a third lower, and the mirror ratio of 2.4 keeps the
   stage current and Kv. The jitter at ss became 9.16 ps (ring 8.68 ps),
