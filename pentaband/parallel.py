@@ -33,7 +33,7 @@ def merged(text):
     lines = text.split("\n")
     if any(line.startswith("+") for line in lines):
         raise NetlistError("continuation lines are not read")
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in lines:
         words = line.split()
         if len(words) >= 7 and words[0].lower().startswith("x") and re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", words[5]):
@@ -48,15 +48,14 @@ def merged(text):
             key = (drain, gate, source, bulk, model, values["w"], values["l"])
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 kept.append(key)
             groups[key].append(finger)
         else:
             kept.append(line)
     if not groups:
         raise NetlistError("no MOS devices")
-    out = []
-    for number, item in enumerate(kept):
+    out, number = [], 0
+    for item in kept:
         if not isinstance(item, tuple):
             out.append(item)
             continue
@@ -64,8 +63,9 @@ def merged(text):
         count = len(fingers)
         mean = {name: sum(finger[name] for finger in fingers) / count for name in SUMMED}
         nets, w, l = " ".join(item[:5]), item[5], item[6]
-        out.append(f"XP{order.index(item)} {nets} " + " ".join(f"{name}={mean[name]:.6g}" for name in SUMMED) +
+        out.append(f"XP{number} {nets} " + " ".join(f"{name}={mean[name]:.6g}" for name in SUMMED) +
                    f" w={w} l={l} mult={count} m={count}")
+        number += 1
     return "\n".join(out)
 
 
