@@ -13,9 +13,13 @@ RING_NETLIST   := build/parallel/pb_ring.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all sim unit test cpu pending plots crossings clean logic reset cosim layout-png
+.PHONY: all requirements sim unit test cpu pending plots crossings clean logic reset cosim layout-png
 
-all: $(OSDI) $(COSIM) $(RING_GDS) $(RING_NETLIST)
+all: requirements $(OSDI) $(COSIM) $(RING_GDS) $(RING_NETLIST)
+
+# Python packages of requirements.txt, into whichever environment runs $(PYTHON)
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Behavioural oscillator
 $(OSDI): model/pb_vco.va
@@ -34,7 +38,7 @@ $(COSIM): $(wildcard rtl/*.sv)
 	test -f $@
 
 # Drawn ring core and its picture
-$(RING_GDS): layout/pb_ring.py
+$(RING_GDS): layout/pb_ring.py | requirements
 	mkdir -p $(dir $@)
 	$(KLAYOUT_PYTHON) $< $@
 
@@ -49,7 +53,7 @@ layout-png: $(RING_GDS)
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/pb_ring_layout.png 700
 
 # Figures of the model bench from the last sign-off
-plots:
+plots: requirements
 	$(PYTHON) -m pentaband.plots build/signoff/pentaband/spec/model doc
 	$(PYTHON) -m pentaband.noise build/signoff/pentaband/spec/model doc
 
@@ -57,7 +61,7 @@ plots:
 sim: all
 	$(SIGNOFF) sim signoff/pentaband.toml loop --corner tt
 
-unit:
+unit: requirements
 	$(PYTHON) -m pytest -q tests
 
 # Logic bench and its reset test in Icarus
