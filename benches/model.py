@@ -48,7 +48,6 @@ LOCK_WINDOW_S         = 1.0e-9
 REFLOST_S             = 22e-9
 STOP_S                = 2e-6
 LEAD_CYCLES           = 20
-PFD_OVERLAP_S         = 150e-12
 DETECTOR_THRESHOLDS_S = (9.3e-9, 12.2e-9, 15.9e-9, 20.8e-9)
 R12_SHARE             = 0.05
 
@@ -278,8 +277,8 @@ XLPF vctrl preset vmid vdd 0 pb_lpf
 
 
 def delays(where, folder):
-    """Delay of pb_div8 from a clock edge to FB and of pb_pfd from its input to the pump switch,
-    with pb_cp as the PFD's load."""
+    """Delay of pb_div8 from a clock edge to FB, of pb_pfd from its input to the pump switch, and
+    pb_pfd's overlap, with pb_cp as the PFD's load."""
     vdd = where.vdd
     period = 1 / 800e6
     reference = 10e-9
@@ -304,21 +303,28 @@ VCTRL vctrl 0 {VMID_SHARE * vdd:.5g}
 
 
 def delays_from(data, vdd):
+    """Divider delay, PFD delay from input edge to switch and the PFD's overlap (how long DN, the
+    later switch, stays on before the reset clears both), in seconds."""
     t = data["time"]
     clocks = measure.crossings(t, data["v(clk)"], vdd / 2, "rise")
     feedbacks = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     references = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     ups = measure.crossings(t, data["v(up)"], vdd / 2, "rise")
     downs = measure.crossings(t, data["v(dn)"], vdd / 2, "rise")
+    ends = measure.crossings(t, data["v(dn)"], vdd / 2, "fall")
     if len(feedbacks) < 2 or not len(references) or not len(ups) or not len(downs):
         raise measure.MeasureError(f"{len(feedbacks)} FB, {len(references)} REFCLK, {len(ups)} UP and "
                                    f"{len(downs)} DN edges")
     divider = np.median([edge - clocks[clocks < edge][-1] for edge in feedbacks])
     up = np.median([rise - references[references < rise][-1] for rise in ups if np.any(references < rise)])
     down = np.median([rise - feedbacks[feedbacks < rise][-1] for rise in downs if np.any(feedbacks < rise)])
-    if not (0 < divider < 2e-9 and 0 < up < 2e-9 and 0 < down < 2e-9):
-        raise measure.MeasureError(f"delays of {divider}, {up} and {down} s")
-    return float(divider), float(0.5 * (up + down))
+    widths = [ends[ends > rise][0] - rise for rise in downs if np.any(ends > rise)]
+    if not widths:
+        raise measure.MeasureError("no DN pulse ends")
+    overlap = np.median(widths)
+    if not (0 < divider < 2e-9 and 0 < up < 2e-9 and 0 < down < 2e-9 and 0 < overlap < 2e-9):
+        raise measure.MeasureError(f"delays of {divider}, {up} and {down} s, overlap {overlap} s")
+    return float(divider), float(0.5 * (up + down)), float(overlap)
 
 
 # ----------------------------------------------------------------------
@@ -676,7 +682,7 @@ def bench(where, folder, pool, waiter):
     delayed = pool.submit(delays, where, folder)
 
     levels, pumps = pumped.result()
-    divider, pfd = delayed.result()
+    divider, pfd, overlap = delayed.result()
     spent = {name: sum(cpu for run, cpu in SPENT.items() if run.startswith(name))
              for name in ("tuning", "pump", "filter", "delays")}
     print("# CPU of the block runs, s: " + ", ".join(f"{name} {value:.0f}" for name, value in spent.items()))
@@ -693,7 +699,7 @@ def bench(where, folder, pool, waiter):
         chosen = search.BANDS - 1 if scale != 1.0 else searched_band(curves, vmid, reference_hz)
         case_lines, case_lock = band_lines(curves, vmid, chosen, target, scale)
         case_code = search.PUMP_CODE[chosen]
-        behaviour = {"tclock": pfd, "treset": PFD_OVERLAP_S,
+        behaviour = {"tclock": pfd, "treset": overlap,
                      "unit": pump_current(levels, pumps, case_code, case_lock) / (case_code + 1)}
         vc = detector_code(reference_hz, network)
         run = pool.submit(logic_run, where, folder, name, {"lines": case_lines, "tdiv": divider}, behaviour,
@@ -702,7 +708,7 @@ def bench(where, folder, pool, waiter):
 
     # step response against the linear loop
     current = pump_current(levels, pumps, code, lock)
-    behaviour = {"tclock": pfd, "treset": PFD_OVERLAP_S, "unit": current / (code + 1)}
+    behaviour = {"tclock": pfd, "treset": overlap, "unit": current / (code + 1)}
     stepped = pool.submit(step_run, where, folder, {"lines": lines, "tdiv": divider}, band, lock, gain, code, behaviour)
 
     # linear loop
@@ -723,6 +729,7 @@ def bench(where, folder, pool, waiter):
     sim.figure("filter_c2_pf", network.c2 * 1e12)
     sim.figure("divider_delay_ps", divider * 1e12)
     sim.figure("pfd_delay_ps", pfd * 1e12)
+    sim.figure("pfd_overlap_ps", overlap * 1e12)
     sim.figure("blocks_cpu_s", sum(spent.values()))
 
     print(f"# {'band':>4} {'code':>4} {'lock MHz':>9} {'vctrl V':>8} {'Kv MHz/V':>9} {'Icp uA':>7} "
@@ -739,7 +746,7 @@ def bench(where, folder, pool, waiter):
         "pump": {"levels": list(levels), "up": {code: list(pumps[code][0]) for code in CODES},
                  "dn": {code: list(pumps[code][1]) for code in CODES}},
         "filter": {"r": network.r, "c1": network.c1, "c2": network.c2},
-        "divider_delay": divider, "pfd_delay": pfd,
+        "divider_delay": divider, "pfd_delay": pfd, "pfd_overlap": overlap,
         "loops": [{key: value for key, value in case.items() if key != "loop"} for case in loops],
     }
 

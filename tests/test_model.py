@@ -188,10 +188,15 @@ def test_delays_from_edges():
     t = np.arange(0, 40e-9, 5e-12)
     square = lambda start, period: np.where((t >= start) & (((t - start) % period) < period / 2), 1.8, 0.0)
     data = {"time": t, "v(clk)": square(1e-9, 1.25e-9), "v(fb)": square(1e-9 + 8 * 1.25e-9 - 10e-9 + 0.6e-9, 10e-9),
-            "v(ref)": square(3e-9, 10e-9), "v(up)": square(3.4e-9, 10e-9), "v(dn)": square(1.6e-9 + 0.5e-9, 10e-9)}
-    divider, pfd = bench.delays_from(data, 1.8)
+            "v(ref)": square(3e-9, 10e-9), "v(up)": square(3.4e-9, 10e-9)}
+    pulse = lambda start, width: np.where(((t - start) % 10e-9) < width, 1.8, 0.0) * (t >= start)
+    data["v(dn)"] = pulse(1.6e-9 + 0.5e-9, 0.3e-9)
+    divider, pfd, overlap = bench.delays_from(data, 1.8)
     assert divider == pytest.approx(0.6e-9, abs=10e-12)
     assert pfd == pytest.approx(0.45e-9, abs=10e-12)
+    assert overlap == pytest.approx(0.3e-9, abs=10e-12)
+    data["v(dn)"] = pulse(1.6e-9 + 0.5e-9, 0.6e-9)
+    assert bench.delays_from(data, 1.8)[2] == pytest.approx(0.6e-9, abs=10e-12)
 
 
 def test_delays_from_rejects_missing_edges():
