@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"(?m)^cpu_s = ([0-9.eE+-]+)\s*$")
+BUDGET_MIN = 200
 
 
 def bench_cpu(folder):
@@ -25,19 +26,38 @@ def bench_cpu(folder):
     return table
 
 
-def report(table):
-    """Lines of a table of runs, CPU minutes and the largest run for each bench, and the total."""
-    lines = [f"{'bench':<10} {'runs':>5} {'CPU min':>8} {'largest run':>18}   runs with no figure"]
-    total = 0.0
-    for bench, runs in sorted(table.items()):
-        known = {name: seconds for name, seconds in runs.items() if seconds is not None}
-        missing = sorted(set(runs) - set(known))
-        spent = sum(known.values())
-        total += spent
-        largest = max(known, key=known.get) if known else "-"
-        size = f"{known[largest] / 60:.1f} ({largest})" if known else "-"
-        lines.append(f"{bench:<10} {len(runs):>5} {spent / 60:>8.1f} {size:>18}   {' '.join(missing) or '-'}")
-    lines.append(f"{'total':<10} {sum(len(runs) for runs in table.values()):>5} {total / 60:>8.1f}")
+def reruns(folder):
+    """bench_cpu of the faults' reruns beside a signoff spec folder, as {"bench (fault)": runs}. A fault
+    that reran no bench (an LVS fault, say) has no spec folder and adds nothing."""
+    table = {}
+    for rerun in sorted(Path(folder).parent.glob("faults/*/run/spec")):
+        for bench, runs in bench_cpu(rerun).items():
+            table[f"{bench} ({rerun.parent.parent.name})"] = runs
+    return table
+
+
+def report(table, faults=None):
+    """Lines of a table of runs, CPU minutes and the largest run for each bench, then the faults'
+    reruns, and the total against the budget."""
+    lines = [f"{'bench':<34} {'runs':>5} {'CPU min':>8} {'largest run':>18}   runs with no figure"]
+    sums = []
+    for part in (table, faults or {}):
+        count, total = 0, 0.0
+        for bench, runs in sorted(part.items()):
+            known = {name: seconds for name, seconds in runs.items() if seconds is not None}
+            missing = sorted(set(runs) - set(known))
+            spent = sum(known.values())
+            count += len(runs)
+            total += spent
+            largest = max(known, key=known.get) if known else "-"
+            size = f"{known[largest] / 60:.1f} ({largest})" if known else "-"
+            lines.append(f"{bench:<34} {len(runs):>5} {spent / 60:>8.1f} {size:>18}   {' '.join(missing) or '-'}")
+        sums.append((count, total))
+    if faults:
+        lines.insert(len(table) + 1, f"{'benches':<34} {sums[0][0]:>5} {sums[0][1] / 60:>8.1f}")
+        lines.append(f"{'reruns':<34} {sums[1][0]:>5} {sums[1][1] / 60:>8.1f}")
+    count, total = sum(entry[0] for entry in sums), sum(entry[1] for entry in sums)
+    lines.append(f"{'total':<34} {count:>5} {total / 60:>8.1f}   budget {BUDGET_MIN} CPU-minutes")
     return lines
 
 
@@ -56,7 +76,10 @@ def merged(folders):
 
 if __name__ == "__main__":
     try:
-        print("\n".join(report(merged(sys.argv[1:]))))
+        faults = {}
+        for folder in sys.argv[1:]:
+            faults |= reruns(folder)
+        print("\n".join(report(merged(sys.argv[1:]), faults)))
     except FileNotFoundError as error:
         print(f"cpu: {error}", file=sys.stderr)
         sys.exit(1)

@@ -65,3 +65,24 @@ def test_a_bench_in_two_folders_or_no_folder_fails(tmp_path):
         cpu.merged([])
     with pytest.raises(FileNotFoundError):
         cpu.merged([tmp_path / "a", tmp_path / "missing"])
+
+
+def test_reruns_of_faults_are_listed_apart_and_added(tmp_path):
+    spec = tmp_path / "pentaband" / "spec"
+    make_run(spec, "loopgain", "tt", "cpu_s = 120\n")
+    make_run(spec, "logic", "tt", "cpu_s = 12\n")
+    make_run(tmp_path / "pentaband" / "faults" / "pump_code_reversed" / "run" / "spec", "loopgain", "ff", "cpu_s = 240\n")
+    make_run(tmp_path / "pentaband" / "faults" / "search_tie_higher" / "run" / "spec", "logic", "tt", "cpu_s = 6\n")
+    (tmp_path / "pentaband" / "faults" / "drawn_in_stage_order" / "run").mkdir(parents=True)
+    faults = cpu.reruns(spec)
+    assert faults == {"loopgain (pump_code_reversed)": {"ff": 240.0}, "logic (search_tie_higher)": {"tt": 6.0}}
+    lines = cpu.report(cpu.bench_cpu(spec), faults)
+    assert next(line for line in lines if line.startswith("benches")).split()[1:3] == ["2", "2.2"]
+    assert next(line for line in lines if line.startswith("reruns")).split()[1:3] == ["2", "4.1"]
+    assert lines[-1].split()[:3] == ["total", "4", "6.3"]
+
+
+def test_no_faults_folder_gives_no_reruns(tmp_path):
+    make_run(tmp_path / "x" / "spec", "ring", "tt", "cpu_s = 60\n")
+    assert cpu.reruns(tmp_path / "x" / "spec") == {}
+    assert [line.split()[0] for line in cpu.report(cpu.bench_cpu(tmp_path / "x" / "spec"))][-2:] == ["ring", "total"]
