@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# ring.py   Ring bench: band edges, overlap, start-up
+# ring.py   Ring bench: band edges, overlap, start-up, plates, divider
 # ----------------------------------------------------------------------
 
 import sys
@@ -17,7 +17,7 @@ def main():
 
     # Each band starts through en from rest at the low end, with no initial condition, and then
     # steps to the high end in the same transient.
-    edges = ring.sweep(where, folder, low, high)
+    edges, record = ring.sweep(where, folder, low, high)
     dead = [band for band, (bottom, _) in enumerate(edges) if bottom is None]
     sim.figure("startup_failures", len(dead))
     if dead:
@@ -32,6 +32,18 @@ def main():
     sim.figure("overlap_min_pct", measure.overlap_pct(edges))
     for band, (bottom, top) in enumerate(edges):
         print(f"band {band}: {bottom / 1e6:.1f} to {top / 1e6:.1f} MHz")
+
+    # band unit stress over every band's transient
+    for band, (volts, node) in sorted(record.excursions.items()):
+        print(f"band {band}: {volts:.3f} V beyond the rails at {node}")
+    sim.figure("plate_excursion_v", record.worst_excursion())
+
+    # pb_div8 at the top of band 4
+    if record.divider is None:
+        raise sim.SimError("pb_div8 was not judged at the top of band 4")
+    errors, clock = record.divider
+    sim.figure("divider_miscount", errors)
+    sim.figure("divider_mhz", clock / 1e6)
     sim.figure("cpu_s", sim.cpu_seconds())
 
 

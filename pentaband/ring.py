@@ -238,10 +238,13 @@ FIRST_MARGIN = 1.2
 BAND_MARGIN = 1.03
 SWEEP_CLEAR = 1.1
 ALONE_CYCLES = 6
+DIVIDE = 8
+DIVIDER_PERIODS = 2
 
 
 def sweep(where, folder, low, high, name="sweep"):
-    """(frequency at low, frequency at high) in Hz for every band, None where the ring did not oscillate.
+    """(frequency at low, frequency at high) in Hz for every band, None where the ring did not oscillate,
+    with the Sweep record of plate excursions and the divider's count at the top of band 4.
 
     One ngspice runs the bands one after another, each in its own transient from the operating point
     with en low. The ring starts through en at `low`, and once two successive groups of SWEEP_CYCLES
@@ -259,17 +262,18 @@ def sweep(where, folder, low, high, name="sweep"):
         for band in range(BANDS):
             typical = [_typical(band, low), _typical(band, high)]
             fastest = margin * scale[1] * typical[1]
-            found, outran = session.band(band, (low, high), scale[0] * typical[0], fastest)
+            top = band == BANDS - 1
+            found, outran = session.band(band, (low, high), scale[0] * typical[0], fastest, top)
             if outran:
                 # The low end showed the band too fast for its step, so it is run again on a step
                 # from the low end's figure, which wastes only the low end's coarse steps.
                 fastest = BAND_MARGIN * outran
-                found, _ = session.band(band, (low, high), found[0], fastest)
+                found, _ = session.band(band, (low, high), found[0], fastest, top)
             if found[1] is not None and found[1] > fastest:
                 # The time step is one fiftieth of the fastest period, so a ring faster than its
                 # estimate is run again on a step sized from its own figure.
                 fastest = BAND_MARGIN * found[1]
-                found, _ = session.band(band, (low, high), found[0], fastest)
+                found, _ = session.band(band, (low, high), found[0], fastest, top)
                 if found[1] is not None and found[1] > fastest:
                     raise sim.SimError(f"band {band} at {found[1] / 1e6:.0f} MHz outruns its time step")
             # The estimates only rise, so that a band that runs slow, as under a fault in the band
@@ -283,7 +287,7 @@ def sweep(where, folder, low, high, name="sweep"):
         session.kill()
         raise
     session.close()
-    return result
+    return result, session.record
 
 
 class _Session:
@@ -300,18 +304,22 @@ class _Session:
         lines = _supplies(where, SWEEP_ENABLE_S) + ["VCTRL0 vc0 0 0.5"]
         lines += [f"VBAND{bit} band{bit} 0 0" for bit in range(4)]
         lines += _instance(0, " ".join(f"band{bit}" for bit in range(4)))
-        lines += [".save v(ph0_0)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=12", "option klu", ".endc", ".end", ""]
+        self.stressed = [f"v(xring0.{node})" for node in stress_nodes()]
+        self.record = Sweep()
+        lines += [".save v(ph0_0) v(fb0) " + " ".join(self.stressed), ".control", "set num_threads=1",
+                  "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "option klu", ".endc", ".end", ""]
         path = self.folder / f"{name}.sp"
         path.write_text(f"* {name}\n" + "\n".join(lines))
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=self.log, stderr=subprocess.STDOUT, text=True)
 
-    def band(self, band, levels, bottom, fastest):
+    def band(self, band, levels, bottom, fastest, divider=False):
         """Frequencies at both levels of one band from a fresh transient, with `bottom` the estimate at
         the low level, and the top that the low level's figure points to where that is clearly above
-        `fastest`, in which case the high level is not run."""
+        `fastest`, in which case the high level is not run. Every transient adds its band's plate
+        excursion to the record, and with `divider` the ring runs on at the settled high level until
+        pb_div8 has made DIVIDER_PERIODS periods there, whose count goes to the record."""
         vdd = self.where.vdd
         step = 1 / fastest / STEPS_PER_CYCLE
         spread = _typical(band, levels[1]) / _typical(band, levels[0])
@@ -335,9 +343,11 @@ class _Session:
                 break
             waves = self._advance([], "resume", waves["time"][-1] + 1 / guess[0])
         if found[0] is None:
+            self._stress(band)
             self._unsettled(band, waves, SWEEP_ENABLE_S, levels[0])
             return found, None
         if found[0] * spread > SWEEP_CLEAR * fastest:
+            self._stress(band)
             return found, found[0] * spread
 
         # step to the high level
@@ -350,8 +360,40 @@ class _Session:
                 break
             waves = self._advance([], "resume", min(waves["time"][-1] + 1 / guess[1], limits[1] - step))
         if found[1] is None:
+            self._stress(band)
             self._unsettled(band, waves, switch, levels[1])
+            return found, None
+
+        # pb_div8 at the settled high level
+        if divider:
+            settle = waves["time"][-1]
+            self._advance([], "resume", settle + (DIVIDE * DIVIDER_PERIODS + 2) / found[1])
+            self._stress(band, settle)
+        else:
+            self._stress(band)
         return found, None
+
+    def _stress(self, band, divider_from=None):
+        """Add the band's plate excursion over its whole transient to the record, and with
+        `divider_from` pb_div8's count from then on."""
+        data = self.folder / f"{self.name}.stress.dat"
+        marker = self.folder / f"{self.name}.stress{band}.done"
+        data.unlink(missing_ok=True)
+        vectors = ["v(ph0_0)", "v(fb0)"] + self.stressed
+        self._send([f"wrdata {data}.tmp " + " ".join(vectors), f"shell mv {data}.tmp {data}", f"shell touch {marker}"])
+        while not marker.exists():
+            if self.process.poll() is not None:
+                raise sim.SimError(f"{self.name}: ngspice ended writing band {band}'s plates; see {self.log.name}")
+            time.sleep(0.02)
+        marker.unlink()
+        waves = sim.read(data, vectors)
+        volts, node = excursion({name: waves[name] for name in self.stressed}, self.where.vdd)
+        self.record.add_excursion(band, volts, node)
+        if divider_from is not None:
+            t, clock, divided = waves["time"], waves["v(ph0_0)"], waves["v(fb0)"]
+            late = t >= divider_from
+            self.record.divider = (miscount(t, clock, divided, self.where.vdd / 2, divider_from),
+                                   measure.frequency(t[late], clock[late], self.where.vdd / 2))
 
     def _unsettled(self, band, waves, start, level):
         """A ring that swings but never settles is no pass and no start-up failure."""
@@ -411,6 +453,68 @@ class _Session:
             self.process.kill()
             self.process.wait()
         self.log.close()
+
+
+# ----------------------------------------------------------------------
+# Band units and divider
+# ----------------------------------------------------------------------
+
+def stress_nodes():
+    """Every unit's plate (its switch's and keeper's drain) and every ring node (the keepers' other
+    end), named as in pb_ring's schematic and extraction."""
+    plates = [f"c{unit}{side}{stage}" for unit in range(4) for side in "pn" for stage in range(4)]
+    return plates + [f"{side}{stage}" for side in "pn" for stage in range(4)]
+
+
+def excursion(waves, vdd):
+    """(volts, name): the largest excursion of any waveform above vdd or below 0, 0 V when every
+    waveform stays between the rails."""
+    if not waves:
+        raise measure.MeasureError("no waveform to judge")
+    beyond = {}
+    for name, v in waves.items():
+        v = np.asarray(v, dtype=float)
+        if v.ndim != 1 or len(v) < 2 or not np.all(np.isfinite(v)):
+            raise measure.MeasureError(f"{name} is empty or garbled")
+        beyond[name] = max(v.max() - vdd, -v.min())
+    worst = max(beyond, key=beyond.get)
+    return max(beyond[worst], 0.0), worst
+
+
+def miscount(t, clock, divided, level, start, ratio=DIVIDE, periods=DIVIDER_PERIODS):
+    """Largest difference from `ratio` in the count of clock rising edges between successive rising
+    edges of the divided clock after `start`. Clock edges after the last divided edge, or after
+    `start` where the divided clock never rises, count too, beyond `ratio`. The clock must show
+    `periods` divided periods after `start`."""
+    clocks = measure.crossings(t, clock, level, "rise")
+    clocks = clocks[clocks > start]
+    if len(clocks) < ratio * periods:
+        raise measure.MeasureError(f"{len(clocks)} clock edges after {start:.4g} s, under {ratio * periods}")
+    edges = measure.crossings(t, divided, level, "rise")
+    edges = edges[edges > start]
+    bounds = np.concatenate(([start], edges, [np.asarray(t, dtype=float)[-1]]))
+    counts = np.histogram(clocks, bounds)[0]
+    inner = [abs(count - ratio) for count in counts[1:-1]]
+    outer = [max(0, count - ratio) for count in (counts[0], counts[-1])]
+    return int(max(inner + outer))
+
+
+class Sweep:
+    """What the band sweep found besides the band edges: each band's plate excursion (V) with the
+    node that made it, and pb_div8's miscount with the clock frequency (Hz) it was judged at."""
+
+    def __init__(self):
+        self.excursions = {}
+        self.divider = None
+
+    def add_excursion(self, band, volts, node):
+        if band not in self.excursions or volts > self.excursions[band][0]:
+            self.excursions[band] = (volts, node)
+
+    def worst_excursion(self):
+        if len(self.excursions) < BANDS:
+            raise measure.MeasureError(f"plates judged in bands {sorted(self.excursions)} only")
+        return max(volts for volts, _ in self.excursions.values())
 
 
 # ----------------------------------------------------------------------

@@ -211,3 +211,93 @@ def test_alone_stuck_or_outside_its_window_fails(tmp_path, monkeypatch, wave):
     monkeypatch.setattr(sim, "run", lambda *args, **kwargs: {"time": t, "v(ph0_0)": v})
     with pytest.raises(sim.SimError):
         ring.alone(alone_corner(tmp_path), tmp_path, 1.26)
+
+
+# ----------------------------------------------------------------------
+# Band unit stress
+# ----------------------------------------------------------------------
+
+def test_stress_nodes_cover_every_plate_and_keeper():
+    text = (sim.ROOT / "spice" / "pb_ring.spice").read_text()
+    drains = set()
+    for line in text.splitlines():
+        if line.startswith(("XMSW", "XMKE")):
+            drains.update(line.split()[1:4:2])
+    drains.discard("vss")
+    assert len(drains) == 40
+    assert drains == set(ring.stress_nodes())
+
+
+def test_excursion_known_answers():
+    t = np.linspace(0, 10e-9, 1000)
+    inside = VDD / 2 + 0.8 * np.sin(2 * np.pi * 500e6 * t)
+    high = VDD / 2 + (VDD / 2 + 0.25) * np.sin(2 * np.pi * 500e6 * t)
+    low = 0.4 + 0.7 * np.sin(2 * np.pi * 500e6 * t)
+    assert ring.excursion({"a": inside}, VDD) == (0.0, "a")
+    assert ring.excursion({"a": inside, "b": high}, VDD) == (pytest.approx(0.25, abs=1e-3), "b")
+    assert ring.excursion({"b": high, "a": inside}, VDD) == (pytest.approx(0.25, abs=1e-3), "b")
+    assert ring.excursion({"c": low, "b": high}, VDD) == (pytest.approx(0.3, abs=1e-3), "c")
+    assert ring.excursion({"b": high, "c": low}, VDD) == (pytest.approx(0.3, abs=1e-3), "c")
+
+
+def test_excursion_missing_or_garbled():
+    with pytest.raises(measure.MeasureError):
+        ring.excursion({}, VDD)
+    with pytest.raises(measure.MeasureError):
+        ring.excursion({"a": np.array([0.5])}, VDD)
+    with pytest.raises(measure.MeasureError):
+        ring.excursion({"a": np.array([0.5, np.nan, 0.4])}, VDD)
+
+
+def test_sweep_record_wants_every_band():
+    record = ring.Sweep()
+    for band, volts in enumerate([0.0, 0.3, 0.1, 0.0]):
+        record.add_excursion(band, volts, "c0p0")
+    with pytest.raises(measure.MeasureError):
+        record.worst_excursion()
+    record.add_excursion(4, 0.05, "c3n1")
+    record.add_excursion(1, 0.2, "c0p1")
+    assert record.worst_excursion() == 0.3
+    assert record.excursions[1] == (0.3, "c0p0")
+
+
+# ----------------------------------------------------------------------
+# Divider count
+# ----------------------------------------------------------------------
+
+def divided(ratio, frequency=1.2e9, stop=40e-9, points=80000, stall=None):
+    """A clock and its division by ratio, the divided edges 0.3 clock period late; the divided
+    clock holds from `stall` on."""
+    t = np.linspace(0, stop, points)
+    clock = np.where(np.sin(2 * np.pi * frequency * t) > 0, VDD, 0.0)
+    slow = np.where(np.sin(2 * np.pi * frequency / ratio * (t - 0.3 / frequency)) > 0, VDD, 0.0)
+    if stall is not None:
+        slow[t >= stall] = slow[np.searchsorted(t, stall)]
+    return t, clock, slow
+
+
+def test_miscount_divide_by_eight():
+    assert ring.miscount(*divided(8), VDD / 2, 5e-9) == 0
+
+
+@pytest.mark.parametrize("ratio, errors", [(7, 1), (9, 1), (4, 4), (16, 8)])
+def test_miscount_wrong_ratio(ratio, errors):
+    assert ring.miscount(*divided(ratio), VDD / 2, 5e-9) == errors
+
+
+def test_miscount_divider_that_stops():
+    t, clock, slow = divided(8, stall=25e-9)
+    assert ring.miscount(t, clock, slow, VDD / 2, 5e-9) >= 8
+    # 41 clock edges from 5 to 40 ns, and a divider that never rises owes all but 8
+    t, clock, _ = divided(8)
+    assert ring.miscount(t, clock, np.zeros_like(t), VDD / 2, 5e-9) == 41 - 8
+
+
+def test_miscount_missing_or_short():
+    t, clock, slow = divided(8)
+    with pytest.raises(measure.MeasureError):
+        ring.miscount(t, clock, slow[:-4], VDD / 2, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        ring.miscount(t, clock, slow, VDD / 2, 30e-9)
+    with pytest.raises(measure.MeasureError):
+        ring.miscount(t, np.zeros_like(t), slow, VDD / 2, 5e-9)
