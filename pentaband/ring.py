@@ -22,11 +22,11 @@ ENABLE_S = 2e-9
 
 DUMMY = "sky130_fd_sc_hd__inv_2"
 
-# Band edges at 0.40 V and 1.35 V at tt, and each corner's rough speed against tt, from the scratch
-# sweep of the ring. They size the runs, where a point that lands outside its run's window is run
-# again on the slow settings, and pick the pfdcp bench's band, whose sweep there fails if the band
-# does not reach the target.
-TT_EDGES_MHZ = [(240, 415), (328, 560), (437, 735), (567, 929), (704, 1114)]
+# Band edges at 0.40 V and 1.35 V at tt, from the ring bench on the extracted ring, and each
+# corner's rough speed against tt. They size the runs, where a point that lands outside its run's
+# window is run again on the slow settings, and pick the pfdcp bench's band, whose sweep there
+# fails if the band does not reach the target.
+TT_EDGES_MHZ = [(228, 378), (314, 514), (428, 687), (576, 899), (757, 1137)]
 PROCESS_SCALE = {"tt": 1.0, "ss": 0.72, "ff": 1.4}
 WINDOW = (0.6, 1.5)
 
@@ -233,7 +233,7 @@ START_S = 20e-9
 SWEEP_ENABLE_S = 0.2e-9
 # Step margins over the estimate of a band's top: for band 0 from the corner's rough speed, and
 # for the bands above from the band below, whose ratio to the typical table has differed from the
-# next band's by under 2% at tt, ss and ff.
+# next band's by under 2.5% at tt, ss and ff.
 FIRST_MARGIN = 1.2
 BAND_MARGIN = 1.03
 SWEEP_CLEAR = 1.1
