@@ -132,7 +132,10 @@ XMST3P     n3     en       vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=
 * at which its node is parked while en is low, so the plate starts the first cycle at the node's
 * level. Held at vdd instead, the plate rose 0.5 V above vdd on every cycle at ff, and 1.1 V at
 * start-up, until the keeper's drain junction clamped it. A keeper's channel follows the node,
-* so its gate area loads the node and the keepers are of minimum size.
+* so its gate area loads the node and the keepers are of minimum size. A unit removed while the
+* ring runs leaves its plate at vss under a swinging node, so an n node's plate dips up to 0.8 V
+* below vss for about 1 ns at ff until its pfet keeper catches it. A pass gate on every plate
+* keeps that dip to 0.2 V but takes band 4's top at ss from 904 to 847 MHz.
 * The plate of a unit in use bounces about vss by the switch's resistance times the MIM's
 * current on the node's edges, so each switch is two fingers about a shared plate drain.
 * The nodes have no fixed MIM share: the drawn ring's wiring, about 23 fF a node, took its place.
