@@ -235,17 +235,19 @@ installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS from
 that failed is on signoff/pending. d_cosim runs the logic through Verilator, because its Icarus interface loads but
 runs no Verilog on this machine.
 
-Two commands do all the work:
+Two commands do all the work, set-up included, on a machine that has the tools above and Python 3 with pip:
 
 | Command | What it does |
 |---|---|
-| `make sim` | Builds the behavioural oscillator and the logic library and runs the closed loop at the typical corner (100 MHz reference, 800 MHz output), printing its figures |
-| `make test` | Builds everything from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the CPU of every bench run and signoff/pending |
+| `make sim` | Installs the Python packages of requirements.txt, builds the behavioural oscillator, the logic library and the drawn ring, and runs the closed loop at the typical corner (100 MHz reference, 800 MHz output), printing its figures |
+| `make test` | Installs the same packages, builds everything from source, runs the unit tests of the measurement code, runs `signoff run` on every configuration in signoff/, and prints the CPU of every bench run and of the faults' reruns, and signoff/pending |
 
-`.ci/run` installs what these need (pytest, numpy and klayout from PyPI) and calls `make test`. `make plots` redraws the
-figures in doc/ from the model bench of the last sign-off (it needs matplotlib), and `make crossings` runs the
-crossing corners outside CI. `make layout-png` redraws doc/pb_ring_layout.png from the ring's GDS. signoff/pb_ring.toml
-holds the drawn ring core's DRC, LVS, extraction, its own row and its layout fault.
+Both depend on `make requirements`, which installs requirements.txt (numpy, matplotlib, pytest and klayout) into
+the environment of `python3`, a virtual environment included. `.ci/run` installs make, rsync and g++ where they are
+missing, calls `make requirements`, checks for the tools and calls `make test`. `make plots` redraws the figures in
+doc/ from the model bench of the last sign-off, and `make crossings` runs the crossing corners outside CI.
+`make layout-png` redraws doc/pb_ring_layout.png from the ring's GDS. signoff/pb_ring.toml holds the drawn ring
+core's DRC, LVS, extraction, its own row and its layout fault.
 
 ## 4. Documents
 
