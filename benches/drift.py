@@ -10,10 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import model  # noqa: E402
-from pentaband import measure  # noqa: E402
+from pentaband import blocks, measure  # noqa: E402
 
 REFERENCES_HZ = np.arange(50e6, 100e6 + 1, 1e6)
 DIVIDE        = 8
@@ -28,7 +26,7 @@ def load(path):
     """Corner name, vdd, vmid and each band's tuning curve from a model bench's model.json."""
     try:
         data = json.loads(Path(path).read_text())
-        curves = {int(band): model.Tuning(curve["levels"], curve["frequencies"])
+        curves = {int(band): blocks.Tuning(curve["levels"], curve["frequencies"])
                   for band, curve in data["tuning"].items()}
         found = str(data["corner"]), float(data["vdd"]), float(data["vmid"]), curves
     except (OSError, ValueError, KeyError, TypeError, measure.MeasureError) as error:
@@ -61,10 +59,10 @@ def held(searched, kept, references=REFERENCES_HZ):
         raise DriftError(f"supplies {vdd} and {kept_vdd} V differ")
     if sorted(curves) != sorted(kept_curves):
         raise DriftError("the two runs hold different bands")
-    low, high = model.window(vdd)
+    low, high = blocks.window(vdd)
     rows = []
     for reference in references:
-        band = model.searched_band(curves, vmid, reference)
+        band = blocks.searched_band(curves, vmid, reference)
         rows.append((float(reference), band, margin_pct(kept_curves[band], DIVIDE * reference, low, high)))
     return rows
 

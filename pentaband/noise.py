@@ -634,15 +634,6 @@ def ring_noise(where, folder, band, vctrl, found, pool=None):
 # Pump and filter
 # ----------------------------------------------------------------------
 
-def pump_code(current):
-    """icp of a pump current of 2 uA x (icp + 1)."""
-    _positive(current=current)
-    code = current / 2e-6 - 1
-    if abs(code - round(code)) > 1e-3 or not 0 <= round(code) <= 7:
-        raise NoiseError(f"pump current {current * 1e6:.3g} uA is not 2 uA x (icp + 1) for icp 0 to 7")
-    return int(round(code))
-
-
 def pump_deck(where, vctrl, code):
     """Pump with UP and DN both on, as in the reset overlap, into vctrl held at its lock voltage."""
     vdd = where.vdd
@@ -829,18 +820,22 @@ class Inline:
         return future
 
 
-def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, reference_hz=REFERENCE_HZ, pool=None,
-           queued=None):
+def budget(where, folder, band, vctrl, code, current, r, c1, c2, kv, delay, divide=DIVIDE, reference_hz=REFERENCE_HZ,
+           pool=None, queued=None):
     """Jitter budget of the loop locked in `band` at `vctrl`, at the corner `where`.
 
-    current is the pump current in A (2 uA x (icp + 1)), r, c1 and c2 pb_lpf's values in ohm and F,
-    kv the ring's gain at the lock point in Hz/V and divide the feedback ratio. Every figure is an
-    estimate from simulated sensitivity and device noise: ngspice devices are silent in transient.
-    The runs go through pool (an executor) when one is given, the ISF transient first, and queued
-    (an Event) is set once the runs that need no ISF are queued too.
+    code is the pump's icp and current its measured current in A at the lock point, r, c1 and c2
+    pb_lpf's values in ohm and F, kv the ring's gain at the lock point in Hz/V, delay the loop's
+    delay in s (half a reference period and the divider's and PFD's own) and divide the feedback
+    ratio. Every figure is an estimate from simulated sensitivity and device noise: ngspice devices
+    are silent in transient. The runs go through pool (an executor) when one is given, the ISF
+    transient first, and queued (an Event) is set once the runs that need no ISF are queued too.
     """
-    _positive(vctrl=vctrl, r=r, c1=c1, c2=c2, kv=kv, divide=divide, reference_hz=reference_hz)
-    code = pump_code(current)
+    _positive(vctrl=vctrl, current=current, r=r, c1=c1, c2=c2, kv=kv, divide=divide, reference_hz=reference_hz)
+    if not (np.isfinite(delay) and delay >= 0):
+        raise NoiseError(f"loop delay {delay}")
+    if not 0 <= code <= 7 or int(code) != code:
+        raise NoiseError(f"pump code {code}")
     if not 0 <= band < ring.BANDS or int(band) != band:
         raise NoiseError(f"band {band}")
     if not vctrl < where.vdd:
@@ -852,7 +847,7 @@ def budget(where, folder, band, vctrl, current, r, c1, c2, kv, divide=DIVIDE, re
     pool = pool or Inline()
     output_hz = divide * reference_hz
     grid = np.geomspace(BAND_LOW_HZ, BAND_HIGH_HZ, GRID_POINTS)
-    gain = open_loop(grid, current, r, c1, c2, kv, divide, 0.5 / reference_hz)
+    gain = open_loop(grid, current, r, c1, c2, kv, divide, delay)
 
     # runs
     kicked = pool.submit(sensitivity, where, folder, band, vctrl, output_hz)

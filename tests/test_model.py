@@ -11,7 +11,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import detector  # noqa: E402
 import model as bench  # noqa: E402
+from pentaband import blocks, sim  # noqa: E402
 from pentaband import model as linear  # noqa: E402
 from pentaband.measure import MeasureError  # noqa: E402
 
@@ -135,7 +137,7 @@ def test_agreement_is_worst_relative_difference_in_both_orders():
 # ----------------------------------------------------------------------
 
 def test_lock_spans_split_at_midpoints():
-    spans = bench.lock_spans([330e6, 430e6, 565e6, 740e6, 965e6])
+    spans = blocks.lock_spans([330e6, 430e6, 565e6, 740e6, 965e6])
     assert set(spans) == {1, 2, 3}
     assert spans[1] == pytest.approx((400e6, 497.5e6))
     assert spans[2] == pytest.approx((497.5e6, 652.5e6))
@@ -143,22 +145,22 @@ def test_lock_spans_split_at_midpoints():
 
 
 def test_lock_spans_give_end_bands_the_rest():
-    spans = bench.lock_spans([450e6, 600e6, 790e6, 1030e6, 1350e6])
+    spans = blocks.lock_spans([450e6, 600e6, 790e6, 1030e6, 1350e6])
     assert spans[0] == pytest.approx((400e6, 525e6))
-    spans = bench.lock_spans([240e6, 310e6, 410e6, 530e6, 690e6])
+    spans = blocks.lock_spans([240e6, 310e6, 410e6, 530e6, 690e6])
     assert spans[4] == pytest.approx((610e6, 800e6))
 
 
 def test_lock_spans_reject_garbled_centres():
     with pytest.raises(MeasureError):
-        bench.lock_spans([330e6, 430e6, 565e6, 740e6])
+        blocks.lock_spans([330e6, 430e6, 565e6, 740e6])
     with pytest.raises(MeasureError):
-        bench.lock_spans([330e6, 565e6, 430e6, 740e6, 965e6])
+        blocks.lock_spans([330e6, 565e6, 430e6, 740e6, 965e6])
 
 
 def test_tuning_gives_local_slope_of_a_parabola():
     levels = np.array([0.4, 0.7, 1.0, 1.3])
-    curve = bench.Tuning(levels, 500e6 + 400e6 * (levels - 0.4) - 100e6 * (levels - 0.4) ** 2)
+    curve = blocks.Tuning(levels, 500e6 + 400e6 * (levels - 0.4) - 100e6 * (levels - 0.4) ** 2)
     assert curve.gain(0.4) == pytest.approx(400e6, rel=1e-6)
     assert curve.gain(1.0) == pytest.approx(280e6, rel=1e-6)
     assert curve.voltage(curve.frequency(0.85)) == pytest.approx(0.85, abs=1e-6)
@@ -166,8 +168,8 @@ def test_tuning_gives_local_slope_of_a_parabola():
 
 def test_tuning_rejects_falling_curve_and_far_target():
     with pytest.raises(MeasureError):
-        bench.Tuning([0.4, 0.7, 1.0], [600e6, 500e6, 700e6])
-    curve = bench.Tuning([0.4, 0.7, 1.0], [500e6, 600e6, 700e6])
+        blocks.Tuning([0.4, 0.7, 1.0], [600e6, 500e6, 700e6])
+    curve = blocks.Tuning([0.4, 0.7, 1.0], [500e6, 600e6, 700e6])
     with pytest.raises(MeasureError):
         curve.voltage(800e6)
 
@@ -184,38 +186,57 @@ def test_error_track_signs_late_feedback_positive():
     assert np.allclose(early, -0.3e-9, atol=15e-12)
 
 
-def test_delays_from_edges():
+def pfd_waves(reference_at, feedback_at, delay=0.45e-9, reset=0.3e-9, period=10e-9):
+    """A divider whose FB rises 0.6 ns after a clock edge, and a PFD whose switches rise `delay` after
+    their inputs and both clear `reset` after the later one rises."""
     t = np.arange(0, 40e-9, 5e-12)
-    square = lambda start, period: np.where((t >= start) & (((t - start) % period) < period / 2), 1.8, 0.0)
-    data = {"time": t, "v(clk)": square(1e-9, 1.25e-9), "v(fb)": square(1e-9 + 8 * 1.25e-9 - 10e-9 + 0.6e-9, 10e-9),
-            "v(ref)": square(3e-9, 10e-9), "v(up)": square(3.4e-9, 10e-9)}
-    pulse = lambda start, width: np.where(((t - start) % 10e-9) < width, 1.8, 0.0) * (t >= start)
-    data["v(dn)"] = pulse(1.6e-9 + 0.5e-9, 0.3e-9)
-    divider, pfd, overlap = bench.delays_from(data, 1.8)
+    square = lambda start, length: np.where((t >= start) & (((t - start) % length) < length / 2), 1.8, 0.0)
+    pulse = lambda start, width: np.where((t >= start) & (((t - start) % period) < width), 1.8, 0.0)
+    up, down = reference_at + delay, feedback_at + delay
+    clear = max(up, down) + reset
+    return {"time": t, "v(clk)": square(feedback_at - 0.6e-9 - 7 * 1.25e-9, 1.25e-9),
+            "v(fb)": square(feedback_at, period), "v(ref)": square(reference_at, period),
+            "v(up)": pulse(up, clear - up), "v(dn)": pulse(down, clear - down)}
+
+
+def test_delays_from_edges_with_fb_leading():
+    divider, pfd, overlap = blocks.delays_from(pfd_waves(3.75e-9, 2.5e-9), 1.8)
     assert divider == pytest.approx(0.6e-9, abs=10e-12)
     assert pfd == pytest.approx(0.45e-9, abs=10e-12)
     assert overlap == pytest.approx(0.3e-9, abs=10e-12)
-    data["v(dn)"] = pulse(1.6e-9 + 0.5e-9, 0.6e-9)
-    assert bench.delays_from(data, 1.8)[2] == pytest.approx(0.6e-9, abs=10e-12)
+    assert blocks.delays_from(pfd_waves(3.75e-9, 2.5e-9, reset=0.6e-9), 1.8)[2] == pytest.approx(0.6e-9, abs=10e-12)
+
+
+def test_overlap_is_the_later_switch_in_both_orders():
+    assert blocks.delays_from(pfd_waves(2.5e-9, 3.75e-9, reset=0.25e-9), 1.8)[2] == pytest.approx(0.25e-9, abs=10e-12)
+    assert blocks.delays_from(pfd_waves(3.75e-9, 2.5e-9, reset=0.25e-9), 1.8)[2] == pytest.approx(0.25e-9, abs=10e-12)
+
+
+def test_overlap_needs_both_switches_on_together():
+    data = pfd_waves(3.75e-9, 2.5e-9)
+    t = data["time"]
+    data["v(up)"] = np.where((t % 10e-9) > 8e-9, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        blocks.delays_from(data, 1.8)
 
 
 def test_delays_from_rejects_missing_edges():
     t = np.arange(0, 40e-9, 5e-12)
     flat = np.zeros_like(t)
     with pytest.raises(MeasureError):
-        bench.delays_from({"time": t, "v(clk)": flat, "v(fb)": flat, "v(ref)": flat, "v(up)": flat,
+        blocks.delays_from({"time": t, "v(clk)": flat, "v(fb)": flat, "v(ref)": flat, "v(up)": flat,
                            "v(dn)": flat}, 1.8)
 
 
 def test_staircase_holds_each_level():
-    text, stop = bench.staircase([0.4, 0.8], [10e-9, 5e-9])
+    text, stop = blocks.staircase([0.4, 0.8], [10e-9, 5e-9])
     assert stop == pytest.approx(15.2e-9)
     assert text.startswith("PWL(0 0.4 1e-08 0.4 1.01e-08 0.8")
 
 
 def test_band_lines_pass_through_vmid_and_lock_point():
     levels = np.array([0.4, 0.7, 1.0, 1.3])
-    curves = {band: bench.Tuning(levels, (300e6 + 150e6 * band) * (1 + 0.5 * (levels - 0.4)))
+    curves = {band: blocks.Tuning(levels, (300e6 + 150e6 * band) * (1 + 0.5 * (levels - 0.4)))
               for band in range(5)}
     lines, lock = bench.band_lines(curves, 0.85, 3, 800e6)
     centre, slope = lines[3]
@@ -226,46 +247,11 @@ def test_band_lines_pass_through_vmid_and_lock_point():
 
 def test_band_lines_scale_moves_the_lock_point_up():
     levels = np.array([0.4, 0.7, 1.0, 1.3])
-    curves = {band: bench.Tuning(levels, (300e6 + 150e6 * band) * (1 + 0.5 * (levels - 0.4)))
+    curves = {band: blocks.Tuning(levels, (300e6 + 150e6 * band) * (1 + 0.5 * (levels - 0.4)))
               for band in range(5)}
     _, plain = bench.band_lines(curves, 0.85, 3, 800e6)
     _, moved = bench.band_lines(curves, 0.85, 3, 800e6, scale=0.9)
     assert moved > plain + 0.1
-
-
-def test_detector_code_counts_thresholds_below_the_period():
-    typical = linear.Filter(27e3, 24.2e-12, 1.6e-12)
-    assert bench.detector_code(100e6, typical) == 0b0001
-    assert bench.detector_code(50e6, typical) == 0b0111
-    slow = linear.Filter(27e3 * 1.37, 24.2e-12, 1.6e-12)
-    assert bench.detector_code(100e6, slow) == 0b0000
-
-
-class FixedLoop:
-    def __init__(self, crossover, margin):
-        self.crossover, self.margin = crossover, margin
-
-    def crossover_hz(self):
-        return self.crossover
-
-    def phase_margin_deg(self):
-        return self.margin
-
-
-def test_best_code_centres_crossover_and_keeps_margin():
-    # crossover in proportion to code + 1, margin falling with it
-    cases = [lambda code, kv=kv: FixedLoop(kv * (code + 1), 60 - code) for kv in (0.15e6, 0.3e6)]
-    code, crossovers = bench.best_code(cases)
-    assert code == 3
-    assert crossovers == pytest.approx([0.6e6, 1.2e6])
-    assert bench.best_code(list(reversed(cases)))[0] == 3
-
-
-def test_best_code_gives_up_crossover_for_margin():
-    cases = [lambda code, kv=kv: FixedLoop(kv * (code + 1), 55 if code < 3 else 50.2) for kv in (0.15e6, 0.3e6)]
-    assert bench.best_code(cases)[0] == 2
-    unsafe = [lambda code, kv=kv: FixedLoop(kv * (code + 1), 50.2) for kv in (0.15e6, 0.3e6)]
-    assert bench.best_code(unsafe)[0] == 3
 
 
 def test_band_at_reads_thermometer_and_rejects_a_gap():
@@ -278,3 +264,46 @@ def test_band_at_reads_thermometer_and_rejects_a_gap():
     data["v(band1)"] = np.array([0, 0, 0])
     with pytest.raises(MeasureError):
         bench.band_at(data, 1.8, 2.0)
+
+
+# ----------------------------------------------------------------------
+# Detector's code and REFLOST
+# ----------------------------------------------------------------------
+
+def detector_waves(reference_hz, code, lost, vdd=1.8, early=None):
+    """The sequence deck's span at one reference, with REFCLK from its own points, VC bits set from
+    100 ns and REFLOST rising `lost` after the last REFCLK edge (and at `early` if given)."""
+    segment = detector.Segment(0.5, (), (reference_hz,) * bench.DETECTOR_CYCLES, "low")
+    points, _, spans = detector.schedule([segment], vdd)
+    t = np.arange(0, spans[0].resume + 2e-9, 20e-12)
+    data = {"time": t, f"v(pin_{detector.NAME})": np.interp(t, *zip(*points))}
+    for bit in range(4):
+        data[f"v(vc{bit}_{detector.NAME})"] = np.where((t > 100e-9) & bool((code >> bit) & 1), vdd, 0.0)
+    last = spans[0].end - 0.5 / reference_hz
+    data[f"v(lost_{detector.NAME})"] = np.where(t > last + lost, vdd, 0.0)
+    if early is not None:
+        data[f"v(lost_{detector.NAME})"] = np.where((t > early) & (t < early + 5e-9), vdd, data[f"v(lost_{detector.NAME})"])
+    for node in ("refg", "refb", "timera", "timerb", "vref", "hyst"):
+        data[f"v(xdut{detector.NAME}.{node})"] = np.zeros_like(t)
+    return data, spans[0]
+
+
+@pytest.mark.parametrize("reference_hz, code, lost", [(50e6, 0b0111, 22e-9), (100e6, 0b0001, 14e-9)])
+def test_detector_reads_code_and_reflost_delay(reference_hz, code, lost):
+    data, span = detector_waves(reference_hz, code, lost)
+    found, delay = bench.detector_from(data, span, 1.8)
+    assert found == code
+    assert delay == pytest.approx(lost, abs=0.1e-9)
+
+
+def test_detector_rejects_a_gap_in_vc_a_missing_or_early_reflost():
+    with pytest.raises(MeasureError):
+        bench.detector_from(*detector_waves(50e6, 0b0101, 22e-9), 1.8)
+    with pytest.raises(MeasureError):
+        bench.detector_from(*detector_waves(50e6, 0b0111, 1e-6), 1.8)
+    with pytest.raises(MeasureError):
+        bench.detector_from(*detector_waves(50e6, 0b0111, 22e-9, early=150e-9), 1.8)
+    data, span = detector_waves(50e6, 0b0111, 22e-9)
+    del data[f"v(vc3_{detector.NAME})"]
+    with pytest.raises(KeyError):
+        bench.detector_from(data, span, 1.8)

@@ -265,7 +265,7 @@ def test_periodic_wraps():
 
 def test_inline_runs_at_once_and_keeps_the_error():
     assert noise.Inline().submit(lambda value, scale=1: value * scale, 3, scale=2).result() == 6
-    failed = noise.Inline().submit(noise.pump_code, 5e-6)
+    failed = noise.Inline().submit(noise.integrated_ps, [1e4, 5e7], [1.0])
     with pytest.raises(noise.NoiseError):
         failed.result()
 
@@ -401,32 +401,25 @@ def test_edge_timing_white_and_flicker():
 # Inputs
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("current, code", [(2e-6, 0), (4e-6, 1), (16e-6, 7)])
-def test_pump_code(current, code):
-    assert noise.pump_code(current) == code
-
-
-@pytest.mark.parametrize("current", [5e-6, 18e-6, 0.0, -2e-6])
-def test_pump_code_rejects(current):
-    with pytest.raises(noise.NoiseError):
-        noise.pump_code(current)
-
-
 def nokit(tmp_path):
     return sim.Corner("tt", "nokit", 1.8, 27.0, "", tmp_path / "missing.spice", tmp_path / "missing.spice")
 
 
-@pytest.mark.parametrize("change", [{"band": 5}, {"vctrl": 1.9}, {"current": 5e-6}, {"kv": 0.0}, {"r": np.nan}])
+BUDGET_INPUTS = {"band": 3, "vctrl": 0.84, "code": 2, "current": 5.94e-6, "r": 27e3, "c1": 24.2e-12, "c2": 1.6e-12,
+                 "kv": 466e6, "delay": 6.06e-9}
+
+
+@pytest.mark.parametrize("change", [{"band": 5}, {"vctrl": 1.9}, {"code": 8}, {"code": 2.5}, {"current": -6e-6},
+                                    {"current": np.nan}, {"kv": 0.0}, {"r": np.nan}, {"delay": -1e-9},
+                                    {"delay": np.inf}])
 def test_budget_rejects_inputs(tmp_path, change):
-    values = {"band": 3, "vctrl": 0.84, "current": 6e-6, "r": 27e3, "c1": 24.2e-12, "c2": 1.6e-12, "kv": 466e6}
-    values.update(change)
     with pytest.raises(noise.NoiseError):
-        noise.budget(nokit(tmp_path), tmp_path, **values)
+        noise.budget(nokit(tmp_path), tmp_path, **(BUDGET_INPUTS | change))
 
 
 def test_budget_without_kit_fails(tmp_path):
     with pytest.raises((sim.SimError, noise.NoiseError)):
-        noise.budget(nokit(tmp_path), tmp_path, 3, 0.84, 6e-6, 27e3, 24.2e-12, 1.6e-12, 466e6)
+        noise.budget(nokit(tmp_path), tmp_path, **BUDGET_INPUTS)
 
 
 def test_plot_writes_png(tmp_path):
