@@ -168,11 +168,16 @@ def sequence_control(sequence, code):
     return [sequence.source(name) for name in names] + pump
 
 
-def logic_control(where, code, reflost):
+def logic_control(where, code, reflost, pfd):
     """pentaband_logic through d_cosim, with CTRL = EN, CLK_EN, SEARCH_EN written on every PCLK edge,
-    VC held at `code`, REFLOST from the PWL `reflost`, and slip from a lock window of LOCK_WINDOW_S:
-    UP still high that long after REFCLK, or DN that long after FB."""
+    VC held at `code`, REFLOST from the PWL `reflost`, and slip from a lock window of LOCK_WINDOW_S of
+    phase error: UP still high that long after it would fall at zero error, or DN likewise after FB.
+
+    pb_lockdet samples UP and DN through replicas of the PFD's own reset path, so its window starts
+    where a pulse ends at zero error, the PFD's delay and overlap after the edge. Timed from the
+    edge alone, the window was used up at ss, where the two take 1.02 ns, and LOCK never rose."""
     vdd = where.vdd
+    window = LOCK_WINDOW_S + pfd["tclock"] + pfd["treset"]
     constants = ["hi", "hi", "hi"] + ["lo"] * 5 + ["lo"] * 5 + ["hi"] * 3 + \
                 ["hi" if (code >> bit) & 1 else "lo" for bit in (3, 2, 1, 0)]
     digital = ["dpsel", "dpenable", "dpwrite"] + [f"dpaddr{bit}" for bit in range(4, -1, -1)] + \
@@ -203,7 +208,7 @@ def logic_control(where, code, reflost):
         f"ALGOUT [{' '.join(outputs)}] [{' '.join(nets)}] lgdrive",
         ".model lgsense adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)",
         ".model pclkosc d_osc(cntl_array=[-1 1] freq_array=[25e6 25e6] init_phase=90 rise_delay=10p fall_delay=10p)",
-        f".model window d_buffer(rise_delay={LOCK_WINDOW_S:.4g} fall_delay={LOCK_WINDOW_S:.4g})",
+        f".model window d_buffer(rise_delay={window:.4g} fall_delay={window:.4g})",
         ".model slipflop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)",
         ".model slipor d_or(rise_delay=10p fall_delay=10p)",
         f'.model logic d_cosim(simulation="{COSIM}")',
@@ -273,7 +278,7 @@ def logic_run(where, folder, name, vco, pfd, reference_hz, vc, reflost, chunk=10
     first = 200e-9 + 0.25 * period
     bound = first + (BIAS_CYCLES + DETECTOR_CYCLES + PRESET_CYCLES + SEARCH_CYCLES + CLOSE_CYCLES
                      + 2 * TIMEOUT_CYCLES + LEAD_CYCLES + 100) * period + STOP_S
-    deck = loop_deck(where, vco, pfd, logic_control(where, vc, "0"), reference_pwl(vdd, period, first, bound),
+    deck = loop_deck(where, vco, pfd, logic_control(where, vc, "0", pfd), reference_pwl(vdd, period, first, bound),
                      gated=True)
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(en)", "v(lock)", "v(preset)", "v(reflost)",
                "v(band0)", "v(band1)", "v(band2)", "v(band3)"]
@@ -483,6 +488,8 @@ def bench(where, folder, pool, waiter):
     for source, value in budget.by_source.items():
         print(f"# jitter from {source}: {value:.2f} ps")
     sim.figure("noise_cpu_s", budget.cpu_s)
+    print(f"# noise budget CPU: {budget.isf_cpu_s:.0f} s in the settling and ISF runs, "
+          f"{budget.cpu_s - budget.isf_cpu_s:.0f} s in the others")
 
     record["step"] = {"edges": list(edges), "errors": list(errors), "model_edges": list(model_edges),
                       "model_errors": list(model_errors)}

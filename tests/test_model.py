@@ -307,3 +307,13 @@ def test_detector_rejects_a_gap_in_vc_a_missing_or_early_reflost():
     del data[f"v(vc3_{detector.NAME})"]
     with pytest.raises(KeyError):
         bench.detector_from(data, span, 1.8)
+
+
+def test_lock_window_starts_where_a_pulse_ends_at_zero_error():
+    where = sim.Corner("ss", "nokit", 1.71, 125.0, "", Path("missing.spice"), Path("missing.spice"))
+    lines = bench.logic_control(where, 0b0011, "0", {"tclock": 0.62e-9, "treset": 0.4e-9})
+    [model] = [line for line in lines if line.startswith(".model window")]
+    assert "rise_delay=2.02e-09" in model and "fall_delay=2.02e-09" in model
+    lines = bench.logic_control(where, 0b0011, "0", {"tclock": 0.4e-9, "treset": 0.2e-9})
+    assert any("rise_delay=1.6e-09" in line for line in lines)
+
