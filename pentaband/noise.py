@@ -34,8 +34,9 @@ NOISE_HIGH_HZ   = 1e8
 EDGE_HIGH_HZ    = 1e11
 GRID_POINTS     = 400
 
-# KLU in the settling and ISF transients: at tt the budget matched the default solver's to 0.0001 ps
-# with a fifth less CPU in those runs.
+# KLU in the settling and ISF transients: the budget matched the default solver's within 0.001 ps at tt
+# and ss, with a fifth less CPU in those runs. 100 steps a ring period instead of 200 would save as much
+# again but raised the budget by 0.11 ps at ss.
 RING_OPTIONS = ".options klu"
 
 RING_NODES = ["n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3"]
