@@ -101,7 +101,7 @@ DRIFT         := build/crossings/model/spec/model
 
 crossings: all
 	@status=0; \
-	$(SIGNOFF) sim -j $(CROSSING_JOBS) --samples 0 --out build/crossings/model $(CROSSING) model \
+	$(SIGNOFF) sim -j $(CROSSING_JOBS) --samples 0 --out build/crossings/model $(CROSSING) model loopgain \
 	  --corner ss,ss_cold,ff_hot,ff_cold_low || status=1; \
 	$(PYTHON) benches/drift.py $(DRIFT)/ss_cold/model.json $(DRIFT)/ss/model.json || status=1; \
 	$(PYTHON) benches/drift.py $(DRIFT)/ff_cold_low/model.json $(DRIFT)/ff_hot/model.json || status=1; \
