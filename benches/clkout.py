@@ -2,6 +2,7 @@
 # clkout.py   Output gate on the ring, swept in phase
 # ----------------------------------------------------------------------
 
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -48,7 +49,10 @@ OPEN_FOR = 3.25
 DUTY_PERIODS = 6
 
 # The phase sweeps run on one ring cycle of the transistor run, repeated, which costs a sixth
-# of the transistor deck per time point. They start LEAD periods into the replay.
+# of the transistor deck per time point. They start LEAD periods into the replay. The replay
+# repeats the ring nodes that feed ph0 and ph4, so the phases come from copies of the ring's
+# own buffers with their extracted wiring and meet pb_clkout and pb_div8's clock load as on the
+# ring.
 LEAD = 3
 
 # Critical window search: bisection steps for REFLOST then clk_en from the bracket that the
@@ -64,6 +68,21 @@ REOPEN = 0.8
 # and the close is decided at the rise LAST_RISE periods later.
 LAST_RISE = 1
 
+# REFLOST closes on the transistor ring. Each frequency takes up to RING_TRIES, stepping first
+# by RING_STEP_S from the replay's critical offset and ending on a bracket of RING_RESOLUTION_S.
+# In a mismatch sample the replay's pb_clkout draws other deviations than the ring deck's, and
+# the two critical offsets lay over 30 ps apart in one, so the steps double up to that.
+# The gate opens GATE_SETTLE periods before the first close, which aims at a rise RING_LEAD
+# periods ahead. The rise is foretold again RING_AHEAD periods before REFLOST starts to rise,
+# from four periods that agree within STEADY_SHARE.
+RING_TRIES = 12
+RING_STEP_S = 1e-12
+RING_RESOLUTION_S = 1.5e-12
+GATE_SETTLE = 3
+RING_LEAD = 2
+RING_AHEAD = 0.2
+STEADY_SHARE = 0.05
+
 # The gate opens no sooner than two clkp edges after the open command. After a close, the
 # synchroniser's second flop can sample the reset first flop one edge late, so the two
 # following rises may both make whole pulses; at the top of band 4 at ss the last ends 2.4
@@ -74,6 +93,7 @@ OPENED_AFTER = 1.5
 LOW_SHARE = 0.1
 
 VECTORS = ["v(clk)", "v(ph0)", "v(ph4)", "v(vmid)"]
+PHASES = (0, 4)
 
 
 class BenchError(RuntimeError):
@@ -153,6 +173,13 @@ def sequence(pairs, edge, steady=False, band_change=False, stop=False):
                     steady=window, end=end)
 
 
+def largest(terms):
+    """The largest of the terms, as nested two-argument max() that B-sources take."""
+    if len(terms) == 1:
+        return terms[0]
+    return f"max({terms[0]}, {largest(terms[1:])})"
+
+
 def pwl(points, variable="x"):
     """A B-source pwl() of a 0/1 waveform, scaled to vdd."""
     kept = [point for index, point in enumerate(points) if index == 0 or point[0] > points[index - 1][0]]
@@ -171,7 +198,8 @@ def deck(where, plans, band, vctrl):
     integrates 1 mA from then, so v(clock{k}) is that time in ns. Altering a start time in
     mid-run, so that the argument of pwl() jumps by many periods even where the waveform is
     flat, makes ngspice give up on its time step, so a sequence is armed by a 1 V step instead.
-    Only the first sequence stops the ring or changes the band."""
+    Only the first sequence stops the ring or changes the band. REFLOST and clk_en also take one
+    ramp up and one down each, moved for the closes on the ring after the sequences."""
     bits = ring.band_bits(band)
     power_up = f"pwl(time*1e9, 0,0, {POWER_UP_S * 1e9:.4g},0, {(POWER_UP_S + EDGE_S) * 1e9:.4g},1)"
     lines = [
@@ -211,12 +239,14 @@ def deck(where, plans, band, vctrl):
 
     # controls
     first = plans[0]
-    enable = ", ".join(pwl(plan.clk_en, phase) for plan, phase in zip(plans, phases))
-    lost = ", ".join(pwl(plan.reflost, phase) for plan, phase in zip(plans, phases))
-    lines += [
+    enable_lines, enable_ramps = ramps("clk_en", ([], []), 1)
+    lost_lines, lost_ramps = ramps("reflost", ([], []), 1)
+    enable = [pwl(plan.clk_en, phase) for plan, phase in zip(plans, phases)] + [f"vdd_level*{enable_ramps}"]
+    lost = [pwl(plan.reflost, phase) for plan, phase in zip(plans, phases)] + [f"vdd_level*{lost_ramps}"]
+    lines += enable_lines + lost_lines + [
         f"BRINGEN ring_en_s 0 V = min(vdd_level*{power_up}, {pwl(first.ring_en, phases[0])})",
-        f"BCLKEN  clk_en_s  0 V = max({enable})",
-        f"BLOST   reflost_s 0 V = max({lost})",
+        f"BCLKEN  clk_en_s  0 V = {largest(enable)}",
+        f"BLOST   reflost_s 0 V = {largest(lost)}",
     ]
     for bit in range(4):
         lines += [
@@ -236,13 +266,13 @@ def deck(where, plans, band, vctrl):
 class Run:
     """One ngspice run in pipe mode, stepped and altered from here."""
 
-    def __init__(self, where, folder, plans, band, vctrl):
+    def __init__(self, where, folder, plans, band, vctrl, vectors=VECTORS):
         self.where, self.band, self.vctrl = where, band, vctrl
         self.period = 1 / TARGET_HZ
         step = self.period / STEPS_PER_PERIOD
-        self.run = sim.Stepped(deck(where, plans, band, vctrl), folder, "clkout", VECTORS,
-                               f".tran {step:.4g} 1e-5 0 {step:.4g}", save=VECTORS)
-        self.waves = {vector: [] for vector in ["time"] + VECTORS}
+        self.run = sim.Stepped(deck(where, plans, band, vctrl), folder, "clkout", vectors,
+                               f".tran {step:.4g} 1e-5 0 {step:.4g}", save=vectors)
+        self.waves = {vector: [] for vector in ["time"] + vectors}
         self.now = 0.0
 
     def advance(self, until):
@@ -293,6 +323,66 @@ class Run:
         self.run.alter(f"varm{number}", 1)
         self.advance(start + plan.end * self.period)
         return start
+
+    def close_try(self, offset):
+        """Close by REFLOST `offset` seconds before the first ph0 rise RING_LEAD periods or more
+        ahead, reopen REOPEN periods after the rise LAST_RISE later and run a period past that.
+        Returns the rise and the offset as it came, from the 50% point of REFLOST at its source."""
+        # The ring still settles from its restart by up to a picosecond a period, so the rise is
+        # foretold again just before the close.
+        target = next_rise(self.rises(), self.now + RING_LEAD * self.period)
+        self.advance(target - offset - EDGE_S / 2 - RING_AHEAD * self.period)
+        target = next_rise(self.rises(), target - self.period / 2)
+        period = self.period
+        close, judged = target - offset, target + LAST_RISE * period
+        self.move("reflost", close - EDGE_S / 2, judged + REOPEN * period - EDGE_S / 2)
+        self.advance(judged + period)
+        rises = self.rises()
+        rise = float(rises[rises > close][0])
+        return rise, rise - close
+
+    def rises(self):
+        return fine_crossings(self.wave("time"), self.wave("v(ph0)"), self.where.vdd / 2)
+
+    def move(self, name, up=None, down=None):
+        """Start the ramp up or down of a control at new times in seconds. A ramp is moved only
+        where the control does not jump: both from the past, or one from far ahead."""
+        for kind, at in (("up", up), ("down", down)):
+            if at is not None:
+                self.run.alter(f"v{name}_{kind}0", at * 1e9)
+
+
+def fine_crossings(t, v, level):
+    """Rising crossings of level, each from a cubic through the two points either side of it. On
+    the ring's 25 ps steps a straight line between two points is up to a picosecond or two off."""
+    times = []
+    above = v >= level
+    for index in np.flatnonzero(~above[:-1] & above[1:]):
+        if index < 1 or index + 2 >= len(t):
+            continue
+        near = slice(index - 1, index + 3)
+        origin, step = t[index], t[index + 1] - t[index]
+        curve = np.polyfit((t[near] - origin) / step, v[near] - level, 3)
+        roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-9 and 0 <= root.real <= 1]
+        if len(roots) != 1:
+            raise BenchError(f"no single crossing of {level:.3g} V between {t[index]:.6g} and {t[index + 1]:.6g} s")
+        times.append(origin + roots[0] * step)
+    return np.array(times)
+
+
+def next_rise(rises, after):
+    """The first ph0 rise after `after`, foretold from the last five. Each period is taken from
+    the one two before it, because pb_div8 loads ph0 unequally on alternate cycles, plus the
+    drift over two periods."""
+    periods = list(np.diff(rises[-5:]))
+    if len(periods) < 4 or np.ptp(periods) > STEADY_SHARE * np.median(periods):
+        raise BenchError(f"ph0 periods {np.round(np.array(periods) * 1e12, 1)} ps do not foretell the next rise")
+    drift = (periods[-1] + periods[-2] - periods[-3] - periods[-4]) / 4
+    time = float(rises[-1])
+    while time <= after:
+        periods.append(periods[-2] + 2 * drift)
+        time += periods[-1]
+    return time
 
 
 def started(run, after=0.0):
@@ -358,10 +448,18 @@ def nearest_expected(where, vmid):
 # Replayed ring
 # ----------------------------------------------------------------------
 
-def cycle(t, ph0, ph4, vdd, begin, end):
-    """One ring cycle of ph0 and ph4 from the last whole one between begin and end, as times from 0
-    to the period. It starts a quarter period after a ph0 fall, where ph0 is low and ph4 high as
-    in a parked ring, and both ends take the mean of the two end values so that it repeats."""
+@dataclass
+class Cycle:
+    """One ring cycle of several nodes, times from 0 to the period."""
+    times: np.ndarray
+    waves: dict
+    period: float
+
+
+def cycle(t, ph0, waves, vdd, begin, end):
+    """One cycle of the named waves from the last whole ring cycle between begin and end. It
+    starts a quarter period after a ph0 fall, where ph0 is low and ph4 high as in a parked ring,
+    and both ends take the mean of the two end values so that it repeats."""
     falls = measure.crossings(t, ph0, vdd / 2, "fall")
     falls = falls[(falls >= begin) & (falls <= end)]
     if len(falls) < 3:
@@ -374,11 +472,92 @@ def cycle(t, ph0, ph4, vdd, begin, end):
     margin = period / STEPS_PER_PERIOD / 5
     inside = (t > first + margin) & (t < last - margin)
     times = np.concatenate([[0.0], t[inside] - first, [period]])
-    waves = []
-    for wave in (ph0, ph4):
+    folded = {}
+    for name, wave in waves.items():
         ends = (np.interp(first, t, wave) + np.interp(last, t, wave)) / 2
-        waves.append(np.concatenate([[ends], wave[inside], [ends]]))
-    return times, waves[0], waves[1], period
+        folded[name] = np.concatenate([[ends], wave[inside], [ends]])
+    return Cycle(times, folded, period)
+
+
+def cell_body(netlist, cell):
+    """Lines of a subcircuit as lists of words, continuations joined and comments dropped."""
+    found = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends", netlist)
+    if not found:
+        raise BenchError(f"the netlist holds no {cell}")
+    text = re.sub(r"\n\+", " ", found[0])
+    body = [line.split("$")[0].split() for line in text.splitlines()[1:-1]]
+    return [words for words in body if words and not words[0].startswith("*")]
+
+
+def is_transistor(words):
+    return words[0][0] in "Xx" and len(words) > 5 and "fet" in words[5].lower()
+
+
+def phase_buffers(netlist, phases=PHASES):
+    """Copies of pb_ring's buffers on the given phases, devices and wiring as in the netlist,
+    each driven from a net ring_<node> of the ring node that feeds it. Returns those ring nodes
+    by phase and the deck lines. Wiring to any net outside the copies goes to ground."""
+    body = cell_body(netlist, "pb_ring")
+    transistors = [words for words in body if is_transistor(words)]
+    inputs, nets = {}, {"vdd": "vdd", "vss": "low"}
+    chosen, copied = [], set()
+    for phase in phases:
+        middle, output = f"bph{phase}", f"ph{phase}"
+        first = [words for words in transistors if middle in (words[1], words[3]) and words[2] != middle]
+        second = [words for words in transistors if words[2] == middle and output in (words[1], words[3])]
+        gates = {words[2] for words in first}
+        kinds = [{kind for words in stage for kind in ("nfet", "pfet") if kind in words[5].lower()}
+                 for stage in (first, second)]
+        if kinds != [{"nfet", "pfet"}] * 2 or len(gates) != 1:
+            raise BenchError(f"no two-stage buffer on {output} in pb_ring (inputs {sorted(gates)})")
+        inputs[phase] = gates.pop()
+        nets |= {inputs[phase]: f"ring_{inputs[phase]}", middle: middle, output: output}
+        copied |= {middle, output}
+        chosen += first + second
+
+    lines = []
+    for words in chosen:
+        lines.append(" ".join([f"XBUF{words[0][1:]}"] + [nets.get(net, "low") for net in words[1:5]]
+                              + words[5:]))
+    for words in body:
+        if words[0][0] in "Cc" and len(words) > 3 and {words[1], words[2]} & copied:
+            lines.append(f"CBUF{words[0][1:]} {nets.get(words[1], 'low')} {nets.get(words[2], 'low')} {words[3]}")
+    return inputs, lines
+
+
+def transistor_copy(netlist, cell, ports, prefix):
+    """The transistors of a cell and the wiring on their nets, ports renamed by `ports` and every
+    other net given the prefix. Instances of other cells and wiring on their own nets are left out."""
+    body = cell_body(netlist, cell)
+    transistors = [words for words in body if is_transistor(words)]
+    if not transistors:
+        raise BenchError(f"{cell} holds no transistor")
+    used = {net for words in transistors for net in words[1:5]} | set(ports)
+
+    def renamed(net):
+        return ports.get(net, f"{prefix}{net}")
+
+    lines = [" ".join([f"X{prefix.upper()}{words[0][1:]}"] + [renamed(net) for net in words[1:5]] + words[5:])
+             for words in transistors]
+    lines += [f"C{prefix.upper()}{words[0][1:]} {renamed(words[1])} {renamed(words[2])} {words[3]}"
+              for words in body if words[0][0] in "Cc" and len(words) > 3 and {words[1], words[2]} <= used]
+    return lines
+
+
+def buffer_delays(t, pairs, vdd, begin, end):
+    """Mean delay from each rising and each falling crossing of a buffer's input to the same
+    crossing of its output between begin and end, for each (input, output) pair, in seconds."""
+    delays = []
+    inside = (t >= begin) & (t <= end)
+    for source, target in pairs:
+        for kind in ("rise", "fall"):
+            starts = measure.crossings(t[inside], source[inside], vdd / 2, kind)
+            ends = measure.crossings(t[inside], target[inside], vdd / 2, kind)
+            paired = [stop - starts[starts < stop][-1] for stop in ends if np.any(starts < stop)]
+            if not paired:
+                raise BenchError(f"no {kind} of a phase buffer between {begin:.4g} and {end:.4g} s")
+            delays.append(float(np.mean(paired)))
+    return np.array(delays)
 
 
 def switches(points):
@@ -396,11 +575,44 @@ def _ramp(node):
     return f"min(max((time*1e9 - v({node}))/{EDGE_S * 1e9:.4g}, 0), 1)"
 
 
-def replay_deck(where, ring_cycle, plan, spare=0):
-    """pb_clkout on the ring cycle repeated from time 0, the sequence LEAD periods in, every
-    control through 50 ohms. Each switch of a control is a 200 ps ramp that starts at the value
-    of its own DC source in ns, and `spare` more of each kind wait at 1 ms to be set later."""
-    times, ph0, ph4, period = ring_cycle
+def ramps(name, times, spare):
+    """DC sources that hold the start of each rise and fall of a control in ns, with `spare` more
+    of each kind waiting at 1 ms, and the sum of their ramps, from 0 to 1."""
+    lines, terms = [], []
+    for kind, sign, planned in zip(("up", "down"), ("+", "-"), times):
+        for index, value in enumerate(list(planned) + [1e6] * spare):
+            node = f"{name}_{kind}{index}"
+            lines.append(f"V{node.upper()} {node} 0 DC {value:.9g}")
+            terms.append(f"{sign}{_ramp(node)}")
+    return lines, f"(0{''.join(terms)})"
+
+
+class Ramps:
+    """Spare ramps of the controls in a stepped run, started one after another. `counts` gives
+    the first spare and the number of spares of each (control, kind)."""
+
+    def __init__(self, stepped, counts):
+        self.stepped = stepped
+        self.next = {key: first for key, (first, _) in counts.items()}
+        self.end = {key: first + number for key, (first, number) in counts.items()}
+
+    def start(self, name, kind, at):
+        index = self.next[(name, kind)]
+        if index >= self.end[(name, kind)]:
+            raise BenchError(f"no spare {kind} ramp of {name} left")
+        self.next[(name, kind)] += 1
+        self.stepped.alter(f"v{name}_{kind}{index}", at * 1e9)
+
+
+def replay_deck(where, ring_cycle, plan, buffers, spare=0):
+    """pb_clkout and the divider's load on the ring cycle repeated from time 0 through copies of
+    the ring's phase buffers, the sequence LEAD periods in, every control through 50 ohms. The
+    buffers' lines carry the copies and the load. Each switch of a
+    control is a 200 ps ramp that starts at the value of its own DC source in ns, and `spare`
+    more of each kind wait at 1 ms to be set later. Under mismatch the copies draw their own
+    deviations, so their delay differs from that of the ring's buffers by what the bench prints."""
+    period = ring_cycle.period
+    inputs, copies = buffers
     lines = [
         sim.preamble(where),
         f"VDD     vdd     0   {where.vdd}",
@@ -409,32 +621,29 @@ def replay_deck(where, ring_cycle, plan, spare=0):
         f"CSPINE  clk low {SPINE_F:.4g}",
     ]
 
-    # ring phases from pwl() of the time folded into one cycle, in ns, because a PWL source puts
+    # ring nodes from pwl() of the time folded into one cycle, in ns, because a PWL source puts
     # a breakpoint at every point, and ngspice starts each one with a step of picoseconds
     folded = f"(time*1e9 - {period * 1e9:.9g}*floor(time*1e9/{period * 1e9:.9g}))"
-    for name, wave in (("ph0", ph0), ("ph4", ph4)):
-        points = ", ".join(f"{x * 1e9:.6g},{v:.6g}" for x, v in zip(times, wave))
-        lines.append(f"B{name.upper()} {name} 0 V = pwl({folded}, {points})")
+    for node in inputs.values():
+        points = ", ".join(f"{x * 1e9:.6g},{v:.6g}" for x, v in zip(ring_cycle.times, ring_cycle.waves[node]))
+        lines.append(f"BRING_{node.upper()} ring_{node} 0 V = pwl({folded}, {points})")
+    lines += copies
 
     # controls
     for name, points in (("clk_en", plan.clk_en), ("reflost", plan.reflost)):
-        terms = []
-        for kind, sign, planned in zip(("up", "down"), ("+", "-"), switches(points)):
-            for index, value in enumerate([(LEAD + x) * period * 1e9 for x in planned] + [1e6] * spare):
-                node = f"{name}_{kind}{index}"
-                lines.append(f"V{node.upper()} {node} 0 DC {value:.9g}")
-                terms.append(f"{sign}{_ramp(node)}")
-        lines += [f"B{name.upper()} {name}_s 0 V = {where.vdd}*(0{''.join(terms)})",
-                  f"R{name.upper()} {name}_s {name} {SOURCE_OHMS}"]
+        times = [[(LEAD + x) * period * 1e9 for x in planned] for planned in switches(points)]
+        control, total = ramps(name, times, spare)
+        lines += control + [f"B{name.upper()} {name}_s 0 V = {where.vdd}*{total}",
+                            f"R{name.upper()} {name}_s {name} {SOURCE_OHMS}"]
     return "\n".join(lines) + "\n"
 
 
-def replay(where, folder, name, ring_cycle, plan):
+def replay(where, folder, name, ring_cycle, plan, buffers):
     """CLK of pb_clkout on a replayed ring cycle through one sequence, and the sequence start. The
     step is that of the transistor run, a fiftieth of the 800 MHz period."""
-    period = ring_cycle[3]
+    period = ring_cycle.period
     step = 1 / TARGET_HZ / STEPS_PER_PERIOD
-    waves = sim.run(replay_deck(where, ring_cycle, plan), folder, name, ["v(clk)"],
+    waves = sim.run(replay_deck(where, ring_cycle, plan, buffers), folder, name, ["v(clk)"],
                     f".tran {step:.4g} {(LEAD + plan.end) * period:.6g} 0 {step:.4g}", save=["v(clk)"])
     return waves["time"], waves["v(clk)"], LEAD * period
 
@@ -454,34 +663,36 @@ class Window:
     the period after the rise LAST_RISE periods later, and reopens at REOPEN periods after that
     rise. Each signal is searched from the bracket that its closes in the sweep give."""
 
-    def __init__(self, where, folder, ring_cycle, plan):
+    def __init__(self, where, folder, ring_cycle, plan, buffers):
         self.vdd = where.vdd
-        self.period = ring_cycle[3]
+        self.period = ring_cycle.period
         self.plan = plan
         step = 1 / TARGET_HZ / STEPS_PER_PERIOD
         tries = sum(WINDOW_STEPS)
-        self.run = sim.Stepped(replay_deck(where, ring_cycle, plan, spare=tries + 1), folder, "sweep",
-                               ["v(clk)"], f".tran {step:.4g} 1e-5 0 {step:.4g}", save=["v(clk)"])
-        self.parts = []
-        self.used = {(name, kind): len(switches(points)[index])
-                     for name, points in (("clk_en", plan.clk_en), ("reflost", plan.reflost))
-                     for index, kind in enumerate(("up", "down"))}
-        times, ph0 = ring_cycle[0], ring_cycle[1]
-        self.first_rise = float(measure.crossings(times, ph0, self.vdd / 2, "rise")[0])
+        self.vectors = ["v(clk)", "v(ph0)", "v(ph4)"] + [f"v(ring_{node})" for node in buffers[0].values()]
+        self.run = sim.Stepped(replay_deck(where, ring_cycle, plan, buffers, spare=tries + 1), folder, "sweep",
+                               self.vectors, f".tran {step:.4g} 1e-5 0 {step:.4g}", save=self.vectors)
+        self.parts, self.records = [], []
+        self.ramps = Ramps(self.run, {(name, kind): (len(switches(points)[index]), tries + 1)
+                                      for name, points in (("clk_en", plan.clk_en), ("reflost", plan.reflost))
+                                      for index, kind in enumerate(("up", "down"))})
+        self.first_rise = float(measure.crossings(ring_cycle.times, ring_cycle.waves["ph0"], self.vdd / 2, "rise")[0])
         self.tries = []
 
     def advance(self, until):
         part = self.run.advance(until)
         self.parts.append((part["time"], part["v(clk)"]))
+        self.records.append(part)
 
     def wave(self):
         return (np.concatenate([part[0] for part in self.parts]),
                 np.concatenate([part[1] for part in self.parts]))
 
+    def record(self, vector):
+        return np.concatenate([part[vector] for part in self.records])
+
     def switch(self, name, kind, at):
-        index = self.used[(name, kind)]
-        self.used[(name, kind)] += 1
-        self.run.alter(f"v{name}_{kind}{index}", at * 1e9)
+        self.ramps.start(name, kind, at)
 
     def pulse_after(self, name, rise, offset):
         """Close by `name` at offset periods before the ph0 rise at `rise` and say whether the
@@ -565,6 +776,132 @@ class Window:
 
 
 # ----------------------------------------------------------------------
+# REFLOST on the ring
+# ----------------------------------------------------------------------
+
+@dataclass
+class RingCloses:
+    """REFLOST closes on the transistor ring: each as (offset, pulse), the offsets in seconds that
+    bracket the edge between a pulse and none, runts, gated faults, the narrowest pulse that a
+    decided rise made, as a share of the period (None where none made one), and the span from
+    the open to the first close."""
+    tries: list
+    bracket: tuple
+    runts: int
+    faults: int
+    narrowest: float
+    opened: tuple
+
+
+def try_outcome(t, ph0, clk, vdd, close):
+    """Of a REFLOST close at `close`: whether the first ph0 rise after it made a CLK pulse, as it
+    must where the gate was open, whether the rise LAST_RISE later made one, and whether the next
+    two rises made any, which a closed gate must not (None while the record ends short)."""
+    level = vdd / 2
+    rises = measure.crossings(t, ph0, level, "rise")
+    after = rises[rises >= close]
+    if len(after) < LAST_RISE + 1 or len(rises) < 3:
+        raise BenchError(f"too few ph0 rises after the REFLOST close at {close:.4g} s")
+    period = float(np.median(np.diff(rises)))
+    clk_rises = measure.crossings(t, clk, level, "rise")
+
+    def pulse(rise):
+        return bool(np.any((clk_rises > rise) & (clk_rises < rise + period)))
+
+    late = None
+    if len(after) > LAST_RISE + 3:
+        late = pulse(after[LAST_RISE + 1]) or pulse(after[LAST_RISE + 2])
+    return pulse(after[0]), pulse(after[LAST_RISE]), late
+
+
+def edge_search(attempt, offset, span):
+    """Offsets (pulse, none) that bracket the edge, from closes by attempt(offset), which gives
+    the offset as it came and whether the rise LAST_RISE on made a pulse. The first steps move
+    away by RING_STEP_S, doubled each time, until the answer changes, then the bracket is halved
+    to RING_RESOLUTION_S, or as far as RING_TRIES allow. Offsets stay inside span. Each asks for
+    its offset less the amount by which the last came out high, because a ring that still settles
+    comes out one way."""
+    made, missed, step, tried, error = [], [], RING_STEP_S, [], 0.0
+    for _ in range(RING_TRIES):
+        asked = float(np.clip(offset - error, *span))
+        actual, pulse = attempt(asked)
+        error = actual - asked
+        (made if pulse else missed).append(actual)
+        tried.append(f"{1e12 * actual:.1f}{'' if pulse else ' (none)'}")
+        if made and missed:
+            low, high = max(made), min(missed)
+            if high - low <= RING_RESOLUTION_S:
+                return low, high
+            offset = (low + high) / 2
+        else:
+            offset = actual + step if pulse else actual - step
+            step *= 2
+    if made and missed:
+        return max(made), min(missed)
+    raise BenchError(f"REFLOST closes on the ring at {', '.join(tried)} ps before a ph0 rise found no edge between "
+                     f"a pulse and none")
+
+
+def ring_closes(run, offset):
+    """Open the gate by clk_en, search for the REFLOST edge on the ring from `offset` seconds
+    before a ph0 rise, then close by clk_en. Every pulse counts as a runt or not, and CLK must be
+    low until OPENED_AFTER periods past the open and from a period past the last close. A close
+    that met a gate that had not reopened fails."""
+    vdd, begin = run.where.vdd, run.now
+    opened = begin + run.period / 2
+    run.move("clk_en", opened, 1e-3)
+    run.advance(begin + (GATE_SETTLE + 0.5) * run.period)
+    for _ in range(GATE_SETTLE):
+        periods = np.diff(run.rises()[-5:])
+        if len(periods) == 4 and np.ptp(periods) <= STEADY_SHARE * np.median(periods):
+            break
+        run.advance(run.now + run.period)
+    closes, tries = [], []
+
+    def attempt(wanted):
+        rise, actual = run.close_try(wanted)
+        closes.append(rise - actual)
+        made = try_outcome(run.wave("time"), run.wave("v(ph0)"), run.wave("v(clk)"), vdd, closes[-1])[1]
+        tries.append((actual, made))
+        return actual, made
+
+    bracket = edge_search(attempt, offset, (WINDOW_SPAN[0] * run.period, WINDOW_SPAN[1] * run.period))
+
+    # clk_en closes as the last close reopens, so the gate stays shut from there
+    shut = run.now
+    run.move("clk_en", down=shut)
+    run.advance(closes[-1] + 5 * run.period)
+
+    t, ph0, clk = run.wave("time"), run.wave("v(ph0)"), run.wave("v(clk)")
+    span = t > begin
+    runts = measure.runts(t[span], clk[span], vdd / 2, run.period)
+    faults = 0
+    for close in closes:
+        was_open, _, late = try_outcome(t, ph0, clk, vdd, close)
+        if not was_open or late is None:
+            raise BenchError(f"the REFLOST close on the ring at {close:.4g} s met a closed gate or ran short")
+        faults += int(late)
+    faults += int(clk[span & (t < opened + OPENED_AFTER * run.period)].max() > LOW_SHARE * vdd)
+    faults += int(clk[t >= shut + run.period].max() > LOW_SHARE * vdd)
+
+    rises = measure.crossings(t, ph0, vdd / 2, "rise")
+    decided = [rises[rises >= close][LAST_RISE] for close in closes]
+    widths = [width for start, width, high in measure.pulses(t[span], clk[span], vdd / 2)
+              if high and any(rise < start < rise + run.period for rise in decided)]
+    narrowest = min(widths) / run.period if widths else None
+    return RingCloses(tries, bracket, runts, faults, narrowest, (opened, closes[0]))
+
+
+def report(case, closes, offset):
+    tried = ", ".join(f"{1e12 * actual:.1f}{'' if made else ' (none)'}" for actual, made in closes.tries)
+    low, high = (1e12 * edge for edge in closes.bracket)
+    narrowest = "none" if closes.narrowest is None else f"{100 * closes.narrowest:.1f}% of the period"
+    print(f"REFLOST closes on the ring, {case}: from {1e12 * offset:.1f} ps before a ph0 rise, tried {tried} ps; "
+          f"the rise {LAST_RISE} period(s) on makes no pulse once REFLOST rises {low:.1f} to {high:.1f} ps before "
+          f"a rise; narrowest pulse after a close {narrowest}; runts {closes.runts}, gated faults {closes.faults}")
+
+
+# ----------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------
 
@@ -598,74 +935,105 @@ def figures(t, clk, vdd, period, start, plan):
     return runts, faults, duty
 
 
-def sweeps(where, folder, cycles):
-    """Runts, gated faults and duty cycle of the phase sweeps on the replayed 800 MHz and top
-    cycles, with the critical window search after the 800 MHz sweep."""
-    plans = [sequence(PAIRS, EDGE_S / cycles[0][3], steady=True), sequence(PAIRS_TOP, EDGE_S / cycles[1][3])]
-    window = Window(where, folder, cycles[0], plans[0])
-    try:
-        lost, enable = window.search()
-    except BaseException:
-        window.kill()
-        raise
-    window.close()
+def window_figures(where, folder, window, lost, enable):
+    """Runts, gated faults and duty cycle of the replayed 800 MHz sweep, with the runts of the
+    critical window search after it, and the brackets printed."""
     t, clk = window.wave()
-    period = cycles[0][3]
+    period, plan = window.period, window.plan
     lead = LEAD * period
-    swept = t <= lead + plans[0].end * period
-    results = [figures(t[swept], clk[swept], where.vdd, period, lead, plans[0])]
-    top_t, top_clk, top_lead = replay(where, folder, "sweep_top", cycles[1], plans[1])
-    results.append(figures(top_t, top_clk, where.vdd, cycles[1][3], top_lead, plans[1]))
-    for name, ring_cycle, (runts, faults, duty) in zip(("800 MHz sweep", "top sweep"), cycles, results):
-        text = f", duty {duty:.2f}%" if duty is not None else ""
-        print(f"{name} on a {1e-6 / ring_cycle[3]:.1f} MHz ring cycle: runts {runts}, gated faults {faults}{text}")
+    swept = t <= lead + plan.end * period
+    runts, faults, duty = figures(t[swept], clk[swept], where.vdd, period, lead, plan)
+    print(f"800 MHz sweep, replayed: runts {runts}, gated faults {faults}, duty {duty:.2f}%")
 
     # Every pulse of the search counts as a runt or not. Its closed intervals are too short to
     # judge, and the offsets are printed from the 50% point of the control at its source.
     searched = ~swept
     np.savetxt(Path(folder) / "sweep_clk.dat", np.column_stack([t, clk]), header="time v(clk)", comments="")
-    runts = measure.runts(t[searched], clk[searched], where.vdd / 2, period)
+    search_runts = measure.runts(t[searched], clk[searched], where.vdd / 2, period)
     highs = [(start, width) for start, width, high in measure.pulses(t[searched], clk[searched], where.vdd / 2) if high]
     for name, edges, verb in (("reflost", lost, "rises"), ("clk_en", enable, "falls")):
         rises = [rise for who, _, _, rise in window.tries if who == name]
         widths = [width for start, width in highs if any(rise < start < rise + period for rise in rises)]
         low, high = ((edge * period - EDGE_S / 2) * 1e12 for edge in edges)
         narrowest = f"{100 * min(widths) / period:.1f}% of the period" if widths else "none"
-        print(f"critical window: the ph0 rise {LAST_RISE} period(s) on makes no pulse once {name} {verb} "
-              f"{low:.1f} to {high:.1f} ps before a rise; narrowest pulse after a try {narrowest}")
-    print(f"critical window search: runts {runts}")
-    return results[0][0] + results[1][0] + runts, results[0][1] + results[1][1], results[0][2]
+        print(f"critical window, replayed: the ph0 rise {LAST_RISE} period(s) on makes no pulse once {name} "
+              f"{verb} {low:.1f} to {high:.1f} ps before a rise; narrowest pulse after a try {narrowest}")
+    print(f"critical window search, replayed: runts {search_runts}")
+    return runts + search_runts, faults, duty
 
 
 def main():
     where = sim.corner()
     folder = sim.workdir()
     window = (WINDOW_LOW, where.vdd - WINDOW_MARGIN)
-    guess = ring.expected(where, ring.BANDS - 1, window[1]) or ring.FASTEST_HZ
-    plans = [sequence(0, EDGE_S * TARGET_HZ, band_change=True, stop=True), sequence(0, EDGE_S * guess)]
+    plans = [sequence(0, EDGE_S * TARGET_HZ, band_change=True, stop=True)]
+    # The replay's divider is pb_div8's TSPC stage alone, whose gates are all that ph0 drives
+    # in it. The whole divider took a third of the replay's CPU.
+    text = where.netlist.read_text()
+    inputs, copies = phase_buffers(text)
+    divider = transistor_copy(text, "pb_div8", {"clk": "ph0", "rst": "low", "vdd": "vdd", "vss": "low"}, "div_")
+    buffers = (inputs, copies + divider)
+    nodes = [inputs[phase] for phase in PHASES]
+    vectors = VECTORS + [f"v(xring.{node})" for node in nodes]
 
     # The time step is a fiftieth of the 800 MHz period for both cases, about 26 steps a period
     # at the top of band 4 at ff, which is enough for pulse widths.
-    run = Run(where, folder, plans, ring.BANDS - 1, VMID_SHARE * where.vdd)
+    run = Run(where, folder, plans, ring.BANDS - 1, VMID_SHARE * where.vdd, vectors)
+    search = None
     try:
         # 800 MHz in the band that the search keeps
         started(run)
         band, vctrl, frequency = tune(run, window)
-        print(f"800 MHz case: band {band}, vctrl {vctrl:.4f} V, ring {frequency / 1e6:.1f} MHz")
+        print(f"800 MHz case on the ring: band {band}, vctrl {vctrl:.4f} V, ring {frequency / 1e6:.1f} MHz")
         run.run.alter(f"vflip{band - 1 if band > 0 else 0}", 1)
         period = run.period
         start = run.play(1, plans[0])
         split = run.now
 
+        # The replayed sweep and window search run while the ring's run waits, on the last ring
+        # cycle while the case's gate is open. The duty cycle on the replayed 800 MHz ring came
+        # within 0.12% of that on the transistor ring at tt, ss and ff, so the transistor run
+        # holds no steady window.
+        t = run.wave("time")
+        named = {"ph0": run.wave("v(ph0)"), "ph4": run.wave("v(ph4)")}
+        named |= {node: run.wave(f"v(xring.{node})") for node in nodes}
+        opened = (start, start + OPEN_FOR * period)
+        ring_cycle = cycle(t, named["ph0"], named, where.vdd, *opened)
+        if abs(1 / ring_cycle.period / TARGET_HZ - 1) >= CYCLE_TOLERANCE:
+            raise BenchError(f"ring at {1e-6 / ring_cycle.period:.1f} MHz with the gate open")
+        pairs = [(named[node], named[f"ph{phase}"]) for phase, node in zip(PHASES, nodes)]
+        ring_delays = buffer_delays(t, pairs, where.vdd, *opened)
+        plan = sequence(PAIRS, EDGE_S / ring_cycle.period, steady=True)
+        search = Window(where, folder, ring_cycle, plan, buffers)
+        lost, enable = search.search()
+        search_cpu = search.close()
+        replayed = [search.record(vector) for vector in ["time", "v(ph0)", "v(ph4)"] + [f"v(ring_{node})" for node in nodes]]
+        lead = LEAD * ring_cycle.period
+        pairs = [(replayed[3 + index], replayed[1 + index]) for index in range(len(PHASES))]
+        replay_delays = buffer_delays(replayed[0], pairs, where.vdd, lead, lead + OPEN_FOR * ring_cycle.period)
+        error = 1e12 * np.max(np.abs(replay_delays - ring_delays))
+        print(f"replayed phases: buffer delays {', '.join(f'{1e12 * x:.1f}' for x in replay_delays)} ps against "
+              f"{', '.join(f'{1e12 * x:.1f}' for x in ring_delays)} ps on the ring (ph0 and ph4 rise and fall), "
+              f"{error:.2f} ps apart at most")
+
+        # REFLOST on the ring from the replay's critical offset
+        offset = float(np.mean(lost)) * ring_cycle.period - EDGE_S / 2
+        closes = ring_closes(run, offset)
+        report("800 MHz", closes, offset)
+        top_split = run.now
+
         # band 4 at the top of the control window, the fastest ring
         run.set_band(ring.BANDS - 1)
         run.set_vctrl(window[1])
-        started(run, split)
+        started(run, top_split)
         top_period = run.period_now()
-        print(f"top case: band 4, vctrl {window[1]:.4f} V, ring {1e-6 / top_period:.1f} MHz")
-        top_start = run.play(2, plans[1])
+        print(f"top case on the ring: band 4, vctrl {window[1]:.4f} V, ring {1e-6 / top_period:.1f} MHz")
+        top_closes = ring_closes(run, float(np.mean(closes.bracket)))
+        report("top", top_closes, float(np.mean(closes.bracket)))
     except BaseException:
         run.run.kill()
+        if search is not None:
+            search.kill()
         raise
     cpu = run.run.close()
 
@@ -675,23 +1043,22 @@ def main():
                header="time v(clk) v(ph0) v(ph4)", comments="")
     first = t <= split
     runts, faults, _ = figures(t[first], clk[first], where.vdd, period, start, plans[0])
-    print(f"800 MHz case from {start * 1e9:.2f} ns: runts {runts}, gated faults {faults}")
-    top_runts, top_faults, _ = figures(t[~first], clk[~first], where.vdd, top_period, top_start, plans[1])
-    print(f"top case from {top_start * 1e9:.2f} ns: runts {top_runts}, gated faults {top_faults}")
-    print(f"ngspice CPU {cpu:.1f} s")
+    print(f"800 MHz case on the ring from {start * 1e9:.2f} ns: runts {runts}, gated faults {faults}")
+    print(f"ngspice CPU {cpu:.1f} s on the ring, {search_cpu:.1f} s replayed at 800 MHz")
 
-    # Phase sweeps and the duty cycle on the last ring cycles while each case's gate is open.
-    # The duty cycle on the replayed 800 MHz ring came within 0.12% of that on the transistor
-    # ring at tt, ss and ff, so the transistor run holds no steady window.
-    cycles = [cycle(t, ph0, ph4, where.vdd, start, start + OPEN_FOR * period),
-              cycle(t, ph0, ph4, where.vdd, top_start, top_start + OPEN_FOR * top_period)]
-    if abs(1 / cycles[0][3] / TARGET_HZ - 1) >= CYCLE_TOLERANCE:
-        raise BenchError(f"ring at {1e-6 / cycles[0][3]:.1f} MHz with the gate open")
-    more_runts, more_faults, duty = sweeps(where, folder, cycles)
+    # replayed top sweep on the last ring cycle while the top case's gate is open
+    top_cycle = cycle(t, ph0, {"ph0": ph0, "ph4": ph4} | {node: run.wave(f"v(xring.{node})") for node in nodes},
+                      where.vdd, *top_closes.opened)
+    top_plan = sequence(PAIRS_TOP, EDGE_S / top_cycle.period)
+    top_t, top_clk, top_lead = replay(where, folder, "sweep_top", top_cycle, top_plan, buffers)
+    sweep_top = figures(top_t, top_clk, where.vdd, top_cycle.period, top_lead, top_plan)
+    print(f"top sweep, replayed on a {1e-6 / top_cycle.period:.1f} MHz ring cycle: runts {sweep_top[0]}, "
+          f"gated faults {sweep_top[1]}")
+    sweep = window_figures(where, folder, search, lost, enable)
 
-    sim.figure("runts", runts + top_runts + more_runts)
-    sim.figure("gated_faults", faults + top_faults + more_faults)
-    sim.figure("duty_pct", duty)
+    sim.figure("runts", runts + closes.runts + top_closes.runts + sweep[0] + sweep_top[0])
+    sim.figure("gated_faults", faults + closes.faults + top_closes.faults + sweep[1] + sweep_top[1])
+    sim.figure("duty_pct", sweep[2])
     sim.figure("cpu_s", sim.cpu_seconds())
 
 

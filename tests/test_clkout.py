@@ -225,9 +225,14 @@ def ring_record(periods, step=5e-12, delay=0.5):
     return t, square(share), square(share - delay)
 
 
+def ring_cycle(t, ph0, ph4, begin, end):
+    found = clkout.cycle(t, ph0, {"ph0": ph0, "ph4": ph4}, VDD, begin, end)
+    return found.times, found.waves["ph0"], found.waves["ph4"], found.period
+
+
 def test_cycle_takes_the_last_whole_period_with_ph0_low_at_its_start():
     t, ph0, ph4 = ring_record([1.0e-9] * 5 + [1.25e-9] * 6)
-    times, wave0, wave4, period = clkout.cycle(t, ph0, ph4, VDD, 0, t[-1])
+    times, wave0, wave4, period = ring_cycle(t, ph0, ph4, 0, t[-1])
     assert period == pytest.approx(1.25e-9, rel=1e-3)
     assert times[0] == 0 and times[-1] == pytest.approx(period)
     assert np.all(np.diff(times) > 0)
@@ -235,13 +240,13 @@ def test_cycle_takes_the_last_whole_period_with_ph0_low_at_its_start():
     assert wave0[0] == wave0[-1] and wave4[0] == wave4[-1]
     high = times[wave0 > VDD / 2]
     assert high[-1] - high[0] == pytest.approx(period / 2, rel=0.05)
-    early = clkout.cycle(t, ph0, ph4, VDD, 0, 4.6e-9)
+    early = ring_cycle(t, ph0, ph4, 0, 4.6e-9)
     assert early[3] == pytest.approx(1.0e-9, rel=1e-3)
 
 
 def test_cycle_keeps_ph4_behind_ph0():
     t, ph0, ph4 = ring_record([1.25e-9] * 6, delay=0.25)
-    times, wave0, wave4, period = clkout.cycle(t, ph0, ph4, VDD, 0, t[-1])
+    times, wave0, wave4, period = ring_cycle(t, ph0, ph4, 0, t[-1])
     rise0 = clkout.measure.crossings(times, wave0, VDD / 2, "rise")[0]
     rise4 = clkout.measure.crossings(times, wave4, VDD / 2, "rise")[0]
     assert (rise4 - rise0) % period == pytest.approx(0.25 * period, rel=0.05)
@@ -250,9 +255,9 @@ def test_cycle_keeps_ph4_behind_ph0():
 def test_cycle_without_three_falls_fails():
     t, ph0, ph4 = ring_record([1.25e-9] * 6)
     with pytest.raises(BenchError):
-        clkout.cycle(t, ph0, ph4, VDD, 0, 2.6e-9)
+        ring_cycle(t, ph0, ph4, 0, 2.6e-9)
     with pytest.raises(BenchError):
-        clkout.cycle(t, np.zeros_like(t), ph4, VDD, 0, t[-1])
+        ring_cycle(t, np.zeros_like(t), ph4, 0, t[-1])
 
 
 def test_switches_of_the_sweep():
@@ -265,19 +270,93 @@ def test_switches_of_the_sweep():
     assert downs == [3.25, 9.0, 14.75, 20.5, 55.25]
 
 
-def test_replay_deck_repeats_the_cycle_and_starts_the_sequence_late():
+RING_NETLIST = """
+.subckt pb_ring vctrl en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd vss
+XP7 n1 p0 tn1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 mult=4 m=4
+XP0 bph0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=1 m=1
+XP1 bph0 p0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=1 m=1
+XP2 ph0 bph0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=2 m=2
+XP3 vss bph0 ph0 vss sky130_fd_pr__nfet_01v8 w=0.6
++ l=0.15 mult=2 m=2
+XP4 bph4 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=1 m=1 $ light load
+XP5 bph4 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=1 m=1
+XP6 ph4 bph4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=2 m=2
+XP8 ph4 bph4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=2 m=2
+X9 p0 c1p0 sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+* bph0 comment line
+Cw1 bph0 ph0 5e-16
+Cw2 ph0 tp0 2e-16
+Cw3 p0 n1 3e-16
+Cw4 vdd ph4 4e-16
+.ends pb_ring
+"""
+
+
+def test_phase_buffers_copy_both_stages_and_their_wiring():
+    inputs, lines = clkout.phase_buffers(RING_NETLIST)
+    assert inputs == {0: "p0", 4: "n0"}
+    devices = [line for line in lines if line.startswith("XBUF")]
+    assert len(devices) == 8
+    assert "XBUFP0 bph0 ring_p0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=1 m=1" in lines
+    assert "XBUFP3 low bph0 ph0 low sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 mult=2 m=2" in lines
+    assert "XBUFP4 bph4 ring_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 mult=1 m=1" in lines
+    assert not any(line.startswith("XBUFP7") or line.startswith("XBUF9") for line in lines)
+    capacitors = sorted(line for line in lines if line.startswith("CBUF"))
+    assert capacitors == ["CBUFw1 bph0 ph0 5e-16", "CBUFw2 ph0 low 2e-16", "CBUFw4 vdd ph4 4e-16"]
+
+
+DIVIDER_NETLIST = """
+.subckt pb_div8 clk rst fb vdd vss
+XMP2  n1   clk  s1   vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 $ small clk load
+XMN4  half clk  s4   vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+XMNR  n2   rst  vss  vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XQ2   half  q2b rst_n vss vss vdd vdd q2 q2b    sky130_fd_sc_hd__dfrbp_1
+CW_n1    n1    vss 1.6f  $ 3 um
+CW_q2    q2    vss 2f
+.ends pb_div8
+"""
+
+
+def test_transistor_copy_keeps_the_transistors_and_their_wiring():
+    lines = clkout.transistor_copy(DIVIDER_NETLIST, "pb_div8", {"clk": "ph0", "rst": "low", "vdd": "vdd", "vss": "low"}, "div_")
+    assert lines == [
+        "XDIV_MP2 div_n1 ph0 div_s1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84",
+        "XDIV_MN4 div_half ph0 div_s4 low sky130_fd_pr__nfet_01v8 L=0.15 W=0.84",
+        "XDIV_MNR div_n2 low low low sky130_fd_pr__nfet_01v8 L=0.15 W=0.42",
+        "CDIV_W_n1 div_n1 low 1.6f",
+    ]
+    with pytest.raises(BenchError):
+        clkout.transistor_copy(DIVIDER_NETLIST, "pb_div9", {}, "div_")
+    with pytest.raises(BenchError):
+        clkout.transistor_copy(DIVIDER_NETLIST.replace("fet", "cell"), "pb_div8", {}, "div_")
+
+
+def test_phase_buffers_without_a_buffer_fail():
+    with pytest.raises(BenchError):
+        clkout.phase_buffers(RING_NETLIST.replace("XP2 ph0", "XP2 ph9"))
+    with pytest.raises(BenchError):
+        clkout.phase_buffers(RING_NETLIST.replace("XP1 bph0 p0", "XP1 bph0 n0"))
+    with pytest.raises(BenchError):
+        clkout.phase_buffers(RING_NETLIST.replace("pb_ring", "pb_other"))
+
+
+def test_replay_deck_repeats_the_cycle_through_the_buffers_and_starts_the_sequence_late():
     where = clkout.sim.Corner("tt", "tt", 1.8, 27, "", Path("header.spice"), Path("cells.spice"))
     t, ph0, ph4 = ring_record([1.25e-9] * 6)
-    ring_cycle = clkout.cycle(t, ph0, ph4, VDD, 0, t[-1])
-    period = ring_cycle[3]
+    ring = clkout.cycle(t, ph0, {"ph0": ph0, "ph4": ph4, "p0": ph0, "n0": ph4}, VDD, 0, t[-1])
+    period = ring.period
     plan = clkout.sequence(clkout.PAIRS_TOP, 0.16)
-    deck = clkout.replay_deck(where, ring_cycle, plan, spare=2)
+    buffers = clkout.phase_buffers(RING_NETLIST)
+    deck = clkout.replay_deck(where, ring, plan, buffers, spare=2)
     assert f"{period * 1e9:.9g}*floor(time*1e9/{period * 1e9:.9g})" in deck
     assert deck.count("= pwl(") == 2
-    for name, level in (("BPH0 ph0", 0), ("BPH4 ph4", VDD)):
+    for name, level in (("BRING_P0 ring_p0", 0), ("BRING_N0 ring_n0", VDD)):
         line = next(line for line in deck.splitlines() if line.startswith(name))
         first_value = float(line.split("),")[1].split(",")[1])
         assert first_value == pytest.approx(level, abs=0.05)
+    assert "XOUT    ph0 ph4 clk_en reflost clk vdd low pb_clkout" in deck
+    assert "pb_div8" not in deck
+    assert all(line in deck for line in buffers[1])
     values = {line.split()[0]: float(line.split()[-1]) for line in deck.splitlines() if line.startswith("VCLK_EN_")}
     assert values["VCLK_EN_UP0"] == pytest.approx(clkout.LEAD * period * 1e9)
     assert values["VCLK_EN_DOWN0"] == pytest.approx((clkout.LEAD + clkout.OPEN_FOR) * period * 1e9)
@@ -287,6 +366,137 @@ def test_replay_deck_repeats_the_cycle_and_starts_the_sequence_late():
     assert source.count("+min(") == 5 and source.count("-min(") == 5
     assert "+min(max((time*1e9 - v(clk_en_up0))/0.2" in source
     assert "-min(max((time*1e9 - v(clk_en_down0))/0.2" in source
+
+
+def test_transistor_deck_has_spare_ramps_for_the_closes_on_the_ring():
+    where = clkout.sim.Corner("tt", "tt", 1.8, 27, "", Path("header.spice"), Path("cells.spice"))
+    plans = [clkout.sequence(0, 0.16, band_change=True, stop=True), clkout.sequence(0, 0.2)]
+    deck = clkout.deck(where, plans, 4, 0.85)
+    lost = next(line for line in deck.splitlines() if line.startswith("BLOST"))
+    assert lost.count("v(reflost_up0)") == lost.count("v(reflost_down0)") == 1
+    assert "v(reflost_up1)" not in lost
+    assert lost.startswith("BLOST   reflost_s 0 V = max(vdd_level*pwl(")
+    assert lost.count("max(vdd_level*pwl(") == 2 and lost.count("pwl(") == 2
+    assert "VREFLOST_UP0 reflost_up0 0 DC 1000000" in deck
+    single = clkout.deck(where, plans[:1], 4, 0.85)
+    enable = next(line for line in single.splitlines() if line.startswith("BCLKEN"))
+    assert enable.startswith("BCLKEN  clk_en_s  0 V = max(vdd_level*pwl(") and enable.count("max(vdd") == 1
+
+
+def test_largest_nests_two_argument_max():
+    assert clkout.largest(["a"]) == "a"
+    assert clkout.largest(["a", "b", "c"]) == "max(a, max(b, c))"
+
+
+def test_ramps_run_out():
+    altered = []
+    stepped = type("Stepped", (), {"alter": lambda self, device, value: altered.append((device, value))})()
+    ramps = clkout.Ramps(stepped, {("reflost", "up"): (3, 2)})
+    ramps.start("reflost", "up", 1e-9)
+    ramps.start("reflost", "up", 2e-9)
+    assert altered == [("vreflost_up3", pytest.approx(1.0)), ("vreflost_up4", pytest.approx(2.0))]
+    with pytest.raises(BenchError):
+        ramps.start("reflost", "up", 3e-9)
+
+
+# ----------------------------------------------------------------------
+# Phase buffers and rises on the ring
+# ----------------------------------------------------------------------
+
+def test_buffer_delays_known_and_each_edge_apart():
+    t = np.arange(0, 20e-9, 2e-12)
+    source = VDD * ((t % PERIOD) < PERIOD / 2)
+    target = np.interp(t - 60e-12, t, source)
+    target = np.where((t % PERIOD) > PERIOD / 2, np.interp(t - 90e-12, t, source), target)
+    delays = clkout.buffer_delays(t, [(source, target)], VDD, 2e-9, 18e-9)
+    assert delays[0] == pytest.approx(60e-12, abs=3e-12)
+    assert delays[1] == pytest.approx(90e-12, abs=3e-12)
+    with pytest.raises(BenchError):
+        clkout.buffer_delays(t, [(source, np.zeros_like(t))], VDD, 2e-9, 18e-9)
+
+
+def test_fine_crossings_beat_straight_lines_on_coarse_steps():
+    for phase in np.linspace(0, 25e-12, 6):
+        t = np.arange(0, 1e-9, 25e-12) + phase
+        v = 0.9 + 0.9 * np.tanh((t - 0.5e-9) / 30e-12)
+        found = clkout.fine_crossings(t, v, VDD / 2)
+        assert len(found) == 1
+        assert found[0] == pytest.approx(0.5e-9, abs=0.35e-12)
+    falling = 0.9 - 0.9 * np.tanh((t - 0.5e-9) / 30e-12)
+    assert len(clkout.fine_crossings(t, falling, VDD / 2)) == 0
+
+
+def test_next_rise_takes_alternate_periods_and_their_drift():
+    periods = [1.250e-9, 1.254e-9] * 4
+    drift = 0.5e-12
+    periods = [period + drift * index for index, period in enumerate(periods)]
+    rises = np.concatenate([[0.0], np.cumsum(periods)])
+    known, later = rises[:6], rises[6:]
+    assert clkout.next_rise(known, known[-1] + 0.1e-9) == pytest.approx(later[0], abs=0.05e-12)
+    assert clkout.next_rise(known, later[0] + 0.1e-9) == pytest.approx(later[1], abs=0.05e-12)
+    with pytest.raises(BenchError):
+        clkout.next_rise(known[:4], known[-1])
+    with pytest.raises(BenchError):
+        clkout.next_rise(np.array([0, 2.8e-9, 4.05e-9, 5.3e-9, 6.55e-9]), 7e-9)
+
+
+def gated_record(close, made, late=False, periods=12):
+    """ph0 and CLK of a ring whose rises come every PERIOD from 0.1 ns; CLK pulses on every rise
+    but the one LAST_RISE after the first past `close` when made is False, and those after it up to
+    the fourth, unless late."""
+    t = np.arange(0, periods * PERIOD, STEP)
+    share = ((t - 0.1e-9) % PERIOD) / PERIOD
+    ph0 = VDD * (share < 0.5)
+    rises = 0.1e-9 + PERIOD * np.arange(periods)
+    first = int(np.argmax(rises >= close))
+    clk = np.zeros_like(t)
+    for index, rise in enumerate(rises):
+        step = index - first
+        if step == clkout.LAST_RISE and not made:
+            continue
+        if clkout.LAST_RISE < step < 4 and not late:
+            continue
+        clk[(t >= rise + SET_DELAY) & (t < rise + SET_DELAY + PERIOD / 2)] = VDD
+    return t, ph0, clk
+
+
+def test_try_outcome_reads_pulse_none_and_late_pulses():
+    close = 0.1e-9 + 3 * PERIOD - 0.3e-9
+    for made in (True, False):
+        t, ph0, clk = gated_record(close, made)
+        assert clkout.try_outcome(t, ph0, clk, VDD, close) == (True, made, False)
+    t, ph0, clk = gated_record(close, False, late=True)
+    assert clkout.try_outcome(t, ph0, clk, VDD, close) == (True, False, True)
+    short = t < close + 2.5 * PERIOD
+    assert clkout.try_outcome(t[short], ph0[short], clk[short], VDD, close)[2] is None
+    with pytest.raises(BenchError):
+        clkout.try_outcome(t, ph0, clk, VDD, t[-1] - 0.1e-9)
+
+
+def test_edge_search_brackets_the_edge_from_either_side_despite_a_bias():
+    for edge, start, bias in ((322.4e-12, 323.8e-12, 0.0), (327.1e-12, 322.3e-12, 1.3e-12), (318.0e-12, 323.0e-12, -0.8e-12)):
+        asked = []
+
+        def attempt(offset, edge=edge, bias=bias):
+            asked.append(offset)
+            return offset + bias, offset + bias < edge
+
+        low, high = clkout.edge_search(attempt, start, (0.02 * PERIOD, 0.98 * PERIOD))
+        assert low < edge < high
+        assert high - low <= clkout.RING_RESOLUTION_S
+        assert len(asked) <= clkout.RING_TRIES
+
+
+def test_edge_search_out_of_tries_keeps_its_bracket():
+    answers = iter([(320e-12, True), (323e-12, False)] + [(319e-12, True), (324e-12, False)] * 5)
+    low, high = clkout.edge_search(lambda offset: next(answers), 321e-12, (0.02 * PERIOD, 0.98 * PERIOD))
+    assert (low, high) == (pytest.approx(320e-12), pytest.approx(323e-12))
+
+
+def test_edge_search_that_never_crosses_fails():
+    for answer in (True, False):
+        with pytest.raises(BenchError):
+            clkout.edge_search(lambda offset, answer=answer: (offset, answer), 300e-12, (0.02 * PERIOD, 0.98 * PERIOD))
 
 
 def bare_window(clk_pulses, first_rise=0.1e-9):
