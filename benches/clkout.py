@@ -70,8 +70,8 @@ LAST_RISE = 1
 
 # REFLOST closes on the transistor ring. Each frequency takes up to RING_TRIES, stepping first
 # by RING_STEP_S from the replay's critical offset and ending on a bracket of RING_RESOLUTION_S.
-# In a mismatch sample the replay's pb_clkout draws other deviations than the ring deck's, and
-# the two critical offsets lay over 30 ps apart in one, so the steps double up to that.
+# The steps double, because in a mismatch sample the replay's buffer copies draw other
+# deviations than the ring's own buffers.
 # The gate opens GATE_SETTLE periods before the first close, which aims at a rise RING_LEAD
 # periods ahead. The rise is foretold again RING_AHEAD periods before REFLOST starts to rise,
 # from four periods that agree within STEADY_SHARE.
@@ -193,6 +193,8 @@ def pwl(points, variable="x"):
 
 def deck(where, plans, band, vctrl):
     """Ring, divider, output gate and spine, with every control from a B-source through 50 ohms.
+    The gate comes first, as in the replay, because mismatch draws follow the order of the
+    devices, so a sample gives both decks the same pb_clkout.
 
     Sequence k runs on x, the periods of v(period{k}) ns since v(arm{k}) rose. CCLOCK{k}
     integrates 1 mA from then, so v(clock{k}) is that time in ns. Altering a start time in
@@ -208,12 +210,12 @@ def deck(where, plans, band, vctrl):
         f"VDD     vdd     0   {where.vdd}",
         "VSS     low     0   0",
         f"VCTRL   vctrl   0   DC {vctrl:.6g}",
+        "XOUT    ph0 ph4 clk_en reflost clk vdd low pb_clkout",
         "XBIAS   vdd vmid ibias_cp ibias_pwfd vbn_ring vdd low pb_bias",
         "XMCP    ibias_cp   ibias_cp   low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
         "XMPW    ibias_pwfd ibias_pwfd low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
         "XRING   vctrl ring_en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd low pb_ring",
         "XDIV    ph0 low fb vdd low pb_div8",
-        "XOUT    ph0 ph4 clk_en reflost clk vdd low pb_clkout",
         f"CSPINE  clk low {SPINE_F:.4g}",
     ]
 
@@ -577,7 +579,8 @@ def _ramp(node):
 
 def ramps(name, times, spare):
     """DC sources that hold the start of each rise and fall of a control in ns, with `spare` more
-    of each kind waiting at 1 ms, and the sum of their ramps, from 0 to 1."""
+    of each kind waiting at 1 ms, and the sum of their ramps, from 0 to 1. Every ramp adds a term
+    that the B-source evaluates at each step, so the spares are moved and taken again."""
     lines, terms = [], []
     for kind, sign, planned in zip(("up", "down"), ("+", "-"), times):
         for index, value in enumerate(list(planned) + [1e6] * spare):
@@ -585,23 +588,6 @@ def ramps(name, times, spare):
             lines.append(f"V{node.upper()} {node} 0 DC {value:.9g}")
             terms.append(f"{sign}{_ramp(node)}")
     return lines, f"(0{''.join(terms)})"
-
-
-class Ramps:
-    """Spare ramps of the controls in a stepped run, started one after another. `counts` gives
-    the first spare and the number of spares of each (control, kind)."""
-
-    def __init__(self, stepped, counts):
-        self.stepped = stepped
-        self.next = {key: first for key, (first, _) in counts.items()}
-        self.end = {key: first + number for key, (first, number) in counts.items()}
-
-    def start(self, name, kind, at):
-        index = self.next[(name, kind)]
-        if index >= self.end[(name, kind)]:
-            raise BenchError(f"no spare {kind} ramp of {name} left")
-        self.next[(name, kind)] += 1
-        self.stepped.alter(f"v{name}_{kind}{index}", at * 1e9)
 
 
 def replay_deck(where, ring_cycle, plan, buffers, spare=0):
@@ -668,14 +654,13 @@ class Window:
         self.period = ring_cycle.period
         self.plan = plan
         step = 1 / TARGET_HZ / STEPS_PER_PERIOD
-        tries = sum(WINDOW_STEPS)
         self.vectors = ["v(clk)", "v(ph0)", "v(ph4)"] + [f"v(ring_{node})" for node in buffers[0].values()]
-        self.run = sim.Stepped(replay_deck(where, ring_cycle, plan, buffers, spare=tries + 1), folder, "sweep",
+        self.run = sim.Stepped(replay_deck(where, ring_cycle, plan, buffers, spare=2), folder, "sweep",
                                self.vectors, f".tran {step:.4g} 1e-5 0 {step:.4g}", save=self.vectors)
         self.parts, self.records = [], []
-        self.ramps = Ramps(self.run, {(name, kind): (len(switches(points)[index]), tries + 1)
-                                      for name, points in (("clk_en", plan.clk_en), ("reflost", plan.reflost))
-                                      for index, kind in enumerate(("up", "down"))})
+        self.spare = {(name, kind): len(switches(points)[index])
+                      for name, points in (("clk_en", plan.clk_en), ("reflost", plan.reflost))
+                      for index, kind in enumerate(("up", "down"))}
         self.first_rise = float(measure.crossings(ring_cycle.times, ring_cycle.waves["ph0"], self.vdd / 2, "rise")[0])
         self.tries = []
 
@@ -692,7 +677,15 @@ class Window:
         return np.concatenate([part[vector] for part in self.records])
 
     def switch(self, name, kind, at):
-        self.ramps.start(name, kind, at)
+        """Start the second spare ramp of a control, which opens the gate after the sweep or
+        closes it at the end."""
+        self.run.alter(f"v{name}_{kind}{self.spare[(name, kind)] + 1}", at * 1e9)
+
+    def move(self, name, up, down):
+        """Start the first spare ramps of a control, which every try of the search takes again.
+        Both lie in the past or both ahead when moved, so the control does not jump."""
+        for kind, at in (("up", up), ("down", down)):
+            self.run.alter(f"v{name}_{kind}{self.spare[(name, kind)]}", at * 1e9)
 
     def pulse_after(self, name, rise, offset):
         """Close by `name` at offset periods before the ph0 rise at `rise` and say whether the
@@ -700,11 +693,9 @@ class Window:
         judged = rise + LAST_RISE * self.period
         close, reopen = rise - offset * self.period, judged + REOPEN * self.period
         if name == "reflost":
-            self.switch(name, "up", close)
-            self.switch(name, "down", reopen)
+            self.move(name, close, reopen)
         else:
-            self.switch(name, "down", close)
-            self.switch(name, "up", reopen)
+            self.move(name, reopen, close)
         self.advance(judged + self.period)
         made = self.made_at(judged)
         self.tries.append((name, offset, made, judged))
@@ -715,6 +706,14 @@ class Window:
         inside = (t > rise - self.period) & (t < rise + 1.5 * self.period)
         rises = measure.crossings(t[inside], clk[inside], self.vdd / 2, "rise")
         return bool(np.any((rises > rise) & (rises < rise + self.period)))
+
+    def align(self):
+        """Time the tries on the replayed ph0, which pb_clkout sees, and not on the ring's, from
+        which it differs by the buffer copies' own mismatch in a sample."""
+        rises = fine_crossings(self.record("time"), self.record("v(ph0)"), self.vdd / 2)
+        if len(rises) < 2:
+            raise BenchError(f"{len(rises)} rises of the replayed ph0")
+        self.first_rise = float(rises[-1])
 
     def next_rise(self, after):
         return self.first_rise + self.period * np.ceil((after - self.first_rise) / self.period)
@@ -751,6 +750,7 @@ class Window:
         self.advance(end)
 
         # open, then the first rise at which the gate has been open for three periods
+        self.align()
         self.switch("clk_en", "up", end)
         rise = self.next_rise(end + 3 * self.period)
         lost = self.bisect("reflost", *self.bracket("reflost"), WINDOW_STEPS[0], rise)
@@ -800,9 +800,11 @@ def try_outcome(t, ph0, clk, vdd, close):
     level = vdd / 2
     rises = measure.crossings(t, ph0, level, "rise")
     after = rises[rises >= close]
-    if len(after) < LAST_RISE + 1 or len(rises) < 3:
+    if len(after) < LAST_RISE + 1:
         raise BenchError(f"too few ph0 rises after the REFLOST close at {close:.4g} s")
-    period = float(np.median(np.diff(rises)))
+
+    # The period comes from the rises around the close, because one run holds both frequencies.
+    period = float(np.median(np.diff(rises[rises >= close - 2 * (after[1] - after[0])][:LAST_RISE + 6])))
     clk_rises = measure.crossings(t, clk, level, "rise")
 
     def pulse(rise):
@@ -820,7 +822,8 @@ def edge_search(attempt, offset, span):
     away by RING_STEP_S, doubled each time, until the answer changes, then the bracket is halved
     to RING_RESOLUTION_S, or as far as RING_TRIES allow. Offsets stay inside span. Each asks for
     its offset less the amount by which the last came out high, because a ring that still settles
-    comes out one way."""
+    comes out one way. A pulse at a larger offset than a miss comes back as it is, with the pulse
+    first."""
     made, missed, step, tried, error = [], [], RING_STEP_S, [], 0.0
     for _ in range(RING_TRIES):
         asked = float(np.clip(offset - error, *span))
@@ -896,9 +899,13 @@ def report(case, closes, offset):
     tried = ", ".join(f"{1e12 * actual:.1f}{'' if made else ' (none)'}" for actual, made in closes.tries)
     low, high = (1e12 * edge for edge in closes.bracket)
     narrowest = "none" if closes.narrowest is None else f"{100 * closes.narrowest:.1f}% of the period"
+    if low <= high:
+        edge = f"makes no pulse once REFLOST rises {low:.1f} to {high:.1f} ps before a rise"
+    else:
+        edge = f"made a pulse with REFLOST {low:.1f} ps and none with it {high:.1f} ps before a rise"
     print(f"REFLOST closes on the ring, {case}: from {1e12 * offset:.1f} ps before a ph0 rise, tried {tried} ps; "
-          f"the rise {LAST_RISE} period(s) on makes no pulse once REFLOST rises {low:.1f} to {high:.1f} ps before "
-          f"a rise; narrowest pulse after a close {narrowest}; runts {closes.runts}, gated faults {closes.faults}")
+          f"the rise {LAST_RISE} period(s) on {edge}; narrowest pulse after a close {narrowest}; "
+          f"runts {closes.runts}, gated faults {closes.faults}")
 
 
 # ----------------------------------------------------------------------

@@ -388,17 +388,6 @@ def test_largest_nests_two_argument_max():
     assert clkout.largest(["a", "b", "c"]) == "max(a, max(b, c))"
 
 
-def test_ramps_run_out():
-    altered = []
-    stepped = type("Stepped", (), {"alter": lambda self, device, value: altered.append((device, value))})()
-    ramps = clkout.Ramps(stepped, {("reflost", "up"): (3, 2)})
-    ramps.start("reflost", "up", 1e-9)
-    ramps.start("reflost", "up", 2e-9)
-    assert altered == [("vreflost_up3", pytest.approx(1.0)), ("vreflost_up4", pytest.approx(2.0))]
-    with pytest.raises(BenchError):
-        ramps.start("reflost", "up", 3e-9)
-
-
 # ----------------------------------------------------------------------
 # Phase buffers and rises on the ring
 # ----------------------------------------------------------------------
@@ -473,6 +462,17 @@ def test_try_outcome_reads_pulse_none_and_late_pulses():
         clkout.try_outcome(t, ph0, clk, VDD, t[-1] - 0.1e-9)
 
 
+def test_try_outcome_takes_the_period_at_the_close():
+    # a long stretch at a slower ring before the close must not widen the pulse windows
+    close = 0.1e-9 + 3 * PERIOD - 0.3e-9
+    t, ph0, clk = gated_record(close, False)
+    slow = np.arange(-40 * 1.8 * PERIOD, 0, STEP)
+    ph0 = np.concatenate([VDD * ((slow % (1.8 * PERIOD)) < 0.9 * PERIOD), ph0])
+    clk = np.concatenate([np.zeros_like(slow), clk])
+    t = np.concatenate([slow, t])
+    assert clkout.try_outcome(t, ph0, clk, VDD, close) == (True, False, False)
+
+
 def test_edge_search_brackets_the_edge_from_either_side_despite_a_bias():
     for edge, start, bias in ((322.4e-12, 323.8e-12, 0.0), (327.1e-12, 322.3e-12, 1.3e-12), (318.0e-12, 323.0e-12, -0.8e-12)):
         asked = []
@@ -513,6 +513,41 @@ def bare_window(clk_pulses, first_rise=0.1e-9):
     return window
 
 
+class Altered:
+    def __init__(self):
+        self.values = {}
+
+    def alter(self, device, value):
+        self.values[device] = value
+
+
+def test_window_takes_its_try_ramps_again_and_holds_the_gate_with_the_next():
+    window = bare_window([])
+    window.run = Altered()
+    window.spare = {("clk_en", "up"): 5, ("clk_en", "down"): 5, ("reflost", "up"): 4, ("reflost", "down"): 4}
+    window.move("reflost", 1e-9, 2e-9)
+    window.move("reflost", 3e-9, 4e-9)
+    window.move("clk_en", 6e-9, 5e-9)
+    window.switch("clk_en", "up", 7e-9)
+    window.switch("clk_en", "down", 8e-9)
+    assert window.run.values == {"vreflost_up4": pytest.approx(3), "vreflost_down4": pytest.approx(4),
+                                 "vclk_en_up5": pytest.approx(6), "vclk_en_down5": pytest.approx(5),
+                                 "vclk_en_up6": pytest.approx(7), "vclk_en_down6": pytest.approx(8)}
+
+
+def test_align_times_the_tries_on_the_replayed_ph0():
+    window = bare_window([], first_rise=0.1e-9)
+    t = np.arange(0, 20e-9, STEP)
+    ph0 = 0.9 + 0.9 * np.tanh(np.sin(2 * np.pi * (t - 0.337e-9) / PERIOD) / 0.2)
+    window.records = [{"time": t, "v(ph0)": ph0}]
+    window.align()
+    assert (window.first_rise - 0.337e-9) % PERIOD == pytest.approx(0, abs=1e-12)
+    assert window.next_rise(5.0e-9) == pytest.approx(0.337e-9 + 4 * PERIOD, abs=1e-12)
+    window.records = [{"time": t, "v(ph0)": np.zeros_like(t)}]
+    with pytest.raises(BenchError):
+        window.align()
+
+
 def test_bracket_from_the_sweep_closes():
     # the second ph0 rise after a REFLOST close makes no pulse once the close leads the first by
     # 0.3 periods, and the first always makes one
@@ -547,6 +582,7 @@ def test_search_that_never_crosses_the_edge_fails():
     for answer in (True, False):
         window = bare_window(0.1e-9 + PERIOD * np.arange(90) if answer else [])
         window.advance = lambda until: None
+        window.align = lambda: None
         window.switch = lambda name, kind, at: None
         window.pulse_after = lambda name, rise, offset, answer=answer: window.tries.append((name, offset, answer, rise)) or answer
         with pytest.raises(BenchError):
@@ -566,6 +602,7 @@ def test_search_returns_both_brackets():
                 blocked.append(rises[rises > close][clkout.LAST_RISE])
     window = bare_window([rise for rise in rises if rise not in blocked])
     window.advance = lambda until: None
+    window.align = lambda: None
     window.switch = lambda name, kind, at: None
 
     def pulse_after(name, rise, offset):
