@@ -38,10 +38,16 @@ NAME = "d"
 
 # Ring at vmid. Two measured cycles after two settling edges gave every band within 0.15% of three
 # cycles in a run of its own at tt. The ring is enabled at 0.2 ns, not 2 ns, because the deck
-# stands still until then.
+# stands still until then. After a band change one settling edge is enough: against two, no band
+# moved by more than 0.05% at tt and ff, while with none band 3 read 0.18% low at tt. The bands
+# after the first are advanced by half a guessed cycle, so that each overruns its last edge by less.
+# The first keeps whole cycles, because it is still drifting out of start-up and a later read is
+# nearer its settled value.
 RING_WINDOW = (0.75, 1.3)
 RING_CYCLES = 2
 RING_SETTLE_CYCLES = 2
+RING_CHANGE_CYCLES = 1
+RING_ADVANCES = 2
 RING_ENABLE_S = 0.2e-9
 
 # Threshold search
@@ -716,16 +722,17 @@ def ring_steps(where, folder, vmid, bands, guesses):
                 for bit, level in enumerate(ring.band_bits(band)):
                     run.alter(f"vband{bit}", where.vdd * level)
                 start = float(times[-1])
+                settle, advance = RING_CHANGE_CYCLES, 1 / (RING_ADVANCES * guesses[band])
             else:
                 start = first + RING_SETTLE_CYCLES / slowest
-            limit = start + (RING_SETTLE_CYCLES + RING_CYCLES + 1) / slowest
+                settle, advance = RING_SETTLE_CYCLES, 1 / guesses[band]
+            limit = start + (settle + RING_CYCLES + 1) / slowest
             found[band] = None
             while found[band] is None and (len(times) == 0 or times[-1] < limit):
-                part = run.advance(max(start, float(times[-1]) if len(times) else 0.0) + 1 / guesses[band])
+                part = run.advance(max(start, float(times[-1]) if len(times) else 0.0) + advance)
                 times, levels = np.concatenate([times, part["time"]]), np.concatenate([levels, part[name]])
                 if times[-1] > start:
-                    found[band] = ring.oscillation(times, levels, where.vdd, RING_CYCLES, start,
-                                                   settle=RING_SETTLE_CYCLES)
+                    found[band] = ring.oscillation(times, levels, where.vdd, RING_CYCLES, start, settle=settle)
             if found[band] is not None and not slowest <= found[band] <= fastest:
                 found[band] = None
     finally:

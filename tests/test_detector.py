@@ -539,13 +539,15 @@ def test_next_round_puts_spare_stops_on_other_duties():
 
 class FakeRing:
     """Stands in for sim.Stepped: a rail-to-rail square wave at the frequency of the band that
-    the VBAND sources select, continuous in phase across band changes."""
+    the VBAND sources select, continuous in phase across band changes. After a change it runs
+    at lag[1] of that frequency for lag[0] of the new band's cycles."""
 
     hz = {}
+    lag = (0.0, 1.0)
 
     def __init__(self, deck, folder, name, vectors, analysis, save=None):
         self.bits = [float(line.split()[3]) > VDD / 2 for line in deck.splitlines() if line.startswith("VBAND")]
-        self.now, self.phase = 0.0, 0.0
+        self.now, self.phase, self.changed = 0.0, 0.0, -1.0
         self.bands = []
 
     def band(self):
@@ -553,11 +555,14 @@ class FakeRing:
 
     def alter(self, device, value):
         self.bits[int(device[-1])] = value > VDD / 2
+        self.changed = self.now
 
     def advance(self, until):
         self.bands.append(self.band())
+        hz = self.hz[self.band()]
         t = np.arange(self.now, until + 20e-12, 5e-12)[1:]
-        phase = self.phase + (t - self.now) * self.hz[self.band()]
+        slow = (self.changed >= 0) & (t - self.changed < self.lag[0] / hz)
+        phase = self.phase + np.cumsum(np.diff(t, prepend=self.now) * hz * np.where(slow, self.lag[1], 1.0))
         self.now, self.phase = float(t[-1]), float(phase[-1])
         return {"time": t, "v(ph0_0)": np.where(phase % 1 < 0.5, VDD, 0.0)}
 
@@ -592,3 +597,17 @@ def test_ring_at_vmid_runs_a_band_out_of_its_window_again(fake_ring, monkeypatch
     assert again == [[(2, vmid)]]
     assert found[2] == 123e6
     assert found[3] == pytest.approx(FakeRing.hz[3], rel=2e-3)
+
+
+def test_ring_at_vmid_skips_the_edge_after_a_band_change(fake_ring, monkeypatch):
+    from pentaband import ring
+    vmid = detector.VMID_SHARE * VDD
+    FakeRing.hz = {band: 1.1 * ring.expected(fake_ring, band, vmid) for band in range(5)}
+    monkeypatch.setattr(FakeRing, "lag", (0.9, 0.8))
+    found = detector.ring_at_vmid(fake_ring, "unused")
+    assert found == pytest.approx([FakeRing.hz[band] for band in range(5)], rel=2e-3)
+
+    # without the settling edge the slow cycle after a change is measured
+    monkeypatch.setattr(detector, "RING_CHANGE_CYCLES", 0)
+    found = detector.ring_at_vmid(fake_ring, "unused")
+    assert max(abs(found[band] / FakeRing.hz[band] - 1) for band in range(4)) > 0.01
