@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import detector  # noqa: E402
+import model as model_bench  # noqa: E402
 from pentaband import measure, response, ring, search, sim  # noqa: E402
 
 REFERENCE_HZ      = 100e6
@@ -43,15 +44,30 @@ KIT_CELLS         = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky
 SPINE_LOAD        = "250f"
 OSDI              = sim.ROOT / "build" / "model" / "pb_vco.osdi"
 BEHAVIOURAL       = sim.ROOT / "model" / "behavioural.spice"
-SETTLE_QUIET      = ("pb_pwfd", "pb_clkout", "pb_lockdet")
+SETTLE_QUIET      = ("pb_pwfd", "pb_clkout")
 PWFD_LOAD         = "sky130_fd_pr__nfet_01v8 L=1 W=2"
+PWFD_INPUTS       = """XREFG ref en measure vss vss vdd vdd refg sky130_fd_sc_hd__and3_2
+XREFB ref en measure vss vss vdd vdd refb sky130_fd_sc_hd__nand3_2
+XLREF ref en vss vss vdd vdd lref sky130_fd_sc_hd__and2_2
+CW_refg refg vss 13f
+CW_refb refb vss 9f
+"""
 C1_OVER_C2        = 24.2 / 1.6
 COSIM             = sim.ROOT / "build" / "cosim" / "pentaband_cosim.so"
 PCLK_HZ           = 25e6
 LOGIC_RESET_S     = 20e-9
 LOGIC_WRITE_S     = 120e-9
 LOGIC_PROBE_S     = 2e-6
-LOCK_WINDOW_S     = 1.0e-9
+FILL_PULSES       = 3
+FILL_S            = 3e-9
+FILL_FARADS       = 25.8e-12
+FILL_TOLERANCE_V  = 0.5e-3
+PHASE_TOLERANCE_S = 50e-12
+DIVIDER_EDGE_S    = 40e-12
+CLKOUT_GRID_S     = 1e-9
+CLKOUT_AFTER_S    = 60e-9
+PWFD_SETTLE_S     = 15e-9
+PWFD_CHECK_S      = 25e-9
 BAND_REGISTER     = 0x04
 CTRL_REGISTER     = 0x00
 CTRL_RUN          = 0x07
@@ -78,38 +94,6 @@ def side_by_side(*calls):
 # Logic beside the core
 # ----------------------------------------------------------------------
 
-def lock_window(where):
-    """Stand-in for pb_lockdet in the settling run: its kit flip-flops' pin loads, and a window of
-    LOCK_WINDOW_S on the PFD's inputs. FB still low LOCK_WINDOW_S after REFCLK, or REFCLK still low
-    that long after FB, raises slip for a cycle, as pb_lockdet's samplers do for an error beyond
-    its window. Sampling UP and DN at a fixed delay instead would read UP's own pulse at ss (R11),
-    which pb_lockdet's replicas take out. The pfdcp bench measures pb_lockdet's own window."""
-    half = where.vdd / 2
-    return f""".subckt pb_lockdet_quiet ref fb up dn en slip vdd vss
-CREF ref vss 1.8f
-CFB fb vss 1.8f
-CUP up vss 1.7f
-CDN dn vss 1.7f
-AIN [ref fb en] [dref dfb den] sense
-AREFW dref drefw window
-AFBW dfb dfbw window
-ANOREF dref drefn inverse
-ANOFB dfb dfbn inverse
-AOFF den doff inverse
-ALATE dfbn drefw NULL doff dlate dlateb sampler
-AEARLY drefn dfbw NULL doff dearly dearlyb sampler
-AEITHER [dlate dearly] dslip either
-AOUT [dslip] [slip] drive
-.model sense adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=1p fall_delay=1p)
-.model window d_buffer(rise_delay={LOCK_WINDOW_S:.4g} fall_delay={LOCK_WINDOW_S:.4g})
-.model inverse d_inverter(rise_delay=1p fall_delay=1p)
-.model sampler d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)
-.model either d_or(rise_delay=10p fall_delay=10p)
-.model drive dac_bridge(out_low=0 out_high={where.vdd:.4g} out_undef={half:.4g} t_rise=50p t_fall=50p)
-.ends
-"""
-
-
 def register_writes(band):
     """APB input bits of the logic, MSB first from psel to pwdata[0], each as (before, after)
     LOGIC_WRITE_S: BAND is written with its override until then, and CTRL = EN, CLK_EN, SEARCH_EN
@@ -120,11 +104,17 @@ def register_writes(band):
     return list(zip(fields(BAND_REGISTER, 0x80 | band), fields(CTRL_REGISTER, CTRL_RUN)))
 
 
+LOGIC_OUTPUTS = {"dlgen": "en", "dlgmeasure": "pwfd_measure", "dlgdetrst": "pwfd_rst_n", "dlgring": "ring_en",
+                 "dlgb3": "band3", "dlgb2": "band2", "dlgb1": "band1", "dlgb0": "band0", "dlgi2": "icp2",
+                 "dlgi1": "icp1", "dlgi0": "icp0", "dlgpreset": "preset", "dlgdivrst": "div_rst",
+                 "dlgpfden": "pfd_en", "dlgclken": "clk_en", "dlglock": "logic_lock"}
+
+
 def logic_lines(where, band, code):
-    """pentaband_logic through d_cosim beside pb_core: REFCLK from the pad, FB, slip and REFLOST
-    from the core, VC held at the detector's code and the band set over the register port, so the
-    sequence skips the search. Its LOCK, clk_en and pfd_en and its band and pump code are read as
-    logic_* nets; the core's own inputs stay on the bench's sources."""
+    """pentaband_logic through d_cosim: REFCLK from the pad, FB, slip and REFLOST from the core, VC
+    held at the detector's code and the band set over the register port, so the sequence skips the
+    search. Its outputs drive the core's inputs of the same names (LOGIC_OUTPUTS), and LOCK is
+    read as logic_lock."""
     vdd = where.vdd
     half = vdd / 2
     writes = register_writes(band)
@@ -137,11 +127,6 @@ def logic_lines(where, band, code):
     lines += [f"V{net.upper()} {net} 0 {(code >> bit) & 1}" for net, bit in zip(vc, (3, 2, 1, 0))]
     digital_apb = [f"d{net}" for net in apb]
     digital_vc = [f"d{net}" for net in vc]
-    outputs = {"dlgen": None, "dlgring": None, "dlgb3": "logic_band3", "dlgb2": "logic_band2",
-               "dlgb1": "logic_band1", "dlgb0": "logic_band0", "dlgi2": "logic_icp2", "dlgi1": "logic_icp1",
-               "dlgi0": "logic_icp0", "dlgpreset": None, "dlgdivrst": None, "dlgpfden": "logic_pfd_en",
-               "dlgclken": "logic_clk_en", "dlglock": "logic_lock"}
-    read = {digital: net for digital, net in outputs.items() if net}
     lines += [
         f"ALGUNIT [presetn {' '.join(apb)} {' '.join(vc)}] [dpresetn {' '.join(digital_apb + digital_vc)}] unitsense",
         "ALGCORE [refclk reflost slip fb] [dlgref dlglost dlgslip dlgfb] coresense",
@@ -149,7 +134,7 @@ def logic_lines(where, band, code):
         f"ALOGIC [dlgref dpclk dpresetn {' '.join(digital_apb)} {' '.join(digital_vc)} dlglost dlgslip dlgfb]",
         "+ [dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dpready dlgen dlgmeasure dlgdetrst dlgring dlgb3 dlgb2 dlgb1 dlgb0",
         "+ dlgi2 dlgi1 dlgi0 dlgpreset dlgdivrst dlgpfden dlgclken dlglock] logic",
-        f"ALGOUT [{' '.join(read)}] [{' '.join(read.values())}] logicdrive",
+        f"ALGOUT [{' '.join(LOGIC_OUTPUTS)}] [{' '.join(LOGIC_OUTPUTS.values())}] logicdrive",
         ".model unitsense adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)",
         f".model coresense adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=10p fall_delay=10p)",
         f".model pclkosc d_osc(cntl_array=[-1 1] freq_array=[{PCLK_HZ:.4g} {PCLK_HZ:.4g}] init_phase=90 "
@@ -160,43 +145,43 @@ def logic_lines(where, band, code):
     return lines
 
 
-def logic_probe(where, folder, band, code, delay):
-    """Time at which the logic raises pfd_en, from reset with REFCLK delayed by `delay` as in the
-    settling run, after checking its band and pump code. Before step 6 the logic reads none of FB, slip
-    or the count, so a run of the logic alone gives the same time as the settling run."""
+def logic_probe(where, folder, band, code):
+    """When the logic releases the preset and raises pfd_en in step 5, from reset with REFCLK
+    undelayed as the settling run starts, after checking its band and pump code. Until then the
+    logic reads none of FB, slip or the count, so a run of the logic alone gives the settling
+    run's times."""
     vdd = where.vdd
     half = 0.5 / REFERENCE_HZ
-    nets = ["logic_pfd_en", "logic_lock", *[f"logic_band{bit}" for bit in range(4)],
-            *[f"logic_icp{bit}" for bit in range(3)]]
+    nets = ["pfd_en", "preset", "logic_lock", *[f"band{bit}" for bit in range(4)], *[f"icp{bit}" for bit in range(3)]]
     vectors = [f"v({net})" for net in nets]
     deck = "\n".join([
-        f"VREF refclk 0 PULSE(0 {vdd} {delay:.6g} {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} "
+        f"VREF refclk 0 PULSE(0 {vdd} 0 {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} "
         f"{1 / REFERENCE_HZ:.6g})",
         "VFB fb 0 0", "VSLIP slip 0 0", "VLOST reflost 0 0",
         *logic_lines(where, band, code)]) + "\n"
     data = sim.run(deck, folder, "logic_probe", vectors, f".tran 1n {LOGIC_PROBE_S:.4g} 0 1n", save=vectors)
-    rises = measure.crossings(data["time"], data["v(logic_pfd_en)"], vdd / 2, "rise")
+    return step_five(data, vdd, band)
+
+
+def step_five(data, vdd, band):
+    """Times of the preset's release and the PFD enable from the logic's outputs, checked."""
+    time = data["time"]
+    rises = measure.crossings(time, data["v(pfd_en)"], vdd / 2, "rise")
     if not len(rises):
-        raise sim.SimError(f"the logic raised no pfd_en within {LOGIC_PROBE_S * 1e6:g} us")
-    levels = {net: int(data[f"v({net})"][-1] > vdd / 2) for net in nets}
-    band_bits = [levels[f"logic_band{bit}"] for bit in range(4)]
-    pump_bits = [levels[f"logic_icp{bit}"] for bit in range(3)]
+        raise sim.SimError(f"the logic raised no pfd_en within {time[-1] * 1e6:g} us")
+    releases = measure.crossings(time, data["v(preset)"], vdd / 2, "fall")
+    releases = releases[releases < rises[0]]
+    if not len(releases) or np.interp(rises[0], time, data["v(preset)"]) > vdd / 2:
+        raise sim.SimError("the logic enabled the PFD without releasing the preset")
+    levels = {vector: int(np.interp(rises[0], time, data[vector]) > vdd / 2) for vector in data if vector != "time"}
+    band_bits = [levels[f"v(band{bit})"] for bit in range(4)]
+    pump_bits = [levels[f"v(icp{bit})"] for bit in range(3)]
     if band_bits != thermometer(band) or pump_bits != bits(PUMP_CODE[band], 3):
         raise sim.SimError(f"the logic holds band {band_bits} and pump {pump_bits}, not band {band} "
                            f"with code {PUMP_CODE[band]}")
-    if np.interp(rises[0], data["time"], data["v(logic_lock)"]) > vdd / 2:
+    if levels["v(logic_lock)"]:
         raise sim.SimError("the logic raised LOCK before it enabled the PFD")
-    return float(rises[0])
-
-
-def logic_shift(pfd_on, logic_on, period=1 / REFERENCE_HZ):
-    """Whole REFCLK periods by which the core's start moves so that the bench enables the PFD
-    within half a period of the logic's own pfd_en."""
-    cycles = round((logic_on - pfd_on) / period)
-    if cycles < 1:
-        raise sim.SimError(f"the logic enables the PFD at {logic_on * 1e9:.1f} ns, before the bench's "
-                           f"{pfd_on * 1e9:.1f} ns")
-    return cycles * period
+    return {"preset": float(releases[-1]), "pfd_on": float(rises[0])}
 
 
 def lock_figures(time, lock, references, pfd_on, vdd, window=LAST_CYCLES):
@@ -216,27 +201,20 @@ def lock_figures(time, lock, references, pfd_on, vdd, window=LAST_CYCLES):
 # Decks
 # ----------------------------------------------------------------------
 
-def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=None, release=RELEASE_S,
-              shift=0.0, logic=None):
-    """pb_core with the logic's outputs held as the sequencer holds them in step 6.
+def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=None, release=RELEASE_S, logic=None):
+    """pb_core with the logic's outputs held by sources as the sequencer holds them in step 6, or
+    with logic = (band, code) driven by the logic itself from reset (logic_lines), with the
+    filter's test current (fill_points) and vctrl and the filter's zero starting at `vctrl`.
 
     With fit, the ring and divider are the behavioural ones of the settling run, set from fit.
     The blocks named in quiet (by default SETTLE_QUIET in the settling run, and none otherwise) are
-    replaced by stand-ins that keep their loads and hold REFLOST low, pb_lockdet's with a window that
-    gives slip (lock_window). With logic = (band, code) the logic runs beside the core
-    (logic_lines), and the core's own start moves by `shift`, whole REFCLK periods, so that the
-    logic has reached step 6 when the bench enables the PFD. In the settling run the
+    replaced by stand-ins that keep their input loads and hold REFLOST low. In the settling run the
     ring model also makes the divider's 200 MHz clock in place of pb_div8's TSPC stage and first
     flop, and that clock drives pb_div8's own last flop (kit dfrbp_1 with pb_div8's reset inverter
     and wire loads), so FB reaches the PFD through pb_div8's own output edge.
     """
     vdd = where.vdd
-    levels = {f"band{bit}": value for bit, value in enumerate(thermometer(band))}
-    levels |= {f"icp{bit}": value for bit, value in enumerate(bits(PUMP_CODE[band], 3))}
-    levels |= {"en": 1, "pwfd_rst_n": 1, "pwfd_measure": 0, "preset": 0, "clk_en": 0 if fit else 1}
-    sources = [f"V{name} {name} 0 {value * vdd}" for name, value in levels.items()]
     half = 0.5 / REFERENCE_HZ
-    pfd = f"PWL(0 0 {shift + pfd_on:.6g} 0 {shift + pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
     core = sim.ROOT / "spice" / "pb_core.spice"
     if quiet is None:
         quiet = SETTLE_QUIET if fit else ()
@@ -260,12 +238,29 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=No
                 raise sim.SimError(f"pb_core holds {spares} spare phase loads, not six")
         stand_ins = {"pb_pwfd": ".subckt pb_pwfd_quiet ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
                                 f"XTIE ibias_pwfd ibias_pwfd vss vss {PWFD_LOAD}\n"
+                                f"{PWFD_INPUTS}"
                                 "RLOST reflost vss 1k\n.ends\n",
-                     "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n",
-                     "pb_lockdet": lock_window(where)}
+                     "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n"}
         Path(folder).mkdir(parents=True, exist_ok=True)
         core = Path(folder) / ("pb_core_settling.spice" if fit else "pb_core_start.spice")
         core.write_text(f'.include "{BEHAVIOURAL}"\n' + "".join(stand_ins[block] for block in quiet) + text)
+
+    if logic:
+        controls = "\n".join(logic_lines(where, *logic)) + "\n" + \
+                   "\n".join(f"{source} 0 {node} PWL(0 0)" for source, node in FILL_NODES.items())
+        enable = "en"
+    else:
+        levels = {f"band{bit}": value for bit, value in enumerate(thermometer(band))}
+        levels |= {f"icp{bit}": value for bit, value in enumerate(bits(PUMP_CODE[band], 3))}
+        levels |= {"en": 1, "pwfd_rst_n": 1, "pwfd_measure": 0, "preset": 0, "clk_en": 0 if fit else 1}
+        pfd = f"PWL(0 0 {pfd_on:.6g} 0 {pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
+        controls = "\n".join([f"V{name} {name} 0 {value * vdd}" for name, value in levels.items()] + [
+            f"VDET  pwfd_en 0 PWL(0 0 {DETECTOR_S:.6g} 0 {DETECTOR_S + 100e-12:.6g} {vdd})",
+            f"VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})",
+            f"VDIV  div_rst 0 PWL(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0)",
+            f"VPFD  pfd_en 0 {pfd}"])
+        enable = "pwfd_en"
+
     # KLU moved FB edges by under 6 ps in 0.3 us of the settling run and cut its CPU by a sixth.
     return sim.preamble(where) + sim.kit_cells(where, KIT_CELLS) + f"""
 .include "{core}"
@@ -273,16 +268,30 @@ def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=No
 VDD vdd 0 {vdd}
 VREF refsrc 0 PULSE(0 {vdd} {delay:.6g} {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} {1 / REFERENCE_HZ:.6g})
 RREF refsrc refclk 50
-{chr(10).join(sources)}
-VDET  pwfd_en 0 PWL(0 0 {shift + DETECTOR_S:.6g} 0 {shift + DETECTOR_S + 100e-12:.6g} {vdd})
-VRING ring_en 0 PWL(0 0 {shift + RING_ON_S:.6g} 0 {shift + RING_ON_S + 100e-12:.6g} {vdd})
-VDIV  div_rst 0 PWL(0 {vdd} {shift + release:.6g} {vdd} {shift + release + 100e-12:.6g} 0)
-VPFD  pfd_en 0 {pfd}
-XCORE refclk en pwfd_en pwfd_rst_n band0 band1 band2 band3 icp0 icp1 icp2 preset ring_en pfd_en
+{controls}
+XCORE refclk en {enable} pwfd_rst_n band0 band1 band2 band3 icp0 icp1 icp2 preset ring_en pfd_en
 + div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd 0 pwfd_measure slip pb_core
 CSPINE clk 0 {SPINE_LOAD}
 .ic v(vctrl)={vctrl:.6g} v(xcore.xlpf.nz)={vctrl:.6g}
-""" + ("\n".join(logic_lines(where, *logic)) + "\n" if logic else "")
+"""
+
+
+FILL_NODES = {"IFILLV": "vctrl", "IFILLZ": "xcore.xlpf.nz"}
+
+
+def fill_points(pulses, ratio=C1_OVER_C2, edge=100e-12):
+    """PWL points of the filter's test current into vctrl (C2) and the filter's zero (C1), each
+    pulse (start, width, charge) shared as the capacitors are, so that neither node moves against
+    the other across the resistor."""
+    points = {source: [0.0, 0.0] for source in FILL_NODES}
+    for start, width, charge in sorted(pulses):
+        current = charge / width
+        for source, share in zip(FILL_NODES, (1 / (ratio + 1), ratio / (ratio + 1))):
+            if start <= points[source][-2] or width <= edge:
+                raise ValueError(f"fill pulse at {start:.6g} s for {width:.3g} s overlaps or is too short")
+            points[source] += [start, 0.0, start + edge, current * share, start + width, current * share,
+                               start + width + edge, 0.0]
+    return points
 
 
 def transient(stop):
@@ -332,29 +341,6 @@ def step_to_first_edge(run, parts, release, vdd):
         if len(edges) or until >= last:
             return data, edges
         until = min(until + 1e-9, last)
-
-
-def first_feedback(where, folder, name, band, vctrl, fit):
-    """First rising FB edge of the settling run after the divider's release, with the pump off,
-    and the delay of the REFCLK receiver. The run matches the later one up to that edge, because
-    REFCLK reaches only the held PFD before it. It is stepped a nanosecond at a time from just
-    after the release and ends once the edge has passed."""
-    vectors = ["v(fb)", "v(ref)"]
-    deck = core_deck(where, band, vctrl, 0.0, None, fit, folder)
-    run = sim.Stepped(deck, folder, name, vectors, settle_transient(RELEASE_S + FIRST_EDGE_S + 1e-9), save=vectors,
-                      osdi=[OSDI])
-    try:
-        data, edges = step_to_first_edge(run, [], RELEASE_S, where.vdd)
-        run.close()
-    except BaseException:
-        run.kill()
-        raise
-    if not len(edges):
-        raise sim.SimError(f"{name}: no divider edge within {FIRST_EDGE_S * 1e9:g} ns of its release")
-    references = measure.crossings(data["time"], data["v(ref)"], where.vdd / 2, "rise")
-    if not len(references):
-        raise sim.SimError(f"{name}: no REFCLK edge at the PFD")
-    return float(edges[0]), float(references[0] % (1 / REFERENCE_HZ))
 
 
 def divider_delay(time, ring, clock, vdd, after):
@@ -564,13 +550,16 @@ def pump_unit(where, folder, band, vctrl):
     return 0.5 * (up + down) / (code + 1)
 
 
-def model_deck(where, band, vctrl, delay, pfd_on, fit, unit):
+def model_deck(where, band, start, delay, pfd_on, fit, unit, delays):
     """The settling run's start on behavioural blocks: the fitted oscillator, the XSPICE divider on
-    ph0, the behavioural PFD and pump, and pb_lpf's kit R and C. REFCLK reaches the PFD directly."""
+    ph0, the behavioural PFD and pump, and pb_lpf's kit R and C. REFCLK reaches the PFD directly.
+    start is (vctrl, the filter's zero) and delays (divider, PFD, overlap) as the model bench
+    measures them at the corner (model.delays)."""
     vdd = where.vdd
     half = 0.5 / REFERENCE_HZ
     pfd = f"PWL(0 0 {pfd_on:.6g} 0 {pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
     sources = [f"VICP{bit} icp{bit} 0 {value * vdd}" for bit, value in enumerate(bits(PUMP_CODE[band], 3))]
+    divider, switch, overlap = delays
     return sim.preamble(where) + f"""
 .include "{BEHAVIOURAL}"
 VDD   vdd 0 {vdd}
@@ -583,33 +572,45 @@ VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
 VPFD  pfd_en 0 {pfd}
 XRING vctrl ring_en vdd vdd vdd vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 div4
 +     bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} land=1
-XDIV  ph0 div_rst fb vdd 0 bhv_div8
-XPFD  ref fb pfd_en 0 up upb dn dnb vdd 0 bhv_pfd
+XDIV  ph0 div_rst fb vdd 0 bhv_div8 tstage={divider_stage(divider):.4g} tedge={DIVIDER_EDGE_S:.4g}
+XPFD  ref fb pfd_en 0 up upb dn dnb vdd 0 bhv_pfd tclock={switch:.4g} treset={overlap:.4g}
 XCP   up upb dn dnb icp0 icp1 icp2 ibias vctrl vdd 0 bhv_cp iunit={unit:.6g}
 XLPF  vctrl preset vmid vdd 0 pb_lpf
-.ic v(vctrl)={vctrl:.6g} v(xlpf.nz)={vctrl:.6g}
+.ic v(vctrl)={start[0]:.6g} v(xlpf.nz)={start[1]:.6g}
 """
 
 
-def model_run(where, folder, band, vctrl, fit, unit, cycles):
-    """The behavioural loop from 1 ns of phase error, over `cycles` reference cycles after the PFD
-    is enabled. Returns its waveforms, its PFD enable time and its CPU seconds.
+def divider_stage(divider, edge=DIVIDER_EDGE_S):
+    """bhv_div8's delay a stage for a delay of `divider` from its clock to FB: three ripple stages,
+    each adding its flop's 1 ps, the input bridge's 1 ps, and half the output edge."""
+    stage = (divider - 0.5 * edge - 1e-12) / 3 - 1e-12
+    if stage <= 0:
+        raise measure.MeasureError(f"a divider delay of {divider * 1e12:.0f} ps is shorter than bhv_div8's edge")
+    return stage
+
+
+def model_run(where, folder, band, start, fit, unit, delays, cycles):
+    """The behavioural loop from the settling run's start (dict with vctrl, zero and error), over
+    `cycles` reference cycles after the PFD is enabled. Returns its waveforms, its PFD enable time
+    and its CPU seconds.
 
     The run is one batch transient and is not stepped beside the settling run, because its 2%
     settling time moved by a cycle at ss with where the steps fell."""
     vectors = ["v(ref)", "v(fb)"]
-    probe, cpu = sim.finish(sim.start(model_deck(where, band, vctrl, 0.0, None, fit, unit), folder, "model_start",
-                                      vectors, transient(RELEASE_S + FIRST_EDGE_S), save=vectors, osdi=[OSDI]))
+    level = (start["vctrl"], start["zero"])
+    probe, cpu = sim.finish(sim.start(model_deck(where, band, level, 0.0, None, fit, unit, delays), folder,
+                                      "model_start", vectors, transient(RELEASE_S + FIRST_EDGE_S), save=vectors,
+                                      osdi=[OSDI]))
     edges = measure.crossings(probe["time"], probe["v(fb)"], where.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S]
     references = measure.crossings(probe["time"], probe["v(ref)"], where.vdd / 2, "rise")
     if not len(edges) or not len(references):
         raise sim.SimError(f"model_start: {len(edges)} divider edges within {FIRST_EDGE_S * 1e9:g} ns of its "
                            f"release and {len(references)} REFCLK edges")
-    delay, pfd_on = aligned(float(edges[0]), float(references[0] % (1 / REFERENCE_HZ)), PHASE_S)
+    delay, pfd_on = aligned(float(edges[0]), float(references[0] % (1 / REFERENCE_HZ)), start["error"])
     stop = pfd_on + (cycles + 1) / REFERENCE_HZ
-    data, more = sim.finish(sim.start(model_deck(where, band, vctrl, delay, pfd_on, fit, unit), folder, "model",
-                                      vectors, transient(stop), save=vectors, osdi=[OSDI]))
+    data, more = sim.finish(sim.start(model_deck(where, band, level, delay, pfd_on, fit, unit, delays), folder,
+                                      "model", vectors, transient(stop), save=vectors, osdi=[OSDI]))
     return data, pfd_on, cpu + more
 
 
@@ -703,50 +704,144 @@ def correction(time, vctrl, zero, start, stop, ratio=C1_OVER_C2):
 # Bench
 # ----------------------------------------------------------------------
 
-def settle_run(where, folder, band, vctrl, delay, receiver, pfd_on, fit, shift=0.0, logic=None):
-    """The settling run until it has settled or SETTLE_MAX_CYCLES cycles have passed from the start,
-    the core's start moved by `shift` with the logic beside it (core_deck). Returns its waveforms,
-    whether it settled and its CPU seconds."""
-    deck = core_deck(where, band, vctrl, delay, pfd_on, fit, folder, shift=shift, logic=logic)
-    extra = ["v(logic_lock)"] if logic else []
-    return until_settled(deck, folder, "settle", settle_transient, where.vdd, delay + receiver, shift + pfd_on,
-                         origin=shift, extra=extra)
-
-
-def until_settled(deck, folder, name, analysis, vdd, first, pfd_on, origin=0.0, extra=()):
-    """Run a loop deck stepped one reference cycle at a time, once 2 * LAST_CYCLES cycles have passed
-    since the PFD was enabled, until it has settled or SETTLE_MAX_CYCLES cycles have passed from
-    `origin`, the core's start. first is the time of a REFCLK edge at the PFD, analysis makes the
-    .tran line from the stop time and extra names vectors to keep beside REFCLK, FB and vctrl.
-    Returns the waveforms, whether the run settled and its CPU seconds."""
-    period = 1 / REFERENCE_HZ
-    vectors = ["v(ref)", "v(fb)", "v(vctrl)", *extra]
+def settle_run(where, folder, band, code, target, fit, times):
+    """The settling run with the logic in control from reset, until it has settled or
+    SETTLE_MAX_CYCLES cycles have passed. times are the logic's step 5 (logic_probe). Returns its
+    waveforms, its start (settle_start) as a dict, whether it settled and its CPU seconds."""
+    vdd = where.vdd
+    vmid = detector.VMID_SHARE * vdd
+    deck = core_deck(where, band, vmid, 0.0, None, fit, folder, logic=(band, code))
+    vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(refclk)", "v(xcore.div4)", "v(pfd_en)",
+               "v(preset)", "v(ring_en)", "v(clk_en)", "v(reflost)", "v(logic_lock)"]
 
     # The transient's own end lies a cycle past the last step, so only the steps end the run.
     # XSPICE devices would lower trtol to 1 for the whole deck; the settling run's tolerances were
     # set and compared without them, and the logic's events set their own breakpoints.
-    run = sim.Stepped(deck, folder, name, vectors, analysis(origin + (SETTLE_MAX_CYCLES + 1) * period),
-                      save=vectors, osdi=[OSDI], commands=["set xtrtol=7"])
-    parts, settled = [], False
-    cycle = int(np.ceil((pfd_on - first) / period)) + 2 * LAST_CYCLES - 1
+    run = Movable(deck, folder, "settle", vectors, settle_transient((SETTLE_MAX_CYCLES + 1) / REFERENCE_HZ),
+                  save=vectors, osdi=[OSDI], commands=["set xtrtol=7"])
+    parts = []
     try:
-        while first + (cycle + 0.5) * period <= origin + SETTLE_MAX_CYCLES * period:
-            parts.append(run.advance(first + (cycle + 0.5) * period))
-            data = joined(parts)
-            references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, pfd_on)
-            # The two means also agree at the top of the first swing, where the windows straddle the
-            # peak, so the agreement must have held at each of the last LAST_CYCLES cycles.
-            if holding_cycles(references, matched) >= LAST_CYCLES:
-                settled = True
-                break
-            cycle += 1
+        start = settle_start(run, parts, vdd, target, fit, times)
+        settled = until_settled(run, parts, vdd, start["reference"], start["pfd_on"])
         cpu = run.close()
     except BaseException:
         run.kill()
         raise
-    if not parts:
-        raise sim.SimError(f"{name} made no step")
-    return data, settled, cpu
+    data = joined(parts)
+    start |= settle_check(data, vdd, start, target)
+    return data, start, settled, cpu
+
+
+def settle_start(run, parts, vdd, target, fit, times):
+    """Step the settling run through the logic's step 5 and set its start there.
+
+    The preset holds vctrl at vmid until the logic releases it, so the bench then charges the
+    filter to target with a test current, in pulses shared between C1 and C2, while the pump is
+    still off, and the current is zero from then on. The divider is released on REFCLK's falling
+    edge, so FB's first edge comes up to half a period ahead of the first REFCLK edge that the PFD
+    compares and never more than a few hundred picoseconds after it. REFCLK is then delayed
+    (pad_moves) so that this first edge comes PHASE_S after FB's, from the ring's 200 MHz clock
+    predicted at the fitted frequency. Returns the planned start."""
+    period = 1 / REFERENCE_HZ
+    parts.append(run.advance(times["preset"] + 0.5e-9))
+    pulses = []
+    for _ in range(FILL_PULSES):
+        data = joined(parts)
+        now = float(data["time"][-1])
+        held = float(filter_level(data["v(vctrl)"][-1], data["v(xcore.xlpf.nz)"][-1]))
+        if abs(target - held) < FILL_TOLERANCE_V:
+            break
+        pulses.append((now + 0.2e-9, FILL_S, (target - held) * FILL_FARADS))
+        run.fill(pulses)
+        parts.append(run.advance(now + 0.2e-9 + FILL_S + 0.5e-9))
+    data = joined(parts)
+    now = float(data["time"][-1])
+    if now > times["pfd_on"] - 5e-9:
+        raise sim.SimError(f"settle: filter charged at {now * 1e9:.1f} ns, too close to the PFD enable at "
+                           f"{times['pfd_on'] * 1e9:.1f} ns")
+
+    # the ring's clock edges at the frequency that vctrl now gives
+    time = data["time"]
+    pads = measure.crossings(time, data["v(refclk)"], vdd / 2, "rise")
+    references = measure.crossings(time, data["v(ref)"], vdd / 2, "rise")
+    clocks = measure.crossings(time, data["v(xcore.div4)"], vdd / 2, "rise")
+    feedbacks = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    if len(pads) < 2 or not len(references) or len(clocks) < 2 or not len(feedbacks):
+        raise sim.SimError(f"settle: {len(pads)} REFCLK edges at the pad, {len(references)} at the PFD, "
+                           f"{len(clocks)} divider clock and {len(feedbacks)} FB edges before step 5")
+    receiver = float(np.median([edge - pads[pads < edge][-1] for edge in references if np.any(pads < edge)]))
+    flop = float(np.median([edge - clocks[clocks < edge][-1] for edge in feedbacks if np.any(clocks < edge)]))
+    frequency = fit["f0"] + fit["kv"] * (float(data["v(vctrl)"][-1]) - fit["v0"])
+    phase = float(pads[0] % period)
+    enabling = phase + np.floor((times["pfd_on"] - phase) / period) * period
+    shift, feedback = start_shift(float(clocks[-1]), 4 / frequency, flop, receiver, enabling)
+    moves = pad_moves(now, enabling, shift)
+    if moves is None:
+        raise sim.SimError(f"settle: no time to delay REFCLK by {shift * 1e9:.3f} ns before the PFD enable")
+    for moment, delay in moves:
+        parts.append(run.advance(moment))
+        run.move_reference(delay, vdd)
+    return {"pfd_on": times["pfd_on"] + shift, "reference": feedback + PHASE_S, "feedback": feedback,
+            "shift": shift, "moves": moves, "fills": len(pulses)}
+
+
+def start_shift(last_clock, clock_period, flop, receiver, enabling, error=-PHASE_S):
+    """Delay of REFCLK from the pad edge `enabling`, at which the logic enables the PFD, that puts
+    the next REFCLK edge at the PFD `error` from FB's first edge (FB minus REFCLK), and that FB edge.
+    FB's first edge is taken as the first divider clock edge after last_clock that needs no negative
+    delay, plus the flop's delay."""
+    if not 0 < clock_period < 0.6 / REFERENCE_HZ:
+        raise measure.MeasureError(f"a divider clock period of {clock_period * 1e9:.3f} ns")
+    wanted = enabling + 1 / REFERENCE_HZ + receiver + error - flop
+    count = max(1, int(np.ceil((wanted - last_clock) / clock_period)))
+    feedback = last_clock + count * clock_period + flop
+    return feedback - error - receiver - (enabling + 1 / REFERENCE_HZ), feedback
+
+
+def filter_level(vctrl, zero, ratio=C1_OVER_C2):
+    """The level that vctrl and the filter's zero share once the charge between them has settled."""
+    return (ratio * np.asarray(zero) + np.asarray(vctrl)) / (ratio + 1)
+
+
+def settle_check(data, vdd, start, target):
+    """The settling run's start as it happened: the logic's PFD enable, vctrl and the filter's zero
+    there, and FB's first error. Fails where it is not the start that settle_start set."""
+    time = data["time"]
+    enables = measure.crossings(time, data["v(pfd_en)"], vdd / 2, "rise")
+    if not len(enables):
+        raise sim.SimError("settle: the logic never enabled the PFD")
+    pfd_on = float(enables[0])
+    vctrl = float(np.interp(pfd_on, time, data["v(vctrl)"]))
+    zero = float(np.interp(pfd_on, time, data["v(xcore.xlpf.nz)"]))
+    edges, errors, _ = phase_track(time, data["v(ref)"], data["v(fb)"], vdd)
+    error = start_error(edges, errors, pfd_on)
+    if abs(pfd_on - start["pfd_on"]) > 1e-9:
+        raise sim.SimError(f"settle: the logic enabled the PFD at {pfd_on * 1e9:.2f} ns, not at the "
+                           f"{start['pfd_on'] * 1e9:.2f} ns planned")
+    if max(abs(vctrl - target), abs(zero - target)) > START_TOLERANCE_V:
+        raise sim.SimError(f"settle: vctrl {vctrl:.4g} V and the filter's zero {zero:.4g} V at the PFD enable, "
+                           f"not {target:.4g} V")
+    if abs(error + PHASE_S) > PHASE_TOLERANCE_S:
+        raise sim.SimError(f"settle: FB starts {error * 1e12:.0f} ps from REFCLK, not {-PHASE_S * 1e12:.0f} ps")
+    return {"pfd_on": pfd_on, "vctrl": vctrl, "zero": zero, "error": error}
+
+
+def until_settled(run, parts, vdd, first, pfd_on):
+    """Step a loop run one reference cycle at a time, once 2 * LAST_CYCLES cycles have passed since
+    the PFD was enabled, until it has settled or SETTLE_MAX_CYCLES cycles have passed from its
+    start. first is the time of a REFCLK edge at the PFD. Returns whether it settled."""
+    period = 1 / REFERENCE_HZ
+    cycle = int(np.ceil((pfd_on - first) / period)) + 2 * LAST_CYCLES - 1
+    while first + (cycle + 0.5) * period <= SETTLE_MAX_CYCLES * period:
+        parts.append(run.advance(first + (cycle + 0.5) * period))
+        data = joined([{vector: part[vector] for vector in ("time", "v(ref)", "v(fb)")} for part in parts])
+        references, matched, _ = cycle_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, pfd_on)
+        # The two means also agree at the top of the first swing, where the windows straddle the
+        # peak, so the agreement must have held at each of the last LAST_CYCLES cycles.
+        if holding_cycles(references, matched) >= LAST_CYCLES:
+            return True
+        cycle += 1
+    return False
 
 
 def block_means(references, matched, window=LAST_CYCLES):
@@ -758,44 +853,59 @@ def block_means(references, matched, window=LAST_CYCLES):
 
 
 class Movable(sim.Stepped):
-    """A stepped core run whose REFCLK phase and PFD enable can be set between steps."""
+    """A stepped core run whose REFCLK phase, PFD enable and filter charge can be set between steps."""
 
     def move(self, delay, pfd_on, vdd):
+        self.move_reference(delay, vdd)
+        self._send([f"alter @vpfd[pwl] = [ 0 0 {pfd_on:.12g} 0 {pfd_on + 100e-12:.12g} {vdd} ]"])
+
+    def move_reference(self, delay, vdd):
         period = 1 / REFERENCE_HZ
         self._send([f"alter @vref[pulse] = [ 0 {vdd} {delay:.12g} {REF_EDGE_S:.12g} {REF_EDGE_S:.12g} "
-                    f"{period / 2 - REF_EDGE_S:.12g} {period:.12g} ]",
-                    f"alter @vpfd[pwl] = [ 0 0 {pfd_on:.12g} 0 {pfd_on + 100e-12:.12g} {vdd} ]"])
+                    f"{period / 2 - REF_EDGE_S:.12g} {period:.12g} ]"])
+
+    def fill(self, pulses):
+        """Set the filter's test current to pulses of (start, width, charge), past ones included."""
+        for source, points in fill_points(pulses).items():
+            self._send([f"alter @{source}[pwl] = [ {' '.join(f'{value:.12g}' for value in points)} ]"])
 
 
 def realignment(now, first, fb_period, receiver, error=CHECK_PHASE, margin=0.3e-9, grid=50e-12):
     """How to move REFCLK, which runs with no delay, so that its edge at the PFD comes error ahead
     of a later FB edge, predicted from the first FB edge and the FB period. Returns the moves as
-    (time, REFCLK delay), the PFD enable and the FB edge.
+    (time, REFCLK delay), the PFD enable and the FB edge (pad_moves)."""
+    period = 1 / REFERENCE_HZ
+    for count in range(1, 5):
+        edge = first + count * fb_period
+        delay, pfd_on = aligned(edge, receiver, error)
+        moves = pad_moves(now, pfd_on, delay % period, margin, grid)
+        if moves is not None:
+            return moves, delay, pfd_on, edge
+    raise measure.MeasureError(f"no time to move REFCLK within four FB periods of {now * 1e9:.3f} ns")
+
+
+def pad_moves(now, until, shift, margin=0.3e-9, grid=50e-12):
+    """Moves (time, REFCLK delay) between now and until that delay REFCLK, which runs with no
+    delay, by shift, or None where they do not fit.
 
     A move falls where REFCLK at the pad is flat at the same level on its old phase and its new
     one, margin clear of their edges, so the pad sees no step. Each move delays the next edge by
     under 0.4 of a period, so the pad sees periods of 10 to 14.5 ns, as from a reference between
     69 and 100 MHz, inside the detector's range. A larger delay takes several moves."""
     period = 1 / REFERENCE_HZ
-    for count in range(1, 5):
-        edge = first + count * fb_period
-        delay, pfd_on = aligned(edge, receiver, error)
-        shift = delay % period
-        parts = max(1, int(np.ceil(shift / (0.4 * period))))
-        times = np.arange(now + margin, pfd_on - margin, grid)
-        moves, phase = [], 0.0
-        for part in range(1, parts + 1):
-            new = shift * part / parts
-            later = times[times > (moves[-1][0] + margin if moves else 0.0)]
-            chosen = next((float(time) for time in later if together(time, phase, new, margin) and
-                           spaced(moves + [(float(time), new)], time + 2 * period)), None)
-            if chosen is None:
-                break
-            moves.append((chosen, new))
-            phase = new
-        if len(moves) == parts and spaced(moves, pfd_on + period):
-            return moves, delay, pfd_on, edge
-    raise measure.MeasureError(f"no time to move REFCLK within four FB periods of {now * 1e9:.3f} ns")
+    parts = max(1, int(np.ceil(shift / (0.4 * period))))
+    times = np.arange(now + margin, until - margin, grid)
+    moves, phase = [], 0.0
+    for part in range(1, parts + 1):
+        new = shift * part / parts
+        later = times[times > (moves[-1][0] + margin if moves else 0.0)]
+        chosen = next((float(time) for time in later if together(time, phase, new, margin) and
+                       spaced(moves + [(float(time), new)], time + 2 * period)), None)
+        if chosen is None:
+            return None
+        moves.append((chosen, new))
+        phase = new
+    return moves if spaced(moves, until + period) else None
 
 
 def spaced(moves, until):
@@ -881,6 +991,79 @@ def ten_cycles(where, folder, band, vlock, guard):
     return feedback, check_on, check, cpu
 
 
+def clkout_deck(where, fit, settle, stop):
+    """pb_clkout on transistors, clocked by ph0 and ph4 of the settling run's oscillator and gated
+    by the logic's clk_en and REFLOST, as recorded in the settling run. The oscillator is the same
+    fitted model, run again on the recorded vctrl and ring enable, so its phases follow the
+    settling run's. The recorded waves enter as pwl() of time, because a PWL source would put a
+    breakpoint at every point."""
+    vdd = where.vdd
+    time = settle["time"]
+    grid = np.arange(0.0, stop, CLKOUT_GRID_S)
+    lines = [sim.preamble(where), f'.include "{BEHAVIOURAL}"', f"VDD vdd 0 {vdd}"]
+    for net in ("vctrl", "ring_en", "clk_en", "reflost"):
+        values = np.interp(grid, time, settle[f"v({net})"])
+        points = ", ".join(f"{x * 1e9:.6g},{value:.6g}" for x, value in zip(grid, values))
+        lines.append(f"B{net.upper()} {net} 0 V = pwl(time*1e9, {points})")
+    lines += [f"XRING vctrl ring_en vdd vdd vdd vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 div4 bhv_ring "
+              f"f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} tdiv={fit['tdiv']:.4g} land=0",
+              "XOUT ph0 ph4 clk_en reflost clk vdd 0 pb_clkout",
+              f"CSPINE clk 0 {SPINE_LOAD}"]
+    return "\n".join(lines) + "\n"
+
+
+def clkout_run(where, folder, fit, settle, lock_rise):
+    """CLK pulses of pb_clkout before LOCK and after it, up to CLKOUT_AFTER_S past LOCK (the end of
+    the settling run where LOCK never rose), and the run's CPU seconds."""
+    end = lock_rise + CLKOUT_AFTER_S if lock_rise is not None else float(settle["time"][-1])
+    data, cpu = sim.finish(sim.start(clkout_deck(where, fit, settle, end), folder, "clkout", ["v(clk)"],
+                                     transient(end), save=["v(clk)"], osdi=[OSDI]))
+    early, late = pulse_counts(data["time"], data["v(clk)"], where.vdd, lock_rise)
+    return early, late, cpu
+
+
+def pulse_counts(time, clk, vdd, lock_rise):
+    """CLK rising edges before lock_rise and after it (None: all before)."""
+    if len(time) < 2 or np.any(~np.isfinite(clk)):
+        raise measure.MeasureError("no CLK wave")
+    rises = measure.crossings(time, clk, vdd / 2, "rise")
+    if lock_rise is None:
+        return len(rises), 0
+    return int(np.count_nonzero(rises < lock_rise)), int(np.count_nonzero(rises >= lock_rise))
+
+
+def pwfd_check(where, folder, band, vlock, fit):
+    """pb_pwfd on transistors with measure low against its stand-in, in the settling run's core
+    with the bench's sources: the largest shift of REFCLK's edge at the PFD and the supply current
+    that pb_pwfd adds, over PWFD_CHECK_S after PWFD_SETTLE_S. Returns them and the CPU seconds."""
+    waves, cpu = {}, 0.0
+    for name, quiet in (("pwfd_in", ("pb_clkout",)), ("pwfd_out", ("pb_pwfd", "pb_clkout"))):
+        deck = core_deck(where, band, vlock, 0.0, None, fit, folder / name, quiet=quiet)
+        waves[name], spent = sim.finish(sim.start(deck, folder / name, "pwfd", ["v(ref)", "i(vdd)"],
+                                                  settle_transient(PWFD_SETTLE_S + PWFD_CHECK_S),
+                                                  save=["v(ref)", "i(vdd)"], osdi=[OSDI]))
+        cpu += spent
+    shift, current = pwfd_figures(waves["pwfd_in"], waves["pwfd_out"], where.vdd, PWFD_SETTLE_S)
+    return shift, current, cpu
+
+
+def pwfd_figures(present, absent, vdd, after):
+    """Largest shift of REFCLK's rising edge at the PFD after `after` and the mean supply current
+    added, from runs with and without pb_pwfd."""
+    edges = []
+    for data in (present, absent):
+        rises = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        edges.append(rises[rises > after])
+    if len(edges[0]) < 2 or len(edges[0]) != len(edges[1]):
+        raise measure.MeasureError(f"{len(edges[0])} and {len(edges[1])} REFCLK edges with and without pb_pwfd")
+    currents = []
+    for data in (present, absent):
+        kept = data["time"] > after
+        time = data["time"][kept]
+        currents.append(-np.trapezoid(data["i(vdd)"][kept], time) / (time[-1] - time[0]))
+    return float(np.max(np.abs(edges[0] - edges[1]))), float(currents[0] - currents[1])
+
+
 def main():
     where = sim.corner()
     folder = sim.workdir()
@@ -900,34 +1083,32 @@ def main():
     fit = {"f0": TARGET_HZ, "v0": vlock, "kv": gain, "tdiv": tdiv}
     print(f"# cpu after band and tuning {sim.cpu_seconds():.0f} s", flush=True)
 
-    # ten-cycle run beside the settling run
+    # ten-cycle run, pump, delays and pb_pwfd's check beside the settling run
     guard = {"lock": threading.Lock(), "stopped": False, "jobs": []}
+    target = vlock - OFFSET_V
     with ThreadPoolExecutor(max_workers=1) as pool:
-        other = pool.submit(lambda: (ten_cycles(where, folder, band, vlock, guard), pump_unit(where, folder, band, vlock)))
+        other = pool.submit(lambda: (ten_cycles(where, folder, band, vlock, guard), pump_unit(where, folder, band, vlock),
+                                     model_bench.delays(where, folder), pwfd_check(where, folder, band, vlock, fit)))
         try:
-            settle_feedback, settle_receiver = first_feedback(where, folder, "settle_start", band,
-                                                              vlock + OFFSET_V, fit)
-            settle_delay, settle_on = aligned(settle_feedback, settle_receiver, PHASE_S)
-
-            # the logic beside the core, which reaches step 6 after about 70 REFCLK cycles
-            logic_on = logic_probe(where, folder, band, code, settle_delay)
-            shift = logic_shift(settle_on, logic_on)
-            print(f"# cpu after settle start {sim.cpu_seconds():.0f} s", flush=True)
-            settle, settled, settle_cpu = settle_run(where, folder, band, vlock + OFFSET_V, settle_delay,
-                                                     settle_receiver, settle_on, fit, shift, (band, code))
-            settle_on += shift
+            times = logic_probe(where, folder, band, code)
+            settle, start, settled, settle_cpu = settle_run(where, folder, band, code, target, fit, times)
         except BaseException:
             with guard["lock"]:
                 guard["stopped"] = True
                 for job in guard["jobs"]:
                     job.kill()
             raise
-        (feedback, check_on, check, check_cpu), unit = other.result()
+        (feedback, check_on, check, check_cpu), unit, delays, (pwfd_shift, pwfd_current, pwfd_cpu) = other.result()
+    settle_on = start["pfd_on"]
 
-    # behavioural loop from the same start, over as many cycles
+    # behavioural loop from the same start, over as many cycles, beside pb_clkout on the recorded run
     references, matched, feedbacks = cycle_track(settle["time"], settle["v(ref)"], settle["v(fb)"], vdd, settle_on)
-    model, model_on, model_cpu = model_run(where, folder, band, vlock + OFFSET_V, fit, unit,
-                                           int(np.ceil((references[-1] - settle_on) * REFERENCE_HZ)))
+    lock_held, lock_rise = lock_figures(settle["time"], settle["v(logic_lock)"], references, settle_on, vdd)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        gate = pool.submit(clkout_run, where, folder, fit, settle, lock_rise)
+        model, model_on, model_cpu = model_run(where, folder, band, start, fit, unit, delays,
+                                               int(np.ceil((references[-1] - settle_on) * REFERENCE_HZ)))
+        early, after_lock, clkout_cpu = gate.result()
     for name, waves in (("settle", settle), ("check", check), ("model", model)):
         np.savez(folder / f"{name}.npz", **{re.sub(r"\W", "", vector): value for vector, value in waves.items()})
 
@@ -954,7 +1135,6 @@ def main():
     if means is None:
         raise measure.MeasureError(f"settling run ended after {len(references)} cycles with no two whole windows")
     phase_max, period_max = window_figures(references, matched, feedbacks)
-    lock_held, lock_rise = lock_figures(settle["time"], settle["v(logic_lock)"], references, settle_on, vdd)
     settle_ok = settled and phase_max <= 100e-12 and period_max <= 1e-3 and lock_held
 
     # comparison with the behavioural loop
@@ -963,6 +1143,9 @@ def main():
     ours = response.figures(edges, errors, settle_on)
     theirs = response.figures(model_edges, model_errors, model_on)
     model_error, worst = response.error_pct(ours, theirs)
+
+    if lock_rise is not None and not after_lock:
+        raise measure.MeasureError(f"pb_clkout gave no CLK pulse in the {CLKOUT_AFTER_S * 1e9:g} ns after LOCK")
 
     sim.figure("locked", int(check_ok and settle_ok))
     sim.figure("power_mw", power * 1e3)
@@ -973,13 +1156,19 @@ def main():
     sim.figure("kv_mhz_per_v", gain / 1e6)
     sim.figure("divider_delay_ps", tdiv * 1e12)
     sim.figure("settle_settled", int(settled))
-    sim.figure("settle_time_us", (references[-1] - shift) * 1e6)
+    sim.figure("settle_time_us", references[-1] * 1e6)
+    sim.figure("settle_time_after_pfd_us", (references[-1] - settle_on) * 1e6)
     sim.figure("settle_lock_held", int(lock_held))
     if lock_rise is not None:
         sim.figure("settle_lock_us", (lock_rise - settle_on) * 1e6)
     else:
         print("# LOCK did not rise in the settling run")
-    sim.figure("logic_pfd_offset_ns", (logic_on - settle_on) * 1e9)
+    sim.figure("settle_pfd_on_ns", settle_on * 1e9)
+    sim.figure("settle_start_vctrl_v", start["vctrl"])
+    sim.figure("settle_start_zero_v", start["zero"])
+    sim.figure("settle_start_offset_mv", (start["vctrl"] - vlock) * 1e3)
+    sim.figure("settle_fill_pulses", start["fills"])
+    sim.figure("settle_reference_delay_ns", start["shift"] * 1e9)
     sim.figure("settle_cycles", len(references))
     sim.figure("settle_mean_last_ps", means[0] * 1e12)
     sim.figure("settle_mean_before_ps", means[1] * 1e12)
@@ -988,13 +1177,20 @@ def main():
     sim.figure("settle_peak_ps", ours[0] * 1e12)
     sim.figure("settle_peak_us", ours[1] * 1e6)
     sim.figure("settle_2pct_us", ours[2] * 1e6)
-    sim.figure("settle_start_error_ps", errors[0] * 1e12)
+    sim.figure("settle_start_error_ps", start["error"] * 1e12)
     sim.figure("model_error_pct", model_error)
     sim.figure("model_peak_ps", theirs[0] * 1e12)
     sim.figure("model_peak_us", theirs[1] * 1e6)
     sim.figure("model_2pct_us", theirs[2] * 1e6)
     sim.figure("model_start_error_ps", model_errors[0] * 1e12)
     sim.figure("model_pump_unit_ua", unit * 1e6)
+    sim.figure("model_divider_delay_ps", delays[0] * 1e12)
+    sim.figure("model_pfd_delay_ps", delays[1] * 1e12)
+    sim.figure("model_pfd_overlap_ps", delays[2] * 1e12)
+    sim.figure("early_pulses", early)
+    sim.figure("clk_pulses_after_lock", after_lock)
+    sim.figure("pwfd_ref_shift_ps", pwfd_shift * 1e12)
+    sim.figure("pwfd_supply_ua", pwfd_current * 1e6)
     sim.figure("check_fb_edges", len(counted))
     sim.figure("check_ring_edges_min", min(per_cycle))
     sim.figure("check_ring_edges_max", max(per_cycle))
@@ -1004,16 +1200,22 @@ def main():
     sim.figure("check_cpu_s", check_cpu)
     sim.figure("settle_cpu_s", settle_cpu)
     sim.figure("model_cpu_s", model_cpu)
+    sim.figure("clkout_cpu_s", clkout_cpu)
+    sim.figure("pwfd_cpu_s", pwfd_cpu)
     sim.figure("cpu_s", sim.cpu_seconds())
     print("# counts at vmid: " + ", ".join(f"band {b} {c}" for b, c in sorted(counts.items())))
     print(f"# settling run, mean error of each {LAST_CYCLES} cycles up to the last, ps: "
           + ", ".join(f"{value * 1e12:.1f}" for value in block_means(references, matched)))
     print(f"# runs: check = {CHECK_CYCLES} reference cycles on transistors from lock with FB "
-          f"{CHECK_PHASE * 1e12:.0f} ps late; settle = fitted behavioural ring making the divider's clock "
-          f"into pb_div8's last flop, until the mean error of {LAST_CYCLES} cycles has moved by under "
+          f"{CHECK_PHASE * 1e12:.0f} ps late; settle = the logic through d_cosim driving pb_core from reset, "
+          f"fitted behavioural ring making the divider's clock into pb_div8's last flop, slip from pb_lockdet on "
+          f"transistors, stand-ins for {' and '.join(SETTLE_QUIET)}, "
+          f"started in step 5 at vctrl {OFFSET_V * 1e3:.0f} mV under lock with FB {PHASE_S * 1e9:g} ns early, "
+          f"until the mean error of {LAST_CYCLES} cycles has moved by under "
           f"{SETTLE_DRIFT_S * 1e12:g} ps at each of the last {LAST_CYCLES} cycles, at most {SETTLE_MAX_CYCLES} cycles; "
-          f"model = behavioural loop from the settling run's start over as many cycles; LOCK is the logic's, "
-          f"through d_cosim beside the core, with slip from a {LOCK_WINDOW_S * 1e9:g} ns window in pb_lockdet's place")
+          f"model = behavioural loop from the settling run's start over as many cycles, with the divider's "
+          f"and PFD's delays measured at the corner; clkout = pb_clkout on the settling run's oscillator, "
+          f"clk_en and REFLOST; pwfd = pb_pwfd with measure low against its stand-in")
     print(f"# model_error_pct falls on the {worst}; peak, peak time and 2% settling time are counted from "
           f"each run's PFD enable")
     own = resource.getrusage(resource.RUSAGE_SELF)

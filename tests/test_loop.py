@@ -379,15 +379,34 @@ def test_step_track_drops_cycles_without_feedback():
     assert errors[-1] == pytest.approx(-50e-12, abs=STEP)
 
 
-def test_model_deck_takes_the_fit_and_the_start():
+def test_model_deck_takes_the_fit_the_start_and_the_delays():
     fit = {"f0": 800e6, "v0": 0.839, "kv": 466e6, "tdiv": 341e-12}
-    deck = loop.model_deck(CORNER, 3, 0.889, 2.5e-9, 28e-9, fit, 2.1e-6)
+    deck = loop.model_deck(CORNER, 3, (0.789, 0.791), 2.5e-9, 28e-9, fit, 2.1e-6, (334e-12, 180e-12, 260e-12))
     assert "f0=8e+08 v0=0.839 kv=4.66e+08 land=1" in deck
     assert "bhv_cp iunit=2.1e-06" in deck
-    assert ".ic v(vctrl)=0.889 v(xlpf.nz)=0.889" in deck
+    assert ".ic v(vctrl)=0.789 v(xlpf.nz)=0.791" in deck
+    assert "bhv_pfd tclock=1.8e-10 treset=2.6e-10" in deck
+    assert "bhv_div8 tstage=1.033e-10 tedge=4e-11" in deck
     code = [int(float(line.split()[3]) > 0) for line in deck.splitlines() if line.startswith("VICP")]
     assert code == loop.bits(loop.PUMP_CODE[3], 3)
     assert "PULSE(0 1.8 2.5e-09" in deck
+
+
+@pytest.mark.parametrize("divider", [120e-12, 334e-12])
+def test_divider_stage_gives_the_measured_delay(tmp_path, divider):
+    """bhv_div8 with divider_stage(divider): FB rises `divider` after the clock edge that makes it."""
+    deck = f""".include "{loop.BEHAVIOURAL}"
+VDD vdd 0 {VDD}
+VCLK clk 0 PULSE(0 {VDD} 1n 20p 20p 605p 1.25n)
+VRST rst 0 PWL(0 {VDD} 2.2n {VDD} 2.25n 0)
+XDIV clk rst fb vdd 0 bhv_div8 tstage={loop.divider_stage(divider):.6g} tedge={loop.DIVIDER_EDGE_S:.6g}
+"""
+    data = sim.run(deck, tmp_path, "divider", ["v(clk)", "v(fb)"], ".tran 1p 12n 0 1p")
+    clocks = loop.measure.crossings(data["time"], data["v(clk)"], VDD / 2, "rise")
+    feedback = loop.measure.crossings(data["time"], data["v(fb)"], VDD / 2, "rise")[0]
+    assert feedback - clocks[clocks < feedback][-1] == pytest.approx(divider, abs=3e-12)
+    with pytest.raises(MeasureError):
+        loop.divider_stage(20e-12)
 
 
 def test_core_deck_stand_ins(tmp_path):
@@ -425,11 +444,110 @@ def test_register_writes_set_the_band_then_run():
     assert [bit for bit, _ in loop.register_writes(4)][-3:] == [1, 0, 0]
 
 
-def test_logic_shift_whole_periods_and_order():
-    assert loop.logic_shift(45e-9, 744e-9) == pytest.approx(70 * PERIOD)
-    assert loop.logic_shift(45e-9, 751e-9) == pytest.approx(71 * PERIOD)
+def test_start_shift_puts_fb_a_nanosecond_early():
+    shift, feedback = loop.start_shift(700e-9, 5e-9, 0.3e-9, 0.2e-9, 740e-9)
+    assert feedback == pytest.approx(750.3e-9)
+    assert shift == pytest.approx(1.1e-9)
+    # REFCLK at the PFD, the pad edge after the enabling one delayed by shift, comes 1 ns after FB
+    assert feedback - (740e-9 + PERIOD + shift + 0.2e-9) == pytest.approx(-1e-9)
+    shift, feedback = loop.start_shift(700e-9, 5e-9, 0.3e-9, 0.2e-9, 740e-9, error=0.2e-9)
+    assert feedback == pytest.approx(755.3e-9) and shift == pytest.approx(4.9e-9)
+    shift, _ = loop.start_shift(748.9e-9 - 5e-9, 5e-9, 0.3e-9, 0.2e-9, 740e-9)
+    assert shift == pytest.approx(0.0, abs=1e-15)
+    with pytest.raises(MeasureError):
+        loop.start_shift(700e-9, 10e-9, 0.3e-9, 0.2e-9, 740e-9)
+
+
+def test_fill_points_share_the_charge_as_the_capacitors():
+    points = loop.fill_points([(10e-9, 3e-9, 1.6e-12), (14e-9, 3e-9, -0.32e-12)], ratio=15)
+    charges = {}
+    for source, values in points.items():
+        times, currents = np.array(values[0::2]), np.array(values[1::2])
+        assert currents[0] == 0 and currents[-1] == 0
+        charges[source] = np.trapezoid(currents, times)
+    assert charges["IFILLV"] == pytest.approx(1.28e-12 / 16)
+    assert charges["IFILLZ"] == pytest.approx(1.28e-12 * 15 / 16)
+    assert loop.filter_level(0.8, 0.9, ratio=15) == pytest.approx(0.89375)
+    with pytest.raises(ValueError):
+        loop.fill_points([(10e-9, 3e-9, 1e-12), (12e-9, 3e-9, 1e-12)])
+
+
+def step_five_waves(preset_fall=710e-9, pfd_rise=740e-9, band=3, lock_rise=None):
+    t = np.arange(0, 1e-6, 1e-9)
+    waves = {"time": t, "v(pfd_en)": np.where(t >= pfd_rise, VDD, 0.0),
+             "v(preset)": np.where((t >= 600e-9) & (t < preset_fall), VDD, 0.0),
+             "v(logic_lock)": np.where(t >= (lock_rise if lock_rise is not None else 1.0), VDD, 0.0)}
+    for bit, level in enumerate(loop.thermometer(band)):
+        waves[f"v(band{bit})"] = np.full_like(t, level * VDD)
+    for bit, level in enumerate(loop.bits(loop.PUMP_CODE[band], 3)):
+        waves[f"v(icp{bit})"] = np.full_like(t, level * VDD)
+    return waves
+
+
+def test_step_five_times_and_checks():
+    times = loop.step_five(step_five_waves(), VDD, 3)
+    assert times["preset"] == pytest.approx(710e-9, abs=1e-9)
+    assert times["pfd_on"] == pytest.approx(740e-9, abs=1e-9)
     with pytest.raises(sim.SimError):
-        loop.logic_shift(744e-9, 45e-9)
+        loop.step_five(step_five_waves(), VDD, 2)
+    with pytest.raises(sim.SimError):
+        loop.step_five(step_five_waves(preset_fall=760e-9), VDD, 3)
+    with pytest.raises(sim.SimError):
+        loop.step_five(step_five_waves(lock_rise=700e-9), VDD, 3)
+    waves = step_five_waves()
+    waves["v(pfd_en)"][:] = 0.0
+    with pytest.raises(sim.SimError):
+        loop.step_five(waves, VDD, 3)
+
+
+def start_waves(error, vctrl=0.85, pfd_rise=32e-9):
+    t, reference, feedback = train([error])
+    return {"time": t, "v(ref)": reference, "v(fb)": feedback, "v(vctrl)": np.full_like(t, vctrl),
+            "v(xcore.xlpf.nz)": np.full_like(t, vctrl), "v(pfd_en)": np.where(t >= pfd_rise, VDD, 0.0)}
+
+
+def test_settle_check_reads_the_start():
+    planned = {"pfd_on": 32.2e-9}
+    start = loop.settle_check(start_waves(-1.01e-9), VDD, planned, 0.85)
+    assert start["error"] == pytest.approx(-1.01e-9, abs=STEP)
+    assert start["pfd_on"] == pytest.approx(32e-9, abs=STEP)
+    assert start["vctrl"] == pytest.approx(0.85)
+    with pytest.raises(sim.SimError):
+        loop.settle_check(start_waves(1e-9), VDD, planned, 0.85)
+    with pytest.raises(sim.SimError):
+        loop.settle_check(start_waves(-1e-9, vctrl=0.86), VDD, planned, 0.85)
+    with pytest.raises(sim.SimError):
+        loop.settle_check(start_waves(-1e-9, pfd_rise=52e-9), VDD, planned, 0.85)
+
+
+def test_pulse_counts_before_and_after_lock():
+    t = np.arange(0, 100e-9, 10e-12)
+    clk = np.where((t % 1.25e-9 < 0.625e-9) & (t > 40e-9), VDD, 0.0)
+    clk[(t > 10e-9) & (t < 10.5e-9)] = VDD
+    assert loop.pulse_counts(t, clk, VDD, 35e-9) == (1, 48)
+    assert loop.pulse_counts(t, clk, VDD, 5e-9) == (0, 49)
+    assert loop.pulse_counts(t, clk, VDD, None) == (49, 0)
+    assert loop.pulse_counts(t, np.zeros_like(t), VDD, 35e-9) == (0, 0)
+    with pytest.raises(MeasureError):
+        loop.pulse_counts(t, np.full_like(t, np.nan), VDD, 35e-9)
+
+
+def test_pwfd_figures_shift_and_current():
+    t = np.arange(0, 60e-9, 1e-12)
+
+    def ramped(delay):
+        return VDD * np.clip(((t - delay) % PERIOD) / 100e-12, 0, 1) * (((t - delay) % PERIOD) < PERIOD / 2)
+
+    absent = {"time": t, "v(ref)": ramped(0.0), "i(vdd)": np.full_like(t, -1e-3)}
+    present = {"time": t, "v(ref)": ramped(2e-12), "i(vdd)": np.full_like(t, -1.02e-3)}
+    shift, current = loop.pwfd_figures(present, absent, VDD, 5e-9)
+    assert shift == pytest.approx(2e-12, abs=0.2e-12)
+    assert current == pytest.approx(20e-6)
+    shift, current = loop.pwfd_figures(absent, present, VDD, 5e-9)
+    assert current == pytest.approx(-20e-6)
+    present["v(ref)"] = np.where(t < 30e-9, present["v(ref)"], 0.0)
+    with pytest.raises(MeasureError):
+        loop.pwfd_figures(present, absent, VDD, 5e-9)
 
 
 def lock_wave(rise, fall=None, stop=40 * PERIOD):
@@ -467,36 +585,22 @@ def test_settling_deck_holds_the_logic_and_window(tmp_path):
     netlist.write_text("* no cells\n")
     where = sim.Corner("tt", "tt", VDD, 27.0, "", tmp_path / "header.spice", netlist)
     fit = {"f0": 800e6, "v0": 0.84, "kv": 466e6, "tdiv": 341e-12}
-    deck = loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path, shift=700e-9, logic=(3, 1))
+    deck = loop.core_deck(where, 3, 0.846, 0.0, None, fit, tmp_path, logic=(3, 1))
     settling = (tmp_path / "pb_core_settling.spice").read_text()
-    assert " pb_lockdet_quiet\n" in settling and "d_buffer(rise_delay=1e-09" in settling
+    assert " pb_lockdet\n" in settling and " pb_pwfd_quiet\n" in settling and "sky130_fd_sc_hd__and2_2" in settling
     assert "d_cosim(simulation=" in deck and "[dlgref dpclk dpresetn" in deck
-    assert "VPFD  pfd_en 0 PWL(0 0 7.28e-07 0" in deck
-    assert "VDIV  div_rst 0 PWL(0 1.8 7.3e-07" in deck
-    assert "VREF refsrc 0 PULSE(0 1.8 1e-09 " in deck
+    assert "[en pwfd_measure pwfd_rst_n ring_en band3 band2 band1 band0 icp2 icp1 icp0 preset div_rst pfd_en " \
+           "clk_en logic_lock] logicdrive" in deck
+    # no source of the bench on a net that the logic drives
+    driven = set(loop.LOGIC_OUTPUTS.values())
+    assert not [line for line in deck.splitlines() if line[:1] == "V" and line.split()[1] in driven]
+    assert "XCORE refclk en en pwfd_rst_n" in deck
+    assert "IFILLV 0 vctrl PWL(0 0)" in deck and "IFILLZ 0 xcore.xlpf.nz PWL(0 0)" in deck
+    assert ".ic v(vctrl)=0.846 v(xcore.xlpf.nz)=0.846" in deck
+    assert "VREF refsrc 0 PULSE(0 1.8 0 " in deck
 
 
-@pytest.mark.parametrize("lag, slips", [(0.0, 0), (0.6e-9, 0), (-0.6e-9, 0), (1.4e-9, 1), (-1.4e-9, 1)])
-def test_lock_window_slips_beyond_its_window(tmp_path, lag, slips):
-    """REFCLK and FB at 100 MHz with FB late by `lag`, through the pb_lockdet stand-in."""
-    class Where:
-        vdd = VDD
-    ref_delay, fb_delay = 2e-9 + max(-lag, 0), 2e-9 + max(lag, 0)
-    deck = loop.lock_window(Where) + f"""
-VREF ref 0 PULSE(0 {VDD} {ref_delay} 100p 100p 4.9n 10n)
-VFB fb 0 PULSE(0 {VDD} {fb_delay} 100p 100p 4.9n 10n)
-VEN en 0 PWL(0 0 1n 0 1.1n {VDD})
-VUP up 0 0
-VDN dn 0 0
-X1 ref fb up dn en slip vdd 0 pb_lockdet_quiet
-"""
-    data = sim.run(deck, tmp_path, "window", ["v(slip)"], ".tran 10p 60n 0 10p")
-    late = data["v(slip)"][data["time"] > 20e-9]
-    assert int(np.max(late) > VDD / 2) == slips
-    if slips:
-        assert np.min(late) > VDD / 2
-
-
+# ----------------------------------------------------------------------
 # Ten-cycle run start
 # ----------------------------------------------------------------------
 
