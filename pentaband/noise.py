@@ -372,10 +372,8 @@ def isf_deck(where, band, vctrl, period, state, own, lead):
 def shifts(time, kicked, quiet, level, kicks, period):
     """Timing shift in s of the kicked ring after each kick, from n0's crossings of both edges
     in the last cycle before the next kick, minus the shift before it."""
-    kicked_edges = measure.crossings(time, kicked, level, "both")
-    quiet_edges = measure.crossings(time, quiet, level, "both")
-    if len(kicked_edges) != len(quiet_edges) or len(quiet_edges) < 4:
-        raise NoiseError(f"kicked ring has {len(kicked_edges)} crossings, the quiet one {len(quiet_edges)}")
+    kicked_edges, quiet_edges = paired(measure.crossings(time, kicked, level, "both"),
+                                       measure.crossings(time, quiet, level, "both"), period)
     lag = kicked_edges - quiet_edges
     if np.max(np.abs(lag)) > period / 4:
         raise NoiseError("kicked ring drifted more than a quarter period from the quiet one")
@@ -387,6 +385,19 @@ def shifts(time, kicked, quiet, level, kicks, period):
             raise NoiseError(f"no crossings before {mark:.4g} s")
         held.append(np.mean(lag[window]))
     return np.diff(held)
+
+
+def paired(kicked, quiet, period):
+    """Crossings of the kicked and quiet rings in pairs. The kicked ring ends shifted, so one ring can
+    cross just before the run's end where the other crosses just after it; that lone last crossing
+    is dropped. Any other difference in count fails."""
+    if len(kicked) == len(quiet) + 1 and len(quiet) and kicked[-1] - quiet[-1] > period / 4:
+        kicked = kicked[:-1]
+    elif len(quiet) == len(kicked) + 1 and len(kicked) and quiet[-1] - kicked[-1] > period / 4:
+        quiet = quiet[:-1]
+    if len(kicked) != len(quiet) or len(quiet) < 4:
+        raise NoiseError(f"kicked ring has {len(kicked)} crossings, the quiet one {len(quiet)}")
+    return kicked, quiet
 
 
 def phases_of(times, rises, period):

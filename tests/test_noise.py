@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pentaband import noise, sim
+from pentaband import measure, noise, sim
 
 LOW, HIGH = noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ
 GRID = np.geomspace(LOW, HIGH, 4000)
@@ -200,6 +200,28 @@ def test_shifts_known_moves():
     t, kicked, quiet = kicked_waves(period, kicks, moves, kicks[-1] + 4 * period)
     found = noise.shifts(t, kicked, quiet, 0.9, kicks, period)
     assert np.allclose(found, moves, atol=2e-14)
+
+
+def test_shifts_with_a_lone_last_crossing_either_way():
+    period = 1.25e-9
+    kicks = noise.kick_times(period, 10e-9, kicks=2)
+    crossing = np.ceil((kicks[-1] + 4 * period) / (period / 2)) * period / 2
+    for moves, stop in (([2e-12, 0.5e-12], crossing + 1.2e-12), ([-2e-12, -0.5e-12], crossing - 1.2e-12)):
+        t, kicked, quiet = kicked_waves(period, kicks, moves, stop)
+        counts = [len(measure.crossings(t, wave, 0.9, "both")) for wave in (kicked, quiet)]
+        assert abs(counts[0] - counts[1]) == 1
+        assert np.allclose(noise.shifts(t, kicked, quiet, 0.9, kicks, period), moves, atol=2e-14)
+
+
+def test_shifts_extra_crossing_inside_the_run_fails():
+    period = 1.25e-9
+    kicks = noise.kick_times(period, 10e-9, kicks=2)
+    t, kicked, quiet = kicked_waves(period, kicks, [1e-12, 1e-12], kicks[-1] + 4 * period)
+    glitch = (t > kicks[0] + 0.30 * period) & (t < kicks[0] + 0.32 * period)
+    with pytest.raises(noise.NoiseError):
+        noise.shifts(t, np.where(glitch, 1.8, kicked), quiet, 0.9, kicks, period)
+    with pytest.raises(noise.NoiseError):
+        noise.paired(np.arange(6.0), np.arange(4.0), 1.0)
 
 
 def test_shifts_sign():
