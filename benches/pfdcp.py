@@ -10,18 +10,17 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from pentaband import measure, ring, sim  # noqa: E402
+import loop  # noqa: E402
+from pentaband import measure, search, sim  # noqa: E402
 
 REFERENCE_HZ = 100e6
-TARGET_HZ = 800e6
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 200e-12
 WINDOW_LOW = 0.40
 WINDOW_MARGIN = 0.45
 LEVELS = 4
-LOCK_BANDS = (2, 3, 4)
-DEFAULT_CODES = (6, 4, 3, 2, 1)
 
 # fb clock offsets per segment, before the receiver and flop delays of
 # about 100 ps. The outer points reach past 1.2 ns on both sides, so a
@@ -53,17 +52,21 @@ WINDOW_READ = 0.6
 # most 7 ps at ff.
 WINDOW_STEPS_PER_PERIOD = 10
 WINDOW_OPTIONS = ".options bypass=1 klu"
-RING_CYCLES = 3
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 16
+# Device bypass took the spur run from 29 to 17 s at tt with pb_lockdet on the PFD's nets, and
+# moved the spur from -86.97 to -86.01 dBc.
+SPUR_OPTIONS = ".options bypass=1 klu"
 STEPS_PER_PERIOD = 50
 
 # The default relative tolerance lets the pump gate edges pass in 80 ps steps, which
 # moved the zero of the charge by up to 30 ps at one level against a 10 ps step run.
 # With reltol = 1e-4 alone the zeros still sat up to 5 ps from a reltol = 1e-6 run at tt,
 # and with trtol = 1 as well they agree within 0.4 ps. KLU takes about a third less CPU
-# than the default solver and moved no zero by more than 0.3 ps.
-STATIC_OPTIONS = ".options reltol=1e-4 trtol=1 klu"
+# than the default solver and moved no zero by more than 0.3 ps. pb_lockdet on the PFD's nets
+# took the run from 48 to 127 s at tt. Device bypass cuts that by about a fifth and moved the
+# zeros by 1.9 ps at most.
+STATIC_OPTIONS = ".options reltol=1e-4 trtol=1 klu bypass=1"
 
 RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrbp_1"]
 
@@ -144,37 +147,6 @@ def worst(values):
     return max(values)
 
 
-def lock_point(levels, frequencies, target=TARGET_HZ):
-    """Control voltage and gain where a band's frequency, piecewise linear in vctrl, meets the target."""
-    levels = np.asarray(levels, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if len(levels) < 2 or levels.shape != frequencies.shape or np.any(np.diff(levels) <= 0):
-        raise measure.MeasureError("band sweep is garbled")
-    if np.any(np.diff(frequencies) <= 0):
-        raise measure.MeasureError("ring frequency does not rise with vctrl")
-    for k in range(len(levels) - 1):
-        if frequencies[k] <= target <= frequencies[k + 1]:
-            gain = (frequencies[k + 1] - frequencies[k]) / (levels[k + 1] - levels[k])
-            return float(levels[k] + (target - frequencies[k]) / gain), float(gain)
-    return None
-
-
-def locked_band(sweeps, middle, target=TARGET_HZ):
-    """The band that reaches the target and whose frequency at vmid is nearest to it, the lower on a
-    tie, as the band search keeps it. sweeps maps band to (levels, frequencies); middle is the index
-    of vmid in levels."""
-    found = []
-    for band in sorted(sweeps):
-        levels, frequencies = sweeps[band]
-        point = lock_point(levels, frequencies, target)
-        if point is not None:
-            found.append((abs(frequencies[middle] - target), band, point))
-    if not found:
-        raise measure.MeasureError(f"no band reaches {target / 1e6:.0f} MHz inside the control window")
-    _, band, (level, gain) = min(found)
-    return band, level, gain
-
-
 def detrended(t, v):
     """v less its least-squares straight line, so that a slow drift adds nothing at the tone."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
@@ -228,9 +200,9 @@ def clock_pwl(rises, high, vdd):
     return "PWL(" + " ".join(f"{time:.6g} {value:.4g}" for time, value in points) + ")"
 
 
-def stage(index, schedule, code, vdd, vctrl_net, lockdet=False):
-    """One PFD and pump with their bias, the REFCLK receiver and the divider's last flop, and the lock
-    window samplers on the PFD's outputs when lockdet is set."""
+def stage(index, schedule, code, vdd, vctrl_net):
+    """One PFD and pump with their bias, the REFCLK receiver, the divider's last flop and the lock
+    window samplers on the PFD's nets, as pb_core connects them."""
     start = PERIOD / 2
     reference = [start + k * PERIOD for k in range(len(schedule))]
     fb_clock = []
@@ -253,7 +225,7 @@ def stage(index, schedule, code, vdd, vctrl_net, lockdet=False):
         f"XCP{n}   up{n} upb{n} dn{n} dnb{n} {code_nets(code)} ibias{n} {vctrl_net} vdd vss pb_cp",
         f"XBIAS{n} vdd vmid{n} ibias{n} ipwfd{n} vbnring{n} vdd vss pb_bias",
         f"XPWFD{n} ipwfd{n} ipwfd{n} vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-        *([f"XLOCK{n} ref{n} fb{n} up{n} dn{n} vdd slip{n} vdd vss pb_lockdet"] if lockdet else []),
+        f"XLOCK{n} ref{n} fb{n} up{n} dn{n} vdd slip{n} vdd vss pb_lockdet",
     ])
 
 
@@ -275,48 +247,37 @@ def transient(cycles, tail=0.5, steps=STEPS_PER_PERIOD):
 # Runs
 # ----------------------------------------------------------------------
 
-def nearest_band(centres, target=TARGET_HZ):
-    """The lock band whose frequency at vmid is nearest the target."""
-    if len(centres) != len(LOCK_BANDS) or not np.all(np.isfinite(centres)):
-        raise measure.MeasureError("band centres are garbled")
-    return LOCK_BANDS[int(np.argmin([abs(value - target) for value in centres]))]
+class OneAtATime(loop.RingPoints):
+    """The loop bench's ring points, run one after another so that the bench holds one ngspice."""
+
+    def run(self, points):
+        for point in dict.fromkeys(points):
+            if point not in self.found:
+                self.found[point], self.delays[point] = self._one(point)
+        return [self.found[point] for point in points]
 
 
-def expected_band(where):
-    """The lock band picked from the ring's tabulated curve at vmid.
-
-    It is the band that the ring bench's sweep puts nearest the target at tt, ss and ff, with at least
-    8% to spare against the next, which device mismatch (about 1%) cannot cross."""
-    centres = [ring.expected(where, band, 0.47 * where.vdd) for band in LOCK_BANDS]
-    if any(value is None for value in centres):
-        raise BenchError(f"no tabulated ring curve for process {where.process}")
-    return nearest_band(centres)
-
-
-def band_sweeps(where, folder, band):
-    """Ring frequencies of one band at vmid and at the window edge on the target's side.
-
-    The band is the one that the ring's tabulated curve puts nearest the target at vmid, the band
-    that the ring bench's sweep gives at tt, ss and ff, because every ring instance costs about half
-    a minute. The frequency rises with vctrl, so the edge beyond vmid away from the target cannot
-    bracket it and is not run."""
-    low, high = window(where.vdd)
-    middle = 0.47 * where.vdd
-    centre = ring_frequency(where, folder, "ring_vmid", band, middle)
-    if centre > TARGET_HZ:
-        return {band: ([low, middle], [ring_frequency(where, folder, "ring_low", band, low), centre])}, 1
-    return {band: ([middle, high], [centre, ring_frequency(where, folder, "ring_high", band, high)])}, 0
-
-
-def ring_frequency(where, folder, name, band, level):
-    """Ring frequency over RING_CYCLES periods, one ring a deck.
-
-    Against six periods this moved the frequencies by 0.1% and the gain by 0.05% at tt, and one
-    ring a deck costs less than the ring module's two."""
-    found = ring.run(where, folder, [(band, level)], name=name, cycles=RING_CYCLES)[0]
-    if found is None:
-        raise sim.SimError(f"ring does not oscillate in band {band} at {level:.3f} V")
-    return found
+def searched(where, folder):
+    """Band at the target as the logic finds it, its pump code, lock voltage and gain, through the
+    loop bench's runs: the detector's code sets the preset, the search counts at vmid the bands
+    that it visits, and the band's tuning points bracket the lock voltage."""
+    vc = loop.detector_code(where, folder)
+    preset = search.preset(vc)
+    points = OneAtATime(where, Path(folder) / "rings")
+    band, counts = loop.searched_band(where, points, preset)
+    code = search.PUMP_CODE[band]
+    level, gain = loop.tuning(where, points, band)
+    print(f"detector code {vc:04b}, preset band {preset}, counts at vmid "
+          + ", ".join(f"band {number} {value}" for number, value in sorted(counts.items())))
+    print(f"band {band}, pump code {code}, lock at {level:.3f} V, Kv {gain / 1e6:.1f} MHz/V, "
+          f"{len(points.found)} ring runs")
+    sim.figure("preset_band", preset)
+    sim.figure("band_used", band)
+    sim.figure("pump_code", code)
+    sim.figure("vlock_v", level)
+    sim.figure("kv_mhz_per_v", gain / 1e6)
+    sim.figure("ring_runs", len(points.found))
+    return band, code, level, gain
 
 
 def held_runs(deck, folder, name, vectors, analysis, source, levels):
@@ -397,7 +358,7 @@ def lock_window(where, folder, code):
     cycle on the wrong side of its side's edge."""
     offsets, sides = window_schedule()
     lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), WINDOW_OPTIONS,
-             stage(0, offsets, code, where.vdd, "vctrl", lockdet=True),
+             stage(0, offsets, code, where.vdd, "vctrl"),
              f"VHOLD vctrl vss {0.47 * where.vdd:.5g}"]
     vectors = ["v(ref0)", "v(fb0)", "v(slip0)"]
     waves = sim.run("\n".join(lines), folder, "window", vectors,
@@ -439,7 +400,7 @@ def spur_ripple(where, folder, code, level, schedule_offset):
     offset moves by less than a picosecond."""
     cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
     schedule = [schedule_offset] * cycles
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where),
+    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), SPUR_OPTIONS,
              stage(0, schedule, code, where.vdd, "vctrl"),
              "XLPF vctrl vss vmid0 vdd vss pb_lpf",
              f".ic v(vctrl)={level:.5g} v(xlpf.nz)={level:.5g}"]
@@ -478,32 +439,31 @@ def main():
     where = sim.corner()
     folder = sim.workdir()
 
-    # A mismatch sample is judged on its static error alone, so it skips the ring runs, the spur
-    # run and the lock window, which would more than double its CPU.
+    band, code, lock_level, gain = searched(where, folder)
+    print(f"# cpu after band and tuning {sim.cpu_seconds():.0f} s", flush=True)
+
+    # static error over the window and at the lock voltage
+    results = static(where, folder, code)
+    report(results)
+    levels = [row["vctrl"] for row in results]
+    locked_error = float(np.interp(lock_level, levels, [row["error"] for row in results]))
+    sim.figure("static_error_lock_ps", locked_error * 1e12)
+    print(f"# cpu after static {sim.cpu_seconds():.0f} s", flush=True)
+
+    # A mismatch sample is judged on its static error alone, so it skips the spur run and the lock
+    # window, which would more than double its CPU.
     if mismatch_sample(where):
-        band = expected_band(where)
-        code = DEFAULT_CODES[band]
-        print(f"mismatch sample, band {band}, pump code {code}")
-        report(static(where, folder, code))
         sim.figure("cpu_s", sim.cpu_seconds())
         return
 
-    sweeps, middle = band_sweeps(where, folder, expected_band(where))
-    band, lock_level, gain = locked_band(sweeps, middle)
-    code = DEFAULT_CODES[band]
-    print(f"band {band}, pump code {code}, lock at {lock_level:.3f} V, Kv {gain / 1e6:.1f} MHz/V")
-
-    results = static(where, folder, code)
-    report(results)
-
-    levels = [row["vctrl"] for row in results]
+    # spur
     nearest = min(results, key=lambda row: abs(row["vctrl"] - lock_level))
-    locked_error = float(np.interp(lock_level, levels, [row["error"] for row in results]))
     ripple = spur_ripple(where, folder, code, lock_level, locked_error - nearest["delay"])
     print(f"ripple {ripple * 1e6:.2f} uV at {REFERENCE_HZ / 1e6:.0f} MHz")
-
     sim.figure("spur_dbc", measure.spur_dbc(ripple, gain, REFERENCE_HZ))
+    print(f"# cpu after spur {sim.cpu_seconds():.0f} s", flush=True)
 
+    # lock window
     late, early, wrong = lock_window(where, folder, code)
     sim.figure("window_late_ns", late * 1e9)
     sim.figure("window_early_ns", early * 1e9)

@@ -2,6 +2,7 @@
 # test_pfdcp.py   Measurements of the PFD and pump bench
 # ----------------------------------------------------------------------
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -12,8 +13,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pfdcp  # noqa: E402
+from pentaband import search  # noqa: E402
 from pentaband.measure import MeasureError  # noqa: E402
-from pentaband.sim import SimError  # noqa: E402
+from pentaband.sim import ROOT, SimError  # noqa: E402
 
 
 # ----------------------------------------------------------------------
@@ -104,34 +106,129 @@ def test_worst_in_both_orders():
 
 
 # ----------------------------------------------------------------------
-# Lock point and band
+# Searched band
 # ----------------------------------------------------------------------
 
-LEVELS = [0.40, 0.846, 1.35]
+class Corner:
+    name, process, vdd = "tt", "tt", 1.8
+    header, netlist = Path("header.spice"), Path("cells.spice")
 
 
-def test_lock_point_gain():
-    level, gain = pfdcp.lock_point(LEVELS, [600e6, 700e6, 900e6])
-    assert gain == pytest.approx(200e6 / 0.504)
-    assert level == pytest.approx(0.846 + 0.504 / 2)
-    assert pfdcp.lock_point(LEVELS, [300e6, 400e6, 500e6]) is None
+VMID = 0.47 * Corner.vdd
 
 
-def test_lock_point_rejects_falling_gain():
+def straight_rings(monkeypatch, at_vmid, slope=320e6):
+    """ring_point as straight tuning lines through each band's frequency at vmid; returns the points
+    asked for, in order."""
+    asked = []
+
+    def point(where, folder, at):
+        band, level = at
+        asked.append(at)
+        return at_vmid[band] + slope * (level - VMID), 100e-12
+    monkeypatch.setattr(pfdcp.loop, "ring_point", point)
+    return asked
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+@pytest.mark.parametrize("code, at_vmid, band, runs", [
+    # preset 3, counts 31 and 38: the search keeps band 3 and its spare point brackets 800 MHz
+    (0b0001, {3: 790e6, 4: 960e6}, 3, 3),
+    # preset 4, counts 40, 33 and 28: it walks down to band 3 past two spare points
+    (0b0000, {4: 1000e6, 3: 830e6, 2: 700e6}, 3, 5),
+    # preset 2 with a count of exactly 32 visits one band
+    (0b0011, {2: 805e6}, 2, 2),
+])
+def test_searched_band_and_lock_point(monkeypatch, capsys, tmp_path, code, at_vmid, band, runs):
+    monkeypatch.setattr(pfdcp.loop, "detector_code", lambda where, folder: code)
+    asked = straight_rings(monkeypatch, at_vmid)
+    found, pump, level, gain = pfdcp.searched(Corner, tmp_path)
+    assert found == band and pump == search.PUMP_CODE[band]
+    assert level == pytest.approx(VMID + (800e6 - at_vmid[band]) / 320e6, abs=1e-6)
+    assert gain == pytest.approx(320e6)
+    assert len(asked) == runs and len(set(asked)) == runs
+    assert asked[0] == (search.preset(code), pytest.approx(VMID))
+    printed = figures(capsys.readouterr().out)
+    assert printed["band_used"] == band and printed["ring_runs"] == runs
+    assert printed["pump_code"] == search.PUMP_CODE[band]
+
+
+def test_searched_band_uses_the_logic_pump_table(monkeypatch, capsys, tmp_path):
+    # the first cut's table gave band 2 code 3
+    monkeypatch.setattr(pfdcp.loop, "detector_code", lambda where, folder: 0b0011)
+    straight_rings(monkeypatch, {2: 805e6})
+    assert pfdcp.searched(Corner, tmp_path)[1] == 2
+    assert figures(capsys.readouterr().out)["pump_code"] == 2
+
+
+def test_searched_band_that_misses_the_target_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(pfdcp.loop, "detector_code", lambda where, folder: 0b0000)
+    straight_rings(monkeypatch, {4: 700e6}, slope=100e6)
     with pytest.raises(MeasureError):
-        pfdcp.lock_point(LEVELS, [900e6, 800e6, 700e6])
+        pfdcp.searched(Corner, tmp_path)
 
 
-def test_locked_band_prefers_nearest_at_vmid_either_order():
-    sweeps = {3: (LEVELS, [620e6, 760e6, 900e6]), 4: (LEVELS, [790e6, 980e6, 1180e6])}
-    assert pfdcp.locked_band(sweeps, 1)[0] == 3
-    swapped = {3: (LEVELS, [620e6, 700e6, 900e6]), 4: (LEVELS, [790e6, 860e6, 1180e6])}
-    assert pfdcp.locked_band(swapped, 1)[0] == 4
+def test_ring_points_run_one_at_a_time(monkeypatch, tmp_path):
+    running, most, asked = [0], [0], []
+
+    def point(where, folder, at):
+        running[0] += 1
+        most[0] = max(most[0], running[0])
+        asked.append(at)
+        running[0] -= 1
+        return 700e6 + 100e6 * at[0], 0.0
+    monkeypatch.setattr(pfdcp.loop, "ring_point", point)
+    points = pfdcp.OneAtATime(Corner, tmp_path)
+    assert points.run([(3, 0.8), (2, 0.8), (3, 0.8)]) == [1000e6, 900e6, 1000e6]
+    assert points.run([(2, 0.8), (4, 0.8)]) == [900e6, 1100e6]
+    assert asked == [(3, 0.8), (2, 0.8), (4, 0.8)] and most[0] == 1
 
 
-def test_locked_band_missing_fails():
-    with pytest.raises(MeasureError):
-        pfdcp.locked_band({2: (LEVELS, [400e6, 500e6, 600e6])}, 1)
+# ----------------------------------------------------------------------
+# pb_lockdet on the PFD's nets
+# ----------------------------------------------------------------------
+
+def ports(cell):
+    text = (ROOT / "spice" / f"{cell}.spice").read_text()
+    return re.search(rf"(?m)^\.subckt {cell} (.*)$", text)[1].split()
+
+
+def instance(deck, prefix):
+    lines = [line.split() for line in deck.splitlines() if line.startswith(prefix)]
+    assert len(lines) == 1, f"{len(lines)} instances {prefix}"
+    return dict(zip(ports(lines[0][-1]), lines[0][1:-1]))
+
+
+def test_stage_ties_pb_lockdet_to_the_pfd():
+    deck = pfdcp.stage(0, [0.0], 2, 1.8, "vctrl")
+    pfd, lock = instance(deck, "XPFD0"), instance(deck, "XLOCK0")
+    assert {net: lock[net] for net in ("ref", "fb", "up", "dn")} == {net: pfd[net] for net in ("ref", "fb", "up", "dn")}
+    assert (lock["ref"], lock["fb"], lock["en"]) == ("ref0", "fb0", "vdd")
+
+
+class Captured(Exception):
+    pass
+
+
+@pytest.mark.parametrize("run", ["static", "spur", "window"])
+def test_every_stage_carries_pb_lockdet(monkeypatch, tmp_path, run):
+    decks = []
+
+    def capture(deck, *args, **kwargs):
+        decks.append(deck)
+        raise Captured
+    monkeypatch.setattr(pfdcp.sim, "kit_cells", lambda where, names: "")
+    monkeypatch.setattr(pfdcp, "held_runs", capture)
+    monkeypatch.setattr(pfdcp.sim, "run", capture)
+    calls = {"static": lambda: pfdcp.static(Corner, tmp_path, 2),
+             "spur": lambda: pfdcp.spur_ripple(Corner, tmp_path, 2, 0.9, 0.0),
+             "window": lambda: pfdcp.lock_window(Corner, tmp_path, 2)}
+    with pytest.raises(Captured):
+        calls[run]()
+    assert instance(decks[0], "XLOCK0")["up"] == instance(decks[0], "XPFD0")["up"]
 
 
 # ----------------------------------------------------------------------
@@ -157,21 +254,8 @@ def test_code_nets():
 
 
 # ----------------------------------------------------------------------
-# Band pick and mismatch switch
+# Mismatch switch
 # ----------------------------------------------------------------------
-
-def test_nearest_band_either_side():
-    assert pfdcp.nearest_band([700e6, 790e6, 900e6]) == 3
-    assert pfdcp.nearest_band([900e6, 790e6, 700e6]) == 3
-    assert pfdcp.nearest_band([810e6, 950e6, 1100e6]) == 2
-
-
-def test_nearest_band_rejects_bad_input():
-    with pytest.raises(MeasureError):
-        pfdcp.nearest_band([700e6, 800e6])
-    with pytest.raises(MeasureError):
-        pfdcp.nearest_band([700e6, float("nan"), 900e6])
-
 
 class Header:
     def __init__(self, path):
@@ -255,15 +339,6 @@ def test_window_schedule_brackets_the_limits():
     assert sides.count(0) >= 2
 
 
-def test_expected_band_at_tt():
-    class Where:
-        name, process, vdd = "tt", "tt", 1.8
-    assert pfdcp.expected_band(Where) == 3
-    Where.process = "nokit"
-    with pytest.raises(pfdcp.BenchError):
-        pfdcp.expected_band(Where)
-
-
 # ----------------------------------------------------------------------
 # Static sweep runs
 # ----------------------------------------------------------------------
@@ -316,25 +391,6 @@ def test_sweep_point_needs_every_edge():
     waves["v(fb0)"] = np.where(cut, waves["v(fb0)"], 0.0)
     with pytest.raises(MeasureError):
         pfdcp.sweep_point(Where, waves)
-
-
-@pytest.mark.parametrize("centre, side", [(850e6, "ring_low"), (760e6, "ring_high")])
-def test_band_sweeps_run_the_target_side(monkeypatch, centre, side):
-    class Corner:
-        vdd = 1.8
-    asked = []
-
-    def frequency(where, folder, name, band, level):
-        asked.append(name)
-        return {"ring_vmid": centre, "ring_low": 600e6, "ring_high": 950e6}[name]
-    monkeypatch.setattr(pfdcp, "ring_frequency", frequency)
-    sweeps, middle = pfdcp.band_sweeps(Corner, "unused", 3)
-    assert asked == ["ring_vmid", side]
-    levels, frequencies = sweeps[3]
-    assert frequencies[middle] == centre and levels[middle] == pytest.approx(0.846)
-    band, level, gain = pfdcp.locked_band(sweeps, middle)
-    assert band == 3 and min(levels) < level < max(levels)
-    assert gain == pytest.approx((frequencies[1] - frequencies[0]) / (levels[1] - levels[0]))
 
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
