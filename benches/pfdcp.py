@@ -54,8 +54,8 @@ WINDOW_STEPS_PER_PERIOD = 10
 WINDOW_OPTIONS = ".options bypass=1 klu"
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 16
-# Device bypass took the spur run from 29 to 17 s at tt with pb_lockdet on the PFD's nets, and
-# moved the spur from -86.97 to -86.01 dBc.
+# Device bypass took the spur run from 29 to 17 s at tt and from 79 to 35 s at ff with pb_lockdet
+# on the PFD's nets, and moved the spur by under 1 dB at both.
 SPUR_OPTIONS = ".options bypass=1 klu"
 STEPS_PER_PERIOD = 50
 
@@ -63,10 +63,10 @@ STEPS_PER_PERIOD = 50
 # moved the zero of the charge by up to 30 ps at one level against a 10 ps step run.
 # With reltol = 1e-4 alone the zeros still sat up to 5 ps from a reltol = 1e-6 run at tt,
 # and with trtol = 1 as well they agree within 0.4 ps. KLU takes about a third less CPU
-# than the default solver and moved no zero by more than 0.3 ps. pb_lockdet on the PFD's nets
-# took the run from 48 to 127 s at tt. Device bypass cuts that by about a fifth and moved the
-# zeros by 1.9 ps at most.
-STATIC_OPTIONS = ".options reltol=1e-4 trtol=1 klu bypass=1"
+# than the default solver and moved no zero by more than 0.3 ps. Device bypass is not used: in
+# the runs that follow the first after an alter it left about 5 uA flowing into vctrl at every
+# offset at ff.
+STATIC_OPTIONS = ".options reltol=1e-4 trtol=1 klu"
 
 RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrbp_1"]
 
