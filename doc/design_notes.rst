@@ -865,7 +865,244 @@ Behavioural model
 - A ``<`` inside a ``let`` line of the control language is a
   redirection. The deck uses ``lt``.
 
-4. Open items found here
+4. Repairs after the review of the drawn ring
+=============================================
+
+Set-up
+------
+
+- In a fresh virtual environment ``make sim`` stopped in the loop bench
+  on a missing numpy, and on a machine without matplotlib two noise
+  tests failed, because the packages came from .ci/run alone and
+  matplotlib from nowhere. requirements.txt now lists every package
+  that the benches, tests, plots and layout script import, and
+  ``make requirements`` installs it ahead of ``make sim``,
+  ``make test``, ``make unit`` and ``make plots``. A clean clone in a
+  fresh virtual environment with an empty HOME then built everything
+  and ran the loop bench at tt to its figures (``make sim`` at
+  e47d598). The command still exited 1, because early_pulses had no
+  figure yet.
+
+pb_ring removed plates
+----------------------
+
+Figures here are from the ring bench on the extracted ring unless a
+note says otherwise.
+
+- A removed unit's plate was held at VDD while its MIM coupled about
+  0.9 of the node's swing, so the plate swung above VDD until the
+  keeper's drain junction clamped it. At ff the plate rose 1.14 V above
+  VDD at start-up and about 0.5 V on every cycle (plate excursion row
+  run on the ring of 0f02238). Each removed plate now has a minimum
+  keeper (W 0.42 µm, L 0.15 µm) to its own ring node, an nfet on the p
+  nodes, which rest low, and a pfet on the n nodes, which rest high.
+  The plate follows its node and stays between the rails: 0.103, 0.134
+  and 0.084 V of excursion at tt, ss and ff (36c1a82).
+- The first keepers to the node were the old L = 4 µm devices. Their
+  channel, with about 14 fF of gate, followed the node and loaded it,
+  so ring_alone fell to 724 MHz at ss, and a pfet on a p node cannot
+  pass its low level, so those plates rested at 0.8 V and still rose
+  0.49 V above VDD at ff. Minimum keepers and nfets on the p nodes
+  mended both.
+- With the removed plates mended, the plate of the smallest unit in use
+  bounced 0.28 V below VSS at tt in band 3, the MIM current through the
+  switch's resistance on the fast edges. Each switch is now two fingers
+  about a shared plate drain, which halves its resistance for the same
+  junction, and units 2 and 3 are 2.4 µm wide.
+- The clamped plates had put the whole MIM on the node for part of each
+  cycle. Without the clamp the upper bands run faster and the steps are
+  larger: range 227.8 to 1128, 173.8 to 904.2 and 309.3 to 1409 MHz and
+  overlap 18.9, 13.9 and 21.6% at tt, ss and ff, against 22.6, 20.1 and
+  23.6% before. The core grew from 16,304 to 17,031 µm², because the
+  keepers' via stacks to the node lines take one more channel level in
+  each switch row.
+- A unit removed while the ring runs, as in the band search, leaves its
+  plate at VSS with the MIM still charged to the node. An n node's
+  plate then dips up to 0.77 V below VSS for about 1 ns at ff before
+  its pfet keeper catches it (scratch transient on the extracted ring,
+  bands 0 to 1 and 3 to 4). No gate sees more than VDD. A pass gate on
+  every plate cut the dip to 0.21 V but took band 4's top at ss from
+  904 to 847 MHz, so it was not kept, and the case is listed.
+- The ss sweep ran bands 3 and 4 twice, because their ratio to the old
+  typical table rose by 5 to 8% a band. The runs are now sized from the
+  extracted ring's own tt sweep.
+
+Loop model inputs
+-----------------
+
+- The PFD overlap was first taken as DN's pulse width in the delays
+  run. There FB leads REFCLK by about 1.3 ns, so DN's pulse held that
+  lead (1.69 ns at tt), more than the 1 ns lock window, and the
+  behavioural loop at 50 MHz never raised LOCK (model bench at tt,
+  0f02238). The overlap is now the width of the later switch's pulse,
+  whichever input leads: 284, 397 and 217 ps at tt, ss and ff
+  (loopgain bench, 2cfc43b).
+- With the measured delay and overlap the behavioural loop still missed
+  LOCK at ss, because its lock window was timed from the REFCLK and FB
+  edges, and the PFD's 619 ps delay and 397 ps overlap outlast 1 ns.
+  pb_lockdet times its window from replicas of the PFD's reset path,
+  from where a pulse ends at zero error, and the behavioural window now
+  starts there too (model bench, 3f1a08d, LOCK at every corner).
+- relock_us at 50 MHz depends on the phase at which REFCLK returns.
+  Before the window was mended, moving REFLOST by 80 ps moved relock at
+  tt from 6.42 to 4.12 µs (model bench, 2cfc43b), so the figure is one
+  sample of a spread of about 2 µs.
+- One detector deck with four pb_pwfd instances cost 181 s of CPU at tt,
+  because each instance is solved at every edge of the others. Two
+  single-instance runs of the detector bench's sequence deck give the
+  same codes, with REFLOST delays within 2%, for 35 to 59 s.
+- KLU in the noise budget's settling and ISF transients took them from
+  149 to 118 s at tt with the same jitter at ss. 100 steps a ring
+  period would save another third but moved the ss jitter from 9.029 to
+  9.135 ps, so 200 remain.
+- On the mended ring the noise budget stopped at tt because the kicked
+  ring had 138 crossings and the quiet one 137 (model bench at tt,
+  after the merge of 36c1a82): the kicked ring ends shifted, so one ring
+  can cross just before the run's end where the other crosses just
+  after it. The lone last crossing is now dropped, and any other
+  difference in count still fails. The same failure had stopped the
+  noise budget at ff −40 C 1.71 V in make crossings. The model bench at
+  tt then gave every figure (jitter 7.73 ps, step agreement 2.26%).
+- The logic's step 5 leaves FB early and vctrl under lock, so the loop
+  bench's start is now 50 mV under lock with FB 1 ns early. The model
+  bench's step, which repeats that start against the linear loop, now
+  takes the same signs (peak 2792 ps at 0.330 µs against 2809 ps at
+  0.330 µs in the linear loop at tt).
+
+pfdcp bench on the searched band
+--------------------------------
+
+- The bench held its own pump table, the first cut's codes (6, 4, 3, 2
+  and 1), while the logic runs 4, 4, 2, 2 and 1 from pentaband_pkg. At
+  ff, where the search keeps band 2, it measured the PFD and pump at
+  8 µA while the chip pumps 6 µA. The bench now takes each band's code
+  from the search module's PUMP_CODE, and the search tests compare that
+  table with pump_code() compiled from pentaband_pkg by Icarus.
+- The band now comes from the search on simulated counts through the
+  loop bench's own runs: the detector's code at 100 MHz sets the
+  preset, the ring runs at vmid in each band that the search visits,
+  and tuning points in the kept band bracket the lock voltage. The
+  search keeps bands 3, 4 and 2 at tt, ss and ff, at 0.919, 0.906 and
+  0.939 V, the loop bench's own lock points (pfdcp bench, b043f05).
+- With pb_lockdet on ref, fb, up and dn in the static and spur stages,
+  as pb_core connects it, the zero of the pump's charge moved by −7.0
+  to −11.2 ps at tt. The static error now reads 27.7, 57.1 and 19.8 ps
+  at tt, ss and ff, so ss is over the architecture's 50 ps nominal
+  budget. In mismatch sample 3 at tt the same draw gives 91.4 ps without
+  pb_lockdet and 100.8 ps with it, over the specification's 100 ps
+  (pfdcp bench, b043f05, ten samples at tt). Both are listed.
+- pb_lockdet took the static sweep from 48 to 127 s at tt. Device bypass
+  cut that by about a fifth, but at ff every held level after the
+  first, run in the same ngspice through alter, then had about 5 µA
+  flowing into vctrl at every offset, so the bench stopped. The static
+  sweep runs without bypass, and the spur run, a single transient,
+  keeps it with the spur moved by under 1 dB.
+
+Loop bench with the logic in control
+------------------------------------
+
+Figures here are from the loop bench on b2d5b05, the settling run's
+oscillator fitted to the extracted ring of 0f02238, every other block
+on its schematic.
+
+- The logic now drives every input of pb_core from reset. With it the
+  divider is released on REFCLK's falling edge, so FB's first edge can
+  land up to half a period early but only about 0.3 ns late, and the
+  start became 50 mV under lock with FB 1 ns early. The preset holds
+  vctrl at vmid until step 5, so the bench makes the 50 mV in the 30 ns
+  between the preset's release and the PFD enable, with the pump still
+  off, by a test current into vctrl and the filter's zero in up to
+  three measured 3 ns pulses. REFCLK is delayed once (0.75 to 4.70 ns)
+  where the pad is flat, to put FB's first edge 1 ns ahead of the
+  first compared REFCLK edge. The bench fails unless vctrl and the zero
+  are within 5 mV of the target and the first error within 50 ps of
+  −1 ns at the logic's PFD enable.
+- With the logic in control, model_error_pct read 12.02% at tt but
+  52.19% at ff and 170.4% at ss, where the run slips two cycles before
+  it pulls in. At ff the first DN pulse drops vctrl by 22 mV within
+  200 ps, against 0.6 mV with EN held high from the operating point. A
+  scratch run of pb_bias and pb_cp with EN rising shows the cause: at
+  step 5, 0.6 µs after EN, pb_cp's dummy node stands at 0.02 to 0.42 V
+  against a settled vctrl of about 0.87 V, and vbp at 0.68 to 1.14 V
+  against about 0.6 V. The dummy node needs about 1.5 µs and the 4 pF
+  replica node about 3 µs. The same ff run with the 1 ns window in
+  pb_lockdet's place peaks at 4576 ps, so pb_lockdet is not the cause.
+  A faster pump start-up or a longer bias step is still to be chosen
+  (listed).
+- pb_lockdet on transistors moves FB at the PFD by about 7 ps (its
+  replica's clock pin on pb_div8's output), DN by 6 ps and UP by up to
+  3 ps, and against the window stand-in at ff the peak moved from 4576
+  to 4528 ps and LOCK from 1.40 to 1.47 µs. It costs CPU by its device
+  count, not by the time step: a PFD, pump and bias deck over 400 ns at
+  ff took 14.5 s without it and 45.7 s with it (39.4 s with its inputs
+  held still), with 9,500 and 12,698 time points, so the settling run
+  takes 1265 to 1671 s against 591 to 729 s before.
+- early_pulses comes from pb_clkout on transistors in a run of its own,
+  clocked by the settling run's oscillator on the recorded vctrl and
+  ring enable and gated by the recorded clk_en and REFLOST: no pulse
+  before LOCK and 46 in the 60 ns after it at every corner. Landing
+  time points on the oscillator's edges was not needed, which took that
+  run from 187 to 133 s.
+- pb_pwfd's stand-in carried no load on ref, which moved REFCLK's edge
+  at the PFD by 10.1 ps at ff. It now carries pb_pwfd's three input
+  gates with their wire loads, and the bench's own pwfd run shows the
+  edge within 0.32, 0.72 and 0.98 ps of pb_pwfd on transistors with
+  measure low at tt, ff and ss, which draws 68, 80 and 58 µA.
+- The behavioural loop now takes the divider's and PFD's delays and the
+  overlap measured at the corner. On each corner's recorded start,
+  model_error_pct moved by at most 0.24 points against the default
+  delays.
+
+Clkout bench on the ring
+------------------------
+
+- The clkout bench drove pb_clkout from a replayed ring cycle through
+  ideal sources, and REFLOST never closed the gate on the transistor
+  ring. The replay now repeats the ring nodes behind ph0 and ph4
+  through copies of the ring's own phase buffers with their extracted
+  wiring, loaded by pb_clkout and pb_div8's TSPC stage, and its buffer
+  delays came within 0.48 ps of the extracted ring's at tt, ss and ff.
+  After the replayed search, REFLOST closes on the extracted ring at
+  800 MHz and at the top of band 4, from the replayed critical offset,
+  until the ring's own edge is bracketed. No close made a runt or let a
+  pulse out after the gate had closed, the narrowest pulse was 47.7% of
+  the period, and the ring's edge lay within 2.6 ps of the replay's
+  (clkout bench at tt, ss and ff, 41685ef).
+- Under mismatch the replay's pb_clkout was another instance than the
+  ring deck's, because draws follow the order of the devices and the
+  ring deck placed the bias, ring and divider ahead of the gate. In tt
+  sample 1 the ring's REFLOST edge lay 41 ps below the replay's.
+  pb_clkout now comes first in both decks, and the replay times its
+  tries on its own ph0, because the buffer copies still draw their own
+  deviations (up to 14 ps of buffer delay in sample 1). The two edges
+  then agreed within 2 ps in both samples run. The samples are new
+  draws and are not the instances of earlier runs.
+- A first cut took one period for the pulse windows of the whole run,
+  which mixes 800 MHz and the top of band 4, and read 5 false gated
+  faults at ff. Each close now takes the period at its own time, and a
+  unit test plants the mixed case.
+- A B-source max() with one argument raised no ngspice error but broke
+  REFLOST and clk_en, so every close on the ring missed at ff. The
+  bench nests two-argument max() only.
+- The closes on the ring add about 50 ns of the transistor deck a
+  corner, 1.7 to 2.1 times its time points, and the bench now takes
+  1.3 to 2.5 CPU-minutes a run against 1 (listed).
+
+Detector bench run time
+-----------------------
+
+- The detector bench took 3.2 CPU-minutes at ff against 2.5 a corner.
+  Its sequence run already tests each threshold with the fewest climbs
+  (nine at every corner), each reference period costs about 95 time
+  points set by the error control after each REFCLK edge in pb_pwfd,
+  and model expansion adds about 14 s to every ngspice run. The ring run
+  at vmid now waits one settling edge after a band change and advances
+  by half cycles, which gives 11 to 16% fewer ring points with every
+  band within 0.05%. The ff run still takes 185 to 195 CPU-seconds on a
+  loaded machine (detector bench, b473002). A trtol of 10 or a 2 ns step
+  limit moved the REFLOST delay by 2.6 to 4%, so neither was kept.
+
+5. Open items found here
 ========================
 
 - The searched band does not hold its lock point from one temperature
@@ -883,24 +1120,25 @@ Behavioural model
   extracted ring the loop at ss −40 C relocks in 11.09 µs against
   10 µs, and the model bench stops at the three crossings that it runs
   before giving every figure (README, crossing table).
-- With the passives against the transistors the detector bench stops
-  without bracketing its thresholds, and the pfdcp bench's tabulated
-  band misses 800 MHz at ff with high passives, so neither gives
-  figures there (make crossings).
+- With the passives against the transistors the detector bench stopped
+  without bracketing its thresholds, and the pfdcp bench, which then
+  took its band from a table, found none reaching 800 MHz at ff with
+  high passives (make crossings, before the changes of section 4).
 - The pump's replica amplifier still loses regulation above 1.15 V, and
-  the UP switches run in triode at the top of the window. The static
-  error under mismatch now spans 18.2 to 97.7 ps over the ten samples
-  at tt (pfdcp bench).
+  the UP switches run in triode at the top of the window. With
+  pb_lockdet on the PFD's nets the static error under mismatch spans
+  22.5 to 100.8 ps over the ten samples at tt (pfdcp bench, b043f05).
+- pb_cp is not settled when the logic closes the loop 0.6 µs after EN
+  at 100 MHz, which costs the loop bench its model agreement at ss and
+  ff (section 4).
+- A band unit removed while the ring runs dips an n node's plate 0.77 V
+  below VSS for about 1 ns at ff (section 4).
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
 - The REFLOST timeout resistor of pb_pwfd draws about 35 µA while en is
   low, and the ring's V-to-I draws 48 µA while the ring is off.
 - pb_bias still makes vbn_ring (10 µA), although the ring's V-to-I no
   longer uses that port.
-- The loop bench's settling run still takes pb_pwfd and pb_clkout by
-  their pin loads, and a window on the PFD's inputs in pb_lockdet's
-  place.
-- With pb_lockdet on transistors in the settling run, the ff run peaked
-  0.33 µs after the phase step against 0.24 µs in the behavioural loop
-  (model_error_pct 26.95%) and the run cost three times the CPU at tt.
-  Why the lock window moved the ff response is not yet diagnosed.
+- The loop bench takes 31 to 40 CPU-minutes a corner with pb_lockdet on
+  transistors in its settling run, and the pfdcp bench 5 to 7 a corner
+  and 4 to 6 a sample, against the architecture's 16, 2 and 1.5.

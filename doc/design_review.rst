@@ -372,3 +372,120 @@ fault shown and what covers it now.
        is printed.
      - Loop bench CPU (CI): settling run 625, 692 and 518 s, whole bench 1162, 1185 and 1235 s at tt, ss and ff against 900 s (listed). pb_pwfd still costs as much per
        time point standing still, so the omission stays listed.
+
+5. Findings of the review of the drawn ring and the corners
+===========================================================
+
+The landings of the logic, the model, the corners and the drawn ring
+were read with their netlists, benches and waveforms, and CI was run
+again on a clean clone on a fresh machine. The table gives each fault
+shown and the run that covers it now. Figures name their run; the
+whole CI run of the same commits is given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - high
+     - On a machine without matplotlib two noise tests fail, and in a
+       fresh virtual environment ``make sim`` stops on numpy.
+     - requirements.txt and ``make requirements``, on which ``make
+       sim``, ``make test`` and .ci/run depend.
+     - ``make sim`` on a clean clone in a fresh virtual environment with
+       an empty HOME built everything and ran the loop bench at tt to
+       its figures (e47d598). The clean-clone .ci/run in a fresh virtual
+       environment given in the README.
+   * - V2
+     - high
+     - Band, pump code, preset, PFD enable, divider reset and clk_en of
+       the settling run came from the bench, so a slip of the sequencer
+       in step 5 or 6 would still give locked = 1.
+     - The logic drives every input of pb_core from reset through its
+       d_cosim bridges. The bench writes BAND over APB to skip the
+       search, and the start (vctrl 50 mV under lock, FB 1 ns early) is
+       checked at the logic's own PFD enable.
+     - Loop bench at tt, ss and ff (b2d5b05): locked = 1 at every
+       corner, LOCK 1.57, 1.98 and 1.47 µs after the PFD enable.
+   * - V3
+     - high
+     - With pb_lockdet on transistors the ff settling run peaked at
+       0.33 µs against 0.24 µs in the model, and the stand-in's reason
+       named only CPU.
+     - pb_lockdet is on transistors in the settling run. It moves FB at
+       the PFD by about 7 ps and the response by under 2%, and costs CPU
+       by its device count. The ff and ss misses come from pb_cp, whose
+       dummy buffer and replica loop are not settled when the logic
+       closes the loop 0.6 µs after EN.
+     - Loop bench (b2d5b05): model_error_pct 12.02% at tt, 52.19% at
+       ff and 170.4% at ss (a two-cycle slip). Listed, with the pump's
+       start-up, until a faster start-up or a longer bias step is
+       chosen.
+   * - V4
+     - high
+     - The model took the detector's code from the plan's thresholds,
+       and the REFLOST delay and the PFD's overlap from constants.
+     - The model bench measures VC at 50 and 100 MHz and the REFLOST
+       delay on pb_pwfd, and the divider's and PFD's delays and the
+       overlap on pb_div8 and pb_pfd, at the corner.
+     - Model bench (5a7f401): VC 0111 and 0001 at tt, 0011 and 0000 at
+       ss, 1111 and 0011 at ff; REFLOST 19.2 to 26.0 ns; overlap 284,
+       397 and 217 ps at tt, ss and ff.
+   * - V5
+     - medium
+     - The noise budget was shaped with 2 µA × (code + 1).
+     - The budget takes the pump current measured at the lock point and
+       the measured loop delay.
+     - Model bench (5a7f401): 6.01, 4.13 and 6.09 µA, jitter 7.85, 9.03
+       and 7.63 ps at tt, ss and ff.
+   * - V6
+     - medium
+     - The pfdcp bench used the first cut's pump codes, a band from a
+       rough table, and left pb_lockdet off the PFD in its static and
+       spur stages.
+     - One pump table, search.PUMP_CODE, checked against pump_code()
+       of pentaband_pkg compiled by Icarus. The band comes from the
+       search on simulated counts, and pb_lockdet sits on the PFD's
+       nets in every stage.
+     - pfdcp bench at tt, ss and ff (b043f05): bands 3, 4 and 2 with
+       codes 2, 1 and 2 at the loop bench's lock points; static error
+       27.7, 57.1 and 19.8 ps; 22.5 to 100.8 ps over ten samples at tt,
+       over the 100 ps in sample 3 (listed). tests/test_search.py fails
+       on a missing, a changed or a garbled case of the table.
+   * - V7
+     - medium
+     - The clkout bench's closes ran on a replayed ring cycle from ideal
+       sources, and REFLOST never closed the gate on the ring.
+     - REFLOST closes on the extracted ring at the critical offset that
+       the replayed bisection finds, and the replay drives pb_clkout
+       through copies of the ring's phase buffers.
+     - Clkout bench at tt, ss and ff and two samples at tt (41685ef):
+       no runt and no gated fault, narrowest pulse after a close 47.7%
+       of the period, the ring's REFLOST edge within 2.6 ps of the
+       replay's.
+   * - V8
+     - high
+     - A removed unit's plate, held at VDD, rose 0.54 V above it at ff
+       and put 2.43 V across an off switch.
+     - Each removed plate is kept at its own ring node by a minimum
+       keeper, so it follows the node inside the rails.
+     - Ring bench row plate_excursion (36c1a82): 0.103, 0.134 and
+       0.084 V at tt, ss and ff against 1.141 V at ff on the old ring.
+       A band change under a running ring still dips an n-side plate
+       0.77 V below VSS for about 1 ns at ff (scratch run, listed).
+   * - V9
+     - medium
+     - No bench showed pb_div8 dividing at the ring's top.
+     - Ring bench row divider_at_top.
+     - Ring bench (36c1a82): no miscount at 1128, 904 and 1409 MHz at
+       tt, ss and ff.
+
+Findings V10 to V12 and C1 to C5 concern the re-centring of the ring
+and the pump's temperature coefficient, which are not built yet. They
+stand on signoff/pending (review_temperature_drift, trim_tracking,
+pump_temperature, crossover_span).

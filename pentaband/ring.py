@@ -24,8 +24,7 @@ DUMMY = "sky130_fd_sc_hd__inv_2"
 
 # Band edges at 0.40 V and 1.35 V at tt, from the ring bench on the extracted ring, and each
 # corner's rough speed against tt. They size the runs, where a point that lands outside its run's
-# window is run again on the slow settings, and pick the pfdcp bench's band, whose sweep there
-# fails if the band does not reach the target.
+# window is run again on the slow settings.
 TT_EDGES_MHZ = [(228, 378), (314, 514), (428, 687), (576, 899), (757, 1137)]
 PROCESS_SCALE = {"tt": 1.0, "ss": 0.72, "ff": 1.4}
 WINDOW = (0.6, 1.5)
