@@ -301,12 +301,14 @@ def transient(stop):
 
 
 def check_transient(stop):
-    """transient() with a 1 TOhm shunt on every node for the ten-cycle run.
+    """transient() with a 10 GOhm shunt on every node for the ten-cycle run.
 
     At ff the operating point of the whole core with the extracted ring failed gmin and source
     stepping, and ngspice's transient operating point that followed dropped the .ic, so vctrl
-    started at 0.22 V. The shunts, about 2 pA a node, let true gmin stepping converge."""
-    return ".options rshunt=1e12\n" + transient(stop)
+    started at 0.22 V. 1 TOhm shunts let true gmin stepping converge until the ring's removed
+    plates were kept at their nodes; since then source stepping needs 10 GOhm (about 100 pA a node,
+    0.4 uV on the filter over the run)."""
+    return ".options rshunt=1e10\n" + transient(stop)
 
 
 def settle_transient(stop):

@@ -1048,6 +1048,13 @@ on its schematic.
   gates with their wire loads, and the bench's own pwfd run shows the
   edge within 0.32, 0.72 and 0.98 ps of pb_pwfd on transistors with
   measure low at tt, ff and ss, which draws 68, 80 and 58 µA.
+- On the ring with its plates kept at their nodes the ten-cycle run at
+  ff failed again to find its operating point with 1 TΩ shunts: gmin
+  and source stepping failed, ngspice's transient operating point
+  dropped the .ic, and vctrl started at 0.237 V against 1.001 V (loop
+  bench at tt, ss and ff on 76f1fd7). With 10 GΩ shunts source
+  stepping converges at ff and gmin stepping at tt and ss, with vctrl
+  at its lock voltage (scratch operating points of the same decks).
 - The behavioural loop now takes the divider's and PFD's delays and the
   overlap measured at the corner. On each corner's recorded start,
   model_error_pct moved by at most 0.24 points against the default
