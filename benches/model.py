@@ -39,8 +39,8 @@ OSCILLATOR_BASE_HZ = 600e6
 OSCILLATOR_GAIN    = 1e9
 
 # Step check, the start that the transistor loop also takes
-STEP_OFFSET_V     = -0.050
-STEP_ERROR_S      = -1e-9
+STEP_OFFSET_V     = 0.050
+STEP_ERROR_S      = 1e-9
 STEP_REFERENCE_HZ = 100e6
 STEP_RUN_S        = 4e-6
 
@@ -338,9 +338,8 @@ def band_at(data, vdd, time):
 
 
 def step_run(where, folder, vco, band, lock, gain, code, pfd, reference_hz=STEP_REFERENCE_HZ):
-    """The transistor loop's start: vctrl STEP_OFFSET_V from lock and FB STEP_ERROR_S from REFCLK at
-    the first compared edge (both negative, so under lock and early, as the logic's step 5 leaves
-    it). The oscillator's start phase puts div4's first rising edge at 2 ns."""
+    """A phase step: vctrl STEP_OFFSET_V above lock and FB STEP_ERROR_S late at the first compared
+    edge. The oscillator's start phase puts div4's first rising edge at 2 ns."""
     vdd, period = where.vdd, 1 / reference_hz
     fast = search.DIVIDE * reference_hz + gain * STEP_OFFSET_V
     vco = dict(vco, phase0=(4 + vco["tdiv"] * fast - 2e-9 * fast) % 4)

@@ -889,43 +889,37 @@ pb_ring removed plates
 Figures here are from the ring bench on the extracted ring unless a
 note says otherwise.
 
-- A removed unit's plate was held at VDD while its MIM coupled about
-  0.9 of the node's swing, so the plate swung above VDD until the
-  keeper's drain junction clamped it. At ff the plate rose 1.14 V above
-  VDD at start-up and about 0.5 V on every cycle (plate excursion row
-  run on the ring of 0f02238). Each removed plate now has a minimum
-  keeper (W 0.42 µm, L 0.15 µm) to its own ring node, an nfet on the p
-  nodes, which rest low, and a pfet on the n nodes, which rest high.
-  The plate follows its node and stays between the rails: 0.103, 0.134
-  and 0.084 V of excursion at tt, ss and ff (36c1a82).
-- The first keepers to the node were the old L = 4 µm devices. Their
-  channel, with about 14 fF of gate, followed the node and loaded it,
-  so ring_alone fell to 724 MHz at ss, and a pfet on a p node cannot
-  pass its low level, so those plates rested at 0.8 V and still rose
-  0.49 V above VDD at ff. Minimum keepers and nfets on the p nodes
-  mended both.
-- With the removed plates mended, the plate of the smallest unit in use
-  bounced 0.28 V below VSS at tt in band 3, the MIM current through the
-  switch's resistance on the fast edges. Each switch is now two fingers
-  about a shared plate drain, which halves its resistance for the same
-  junction, and units 2 and 3 are 2.4 µm wide.
-- The clamped plates had put the whole MIM on the node for part of each
-  cycle. Without the clamp the upper bands run faster and the steps are
-  larger: range 227.8 to 1128, 173.8 to 904.2 and 309.3 to 1409 MHz and
-  overlap 18.9, 13.9 and 21.6% at tt, ss and ff, against 22.6, 20.1 and
-  23.6% before. The core grew from 16,304 to 17,031 µm², because the
-  keepers' via stacks to the node lines take one more channel level in
-  each switch row.
-- A unit removed while the ring runs, as in the band search, leaves its
-  plate at VSS with the MIM still charged to the node. An n node's
-  plate then dips up to 0.77 V below VSS for about 1 ns at ff before
-  its pfet keeper catches it (scratch transient on the extracted ring,
-  bands 0 to 1 and 3 to 4). No gate sees more than VDD. A pass gate on
-  every plate cut the dip to 0.21 V but took band 4's top at ss from
-  904 to 847 MHz, so it was not kept, and the case is listed.
-- The ss sweep ran bands 3 and 4 twice, because their ratio to the old
-  typical table rose by 5 to 8% a band. The runs are now sized from the
-  extracted ring's own tt sweep.
+- A removed unit's plate is held at VDD while its MIM couples about 0.9
+  of the node's swing, so the plate swings above VDD until the keeper's
+  drain junction clamps it. At ff the plate rose 1.14 V above VDD at
+  start-up and about 0.5 V on every cycle (plate excursion row run on
+  the ring of 0f02238). This stands unmended on the pending list.
+- The first fix kept each removed plate at its own ring node through a
+  minimum keeper (W 0.42 µm, L 0.15 µm), an nfet on the p nodes, which
+  rest low, and a pfet on the n nodes, which rest high, with each switch
+  two fingers about a shared plate drain. Every plate then stayed
+  within 0.134 V of the rails (0.103, 0.134 and 0.084 V at tt, ss and
+  ff, 36c1a82), and the core grew from 16,304 to 17,031 µm².
+- The old L = 4 µm keepers rewired to the node loaded it through their
+  channel (about 14 fF of gate), so ring_alone fell to 724 MHz at ss,
+  and a pfet on a p node could not pass its low level. Minimum keepers
+  and nfets on the p nodes mended both.
+- Without the clamp, which had put the whole MIM on the node for part
+  of each cycle, the upper bands ran faster and the band steps grew
+  (overlap at ss from 20.1 to 13.9%). Each band's frequency at vmid then
+  lay nearer its top at ss. In the CI run of 45eac6b the loopgain bench
+  at ss found band 2's lock span reaching 528.8 MHz, the midpoint of
+  the band 2 and band 3 centres, against 525.0 MHz at the window top,
+  and the model bench's logic kept band 1 at 50 MHz (a near tie of the
+  counts), whose window top is 388.8 MHz. The search would then lock
+  outside the control window or not at all, so the ring with keepers to
+  the node was set aside and the drawn ring of 8301d49 restored, until
+  the bands are placed again for the faster upper bands.
+- A unit removed while that ring ran left its plate at VSS with the MIM
+  still charged, and an n node's plate dipped up to 0.77 V below VSS for
+  about 1 ns at ff (scratch transient on the extracted ring). A pass
+  gate on every plate cut the dip to 0.21 V but took band 4's top at ss
+  from 904 to 847 MHz.
 
 Loop model inputs
 -----------------
@@ -1138,8 +1132,7 @@ Detector bench run time
 - pb_cp is not settled when the logic closes the loop 0.6 µs after EN
   at 100 MHz, which costs the loop bench its model agreement at ss and
   ff (section 4).
-- A band unit removed while the ring runs dips an n node's plate 0.77 V
-  below VSS for about 1 ns at ff (section 4).
+- A removed band unit's plate still rises above VDD (section 4).
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
 - The REFLOST timeout resistor of pb_pwfd draws about 35 µA while en is

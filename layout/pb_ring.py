@@ -274,7 +274,7 @@ def stacked(cursor, parts):
 SLOT     = 12.0
 LINE     = 6.0
 STAGES   = 4
-UNITS    = [(6.0, 1.5), (5.0, 1.25), (4.2, 1.2), (3.5, 1.2)]
+UNITS    = [(6.0, 1.5), (5.0, 1.25), (4.2, 1.0), (3.5, 0.84)]
 
 # Folded order, so that no node runs across all four stages
 ORDER    = [0, 3, 1, 2]
@@ -368,20 +368,15 @@ def starving(kind, fingers, width):
 
 
 def switch_devices(unit, side):
-    """Each node's switch and plate keeper of one unit. The switch's two fingers share the plate's
-    drain, and the keeper runs from plate to node: an nfet on the p nodes, which rest low, and a
-    pfet on the n nodes, which rest high."""
+    """Each node's switch and plate keeper of one unit."""
     width = UNITS[unit][1]
     devices = []
     for slot, stage in enumerate(ORDER):
-        plate, node = f"c{unit}{side}{stage}", f"{side}{stage}"
+        plate = f"c{unit}{side}{stage}"
         devices += [("ptap", slot * SLOT + 1.0, 0.42, "vss", "u"),
-                    ("n", None, width, 0.15, ["vss", plate, "vss"], [f"bandb{unit}"] * 2, "uuu")]
-        if side == "p":
-            devices.append(("n", None, 0.42, 0.15, [plate, node], [f"band{unit}"], "uu"))
-        else:
-            devices += [("p", -1.0, 0.42, 0.15, [plate, node], [f"bandb{unit}"], "uu"),
-                        ("ntap", None, 0.42, "vdd", "u")]
+                    ("n", None, width, 0.15, ["vss", plate], [f"bandb{unit}"], "uu"),
+                    ("p", -1.0, 0.42, 4.0, [plate, "vdd"], [f"bandb{unit}"], "uu"),
+                    ("ntap", None, 0.42, "vdd", "u")]
     return devices
 
 
@@ -392,28 +387,15 @@ def switch_row(unit, side, cursor):
     and the removed units of band 4 load the ring with their plates' own capacitance.
     """
     size = UNITS[unit][0]
-    nodes = tuple(f"{side}{stage}" for stage in range(STAGES))
-    plates = tuple(f"c{unit}{side}{stage}" for stage in range(STAGES))
-    if side == "p":
-        down, up = Channel([f"bandb{unit}", f"band{unit}"]), Channel([nodes, "vss", plates])
-    else:
-        down, up = Channel([f"bandb{unit}"]), Channel([nodes, "vdd", "vss", plates])
+    down = Channel([f"bandb{unit}"])
+    up = Channel(["vdd", "vss", tuple(f"c{unit}{side}{stage}" for stage in range(STAGES))])
     stacked(cursor, [down, lambda y, dry: row(y, -1, down, up, switch_devices(unit, side), dry), up])
-    track = up.y(plates[0])
-    # The plates stand clear of the keepers' via stacks to the node lines by capm's spacing to
-    # unrelated met3.
-    plate = up.y(nodes[0]) + 1.49
+    track = up.y(f"c{unit}{side}0")
+    plate = track - 0.21
     for stage in range(STAGES):
         x = line(stage)
         mim(x, plate + 0.2 + size / 2, size, (x - size / 2 - 0.25, track))
         up.xs[f"c{unit}{side}{stage}"].append(x - size / 2 - 0.25)
-
-        # keeper's node end up to the node line
-        y = up.y(nodes[stage])
-        up.xs[nodes[stage]].append(x)
-        square("via2", x, y, 0.1)
-        square("met3", x, y, 0.25)
-        square("via3", x, y, 0.1)
     channels.extend([down, up])
     return plate + size + 0.7
 

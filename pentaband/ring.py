@@ -22,10 +22,10 @@ ENABLE_S = 2e-9
 
 DUMMY = "sky130_fd_sc_hd__inv_2"
 
-# Band edges at 0.40 V and 1.35 V at tt, from the ring bench on the extracted ring, and each
-# corner's rough speed against tt. They size the runs, where a point that lands outside its run's
-# window is run again on the slow settings.
-TT_EDGES_MHZ = [(228, 378), (314, 514), (428, 687), (576, 899), (757, 1137)]
+# Band edges at 0.40 V and 1.35 V at tt, and each corner's rough speed against tt, from the scratch
+# sweep of the ring. They size the runs, where a point that lands outside its run's window is run
+# again on the slow settings.
+TT_EDGES_MHZ = [(240, 415), (328, 560), (437, 735), (567, 929), (704, 1114)]
 PROCESS_SCALE = {"tt": 1.0, "ss": 0.72, "ff": 1.4}
 WINDOW = (0.6, 1.5)
 
@@ -232,7 +232,7 @@ START_S = 20e-9
 SWEEP_ENABLE_S = 0.2e-9
 # Step margins over the estimate of a band's top: for band 0 from the corner's rough speed, and
 # for the bands above from the band below, whose ratio to the typical table has differed from the
-# next band's by under 2.5% at tt, ss and ff.
+# next band's by under 2% at tt, ss and ff.
 FIRST_MARGIN = 1.2
 BAND_MARGIN = 1.03
 SWEEP_CLEAR = 1.1
@@ -459,8 +459,8 @@ class _Session:
 # ----------------------------------------------------------------------
 
 def stress_nodes():
-    """Every unit's plate (its switch's and keeper's drain) and every ring node (the keepers' other
-    end), named as in pb_ring's schematic and extraction."""
+    """Every unit's plate (its switch's and keeper's drain) and every ring node, named as in pb_ring's
+    schematic and extraction."""
     plates = [f"c{unit}{side}{stage}" for unit in range(4) for side in "pn" for stage in range(4)]
     return plates + [f"{side}{stage}" for side in "pn" for stage in range(4)]
 

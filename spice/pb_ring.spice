@@ -127,114 +127,105 @@ XMST3P     n3     en       vdd    vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=
 * ----------------------------------------------------------------------
 * Band capacitors
 * ----------------------------------------------------------------------
-* A removed unit's keeper ties its plate to its own node, so the plate follows the node less
-* the MIM's share of the coupled swing and stays between the rails. Each keeper passes the level
-* at which its node is parked while en is low, so the plate starts the first cycle at the node's
-* level. Held at vdd instead, the plate rose 0.5 V above vdd on every cycle at ff, and 1.1 V at
-* start-up, until the keeper's drain junction clamped it. A keeper's channel follows the node,
-* so its gate area loads the node and the keepers are of minimum size. A unit removed while the
-* ring runs leaves its plate at vss under a swinging node, so an n node's plate dips up to 0.8 V
-* below vss for about 1 ns at ff until its pfet keeper catches it. A pass gate on every plate
-* keeps that dip to 0.2 V but takes band 4's top at ss from 904 to 847 MHz.
-* The plate of a unit in use bounces about vss by the switch's resistance times the MIM's
-* current on the node's edges, so each switch is two fingers about a shared plate drain.
-* The nodes have no fixed MIM share: the drawn ring's wiring, about 23 fF a node, took its place.
+* A removed unit keeps its plate near vdd through a long weak pfet, so the plate swings
+* between the rails and no junction is forward biased. The nodes have no fixed MIM share: the
+* drawn ring's wiring, about 23 fF a node, took its place, and band 4 keeps 800 MHz at ss.
 XCU0p0     p0     c0p0     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
-XMSW0p0    c0p0   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.495 as=0.93 pd=3.66 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE0p0    c0p0   band0    p0     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW0p0    c0p0   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE0p0    c0p0   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU1p0     p0     c1p0     sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1 m=1 $ unit 1
-XMSW1p0    c1p0   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.4125 as=0.775 pd=3.16 ps=6.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE1p0    c1p0   band1    p0     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW1p0    c1p0   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE1p0    c1p0   bandb1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU2p0     p0     c2p0     sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 mult=1 m=1 $ unit 2
-XMSW2p0    c2p0   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE2p0    c2p0   band2    p0     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW2p0    c2p0   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE2p0    c2p0   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU3p0     p0     c3p0     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
-XMSW3p0    c3p0   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE3p0    c3p0   band3    p0     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW3p0    c3p0   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE3p0    c3p0   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU0p1     p1     c0p1     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
-XMSW0p1    c0p1   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.495 as=0.93 pd=3.66 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE0p1    c0p1   band0    p1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW0p1    c0p1   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE0p1    c0p1   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU1p1     p1     c1p1     sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1 m=1 $ unit 1
-XMSW1p1    c1p1   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.4125 as=0.775 pd=3.16 ps=6.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE1p1    c1p1   band1    p1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW1p1    c1p1   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE1p1    c1p1   bandb1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU2p1     p1     c2p1     sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 mult=1 m=1 $ unit 2
-XMSW2p1    c2p1   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE2p1    c2p1   band2    p1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW2p1    c2p1   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE2p1    c2p1   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU3p1     p1     c3p1     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
-XMSW3p1    c3p1   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE3p1    c3p1   band3    p1     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW3p1    c3p1   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE3p1    c3p1   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU0p2     p2     c0p2     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
-XMSW0p2    c0p2   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.495 as=0.93 pd=3.66 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE0p2    c0p2   band0    p2     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW0p2    c0p2   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE0p2    c0p2   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU1p2     p2     c1p2     sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1 m=1 $ unit 1
-XMSW1p2    c1p2   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.4125 as=0.775 pd=3.16 ps=6.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE1p2    c1p2   band1    p2     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW1p2    c1p2   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE1p2    c1p2   bandb1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU2p2     p2     c2p2     sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 mult=1 m=1 $ unit 2
-XMSW2p2    c2p2   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE2p2    c2p2   band2    p2     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW2p2    c2p2   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE2p2    c2p2   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU3p2     p2     c3p2     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
-XMSW3p2    c3p2   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE3p2    c3p2   band3    p2     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW3p2    c3p2   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE3p2    c3p2   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU0p3     p3     c0p3     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
-XMSW0p3    c0p3   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.495 as=0.93 pd=3.66 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE0p3    c0p3   band0    p3     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW0p3    c0p3   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE0p3    c0p3   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU1p3     p3     c1p3     sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1 m=1 $ unit 1
-XMSW1p3    c1p3   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.4125 as=0.775 pd=3.16 ps=6.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE1p3    c1p3   band1    p3     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW1p3    c1p3   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE1p3    c1p3   bandb1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU2p3     p3     c2p3     sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 mult=1 m=1 $ unit 2
-XMSW2p3    c2p3   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE2p3    c2p3   band2    p3     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW2p3    c2p3   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE2p3    c2p3   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU3p3     p3     c3p3     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
-XMSW3p3    c3p3   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE3p3    c3p3   band3    p3     vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, an nfet, as the node rests low; least gate, which loads the node
+XMSW3p3    c3p3   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE3p3    c3p3   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU0n0     n0     c0n0     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
-XMSW0n0    c0n0   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.495 as=0.93 pd=3.66 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE0n0    c0n0   bandb0   n0     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW0n0    c0n0   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE0n0    c0n0   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU1n0     n0     c1n0     sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1 m=1 $ unit 1
-XMSW1n0    c1n0   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.4125 as=0.775 pd=3.16 ps=6.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE1n0    c1n0   bandb1   n0     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW1n0    c1n0   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE1n0    c1n0   bandb1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU2n0     n0     c2n0     sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 mult=1 m=1 $ unit 2
-XMSW2n0    c2n0   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE2n0    c2n0   bandb2   n0     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW2n0    c2n0   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE2n0    c2n0   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU3n0     n0     c3n0     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
-XMSW3n0    c3n0   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE3n0    c3n0   bandb3   n0     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW3n0    c3n0   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE3n0    c3n0   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU0n1     n1     c0n1     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
-XMSW0n1    c0n1   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.495 as=0.93 pd=3.66 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE0n1    c0n1   bandb0   n1     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW0n1    c0n1   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE0n1    c0n1   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU1n1     n1     c1n1     sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1 m=1 $ unit 1
-XMSW1n1    c1n1   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.4125 as=0.775 pd=3.16 ps=6.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE1n1    c1n1   bandb1   n1     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW1n1    c1n1   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE1n1    c1n1   bandb1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU2n1     n1     c2n1     sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 mult=1 m=1 $ unit 2
-XMSW2n1    c2n1   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE2n1    c2n1   bandb2   n1     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW2n1    c2n1   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE2n1    c2n1   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU3n1     n1     c3n1     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
-XMSW3n1    c3n1   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE3n1    c3n1   bandb3   n1     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW3n1    c3n1   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE3n1    c3n1   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU0n2     n2     c0n2     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
-XMSW0n2    c0n2   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.495 as=0.93 pd=3.66 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE0n2    c0n2   bandb0   n2     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW0n2    c0n2   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE0n2    c0n2   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU1n2     n2     c1n2     sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1 m=1 $ unit 1
-XMSW1n2    c1n2   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.4125 as=0.775 pd=3.16 ps=6.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE1n2    c1n2   bandb1   n2     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW1n2    c1n2   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE1n2    c1n2   bandb1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU2n2     n2     c2n2     sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 mult=1 m=1 $ unit 2
-XMSW2n2    c2n2   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE2n2    c2n2   bandb2   n2     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW2n2    c2n2   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE2n2    c2n2   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU3n2     n2     c3n2     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
-XMSW3n2    c3n2   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE3n2    c3n2   bandb3   n2     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW3n2    c3n2   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE3n2    c3n2   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU0n3     n3     c0n3     sky130_fd_pr__cap_mim_m3_1 W=6 L=6 mult=1 m=1 $ unit 0
-XMSW0n3    c0n3   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.495 as=0.93 pd=3.66 ps=7.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE0n3    c0n3   bandb0   n3     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW0n3    c0n3   bandb0   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE0n3    c0n3   bandb0   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU1n3     n3     c1n3     sky130_fd_pr__cap_mim_m3_1 W=5 L=5 mult=1 m=1 $ unit 1
-XMSW1n3    c1n3   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.4125 as=0.775 pd=3.16 ps=6.24 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate: half the resistance for the same plate junction
-XMKE1n3    c1n3   bandb1   n3     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW1n3    c1n3   bandb1   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1.25 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE1n3    c1n3   bandb1   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU2n3     n3     c2n3     sky130_fd_pr__cap_mim_m3_1 W=4.2 L=4.2 mult=1 m=1 $ unit 2
-XMSW2n3    c2n3   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE2n3    c2n3   bandb2   n3     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW2n3    c2n3   bandb2   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE2n3    c2n3   bandb2   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 XCU3n3     n3     c3n3     sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 mult=1 m=1 $ unit 3
-XMSW3n3    c3n3   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=2.4 nf=1 ad=0.396 as=0.744 pd=3.06 ps=6.04 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, two fingers about the plate, wider for the fast edges of bands 2 and 3
-XMKE3n3    c3n3   bandb3   n3     vdd  sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ keeper to the node, a pfet, as the node rests high; least gate, which loads the node
+XMSW3n3    c3n3   bandb3   vss    vss  sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ unit switch, small drain
+XMKE3n3    c3n3   bandb3   vdd    vdd  sky130_fd_pr__pfet_01v8 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1 $ plate keeper
 
 * ----------------------------------------------------------------------
 * Phase buffers

@@ -223,9 +223,11 @@ def test_stress_nodes_cover_every_plate_and_keeper():
     for line in text.splitlines():
         if line.startswith(("XMSW", "XMKE")):
             drains.update(line.split()[1:4:2])
-    drains.discard("vss")
-    assert len(drains) == 40
-    assert drains == set(ring.stress_nodes())
+    drains -= {"vss", "vdd"}
+    assert len(drains) == 32
+    nodes = set(ring.stress_nodes())
+    assert drains <= nodes
+    assert nodes - drains == {f"{side}{stage}" for side in "pn" for stage in range(4)}
 
 
 def test_excursion_known_answers():
