@@ -472,18 +472,21 @@ whole CI run of the same commits is given in the README.
      - high
      - A removed unit's plate, held at VDD, rose 0.54 V above it at ff
        and put 2.43 V across an off switch.
-     - Each removed plate is kept at its own ring node by a minimum
-       keeper, so it follows the node inside the rails.
-     - Ring bench row plate_excursion (36c1a82): 0.103, 0.134 and
-       0.084 V at tt, ss and ff against 1.141 V at ff on the old ring.
-       A band change under a running ring still dips an n-side plate
-       0.77 V below VSS for about 1 ns at ff (scratch run, listed).
+     - Not mended yet. Keepers to each unit's own node held every plate
+       inside the rails but sped up the upper bands, and at ss the
+       search then kept bands whose window top lies under the target,
+       so that ring was set aside.
+     - Ring bench row plate_excursion on the extracted ring: 1.037,
+       0.869 and 1.141 V at tt, ss and ff (listed). With keepers to the
+       node it read 0.103, 0.134 and 0.084 V (36c1a82), and the loopgain
+       and model benches at ss stopped on the band placement (CI run of
+       45eac6b).
    * - V9
      - medium
      - No bench showed pb_div8 dividing at the ring's top.
      - Ring bench row divider_at_top.
-     - Ring bench (36c1a82): no miscount at 1128, 904 and 1409 MHz at
-       tt, ss and ff.
+     - Ring bench on the extracted ring: no miscount at 1089, 867.7 and
+       1364 MHz at tt, ss and ff.
 
 Findings V10 to V12 and C1 to C5 concern the re-centring of the ring
 and the pump's temperature coefficient, which are not built yet. They

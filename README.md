@@ -28,65 +28,75 @@ REFCLK --[refin]---+-->|  pwfd   |---------------------+
 
 The logic (pentaband_ctrl, with its APB register block) is SystemVerilog in rtl/, and the behavioural model with its
 noise budget runs in the model bench. The ring core is drawn (layout/pb_ring.py, a klayout.db script), and every
-bench simulates its extracted netlist. The flow, the C bring-up and the datasheet are not built yet.
+bench simulates its extracted netlist. The linear loop runs in the loopgain bench. The flow, the C bring-up and the datasheet are not built yet.
 signoff/pending lists them with every row that is not met.
 
 ## 1. Results
 
 The tables below give each figure of the specification that is measured today. The ring core is its extracted
 layout (Magic, capacitance only) in every bench, and every other block is its schematic with junction areas and
-estimated wire loads. Model figures come from the model fitted to those runs. Every figure was made by the
-`signoff run` of a clean-clone `.ci/run` of commit a509c51 with the shared folder beside it and an empty HOME
-(42.2 minutes on 8 cores), mismatch samples left out unless the row says so. It ended in SIGNOFF PASS for
-pb_ring and SIGNOFF OPEN for pentaband, whose spec check passed 32 of 40 items with every failure on
-signoff/pending. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and ff (1.89 V,
-−40 C, resistors and capacitors low).
+estimated wire loads. Model figures come from the model fitted to those runs. Every figure but the loop bench's was made by the `signoff run` of a clean-clone `.ci/run` of commit 08a4db3 in a
+fresh Python virtual environment with the shared folder beside it and an empty HOME, mismatch samples left out
+unless the row says so. That run had not ended its loop bench, its faults or its verdict when this was written, so
+its wall time and verdict are not given here. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
+ff (1.89 V, −40 C, resistors and capacitors low).
 
 The block benches give the rows below. The ring rows come from the extracted ring, and every other block is its
 schematic with the extracted ring beside it.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| range_low | ring.fmin_mhz, extracted ring | ≤ 400 MHz | 234.0 | 179.6 | 317.2 |
+| range_low | ring.fmin_mhz, extracted ring | ≤ 400 MHz | 234 | 179.6 | 317.2 |
 | range_high | ring.fmax_mhz, extracted ring | ≥ 800 MHz | 1088 | 867.6 | 1363 |
-| band_overlap | ring.overlap_min_pct, extracted ring | ≥ 5 % | 22.55 | 20.13 | 23.60 |
+| band_overlap | ring.overlap_min_pct, extracted ring | ≥ 5 % | 22.55 | 20.13 | 23.6 |
 | ring_startup (own) | ring.startup_failures | 0 bands | 0 | 0 | 0 |
+| plate_excursion (own) | ring.plate_excursion_v, extracted ring | ≤ 0.2 V | 1.037 | 0.8693 | 1.141 |
+| divider_at_top (own) | ring.divider_miscount, at ring.divider_mhz | 0 edges | 0 at 1089 MHz | 0 at 867.7 MHz | 0 at 1364 MHz |
 | preset | detector.band_error_max | ≤ 2 bands | 1 | 1 | 1 |
 | preset_mismatch | detector.band_error_max, 5 samples at tt | ≤ 2 bands | 1 in every sample | | |
 | reflost_detect | detector.reflost_periods | ≤ 4 periods | 1.93 | 2.64 | 1.46 |
 | reflost_false | detector.false_reflost | 0 events | 0 | 0 | 0 |
-| static_phase_error | pfdcp.static_phase_error_ps | ≤ 100 ps | 18.95 | 46.98 | 15.89 |
-| static_phase_error_mismatch | pfdcp.static_phase_error_ps, 10 samples at tt | ≤ 100 ps | 18.17 to 97.7 | | |
-| reference_spur | pfdcp.spur_dbc | ≤ −35 dBc | −81.52 | −96.64 | −83.64 |
-| lock_window_late, lock_window_early (own) | pfdcp.window_late_ns, window_early_ns | 0.5 to 1.5 ns | 0.919, 0.891 | 1.244, 1.256 | 0.696, 0.707 |
+| static_phase_error | pfdcp.static_phase_error_ps | ≤ 100 ps | 27.7 | 57.12 | 19.81 |
+| static_phase_error_mismatch | pfdcp.static_phase_error_ps, 10 samples at tt | ≤ 100 ps | 22.53 to 100.8 (100.8 in sample 3, listed) | | |
+| reference_spur | pfdcp.spur_dbc | ≤ −35 dBc | -86.31 | -88.89 | -89.43 |
+| lock_window_late, lock_window_early (own) | pfdcp.window_late_ns, window_early_ns | 0.5 to 1.5 ns | 0.9193, 0.8914 | 1.244, 1.256 | 0.6964, 0.7067 |
 | lock_window_decisions (own) | pfdcp.slip_errors | 0 cycles | 0 | 0 | 0 |
 | runt_pulses | clkout.runts, 800 MHz and top of band 4 | 0 pulses | 0 | 0 | 0 |
 | runt_pulses_mismatch (own) | clkout.runts, 10 samples at tt | 0 pulses | 0 in every sample | | |
 | gated_low, gated_low_mismatch (own) | clkout.gated_faults, nominal and 10 samples at tt | 0 intervals | 0 | 0 | 0 |
-| duty_cycle (stretch) | clkout.duty_pct, nominal | 48 to 52 % | 49.66 | 50.00 | 48.80 |
-| duty_cycle (stretch) | clkout.duty_pct, 10 samples at tt | 48 to 52 % | 48.98 to 50.90 | | |
+| duty_cycle (stretch) | clkout.duty_pct, nominal | 48 to 52 % | 49.69 | 50.07 | 48.58 |
+| duty_cycle (stretch) | clkout.duty_pct, 10 samples at tt | 48 to 52 % | 48.28 to 51.31 | | |
 
-The pfdcp bench sweeps one circuit over the control window in each mismatch sample. Its UP and DN charge over the
-pulses differs by 3.0, 2.6 and 3.4% at tt, ss and ff, within the 5% of the architecture. The detector bench brackets
-each code threshold to 2% at 40, 50 and 60% duty. The largest shift with duty is 0.072 band at ss (one bracket) and
-none at tt and ff. The clkout bench finds the offset at which a close by clk_en or REFLOST just stops the next pulse
-by bisection, to about 1 ps, and counts any pulse there shorter than 40% of the period.
+The plate row is not met: a removed band unit's plate is held at VDD while its MIM couples the node's swing, so it
+rises above VDD until the keeper's drain junction clamps it (listed). Keepers to each unit's own node held every
+plate within 0.134 V of the rails, but they sped up the upper bands so far that at ss the search kept bands whose
+window top lies under the target, so that ring was set aside (design notes, section 4). The pfdcp bench takes its band
+from the search on simulated counts at 100 MHz, as the loop bench does (bands 3, 4
+and 2 with pump codes 2, 1 and 2 from the
+logic's table at tt, ss and ff), and pb_lockdet loads the PFD's outputs in every stage as in pb_core. Its UP and DN
+charge over the pulses differs by 2.928, 2.552 and 3.122% at tt,
+ss and ff, within the 5% of the architecture, and by up to 5.24% over the samples. With pb_lockdet's load the
+static error at ss is over the architecture's 50 ps nominal budget, and one of the ten samples is over the
+specification's 100 ps (listed). The detector bench brackets each code threshold to 2% at 40, 50 and 60% duty. The
+clkout bench runs its phase sweeps and the bisection for the offset at which a close by clk_en or REFLOST just stops
+the next pulse on a replayed ring cycle, which drives pb_clkout through copies of the ring's phase buffers with their
+extracted wiring. REFLOST then closes on the extracted ring itself at 800 MHz and at the top of band 4, from the
+replayed offset, until the ring's own edge is bracketed. Any pulse shorter than 40% of the period counts as a runt.
 
 The ring core is drawn in layout/pb_ring.py (doc/pb_ring_layout.png) and passes the kit's KLayout DRC deck, Magic's
 full rules, netgen LVS and extraction in `signoff run signoff/pb_ring.toml`, whose planted layout slip (the band
 units drawn in stage order, not the folded order) LVS catches. The core is 16,304 µm² (pb_ring.area_um2), four times
-the architecture's 4,000 µm² (listed), with 1433 fF of extracted wiring. Every bench simulates Magic's extraction
-(capacitance only) with its parallel fingers written once each, which gave the same ring_alone frequency as the
-unmerged netlist in 57% of its CPU. ring_alone runs the extracted ring alone in band 4 at the top of the window with
-pb_div8, pb_clkout and kit inverters on its phases.
+the architecture's first estimate of 4,000 µm² (listed), with 1433 fF of extracted wiring. Every bench simulates
+Magic's extraction (capacitance only) with its parallel fingers written once each. ring_alone runs the extracted ring
+alone in band 4 at the top of the window with pb_div8, pb_clkout and kit inverters on its phases.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | drawn_range_high | ring_alone.fmax_mhz, extracted ring | ≥ 800 MHz | 1092 | 870.8 | 1366 |
 
 The table below gives how far extraction moved the ring, from the ring bench on the bare schematic (the same sizes
-without wire loads, `signoff sim --schematic`, run outside CI) to the ring bench on the extracted ring. A band's
-gain is its frequency span over the control window (0.40 V to VDD − 0.45 V).
+without wire loads, `signoff sim --schematic`, run outside CI at a509c51) to the ring bench on the extracted ring. A
+band's gain is its frequency span over the control window (0.40 V to VDD − 0.45 V).
 
 | Corner | Range, schematic | Range, extracted | Band 4 gain, schematic to extracted | Band 0 gain, schematic to extracted |
 |---|---|---|---|---|
@@ -94,118 +104,126 @@ gain is its frequency span over the control window (0.40 V to VDD − 0.45 V).
 | ss | 209.8 to 1316 MHz | 179.6 to 867.6 MHz (−14%, −34%) | 473 to 330 MHz/V (−30%) | 169 to 139 MHz/V (−18%) |
 | ff | 387.8 to 2195 MHz | 317.2 to 1363 MHz (−18%, −38%) | 703 to 448 MHz/V (−36%) | 258 to 207 MHz/V (−20%) |
 
-The fixed MIM share that each node carried on the schematic with estimated wire loads was removed once the drawn
-nodes' wiring (21 to 25 fF each) had taken its place. The model and loop benches take Kv, and with it the bandwidth
-of each pump code, and the oscillator fit from the extracted ring's own tuning runs.
-
-The model bench measures the blocks at the corner, fits the linear loop over every band with its pump code, runs the
-behavioural loop with the logic through d_cosim (Verilator) from EN to LOCK and through a 2 µs reference stop, and
-builds the noise budget. Its figures are from the model. The jitter is an estimate from simulated sensitivity and
-device noise (32 charge kicks into the ring at evenly spread phases of its own cycle and .noise at 16 points of it),
-because ngspice devices are silent in transient.
+The loopgain bench measures the ring's tuning in every band, the pump current of every code, pb_lpf's R and C and
+the divider's and PFD's delays at the corner, and runs the linear loop at both ends and the middle of every band's
+lock span with its pump code. Its figures are from the linear loop fitted to those runs. The pump-code fault reruns
+this bench alone.
 
 | Row | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| bandwidth_low | model.bandwidth_min_mhz | ≥ 0.3 MHz | 0.921 | 0.697 | 0.993 |
-| bandwidth_high | model.bandwidth_max_mhz | ≤ 3 MHz | 2.274 | 2.272 | 2.373 |
-| phase_margin | model.phase_margin_min_deg | ≥ 50° | 55.6 | 53.5 | 54.1 |
-| lock_time | model.lock_us, from EN, worst case | ≤ 20 µs | 6.28 | 7.62 | 4.66 |
-| relock_time | model.relock_us, worst case | ≤ 10 µs | 3.88 | 7.56 | 2.94 |
-| model_step_agreement (own) | model.step_error_pct, behavioural against linear loop | ≤ 20 % | 2.27 | 2.69 | 3.03 |
-| jitter | model.jitter_ps, 100 MHz reference, 800 MHz | ≤ 10 ps | 7.83 | 9.16 | 7.68 |
-| jitter_stretch (stretch) | model.jitter_ps | ≤ 7 ps | 7.83 | 9.16 | 7.68 |
+| bandwidth_low | loopgain.bandwidth_min_mhz | ≥ 0.3 MHz | 0.9214 | 0.6969 | 0.9932 |
+| bandwidth_high | loopgain.bandwidth_max_mhz | ≤ 3 MHz | 2.274 | 2.272 | 2.373 |
+| phase_margin | loopgain.phase_margin_min_deg | ≥ 50° | 55.58 | 53.54 | 54.11 |
+| (crossover) | loopgain.crossover_min_mhz to crossover_max_mhz | | 0.5995 to 1.301 | 0.4507 to 1.308 | 0.6426 to 1.403 |
+| (PFD overlap) | loopgain.pfd_overlap_ps | | 284.2 | 397.1 | 216.6 |
+
+The model bench measures the same blocks and also the detector's code at 50 and 100 MHz and the REFLOST delay on
+pb_pwfd, runs the behavioural loop with the logic through d_cosim (Verilator) from EN to LOCK and through a 2 µs
+reference stop, a phase step against the linear loop, and the noise budget, shaped with the pump current measured at
+the lock point. Its figures are from the model. The jitter is an estimate from simulated sensitivity and device noise
+(32 charge kicks into the ring at evenly spread phases of its own cycle and .noise at 16 points of it), because
+ngspice devices are silent in transient.
+
+| Row | Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|---|
+| lock_time | model.lock_us, from EN, worst case | ≤ 20 µs | 5.695 | 6.535 | 4.475 |
+| relock_time | model.relock_us, worst case | ≤ 10 µs | 3.276 | 7.369 | 2.856 |
+| model_step_agreement (own) | model.step_error_pct, behavioural against linear loop | ≤ 20 % | 2.667 | 2.694 | 3.03 |
+| jitter | model.jitter_ps, 100 MHz reference, 800 MHz | ≤ 10 ps | 7.849 | 9.029 | 7.632 |
+| jitter_stretch (stretch) | model.jitter_ps | ≤ 7 ps | 7.849 | 9.029 | 7.632 |
+| (detector) | model.vc_50mhz, vc_100mhz (VC as an integer) | | 7, 1 | 3, 0 | 15, 3 |
+| (REFLOST) | model.reflost_ns | | 19.27 | 25.98 | 14.62 |
+| (pump at the lock point) | model.pump_lock_ua | | 6.008 | 4.126 | 6.087 |
 
 The relock figure at ss is the case of the second design review (100 MHz, band 4, lock point 5% below the top of the
-window). Of the jitter, the ring gives 7.46, 8.68 and 7.42 ps at tt, ss and ff, the pump 1.58, 1.80 and 1.27 ps and
-the filter 1.74, 2.30 and 1.52 ps. The ring's V-to-I runs at 1.5 times the current that the stages need, which took
-the jitter at ss on the extracted ring from 9.97 to 9.16 ps. The jitter row holds at ss with 0.84 ps to spare. At
-800 MHz the loop locks in band 3, 4 and 2 at tt, ss and ff, at 0.929, 0.913 and 0.950 V with Kv of 338, 301 and
-333 MHz/V. The pump code of each band is 4, 4, 2, 2 and 1 (10, 10, 6, 6 and 4 µA for bands 0 to 4). At ss the 400 MHz
-lock point lies at the top of band 1 (1.23 V, Kv 68.9 MHz/V), where crossover falls to 0.45 MHz, under the
-architecture's 0.6 to 1.5 MHz, with a bandwidth of 0.70 MHz against the specification's 0.3 MHz (listed).
+window). At ss the 400 MHz lock point lies at the top of band 1, where crossover falls under the architecture's
+0.6 MHz with a bandwidth within the specification's 0.3 MHz (listed). `make plots` draws the figures in doc/ from the
+model bench: the ring's tuning per band (model_tuning.png), the lock transient from EN (model_lock.png), the
+behavioural against the linear step response (model_step.png) and the phase noise by source at each corner
+(phase_noise_tt.png, phase_noise_ss.png, phase_noise_ff.png), all from the model fitted to the extracted ring and the
+other blocks' schematics of the CI run of a509c51; they have not been drawn again.
 
-`make plots` draws the figures in doc/ from the model bench of the same run: the ring's tuning per band
-(model_tuning.png), the lock transient from EN (model_lock.png), the behavioural against the linear step response
-(model_step.png) and the phase noise by source at each corner (phase_noise_tt.png, phase_noise_ss.png,
-phase_noise_ff.png), all from the model fitted to the extracted ring and the other blocks' schematics.
-
-The loop bench runs two transistor runs at each corner. The settling run has the transistor PFD, pump, filter,
-bias and REFCLK receiver around a behavioural oscillator fitted to the ring at the corner, whose divided clock drives
-pb_div8's own last flip-flop. The logic runs beside the core through d_cosim from reset, with its band written over
-the register port, and its LOCK counts slip from a 1 ns window on the PFD's inputs, which stands in for pb_lockdet.
-The run starts 50 mV off lock with FB 1 ns late and stops once the mean phase error of the last 20 reference cycles is
-within 5 ps of that of the 20 before, held over 20 cycles, and locked needs LOCK over those cycles too. The ten-cycle
-run has every block on transistors and starts in lock. The behavioural loop runs from the same start for
-model_error_pct.
+The loop bench runs three transistor runs at each corner. In the settling run the logic drives every input of pb_core
+from reset through its d_cosim bridges, with its band written over the register port to skip the search, and every
+block but the oscillator and divider is on transistors, pb_lockdet included, which gives the logic its slip. The
+oscillator is behavioural, fitted to the ring at the corner, and its divided clock drives pb_div8's own last
+flip-flop. The preset holds vctrl at vmid until the logic's step 5; the bench then charges the filter to 50 mV under
+the lock voltage by a test current in the 30 ns before the PFD enable, with the pump still off, and delays REFCLK once
+so that FB's first compared edge comes 1 ns early, and it checks both at the logic's PFD enable. The run stops once
+the mean phase error of the last 20 reference cycles is within 5 ps of that of the 20 before, held over 20 cycles,
+and locked needs LOCK over those cycles too. pb_clkout runs on transistors in its own run, clocked by the settling
+run's oscillator on the recorded vctrl and gated by the recorded clk_en and REFLOST, for early_pulses. pb_pwfd stands
+in by its input gates and bias load with measure low, and a short run of the bench shows how far that moves REFCLK's
+edge at the PFD. The ten-cycle run has every block on transistors and starts in lock. The behavioural loop runs from
+the same start, with the divider's and PFD's delays and overlap measured at the corner, for model_error_pct.
 
 | Run | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 |
-| power | loop.power_mw, pb_core in the ten-cycle run (limit 14 mW at tt) | 6.50 | 5.35 | 7.99 |
-| model_agreement | loop.model_error_pct (limit 20 %) | 2.34 | 2.56 | 3.61 |
-| both | detector code, preset band, band used | 0001, 3, 3 | 0000, 4, 4 | 0011, 2, 2 |
-| both | lock voltage, Kv at 800 MHz | 0.919 V, 322 MHz/V | 0.906 V, 315 MHz/V | 0.939 V, 304 MHz/V |
-| settling | LOCK from the logic after the PFD enable | 1.63 µs | 2.04 µs | 1.59 µs |
-| settling | settled at, cycles | 3.34 µs, 332 | 4.35 µs, 433 | 3.03 µs, 301 |
-| settling | mean FB error, last 20 and 20 before | 10.5, 7.7 ps | 13.2, 10.4 ps | 16.2, 19.1 ps |
-| settling | largest FB error in the last 20 cycles | 12.4 ps | 16.8 ps | 18.5 ps |
-| settling | largest FB period error in the last 20 cycles | 259 ppm | 390 ppm | 352 ppm |
-| settling, model | peak error, at | −2845, −2778 ps at 0.334, 0.334 µs | −3527, −3436 ps at 0.414, 0.414 µs | −2919, −2866 ps at 0.364, 0.374 µs |
-| settling, model | 2% settling | 2.10, 2.11 µs | 2.82, 2.88 µs | 1.38, 1.43 µs |
-| ten-cycle | mean FB error | +240 ps | +333 ps | +273 ps |
-| both | CPU of the ten-cycle run, settling run, whole bench | 370, 645, 1271 s | 331, 729, 1273 s | 581, 591, 1468 s |
+| power | loop.power_mw, pb_core in the ten-cycle run (limit 14 mW at tt) | 6.498 | 5.346 | 7.987 |
+| model_agreement | loop.model_error_pct (limit 20 %) | 12.02 | 170.4 | 52.19 |
+| gated_until_lock | loop.early_pulses (limit 0), CLK pulses in the 60 ns after LOCK | 0, 46 | 0, 46 | 0, 46 |
+| settling | LOCK from the logic after the PFD enable | 1.57 µs | 1.98 µs | 1.47 µs |
+| settling | settled after the PFD enable, cycles | 3.53 µs, 353 | 4.85 µs, 485 | 2.80 µs, 280 |
+| settling | mean FB error, last 20 and 20 before | 28.5, 30.1 ps | 41.2, 43.4 ps | 20.4, 19.7 ps |
+| pwfd run | REFCLK edge shift, pb_pwfd's current | 0.32 ps, 68.0 µA | 0.98 ps, 57.6 µA | 0.72 ps, 79.9 µA |
+| CPU | ten-cycle, settling, clkout, whole bench (s) | 257, 1265, 149, 1865 | 291, 1671, 195, 2409 | 492, 1365, 195, 2300 |
 
-The settled error lies 5.1, 7.7 and 8.2 ps from the pfdcp bench's static error at the lock voltage (interpolated
-between its four levels of the same run), within the 15 ps of the architecture. pb_pwfd and pb_clkout stand in by
-their pin loads in the settling run, because they would more than double its CPU, and run on transistors in the
-ten-cycle run with pb_lockdet. So the settling run has no CLK, and gated_until_lock (early_pulses) has no figure.
+The loop figures above come from the loop bench run of b2d5b05 at each corner, on the same drawn ring, before the
+PFD overlap was corrected and before the ten-cycle run's shunts were changed; the CI run of 08a4db3 had not ended
+its loop bench when this was written.
 
-The logic bench (Icarus, 31 self-checking cases around a SystemVerilog model of the analog blocks, a Yosys latch
-check and a reset test) gives logic.failures 0, logic.cases 31 and logic.reset_unknowns 0. Its cases include a ring
-40% slow at 100 MHz (CAL_FAIL, no CLK), references of 40 and 120 MHz (lock), a steady 3 ns error (no LOCK) and a
-loss in every state ending on either REFCLK level.
+model_error_pct misses at ss and ff because pb_cp is not settled when the logic closes the loop 0.6 µs after EN:
+its dummy node needs about 1.5 µs and its replica node about 3 µs from EN, so the first DN pulses move vctrl far more
+than a settled pump's and at ss the run slips two cycles before it pulls in (listed, with the choice between a faster
+pump start-up and a longer bias step). pb_lockdet on transistors is not the cause: the same ff run with a 1 ns window
+in its place peaked within 1% of it. It roughly doubles the settling run's CPU by its device count.
+
+The logic bench (Icarus, 31 self-checking cases around a SystemVerilog model of the analog blocks, a
+Yosys latch check and a reset test) gives logic.failures 0, logic.cases 31 and
+logic.reset_unknowns 0. Its cases include a ring 40% slow at 100 MHz (CAL_FAIL, no CLK),
+references of 40 and 120 MHz (lock), a steady 3 ns error (no LOCK) and a loss in every state ending on either REFCLK
+level.
 
 Four faults are planted in copies by signoff and each must be caught: the band search keeping the higher band on a
-tie (logic bench), the pump code decoded in reverse in pb_cp (bandwidth_high), the ring's band decode fed its bits in
-reverse order in the schematic and the layout alike (band_overlap, on the extracted ring), and the ring's band units
-drawn in stage order rather than the folded order (LVS, in signoff/pb_ring.toml). The CI run caught all four (faults,
-3 of 3 in 813 s for pentaband and 1 of 1 for pb_ring).
+tie (logic bench), the pump code decoded in reverse in pb_cp (bandwidth_high, on the loopgain bench), the ring's band
+decode fed its bits in reverse order in the schematic and the layout alike (band_overlap, on the extracted ring), and
+the ring's band units drawn in stage order rather than the folded order (LVS, in signoff/pb_ring.toml). The last whole CI run that
+reached its faults (a509c51) caught all four; the pump-code fault on the loopgain bench was caught by hand at ss
+(3.617 MHz) in a patched copy.
 
-`make crossings` ran outside CI on the extracted ring at commit fff969f. The ring bench meets its rows at ss −40 C
-1.71 V (166.1 to 824.6 MHz, overlap 8.0%), ff 125 C 1.71 V (301.4 to 1149 MHz, 20.5%), ss with low passives (270.9
-to 936.8 MHz, 10.1%) and ff with high passives (204.1 to 1207 MHz, 28.3%), and the clkout bench gives no runt at any
-crossing. The other results are below, and every failure is listed in signoff/pending.
+`make crossings` ran outside CI on the extracted ring at commit fff969f, before the changes of this landing to the
+model's inputs, the noise budget, the loop and pfdcp benches, and has not been run again. The ring bench met its rows
+at every crossing and the clkout bench gave no runt. The other results are below, and every failure is listed in
+signoff/pending.
 
 | Crossing | Bench | Result |
 |---|---|---|
 | ss −40 C 1.71 V | model | at 100 MHz the loop locks in band 4 at 1.148 V, 11.86 µs after EN, and relocks 11.09 µs after REFCLK returns, over the 10 µs of relock_time; the bench then stops on its step run, which has not settled to 2% by its last edge |
 | ff 125 C 1.71 V | model | at 100 MHz the logic locks in band 2, not in band 3 to which the bench fitted its oscillator, and the bench stops |
-| ff −40 C 1.71 V | model | the bench stops in the noise budget, whose kicked ring shows one crossing more than the quiet one |
+| ff −40 C 1.71 V | model | the bench stops in the noise budget, whose kicked ring shows one crossing more than the quiet one (the lone last crossing is now dropped) |
 | ss 125 C against −40 C | drift check | searched hot and held cold, band 1 at 51 MHz misses by 47.6% of its span; searched cold and held hot, band 3 at 60 MHz keeps 6.0% of the window |
 | ff 125 C against −40 C, 1.71 V | drift check | searched hot and held cold, band 0 at 59 MHz misses by 25.2% of its span; searched cold and held hot, band 1 at 54 MHz keeps 8.4% |
 | ss −40 C, ff 125 C 1.71 V | detector, pfdcp | band error 1 and 1, static error 57.0 and 30.4 ps |
-| ss low passives, ff high passives | detector, pfdcp | the detector bench stops without bracketing its thresholds at both, the pfdcp bench finds no band that reaches 800 MHz in its table at ff, and at ss the static error is 80.0 ps |
+| ss low passives, ff high passives | detector, pfdcp | the detector bench stops without bracketing its thresholds at both, the pfdcp bench (then on its band table) finds no band that reaches 800 MHz at ff, and at ss the static error is 80.0 ps |
 
-Every bench prints its CPU, and `make test` prints the table below from the same run, on a fully loaded machine.
+Every bench prints its CPU, and `make test` prints the table below from the same run, on a fully loaded machine, with
+the faults' reruns apart.
 
-| Bench | Runs | CPU minutes | Largest run |
-|---|---|---|---|
-| ring | 3 | 6.8 | 2.7 (ff) |
-| ring_alone (pb_ring.toml) | 3 | 3.2 | 1.4 (ff) |
-| detector | 8 | 20.0 | 3.2 (ff) |
-| pfdcp | 13 | 19.0 | 3.4 (ff) |
-| clkout | 13 | 22.6 | 2.5 (ff) |
-| model | 3 | 37.8 | 12.9 (ff) |
-| loop | 3 | 66.9 | 24.5 (ff) |
-| logic | 1 | 0.2 | 0.2 |
-| Total | 47 | 176.3 | |
+| Bench | Runs | CPU minutes, CI run of 08a4db3 |
+|---|---|---|
+| ring | 3 | 8.8 |
+| detector | 8 | 22.9 |
+| pfdcp | 13 | 86.6 |
+| clkout | 13 | 30.6 |
+| loopgain | 3 | 9.3 |
+| model | 3 | 31.4 |
+| logic | 1 | 0.2 |
+| loop | 3 | 31.1, 40.2 and 38.3 at tt, ss and ff in the run of b2d5b05 |
 
-The faults' reruns (the model bench and the ring bench with its extraction at three corners, the logic bench once)
-come on top and took 813 s of wall time after the spec check's 1629 s, and the drawn ring's configuration ran beside
-them (DRC, LVS and extraction in under 30 s). The model bench runs two ngspice runs at a time and the loop bench its
-settling and ten-cycle runs side by side. The loop bench (21.2 to 24.5 minutes a corner against 15), the model bench
-(12.2 to 12.9 minutes against 10) and the clkout bench (1.7 minutes a run on average against 1) are over the budget of
-the architecture on this loaded machine, and CI took 42.2 minutes against 30, which is listed in signoff/pending.
+The loop, pfdcp, clkout, detector (ff) and model benches are over the budget of the architecture, and with the
+faults' reruns the benches take well over 200 CPU-minutes, so CI would not end within 120 minutes on a 2-core machine
+(listed as cpu_budget).
 
 ## 2. Blocks
 
