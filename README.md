@@ -170,8 +170,9 @@ the same start, with the divider's and PFD's delays and overlap measured at the 
 | CPU | ten-cycle, settling, clkout, whole bench (s) | 257, 1265, 149, 1865 | 291, 1671, 195, 2409 | 492, 1365, 195, 2300 |
 
 The loop figures above come from the loop bench run of b2d5b05 at each corner, on the same drawn ring, before the
-PFD overlap was corrected and before the ten-cycle run's shunts were changed; the CI run of 08a4db3 had not ended
-its loop bench when this was written.
+PFD overlap was corrected and before the ten-cycle run's shunts were changed. In the CI run of 08a4db3 the loop bench
+gave the same locked, model_error_pct, early_pulses, LOCK and settling figures at tt and ff (power 6.50 and
+8.01 mW); its ss run had not ended when this was written.
 
 model_error_pct misses at ss and ff because pb_cp is not settled when the logic closes the loop 0.6 µs after EN:
 its dummy node needs about 1.5 µs and its replica node about 3 µs from EN, so the first DN pulses move vctrl far more
