@@ -60,6 +60,49 @@ def preamble(where):
     return f'.include "{where.header}"\n.include "{where.netlist}"\n'
 
 
+# ----------------------------------------------------------------------
+# Plain decks
+# ----------------------------------------------------------------------
+
+DECKS = ROOT / "benches" / "decks"
+_INCLUDE = re.compile(r'(?im)^\.include\s+"?(header|cells)\.spice"?[ \t]*$')
+_PARAM = re.compile(r"(?im)^(\.param\s+)(\w+)(\s*=\s*)(\S+)")
+_HAND_ONLY = re.compile(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n?|"
+                        r"^\.(?:tran|dc|ac|op|noise)\b[^\n]*\n?|^\.end\b[^\n]*\n?")
+
+
+def deck(name, where, **params):
+    """Circuit of the plain deck benches/decks/NAME.cir for one run.
+
+    A deck runs by hand in a signoff run folder, which holds header.spice (models, temperature and
+    vdd of the corner) and cells.spice (the cells); here those two includes point at the corner's
+    files instead, each keyword sets the value of the deck's .param of that name, and the lines that
+    serve only a run by hand (its analysis, .control block and .end) are dropped, because the bench
+    sets its own. A missing deck, a deck without both includes or a keyword that names no .param of
+    the deck raises SimError.
+    """
+    path = DECKS / f"{name}.cir"
+    if not path.exists():
+        raise SimError(f"no deck {path}")
+    text = path.read_text()
+    found = {match[1].lower() for match in _INCLUDE.finditer(text)}
+    if found != {"header", "cells"}:
+        raise SimError(f"{path}: needs both '.include header.spice' and '.include cells.spice'")
+    files = {"header": where.header, "cells": where.netlist}
+    text = _INCLUDE.sub(lambda match: f'.include "{files[match[1].lower()]}"', text)
+    unknown = set(params) - {match[2] for match in _PARAM.finditer(text)}
+    if unknown:
+        raise SimError(f"{path}: no .param {', '.join(sorted(unknown))}")
+
+    def value(match):
+        if match[2] not in params:
+            return match[0]
+        given = params[match[2]]
+        return match[1] + match[2] + match[3] + (f"{given:.8g}" if isinstance(given, float) else str(given))
+
+    return _HAND_ONLY.sub("", _PARAM.sub(value, text)).strip() + "\n"
+
+
 def run(deck, folder, name, vectors, analysis, save=None, osdi=()):
     """Run one deck and return its vectors as arrays keyed by name, with 'time' or 'frequency' first.
 
