@@ -13,7 +13,7 @@ RING_NETLIST   := build/parallel/pb_ring.spice
 
 export TMPDIR := /tmp
 
-.PHONY: all requirements sim unit test cpu pending plots crossings clean logic reset cosim layout-png
+.PHONY: all requirements sim unit test cpu pending plots crossings clean logic reset cosim layout-png area
 
 all: requirements $(OSDI) $(COSIM) $(RING_GDS) $(RING_NETLIST)
 
@@ -48,6 +48,10 @@ $(RING_NETLIST): $(RING_GDS) spice/pb_ring.spice pentaband/parallel.py
 	$(SIGNOFF) extract -D parallel= --out build/signoff/pb_ring_extract signoff/pb_ring.toml pb_ring
 	mkdir -p $(dir $@)
 	$(PYTHON) -m pentaband.parallel build/extracted/pb_ring.spice $@
+
+# Area of each schematic cell, estimated from its devices for the datasheet
+area:
+	$(PYTHON) -m pentaband.area $(filter-out spice/pb_core.spice,$(wildcard spice/pb_*.spice))
 
 layout-png: $(RING_GDS)
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/pb_ring_layout.png 700

@@ -1,0 +1,310 @@
+====================
+Pentaband datasheet
+====================
+
+400 to 800 MHz integer-N charge-pump PLL with a five-band ring, SKY130, 1.8 V.
+
+1. Description
+==============
+
+Pentaband multiplies a 50 to 100 MHz reference by 8 for the clock spine of a DDR PHY. The
+oscillator is a four-stage pseudo-differential current-starved ring whose five bands are set by
+switched cap_mim_m3_1 loads. Before the loop closes, a pulse-width frequency detector times the
+reference against res_high_po RC timers and presets the band, and the logic confirms the band by
+a frequency count of the divided output against the reference. The loop is third order with a
+passive filter and a current-steering pump whose code is set per band. CLK stays gated until
+LOCK, and a reference loss raises REFLOST, holds the codes and relocks when the reference
+returns. Every analog block is hand-written SPICE on the PDK's devices and standard cells, the
+ring core is drawn, and the logic with its APB register block is synthesisable SystemVerilog.
+
+The block diagram below shows the signal path.
+
+::
+
+                         +---------+ VC[3:0], REFLOST
+  REFCLK --[refin]---+-->|  pwfd   |---------------------+
+                     |   +---------+                     v
+                     |                           +-----------------+  APB (PCLK)
+                     +------------------------+->| pentaband_logic |<-------->
+                     |                        |  |   (REFCLK)      |
+                     |   +-----+ UP +----+    |  +-----------------+
+                     +-->| pfd |--->| cp |--+ |   band, icp, preset, pfd_en,
+                         |     | DN |    |  | |   div_rst, clk_en; slip, LOCK
+                     +-->|     |--->|    |  v |
+                     |   +-----+    +----+ +-----+ vctrl +------+    +--------+
+                     |                     | lpf |------>| ring |-+->| clkout |--> CLK
+                     |                     +-----+       +------+ |  +--------+
+                     |          FB        +------+                |
+                     +--------------------| div8 |<---------------+
+                                          +------+
+        pb_bias feeds cp, ring and pwfd, and vmid to lpf; pb_lockdet watches UP and DN
+
+The blocks are listed below with their cells.
+
+============  ==============================================================================
+Cell          Content
+============  ==============================================================================
+pb_bias       Beta multiplier with res_high_po, start-up, power-down, vmid = 0.47·VDD
+pb_pwfd       Two opposite-phase full-period RC timers, StrongARM latches, thermometer
+              register, hysteresis segment, REFLOST timeout
+pb_ring       Four current-starved stages, graded switched MIM units, phase buffers,
+              degenerated V-to-I (drawn)
+pb_div8       TSPC divide-by-2, then two kit flip-flops
+pb_pfd        Two kit reset flip-flops with a short added reset delay, switch drivers
+pb_cp         Current-steering pump, 2 µA·(icp + 1), buffered dummy branch, replica loop
+pb_lpf        27 kΩ res_high_po, 24 pF and 1.6 pF cap_mim_m3_1, preset switches to vmid
+pb_clkout     Ring-clock synchroniser, kit dlclkp gate, spine driver
+pb_lockdet    Lock window of kit flip-flops behind a replica of the PFD's delays
+logic         Sequencer and band search on REFCLK, APB register block on PCLK
+============  ==============================================================================
+
+2. Pins
+=======
+
+The IP has the pins below.
+
+==============================================  =========  =====================================
+Pin                                             Direction  Use
+==============================================  =========  =====================================
+VDD, VSS                                        supply     1.8 V ± 5%
+REFCLK                                          in         reference, 50 to 100 MHz
+CLK                                             out        8 × REFCLK, low while gated
+LOCK, REFLOST, VC[3:0]                          out        status
+PCLK, PRESETn                                   in         register clock and reset
+PSEL, PENABLE, PWRITE, PADDR[4:0], PWDATA[7:0]  in         APB requester side
+PRDATA[7:0], PREADY                             out        APB completer side (PREADY tied high)
+==============================================  =========  =====================================
+
+3. Registers
+============
+
+The register map is 8-bit at word addresses on PCLK, so status can be read while REFCLK is
+stopped. Reset values are given in parentheses. Fields marked read-only ignore writes.
+sw/pentaband_regs.h holds the same map for C and is generated with the register block's address
+package from one description.
+
+=======  ======  ===============================================================================
+Address  Name    Fields
+=======  ======  ===============================================================================
+0x00     CTRL    EN [0] (0), CLK_EN [1] (1), SEARCH_EN [2] (1), RESTART [3] (write 1 to restart)
+0x04     BAND    OVERRIDE [7] (0), BAND [2:0] (0)
+0x08     PUMP    OVERRIDE [7] (0), ICP [2:0] (0)
+0x0C     STATUS  LOCK [7], REFLOST [6], CAL_FAIL [5], BAND [2:0] (read-only)
+0x10     CODE    VC [3:0] (read-only)
+0x14     COUNT   last FB count of the band search (read-only)
+=======  ======  ===============================================================================
+
+EN powers the bias and the detector's REFLOST timer and releases the sequencer. CLK_EN lets the
+gate open once LOCK is asserted. A band override clears the gate first and restarts from the
+count of the written band. The TRIM and TRACK registers of the re-centring loop are not built yet
+(section 10).
+
+4. Operating conditions
+=======================
+
+The IP is specified over the conditions below, and the benches run at the three corners that
+pair them.
+
+======================  ==========================================================
+Condition               Range
+======================  ==========================================================
+Supply                  1.71 to 1.89 V
+Temperature             −40 to 125 C
+Reference               50 to 100 MHz, 40 to 60% duty, 200 ps edges through 50 Ω
+Output                  400 to 800 MHz, N = 8, 250 fF clock-spine load
+Corners of the benches  tt 1.8 V 27 C; ss 1.71 V 125 C, R and C high;
+                        ff 1.89 V −40 C, R and C low
+======================  ==========================================================
+
+5. Characteristics
+==================
+
+Every row of the specification and the IP's own rows are given below with the figure at each
+corner. The ring's figures come from its extracted layout (Magic, capacitance only), every other
+block is its schematic with the extracted ring beside it, and model figures come from the
+behavioural loop fitted at the corner to block runs of the same bench. Unless a row says
+otherwise, every figure was made by the `signoff run` of the clean-clone CI run of commit 08a4db3.
+
+5.1 Frequency and preset
+------------------------
+
+The ring and detector benches give the rows below.
+
+=======================  =============================  ==========  ======  ======  ======
+Row                      Figure                         Limit       tt      ss      ff
+=======================  =============================  ==========  ======  ======  ======
+range_low                ring.fmin_mhz                  ≤ 400 MHz   234     179.6   317.2
+range_high               ring.fmax_mhz                  ≥ 800 MHz   1088    867.6   1363
+band_overlap             ring.overlap_min_pct           ≥ 5 %       22.55   20.13   23.6
+drawn_range_high         ring_alone.fmax_mhz            ≥ 800 MHz   1092    870.8   1366
+preset                   detector.band_error_max        ≤ 2 bands   1       1       1
+preset_mismatch          same, 5 samples at tt          ≤ 2 bands   1
+reflost_detect           detector.reflost_periods       ≤ 4         1.93    2.64    1.46
+reflost_false            detector.false_reflost         0           0       0       0
+plate_excursion (own)    ring.plate_excursion_v         ≤ 0.2 V     1.037   0.8693  1.141
+divider_at_top (own)     ring.divider_miscount          0           0       0       0
+=======================  =============================  ==========  ======  ======  ======
+
+5.2 Loop
+--------
+
+The loopgain bench runs the linear loop over every band with its pump code, and the pfdcp bench
+measures the PFD and pump on transistors over the control window.
+
+===========================  ===============================  ==========  ======  ======  ======
+Row                          Figure                           Limit       tt      ss      ff
+===========================  ===============================  ==========  ======  ======  ======
+bandwidth_low                loopgain.bandwidth_min_mhz       ≥ 0.3 MHz   0.9214  0.6969  0.9932
+bandwidth_high               loopgain.bandwidth_max_mhz       ≤ 3 MHz     2.274   2.272   2.373
+phase_margin                 loopgain.phase_margin_min_deg    ≥ 50°       55.58   53.54   54.11
+static_phase_error           pfdcp.static_phase_error_ps      ≤ 100 ps    27.7    57.12   19.81
+static_phase_error_mismatch  same, 10 samples at tt           ≤ 100 ps    22.53 to 100.8
+reference_spur               pfdcp.spur_dbc                   ≤ −35 dBc   −86.31  −88.89  −89.43
+lock_window (own)            pfdcp.window_late_ns, early      0.5–1.5 ns  0.92,   1.24,   0.70,
+                                                                          0.89    1.26    0.71
+===========================  ===============================  ==========  ======  ======  ======
+
+5.3 Lock, relock and jitter
+---------------------------
+
+The model bench runs the behavioural loop with the logic from EN to LOCK and through a 2 µs
+reference stop at 50 and 100 MHz, and the noise budget at a 100 MHz reference. Lock time is
+counted from EN, so it is also the IP's start-up time.
+
+======================  ========================  ==========  ======  ======  ======
+Row                     Figure                    Limit       tt      ss      ff
+======================  ========================  ==========  ======  ======  ======
+lock_time               model.lock_us             ≤ 20 µs     5.695   6.535   4.475
+relock_time             model.relock_us           ≤ 10 µs     3.276   7.369   2.856
+jitter                  model.jitter_ps           ≤ 10 ps     7.849   9.029   7.632
+jitter_stretch          model.jitter_ps           ≤ 7 ps      7.849   9.029   7.632
+model_step (own)        model.step_error_pct      ≤ 20 %      2.667   2.694   3.03
+======================  ========================  ==========  ======  ======  ======
+
+5.4 Closed loop on transistors
+------------------------------
+
+The loop bench runs pb_core on transistors with the logic driving it through d_cosim, from the
+band that the search picks, 50 mV off the lock voltage and 1 ns of phase error.
+
+======================  ========================  ==========  ======  ======  ======
+Row                     Figure                    Limit       tt      ss      ff
+======================  ========================  ==========  ======  ======  ======
+lock_typical, corners   loop.locked               1           1       1       1
+model_agreement         loop.model_error_pct      ≤ 20 %      12.02   170.4   52.19
+gated_until_lock        loop.early_pulses         0           0       0       0
+power                   loop.power_mw             ≤ 14 mW     6.498
+======================  ========================  ==========  ======  ======  ======
+
+The loop figures come from the loop bench's run of b2d5b05, whose tt and ff figures the CI run of
+08a4db3 repeated. power_mw holds pb_core alone (section 6).
+
+5.5 Output
+----------
+
+The clkout bench drives pb_clkout from the ring at 800 MHz and at the top of band 4, and closes
+the gate by clk_en and REFLOST at every phase.
+
+======================  ========================  ==========  ======  ======  ======
+Row                     Figure                    Limit       tt      ss      ff
+======================  ========================  ==========  ======  ======  ======
+runt_pulses             clkout.runts              0           0       0       0
+runt_pulses_mismatch    same, 10 samples at tt    0           0
+gated_low (own)         clkout.gated_faults       0           0       0       0
+duty_cycle (stretch)    clkout.duty_pct           48 to 52 %  49.69   50.07   48.58
+duty_cycle, mismatch    same, 10 samples at tt    48 to 52 %  48.28 to 51.31
+======================  ========================  ==========  ======  ======  ======
+
+CLK's rise and fall times at the spine load and the supply current with EN low are not measured
+by any bench yet.
+
+5.6 Logic
+---------
+
+The logic bench and the flow give the rows below. The flow's figures come from the stock
+OpenROAD flow on sky130hd with the kit's slow and fast Liberty and a 5% derate.
+
+======================  ==========================  ==========  ======
+Row                     Figure                      Limit       Value
+======================  ==========================  ==========  ======
+logic_bench             logic.failures              0           0
+logic_cases             logic.cases                 ≥ 7         31
+logic_reset             logic.reset_unknowns        0           0
+======================  ==========================  ==========  ======
+
+6. Power
+========
+
+loop.power_mw is pb_core's mean supply power over the ten reference cycles of the locked
+transistor run at 800 MHz, 6.50 mW at tt. The architecture's budget by block is given beside it.
+
+======================  ==================  ===========================================
+Block                   Budget at tt        Measured
+======================  ==================  ===========================================
+pb_ring                 4.0 mW              within pb_core's 6.50 mW
+pb_clkout               1.2 mW              within pb_core's 6.50 mW
+pb_pwfd, pb_div8        0.4 mW each         within pb_core's 6.50 mW
+pb_bias                 0.3 mW              within pb_core's 6.50 mW
+pb_cp, pb_pfd           0.2 and 0.1 mW      within pb_core's 6.50 mW
+logic                   1.0 mW              not yet measured
+======================  ==================  ===========================================
+
+7. Area
+=======
+
+The drawn ring's area comes from its layout, and the other blocks are estimates, as the table
+says.
+
+==============  ===========  ====================================================================
+Block           Area, µm²    Source
+==============  ===========  ====================================================================
+pb_ring core    16,304       drawn (pb_ring.area_um2 of signoff/pb_ring.toml)
+pb_lpf          12,800       estimate: MIM area of C1 and C2 at 2 fF/µm², a floor
+pb_pwfd         2,500        estimate of the architecture
+logic           15,000       estimate of the architecture, until the flow's figure
+==============  ===========  ====================================================================
+
+8. Start-up and relock
+======================
+
+After EN the logic runs the steps below on REFCLK. LOCK asserts after 64 consecutive cycles
+without a slip from pb_lockdet, and only then does CLK_EN open the gate. If LOCK has not risen
+1200 cycles after the loop closes, CAL_FAIL is set and CLK stays gated.
+
+====  ===============================================================  ==================
+Step  Action                                                           Cycles at 50 MHz
+====  ===============================================================  ==================
+1     Bias on                                                          32
+2     Detector on, VC settles                                          16
+3     Preset band = 4 − ones(VC), pump code from the band, vctrl to    8
+      vmid, ring on
+4     Count FB over 32 cycles, step the band until the target is       ≤ 4 × 40
+      bracketed, keep the nearer band
+5     Release the preset, align the divider, enable PFD and pump      4
+6     Pull-in and settle                                               ≤ 300
+7     LOCK after 64 cycles without a slip, gate opens                  64
+====  ===============================================================  ==================
+
+When REFLOST rises, the PFD is held in reset, LOCK and the gate clear at once, the codes are held
+and the preset switch holds vctrl at vmid. When the reference returns, a loss before step 5
+restarts at step 2, and a later one repeats steps 5 to 7 from vmid.
+
+9. Plots
+========
+
+The model bench's run of the CI run of a509c51 drew the plots below (model fitted to the extracted
+ring and the other blocks' schematics).
+
+.. image:: model_tuning.png
+.. image:: model_lock.png
+.. image:: phase_noise_ss.png
+.. image:: pb_ring_layout.png
+
+10. Open items
+==============
+
+Every figure that is not met, and every part not built, stands in signoff/pending with its
+reason. At the time of this datasheet these are the plate excursion of a removed band unit, one
+mismatch sample's static phase error, the model's agreement with the transistor loop at ss and ff
+(the pump is not settled when the loop closes), the CPU budget of CI, and the re-centring trim,
+the pump current over temperature and the crossing corners.
