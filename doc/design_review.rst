@@ -488,7 +488,95 @@ whole CI run of the same commits is given in the README.
      - Ring bench on the extracted ring: no miscount at 1089, 867.7 and
        1364 MHz at tt, ss and ff.
 
-Findings V10 to V12 and C1 to C5 concern the re-centring of the ring
-and the pump's temperature coefficient, which are not built yet. They
-stand on signoff/pending (review_temperature_drift, trim_tracking,
-pump_temperature, crossover_span).
+   * - V10
+     - high
+     - A band searched at one temperature end loses lock at the other:
+       searched at ss 125 C and held at −40 C, band 1 at 51 MHz is 47.6%
+       of its span short, and at ff band 0 at 59 MHz is 25.2% short.
+     - Re-centring of vctrl while locked: pb_trim, pb_vmon and step 8 of
+       the sequence (section 6).
+     - *planned*: drift bench at every corner. Today make crossings on
+       the extracted ring (fff969f) shows the case (listed as
+       review_temperature_drift and trim_tracking).
+   * - V11
+     - high
+     - pb_bias's pump unit follows the mobility, 1.55 to 2.51 µA from
+       −40 to 125 C at tt and 1.71 V, so the bandwidth reaches 4.41 MHz
+       at ff 125 C 1.71 V and relock takes 11.09 µs at ss −40 C.
+     - A Vgs/R branch beside the beta multiplier that cancels its
+       temperature coefficient.
+     - *planned*: a pump row at both temperature ends and make
+       crossings. Today make crossings (fff969f) shows both cases
+       (listed as pump_temperature and crossings).
+   * - V12
+     - medium
+     - At ss the 400 MHz lock point lies at the top of band 1, where the
+       pump's matching amplifier no longer regulates and crossover falls
+       to 0.45 MHz.
+     - Re-centring keeps the lock point near vmid after tracking.
+     - loopgain bench at ss on the extracted ring: crossover 0.4507 MHz
+       at the top of band 1, bandwidth 0.6969 MHz within the
+       specification (CI run of 08a4db3, listed as crossover_span). The
+       trim is *planned*.
+
+6. Findings of the review of the re-centring plan
+=================================================
+
+The re-centring plan (trim, pb_vmon, step 8, the pump's temperature
+coefficient, the new benches and budgets) was read with only the
+specification, the plan and the findings above. None of its parts is
+built yet, so every run below is *planned*, and the findings stand on
+signoff/pending as trim_tracking.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - high
+     - Sixteen units of at most 2.5% give +20% only if every unit is
+       exactly 2.5% everywhere, and V10's own case needs 1.196 against
+       1.200 to 1.218 available.
+     - 24 units, at least ±25% about the middle code in every band and
+       corner.
+     - *planned*: ring bench trim range row at every corner.
+   * - C2
+     - high
+     - The trim code returns to its middle at a new search, but the
+       filter takes 40 to 80 µs while the counts come within 4 µs, so
+       the search counts a ring still 18% fast and keeps a wrong band.
+     - pb_trim's hold shorts the filter resistor while the PFD is
+       disabled and while REFLOST is high.
+     - *planned*: vmon bench, the trim settled within a count's start
+       after hold; logic bench RESTART with the trim at its end.
+   * - C3
+     - high
+     - The budgets were not rebased: CI past 30 minutes, a drift in the
+       behavioural loop of 18 to 57 CPU-minutes a corner, and the drawn
+       ring's area beside a 4,000 µm² budget.
+     - Budgets rebased in the architecture (section 6 and 8). The drift
+       sweep lives in the logic bench, and the ring's area budget is
+       its drawn 16,304 µm².
+     - make test prints each bench's CPU (CI run, listed as cpu_budget
+       while over). The area row is met by the drawn ring.
+   * - C4
+     - medium
+     - Trim steps stack faster than the filter: with TRACK = 0 every
+       unit goes in within 2.5 µs and the error reaches 2.5 ns.
+     - TRACK never under 4096 cycles, and an override moves one unit per
+       interval.
+     - *planned*: logic bench cases with TRACK written under its floor
+       and a trim override of several units.
+   * - C5
+     - medium
+     - After a long loss the die has cooled, the held band and trim can
+       no longer reach the target, and steps 5 to 7 time out for good.
+     - On a relock time-out steps 2 to 7 run again with the trim at its
+       middle before CAL_FAIL.
+     - *planned*: logic bench case of a long loss with the ring drifting
+       beyond the held trim.

@@ -86,7 +86,7 @@ replayed offset, until the ring's own edge is bracketed. Any pulse shorter than 
 The ring core is drawn in layout/pb_ring.py (doc/pb_ring_layout.png) and passes the kit's KLayout DRC deck, Magic's
 full rules, netgen LVS and extraction in `signoff run signoff/pb_ring.toml`, whose planted layout slip (the band
 units drawn in stage order, not the folded order) LVS catches. The core is 16,304 µm² (pb_ring.area_um2), four times
-the architecture's first estimate of 4,000 µm² (listed), with 1433 fF of extracted wiring. Every bench simulates
+the architecture's first estimate of 4,000 µm², which the architecture now budgets as drawn, with 1433 fF of extracted wiring. Every bench simulates
 Magic's extraction (capacitance only) with its parallel fingers written once each. ring_alone runs the extracted ring
 alone in band 4 at the top of the window with pb_div8, pb_clkout and kit inverters on its phases.
 
