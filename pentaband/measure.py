@@ -165,3 +165,27 @@ def rise_delays(t, v, reference, starts, blank=0.0):
         if len(inside):
             delays[index] = inside[0] - begin
     return delays
+
+
+def transition_times(t, v, vdd, last=None):
+    """Mean 10-90% rise time and 90-10% fall time of a rail-to-rail clock over its last `last` whole
+    edges of each kind (all of them if None). An edge that turns back between the two levels (a
+    runt) raises MeasureError, as does a clock without a whole edge of each kind."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    events = sorted([(time, "low", "rise") for time in crossings(t, v, low, "rise")]
+                    + [(time, "low", "fall") for time in crossings(t, v, low, "fall")]
+                    + [(time, "high", "rise") for time in crossings(t, v, high, "rise")]
+                    + [(time, "high", "fall") for time in crossings(t, v, high, "fall")])
+    spans = {"rise": [], "fall": []}
+    for (start, level, edge), (end, next_level, next_edge) in zip(events, events[1:]):
+        if (level, edge) not in (("low", "rise"), ("high", "fall")):
+            continue
+        if next_level == level or next_edge != edge:
+            raise MeasureError(f"a {edge} at {start:.6g} s turns back between 10% and 90%")
+        spans[edge].append(end - start)
+    times = []
+    for edge in ("rise", "fall"):
+        if not spans[edge]:
+            raise MeasureError(f"no whole {edge} between 10% and 90% of {vdd} V")
+        times.append(float(np.mean(spans[edge] if last is None else spans[edge][-last:])))
+    return tuple(times)

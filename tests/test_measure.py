@@ -120,3 +120,44 @@ def test_rise_delays_pass_over_blank():
     assert measure.rise_delays(t, v, 0.5, [0.0, 10e-9], blank=1e-9)[0] == pytest.approx(6e-9, abs=2e-12)
     with pytest.raises(MeasureError):
         measure.rise_delays(t, v, 0.5, [0.0, 10e-9], blank=-1e-9)
+
+
+def trapezoid(rise, fall, period=1e-9, cycles=5, vdd=1.8, step=1e-12):
+    t = np.arange(0, cycles * period, step)
+    phase = t % period
+    high = period / 2 - rise
+    v = np.where(phase < rise, phase / rise,
+                 np.where(phase < rise + high, 1.0,
+                          np.where(phase < rise + high + fall, 1 - (phase - rise - high) / fall, 0.0)))
+    return t, vdd * v
+
+
+def test_transition_times_known_edges():
+    # a 10-90% edge is 0.8 of a linear ramp's full time
+    t, v = trapezoid(100e-12, 50e-12)
+    rise, fall = measure.transition_times(t, v, 1.8)
+    assert rise == pytest.approx(80e-12, rel=0.02)
+    assert fall == pytest.approx(40e-12, rel=0.02)
+    t, v = trapezoid(50e-12, 100e-12)
+    rise, fall = measure.transition_times(t, v, 1.8, last=3)
+    assert rise == pytest.approx(40e-12, rel=0.02)
+    assert fall == pytest.approx(80e-12, rel=0.02)
+
+
+def test_transition_times_fail_without_whole_edges():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times(t, np.full_like(t, 0.9), 1.8)
+    t, v = trapezoid(100e-12, 50e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times(t, 0.8 * v, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.transition_times(t[:5], v[:4], 1.8)
+
+
+def test_transition_times_catch_a_runt():
+    t, v = trapezoid(100e-12, 50e-12)
+    runt = (t > 2.6e-9) & (t < 2.7e-9)
+    v = np.where(runt, 0.9 * np.sin(np.pi * (t - 2.6e-9) / 0.1e-9), v)
+    with pytest.raises(measure.MeasureError, match="turns back"):
+        measure.transition_times(t, v, 1.8)
