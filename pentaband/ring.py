@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
@@ -16,7 +17,6 @@ FASTEST_HZ = 2.0e9
 SLOWEST_HZ = 150e6
 SETTLE_CYCLES = 6
 MEASURE_CYCLES = 6
-PER_DECK = 2
 STEPS_PER_CYCLE = 50
 ENABLE_S = 2e-9
 
@@ -38,48 +38,69 @@ def band_bits(band):
 
 
 # ----------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------
 
+KIT_LIBRARY = '.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"'
+RING_LINE = re.compile(r"(?m)^(XRING0\s+vc0\s+en)((?:\s+\S+){4})(\s+ph0_0\s.*)$")
+
+
+def with_kit_cells(text, where, names):
+    """Deck text with its include of the kit's whole cell library, there for a run by hand, replaced by
+    the named kit cells that the corner's netlist lacks."""
+    if text.count(KIT_LIBRARY) != 1:
+        raise sim.SimError("the deck holds no single include of the kit cell library")
+    return text.replace(KIT_LIBRARY, sim.kit_cells(where, names).strip())
+
+
+def with_band(text, band_nets):
+    """Deck text with band0 to band3 of XRING0 on the given nets."""
+    if len(band_nets.split()) != 4:
+        raise ValueError(f"band nets {band_nets!r}")
+    text, count = RING_LINE.subn(lambda match: f"{match[1]} {band_nets}{match[3]}", text)
+    if count != 1:
+        raise sim.SimError("the deck holds no single XRING0 line")
+    return text
+
+
+def _split(text):
+    """(supplies and bias, ring point) of ring_point's text, cut at VCTRL0."""
+    lines = text.strip().split("\n")
+    starts = [number for number, line in enumerate(lines) if line.startswith("VCTRL0 ")]
+    if len(starts) != 1:
+        raise sim.SimError("the ring point deck holds no single VCTRL0 line")
+    return lines[:starts[0]], lines[starts[0]:]
+
+
 def deck(where, points):
-    """All points as instances of pb_ring, each with pb_div8, pb_clkout and dummy phase loads."""
-    if not points:
-        raise ValueError("no points")
-    lines = _supplies(where)
-    for index, (band, vctrl) in enumerate(points):
-        if not 0 < vctrl < where.vdd:
-            raise ValueError(f"vctrl {vctrl} outside the supply")
-        lines.append(f"VCTRL{index} vc{index} 0 {vctrl:.5g}")
-        lines += _instance(index, " ".join("vdd" if bit else "low" for bit in band_bits(band)))
-    return "\n".join(lines) + "\n"
+    """The ring point deck for one (band, vctrl) point: pb_ring with pb_div8, pb_clkout and dummy phase
+    loads on pb_bias, en rising at ENABLE_S."""
+    if len(points) != 1:
+        raise ValueError(f"{len(points)} points, where a deck holds one")
+    (band, vctrl), = points
+    if not 0 < vctrl < where.vdd:
+        raise ValueError(f"vctrl {vctrl} outside the supply")
+    text = sim.deck("ring_point", where, enable=ENABLE_S, vctrl=f"{vctrl:.5g}")
+    return with_band(with_kit_cells(text, where, [DUMMY]), _ties(band))
+
+
+def _ties(band):
+    return " ".join("vdd" if bit else "low" for bit in band_bits(band))
 
 
 def _supplies(where, enable=ENABLE_S):
-    vdd = where.vdd
-    edge = 200e-12
-    return [
-        sim.preamble(where),
-        sim.kit_cells(where, [DUMMY]),
-        f"VDD   vdd     0   {vdd}",
-        f"VEN   en_src  0   PWL(0 0 {enable:.4g} 0 {enable + edge:.4g} {vdd})",
-        "REN   en_src  en  50",
-        "VOFF  low     0   0",
-        "XBIAS vdd vmid ibias_cp ibias_pwfd vbn_ring vdd low pb_bias",
-        "XMCP  ibias_cp   ibias_cp   low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-        "XMPW  ibias_pwfd ibias_pwfd low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-    ]
+    """Lines of the ring point deck ahead of its point: includes, kit cells, supplies and bias."""
+    text = with_kit_cells(sim.deck("ring_point", where, enable=enable), where, [DUMMY])
+    return _split(text)[0]
 
 
 def _instance(index, band_nets):
-    phases = " ".join(f"ph{k}_{index}" for k in range(8))
-    lines = [
-        f"XRING{index} vc{index} en {band_nets} {phases} vdd low pb_ring",
-        f"XDIV{index} ph0_{index} low fb{index} vdd low pb_div8",
-        f"XOUT{index} ph0_{index} ph4_{index} low low clk{index} vdd low pb_clkout",
-        f"CSPINE{index} clk{index} low 250f",
-    ]
-    lines += [f"XDUM{index}_{k} ph{k}_{index} low low vdd vdd dum{index}_{k} {DUMMY}" for k in (1, 2, 3, 5, 6, 7)]
-    return lines
+    """Lines of the ring point deck's point after VCTRL0, band0 to band3 of XRING0 on `band_nets`."""
+    if index != 0:
+        raise ValueError(f"point {index}, where the ring point deck holds point 0 alone")
+    text = with_band((sim.DECKS / "ring_point.cir").read_text(), band_nets)
+    point = _split(text)[1][1:]
+    return [line for line in point if line.strip() and not line.startswith(("*", "."))]
 
 
 def analysis(cycles, slowest=SLOWEST_HZ, fastest=FASTEST_HZ):
@@ -176,26 +197,21 @@ def gain(f_low, f_high, v_low, v_high):
 def run(where, folder, points, name="ring", cycles=MEASURE_CYCLES):
     """Frequency in Hz of every point, None where the ring did not oscillate.
 
-    Points go PER_DECK to a deck, because the shared time step makes a deck's cost grow faster
-    than its count of rings.
+    Each point runs in its own deck on a time step and length from its estimate, and again on the
+    slow settings where it lands outside that window.
     """
     guesses = [expected(where, band, vctrl) for band, vctrl in points]
     order = sorted(range(len(points)), key=lambda index: guesses[index] or 0)
-    groups = [[index] for index in order if guesses[index] is None]
-    sized = [index for index in order if guesses[index] is not None]
-    groups += [sized[first:first + PER_DECK] for first in range(0, len(sized), PER_DECK)]
     found = {}
-    for number, group in enumerate(groups):
+    for number, index in enumerate(order):
         slowest, fastest = SLOWEST_HZ, FASTEST_HZ
-        if all(guesses[index] for index in group):
-            slowest = WINDOW[0] * min(guesses[index] for index in group)
-            fastest = min(FASTEST_HZ, WINDOW[1] * max(guesses[index] for index in group))
-        found.update(_measure(where, folder, f"{name}{number}", [points[index] for index in group], group,
-                              cycles, slowest, fastest))
-        for index in group:
-            if found[index] is None or not slowest <= found[index] <= fastest:
-                found.update(_measure(where, folder, f"{name}{number}_{index}", [points[index]], [index],
-                                      cycles, SLOWEST_HZ, FASTEST_HZ))
+        if guesses[index]:
+            slowest = WINDOW[0] * guesses[index]
+            fastest = min(FASTEST_HZ, WINDOW[1] * guesses[index])
+        found[index] = _measure(where, folder, f"{name}{number}", points[index], cycles, slowest, fastest)
+        if found[index] is None or not slowest <= found[index] <= fastest:
+            found[index] = _measure(where, folder, f"{name}{number}_{index}", points[index], cycles,
+                                    SLOWEST_HZ, FASTEST_HZ)
     result = [found[index] for index in range(len(points))]
     for value in result:
         if value is not None and value > FASTEST_HZ:
@@ -203,12 +219,11 @@ def run(where, folder, points, name="ring", cycles=MEASURE_CYCLES):
     return result
 
 
-def _measure(where, folder, name, points, indices, cycles, slowest, fastest):
-    vectors = [f"v(ph0_{index})" for index in range(len(points))]
-    waves = sim.run(deck(where, points), folder, name, vectors, analysis(cycles, slowest, fastest), save=vectors)
+def _measure(where, folder, name, point, cycles, slowest, fastest):
+    waves = sim.run(deck(where, [point]), folder, name, ["v(ph0_0)"], analysis(cycles, slowest, fastest),
+                    save=["v(ph0_0)"])
     start = ENABLE_S + SETTLE_CYCLES / slowest
-    return {index: oscillation(waves["time"], waves[vector], where.vdd, cycles, start)
-            for index, vector in zip(indices, vectors)}
+    return oscillation(waves["time"], waves["v(ph0_0)"], where.vdd, cycles, start)
 
 
 def frequencies(where, folder, points):
@@ -299,16 +314,14 @@ class _Session:
         self.name = name
         self.chunks = 0
         self.data = self.folder / f"{name}.dat"
-        # pb_bias is on from the operating point, so en can rise at once.
-        lines = _supplies(where, SWEEP_ENABLE_S) + ["VCTRL0 vc0 0 0.5"]
-        lines += [f"VBAND{bit} band{bit} 0 0" for bit in range(4)]
-        lines += _instance(0, " ".join(f"band{bit}" for bit in range(4)))
+        text = with_kit_cells(sim.deck("ring_sweep", where, enable=SWEEP_ENABLE_S), where, [DUMMY])
         self.stressed = [f"v(xring0.{node})" for node in stress_nodes()]
         self.record = Sweep()
-        lines += [".save v(ph0_0) v(fb0) " + " ".join(self.stressed), ".control", "set num_threads=1",
-                  "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "option klu", ".endc", ".end", ""]
+        lines = [f"* {name}", text.strip(), ".save v(ph0_0) v(fb0) " + " ".join(self.stressed), ".control",
+                 "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "option klu",
+                 ".endc", ".end", ""]
         path = self.folder / f"{name}.sp"
-        path.write_text(f"* {name}\n" + "\n".join(lines))
+        path.write_text("\n".join(lines))
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=self.log, stderr=subprocess.STDOUT, text=True)
@@ -521,25 +534,17 @@ class Sweep:
 # ----------------------------------------------------------------------
 
 def alone_deck(where, vctrl, root=sim.ROOT):
-    """The ring in band 4 at vctrl with its phase loads, pb_div8 and pb_clkout read from their
-    schematics, for a netlist that holds pb_ring alone."""
+    """The ring alone deck at vctrl: the ring in band 4 with its phase loads, pb_div8 and pb_clkout read
+    from their schematics in the run folder, for a netlist that holds pb_ring alone."""
     if not 0 < vctrl < where.vdd:
         raise ValueError(f"vctrl {vctrl} outside the supply")
-    loads = [Path(root) / "spice" / f"{cell}.spice" for cell in ("pb_div8", "pb_clkout")]
-    kit = sorted({name for path in loads for name in re.findall(r"sky130_fd_sc_hd__\w+", path.read_text())})
-    edge = 200e-12
-    lines = [
-        sim.preamble(where),
-        sim.kit_cells(where, kit + [DUMMY]),
-        *(f'.include "{path}"' for path in loads),
-        f"VDD   vdd     0   {where.vdd}",
-        f"VEN   en_src  0   PWL(0 0 {ENABLE_S:.4g} 0 {ENABLE_S + edge:.4g} {where.vdd})",
-        "REN   en_src  en  50",
-        "VOFF  low     0   0",
-        f"VCTRL0 vc0 0 {vctrl:.5g}",
-    ]
-    lines += _instance(0, " ".join(["vdd"] * 4))
-    return "\n".join(lines) + "\n"
+    kit = sorted({name for path in _loads(root) for name in re.findall(r"sky130_fd_sc_hd__\w+", path.read_text())})
+    text = sim.deck("ring_alone", where, enable=ENABLE_S, vctrl=f"{vctrl:.5g}")
+    return with_kit_cells(text, where, kit + [DUMMY])
+
+
+def _loads(root):
+    return [Path(root) / "spice" / f"{cell}.spice" for cell in ("pb_div8", "pb_clkout")]
 
 
 def alone(where, folder, vctrl, name="alone"):
@@ -548,6 +553,9 @@ def alone(where, folder, vctrl, name="alone"):
     slowest, fastest = WINDOW[0] * guess, min(FASTEST_HZ, WINDOW[1] * guess)
     stop = ENABLE_S + START_S * guess / _typical(BANDS - 1, vctrl) + (START_SETTLE + 2 * ALONE_CYCLES + 2) / slowest
     step = 1 / fastest / STEPS_PER_CYCLE
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    for path in _loads(sim.ROOT):
+        shutil.copyfile(path, Path(folder) / path.name)
     waves = sim.run(alone_deck(where, vctrl), folder, name, ["v(ph0_0)"],
                     f".tran {step:.4g} {stop:.4g} 0 {step:.4g}", save=["v(ph0_0)"])
     found = settled(waves["time"], waves["v(ph0_0)"], where.vdd, ALONE_CYCLES, ENABLE_S, START_SETTLE, SETTLED)

@@ -2,6 +2,8 @@
 # test_ring.py   Tests of the ring frequency measurements
 # ----------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -169,10 +171,10 @@ def test_gain_sign_and_order():
 
 
 # ----------------------------------------------------------------------
-# Ring alone
+# Decks
 # ----------------------------------------------------------------------
 
-def alone_corner(tmp_path, process="ss", vdd=1.71):
+def fake_corner(tmp_path, process="ss", vdd=1.71):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "netlist.spice"
     header.write_text("* models\n")
@@ -180,27 +182,144 @@ def alone_corner(tmp_path, process="ss", vdd=1.71):
     return sim.Corner("ss", process, vdd, 125.0, "", header, netlist)
 
 
+def element(text, name):
+    lines = [line for line in text.splitlines() if line.split()[:1] == [name]]
+    assert len(lines) == 1, f"{name} in {lines}"
+    return lines[0]
+
+
+def elements(text):
+    return [line.split() for line in text.splitlines() if line.strip() and not line.startswith(("*", "."))]
+
+
+def param(text, name):
+    match = re.search(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)", text)
+    return match[1] if match else None
+
+
+@pytest.mark.parametrize("name", ["ring_point", "ring_sweep", "ring_alone"])
+def test_decks_for_hand_and_bench_runs(tmp_path, name):
+    text = (sim.DECKS / f"{name}.cir").read_text()
+    assert text.count(ring.KIT_LIBRARY) == 1
+    assert re.search(r"(?m)^\.tran\s", text) and re.search(r"(?m)^\.end\s*$", text)
+    bench = ring.with_kit_cells(sim.deck(name, fake_corner(tmp_path)), fake_corner(tmp_path), [ring.DUMMY])
+    assert "$PDK_ROOT" not in bench and f".subckt {ring.DUMMY}" in bench
+    assert not re.search(r"(?m)^\.(?:tran|end)\b", bench)
+
+
+@pytest.mark.parametrize("band, nets", [(0, "low low low low"), (1, "vdd low low low"), (4, "vdd vdd vdd vdd")])
+def test_point_deck_band_and_vctrl(tmp_path, band, nets):
+    text = ring.deck(fake_corner(tmp_path), [(band, 0.7123456)])
+    assert element(text, "XRING0").startswith(f"XRING0 vc0 en {nets} ph0_0 ph1_0")
+    assert element(text, "VCTRL0") == "VCTRL0 vc0 0 {vctrl}"
+    assert param(text, "vctrl") == "0.71235"
+    assert float(param(text, "enable")) == ring.ENABLE_S
+    assert element(text, "XDIV0") == "XDIV0 ph0_0 low fb0 vdd low pb_div8"
+    assert element(text, "XOUT0") == "XOUT0 ph0_0 ph4_0 low low clk0 vdd low pb_clkout"
+    assert element(text, "CSPINE0") == "CSPINE0 clk0 low 250f"
+    assert element(text, "XBIAS").endswith(" pb_bias")
+
+
+@pytest.mark.parametrize("points", [[], [(2, 0.9), (3, 0.9)]])
+def test_point_deck_holds_one_point(tmp_path, points):
+    with pytest.raises(ValueError):
+        ring.deck(fake_corner(tmp_path), points)
+
+
+@pytest.mark.parametrize("vctrl", [0.0, 1.71, 2.0])
+def test_point_deck_outside_the_supply(tmp_path, vctrl):
+    with pytest.raises(ValueError):
+        ring.deck(fake_corner(tmp_path), [(2, vctrl)])
+
+
+def test_supplies_and_instance_make_the_point_deck(tmp_path):
+    where = fake_corner(tmp_path)
+    supplies = ring._supplies(where, 0.2e-9)
+    assert float(param("\n".join(supplies), "enable")) == 0.2e-9
+    assert not any(line.startswith(("VCTRL0", "XRING0")) for line in supplies)
+    point = ring._instance(0, "band0 band1 band2 band3")
+    assert point[0].startswith("XRING0 vc0 en band0 band1 band2 band3 ph0_0")
+    assert len(point) == 10 and all(line[0] in "XC" for line in point)
+    deck = ring.deck(where, [(4, 0.9)])
+    whole = ring._supplies(where) + [element(deck, "VCTRL0")] + ring._instance(0, "vdd vdd vdd vdd")
+    assert elements("\n".join(whole)) == elements(deck)
+    with pytest.raises(ValueError):
+        ring._instance(1, "band0 band1 band2 band3")
+
+
+def test_garbled_decks_fail(tmp_path):
+    where = fake_corner(tmp_path)
+    with pytest.raises(sim.SimError):
+        ring.with_kit_cells("VDD vdd 0 1.8\n", where, [ring.DUMMY])
+    with pytest.raises(sim.SimError):
+        ring.with_band("XRING1 vc0 en low low low low ph0_0 vdd low pb_ring\n", "vdd vdd low low")
+    with pytest.raises(ValueError):
+        ring.with_band(ring.deck(where, [(2, 0.9)]), "vdd vdd low")
+
+
+# ----------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("share, runs", [(1.1, ["ring0"]), (0.5, ["ring0", "ring0_0"])])
+def test_run_reruns_a_point_outside_its_window(tmp_path, monkeypatch, share, runs):
+    where = fake_corner(tmp_path, "tt", 1.8)
+    frequency = share * ring.expected(where, 2, 0.9)
+    names = []
+
+    def fake(deck, folder, name, vectors, analysis, save=None):
+        names.append(name)
+        assert vectors == ["v(ph0_0)"] and element(deck, "XRING0").startswith("XRING0 vc0 en vdd vdd low low")
+        return dict(zip(["time", "v(ph0_0)"], square(frequency, stop=120e-9, points=120000)))
+
+    monkeypatch.setattr(sim, "run", fake)
+    assert ring.run(where, tmp_path, [(2, 0.9)]) == [pytest.approx(frequency, rel=3e-3)]
+    assert names == runs
+
+
+def test_run_one_deck_a_point_slowest_first(tmp_path, monkeypatch):
+    where = fake_corner(tmp_path, "tt", 1.8)
+    points = [(4, 1.3), (0, 0.5)]
+    seen = []
+
+    def fake(deck, folder, name, vectors, analysis, save=None):
+        seen.append((name, element(deck, "XRING0").split()[3:7]))
+        band = 4 if element(deck, "XRING0").split()[6] == "vdd" else 0
+        frequency = ring.expected(where, *points[0 if band == 4 else 1])
+        return dict(zip(["time", "v(ph0_0)"], square(frequency, stop=120e-9, points=120000)))
+
+    monkeypatch.setattr(sim, "run", fake)
+    found = ring.run(where, tmp_path, points)
+    assert seen == [("ring0", ["low"] * 4), ("ring1", ["vdd"] * 4)]
+    assert found[0] > 2.5 * found[1]
+
+
+# ----------------------------------------------------------------------
+# Ring alone
+# ----------------------------------------------------------------------
+
 def test_alone_deck_band_four_with_loads(tmp_path):
-    text = ring.alone_deck(alone_corner(tmp_path), 1.26)
-    assert "XRING0 vc0 en vdd vdd vdd vdd ph0_0 ph1_0" in text
-    assert "VCTRL0 vc0 0 1.26" in text
-    assert 'pb_div8.spice"' in text and 'pb_clkout.spice"' in text
+    text = ring.alone_deck(fake_corner(tmp_path), 1.26)
+    assert element(text, "XRING0").startswith("XRING0 vc0 en vdd vdd vdd vdd ph0_0 ph1_0")
+    assert element(text, "VCTRL0") == "VCTRL0 vc0 0 {vctrl}" and param(text, "vctrl") == "1.26"
+    assert '.include "pb_div8.spice"' in text and '.include "pb_clkout.spice"' in text
     for cell in ("sky130_fd_sc_hd__dfrbp_1", "sky130_fd_sc_hd__dlclkp_1", ring.DUMMY):
         assert f".subckt {cell}" in text.lower()
-    assert "pb_bias" not in text
+    assert not re.search(r"(?m)^X\S*\s.*\bpb_bias\s*$", text)
 
 
 @pytest.mark.parametrize("vctrl", [0.0, 1.71, 2.0])
 def test_alone_deck_outside_the_supply(tmp_path, vctrl):
     with pytest.raises(ValueError):
-        ring.alone_deck(alone_corner(tmp_path), vctrl)
+        ring.alone_deck(fake_corner(tmp_path), vctrl)
 
 
 @pytest.mark.parametrize("frequency", [812e6, 905e6])
 def test_alone_known_frequency(tmp_path, monkeypatch, frequency):
     monkeypatch.setattr(sim, "run", lambda deck, folder, name, vectors, analysis, save=None:
                         dict(zip(["time", "v(ph0_0)"], square(frequency, stop=60e-9, points=60000))))
-    assert ring.alone(alone_corner(tmp_path), tmp_path, 1.26) == pytest.approx(frequency, rel=2e-3)
+    assert ring.alone(fake_corner(tmp_path), tmp_path, 1.26) == pytest.approx(frequency, rel=2e-3)
+    assert (tmp_path / "pb_div8.spice").read_text() == (sim.ROOT / "spice" / "pb_div8.spice").read_text()
 
 
 @pytest.mark.parametrize("wave", ["stuck", "slow"])
@@ -210,7 +329,7 @@ def test_alone_stuck_or_outside_its_window_fails(tmp_path, monkeypatch, wave):
         v = np.zeros_like(t)
     monkeypatch.setattr(sim, "run", lambda *args, **kwargs: {"time": t, "v(ph0_0)": v})
     with pytest.raises(sim.SimError):
-        ring.alone(alone_corner(tmp_path), tmp_path, 1.26)
+        ring.alone(fake_corner(tmp_path), tmp_path, 1.26)
 
 
 # ----------------------------------------------------------------------

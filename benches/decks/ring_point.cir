@@ -1,0 +1,44 @@
+* ring_point.cir   One ring point on pb_bias with its phase loads
+* ----------------------------------------------------------------------
+
+.include "header.spice"
+.include "cells.spice"
+
+* The whole kit cell library serves a run by hand, where the first definition of a cell,
+* that of cells.spice, is kept. A bench puts in only the kit cells that cells.spice lacks.
+.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+.param enable = 2e-09
+.param vctrl  = 0.875
+
+* ----------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------
+
+VDD    vdd        0           {vdd}
+VEN    en_src     0           PWL(0 0 {enable} 0 {enable + 200p} {vdd})
+REN    en_src     en          50
+VOFF   low        0           0
+XBIAS  vdd vmid ibias_cp ibias_pwfd vbn_ring vdd low pb_bias
+XMCP   ibias_cp   ibias_cp   low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+XMPW   ibias_pwfd ibias_pwfd low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+
+* ----------------------------------------------------------------------
+* Ring, band 2, with pb_div8, pb_clkout, the spine and phase loads
+* ----------------------------------------------------------------------
+
+* A bench ties band0 to band3 of XRING0 to vdd or low for its band.
+VCTRL0 vc0 0 {vctrl}
+XRING0 vc0 en vdd vdd low low ph0_0 ph1_0 ph2_0 ph3_0 ph4_0 ph5_0 ph6_0 ph7_0 vdd low pb_ring
+XDIV0 ph0_0 low fb0 vdd low pb_div8
+XOUT0 ph0_0 ph4_0 low low clk0 vdd low pb_clkout
+CSPINE0 clk0 low 250f
+XDUM0_1 ph1_0 low low vdd vdd dum0_1 sky130_fd_sc_hd__inv_2
+XDUM0_2 ph2_0 low low vdd vdd dum0_2 sky130_fd_sc_hd__inv_2
+XDUM0_3 ph3_0 low low vdd vdd dum0_3 sky130_fd_sc_hd__inv_2
+XDUM0_5 ph5_0 low low vdd vdd dum0_5 sky130_fd_sc_hd__inv_2
+XDUM0_6 ph6_0 low low vdd vdd dum0_6 sky130_fd_sc_hd__inv_2
+XDUM0_7 ph7_0 low low vdd vdd dum0_7 sky130_fd_sc_hd__inv_2
+
+.tran 12p 40n 0 12p
+.end
