@@ -15,7 +15,7 @@ export TMPDIR := /tmp
 
 .PHONY: all requirements sim unit test cpu pending plots crossings clean logic reset cosim layout-png
 
-all: requirements $(OSDI) $(COSIM) $(RING_GDS) $(RING_NETLIST)
+all: requirements $(OSDI) $(COSIM) $(RING_GDS) $(RING_NETLIST) bringup
 
 # Python packages of requirements.txt, into whichever environment runs $(PYTHON)
 requirements:
@@ -36,6 +36,29 @@ $(COSIM): $(wildcard rtl/*.sv)
 	cd build/cosim && ngspice vlnggen -- -Wno-fatal --default-language 1800-2017 -I../../rtl \
 	  --top-module pentaband_cosim pentaband_cosim.v > vlnggen.log 2>&1
 	test -f $@
+
+# Register master with the C bring-up for d_cosim. vlnggen builds the model,
+# then the library is linked again with the C objects, exporting only
+# Cosim_setup so that it keeps its own copy of Verilator beside the logic's.
+MASTER         := build/bringup/pentaband_master.so
+MASTER_C       := sw/pentaband_bringup.c benches/bringup/master.c
+MASTER_OBJ     := build/bringup/pentaband_master_obj_dir
+C_FLAGS        := -std=c99 -O2 -Wall -Wextra -pedantic -Werror -fpic -Isw
+
+.PHONY: bringup
+bringup: $(MASTER)
+
+$(MASTER): benches/bringup/pentaband_master.sv $(MASTER_C) $(wildcard sw/*.h)
+	rm -rf build/bringup && mkdir -p build/bringup
+	for source in $(MASTER_C); do cc $(C_FLAGS) -c $$source -o build/bringup/$$(basename $$source .c).o || exit 1; done
+	cp benches/bringup/pentaband_master.sv build/bringup/pentaband_master.v
+	cd build/bringup && ngspice vlnggen -- -Wno-fatal --default-language 1800-2017 \
+	  --top-module pentaband_master pentaband_master.v > vlnggen.log 2>&1
+	test -f $(MASTER_OBJ)/Vlng__ALL.a
+	printf '{ global: Cosim_setup; local: *; };\n' > build/bringup/exports.map
+	g++ --shared $(addprefix $(MASTER_OBJ)/,verilator_shim.o verilated.o verilated_dpi.o verilated_threads.o) \
+	  $(MASTER_OBJ)/Vlng__ALL.a build/bringup/pentaband_bringup.o build/bringup/master.o -pthread \
+	  -Wl,--version-script=build/bringup/exports.map -Wl,--no-undefined -o $@
 
 # Drawn ring core and its picture
 $(RING_GDS): layout/pb_ring.py | requirements
