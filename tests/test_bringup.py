@@ -228,6 +228,15 @@ def digital_run(tmp_path, band):
     return run.stdout
 
 
+def test_master_library_exports_its_entry_alone():
+    # d_cosim loads every library RTLD_GLOBAL, and the master's Verilator model carries the same
+    # names as the logic's; with them exported, the master in bringup_digital.sp reported nothing.
+    subprocess.run(["make", "--no-print-directory", "bringup"], cwd=ROOT, check=True, capture_output=True)
+    listed = subprocess.run(["nm", "-D", "--defined-only", str(ROOT / "build" / "bringup" / "pentaband_master.so")],
+                            check=True, capture_output=True, text=True).stdout
+    assert [line.split()[-1] for line in listed.splitlines() if line.strip()] == ["Cosim_setup"]
+
+
 def test_master_runs_the_sequence_against_the_logic(tmp_path):
     found = bringup.report(digital_run(tmp_path, 4))
     assert found["failed"] == []
