@@ -2,8 +2,9 @@
 // pentaband_master.sv   APB register master running the C bring-up
 // ----------------------------------------------------------------------
 
-// d_cosim lists the bits of each vector from the most significant down, and
-// vlnggen reorders separate ports, so every signal is packed into two vectors.
+// One input and one output vector, as for the logic, because vlnggen
+// reorders separate ports. An unknown request from the C side ends the run
+// with fail set.
 module pentaband_master (
   input  logic [12:0] in,
   output logic [19:0] out
@@ -23,20 +24,20 @@ module pentaband_master (
   logic [7:0] prdata;
   logic [2:0] option;
 
-  logic       presetn = 1'b0;
-  logic       psel    = 1'b0;
-  logic       penable = 1'b0;
-  logic       pwrite  = 1'b0;
-  logic [4:0] paddr   = 5'd0;
-  logic [7:0] pwdata  = 8'd0;
-  logic       watch   = 1'b0;
-  logic       done    = 1'b0;
-  logic       fail    = 1'b0;
+  logic       presetn, psel, penable, pwrite, watch, done, fail;
+  logic [4:0] paddr;
+  logic [7:0] pwdata, last_read;
+  logic [3:0] reset_left;
+  int         idle_left, request, address, value;
 
-  logic [3:0] reset_left = 4'd8;
-  logic [7:0] last_read  = 8'd0;
-  int         idle_left  = 0;
-  int         request, address, value;
+  initial begin
+    {presetn, psel, penable, pwrite, watch, done, fail} = '0;
+    paddr      = '0;
+    pwdata     = '0;
+    last_read  = '0;
+    reset_left = 4'd8;
+    idle_left  = 0;
+  end
 
   assign pclk   = in[12];
   assign prdata = in[11:4];
@@ -80,9 +81,13 @@ module pentaband_master (
           idle_left <= value - 1;
         MARK:
           watch <= value[0];
-        default: begin
+        END: begin
           done <= 1'b1;
           fail <= (value != 0);
+        end
+        default: begin
+          done <= 1'b1;
+          fail <= 1'b1;
         end
       endcase
     end
