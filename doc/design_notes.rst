@@ -1103,7 +1103,44 @@ Detector bench run time
   loaded machine (detector bench, b473002). A trtol of 10 or a 2 ns step
   limit moved the REFLOST delay by 2.6 to 4%, so neither was kept.
 
-5. Open items found here
+5. Bring-up
+===========
+
+Two d_cosim instances
+  With the register master and the logic both at d_cosim's default
+  irreversible = 1, ngspice warned of a duplicate value in
+  cm_irreversible() and crashed before the first time point (scratch
+  run of the bringup deck). Each instance now has its own number
+  (master 1, logic 2).
+
+Register master library
+  d_cosim loads every library with RTLD_GLOBAL, and vlnggen gives every
+  model the same class names. Linked with every symbol exported, the
+  master beside the logic printed no report line in the logic-alone
+  deck (tests/cases/bringup_digital.sp, scratch run). The master is now
+  linked with a version script that exports only Cosim_setup, so it
+  keeps its own copy of the model and of the Verilator runtime, and a
+  test checks the exports.
+
+Simultaneous clock edges
+  In the logic-alone deck REFCLK and PCLK came from d_osc sources whose
+  edges fell at the same instants, and after the first write of BAND
+  with OVERRIDE set PRDATA[7] stayed high on every later read while
+  LOCK had fallen. The same Verilated library read correctly when its
+  d_cosim interface was driven directly from C++, as did Verilator and
+  Icarus on the RTL. With REFCLK moved off the PCLK edges the deck reads
+  correctly, and in the bringup bench REFCLK comes through an
+  adc_bridge from a PULSE source offset from PCLK.
+
+Band change at 50 MHz
+  At tt only band 1 reaches 400 MHz (band 0 tops out at 377.3 MHz and
+  band 2 starts at 427.0 MHz, model bench, CI run of 08a4db3), so the
+  50 MHz case writes band 1 itself through the override. It checks that
+  the gate is closed first and that the override is taken, but it does
+  not relock in a new band. The relock after a real band change is
+  checked at 100 MHz, from band 3 to band 4.
+
+6. Open items found here
 ========================
 
 - The searched band does not hold its lock point from one temperature
@@ -1135,8 +1172,15 @@ Detector bench run time
 - A removed band unit's plate still rises above VDD (section 4).
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
-- The REFLOST timeout resistor of pb_pwfd draws about 35 µA while en is
-  low, and the ring's V-to-I draws 48 µA while the ring is off.
+- With every control low and REFCLK stopped, pb_core draws 160, 122 and
+  235 µA at tt, ss and ff (operating point of the loop bench's
+  ten-cycle deck with every control source at 0 V and a zero-volt
+  source in each block's supply, scratch run on 9697863, outside CI).
+  At tt pb_ring takes 109 µA and pb_pwfd 49 µA, the rest under 2 µA.
+  The disabled ring leaves a stage node near 1.2 V, so a phase buffer
+  conducts, and pb_pwfd's REFLOST timeout resistor and latch tails stay
+  biased while en is low. A power-down of a few microamperes needs the
+  ring's nodes parked at a rail and pb_pwfd's resistor switched off.
 - pb_bias still makes vbn_ring (10 µA), although the ring's V-to-I no
   longer uses that port.
 - The loop bench takes 31 to 40 CPU-minutes a corner with pb_lockdet on
