@@ -79,9 +79,10 @@ PRDATA[7:0], PREADY                             out        APB completer side (P
 ============
 
 The register map is 8-bit at word addresses on PCLK, so status can be read while REFCLK is
-stopped. Reset values are given in parentheses. Fields marked read-only ignore writes.
-sw/pentaband_regs.h holds the same map for C and is generated with the register block's address
-package from one description.
+stopped. Reset values are given in parentheses, and read-only fields ignore writes. The table
+sw/pentaband_regs.txt is the one description of the map: sw/regmap.py generates from it the C
+header sw/pentaband_regs.h and the addresses and field positions that the register block
+(rtl/pentaband_regs.sv) takes, so the two cannot drift apart.
 
 =======  ======  ===============================================================================
 Address  Name    Fields
@@ -288,6 +289,37 @@ Step  Action                                                           Cycles at
 When REFLOST rises, the PFD is held in reset, LOCK and the gate clear at once, the codes are held
 and the preset switch holds vctrl at vmid. When the reference returns, a loss before step 5
 restarts at step 2, and a later one repeats steps 5 to 7 from vmid.
+
+The C bring-up in sw/ is C99 with no dynamic memory and no operating system. It reaches the
+register block through three functions that each platform provides: pentaband_read8 and
+pentaband_write8 at the header's word addresses, and pentaband_idle, which lets a number of PCLK
+cycles pass. Every wait is a poll of STATUS limited by a count of PCLK cycles in struct
+pentaband_limits, and each function returns error bits for a lock time-out, CAL_FAIL, REFLOST, a
+gate that did not close, a wrong band and a loss that was not seen. The calls are listed below.
+
+=======================  ======================================================================
+Call                     Sequence
+=======================  ======================================================================
+pentaband_enable         write CTRL with EN, CLK_EN and SEARCH_EN, poll STATUS until LOCK or
+                         CAL_FAIL, then read CODE (VC) and COUNT (the search's last FB count)
+pentaband_set_band       clear CTRL.CLK_EN and read it back, write BAND with OVERRIDE, wait for
+                         STATUS.BAND and LOCK, set CLK_EN again
+pentaband_await_loss     wait for STATUS.REFLOST, then for LOCK once REFCLK has returned
+=======================  ======================================================================
+
+The bringup bench links this C into a Verilator register master that drives the APB port, and
+ngspice runs the master and the logic through d_cosim around the behavioural loop fitted at tt.
+The table gives its run of cdbb139 (model at tt). PCLK is 25 MHz there, so a poll takes 0.44 µs.
+
+=========  ====  ==================  =====  ===================  ==================================
+REFCLK     VC    Band, LOCK from EN  COUNT  Band override        2 µs REFCLK stop
+=========  ====  ==================  =====  ===================  ==================================
+50 MHz     0111  1, 5.84 µs          27     band 1 written       REFLOST read, then LOCK again     
+100 MHz    0001  3, 3.64 µs          38     band 4, LOCK 5.96 µs REFLOST read, then LOCK again     
+=========  ====  ==================  =====  ===================  ==================================
+
+At 50 MHz only band 1 reaches 400 MHz at tt, so that case writes the band it already holds and
+checks the closed gate and the override, and the relock in a new band is checked at 100 MHz.
 
 9. Plots
 ========
