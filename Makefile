@@ -10,12 +10,13 @@ OSDI           := build/model/pb_vco.osdi
 COSIM          := build/cosim/pentaband_cosim.so
 RING_GDS       := build/gds/pb_ring.gds
 RING_NETLIST   := build/parallel/pb_ring.spice
+FLOW_REPORT    := build/flow/timing/power.rpt
 
 export TMPDIR := /tmp
 
 .PHONY: all requirements sim unit test cpu pending plots crossings clean logic reset cosim layout-png
 
-all: requirements $(OSDI) $(COSIM) $(RING_GDS) $(RING_NETLIST)
+all: requirements $(OSDI) $(COSIM) $(RING_GDS) $(RING_NETLIST) $(FLOW_REPORT)
 
 # Python packages of requirements.txt, into whichever environment runs $(PYTHON)
 requirements:
@@ -48,6 +49,13 @@ $(RING_NETLIST): $(RING_GDS) spice/pb_ring.spice pentaband/parallel.py
 	$(SIGNOFF) extract -D parallel= --out build/signoff/pb_ring_extract signoff/pb_ring.toml pb_ring
 	mkdir -p $(dir $@)
 	$(PYTHON) -m pentaband.parallel build/extracted/pb_ring.spice $@
+
+# Logic through the stock OpenROAD flow, then its timing at slow and fast and its power at typical
+.PHONY: flow
+flow: $(FLOW_REPORT)
+
+$(FLOW_REPORT): flow/flow.sh flow/config.mk flow/pentaband_logic.sdc $(filter-out %cosim.sv,$(wildcard rtl/*.sv))
+	flow/flow.sh
 
 layout-png: $(RING_GDS)
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/pb_ring_layout.png 700
