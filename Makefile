@@ -10,6 +10,7 @@ OSDI           := build/model/pb_vco.osdi
 COSIM          := build/cosim/pentaband_cosim.so
 RING_GDS       := build/gds/pb_ring.gds
 RING_NETLIST   := build/parallel/pb_ring.spice
+FLOW_REPORT    := build/flow/timing/power.rpt
 
 export TMPDIR := /tmp
 
@@ -75,6 +76,13 @@ $(RING_NETLIST): $(RING_GDS) spice/pb_ring.spice pentaband/parallel.py
 # Area of each schematic cell, estimated from its devices for the datasheet
 area:
 	$(PYTHON) -m pentaband.area $(filter-out spice/pb_core.spice,$(wildcard spice/pb_*.spice))
+
+# Logic through the stock OpenROAD flow, then its timing at slow and fast and its power at typical
+.PHONY: flow
+flow: $(FLOW_REPORT)
+
+$(FLOW_REPORT): flow/flow.sh flow/config.mk flow/pentaband_logic.sdc $(filter-out %cosim.sv,$(wildcard rtl/*.sv))
+	flow/flow.sh
 
 layout-png: $(RING_GDS)
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/pb_ring_layout.png 700
