@@ -1103,8 +1103,31 @@ Detector bench run time
   loaded machine (detector bench, b473002). A trtol of 10 or a 2 ns step
   limit moved the REFLOST delay by 2.6 to 4%, so neither was kept.
 
-5. Bring-up
-===========
+5. Logic flow and bring-up
+==========================
+
+Search path at the slow corner
+  The first flow run, with the stock synthesis settings, missed setup at
+  the slow library by 1.677 ns on the path from the FB count's
+  synchroniser through the Gray decode, the count subtraction and the
+  search's distance compare to the search's band register (12.0 ns
+  against 10.3 ns). The SDC gives its periods through Tcl variables, so
+  the stock flow found no clock period for ABC and mapped without a
+  delay target, and its adder map built the subtractions as ripple
+  chains of full-adder cells. The flow now clears the adder map and
+  gives ABC FB's 5 ns period, and the path has 1.337 ns of slack at slow
+  (make flow, 85a3da3).
+
+Router CPU
+  The first run took 906 CPU-seconds by its logs against the
+  architecture's 10 minutes. Pin access took 250 to 270 s in both global
+  and detailed routing, and detailed routing made five passes from 517
+  to 828 first-pass violations, mostly met1 shorts. Detailed routing now
+  reuses the access points of global routing, and the core is set at
+  35% utilisation with a placement density of 0.5. The router then
+  reaches no violation after four passes, and the flow takes 565 to
+  650 CPU-seconds with the machine's load (make flow, 85a3da3, and the
+  flow bench on the merged RTL).
 
 Two d_cosim instances
   With the register master and the logic both at d_cosim's default
