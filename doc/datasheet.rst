@@ -222,48 +222,88 @@ by any bench yet.
 5.6 Logic
 ---------
 
-The logic bench and the flow give the rows below. The flow's figures come from the stock
-OpenROAD flow on sky130hd with the kit's slow and fast Liberty and a 5% derate.
+The logic bench runs the logic in Icarus around a SystemVerilog model of the analog blocks, and
+the flow bench times the routed logic. The flow (flow/flow.sh) takes pentaband_logic through the
+stock OpenROAD flow on sky130hd, repairing timing at the kit's slow (ss 1.60 V 100 C) and fast
+(ff 1.95 V −40 C) libraries. REFCLK is timed at 100 MHz, PCLK at 50 MHz and the FB count at
+200 MHz, with a 5% derate on early and late cell and net delays. The first stage of every
+synchroniser and Gray crossing is bounded by the faster clock's period and is not checked for
+hold, and the reset synchronisers' clears and REFLOST's asynchronous paths are false paths. The
+routed design is timed in OpenSTA one corner at a time with its own extraction (max RC at slow,
+min RC at fast). The flow figures come from the flow bench's run of 3f69a90.
 
-======================  ==========================  ==========  ======
+======================  ==========================  ==========  =======
 Row                     Figure                      Limit       Value
-======================  ==========================  ==========  ======
+======================  ==========================  ==========  =======
 logic_bench             logic.failures              0           0
 logic_cases             logic.cases                 ≥ 7         31
 logic_reset             logic.reset_unknowns        0           0
-======================  ==========================  ==========  ======
+bringup                 bringup.failures            0           0
+flow_violations         flow.route_drc              0           0
+flow_setup_slow         flow.setup_slack_slow_ns    ≥ 0         0.595
+flow_hold_slow          flow.hold_slack_slow_ns     ≥ 0         0.498
+flow_setup_fast         flow.setup_slack_fast_ns    ≥ 0         2.122
+flow_hold_fast          flow.hold_slack_fast_ns     ≥ 0         0.115
+flow_derate             flow.derate_pct             ≥ 5 %       5
+======================  ==========================  ==========  =======
 
 6. Power
 ========
 
-loop.power_mw is pb_core's mean supply power over the ten reference cycles of the locked
-transistor run at 800 MHz, 6.50 mW at tt. The architecture's budget by block is given beside it.
+The whole IP draws pb_core's power from the loop bench's locked transistor run at 800 MHz plus
+the logic's power from the flow at the typical library. The table splits pb_core by block from
+one extra run of the loop bench's ten-cycle deck at tt with a zero-volt source in each block's
+supply (mean over the last 50 ns, schematic with the extracted ring, run outside CI on 9697863),
+whose total of 6.37 mW lies 2% under the bench's own 6.50 mW. The logic's power assumes REFCLK
+and FB at 100 MHz, PCLK at 50 MHz and every data input toggling once in ten clock cycles; with
+the data inputs idle it is 1.62 mW, nearly all in the clocking of its 235 flip-flops.
 
-======================  ==================  ===========================================
-Block                   Budget at tt        Measured
-======================  ==================  ===========================================
-pb_ring                 4.0 mW              within pb_core's 6.50 mW
-pb_clkout               1.2 mW              within pb_core's 6.50 mW
-pb_pwfd, pb_div8        0.4 mW each         within pb_core's 6.50 mW
-pb_bias                 0.3 mW              within pb_core's 6.50 mW
-pb_cp, pb_pfd           0.2 and 0.1 mW      within pb_core's 6.50 mW
-logic                   1.0 mW              not yet measured
-======================  ==================  ===========================================
+==========================  ============  ==============================================
+Block                       Power, mW     Source
+==========================  ============  ==============================================
+pb_ring                     4.63          block split, tt
+pb_clkout, 250 fF spine     1.17          block split, tt
+pb_bias                     0.26          block split, tt
+pb_pwfd                     0.13          block split, tt
+pb_cp                       0.07          block split, tt
+pb_div8                     0.06          block split, tt
+REFCLK receiver, spares     0.05          block split, tt
+pb_pfd, pb_lockdet, pb_lpf  0.01          block split, tt
+pb_core                     6.50          loop.power_mw of pb_core, CI run of 08a4db3
+logic                       3.06          flow.power_mw, flow bench, 3f69a90
+IP                          9.56          against the specification's 14 mW
+==========================  ============  ==============================================
+
+With EN low and REFCLK stopped, pb_core draws 160, 122 and 235 µA at tt, ss and ff (operating
+point of the same deck with every control low, outside CI). pb_ring takes 109 µA of it at tt,
+because the disabled ring leaves a stage node near mid-rail, and pb_pwfd 49 µA. This is an open
+item (section 10).
 
 7. Area
 =======
 
-The drawn ring's area comes from its layout, and the other blocks are estimates, as the table
-says.
+The drawn ring's area comes from its layout and the logic's from the flow. Every other cell is an
+estimate from its schematic's devices (make area): transistor gate and diffusion area times 4,
+MIM plate area times 1.3, resistor body area times 2 and standard cells times 1.2. The drawn ring
+came out at 2.2 times its own estimate, so the estimates are floors.
 
-==============  ===========  ====================================================================
-Block           Area, µm²    Source
-==============  ===========  ====================================================================
-pb_ring core    16,304       drawn (pb_ring.area_um2 of signoff/pb_ring.toml)
-pb_lpf          12,800       estimate: MIM area of C1 and C2 at 2 fF/µm², a floor
-pb_pwfd         2,500        estimate of the architecture
-logic           15,000       estimate of the architecture, until the flow's figure
-==============  ===========  ====================================================================
+================  ===========  ===========================================================
+Block             Area, µm²    Source
+================  ===========  ===========================================================
+pb_ring core      16,304       drawn (pb_ring.area_um2 of signoff/pb_ring.toml)
+pb_lpf            16,900       estimate, 25.6 pF of MIM
+pb_cp             10,284       estimate, 5 pF of MIM in its replica and dummy nodes
+pb_pwfd           2,511        estimate
+pb_bias           1,225        estimate
+pb_clkout         301          estimate
+pb_lockdet        246          estimate
+pb_pfd            180          estimate
+pb_div8           98           estimate
+logic             13,674       flow: cell area with taps, in a 32,619 µm² core at 42%
+================  ===========  ===========================================================
+
+The blocks total about 61,700 µm² of cells before the top level's wiring and spacing, with the
+logic's core at 32,619 µm² in place of its cell area about 80,700 µm².
 
 8. Start-up and relock
 ======================
