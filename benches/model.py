@@ -5,6 +5,7 @@
 
 import json
 import math
+import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -34,9 +35,8 @@ STOP_S          = 2e-6
 LEAD_CYCLES     = 20
 R12_SHARE       = 0.05
 
-# Behavioural oscillator, driven through a line per band
+# Behavioural oscillator's f0 in the loop decks, from which each band's line is offset
 OSCILLATOR_BASE_HZ = 600e6
-OSCILLATOR_GAIN    = 1e9
 
 # Step check, the start that the transistor loop also takes
 STEP_OFFSET_V     = 0.050
@@ -49,6 +49,7 @@ RUNS = 2
 OSDI = sim.ROOT / "build" / "model" / "pb_vco.osdi"
 COSIM = sim.ROOT / "build" / "cosim" / "pentaband_cosim.so"
 BEHAVIOURAL = sim.ROOT / "model" / "behavioural.spice"
+BESIDE = {"behavioural.spice": BEHAVIOURAL, "pb_vco.osdi": OSDI, "pentaband_cosim.so": COSIM}
 
 
 # ----------------------------------------------------------------------
@@ -81,6 +82,9 @@ def detector_from(data, span, vdd):
 # ----------------------------------------------------------------------
 # Behavioural loop
 # ----------------------------------------------------------------------
+
+SEQUENCE = ("preset", "pfden", "reflost", "ringen", "divrst", "band0", "band1", "band2", "band3")
+
 
 class Sequence:
     """Levels of the sequencer's outputs over time, written as PWL sources.
@@ -117,103 +121,68 @@ def reference_pwl(vdd, period, first, stop):
     return "PWL(" + " ".join(f"{t:.10g} {v:.4g}" for t, v in points) + ")"
 
 
-def loop_deck(where, vco, pfd, control, reference, initial=None, gated=False):
-    """Verilog-A oscillator, XSPICE PFD, divider and pump, and pb_lpf's kit R and C, with `control`
-    making the nets preset, pfden, reflost, ringen, divrst, band0 to band3 and icp0 to icp2.
+def beside(folder):
+    """Links in the run folder to the files that the loop decks include and load, so a deck runs by hand
+    there too."""
+    for name, source in BESIDE.items():
+        if not source.exists():
+            raise sim.SimError(f"{source} is missing: run make all")
+        target = Path(folder) / name
+        target.unlink(missing_ok=True)
+        target.symlink_to(source)
 
-    vco["lines"] holds each band's frequency as a line in vctrl, (frequency at vmid, slope). The
-    oscillator is set to 1 GHz per volt about zero and a behavioural source gives it the selected
-    band's line as its control, so band[3:0] switches the frequency as in pb_ring."""
+
+def loop_values(where, vco, pfd):
+    """.param values of the loop decks: each band's line, the divider, PFD and pump.
+
+    vco["lines"] holds each band's frequency as a line in vctrl, (frequency at vmid, slope), which the
+    decks give pb_vco through BTUNE as an offset from OSCILLATOR_BASE_HZ."""
     vdd = where.vdd
-    vmid = VMID_SHARE * vdd
-    choice = "0"
+    if len(vco["lines"]) != search.BANDS:
+        raise measure.MeasureError(f"{len(vco['lines'])} band lines for {search.BANDS} bands")
+    values = {"vmid": f"{VMID_SHARE * vdd:.5g}", "half": f"{vdd / 2:.4g}", "tdiv": f"{vco['tdiv']:.4g}",
+              "phase0": f"{vco.get('phase0', 0.75):.6g}", "tclock": f"{pfd['tclock']:.4g}",
+              "treset": f"{pfd['treset']:.4g}", "unit": f"{pfd['unit']:.6g}"}
     for band, (centre, slope) in enumerate(vco["lines"]):
-        line = f"({centre - OSCILLATOR_BASE_HZ:.8g} + {slope:.6g} * (v(vctrl, vss) - {vmid:.5g}))"
-        choice = line if band == 0 else f"(v(band{band - 1}, vss) > {vdd / 2:.4g} ? {line} : {choice})"
-    lines = [
-        sim.preamble(where),
-        f'.include "{BEHAVIOURAL}"',
-        f"VDD vdd 0 {vdd}",
-        "VSS vss 0 0",
-        f"VMID vmid 0 {vmid:.5g}",
-        *([f"VREF refraw 0 {reference}", "VGATE gate 0 DC 1", "BREF ref 0 v = v(refraw) * v(gate)"] if gated
-          else [f"VREF ref 0 {reference}"]),
-        *control,
-        f"BTUNE tune 0 v = {choice} / {OSCILLATOR_GAIN:.6g}",
-        "NVCO tune ringen ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 div4 vdd vss ringvco",
-        f".model ringvco pb_vco f0={OSCILLATOR_BASE_HZ:.8g} v0=0 kv={OSCILLATOR_GAIN:.6g} "
-        f"tdiv={vco['tdiv']:.4g} phase0={vco.get('phase0', 0.75):.6g} tfine=2p land=2",
-        "BSD4 sd4 0 v = v(div4, vss) / v(vdd, vss)",
-        "BSRST srst 0 v = v(divrst, vss) / v(vdd, vss)",
-        "ADSENSE [sd4 srst] [dd4 drst] fbsense",
-        "ATOGGLE dfbb dd4 NULL drst dfb dfbb fbflop",
-        "ADRIVE [dfb] [afb] fbdrive",
-        "BFB fb vss v = v(afb) * v(vdd, vss)",
-        ".model fbsense adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)",
-        ".model fbflop d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)",
-        ".model fbdrive dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=40p t_fall=40p)",
-        f"XPFD ref fb pfden reflost up upb dn dnb vdd vss bhv_pfd tclock={pfd['tclock']:.4g} treset={pfd['treset']:.4g}",
-        f"XCP up upb dn dnb icp0 icp1 icp2 ibias vctrl vdd vss bhv_cp iunit={pfd['unit']:.6g}",
-        "XLPF vctrl preset vmid vdd vss pb_lpf",
-    ]
-    if initial is not None:
-        lines.append(f".ic v(vctrl)={initial:.6g} v(xlpf.nz)={initial:.6g}")
-    return "\n".join(lines) + "\n"
+        values[f"offset{band}"] = f"{centre - OSCILLATOR_BASE_HZ:.8g}"
+        values[f"slope{band}"] = f"{slope:.6g}"
+    return values
 
 
-def sequence_control(sequence, code):
-    """The Python sequence's sources and a fixed pump code."""
-    names = ("preset", "pfden", "reflost", "ringen", "divrst", "band0", "band1", "band2", "band3")
-    pump = [f"VICP{bit} icp{bit} 0 {sequence.vdd if (code >> bit) & 1 else 0}" for bit in range(3)]
-    return [sequence.source(name) for name in names] + pump
-
-
-def logic_control(where, code, reflost, pfd):
-    """pentaband_logic through d_cosim, with CTRL = EN, CLK_EN, SEARCH_EN written on every PCLK edge,
-    VC held at `code`, REFLOST from the PWL `reflost`, and slip from a lock window of LOCK_WINDOW_S of
-    phase error: UP still high that long after it would fall at zero error, or DN likewise after FB.
+def lock_window(pfd):
+    """Delay of the slip check in the logic deck: LOCK_WINDOW_S of phase error after UP or DN would fall
+    at zero error.
 
     pb_lockdet samples UP and DN through replicas of the PFD's own reset path, so its window starts
     where a pulse ends at zero error, the PFD's delay and overlap after the edge. Timed from the
     edge alone, the window was used up at ss, where the two take 1.02 ns, and LOCK never rose."""
-    vdd = where.vdd
-    window = LOCK_WINDOW_S + pfd["tclock"] + pfd["treset"]
-    constants = ["hi", "hi", "hi"] + ["lo"] * 5 + ["lo"] * 5 + ["hi"] * 3 + \
-                ["hi" if (code >> bit) & 1 else "lo" for bit in (3, 2, 1, 0)]
-    digital = ["dpsel", "dpenable", "dpwrite"] + [f"dpaddr{bit}" for bit in range(4, -1, -1)] + \
-              [f"dpwdata{bit}" for bit in range(7, -1, -1)] + ["dvc3", "dvc2", "dvc1", "dvc0"]
-    outputs = ["den", "dring", "db3", "db2", "db1", "db0", "di2", "di1", "di0", "dpreset", "ddivrst", "dpfden",
-               "dclken", "dlock"]
-    nets = ["en", "ringen", "band3", "band2", "band1", "band0", "icp2", "icp1", "icp0", "preset", "divrst",
-            "pfden", "clken", "lock"]
-    return [
-        f"VREFLOST reflost 0 {reflost}",
-        "VHI hi 0 1",
-        "VLO lo 0 0",
-        "VPRESETN presetn 0 PWL(0 0 100n 0 101n 1)",
-        "BSREF sref 0 v = v(ref, vss) / v(vdd, vss)",
-        "BSLOST slost 0 v = v(reflost, vss) / v(vdd, vss)",
-        "BSUP sup 0 v = v(up, vss) / v(vdd, vss)",
-        "BSDN sdn 0 v = v(dn, vss) / v(vdd, vss)",
-        f"ALGIN [sref slost sup sdn presetn {' '.join(constants)}] [dref dlost dup ddn dpresetn {' '.join(digital)}] lgsense",
-        "APCLK 0 dpclk pclkosc",
-        "AREFW dref drefw window",
-        "AFBW dfb dfbw window",
-        "ASLIPU dup drefw NULL NULL dslipu dslipub slipflop",
-        "ASLIPD ddn dfbw NULL NULL dslipd dslipdb slipflop",
-        "ASLIP [dslipu dslipd] dslip slipor",
-        f"ALOGIC [dref dpclk dpresetn {' '.join(digital[:16])} {' '.join(digital[16:])} dlost dslip dfb]",
-        f"+ [dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dpready den dmeasure ddetrst dring db3 db2 db1 db0 di2 di1 di0",
-        "+ dpreset ddivrst dpfden dclken dlock] logic",
-        f"ALGOUT [{' '.join(outputs)}] [{' '.join(nets)}] lgdrive",
-        ".model lgsense adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)",
-        ".model pclkosc d_osc(cntl_array=[-1 1] freq_array=[25e6 25e6] init_phase=90 rise_delay=10p fall_delay=10p)",
-        f".model window d_buffer(rise_delay={window:.4g} fall_delay={window:.4g})",
-        ".model slipflop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=10p fall_delay=10p ic=0)",
-        ".model slipor d_or(rise_delay=10p fall_delay=10p)",
-        f'.model logic d_cosim(simulation="{COSIM}")',
-        f".model lgdrive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
-    ]
+    return LOCK_WINDOW_S + pfd["tclock"] + pfd["treset"]
+
+
+def vc_nets(deck, code):
+    """Logic deck with VC held at a code, on the four inputs that close ALGIN's first list."""
+    nets = " ".join("hi" if (code >> bit) & 1 else "lo" for bit in (3, 2, 1, 0))
+    deck, count = re.subn(r"(?m)^\+ (?:(?:hi|lo) ){3}(?:hi|lo)\]$", lambda _: f"+ {nets}]", deck)
+    if count != 1:
+        raise sim.SimError("the logic deck holds no single line of VC inputs")
+    return deck
+
+
+def step_deck(where, vco, pfd, sequence, code, reference, initial):
+    """Loop deck of the step run: the sequence's sources, a fixed pump code and vctrl started at initial."""
+    values = loop_values(where, vco, pfd) | {"start": f"{initial:.6g}"}
+    values |= {f"icp{bit}": f"{where.vdd if (code >> bit) & 1 else 0}" for bit in range(3)}
+    deck = blocks.replaced(blocks.bench_deck("model_step", where, **values), "VREF", f"VREF ref 0 {reference}")
+    for name in SEQUENCE:
+        deck = blocks.replaced(deck, f"V{name.upper()}", sequence.source(name))
+    return deck
+
+
+def logic_deck(where, vco, pfd, code, reference):
+    """Loop deck with the logic through d_cosim, VC held at `code` and REFCLK gated."""
+    values = loop_values(where, vco, pfd) | {"window": f"{lock_window(pfd):.4g}"}
+    deck = blocks.replaced(blocks.bench_deck("model_logic", where, **values), "VREF", f"VREF refraw 0 {reference}")
+    return vc_nets(deck, code)
 
 
 def loop_transient(stop, reference_hz):
@@ -278,8 +247,7 @@ def logic_run(where, folder, name, vco, pfd, reference_hz, vc, reflost, chunk=10
     first = 200e-9 + 0.25 * period
     bound = first + (BIAS_CYCLES + DETECTOR_CYCLES + PRESET_CYCLES + SEARCH_CYCLES + CLOSE_CYCLES
                      + 2 * TIMEOUT_CYCLES + LEAD_CYCLES + 100) * period + STOP_S
-    deck = loop_deck(where, vco, pfd, logic_control(where, vc, "0", pfd), reference_pwl(vdd, period, first, bound),
-                     gated=True)
+    deck = logic_deck(where, vco, pfd, vc, reference_pwl(vdd, period, first, bound))
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(en)", "v(lock)", "v(preset)", "v(reflost)",
                "v(band0)", "v(band1)", "v(band2)", "v(band3)"]
     run = Driven(deck, folder, name, vectors, loop_transient(bound, reference_hz), save=vectors, osdi=[OSDI])
@@ -349,8 +317,8 @@ def step_run(where, folder, vco, band, lock, gain, code, pfd, reference_hz=STEP_
     thermometer(sequence, band)
     sequence.set("ringen", 0, 1)
     sequence.set("pfden", first - 2e-9, 1)
-    deck = loop_deck(where, vco, pfd, sequence_control(sequence, code), reference_pwl(vdd, period, first, STEP_RUN_S + period),
-                     initial=lock + STEP_OFFSET_V)
+    deck = step_deck(where, vco, pfd, sequence, code, reference_pwl(vdd, period, first, STEP_RUN_S + period),
+                     lock + STEP_OFFSET_V)
     vectors = ["v(ref)", "v(fb)", "v(vctrl)"]
     data = simulate(deck, folder, "step", vectors, loop_transient(STEP_RUN_S, reference_hz), save=vectors, osdi=[OSDI])
     edges, errors = error_track(data["time"], data["v(ref)"], data["v(fb)"], vdd, first - 2e-9, period)
@@ -379,6 +347,7 @@ def bench(where, folder, pool, waiter):
     vmid = VMID_SHARE * vdd
 
     # blocks
+    beside(folder)
     tunings, pumped, fitted = blocks.submit(pool, where, folder)
     delayed = pool.submit(delays, where, folder)
     curves = blocks.curves_of(tunings)

@@ -63,27 +63,67 @@ def staircase(levels, holds):
     return "PWL(" + " ".join(f"{t:.6g} {v:.5g}" for t, v in points) + ")", time
 
 
+def step_values(levels, holds):
+    """The staircase as the tuning deck's .param values, and the time that the last level ends."""
+    values, time = {}, 0.0
+    for index, (level, hold) in enumerate(zip(levels, holds)):
+        values[f"level{index}"] = f"{level:.5g}"
+        if index:
+            values[f"start{index}"] = f"{time:.6g}"
+        values[f"end{index}"] = f"{time + hold:.6g}"
+        time += hold + 100e-12
+    return values, time
+
+
+def bench_deck(name, where, **params):
+    """sim.deck with every {name} of a .param, and {vdd}, written out as the value's own text.
+
+    ngspice's parameter expansion hands a value on as a 16-digit number, which it then reads a
+    rounding step away from the value's own text: 1.71 V at ss and the tuning staircase's times at tt
+    moved the model bench's relock and step figures by a reference cycle. Written out, each element
+    line is the one that the bench gave before its decks, and a run by hand still takes the .param
+    values."""
+    text = sim.deck(name, where, **params)
+    values = {match[1]: match[2] for match in re.finditer(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)", text)}
+    values["vdd"] = f"{where.vdd}"
+
+    def value(match):
+        if match[1] not in values:
+            raise sim.SimError(f"{name}: no value for {{{match[1]}}}")
+        found = values[match[1]]
+        return value(re.fullmatch(r"\{(\w+)\}", found)) if re.fullmatch(r"\{\w+\}", found) else found
+
+    lines = [line if line.lower().startswith(".param") else re.sub(r"\{(\w+)\}", value, line)
+             for line in text.split("\n")]
+    return "\n".join(lines)
+
+
+def replaced(deck, name, line):
+    """Deck with its one element line of the given name replaced, for a net or a source that a run
+    sets in the circuit that the deck holds for a run by hand."""
+    pattern = re.compile(rf"(?im)^{re.escape(name)}\s.*$(?:\n\+.*$)*")
+    if len(pattern.findall(deck)) != 1:
+        raise sim.SimError(f"the deck holds no single line for {name}")
+    return pattern.sub(lambda _: line, deck)
+
+
+def band_nets(band):
+    return " ".join("vdd" if bit else "low" for bit in ring.band_bits(band))
+
+
 def band_tuning(where, folder, band):
-    """Ring frequency of one band at every tuning level, from one run of ring.py's deck whose vctrl
-    steps up through the levels. A step costs a few ring periods of settling, against a whole start-up
-    for each point run alone."""
+    """Ring frequency of one band at every tuning level, from one run whose vctrl steps up through the
+    levels. A step costs a few ring periods of settling, against a whole start-up for each point run
+    alone."""
     levels = tuning_levels(where.vdd)
     guesses = [ring.expected(where, band, level) or 600e6 for level in levels]
     periods = [1 / guess for guess in guesses]
     holds = [ring.ENABLE_S + START_S + FIRST_HOLD * periods[0]] + [LEVEL_HOLD * period for period in periods[1:]]
-    pwl, stop = staircase(levels, holds)
-    deck = ring.deck(where, [(band, float(levels[0]))])
-    swaps = {r"(?m)^VCTRL0 vc0 0 \S+$": f"VCTRL0 vc0 0 {pwl}",
-             r"(?m)^XDIV0 ph0_0 .*$": f"XDIV0 ph0_0 low low vdd vdd load0_0 {ring.DUMMY}",
-             r"(?m)^XOUT0 ph0_0 ph4_0 .*$": f"XOUT0 ph4_0 low low vdd vdd load0_4 {ring.DUMMY}",
-             r"(?m)^CSPINE0 .*$": ""}
-
-    # pb_div8 and pb_clkout load ph0 and ph4 about as much as one more phase load each: at tt in
-    # band 2 the frequencies agreed within 0.1% at every level with half the CPU.
-    for pattern, line in swaps.items():
-        deck, count = re.subn(pattern, line, deck)
-        if count != 1:
-            raise sim.SimError(f"ring deck holds no single line for {pattern}")
+    steps, stop = step_values(levels, holds)
+    deck = bench_deck("blocks_tuning", where, **steps)
+    phases = " ".join(f"ph{k}_0" for k in range(8))
+    deck = replaced(deck, "XRING0", f"XRING0 vc0 en {band_nets(band)} {phases} vdd low pb_ring")
+    deck += sim.kit_cells(where, [ring.DUMMY])
     step = 1 / (GUESS_SPREAD * guesses[-1]) / ring.STEPS_PER_CYCLE
     waves = simulate(deck, folder, f"tuning{band}", ["v(ph0_0)"], f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                      save=["v(ph0_0)"])
@@ -171,29 +211,8 @@ def lock_spans(centres, low=LOCK_LOW_HZ, high=LOCK_HIGH_HZ):
 # ----------------------------------------------------------------------
 
 def pump_deck(where):
-    """Every code with UP on and with DN on, vctrl swept by a follower. One pb_bias feeds the first
-    pump, and the others take copies of its current, because sixteen bias start-up circuits cost
-    minutes of gmin stepping at ff."""
-    # Every level needs gmin stepping, so Newton's first try from the previous level is skipped:
-    # at tt the currents agreed within 1e-12 with a quarter less CPU.
-    lines = [sim.preamble(where), ".options noopiter", f"VDD vdd 0 {where.vdd}", "VSS vss 0 0", "VSWEEP sweep 0 0.8",
-             "XBIAS vdd vmid ibias ipwfd vbnring vdd vss pb_bias",
-             "XPWFD ipwfd ipwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 "
-             "pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1"]
-    for code in CODES:
-        for way in ("up", "dn"):
-            n = f"{way}{code}"
-            nets = "vdd vss vss vdd" if way == "up" else "vss vdd vdd vss"
-            if code == 0 and way == "up":
-                lines.append(f"VBIAS ibias ibias{n} 0")
-            else:
-                lines.append(f"FBIAS{n} 0 ibias{n} VBIAS 1")
-            lines += [
-                f"XCP{n} {nets} {code_nets(code)} ibias{n} vc{n} vdd vss pb_cp",
-                f"VSENSE{n} vc{n} follow{n} 0",
-                f"EFOLLOW{n} follow{n} 0 sweep 0 1",
-            ]
-    return "\n".join(lines) + "\n"
+    """Every code with UP on and with DN on, vctrl swept by a follower."""
+    return bench_deck("blocks_pump", where)
 
 
 def pump_currents(where, folder):
@@ -221,15 +240,7 @@ def pump_current(levels, table, code, voltage):
 
 def filter_fit(where, folder):
     """R, C1 and C2 of pb_lpf at the corner, fitted to its impedance at vctrl with the preset off."""
-    vmid = VMID_SHARE * where.vdd
-    deck = sim.preamble(where) + f"""
-VDD vdd 0 {where.vdd}
-VMID vmid 0 {vmid:.5g}
-VPRE preset 0 0
-RHOLD vctrl vmid 1e12
-IAC 0 vctrl DC 0 AC 1
-XLPF vctrl preset vmid vdd 0 pb_lpf
-"""
+    deck = bench_deck("blocks_filter", where, vmid=f"{VMID_SHARE * where.vdd:.5g}")
     vectors = ["real(v(vctrl))", "imag(v(vctrl))"]
     data = simulate(deck, folder, "filter", vectors, f".ac dec 6 10k 100meg")
     frequency = next(value for name, value in data.items() if name not in vectors)
@@ -242,20 +253,7 @@ def delays(where, folder):
     vdd = where.vdd
     period = 1 / 800e6
     reference = 10e-9
-    # FB rises on the second clock edge after reset, 1.3 ns ahead of REFCLK at tt.
-    deck = sim.preamble(where) + f"""
-VDD vdd 0 {vdd}
-VSS vss 0 0
-VCLK clk 0 PULSE(0 {vdd} {period / 2:.6g} {EDGE:.3g} {EDGE:.3g} {period / 2 - EDGE:.6g} {period:.6g})
-VRST rst 0 PWL(0 {vdd} {period / 4:.6g} {vdd} {period / 4 + EDGE:.6g} 0)
-XDIV clk rst fb vdd vss pb_div8
-VREF ref 0 PULSE(0 {vdd} {3 * period:.6g} {EDGE:.3g} {EDGE:.3g} {reference / 2 - EDGE:.6g} {reference:.6g})
-XPFD ref fb vdd vss up upb dn dnb vdd vss pb_pfd
-XBIAS vdd vmid ibias ipwfd vbnring vdd vss pb_bias
-XPWFD ipwfd ipwfd vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-XCP up upb dn dnb vdd vss vss ibias vctrl vdd vss pb_cp
-VCTRL vctrl 0 {VMID_SHARE * vdd:.5g}
-"""
+    deck = bench_deck("blocks_delays", where, vctrl=f"{VMID_SHARE * vdd:.5g}")
     step = period / 100
     vectors = ["v(clk)", "v(fb)", "v(ref)", "v(up)", "v(dn)"]
     data = simulate(deck, folder, "delays", vectors, f".tran {step:.4g} {3 * reference:.4g} 0 {step:.4g}", save=vectors)

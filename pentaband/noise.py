@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pentaband import measure, ring, sim
+from pentaband import blocks, measure, ring, sim
 
 REFERENCE_HZ = 100e6
 DIVIDE       = 8
@@ -27,17 +27,14 @@ SETTLE_CYCLES   = 50
 RESTART_CYCLES  = 4
 SETTLED_CYCLES  = 8
 CREEP_CYCLES    = 10
+# 100 steps a ring period would save a fifth of the settling and ISF runs' CPU but raised the budget
+# by 0.11 ps at ss.
 RING_STEPS      = 200
 NOISE_POINTS    = 5
 NOISE_LOW_HZ    = 1e3
 NOISE_HIGH_HZ   = 1e8
 EDGE_HIGH_HZ    = 1e11
 GRID_POINTS     = 400
-
-# KLU in the settling and ISF transients: the budget matched the default solver's within 0.001 ps at tt
-# and ss, with a fifth less CPU in those runs. 100 steps a ring period instead of 200 would save as much
-# again but raised the budget by 0.11 ps at ss.
-RING_OPTIONS = ".options klu"
 
 RING_NODES = ["n0", "n1", "n2", "n3", "p0", "p1", "p2", "p3"]
 LOAD_CELL  = "sky130_fd_sc_hd__inv_2"
@@ -235,35 +232,27 @@ def schematic_names(netlist, schematic, cell="pb_ring"):
 # Ring sensitivity
 # ----------------------------------------------------------------------
 
-def _bias_lines(where, suffix=""):
-    return [f"XBIAS{suffix} vdd vmid{suffix} ibias_cp{suffix} ibias_pwfd{suffix} vbn_ring{suffix} vdd low pb_bias",
-            f"XMCP{suffix}  ibias_cp{suffix}   ibias_cp{suffix}   low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 "
-            "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-            f"XMPW{suffix}  ibias_pwfd{suffix} ibias_pwfd{suffix} low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 "
-            "ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1"]
-
-
-def _ring_lines(name, band, enable, suffix):
-    bits = " ".join("vdd" if bit else "low" for bit in ring.band_bits(band))
+def _band(deck, name, band):
+    """Deck with the pb_ring instance `name` (its phases suffixed as in the decks) set to a band."""
+    suffix = {"XKICK": "k", "XQUIET": "q"}.get(name, "")
     phases = " ".join(f"ph{k}{suffix}" for k in range(8))
-    lines = [f"X{name} vc {enable} {bits} {phases} vdd low pb_ring"]
-    lines += [f"XL{name}_{k} ph{k}{suffix} low low vdd vdd load{k}{suffix} {LOAD_CELL}" for k in range(8)]
-    return lines
+    return blocks.replaced(deck, name, f"{name} vc en {blocks.band_nets(band)} {phases} vdd low pb_ring")
+
+
+def _code(deck, code, inputs):
+    """Deck with pb_cp's code inputs set, its switch inputs and outputs kept."""
+    icp = " ".join("vdd" if (code >> bit) & 1 else "low" for bit in range(3))
+    return blocks.replaced(deck, "XCP", f"XCP {inputs} {icp} ibias_cp vctrl vdd low pb_cp")
 
 
 def settle_deck(where, band, vctrl, period):
     """One ring on the bias, enabled at ENABLE_S and run to RESTART_CYCLES short of SETTLE_CYCLES,
     keeping only its last SETTLED_CYCLES cycles."""
-    vdd = where.vdd
-    lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
-             f"VDD vdd 0 {vdd}",
-             f"VEN en_src 0 PWL(0 0 {ring.ENABLE_S:.4g} 0 {ring.ENABLE_S + 200e-12:.4g} {vdd})",
-             "REN en_src en 50", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
-    lines += _bias_lines(where) + _ring_lines("KICK", band, "en", "k")
+    deck = _band(blocks.bench_deck("noise_settle", where, vctrl=f"{vctrl:.6g}"), "XKICK", band)
+    deck += sim.kit_cells(where, [LOAD_CELL])
     stop = ring.ENABLE_S + (SETTLE_CYCLES - RESTART_CYCLES) * period
     step = period / RING_STEPS
-    lines.append(RING_OPTIONS)
-    return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} {stop - SETTLED_CYCLES * period:.6g} {step:.4g}"
+    return deck, f".tran {step:.4g} {stop:.6g} {stop - SETTLED_CYCLES * period:.6g} {step:.4g}"
 
 
 def settled_state(where, folder, band, vctrl, period):
@@ -322,8 +311,8 @@ def settled(vectors):
 
 
 def initial_lines(state, rings):
-    """.ic lines that start each ring named in rings (instance name and net suffix, as in
-    _ring_lines) from the settled ring's state."""
+    """.ic lines that start each ring named in rings (instance name and net suffix, as in the ISF
+    deck) from the settled ring's state."""
     lines = []
     for name, suffix in rings:
         for node, value in sorted(state.items()):
@@ -347,26 +336,22 @@ def kick_times(period, start, kicks=KICKS, cycles=CYCLES_PER_KICK):
 
 def isf_deck(where, band, vctrl, period, state, own, lead):
     """Two equal rings started from the settled state, one of them kicked into n0 once every few
-    of its own cycles (own), from the rising edge RESTART_CYCLES after the first one (lead).
-    The ring takes no bias, so pb_bias is left out."""
-    vdd = where.vdd
+    of its own cycles (own), from the rising edge RESTART_CYCLES after the first one (lead)."""
     start = lead + (RESTART_CYCLES - 1) * own
     width = KICK_WIDTH * own
     peak = KICK_CHARGE_C / width
     points = ["0 0"]
     for t in kick_times(own, start):
         points += [f"{t - width:.6e} 0", f"{t:.6e} {peak:.6e}", f"{t + width:.6e} 0"]
-    lines = [sim.preamble(where), sim.kit_cells(where, [LOAD_CELL]),
-             f"VDD vdd 0 {vdd}", f"VEN en 0 {vdd}", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g}"]
     rings = [("kick", "k"), ("quiet", "q")]
-    for name, suffix in rings:
-        lines += _ring_lines(name.upper(), band, "en", suffix)
-    lines.append(f"IKICK 0 xkick.n0 PWL({' '.join(points)})")
-    lines += initial_lines(state, rings)
-    lines.append(RING_OPTIONS)
+    deck = blocks.bench_deck("noise_isf", where, vctrl=f"{vctrl:.6g}")
+    for name, _ in rings:
+        deck = _band(deck, f"X{name.upper()}", band)
+    deck = blocks.replaced(deck, "IKICK", f"IKICK 0 xkick.n0 PWL({' '.join(points)})")
+    deck += "\n".join(initial_lines(state, rings)) + "\n" + sim.kit_cells(where, [LOAD_CELL])
     stop = start + (KICKS * CYCLES_PER_KICK + 1) * own
     step = period / RING_STEPS
-    return "\n".join(lines) + "\n", f".tran {step:.4g} {stop:.6g} 0 {step:.4g}", start
+    return deck, f".tran {step:.4g} {stop:.6g} 0 {step:.4g}", start
 
 
 def shifts(time, kicked, quiet, level, kicks, period):
@@ -598,19 +583,11 @@ def ring_noise_deck(where, band, vctrl, found, instant):
     """Ring and bias with every ring node held at its voltage of one instant, and an output that
     sums each node's short-circuit noise current times its sensitivity there."""
     phase = instant / INSTANTS
-    lines = [sim.preamble(where), f"VDD vdd 0 {where.vdd}", "VOFF low 0 0", f"VC vc 0 {vctrl:.6g} ac 1",
-             f"VEN en 0 {where.vdd}"]
-    lines += _bias_lines(where)
-    bits = " ".join("vdd" if bit else "low" for bit in ring.band_bits(band))
-    lines.append(f"XR vc en {bits} {' '.join(f'ph{k}' for k in range(8))} vdd low pb_ring")
-    chain = "0"
+    values = {"vctrl": f"{vctrl:.6g}"}
     for k, node in enumerate(RING_NODES):
-        weight = float(found.weight(node, phase))
-        following = "sum" if k == len(RING_NODES) - 1 else f"w{k}"
-        lines.append(f"VF{k} xr.{node} 0 {found.instants[node][instant]:.6g}")
-        lines.append(f"HW{k} {following} {chain} VF{k} {weight:.6e}")
-        chain = following
-    return "\n".join(lines) + "\n"
+        values[f"level{k}"] = f"{found.instants[node][instant]:.6g}"
+        values[f"weight{k}"] = f"{float(found.weight(node, phase)):.6e}"
+    return _band(blocks.bench_deck("noise_ring", where, **values), "XR", band)
 
 
 def ring_noise(where, folder, band, vctrl, found, pool=None):
@@ -654,21 +631,12 @@ def ring_noise(where, folder, band, vctrl, found, pool=None):
 
 def pump_deck(where, vctrl, code):
     """Pump with UP and DN both on, as in the reset overlap, into vctrl held at its lock voltage."""
-    vdd = where.vdd
-    icp = " ".join("vdd" if (code >> bit) & 1 else "low" for bit in range(3))
-    lines = [sim.preamble(where), f"VDD vdd 0 {vdd}", "VOFF low 0 0"] + _bias_lines(where)
-    lines += [f"VCT vctrl 0 {vctrl:.6g} ac 1",
-              f"XCP vdd low vdd low {icp} ibias_cp vctrl vdd low pb_cp",
-              "HOUT sum 0 VCT 1"]
-    return "\n".join(lines) + "\n"
+    return _code(blocks.bench_deck("noise_pump", where, vctrl=f"{vctrl:.6g}"), code, "vdd low vdd low")
 
 
 def filter_deck(where, vctrl):
     """pb_lpf with the preset off; vctrl is held only by a noiseless 1 Tohm to its lock voltage."""
-    return "\n".join([sim.preamble(where), f"VDD vdd 0 {where.vdd}", "VOFF low 0 0",
-                      f"VLOCK lock 0 {vctrl:.6g} ac 1", f"VMID vmid 0 {vctrl:.6g}",
-                      "RHOLD lock vctrl 1e12 noisy=0",
-                      "XLPF vctrl low vmid vdd low pb_lpf"]) + "\n"
+    return blocks.bench_deck("noise_filter", where, vctrl=f"{vctrl:.6g}")
 
 
 def split(vectors):
@@ -683,28 +651,31 @@ def split(vectors):
 # Edges of the reference path
 # ----------------------------------------------------------------------
 
+def _with_kit(deck, where, names):
+    """Deck with the kit cell library of a run by hand replaced by the kit cells that the netlist lacks."""
+    deck, count = re.subn(r'(?m)^\.include\s+"\$PDK_ROOT/[^"\n]*/sky130_fd_sc_hd\.spice"[ \t]*\n', "", deck)
+    if count != 1:
+        raise NoiseError("the deck holds no single include of the kit cell library")
+    return deck + sim.kit_cells(where, names)
+
+
+def _level(where, level):
+    return f"{level if level is not None else where.vdd / 2:.12g}"
+
+
 def edge_deck(where, level=None, tran=False):
     """REFCLK through 50 ohm into the receiver (two clkbuf_4 as in pb_core), then two kit inv_1."""
-    vdd = where.vdd
+    deck = blocks.bench_deck("noise_receiver", where, level=_level(where, level))
     if tran:
         period = 1 / REFERENCE_HZ
-        source = f"VIN src 0 PULSE(0 {vdd} 1n 200p 200p {period / 2 - 200e-12:.6g} {period:.6g})"
-    else:
-        source = f"VIN src 0 {level if level is not None else vdd / 2:.12g} ac 1"
-    return "\n".join([
-        sim.preamble(where), sim.kit_cells(where, [RECEIVER, STAGE]), f"VDD vdd 0 {vdd}", source,
-        "RIN src refclk 50", f"XRX1 refclk 0 0 vdd vdd refbuf {RECEIVER}", f"XRX2 refbuf 0 0 vdd vdd ref {RECEIVER}",
-        "CW_refclk refclk 0 21f", "CW_refbuf refbuf 0 3f", "CW_ref ref 0 41f",
-        f"XI0 ref 0 0 vdd vdd s0 {STAGE}", "CW_s0 s0 0 2f", f"XI1 s0 0 0 vdd vdd s1 {STAGE}", "CW_s1 s1 0 2f"]) + "\n"
+        deck = blocks.replaced(deck, "VIN", f"VIN src 0 PULSE(0 {where.vdd} 1n 200p 200p "
+                                            f"{period / 2 - 200e-12:.6g} {period:.6g})")
+    return _with_kit(deck, where, [RECEIVER, STAGE])
 
 
 def stage_deck(where, level=None):
     """One kit inv_1 driven straight from the source and loaded by another, as a stage inside a flop."""
-    vdd = where.vdd
-    return "\n".join([
-        sim.preamble(where), sim.kit_cells(where, [STAGE]), f"VDD vdd 0 {vdd}",
-        f"VIN s0 0 {level if level is not None else vdd / 2:.12g} ac 1",
-        f"XI1 s0 0 0 vdd vdd s1 {STAGE}", "CW_s1 s1 0 2f", f"XI2 s1 0 0 vdd vdd s2 {STAGE}", "CW_s2 s2 0 2f"]) + "\n"
+    return blocks.bench_deck("noise_stage", where, level=_level(where, level)) + sim.kit_cells(where, [STAGE])
 
 
 def slew(time, wave, level):
@@ -767,17 +738,8 @@ def overlap(where, folder, vctrl, code):
     """Width of the UP pulse with REF and FB edges together: the time the pump is on in lock."""
     vdd = where.vdd
     period = 1 / REFERENCE_HZ
-    icp = " ".join("vdd" if (code >> bit) & 1 else "low" for bit in range(3))
-    deck = "\n".join([
-        sim.preamble(where), sim.kit_cells(where, [RECEIVER]), f"VDD vdd 0 {vdd}", "VOFF low 0 0",
-        f"VIN src 0 PULSE(0 {vdd} 1n 200p 200p {period / 2 - 200e-12:.6g} {period:.6g})",
-        "RA src refclk 50", "RB src fbclk 50",
-        f"XRA refclk 0 0 vdd vdd ref {RECEIVER}", f"XRB fbclk 0 0 vdd vdd fb {RECEIVER}",
-        "CW_ref ref 0 41f", "CW_fb fb 0 41f",
-        *_bias_lines(where),
-        "XPFD ref fb vdd low up upb dn dnb vdd low pb_pfd",
-        f"XCP up upb dn dnb {icp} ibias_cp vctrl vdd low pb_cp",
-        f"VCT vctrl 0 {vctrl:.6g}"]) + "\n"
+    deck = _with_kit(_code(blocks.bench_deck("noise_overlap", where, vctrl=f"{vctrl:.6g}"), code, "up upb dn dnb"), where,
+                     [RECEIVER])
     # two pulses after the first cycle
     step = 10e-12
     data, cpu = sim.finish(sim.start(deck, folder, "overlap", ["v(up)", "v(dn)"],

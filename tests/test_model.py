@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -234,6 +235,36 @@ def test_staircase_holds_each_level():
     assert text.startswith("PWL(0 0.4 1e-08 0.4 1.01e-08 0.8")
 
 
+def test_step_values_hold_each_level():
+    values, stop = blocks.step_values([0.4, 0.8], [10e-9, 5e-9])
+    assert stop == pytest.approx(15.2e-9)
+    assert values == {"level0": "0.4", "end0": "1e-08", "level1": "0.8", "start1": "1.01e-08", "end1": "1.51e-08"}
+    assert blocks.staircase([0.4, 0.8], [10e-9, 5e-9])[0] == "PWL(0 0.4 1e-08 0.4 1.01e-08 0.8 1.51e-08 0.8)"
+
+
+def test_bench_deck_writes_values_as_their_own_text(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "DECKS", tmp_path)
+    (tmp_path / "case.cir").write_text('* case\n.include "header.spice"\n.include "cells.spice"\n.param high = {vdd}\n'
+                                       ".param low = 0.2\nVA a 0 {high}\nVB b 0 PWL(0 {low} 1n {vdd})\n"
+                                       "VC c 0 {low + 1}\n.tran 1n 2n\n.end\n")
+    text = blocks.bench_deck("case", corner(), low="0.123456789")
+    assert "\nVA a 0 1.71\n" in text and "\nVB b 0 PWL(0 0.123456789 1n 1.71)\n" in text
+    assert "\nVC c 0 {low + 1}\n" in text and ".param high = {vdd}\n" in text
+    (tmp_path / "case.cir").write_text('* case\n.include "header.spice"\n.include "cells.spice"\nVA a 0 {top}\n')
+    with pytest.raises(sim.SimError, match="top"):
+        blocks.bench_deck("case", corner())
+
+
+def test_replaced_takes_one_line_and_its_continuations():
+    deck = "VA a 0 1\nXB a b\n+ c cell\nVC c 0 2\n"
+    assert blocks.replaced(deck, "XB", "XB a b d cell") == "VA a 0 1\nXB a b d cell\nVC c 0 2\n"
+    assert blocks.replaced(deck, "va", "VA a 0 3").startswith("VA a 0 3\nXB")
+    with pytest.raises(sim.SimError):
+        blocks.replaced(deck, "XD", "XD a cell")
+    with pytest.raises(sim.SimError):
+        blocks.replaced(deck + "XB b c cell\n", "XB", "XB a cell")
+
+
 def test_band_lines_pass_through_vmid_and_lock_point():
     levels = np.array([0.4, 0.7, 1.0, 1.3])
     curves = {band: blocks.Tuning(levels, (300e6 + 150e6 * band) * (1 + 0.5 * (levels - 0.4)))
@@ -310,10 +341,50 @@ def test_detector_rejects_a_gap_in_vc_a_missing_or_early_reflost():
 
 
 def test_lock_window_starts_where_a_pulse_ends_at_zero_error():
-    where = sim.Corner("ss", "nokit", 1.71, 125.0, "", Path("missing.spice"), Path("missing.spice"))
-    lines = bench.logic_control(where, 0b0011, "0", {"tclock": 0.62e-9, "treset": 0.4e-9})
-    [model] = [line for line in lines if line.startswith(".model window")]
-    assert "rise_delay=2.02e-09" in model and "fall_delay=2.02e-09" in model
-    lines = bench.logic_control(where, 0b0011, "0", {"tclock": 0.4e-9, "treset": 0.2e-9})
-    assert any("rise_delay=1.6e-09" in line for line in lines)
+    assert bench.lock_window({"tclock": 0.62e-9, "treset": 0.4e-9}) == pytest.approx(2.02e-9)
+    assert bench.lock_window({"tclock": 0.4e-9, "treset": 0.2e-9}) == pytest.approx(1.6e-9)
 
+
+def test_vc_nets_hold_the_code_msb_first():
+    deck = bench.vc_nets(sim.deck("model_logic", corner()), 0b0110)
+    assert "\n+ lo hi hi lo]\n" in deck and "\n+ lo lo lo hi]\n" not in deck
+    with pytest.raises(sim.SimError):
+        bench.vc_nets("ALGIN [a b] [c d] lgsense\n", 1)
+
+
+def test_loop_values_give_each_band_as_offset_and_slope():
+    lines = [(500e6 + 100e6 * band, 2e8 + band * 1e7) for band in range(5)]
+    values = bench.loop_values(corner(), {"lines": lines, "tdiv": 6e-10}, {"tclock": 4e-10, "treset": 3e-10,
+                                                                          "unit": 2e-6})
+    assert values["offset0"] == "-1e+08" and values["offset4"] == "3e+08" and values["slope2"] == "2.2e+08"
+    assert values["vmid"] == "0.8037" and values["half"] == "0.855" and values["phase0"] == "0.75"
+    with pytest.raises(MeasureError):
+        bench.loop_values(corner(), {"lines": lines[:4], "tdiv": 6e-10}, {"tclock": 4e-10, "treset": 3e-10,
+                                                                          "unit": 2e-6})
+
+
+def test_step_deck_sets_sequence_code_and_start():
+    sequence = bench.Sequence(1.71)
+    bench.thermometer(sequence, 2)
+    sequence.set("pfden", 5e-9, 1)
+    lines = [(500e6 + 100e6 * band, 2e8) for band in range(5)]
+    deck = bench.step_deck(corner(), {"lines": lines, "tdiv": 6e-10}, {"tclock": 4e-10, "treset": 3e-10, "unit": 2e-6},
+                           sequence, 5, "PWL(0 0 1n 1.71)", 0.91)
+    assert "\nVREF ref 0 PWL(0 0 1n 1.71)\n" in deck and "\nVBAND1 band1 0 PWL(0 1.71)\n" in deck
+    assert "\nVBAND2 band2 0 PWL(0 0)\n" in deck and "\nVPFDEN pfden 0 PWL(0 0 5e-09 0 5.05e-09 1.71)\n" in deck
+    assert [param(deck, f"icp{bit}") for bit in range(3)] == ["1.71", "0", "1.71"]
+    assert param(deck, "start") == "0.91" and param(deck, "offset1") == "0"
+
+
+def test_loop_decks_run_the_oscillator_about_its_base():
+    for name in ("model_step", "model_logic"):
+        deck = sim.deck(name, corner())
+        assert float(re.search(r"pb_vco f0=(\S+) ", deck)[1]) == bench.OSCILLATOR_BASE_HZ
+
+
+def corner():
+    return sim.Corner("ss", "nokit", 1.71, 125.0, "", Path("h.spice"), Path("c.spice"))
+
+
+def param(deck, name):
+    return re.search(rf"(?m)^\.param {name}\s*=\s*(\S+)$", deck)[1]

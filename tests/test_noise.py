@@ -528,3 +528,42 @@ def test_missing_cell_fails():
         noise.schematic_names(EXTRACTED.replace("pb_ring", "pb_div8"), SCHEMATIC)
     with pytest.raises(noise.NoiseError):
         noise.schematic_names(".subckt pb_ring a b\nCw0 a b 1f\n.ends\n", SCHEMATIC)
+
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+@pytest.fixture
+def plain(monkeypatch):
+    monkeypatch.setattr(sim, "kit_cells", lambda where, names: "")
+    return sim.Corner("ss", "nokit", 1.71, 125.0, "", Path("h.spice"), Path("c.spice"))
+
+
+def test_decks_take_band_and_code(plain):
+    assert "\nXR vc en vdd vdd vdd vdd ph0 " in noise.ring_noise_deck(plain, 4, 0.9, Found(), 3)
+    assert "\nXKICK vc en vdd low low low ph0k " in noise.settle_deck(plain, 1, 0.9, 1.25e-9)[0]
+    pump = noise.pump_deck(plain, 0.9123456, 6)
+    assert "\nXCP vdd low vdd low low vdd vdd ibias_cp vctrl vdd low pb_cp\n" in pump
+    assert ".param vctrl = 0.912346" in pump
+
+
+def test_isf_deck_kicks_both_rings_alike(plain):
+    deck, analysis, start = noise.isf_deck(plain, 0, 0.9, 1.25e-9, {"xkick.n0": 0.5, "ph2k": 1.7}, 1.2e-9, 0.3e-9)
+    assert "\nXKICK vc en low low low low ph0k " in deck and "\nXQUIET vc en low low low low ph0q " in deck
+    assert deck.count("IKICK") == 1 and deck.count("e-05 ") == noise.KICKS
+    assert ".ic v(xquiet.n0)=0.5" in deck and ".ic v(ph2q)=1.7" in deck
+
+
+def test_edge_deck_at_a_level_or_pulsed(plain):
+    assert ".param level = 0.855\n" in noise.edge_deck(plain)
+    assert ".param level = 0.81234567891\n" in noise.stage_deck(plain, 0.81234567891)
+    assert "\nVIN src 0 PULSE(0 1.71 1n 200p 200p 4.8e-09 1e-08)\n" in noise.edge_deck(plain, tran=True)
+    assert "PDK_ROOT" not in noise.edge_deck(plain) and "PDK_ROOT" not in noise.stage_deck(plain)
+
+
+class Found:
+    instants = {node: np.linspace(0.1, 1.6, noise.INSTANTS) for node in noise.RING_NODES}
+
+    def weight(self, node, phase):
+        return 1.0
