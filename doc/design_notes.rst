@@ -18,7 +18,8 @@ The loop was first closed on behavioural blocks (the OpenVAF ring model,
 XSPICE PFD and divider, a behavioural pump) around the transistor
 pb_lpf, at tt with a 100 MHz reference. It locked from vctrl 50 mV high
 and FB 1 ns late with a peak error of −2732 ps at 0.353 µs and 2%
-settling at 2.21 µs, in 67.5 s of CPU (``model/loop_behavioural.sp``).
+settling at 2.21 µs, in 67.5 s of CPU (a hand deck of that loop, which
+the model bench's step deck benches/decks/model_step.cir has replaced).
 Blocks were then moved onto transistors one at a time, the loop being
 run again after each swap (scratch decks derived from the same deck).
 
