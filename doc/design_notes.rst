@@ -1164,7 +1164,59 @@ Band change at 50 MHz
   not relock in a new band. The relock after a real band change is
   checked at 100 MHz, from band 3 to band 4.
 
-6. Open items found here
+6. Benches in plain decks
+=========================
+
+Every bench's circuit now stands in a plain ngspice deck under
+benches/decks/, which runs by hand in a signoff run folder, and Python
+keeps the sweep, the measurement and the figures. Each bench was run at
+tt before and after the move, and a throwaway script compared the
+element lines that ngspice expands from every deck, old code against
+new, at tt, ss and ff. The tables give the figures at tt, before on
+9697863 and after on the commit that moved the bench.
+
+Ring benches
+  No figure moved (ring bench and ring_alone at tt, 9697863 and
+  91b2756), and the sweep's output files were byte for byte the same.
+  The ring point deck holds one point, because a subcircuit for several
+  points would rename every node below it that the loop and model benches
+  save or edit. The ring bench took 184.7 and 168.7 CPU-seconds before
+  and after, and ring_alone 78.7 and 67.0, with the machine's load.
+
+  ===================  ===============  ===============
+  Figure               Before           After
+  ===================  ===============  ===============
+  fmin_mhz, fmax_mhz   234, 1088        234, 1088
+  overlap_min_pct      22.55            22.55
+  plate_excursion_v    1.037            1.037
+  divider_miscount     0 at 1089 MHz    0 at 1089 MHz
+  ring_alone fmax_mhz  1092             1092
+  ===================  ===============  ===============
+
+Loopgain and model benches
+  A value handed to ngspice through .param comes back a rounding step
+  away from its text, because the expansion passes it on as a 16-digit
+  number. At tt the tuning staircase's times moved the ring tuning by
+  about 1e-10 and step_error_pct from 2.667 to 2.273, and at ss vdd read
+  back off 1.71 V moved relock_us from 7.369 to 7.379 (model bench, runs
+  before the fix). These two figures count whole reference cycles, so a
+  tiny change can move them by a cycle. The benches now write each
+  .param value into the element lines as its own text, and every output
+  file of both benches at tt, and of the model bench at ss, is bit for
+  bit the same as before (7ddae7f).
+
+  ======================  =========================  =========================
+  Figure                  Before                     After
+  ======================  =========================  =========================
+  bandwidth, MHz          0.9214 to 2.274            0.9214 to 2.274
+  phase_margin_min_deg    55.58                      55.58
+  lock_us, relock_us      5.695, 3.276               5.695, 3.276
+  step_error_pct          2.667                      2.667
+  jitter_ps               7.849                      7.849
+  model bench CPU, s      633                        571
+  ======================  =========================  =========================
+
+7. Open items found here
 ========================
 
 - The searched band does not hold its lock point from one temperature
