@@ -25,7 +25,6 @@ STEPS_PER_PERIOD = 50
 POWER_UP_S = 1e-9
 EDGE_S = 200e-12
 SOURCE_OHMS = 50
-SPINE_F = 250e-15
 
 # Settling after a band or vctrl change and the periods that measure the ring, in periods.
 # The V-to-I takes some nanoseconds to settle, far longer than the band switches.
@@ -173,92 +172,18 @@ def sequence(pairs, edge, steady=False, band_change=False, stop=False):
                     steady=window, end=end)
 
 
-def largest(terms):
-    """The largest of the terms, as nested two-argument max() that B-sources take."""
-    if len(terms) == 1:
-        return terms[0]
-    return f"max({terms[0]}, {largest(terms[1:])})"
-
-
-def pwl(points, variable="x"):
-    """A B-source pwl() of a 0/1 waveform, scaled to vdd."""
-    kept = [point for index, point in enumerate(points) if index == 0 or point[0] > points[index - 1][0]]
-    pairs = ", ".join(f"{x:.6g},{level}" for x, level in kept)
-    return f"vdd_level*pwl({variable}, {pairs})"
-
-
 # ----------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------
 
-def deck(where, plans, band, vctrl):
-    """Ring, divider, output gate and spine, with every control from a B-source through 50 ohms.
-    The gate comes first, as in the replay, because mismatch draws follow the order of the
-    devices, so a sample gives both decks the same pb_clkout.
+# the case that the ring deck runs on its sequence clock 1
+CASE = sequence(0, EDGE_S * TARGET_HZ, band_change=True, stop=True)
 
-    Sequence k runs on x, the periods of v(period{k}) ns since v(arm{k}) rose. CCLOCK{k}
-    integrates 1 mA from then, so v(clock{k}) is that time in ns. Altering a start time in
-    mid-run, so that the argument of pwl() jumps by many periods even where the waveform is
-    flat, makes ngspice give up on its time step, so a sequence is armed by a 1 V step instead.
-    Only the first sequence stops the ring or changes the band. REFLOST and clk_en also take one
-    ramp up and one down each, moved for the closes on the ring after the sequences."""
-    bits = ring.band_bits(band)
-    power_up = f"pwl(time*1e9, 0,0, {POWER_UP_S * 1e9:.4g},0, {(POWER_UP_S + EDGE_S) * 1e9:.4g},1)"
-    lines = [
-        sim.preamble(where),
-        f".param vdd_level={where.vdd}",
-        f"VDD     vdd     0   {where.vdd}",
-        "VSS     low     0   0",
-        f"VCTRL   vctrl   0   DC {vctrl:.6g}",
-        "XOUT    ph0 ph4 clk_en reflost clk vdd low pb_clkout",
-        "XBIAS   vdd vmid ibias_cp ibias_pwfd vbn_ring vdd low pb_bias",
-        "XMCP    ibias_cp   ibias_cp   low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-        "XMPW    ibias_pwfd ibias_pwfd low low sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-        "XRING   vctrl ring_en band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd low pb_ring",
-        "XDIV    ph0 low fb vdd low pb_div8",
-        f"CSPINE  clk low {SPINE_F:.4g}",
-    ]
 
-    # The spare phases carry the input of the kit inv_2 that pb_core hangs on them, drawn as its
-    # two gates with drain and source tied off, so that their edges do not set the time step.
-    for k in (1, 2, 3, 5, 6, 7):
-        lines += [
-            f"XSPN{k} low ph{k} low low sky130_fd_pr__nfet_01v8 L=0.15 W=1.3 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-            f"XSPP{k} vdd ph{k} vdd vdd sky130_fd_pr__pfet_01v8_hvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-        ]
-
-    # sequence clocks
-    phases = []
-    for number in range(1, len(plans) + 1):
-        lines += [
-            f"VPERIOD{number} period{number} 0 DC {1e9 / TARGET_HZ:.6g}",
-            f"VARM{number}    arm{number}    0 DC 0",
-            f"BCLOCK{number}  0 clock{number} I = 1e-3*v(arm{number})",
-            f"CCLOCK{number}  clock{number}  0 1p",
-            f"RCLOCK{number}  clock{number}  0 1e12",
-        ]
-        phases.append(f"(v(clock{number}) / v(period{number}))")
-
-    # controls
-    first = plans[0]
-    enable_lines, enable_ramps = ramps("clk_en", ([], []), 1)
-    lost_lines, lost_ramps = ramps("reflost", ([], []), 1)
-    enable = [pwl(plan.clk_en, phase) for plan, phase in zip(plans, phases)] + [f"vdd_level*{enable_ramps}"]
-    lost = [pwl(plan.reflost, phase) for plan, phase in zip(plans, phases)] + [f"vdd_level*{lost_ramps}"]
-    lines += enable_lines + lost_lines + [
-        f"BRINGEN ring_en_s 0 V = min(vdd_level*{power_up}, {pwl(first.ring_en, phases[0])})",
-        f"BCLKEN  clk_en_s  0 V = {largest(enable)}",
-        f"BLOST   reflost_s 0 V = {largest(lost)}",
-    ]
-    for bit in range(4):
-        lines += [
-            f"VBAND{bit}  band{bit}_set  0 DC {where.vdd * bits[bit]:.4g}",
-            f"VFLIP{bit}  flip{bit}      0 DC 0",
-            f"BBAND{bit}  band{bit}_s    0 V = abs(v(band{bit}_set) - v(flip{bit})*{pwl(first.flip, phases[0])})",
-        ]
-    for net in ["ring_en", "clk_en", "reflost"] + [f"band{bit}" for bit in range(4)]:
-        lines.append(f"R{net.upper()} {net}_s {net} {SOURCE_OHMS}")
-    return "\n".join(lines) + "\n"
+def deck(where, band, vctrl):
+    """Ring, divider, output gate and spine of the ring deck, which runs CASE, in band and at vctrl."""
+    bits = {f"bit{bit}": level for bit, level in enumerate(ring.band_bits(band))}
+    return sim.deck("clkout", where, vctrl=float(f"{vctrl:.6g}"), arm=0, **bits)
 
 
 # ----------------------------------------------------------------------
@@ -268,11 +193,11 @@ def deck(where, plans, band, vctrl):
 class Run:
     """One ngspice run in pipe mode, stepped and altered from here."""
 
-    def __init__(self, where, folder, plans, band, vctrl, vectors=VECTORS):
+    def __init__(self, where, folder, band, vctrl, vectors=VECTORS):
         self.where, self.band, self.vctrl = where, band, vctrl
         self.period = 1 / TARGET_HZ
         step = self.period / STEPS_PER_PERIOD
-        self.run = sim.Stepped(deck(where, plans, band, vctrl), folder, "clkout", vectors,
+        self.run = sim.Stepped(deck(where, band, vctrl), folder, "clkout", vectors,
                                f".tran {step:.4g} 1e-5 0 {step:.4g}", save=vectors)
         self.waves = {vector: [] for vector in ["time"] + vectors}
         self.now = 0.0
@@ -591,21 +516,19 @@ def ramps(name, times, spare):
 
 
 def replay_deck(where, ring_cycle, plan, buffers, spare=0):
-    """pb_clkout and the divider's load on the ring cycle repeated from time 0 through copies of
-    the ring's phase buffers, the sequence LEAD periods in, every control through 50 ohms. The
+    """pb_clkout of the replay deck, whose phases and controls for a run by hand are dropped, and
+    the divider's load on the ring cycle repeated from time 0 through copies of the ring's phase
+    buffers, the sequence LEAD periods in, every control through 50 ohms. The
     buffers' lines carry the copies and the load. Each switch of a
     control is a 200 ps ramp that starts at the value of its own DC source in ns, and `spare`
     more of each kind wait at 1 ms to be set later. Under mismatch the copies draw their own
     deviations, so their delay differs from that of the ring's buffers by what the bench prints."""
     period = ring_cycle.period
     inputs, copies = buffers
-    lines = [
-        sim.preamble(where),
-        f"VDD     vdd     0   {where.vdd}",
-        "VSS     low     0   0",
-        "XOUT    ph0 ph4 clk_en reflost clk vdd low pb_clkout",
-        f"CSPINE  clk low {SPINE_F:.4g}",
-    ]
+    text, count = re.subn(r"(?im)^(VPH0|VPH4|VCLKEN|VLOST)[ \t].*\n", "", sim.deck("clkout_replay", where))
+    if count != 4:
+        raise BenchError(f"the replay deck holds {count} of the 4 sources for a run by hand")
+    lines = [text.rstrip("\n")]
 
     # ring nodes from pwl() of the time folded into one cycle, in ns, because a PWL source puts
     # a breakpoint at every point, and ngspice starts each one with a step of picoseconds
@@ -973,7 +896,6 @@ def main():
     where = sim.corner()
     folder = sim.workdir()
     window = (WINDOW_LOW, where.vdd - WINDOW_MARGIN)
-    plans = [sequence(0, EDGE_S * TARGET_HZ, band_change=True, stop=True)]
     # The replay's divider is pb_div8's TSPC stage alone, whose gates are all that ph0 drives
     # in it. The whole divider took a third of the replay's CPU.
     text = where.netlist.read_text()
@@ -985,7 +907,7 @@ def main():
 
     # The time step is a fiftieth of the 800 MHz period for both cases, about 26 steps a period
     # at the top of band 4 at ff, which is enough for pulse widths.
-    run = Run(where, folder, plans, ring.BANDS - 1, VMID_SHARE * where.vdd, vectors)
+    run = Run(where, folder, ring.BANDS - 1, VMID_SHARE * where.vdd, vectors)
     search = None
     try:
         # 800 MHz in the band that the search keeps
@@ -994,7 +916,7 @@ def main():
         print(f"800 MHz case on the ring: band {band}, vctrl {vctrl:.4f} V, ring {frequency / 1e6:.1f} MHz")
         run.run.alter(f"vflip{band - 1 if band > 0 else 0}", 1)
         period = run.period
-        start = run.play(1, plans[0])
+        start = run.play(1, CASE)
         split = run.now
 
         # The replayed sweep and window search run while the ring's run waits, on the last ring
@@ -1049,7 +971,7 @@ def main():
     np.savetxt(Path(folder) / "clkout.dat", np.column_stack([t, clk, ph0, ph4]),
                header="time v(clk) v(ph0) v(ph4)", comments="")
     first = t <= split
-    runts, faults, _ = figures(t[first], clk[first], where.vdd, period, start, plans[0])
+    runts, faults, _ = figures(t[first], clk[first], where.vdd, period, start, CASE)
     print(f"800 MHz case on the ring from {start * 1e9:.2f} ns: runts {runts}, gated faults {faults}")
     print(f"ngspice CPU {cpu:.1f} s on the ring, {search_cpu:.1f} s replayed at 800 MHz")
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -21,7 +22,6 @@ SETTLE_CYCLES = 16
 STOP_CYCLES = 10
 MARGIN_S = 10e-9
 VMID_SHARE = 0.47
-RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_1"]
 
 # Sequence runs. The cost lies in the edges of every period, not in the step limit: over one tt run,
 # limits of 0.2, 0.5 and 1 ns gave the same codes and REFLOST delays within 2.5%, and the 1 ns limit
@@ -217,44 +217,30 @@ def pwl(name, node, points):
     return f"{name} {node} 0 PWL(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")\n"
 
 
-def instance(name, source, reset="rst_n"):
-    """REFCLK through 50 ohm and the receiver into pb_pwfd, with its own bias and loads."""
-    text = source
-    text += f"RS{name} pad_{name} pin_{name} 50\n"
-    text += f"XRA{name} pin_{name} vss vss vdd vdd mid_{name} sky130_fd_sc_hd__clkbuf_4\n"
-    text += f"XRB{name} mid_{name} vss vss vdd vdd ref_{name} sky130_fd_sc_hd__clkbuf_4\n"
-    text += (f"XBIAS{name} en vmid_{name} icp_{name} ipwfd_{name} vbn_{name} vdd vss pb_bias\n"
-             f"XMCP{name} icp_{name} icp_{name} vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 "
-             f"pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1\n"
-             f"CVBN{name} vbn_{name} vss 20f\nCVMID{name} vmid_{name} vss 11f\n")
-    text += (f"XDUT{name} ref_{name} det_en measure {reset} ipwfd_{name} vc0_{name} vc1_{name} vc2_{name} vc3_{name} "
-             f"lost_{name} vdd vss pb_pwfd\n")
-    for bit in range(4):
-        text += f"XLV{bit}{name} vc{bit}_{name} vss vss vdd vdd nvc{bit}_{name} sky130_fd_sc_hd__inv_1\n"
-    for load in range(3):
-        text += f"XLL{load}{name} lost_{name} vss vss vdd vdd nlost{load}_{name} sky130_fd_sc_hd__inv_1\n"
+def by_hand(text, lines):
+    """The deck with each line it holds for a run by hand, named by its first word, replaced by the
+    given text (empty to drop it)."""
+    for name, line in lines.items():
+        text, count = re.subn(rf"(?im)^{name}[ \t].*\n", lambda _: line, text)
+        if count != 1:
+            raise sim.SimError(f"the deck holds {count} lines of {name}, not one")
     return text
 
 
-def supplies(where):
-    vdd = where.vdd
-    text = sim.preamble(where) + sim.kit_cells(where, RECEIVER)
-    text += f"VDD vdd 0 {vdd}\nVSS vss 0 0\n"
-    text += f"VEN en 0 PWL(0 0 1n 0 1.2n {vdd})\n"
-    text += f"VDEN det_en 0 PWL(0 0 {BIAS_S - 5e-9:.4e} 0 {BIAS_S - 4.8e-9:.4e} {vdd})\n"
-    text += f"VMEAS measure 0 PWL(0 0 {BIAS_S - 5e-9:.4e} 0 {BIAS_S - 4.8e-9:.4e} {vdd})\n"
-    return text
+def point(name, source):
+    """REFCLK source and one detector_point of the points deck, its nets named after the point."""
+    nets = " ".join(f"{net}_{name}" for net in ("pad", "pin", "vc0", "vc1", "vc2", "vc3", "lost"))
+    return source + f"X{name} {nets} en det_en measure rst_n vdd vss detector_point\n"
 
 
 def deck(where, sweep, stops):
-    """One instance for each (Hz, duty) of sweep and each (Hz, level) of stops, all from reset."""
+    """One detector for each (Hz, duty) of sweep and each (Hz, level) of stops, all from reset."""
     vdd = where.vdd
-    text = supplies(where)
-    text += f"VRST rst_n 0 PWL(0 0 2n 0 2.2n {vdd})\n"
+    text = by_hand(sim.deck("detector_points", where, t_bias=BIAS_S), {"Vd": "", "Xd": ""})
     for name, (hz, duty) in sweep.items():
-        text += instance(name, clock(name, f"pad_{name}", vdd, hz, duty))
+        text += point(name, clock(name, f"pad_{name}", vdd, hz, duty))
     for name, (hz, level) in stops.items():
-        text += instance(name, clock(name, f"pad_{name}", vdd, hz, 0.5, level))
+        text += point(name, clock(name, f"pad_{name}", vdd, hz, 0.5, level))
     return text
 
 
@@ -347,12 +333,10 @@ def schedule(segments, vdd):
 
 
 def sequence_deck(where, segments):
-    """One detector instance driven through every segment in turn."""
+    """The detector deck driven through every segment in turn, reset and REFCLK from the schedule."""
     clock_points, reset_points, spans = schedule(segments, where.vdd)
-    text = supplies(where)
-    text += pwl("VRST", "rst_n", reset_points)
-    text += instance(NAME, pwl(f"V{NAME}", f"pad_{NAME}", clock_points))
-    return text, spans
+    sources = {"VRST": pwl("VRST", "rst_n", reset_points), f"V{NAME}": pwl(f"V{NAME}", f"pad_{NAME}", clock_points)}
+    return by_hand(sim.deck("detector", where, t_bias=BIAS_S), sources), spans
 
 
 def vectors():
@@ -367,12 +351,7 @@ def run_sequence(where, folder, name, segments):
     length = spans[-1].resume + 2e-9
     names = vectors()
 
-    # KLU took the same time points as the default solver on a tt run, with less CPU in the solve.
-    # Device bypass kept every code, the REFLOST delays within 0.001 period and the set times
-    # within 0.004% there, for 23% less CPU in the devices. It is kept out of the ring run,
-    # whose bands it raised by 0.4%.
-    data = sim.run(text + ".option klu bypass=1\n", folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}",
-                   save=names)
+    data = sim.run(text, folder, name, names, f".tran {step:.4e} {length:.4e} 0 {step:.4e}", save=names)
     return data, spans
 
 
@@ -701,14 +680,13 @@ def ring_steps(where, folder, vmid, bands, guesses):
     from pentaband import ring
 
     name = "v(ph0_0)"
-    lines = ring._supplies(where, RING_ENABLE_S) + [f"VCTRL0 vc0 0 {vmid:.5g}"]
-    lines += [f"VBAND{bit} band{bit} 0 {where.vdd * level:.6g}" for bit, level in enumerate(ring.band_bits(bands[0]))]
-    lines += ring._instance(0, "band0 band1 band2 band3")
+    bits = {f"bit{bit}": level for bit, level in enumerate(ring.band_bits(bands[0]))}
+    text = sim.deck("detector_ring", where, enable=RING_ENABLE_S, vctrl=float(f"{vmid:.5g}"), **bits)
     step = 1 / (RING_WINDOW[1] * max(guesses.values())) / ring.STEPS_PER_CYCLE
     first = RING_ENABLE_S + RING_START_S / ring.PROCESS_SCALE[where.process]
     longest = first + sum((2 * RING_SETTLE_CYCLES + RING_CYCLES + 2) / (RING_WINDOW[0] * guesses[band])
                           for band in bands)
-    run = sim.Stepped("\n".join(lines) + "\n.option klu\n", folder, "detector_ring", [name],
+    run = sim.Stepped(text, folder, "detector_ring", [name],
                       f".tran {step:.4g} {longest:.4g} 0 {step:.4g}", save=[name])
     found = {}
     try:

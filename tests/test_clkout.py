@@ -2,6 +2,7 @@
 # test_clkout.py   Known answers for the clkout bench
 # ----------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -109,9 +110,30 @@ def test_sequence_ends_closed_with_reflost_low():
         assert level_at(plan.clk_en, -5) == 0
 
 
-def test_pwl_drops_repeated_points_and_scales_to_vdd():
-    text = clkout.pwl([(0.0, 0), (0.0, 0), (1.0, 1)], "x")
-    assert text == "vdd_level*pwl(x, 0,0, 1,1)"
+def case_points(line):
+    """Points of the pwl() on the case's periods in one B-source of the ring deck."""
+    found = re.search(r"pwl\(\(v\(clock1\) / v\(period1\)\), ([^)]*)\)", line)
+    return [float(word) for word in found[1].split(",")]
+
+
+def kept(points):
+    """The points of a 0/1 waveform of a sequence, flat, each repeated time once."""
+    return [value for index, point in enumerate(points) if index == 0 or point[0] > points[index - 1][0]
+            for value in point]
+
+
+def test_ring_deck_runs_the_case():
+    lines = {line.split()[0]: line for line in (clkout.sim.DECKS / "clkout.cir").read_text().splitlines()
+             if line.startswith(("B", "V"))}
+    case = clkout.CASE
+    assert case_points(lines["BCLKEN"]) == pytest.approx(kept(case.clk_en))
+    assert case_points(lines["BLOST"]) == pytest.approx(kept(case.reflost))
+    assert case_points(lines["BRINGEN"]) == pytest.approx(kept(case.ring_en))
+    for bit in range(4):
+        assert case_points(lines[f"BBAND{bit}"]) == pytest.approx(kept(case.flip))
+    assert "pwl(time*1e9, 0,0, 1,0, 1.2,1)" in lines["BRINGEN"]
+    assert clkout.POWER_UP_S == 1e-9 and clkout.EDGE_S == 200e-12
+    assert lines["VPERIOD1"].split()[-1] == f"{1e9 / clkout.TARGET_HZ:.6g}"
 
 
 # ----------------------------------------------------------------------
@@ -368,24 +390,43 @@ def test_replay_deck_repeats_the_cycle_through_the_buffers_and_starts_the_sequen
     assert "-min(max((time*1e9 - v(clk_en_down0))/0.2" in source
 
 
-def test_transistor_deck_has_spare_ramps_for_the_closes_on_the_ring():
+def test_ring_deck_has_spare_ramps_for_the_closes_on_the_ring():
     where = clkout.sim.Corner("tt", "tt", 1.8, 27, "", Path("header.spice"), Path("cells.spice"))
-    plans = [clkout.sequence(0, 0.16, band_change=True, stop=True), clkout.sequence(0, 0.2)]
-    deck = clkout.deck(where, plans, 4, 0.85)
+    deck = clkout.deck(where, 4, 0.85)
     lost = next(line for line in deck.splitlines() if line.startswith("BLOST"))
     assert lost.count("v(reflost_up0)") == lost.count("v(reflost_down0)") == 1
     assert "v(reflost_up1)" not in lost
     assert lost.startswith("BLOST   reflost_s 0 V = max(vdd_level*pwl(")
-    assert lost.count("max(vdd_level*pwl(") == 2 and lost.count("pwl(") == 2
     assert "VREFLOST_UP0 reflost_up0 0 DC 1000000" in deck
-    single = clkout.deck(where, plans[:1], 4, 0.85)
-    enable = next(line for line in single.splitlines() if line.startswith("BCLKEN"))
-    assert enable.startswith("BCLKEN  clk_en_s  0 V = max(vdd_level*pwl(") and enable.count("max(vdd") == 1
+    assert '.include "header.spice"' in deck and ".tran" not in deck and ".control" not in deck
 
 
-def test_largest_nests_two_argument_max():
-    assert clkout.largest(["a"]) == "a"
-    assert clkout.largest(["a", "b", "c"]) == "max(a, max(b, c))"
+def test_ring_deck_sets_band_vctrl_and_leaves_the_case_unarmed():
+    where = clkout.sim.Corner("tt", "tt", 1.8, 27, "", Path("header.spice"), Path("cells.spice"))
+    deck = clkout.deck(where, 2, 0.90449999)
+    params = dict(re.findall(r"(?m)^\.param (\w+)=(\S+)", deck))
+    assert params["vctrl"] == "0.9045"
+    assert [params[f"bit{bit}"] for bit in range(4)] == ["1", "1", "0", "0"]
+    assert params["arm"] == "0"
+    assert "VARM1    arm1    0 DC {arm}" in deck
+
+
+def test_replay_deck_drops_the_sources_for_a_run_by_hand(tmp_path, monkeypatch):
+    where = clkout.sim.Corner("tt", "tt", 1.8, 27, "", Path("header.spice"), Path("cells.spice"))
+    t, ph0, ph4 = ring_record([1.25e-9] * 6)
+    ring = clkout.cycle(t, ph0, {"ph0": ph0, "ph4": ph4, "p0": ph0, "n0": ph4}, VDD, 0, t[-1])
+    plan = clkout.sequence(clkout.PAIRS_TOP, 0.16)
+    buffers = clkout.phase_buffers(RING_NETLIST)
+    deck = clkout.replay_deck(where, ring, plan, buffers)
+    assert not re.search(r"(?im)^(VPH0|VPH4|VCLKEN|VLOST)\s", deck)
+    assert deck.count("clk_en_s clk_en") == 1
+
+    # a deck that lost one of them fails
+    monkeypatch.setattr(clkout.sim, "DECKS", tmp_path)
+    text = (clkout.sim.ROOT / "benches" / "decks" / "clkout_replay.cir").read_text()
+    (tmp_path / "clkout_replay.cir").write_text(re.sub(r"(?m)^VLOST.*\n", "", text))
+    with pytest.raises(clkout.BenchError, match="3 of the 4"):
+        clkout.replay_deck(where, ring, plan, buffers)
 
 
 # ----------------------------------------------------------------------

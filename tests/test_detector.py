@@ -2,6 +2,7 @@
 # test_detector.py   Detector bench measurements on known waveforms
 # ----------------------------------------------------------------------
 
+import re
 import sys
 from pathlib import Path
 
@@ -95,6 +96,41 @@ def test_stopped_clock_ends_at_its_level():
     text = detector.clock("x", "pad", VDD, 50e6, 0.5, "low")
     assert float(text.strip().rstrip(")").split()[-1]) == 0.0
     assert "PULSE" in detector.clock("x", "pad", VDD, 50e6, 0.4)
+
+
+def corner():
+    return detector.sim.Corner("tt", "tt", VDD, 27, "", Path("header.spice"), Path("cells.spice"))
+
+
+def test_points_deck_has_one_detector_point_a_reference_and_none_for_a_hand_run():
+    text = detector.deck(corner(), {"lock": (100e6, 0.5), "b": (60e6, 0.4)}, {"s": (50e6, "high")})
+    instances = [line.split() for line in text.splitlines() if line.split()[-1:] == ["detector_point"]]
+    assert [words[0] for words in instances] == ["Xlock", "Xb", "Xs"]
+    assert instances[0][1:8] == ["pad_lock", "pin_lock", "vc0_lock", "vc1_lock", "vc2_lock", "vc3_lock", "lost_lock"]
+    assert not re.search(r"(?im)^(Vd|Xd)\s", text)
+    assert re.search(r"(?m)^Vlock pad_lock 0 PULSE\(", text) and re.search(r"(?m)^Vs pad_s 0 PWL\(", text)
+    assert f".param t_bias={detector.BIAS_S:.8g}" in text
+
+
+def test_sequence_deck_drives_the_detector_by_the_schedule():
+    segments = [detector.Segment(0.5, (100e6,), (), "high")]
+    text, spans = detector.sequence_deck(corner(), segments)
+    clock_points, reset_points, _ = detector.schedule(segments, VDD)
+    lines = text.splitlines()
+    assert lines.count(detector.pwl("VRST", "rst_n", reset_points).strip()) == 1
+    assert lines.count(detector.pwl(f"V{detector.NAME}", f"pad_{detector.NAME}", clock_points).strip()) == 1
+    assert "PULSE" not in text and sum(line.startswith("VRST") for line in lines) == 1
+    assert [f"XDUT{detector.NAME}", f"ref_{detector.NAME}"] in [line.split()[:2] for line in lines]
+    assert ".option klu bypass=1" in text and ".tran" not in text
+
+
+def test_by_hand_replaces_or_drops_each_named_line_once():
+    text = "VDD vdd 0 1\nVd pad 0 PULSE(0 1 0)\nXd pad x\nVdx y 0 0\n"
+    assert detector.by_hand(text, {"Vd": "Vd pad 0 0\n", "Xd": ""}) == "VDD vdd 0 1\nVd pad 0 0\nVdx y 0 0\n"
+    with pytest.raises(detector.sim.SimError, match="0 lines of Xq"):
+        detector.by_hand(text, {"Xq": ""})
+    with pytest.raises(detector.sim.SimError, match="2 lines of Vd"):
+        detector.by_hand(text + "Vd b 0 1\n", {"Vd": ""})
 
 
 # ----------------------------------------------------------------------
@@ -546,7 +582,8 @@ class FakeRing:
     lag = (0.0, 1.0)
 
     def __init__(self, deck, folder, name, vectors, analysis, save=None):
-        self.bits = [float(line.split()[3]) > VDD / 2 for line in deck.splitlines() if line.startswith("VBAND")]
+        self.bits = [float(level) > 0.5 for level in re.findall(r"(?m)^\.param bit\d=(\S+)", deck)]
+        assert len(self.bits) == 4
         self.now, self.phase, self.changed = 0.0, 0.0, -1.0
         self.bands = []
 
@@ -572,9 +609,8 @@ class FakeRing:
 
 @pytest.fixture
 def fake_ring(monkeypatch):
-    from pentaband import ring, sim
+    from pentaband import sim
     monkeypatch.setattr(sim, "Stepped", FakeRing)
-    monkeypatch.setattr(ring, "_supplies", lambda where, enable: [])
     return sim.Corner("tt", "tt", VDD, 27, "", None, None)
 
 
