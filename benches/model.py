@@ -58,12 +58,12 @@ BESIDE = {"behavioural.spice": BEHAVIOURAL, "pb_vco.osdi": OSDI, "pentaband_cosi
 
 def detector_run(where, folder, reference_hz):
     """VC after the sequence's detector cycles, and the REFLOST delay once REFCLK then stops low as
-    in the logic run, from the detector bench's own sequence deck, step limit and options."""
+    in the logic run, from the detector bench's own sequence deck (options included) and step limit."""
     segment = detector.Segment(0.5, (), (reference_hz,) * DETECTOR_CYCLES, "low")
     deck, spans = detector.sequence_deck(where, [segment])
     step = 1 / detector.RANGE_HZ[1] / detector.STEPS_PER_PERIOD
     vectors = detector.vectors()
-    data = simulate(deck + ".option klu bypass=1\n", folder, f"detector{round(reference_hz / 1e6)}", vectors,
+    data = simulate(deck, folder, f"detector{round(reference_hz / 1e6)}", vectors,
                     f".tran {step:.4e} {spans[-1].resume + 2e-9:.4e} 0 {step:.4e}", save=vectors)
     return detector_from(data, spans[0], where.vdd)
 
