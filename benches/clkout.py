@@ -972,6 +972,8 @@ def main():
                header="time v(clk) v(ph0) v(ph4)", comments="")
     first = t <= split
     runts, faults, _ = figures(t[first], clk[first], where.vdd, period, start, CASE)
+    opened = (t >= start) & (t <= start + OPEN_FOR * period)
+    rise, fall = measure.transition_times(t[opened], clk[opened], where.vdd)
     print(f"800 MHz case on the ring from {start * 1e9:.2f} ns: runts {runts}, gated faults {faults}")
     print(f"ngspice CPU {cpu:.1f} s on the ring, {search_cpu:.1f} s replayed at 800 MHz")
 
@@ -988,6 +990,9 @@ def main():
     sim.figure("runts", runts + closes.runts + top_closes.runts + sweep[0] + sweep_top[0])
     sim.figure("gated_faults", faults + closes.faults + top_closes.faults + sweep[1] + sweep_top[1])
     sim.figure("duty_pct", sweep[2])
+    # 10-90% at the spine load on the ring at 800 MHz, from a run whose step is at most 25 ps
+    sim.figure("clk_rise_ps", rise * 1e12)
+    sim.figure("clk_fall_ps", fall * 1e12)
     sim.figure("cpu_s", sim.cpu_seconds())
 
 

@@ -26,10 +26,12 @@ REFCLK --[refin]---+-->|  pwfd   |---------------------+
                         pb_bias feeds cp and pwfd, and vmid to lpf
 ```
 
-The logic (pentaband_ctrl, with its APB register block) is SystemVerilog in rtl/, and the behavioural model with its
-noise budget runs in the model bench. The ring core is drawn (layout/pb_ring.py, a klayout.db script), and every
-bench simulates its extracted netlist. The linear loop runs in the loopgain bench. The flow, the C bring-up and the datasheet are not built yet.
-signoff/pending lists them with every row that is not met.
+The logic (pentaband_ctrl, with its APB register block) is SystemVerilog in rtl/, taken through the stock OpenROAD
+flow on sky130hd by flow/flow.sh, and the C bring-up in sw/ drives its register port from a Verilator register master
+in simulation. The behavioural model with its noise budget runs in the model bench, and the linear loop in the loopgain
+bench. The ring core is drawn (layout/pb_ring.py, a klayout.db script), and every bench simulates its extracted
+netlist. doc/datasheet.rst is the datasheet. The re-centring trim, the pump current held over temperature and the
+crossing corners are not built yet, and signoff/pending lists them with every row that is not met.
 
 ## 1. Results
 
@@ -266,7 +268,14 @@ the environment of `python3`, a virtual environment included. `.ci/run` installs
 missing, calls `make requirements`, checks for the tools and calls `make test`. `make plots` redraws the figures in
 doc/ from the model bench of the last sign-off, and `make crossings` runs the crossing corners outside CI.
 `make layout-png` redraws doc/pb_ring_layout.png from the ring's GDS. signoff/pb_ring.toml holds the drawn ring
-core's DRC, LVS, extraction, its own row and its layout fault.
+core's DRC, LVS, extraction, its own row and its layout fault. `make flow` runs the logic through the stock flow into build/flow
+(the flow bench and the loop bench run it themselves when its results are older than rtl/ or flow/), and `make
+area` prints the area estimate of every schematic cell.
+
+The benches keep their circuits in plain ngspice decks in benches/decks/, and Python keeps the sweeps, the
+measurements and the figures. A deck includes header.spice and cells.spice, which signoff writes into every run
+folder (build/signoff/NAME/spec/BENCH/CORNER), so `ngspice DECK.cir` run there simulates it by hand with the deck's
+own analysis.
 
 ## 4. Documents
 
