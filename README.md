@@ -250,7 +250,8 @@ its two-flop synchronisers and Gray-coded counts, and a wrapper with one input a
 ## 3. Use
 
 The project needs these tools on PATH: ngspice, OpenVAF (openvaf), Icarus Verilog (iverilog, vvp), Verilator, Yosys
-with read_slang, a C++ compiler for ngspice's vlnggen, Magic and Netgen (which signoff runs for the drawn ring), the
+with read_slang, OpenROAD with the stock OpenROAD flow scripts under $FLOW_HOME, a C and C++ compiler for the
+bring-up and ngspice's vlnggen, Magic and Netgen (which signoff runs for the drawn ring), the
 klayout Python module (in $PYTHON_EXE, or installed by `.ci/run` from PyPI), and `signoff`, the sign-off command
 installed on the machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything
 that failed is on signoff/pending. d_cosim runs the logic through Verilator, because its Icarus interface loads but
