@@ -51,24 +51,9 @@ WINDOW_READ = 0.6
 # the default solver, every decision stayed the same at tt and ff, and the edges moved by at
 # most 7 ps at ff.
 WINDOW_STEPS_PER_PERIOD = 10
-WINDOW_OPTIONS = ".options bypass=1 klu"
 SPUR_SETTLE_CYCLES = 4
 SPUR_CYCLES = 16
-# Device bypass took the spur run from 29 to 17 s at tt and from 79 to 35 s at ff with pb_lockdet
-# on the PFD's nets, and moved the spur by under 1 dB at both.
-SPUR_OPTIONS = ".options bypass=1 klu"
 STEPS_PER_PERIOD = 50
-
-# The default relative tolerance lets the pump gate edges pass in 80 ps steps, which
-# moved the zero of the charge by up to 30 ps at one level against a 10 ps step run.
-# With reltol = 1e-4 alone the zeros still sat up to 5 ps from a reltol = 1e-6 run at tt,
-# and with trtol = 1 as well they agree within 0.4 ps. KLU takes about a third less CPU
-# than the default solver and moved no zero by more than 0.3 ps. Device bypass is not used: in
-# the runs that follow the first after an alter it left about 5 uA flowing into vctrl at every
-# offset at ff.
-STATIC_OPTIONS = ".options reltol=1e-4 trtol=1 klu"
-
-RECEIVER = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfrbp_1"]
 
 
 class BenchError(RuntimeError):
@@ -193,6 +178,29 @@ def code_nets(code):
     return " ".join("vdd" if (code >> bit) & 1 else "vss" for bit in range(3))
 
 
+def pump(folder, deck, code, vctrl):
+    """Write the pump instance that a deck includes, on the searched band's code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{deck}_pump.spice").write_text(f"XCP0   up0 upb0 dn0 dnb0 {code_nets(code)} ibias0 {vctrl} vdd vss pb_cp\n")
+
+
+def corner_deck(name, where):
+    """A deck for a run at the corner, with the corner's vdd written in as the bench's figures had it.
+
+    ngspice writes out each value that a .param sets with 16 digits, which can move it by its last
+    bit (1.71 V came out one bit high). A run at ss with vdd so moved gave a mismatch of 2.553%
+    against 2.552% and a spur of -88.81 against -88.89 dBc, so the bench writes the corner's own
+    digits where the deck says {vdd}."""
+    text = sim.deck(name, where)
+    text = text.replace("VDD vdd 0 {vdd}", f"VDD vdd 0 {where.vdd}").replace("{0.47*vdd}", f"{0.47 * where.vdd:.5g}")
+    text = text.replace("{vdd}", f"{where.vdd:.4g}")
+    left = re.search(r"\{[^}]*\}", text)
+    if left:
+        raise BenchError(f"{name}: no corner value for {left[0]}")
+    return text
+
+
 def clock_pwl(rises, high, vdd):
     points = [(0.0, 0.0)]
     for rise in rises:
@@ -200,37 +208,25 @@ def clock_pwl(rises, high, vdd):
     return "PWL(" + " ".join(f"{time:.6g} {value:.4g}" for time, value in points) + ")"
 
 
-def stage(index, schedule, code, vdd, vctrl_net):
-    """One PFD and pump with their bias, the REFCLK receiver, the divider's last flop and the lock
-    window samplers on the PFD's nets, as pb_core connects them."""
-    start = PERIOD / 2
-    reference = [start + k * PERIOD for k in range(len(schedule))]
-    fb_clock = []
-    for time, offset in zip(reference, schedule):
-        fb_clock += [time + offset, time + offset + PERIOD / 2]
-    n = index
-    return "\n".join([
-        f"VREF{n}  refsrc{n} vss {clock_pwl(reference, PERIOD / 2 - EDGE, vdd)}",
-        f"RREF{n}  refsrc{n} refin{n} 50",
-        f"XRB1_{n} refin{n} vss vss vdd vdd refmid{n} sky130_fd_sc_hd__clkbuf_4",
-        f"XRB2_{n} refmid{n} vss vss vdd vdd ref{n} sky130_fd_sc_hd__clkbuf_4",
-        f"VQC{n}   qcsrc{n} vss {clock_pwl(fb_clock, PERIOD / 4 - EDGE, vdd)}",
-        f"RQC{n}   qcsrc{n} qclk{n} 50",
-        f"VRST{n}  rstsrc{n} vss PWL(0 0 {start / 2:.4g} 0 {start / 2 + EDGE:.4g} {vdd})",
-        f"RRST{n}  rstsrc{n} rstn{n} 50",
-        f"XQ3_{n}  qclk{n} fbb{n} rstn{n} vss vss vdd vdd fb{n} fbb{n} sky130_fd_sc_hd__dfrbp_1",
-        f"CWFB{n}  fb{n} vss 9f",
-        f"CWREF{n} ref{n} vss 9f",
-        f"XPFD{n}  ref{n} fb{n} vdd vss up{n} upb{n} dn{n} dnb{n} vdd vss pb_pfd",
-        f"XCP{n}   up{n} upb{n} dn{n} dnb{n} {code_nets(code)} ibias{n} {vctrl_net} vdd vss pb_cp",
-        f"XBIAS{n} vdd vmid{n} ibias{n} ipwfd{n} vbnring{n} vdd vss pb_bias",
-        f"XPWFD{n} ipwfd{n} ipwfd{n} vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1",
-        f"XLOCK{n} ref{n} fb{n} up{n} dn{n} vdd slip{n} vdd vss pb_lockdet",
-    ])
+def fb_clock(schedule, vdd):
+    """The divider's last flop clock, two rises a reference cycle, each cycle at its fb offset."""
+    rises = []
+    for cycle, offset in enumerate(schedule):
+        time = PERIOD / 2 + cycle * PERIOD
+        rises += [time + offset, time + offset + PERIOD / 2]
+    return clock_pwl(rises, PERIOD / 4 - EDGE, vdd)
 
 
-def supplies(where):
-    return f"VDD vdd 0 {where.vdd}\nVSS vss 0 0\n"
+def spur_clock(folder, schedule_offset, level, vdd):
+    """Write the spur deck's fb clock at the locked offset and its start at the locked level.
+
+    The bench writes these lines itself, in the six digits of its figures' runs, because ngspice
+    writes out every value that a .param sets with 16 digits, which moves it by up to its last bit.
+    With the clocks' edges so moved, the spur moved from -86.31 to -86.09 dBc at tt."""
+    cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
+    (Path(folder) / "pfdcp_spur_clock.spice").write_text(
+        f"VQC0   qcsrc0 vss {fb_clock([schedule_offset] * cycles, vdd)}\n"
+        f".ic v(vctrl)={level:.5g} v(xlpf.nz)={level:.5g}\n")
 
 
 def expand(schedule):
@@ -315,11 +311,10 @@ def static(where, folder, code):
     low, high = window(where.vdd)
     levels = np.linspace(low, high, LEVELS)
     schedule = expand(SCHEDULE)
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), STATIC_OPTIONS,
-             stage(0, schedule, code, where.vdd, "vctrl0"), f"VHOLD0 vctrl0 vss {levels[0]:.5g}"]
+    pump(folder, "pfdcp_static", code, "vctrl0")
+    deck = corner_deck("pfdcp_static", where)
     vectors = ["v(ref0)", "v(fb0)", "i(VHOLD0)"]
-    runs = held_runs("\n".join(lines), folder, "static", vectors, transient(len(schedule), STATIC_TAIL),
-                     "VHOLD0", levels)
+    runs = held_runs(deck, folder, "static", vectors, transient(len(schedule), STATIC_TAIL), "VHOLD0", levels)
     return [{"vctrl": level, **sweep_point(where, waves)} for level, waves in zip(levels, runs)]
 
 
@@ -356,18 +351,17 @@ def lock_window(where, folder, code):
 
     Returns the late and early edges and the count of wrong decisions: a slip at zero error, or a
     cycle on the wrong side of its side's edge."""
-    offsets, sides = window_schedule()
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), WINDOW_OPTIONS,
-             stage(0, offsets, code, where.vdd, "vctrl"),
-             f"VHOLD vctrl vss {0.47 * where.vdd:.5g}"]
+    schedule, sides = window_schedule()
+    pump(folder, "pfdcp_window", code, "vctrl")
+    deck = corner_deck("pfdcp_window", where)
     vectors = ["v(ref0)", "v(fb0)", "v(slip0)"]
-    waves = sim.run("\n".join(lines), folder, "window", vectors,
-                    transient(len(offsets), steps=WINDOW_STEPS_PER_PERIOD), save=vectors)
+    waves = sim.run(deck, folder, "window", vectors, transient(len(schedule), steps=WINDOW_STEPS_PER_PERIOD),
+                    save=vectors)
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref0)"], where.vdd / 2, "rise")
     fb_edges = measure.crossings(t, waves["v(fb0)"], where.vdd / 2, "rise")
     errors, slips = [], []
-    for cycle in range(len(offsets)):
+    for cycle in range(len(schedule)):
         centre = PERIOD / 2 + cycle * PERIOD
         ref_edge = edge_near(ref_edges, centre, PERIOD / 4)
         errors.append(edge_near(fb_edges, ref_edge, PERIOD / 3) - ref_edge)
@@ -399,12 +393,10 @@ def spur_ripple(where, folder, code, level, schedule_offset):
     leaves uncertain by a few ps of offset, so the figure moves by several dB when the start
     offset moves by less than a picosecond."""
     cycles = SPUR_SETTLE_CYCLES + SPUR_CYCLES
-    schedule = [schedule_offset] * cycles
-    lines = [sim.preamble(where), sim.kit_cells(where, RECEIVER), supplies(where), SPUR_OPTIONS,
-             stage(0, schedule, code, where.vdd, "vctrl"),
-             "XLPF vctrl vss vmid0 vdd vss pb_lpf",
-             f".ic v(vctrl)={level:.5g} v(xlpf.nz)={level:.5g}"]
-    waves = sim.run("\n".join(lines), folder, "spur", ["v(vctrl)"], transient(cycles), save=["v(vctrl)"])
+    pump(folder, "pfdcp_spur", code, "vctrl")
+    spur_clock(folder, schedule_offset, level, where.vdd)
+    deck = corner_deck("pfdcp_spur", where)
+    waves = sim.run(deck, folder, "spur", ["v(vctrl)"], transient(cycles), save=["v(vctrl)"])
     t, v = waves["time"], waves["v(vctrl)"]
     start = PERIOD / 2 + SPUR_SETTLE_CYCLES * PERIOD
     stop = start + SPUR_CYCLES * PERIOD

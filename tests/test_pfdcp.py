@@ -13,7 +13,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pfdcp  # noqa: E402
-from pentaband import search  # noqa: E402
+from pentaband import search, sim  # noqa: E402
 from pentaband.measure import MeasureError  # noqa: E402
 from pentaband.sim import ROOT, SimError  # noqa: E402
 
@@ -202,8 +202,12 @@ def instance(deck, prefix):
     return dict(zip(ports(lines[0][-1]), lines[0][1:-1]))
 
 
-def test_stage_ties_pb_lockdet_to_the_pfd():
-    deck = pfdcp.stage(0, [0.0], 2, 1.8, "vctrl")
+DECKS = ["pfdcp_static", "pfdcp_window", "pfdcp_spur"]
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_stage_ties_pb_lockdet_to_the_pfd(name):
+    deck = sim.deck(name, Corner)
     pfd, lock = instance(deck, "XPFD0"), instance(deck, "XLOCK0")
     assert {net: lock[net] for net in ("ref", "fb", "up", "dn")} == {net: pfd[net] for net in ("ref", "fb", "up", "dn")}
     assert (lock["ref"], lock["fb"], lock["en"]) == ("ref0", "fb0", "vdd")
@@ -213,14 +217,14 @@ class Captured(Exception):
     pass
 
 
-@pytest.mark.parametrize("run", ["static", "spur", "window"])
-def test_every_stage_carries_pb_lockdet(monkeypatch, tmp_path, run):
+@pytest.mark.parametrize("run, name, vctrl", [("static", "pfdcp_static", "vctrl0"), ("spur", "pfdcp_spur", "vctrl"),
+                                              ("window", "pfdcp_window", "vctrl")])
+def test_every_stage_carries_pb_lockdet_and_the_pump(monkeypatch, tmp_path, run, name, vctrl):
     decks = []
 
     def capture(deck, *args, **kwargs):
         decks.append(deck)
         raise Captured
-    monkeypatch.setattr(pfdcp.sim, "kit_cells", lambda where, names: "")
     monkeypatch.setattr(pfdcp, "held_runs", capture)
     monkeypatch.setattr(pfdcp.sim, "run", capture)
     calls = {"static": lambda: pfdcp.static(Corner, tmp_path, 2),
@@ -229,6 +233,95 @@ def test_every_stage_carries_pb_lockdet(monkeypatch, tmp_path, run):
     with pytest.raises(Captured):
         calls[run]()
     assert instance(decks[0], "XLOCK0")["up"] == instance(decks[0], "XPFD0")["up"]
+
+    # the pump the deck includes, on the run's code and control net
+    assert re.findall(r'(?m)^\.include "(\w+_pump\.spice)"', decks[0]) == [f"{name}_pump.spice"]
+    assert ('.include "pfdcp_spur_clock.spice"' in decks[0]) == (run == "spur")
+    pump = instance((tmp_path / f"{name}_pump.spice").read_text(), "XCP0")
+    assert [pump[net] for net in ("icp0", "icp1", "icp2", "vctrl")] == ["vss", "vdd", "vss", vctrl]
+    assert {net: pump[net] for net in ("up", "upb", "dn", "dnb")} == \
+        {net: instance(decks[0], "XPFD0")[net] for net in ("up", "upb", "dn", "dnb")}
+    assert pump["ibias_cp"] == instance(decks[0], "XBIAS0")["ibias_cp"]
+
+
+# ----------------------------------------------------------------------
+# Decks against the bench's schedules
+# ----------------------------------------------------------------------
+
+def source_of(text, device):
+    """The value of one source line, its continuation lines joined."""
+    lines = [line for line in text.replace("\n+ ", " ").splitlines() if line.split()[:1] == [device]]
+    assert len(lines) == 1, f"{len(lines)} lines {device}"
+    return " ".join(lines[0].split()[3:])
+
+
+def source(name, device):
+    """One source line of a deck at 1.8 V."""
+    return source_of((sim.DECKS / f"{name}.cir").read_text().replace("{vdd}", "1.8"), device)
+
+
+def reference_clock(cycles):
+    return pfdcp.clock_pwl([pfdcp.PERIOD / 2 + k * pfdcp.PERIOD for k in range(cycles)],
+                           pfdcp.PERIOD / 2 - pfdcp.EDGE, 1.8)
+
+
+@pytest.mark.parametrize("name, schedule", [("pfdcp_static", pfdcp.expand(pfdcp.SCHEDULE)),
+                                            ("pfdcp_window", pfdcp.window_schedule()[0])])
+def test_deck_clocks_are_the_bench_schedule(name, schedule):
+    assert source(name, "VQC0") == pfdcp.fb_clock(schedule, 1.8)
+    assert source(name, "VREF0") == reference_clock(len(schedule))
+
+
+def test_spur_clock_at_the_locked_offset(tmp_path):
+    cycles = pfdcp.SPUR_SETTLE_CYCLES + pfdcp.SPUR_CYCLES
+    assert source("pfdcp_spur", "VREF0") == reference_clock(cycles)
+    pfdcp.spur_clock(tmp_path, -104.3312345e-12, 0.918534, 1.8)
+    clock, start = (tmp_path / "pfdcp_spur_clock.spice").read_text().splitlines()
+    assert clock.split()[:3] == ["VQC0", "qcsrc0", "vss"]
+    assert " ".join(clock.split()[3:]) == pfdcp.fb_clock([-104.3312345e-12] * cycles, 1.8)
+    assert start == ".ic v(vctrl)=0.91853 v(xlpf.nz)=0.91853"
+    # fb rises at the offset in the first and the last cycle
+    rises = [float(word) for word in clock.split()[5::8]]
+    assert rises[0] == pytest.approx(5e-9 - 104.33e-12, abs=1e-14)
+    assert rises[-1] == pytest.approx(5e-9 + (cycles - 0.5) * 1e-8 - 104.3e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("name, analysis", [
+    ("pfdcp_static", pfdcp.transient(len(pfdcp.expand(pfdcp.SCHEDULE)), pfdcp.STATIC_TAIL)),
+    ("pfdcp_window", pfdcp.transient(len(pfdcp.window_schedule()[0]), steps=pfdcp.WINDOW_STEPS_PER_PERIOD)),
+    ("pfdcp_spur", pfdcp.transient(pfdcp.SPUR_SETTLE_CYCLES + pfdcp.SPUR_CYCLES))])
+def test_hand_run_analysis_is_the_bench_one(name, analysis):
+    def value(word):
+        scale = {"p": 1e-12, "n": 1e-9}
+        return float(word[:-1]) * scale[word[-1]] if word[-1] in scale else float(word)
+
+    text = (sim.DECKS / f"{name}.cir").read_text()
+    hand = re.search(r"(?m)^\.tran (.*)$", text)[1].split()
+    assert [value(word) for word in hand] == pytest.approx([float(word) for word in analysis.split()[1:]], rel=1e-9)
+
+
+class SlowCorner(Corner):
+    vdd = 1.71
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_corner_deck_writes_the_corner_vdd(name):
+    text = pfdcp.corner_deck(name, SlowCorner)
+    assert "VDD vdd 0 1.71\n" in text and "{" not in text
+    assert source_of(text, "VRST0") == "PWL(0 0 2.5e-09 0 2.7e-09 1.71)"
+    if name == "pfdcp_window":
+        assert source_of(text, "VHOLD") == "0.8037"
+
+
+def test_corner_deck_with_an_unknown_expression_fails(monkeypatch):
+    monkeypatch.setattr(pfdcp.sim, "deck", lambda name, where: "VDD vdd 0 {vdd}\nVHALF half 0 {vdd/2}\n")
+    with pytest.raises(pfdcp.BenchError, match="vdd/2"):
+        pfdcp.corner_deck("pfdcp_static", SlowCorner)
+
+
+def test_pump_code_out_of_range_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pfdcp.pump(tmp_path, "pfdcp_static", 8, "vctrl0")
 
 
 # ----------------------------------------------------------------------
