@@ -972,8 +972,7 @@ def main():
                header="time v(clk) v(ph0) v(ph4)", comments="")
     first = t <= split
     runts, faults, _ = figures(t[first], clk[first], where.vdd, period, start, CASE)
-    opened = (t >= start) & (t <= start + OPEN_FOR * period)
-    rise, fall = measure.transition_times(t[opened], clk[opened], where.vdd)
+    rise, fall = measure.transition_times(t[first], clk[first], where.vdd)
     print(f"800 MHz case on the ring from {start * 1e9:.2f} ns: runts {runts}, gated faults {faults}")
     print(f"ngspice CPU {cpu:.1f} s on the ring, {search_cpu:.1f} s replayed at 800 MHz")
 

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 import re
-import shutil
 import sys
 from pathlib import Path
 
@@ -486,10 +485,6 @@ def test_sweep_point_needs_every_edge():
         pfdcp.sweep_point(Where, waves)
 
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
-@needs_ngspice
 def test_held_runs_restart_at_each_level(tmp_path):
     deck = "V1 in 0 0\nR1 in out 1k\nC1 out 0 1p"
     runs = pfdcp.held_runs(deck, tmp_path, "rc", ["v(out)"], ".tran 0.1n 10n", "V1", [0.5, 1.5])
@@ -497,7 +492,6 @@ def test_held_runs_restart_at_each_level(tmp_path):
     assert [run["v(out)"][-1] for run in runs] == [pytest.approx(0.5, abs=1e-6), pytest.approx(1.5, abs=1e-6)]
 
 
-@needs_ngspice
 def test_held_runs_fail_on_a_garbled_deck(tmp_path):
     with pytest.raises(SimError):
         pfdcp.held_runs("V1 in 0 0\nX1 in out nosuch", tmp_path, "bad", ["v(out)"], ".tran 0.1n 1n", "V1", [1.0])
