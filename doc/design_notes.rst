@@ -1216,6 +1216,53 @@ Loopgain and model benches
   model bench CPU, s      633                        571
   ======================  =========================  =========================
 
+Detector and clkout benches
+  No printed figure moved at tt (9697863 and 0c47848), and the clkout
+  bench's data files were bit for bit the same. Two mismatch samples of
+  each bench at tt printed the same lines from the old code and the
+  new. The detector's bias time now goes through an expression, which
+  lands one rounding step off the old literal and moves the time points
+  slightly, with every figure the same. The deck's REFCLK and reset for
+  a run by hand are replaced by name in a bench run, because an .if
+  block in a deck that includes the kit's model files stops ngspice on
+  undefined model parameters.
+
+  =========================  ============  ============
+  Figure                     Before        After
+  =========================  ============  ============
+  band_error_max             1             1
+  reflost_periods            1.93          1.93
+  false_reflost              0             0
+  runts, gated_faults        0, 0          0, 0
+  duty_pct                   49.69         49.69
+  detector CPU, s            198.7         146.2 to 219.8
+  clkout CPU, s              149.9         156.5 to 163.5
+  =========================  ============  ============
+
+pfdcp bench
+  With the clocks' edge times given through .param, mismatch_pct moved
+  from 2.928 to 2.920 and spur_dbc from −86.31 to −86.09 dBc at tt, and
+  with vdd through an expression at ss mismatch_pct moved from 2.552 to
+  2.553 (uncommitted runs). The decks now hold the clock times as
+  literals in the bench's six digits, and the bench writes the pump's
+  instance, the spur's FB clock and the corner's vdd in its own digits,
+  so every figure at tt, ss and ff is unchanged (d67544e). The spur run's
+  FB edges rounded to six digits step the FB offset by up to 0.5 ps from
+  the tenth cycle on, and the same deck with unrounded edges gives
+  −85.69 dBc at tt, so about 0.6 dB of spur_dbc comes from the number
+  format, far inside the specification's −35 dBc.
+
+  =========================  ============  ============
+  Figure                     Before        After
+  =========================  ============  ============
+  static_phase_error_ps      27.7          27.7
+  mismatch_pct               2.928         2.928
+  spur_dbc                   −86.31        −86.31
+  window late, early, ns     0.919, 0.891  0.919, 0.891
+  slip_errors                0             0
+  CPU, s                     484.4         367.9
+  =========================  ============  ============
+
 7. Open items found here
 ========================
 
