@@ -29,8 +29,6 @@ CHECK_PHASE       = 0.3e-9
 CHECK_CYCLES      = 10
 START_TOLERANCE_V = 5e-3
 REF_EDGE_S        = 200e-12
-RING_ON_S         = 1e-9
-DETECTOR_S        = 1.5e-9
 RELEASE_S         = 30e-9
 CHECK_RELEASE_S   = 20e-9
 PREDICT_S         = 3e-9
@@ -39,24 +37,9 @@ LAST_CYCLES       = 20
 TUNING_SPAN       = 0.06
 KV_PER_HZ         = 0.39
 PUMP_CODE         = search.PUMP_CODE
-KIT_CELLS         = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__inv_1",
-                     "sky130_fd_sc_hd__dfrbp_1"]
-SPINE_LOAD        = "250f"
 OSDI              = sim.ROOT / "build" / "model" / "pb_vco.osdi"
-BEHAVIOURAL       = sim.ROOT / "model" / "behavioural.spice"
-SETTLE_QUIET      = ("pb_pwfd", "pb_clkout")
-PWFD_LOAD         = "sky130_fd_pr__nfet_01v8 L=1 W=2"
-PWFD_INPUTS       = """XREFG ref en measure vss vss vdd vdd refg sky130_fd_sc_hd__and3_2
-XREFB ref en measure vss vss vdd vdd refb sky130_fd_sc_hd__nand3_2
-XLREF ref en vss vss vdd vdd lref sky130_fd_sc_hd__and2_2
-CW_refg refg vss 13f
-CW_refb refb vss 9f
-"""
-C1_OVER_C2        = 24.2 / 1.6
 COSIM             = sim.ROOT / "build" / "cosim" / "pentaband_cosim.so"
-PCLK_HZ           = 25e6
-LOGIC_RESET_S     = 20e-9
-LOGIC_WRITE_S     = 120e-9
+C1_OVER_C2        = 24.2 / 1.6
 LOGIC_PROBE_S     = 2e-6
 FILL_PULSES       = 3
 FILL_S            = 3e-9
@@ -68,10 +51,6 @@ CLKOUT_GRID_S     = 1e-9
 CLKOUT_AFTER_S    = 60e-9
 PWFD_SETTLE_S     = 15e-9
 PWFD_CHECK_S      = 25e-9
-BAND_REGISTER     = 0x04
-CTRL_REGISTER     = 0x00
-CTRL_RUN          = 0x07
-
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
@@ -94,73 +73,17 @@ def side_by_side(*calls):
 # Logic beside the core
 # ----------------------------------------------------------------------
 
-def register_writes(band):
-    """APB input bits of the logic, MSB first from psel to pwdata[0], each as (before, after)
-    LOGIC_WRITE_S: BAND is written with its override until then, and CTRL = EN, CLK_EN, SEARCH_EN
-    after it, one write on every PCLK edge."""
-    def fields(address, data):
-        return [1, 1, 1] + [(address >> bit) & 1 for bit in range(4, -1, -1)] + \
-               [(data >> bit) & 1 for bit in range(7, -1, -1)]
-    return list(zip(fields(BAND_REGISTER, 0x80 | band), fields(CTRL_REGISTER, CTRL_RUN)))
-
-
-LOGIC_OUTPUTS = {"dlgen": "en", "dlgmeasure": "pwfd_measure", "dlgdetrst": "pwfd_rst_n", "dlgring": "ring_en",
-                 "dlgb3": "band3", "dlgb2": "band2", "dlgb1": "band1", "dlgb0": "band0", "dlgi2": "icp2",
-                 "dlgi1": "icp1", "dlgi0": "icp0", "dlgpreset": "preset", "dlgdivrst": "div_rst",
-                 "dlgpfden": "pfd_en", "dlgclken": "clk_en", "dlglock": "logic_lock"}
-
-
-def logic_lines(where, band, code):
-    """pentaband_logic through d_cosim: REFCLK from the pad, FB, slip and REFLOST from the core, VC
-    held at the detector's code and the band set over the register port, so the sequence skips the
-    search. Its outputs drive the core's inputs of the same names (LOGIC_OUTPUTS), and LOCK is
-    read as logic_lock."""
-    vdd = where.vdd
-    half = vdd / 2
-    writes = register_writes(band)
-    apb = [f"apb{index}" for index in range(len(writes))]
-    lines = [f"VPRESETN presetn 0 PWL(0 0 {LOGIC_RESET_S:.4g} 0 {LOGIC_RESET_S + 1e-9:.4g} 1)"]
-    for net, (before, after) in zip(apb, writes):
-        lines.append(f"V{net.upper()} {net} 0 PWL(0 {before} {LOGIC_WRITE_S:.4g} {before} "
-                     f"{LOGIC_WRITE_S + 1e-9:.4g} {after})")
-    vc = [f"vcbit{bit}" for bit in (3, 2, 1, 0)]
-    lines += [f"V{net.upper()} {net} 0 {(code >> bit) & 1}" for net, bit in zip(vc, (3, 2, 1, 0))]
-    digital_apb = [f"d{net}" for net in apb]
-    digital_vc = [f"d{net}" for net in vc]
-    lines += [
-        f"ALGUNIT [presetn {' '.join(apb)} {' '.join(vc)}] [dpresetn {' '.join(digital_apb + digital_vc)}] unitsense",
-        "ALGCORE [refclk reflost slip fb] [dlgref dlglost dlgslip dlgfb] coresense",
-        "APCLK 0 dpclk pclkosc",
-        f"ALOGIC [dlgref dpclk dpresetn {' '.join(digital_apb)} {' '.join(digital_vc)} dlglost dlgslip dlgfb]",
-        "+ [dr7 dr6 dr5 dr4 dr3 dr2 dr1 dr0 dpready dlgen dlgmeasure dlgdetrst dlgring dlgb3 dlgb2 dlgb1 dlgb0",
-        "+ dlgi2 dlgi1 dlgi0 dlgpreset dlgdivrst dlgpfden dlgclken dlglock] logic",
-        f"ALGOUT [{' '.join(LOGIC_OUTPUTS)}] [{' '.join(LOGIC_OUTPUTS.values())}] logicdrive",
-        ".model unitsense adc_bridge(in_low=0.5 in_high=0.5 rise_delay=10p fall_delay=10p)",
-        f".model coresense adc_bridge(in_low={half:.4g} in_high={half:.4g} rise_delay=10p fall_delay=10p)",
-        f".model pclkosc d_osc(cntl_array=[-1 1] freq_array=[{PCLK_HZ:.4g} {PCLK_HZ:.4g}] init_phase=90 "
-        "rise_delay=10p fall_delay=10p)",
-        f'.model logic d_cosim(simulation="{COSIM}")',
-        f".model logicdrive dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={half:.4g} t_rise=50p t_fall=50p)",
-    ]
-    return lines
-
-
 def logic_probe(where, folder, band, code):
     """When the logic releases the preset and raises pfd_en in step 5, from reset with REFCLK
     undelayed as the settling run starts, after checking its band and pump code. Until then the
     logic reads none of FB, slip or the count, so a run of the logic alone gives the settling
     run's times."""
-    vdd = where.vdd
-    half = 0.5 / REFERENCE_HZ
     nets = ["pfd_en", "preset", "logic_lock", *[f"band{bit}" for bit in range(4)], *[f"icp{bit}" for bit in range(3)]]
     vectors = [f"v({net})" for net in nets]
-    deck = "\n".join([
-        f"VREF refclk 0 PULSE(0 {vdd} 0 {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} "
-        f"{1 / REFERENCE_HZ:.6g})",
-        "VFB fb 0 0", "VSLIP slip 0 0", "VLOST reflost 0 0",
-        *logic_lines(where, band, code)]) + "\n"
-    data = sim.run(deck, folder, "logic_probe", vectors, f".tran 1n {LOGIC_PROBE_S:.4g} 0 1n", save=vectors)
-    return step_five(data, vdd, band)
+    link_logic(folder)
+    data = sim.run(deck("loop_probe", where, band=band, code=code), folder, "logic_probe", vectors,
+                   f".tran 1n {LOGIC_PROBE_S:.4g} 0 1n", save=vectors)
+    return step_five(data, where.vdd, band)
 
 
 def step_five(data, vdd, band):
@@ -201,79 +124,61 @@ def lock_figures(time, lock, references, pfd_on, vdd, window=LAST_CYCLES):
 # Decks
 # ----------------------------------------------------------------------
 
-def core_deck(where, band, vctrl, delay, pfd_on, fit=None, folder=None, quiet=None, release=RELEASE_S, logic=None):
-    """pb_core with the logic's outputs held by sources as the sequencer holds them in step 6, or
-    with logic = (band, code) driven by the logic itself from reset (logic_lines), with the
-    filter's test current (fill_points) and vctrl and the filter's zero starting at `vctrl`.
+def deck(name, where, **params):
+    """sim.deck of benches/decks/NAME.cir with its own includes made absolute. A deck includes the
+    project's files relative to its folder, and the bench writes it into the run folder."""
+    def absolute(match):
+        path = (sim.DECKS / match[2]).resolve()
+        return f'{match[1]}"{path}"' if path.exists() else match[0]
+    return re.sub(r'(?im)^(\.include\s+)"([^"/$][^"]*)"', absolute, sim.deck(name, where, **params))
 
-    With fit, the ring and divider are the behavioural ones of the settling run, set from fit.
-    The blocks named in quiet (by default SETTLE_QUIET in the settling run, and none otherwise) are
-    replaced by stand-ins that keep their input loads and hold REFLOST low. In the settling run the
-    ring model also makes the divider's 200 MHz clock in place of pb_div8's TSPC stage and first
-    flop, and that clock drives pb_div8's own last flop (kit dfrbp_1 with pb_div8's reset inverter
-    and wire loads), so FB reaches the PFD through pb_div8's own output edge.
-    """
-    vdd = where.vdd
-    half = 0.5 / REFERENCE_HZ
-    core = sim.ROOT / "spice" / "pb_core.spice"
-    if quiet is None:
-        quiet = SETTLE_QUIET if fit else ()
-    if fit or quiet:
-        text = core.read_text()
-        swaps = {f" {block}\n": f" {block}_quiet\n" for block in quiet}
-        if fit:
-            swaps |= {" pb_ring\n": f" div4 bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} "
-                                    f"tdiv={fit['tdiv']:.4g} land=0\n",
-                      " ph0 div_rst fb vdd vss pb_div8\n": " div4 div_rst fb vdd vss bhv_div8_last\n"}
-        for old, new in swaps.items():
-            if text.count(old) != 1:
-                raise sim.SimError(f"pb_core holds {text.count(old)} instances of{old.rstrip()}, not one")
-            text = text.replace(old, new)
 
-        # The behavioural ring drives its phases as ideal sources, so the spare phase loads
-        # change nothing there and only cost steps at 800 MHz.
-        if fit:
-            text, spares = re.subn(r"(?m)^XPH\d .*\n", "", text)
-            if spares != 6:
-                raise sim.SimError(f"pb_core holds {spares} spare phase loads, not six")
-        stand_ins = {"pb_pwfd": ".subckt pb_pwfd_quiet ref en measure rst_n ibias_pwfd vc0 vc1 vc2 vc3 reflost vdd vss\n"
-                                f"XTIE ibias_pwfd ibias_pwfd vss vss {PWFD_LOAD}\n"
-                                f"{PWFD_INPUTS}"
-                                "RLOST reflost vss 1k\n.ends\n",
-                     "pb_clkout": ".subckt pb_clkout_quiet clkp clkn en reflost clk vdd vss\nRCLK clk vss 1k\n.ends\n"}
-        Path(folder).mkdir(parents=True, exist_ok=True)
-        core = Path(folder) / ("pb_core_settling.spice" if fit else "pb_core_start.spice")
-        core.write_text(f'.include "{BEHAVIOURAL}"\n' + "".join(stand_ins[block] for block in quiet) + text)
+def link_logic(folder):
+    """The logic library as pentaband_cosim.so in the run folder, where the logic decks open it."""
+    link = Path(folder) / COSIM.name
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    if not COSIM.exists():
+        raise sim.SimError(f"{COSIM} is missing: run make cosim")
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM)
 
-    if logic:
-        controls = "\n".join(logic_lines(where, *logic)) + "\n" + \
-                   "\n".join(f"{source} 0 {node} PWL(0 0)" for source, node in FILL_NODES.items())
-        enable = "en"
-    else:
-        levels = {f"band{bit}": value for bit, value in enumerate(thermometer(band))}
-        levels |= {f"icp{bit}": value for bit, value in enumerate(bits(PUMP_CODE[band], 3))}
-        levels |= {"en": 1, "pwfd_rst_n": 1, "pwfd_measure": 0, "preset": 0, "clk_en": 0 if fit else 1}
-        pfd = f"PWL(0 0 {pfd_on:.6g} 0 {pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
-        controls = "\n".join([f"V{name} {name} 0 {value * vdd}" for name, value in levels.items()] + [
-            f"VDET  pwfd_en 0 PWL(0 0 {DETECTOR_S:.6g} 0 {DETECTOR_S + 100e-12:.6g} {vdd})",
-            f"VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})",
-            f"VDIV  div_rst 0 PWL(0 {vdd} {release:.6g} {vdd} {release + 100e-12:.6g} 0)",
-            f"VPFD  pfd_en 0 {pfd}"])
-        enable = "pwfd_en"
 
-    # KLU moved FB edges by under 6 ps in 0.3 us of the settling run and cut its CPU by a sixth.
-    return sim.preamble(where) + sim.kit_cells(where, KIT_CELLS) + f"""
-.include "{core}"
-.options klu
-VDD vdd 0 {vdd}
-VREF refsrc 0 PULSE(0 {vdd} {delay:.6g} {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} {1 / REFERENCE_HZ:.6g})
-RREF refsrc refclk 50
-{controls}
-XCORE refclk en {enable} pwfd_rst_n band0 band1 band2 band3 icp0 icp1 icp2 preset ring_en pfd_en
-+ div_rst clk_en clk vc0 vc1 vc2 vc3 reflost ref fb vctrl vdd 0 pwfd_measure slip pb_core
-CSPINE clk 0 {SPINE_LOAD}
-.ic v(vctrl)={vctrl:.6g} v(xcore.xlpf.nz)={vctrl:.6g}
-"""
+def rounded(value, digits=6):
+    """A value as the decks take it, to `digits` significant digits."""
+    return float(f"{value:.{digits}g}")
+
+
+def start_value(value, digits=6):
+    """A start value to `digits` digits as a quoted .param, which ngspice puts into the deck's
+    lines as written. A number given to .param goes in as 16 digits, which ngspice's reader turns
+    into a double an ulp away from that of the short number for about a third of the values, and
+    an ulp on the .ic of vctrl moved every time step of the pwfd runs."""
+    return f'"{value:.{digits}g}"'
+
+
+def fitted(fit):
+    """The oscillator fit as .param values of the decks."""
+    return {"f0": rounded(fit["f0"]), "v0": rounded(fit["v0"]), "kv": rounded(fit["kv"]),
+            "tdiv": rounded(fit["tdiv"], 4)}
+
+
+def settling_deck(where, band, code, vstart, fit):
+    """pb_core with the fitted oscillator under the logic from reset (core_settling.cir), with
+    vctrl and the filter's zero starting at vstart."""
+    return deck("core_settling", where, band=band, code=code, vstart=start_value(vstart), **fitted(fit))
+
+
+def check_deck(where, band, vlock, pfd_on):
+    """pb_core on transistors held in step 6 (core_check.cir), from vlock, PFD enabled at pfd_on."""
+    return deck("core_check", where, band=band, pump=PUMP_CODE[band], vlock=start_value(vlock),
+                pfd_on=start_value(pfd_on), pfd_end=start_value(pfd_on + 100e-12))
+
+
+def pwfd_deck(where, band, vlock, fit, present):
+    """pb_core with the fitted oscillator held in step 6 and measure low, with pb_pwfd on
+    transistors (core_pwfd_in.cir) or its stand-in (core_pwfd_out.cir)."""
+    return deck("core_pwfd_in" if present else "core_pwfd_out", where, band=band, pump=PUMP_CODE[band],
+                vlock=start_value(vlock), **fitted(fit))
 
 
 FILL_NODES = {"IFILLV": "vctrl", "IFILLZ": "xcore.xlpf.nz"}
@@ -300,28 +205,16 @@ def transient(stop):
     return f".tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
 
 
-def check_transient(stop):
-    """transient() with a 10 GOhm shunt on every node for the ten-cycle run.
-
-    At ff the operating point of the whole core with the extracted ring failed gmin and source
-    stepping, and ngspice's transient operating point that followed dropped the .ic, so vctrl
-    started at 0.22 V. 1 TOhm shunts let true gmin stepping converge until the ring's removed
-    plates were kept at their nodes; since then source stepping needs 10 GOhm (about 100 pA a node,
-    0.4 uV on the filter over the run)."""
-    return ".options rshunt=1e10\n" + transient(stop)
-
-
 def settle_transient(stop):
     """Step limit of one fiftieth of the divider's 200 MHz clock, the fastest clock that transistors
-    see in the settling run, with reltol = 1e-4.
+    see in the settling run, whose deck sets reltol = 1e-4.
 
     With the default tolerance the pump's gate edges pass in long steps, so the settled error moved
     with the step limit (36, 51.6 and 72.1 ps at tt with 100, 50 and 25 ps). With reltol = 1e-4 the
     error track at 100 ps kept within 8 ps of the 25 ps run over the first microsecond, and within
-    17 ps with device bypass, against a 3 ns swing. Bypass is used only at that tolerance, because at
-    the default one it moved the error by 165 ps."""
+    17 ps with device bypass, against a 3 ns swing."""
     step = 4 / TARGET_HZ / 50
-    return f".options reltol=1e-4 bypass=1\n.tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
+    return f".tran {step / 2:.4g} {stop:.6g} 0 {step:.4g}"
 
 
 def joined(parts):
@@ -531,19 +424,11 @@ def lock_point(window, frequencies, target=TARGET_HZ):
 
 def pump_unit(where, folder, band, vctrl):
     """Pump current per unit of code, the mean of UP alone and DN alone into vctrl, each pump with
-    its own pb_bias."""
+    its own pb_bias (loop_pump.cir)."""
     code = PUMP_CODE[band]
-    levels = " ".join(f"{value * where.vdd}" for value in bits(code, 3))
-    lines = [sim.preamble(where), f"VDD vdd 0 {where.vdd}", f"VCODE0 code0 0 {levels.split()[0]}",
-             f"VCODE1 code1 0 {levels.split()[1]}", f"VCODE2 code2 0 {levels.split()[2]}"]
-    for way, nets in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
-        lines += [f"XBIAS{way} vdd vmid{way} ibias{way} ipwfd{way} vbn{way} vdd 0 pb_bias",
-                  f"XLOAD{way} ipwfd{way} ipwfd{way} 0 0 {PWFD_LOAD}",
-                  f"XCP{way} {nets} code0 code1 code2 ibias{way} out{way} vdd 0 pb_cp",
-                  f"VOUT{way} out{way} 0 {vctrl:.6g}"]
     vectors = ["i(voutup)", "i(voutdn)"]
-    lines.append("VSWEEP sweep 0 0")
-    data = sim.run("\n".join(lines) + "\n", folder, "pump", vectors, ".dc VSWEEP 0 1 1")
+    data = sim.run(deck("loop_pump", where, pump=code, vctrl=start_value(vctrl)), folder, "pump", vectors,
+                   ".dc VSWEEP 0 1 1")
     # ngspice counts a source's current from its plus node through the source, so UP's current into
     # vctrl reads positive and DN's negative.
     up, down = float(data["i(voutup)"][0]), -float(data["i(voutdn)"][0])
@@ -553,33 +438,17 @@ def pump_unit(where, folder, band, vctrl):
 
 
 def model_deck(where, band, start, delay, pfd_on, fit, unit, delays):
-    """The settling run's start on behavioural blocks: the fitted oscillator, the XSPICE divider on
-    ph0, the behavioural PFD and pump, and pb_lpf's kit R and C. REFCLK reaches the PFD directly.
-    start is (vctrl, the filter's zero) and delays (divider, PFD, overlap) as the model bench
-    measures them at the corner (model.delays)."""
-    vdd = where.vdd
-    half = 0.5 / REFERENCE_HZ
-    pfd = f"PWL(0 0 {pfd_on:.6g} 0 {pfd_on + 100e-12:.6g} {vdd})" if pfd_on is not None else "0"
-    sources = [f"VICP{bit} icp{bit} 0 {value * vdd}" for bit, value in enumerate(bits(PUMP_CODE[band], 3))]
+    """The settling run's start on behavioural blocks (loop_model.cir): the fitted oscillator, the
+    XSPICE divider on ph0, the behavioural PFD and pump, and pb_lpf's kit R and C. REFCLK reaches
+    the PFD directly. start is (vctrl, the filter's zero), delays (divider, PFD, overlap) as the
+    model bench measures them at the corner (model.delays)."""
     divider, switch, overlap = delays
-    return sim.preamble(where) + f"""
-.include "{BEHAVIOURAL}"
-VDD   vdd 0 {vdd}
-VMID  vmid 0 {detector.VMID_SHARE * vdd:.6g}
-VPRE  preset 0 0
-VREF  ref 0 PULSE(0 {vdd} {delay:.6g} {REF_EDGE_S:.6g} {REF_EDGE_S:.6g} {half - REF_EDGE_S:.6g} {1 / REFERENCE_HZ:.6g})
-{chr(10).join(sources)}
-VRING ring_en 0 PWL(0 0 {RING_ON_S:.6g} 0 {RING_ON_S + 100e-12:.6g} {vdd})
-VDIV  div_rst 0 PWL(0 {vdd} {RELEASE_S:.6g} {vdd} {RELEASE_S + 100e-12:.6g} 0)
-VPFD  pfd_en 0 {pfd}
-XRING vctrl ring_en vdd vdd vdd vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 div4
-+     bhv_ring f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} land=1
-XDIV  ph0 div_rst fb vdd 0 bhv_div8 tstage={divider_stage(divider):.4g} tedge={DIVIDER_EDGE_S:.4g}
-XPFD  ref fb pfd_en 0 up upb dn dnb vdd 0 bhv_pfd tclock={switch:.4g} treset={overlap:.4g}
-XCP   up upb dn dnb icp0 icp1 icp2 ibias vctrl vdd 0 bhv_cp iunit={unit:.6g}
-XLPF  vctrl preset vmid vdd 0 pb_lpf
-.ic v(vctrl)={start[0]:.6g} v(xlpf.nz)={start[1]:.6g}
-"""
+    return deck("loop_model", where, f0=rounded(fit["f0"]), v0=rounded(fit["v0"]), kv=rounded(fit["kv"]),
+                pump=PUMP_CODE[band], iunit=rounded(unit), vmid=start_value(detector.VMID_SHARE * where.vdd),
+                tstage=rounded(divider_stage(divider), 4), tedge=rounded(DIVIDER_EDGE_S, 4),
+                tclock=rounded(switch, 4), treset=rounded(overlap, 4), delay=start_value(delay),
+                pfd_on=start_value(pfd_on), pfd_end=start_value(pfd_on + 100e-12),
+                vstart=start_value(start[0]), zstart=start_value(start[1]))
 
 
 def divider_stage(divider, edge=DIVIDER_EDGE_S):
@@ -596,13 +465,14 @@ def model_run(where, folder, band, start, fit, unit, delays, cycles):
     `cycles` reference cycles after the PFD is enabled. Returns its waveforms, its PFD enable time
     and its CPU seconds.
 
-    The run is one batch transient and is not stepped beside the settling run, because its 2%
-    settling time moved by a cycle at ss with where the steps fell."""
+    A first run with the PFD enable past its end finds FB's first edge, from which REFCLK's delay
+    and the PFD enable are set. The run is one batch transient and is not stepped beside the
+    settling run, because its 2% settling time moved by a cycle at ss with where the steps fell."""
     vectors = ["v(ref)", "v(fb)"]
     level = (start["vctrl"], start["zero"])
-    probe, cpu = sim.finish(sim.start(model_deck(where, band, level, 0.0, None, fit, unit, delays), folder,
-                                      "model_start", vectors, transient(RELEASE_S + FIRST_EDGE_S), save=vectors,
-                                      osdi=[OSDI]))
+    first = RELEASE_S + FIRST_EDGE_S
+    probe, cpu = sim.finish(sim.start(model_deck(where, band, level, 0.0, first + 1 / REFERENCE_HZ, fit, unit, delays),
+                                      folder, "model_start", vectors, transient(first), save=vectors, osdi=[OSDI]))
     edges = measure.crossings(probe["time"], probe["v(fb)"], where.vdd / 2, "rise")
     edges = edges[edges > RELEASE_S]
     references = measure.crossings(probe["time"], probe["v(ref)"], where.vdd / 2, "rise")
@@ -712,7 +582,8 @@ def settle_run(where, folder, band, code, target, fit, times):
     waveforms, its start (settle_start) as a dict, whether it settled and its CPU seconds."""
     vdd = where.vdd
     vmid = detector.VMID_SHARE * vdd
-    deck = core_deck(where, band, vmid, 0.0, None, fit, folder, logic=(band, code))
+    deck = settling_deck(where, band, code, vmid, fit)
+    link_logic(folder)
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(refclk)", "v(xcore.div4)", "v(pfd_en)",
                "v(preset)", "v(ring_en)", "v(clk_en)", "v(reflost)", "v(logic_lock)"]
 
@@ -954,11 +825,11 @@ def ten_cycles(where, folder, band, vlock, guard):
     vectors = ["v(ref)", "v(fb)", "v(vctrl)", "v(xcore.xlpf.nz)", "v(xcore.ph0)", "v(reflost)", "v(clk)", "i(vdd)"]
     last = CHECK_RELEASE_S + FIRST_EDGE_S
     stop = last + (CHECK_CYCLES + 4) * period
-    deck = core_deck(where, band, vlock, 0.0, stop + period, release=CHECK_RELEASE_S)
+    deck = check_deck(where, band, vlock, stop + period)
     with guard["lock"]:
         if guard["stopped"]:
             raise sim.SimError("check: not started, because the settling run failed")
-        run = Movable(deck, folder, "check", vectors, check_transient(stop), save=vectors)
+        run = Movable(deck, folder, "check", vectors, transient(stop), save=vectors)
         guard["jobs"].append(run)
     parts = []
     try:
@@ -993,32 +864,27 @@ def ten_cycles(where, folder, band, vlock, guard):
     return feedback, check_on, check, cpu
 
 
-def clkout_deck(where, fit, settle, stop):
-    """pb_clkout on transistors, clocked by ph0 and ph4 of the settling run's oscillator and gated
-    by the logic's clk_en and REFLOST, as recorded in the settling run. The oscillator is the same
-    fitted model, run again on the recorded vctrl and ring enable, so its phases follow the
-    settling run's. The recorded waves enter as pwl() of time, because a PWL source would put a
-    breakpoint at every point."""
-    vdd = where.vdd
+def clkout_deck(where, folder, fit, settle, stop):
+    """pb_clkout on transistors (loop_clkout.cir), clocked by ph0 and ph4 of the settling run's
+    oscillator and gated by the logic's clk_en and REFLOST, as recorded in the settling run up to
+    `stop`. The recorded waves go into clkout_waves.spice in the run folder."""
     time = settle["time"]
     grid = np.arange(0.0, stop, CLKOUT_GRID_S)
-    lines = [sim.preamble(where), f'.include "{BEHAVIOURAL}"', f"VDD vdd 0 {vdd}"]
+    lines = []
     for net in ("vctrl", "ring_en", "clk_en", "reflost"):
         values = np.interp(grid, time, settle[f"v({net})"])
         points = ", ".join(f"{x * 1e9:.6g},{value:.6g}" for x, value in zip(grid, values))
         lines.append(f"B{net.upper()} {net} 0 V = pwl(time*1e9, {points})")
-    lines += [f"XRING vctrl ring_en vdd vdd vdd vdd ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 div4 bhv_ring "
-              f"f0={fit['f0']:.6g} v0={fit['v0']:.6g} kv={fit['kv']:.6g} tdiv={fit['tdiv']:.4g} land=0",
-              "XOUT ph0 ph4 clk_en reflost clk vdd 0 pb_clkout",
-              f"CSPINE clk 0 {SPINE_LOAD}"]
-    return "\n".join(lines) + "\n"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "clkout_waves.spice").write_text("\n".join(lines) + "\n")
+    return deck("loop_clkout", where, **fitted(fit))
 
 
 def clkout_run(where, folder, fit, settle, lock_rise):
     """CLK pulses of pb_clkout before LOCK and after it, up to CLKOUT_AFTER_S past LOCK (the end of
     the settling run where LOCK never rose), and the run's CPU seconds."""
     end = lock_rise + CLKOUT_AFTER_S if lock_rise is not None else float(settle["time"][-1])
-    data, cpu = sim.finish(sim.start(clkout_deck(where, fit, settle, end), folder, "clkout", ["v(clk)"],
+    data, cpu = sim.finish(sim.start(clkout_deck(where, folder, fit, settle, end), folder, "clkout", ["v(clk)"],
                                      transient(end), save=["v(clk)"], osdi=[OSDI]))
     early, late = pulse_counts(data["time"], data["v(clk)"], where.vdd, lock_rise)
     return early, late, cpu
@@ -1039,9 +905,8 @@ def pwfd_check(where, folder, band, vlock, fit):
     with the bench's sources: the largest shift of REFCLK's edge at the PFD and the supply current
     that pb_pwfd adds, over PWFD_CHECK_S after PWFD_SETTLE_S. Returns them and the CPU seconds."""
     waves, cpu = {}, 0.0
-    for name, quiet in (("pwfd_in", ("pb_clkout",)), ("pwfd_out", ("pb_pwfd", "pb_clkout"))):
-        deck = core_deck(where, band, vlock, 0.0, None, fit, folder / name, quiet=quiet)
-        waves[name], spent = sim.finish(sim.start(deck, folder / name, "pwfd", ["v(ref)", "i(vdd)"],
+    for name, present in (("pwfd_in", True), ("pwfd_out", False)):
+        waves[name], spent = sim.finish(sim.start(pwfd_deck(where, band, vlock, fit, present), folder / name, "pwfd", ["v(ref)", "i(vdd)"],
                                                   settle_transient(PWFD_SETTLE_S + PWFD_CHECK_S),
                                                   save=["v(ref)", "i(vdd)"], osdi=[OSDI]))
         cpu += spent
@@ -1150,7 +1015,9 @@ def main():
         raise measure.MeasureError(f"pb_clkout gave no CLK pulse in the {CLKOUT_AFTER_S * 1e9:g} ns after LOCK")
 
     sim.figure("locked", int(check_ok and settle_ok))
+    # power_mw holds pb_core's alone until the logic's power from the flow is added to it
     sim.figure("power_mw", power * 1e3)
+    sim.figure("core_power_mw", power * 1e3)
     sim.figure("vc_code", code)
     sim.figure("preset_band", preset)
     sim.figure("band_used", band)
@@ -1211,7 +1078,7 @@ def main():
     print(f"# runs: check = {CHECK_CYCLES} reference cycles on transistors from lock with FB "
           f"{CHECK_PHASE * 1e12:.0f} ps late; settle = the logic through d_cosim driving pb_core from reset, "
           f"fitted behavioural ring making the divider's clock into pb_div8's last flop, slip from pb_lockdet on "
-          f"transistors, stand-ins for {' and '.join(SETTLE_QUIET)}, "
+          f"transistors, stand-ins for pb_pwfd and pb_clkout, "
           f"started in step 5 at vctrl {OFFSET_V * 1e3:.0f} mV under lock with FB {PHASE_S * 1e9:g} ns early, "
           f"until the mean error of {LAST_CYCLES} cycles has moved by under "
           f"{SETTLE_DRIFT_S * 1e12:g} ps at each of the last {LAST_CYCLES} cycles, at most {SETTLE_MAX_CYCLES} cycles; "

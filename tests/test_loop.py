@@ -2,7 +2,10 @@
 # test_loop.py   Known answers for the loop bench figures
 # ----------------------------------------------------------------------
 
+import re
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +60,41 @@ class FakePoints:
 
 
 CORNER = sim.Corner("tt", "tt", VDD, 27.0, "", Path("header"), Path("netlist"))
+
+
+def corner(folder):
+    """A tt corner whose header holds only the supply and whose cells are empty."""
+    (folder / "header.spice").write_text(f".param vdd={VDD}\n")
+    (folder / "cells.spice").write_text("* no cells\n")
+    return sim.Corner("tt", "tt", VDD, 27.0, "", folder / "header.spice", folder / "cells.spice")
+
+
+def params(deck):
+    return {match[1]: match[2] for match in re.finditer(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)", deck)}
+
+
+def expanded(deck, prefix):
+    """Source lines of a deck whose names start with prefix, as ngspice reads them after putting in
+    the .param values, each number written with %g, and the deck's subcircuit instances and initial
+    conditions left out."""
+    kept, skip = [], False
+    for line in deck.splitlines():
+        skip = line[:1].upper() == "X" or (skip and line.startswith("+"))
+        if not skip and not line.lower().startswith(".ic"):
+            kept.append(line)
+    folder = Path(tempfile.mkdtemp())
+    (folder / "deck.cir").write_text("* expanded\n" + "\n".join(kept) + "\n.control\nlisting expand\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=60)
+    lines = []
+    for found in re.finditer(r"(?m)^\s*\d+ : (.*)$", result.stdout):
+        line = re.sub(r"(?<![\w.])[-+]?\d+\.?\d*(?:e[-+]?\d+)?(?![\w.])", lambda number: f"{float(number[0]):g}",
+                      found[1])
+        lines.append(re.sub(r"\s+\)", ")", re.sub(r"\s+", " ", line)).strip())
+    return [line for line in lines if line.lower().startswith(prefix.lower())]
+
+
+def level(line):
+    return float(line.split()[3])
 
 
 def test_searched_band_visits_only_what_the_search_needs():
@@ -276,9 +314,10 @@ def test_transient_step_is_a_fiftieth_of_the_ring_period():
 
 
 def test_settling_step_is_a_fiftieth_of_the_divider_clock():
-    lines = loop.settle_transient(1e-6).splitlines()
-    assert lines[-1].split()[4] == "1e-10"
-    assert "reltol=1e-4" in lines[0]
+    assert loop.settle_transient(1e-6).split()[4] == "1e-10"
+    for name in ("core_settling", "core_pwfd_in", "core_pwfd_out"):
+        assert ".options reltol=1e-4 bypass=1" in (sim.DECKS / f"{name}.cir").read_text()
+    assert ".options rshunt=1e10" in (sim.DECKS / "core_check.cir").read_text()
 
 
 def test_start_error_and_alignment():
@@ -379,23 +418,27 @@ def test_step_track_drops_cycles_without_feedback():
     assert errors[-1] == pytest.approx(-50e-12, abs=STEP)
 
 
-def test_model_deck_takes_the_fit_the_start_and_the_delays():
+def test_model_deck_takes_the_fit_the_start_and_the_delays(tmp_path):
     fit = {"f0": 800e6, "v0": 0.839, "kv": 466e6, "tdiv": 341e-12}
-    deck = loop.model_deck(CORNER, 3, (0.789, 0.791), 2.5e-9, 28e-9, fit, 2.1e-6, (334e-12, 180e-12, 260e-12))
-    assert "f0=8e+08 v0=0.839 kv=4.66e+08 land=1" in deck
-    assert "bhv_cp iunit=2.1e-06" in deck
-    assert ".ic v(vctrl)=0.789 v(xlpf.nz)=0.791" in deck
-    assert "bhv_pfd tclock=1.8e-10 treset=2.6e-10" in deck
-    assert "bhv_div8 tstage=1.033e-10 tedge=4e-11" in deck
-    code = [int(float(line.split()[3]) > 0) for line in deck.splitlines() if line.startswith("VICP")]
-    assert code == loop.bits(loop.PUMP_CODE[3], 3)
-    assert "PULSE(0 1.8 2.5e-09" in deck
+    deck = loop.model_deck(corner(tmp_path), 3, (0.789, 0.791), 2.5e-9, 28e-9, fit, 2.1e-6,
+                           (334e-12, 180e-12, 260e-12))
+    values = params(deck)
+    assert values | {"iunit": "2.1e-06"} == values
+    assert {name: values[name] for name in ("f0", "v0", "kv", "vstart", "zstart", "delay", "pfd_on")} == \
+        {"f0": "8e+08", "v0": "0.839", "kv": "4.66e+08", "vstart": '"0.789"', "zstart": '"0.791"',
+         "delay": '"2.5e-09"', "pfd_on": '"2.8e-08"'}
+    assert {name: values[name] for name in ("tclock", "treset", "tstage", "tedge", "pump", "vmid")} == \
+        {"tclock": "1.8e-10", "treset": "2.6e-10", "tstage": "1.033e-10", "tedge": "4e-11",
+         "pump": str(loop.PUMP_CODE[3]), "vmid": '"0.846"'}
+    assert values["pfd_end"] == '"2.81e-08"'
+    assert expanded(deck, "VPFD") == ["vpfd pfd_en 0 pwl(0 0 2.8e-08 0 2.81e-08 1.8)"]
+    assert [level(line) for line in expanded(deck, "VICP")] == [1.8 * bit for bit in loop.bits(loop.PUMP_CODE[3], 3)]
 
 
 @pytest.mark.parametrize("divider", [120e-12, 334e-12])
 def test_divider_stage_gives_the_measured_delay(tmp_path, divider):
     """bhv_div8 with divider_stage(divider): FB rises `divider` after the clock edge that makes it."""
-    deck = f""".include "{loop.BEHAVIOURAL}"
+    deck = f""".include "{sim.ROOT / 'model' / 'behavioural.spice'}"
 VDD vdd 0 {VDD}
 VCLK clk 0 PULSE(0 {VDD} 1n 20p 20p 605p 1.25n)
 VRST rst 0 PWL(0 {VDD} 2.2n {VDD} 2.25n 0)
@@ -409,39 +452,108 @@ XDIV clk rst fb vdd 0 bhv_div8 tstage={loop.divider_stage(divider):.6g} tedge={l
         loop.divider_stage(20e-12)
 
 
-def test_core_deck_stand_ins(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    where = sim.Corner("tt", "tt", VDD, 27.0, "", tmp_path / "header.spice", netlist)
-    deck = loop.core_deck(where, 3, 0.8, 1e-9, None)
-    assert '/spice/pb_core.spice"' in deck
-    deck = loop.core_deck(where, 3, 0.8, 1e-9, None, folder=tmp_path, quiet=("pb_pwfd",))
-    start = (tmp_path / "pb_core_start.spice").read_text()
-    assert " pb_pwfd_quiet\n" in start and " pb_clkout\n" in start and " pb_ring\n" in start
-    assert start.count("\nXPH") == 6
+def test_core_decks_take_the_core_and_the_fit(tmp_path):
+    fit = {"f0": 800e6, "v0": 0.84123456, "kv": 466.12345e6, "tdiv": 341.2345e-12}
+    check = loop.check_deck(corner(tmp_path), 3, 0.80123456, 185e-9)
+    assert f'.include "{sim.ROOT / "spice" / "pb_core.spice"}"' in check and " pb_core\n" in check
+    assert params(check) == {"band": "3", "pump": str(loop.PUMP_CODE[3]), "vlock": '"0.801235"', "pfd_on": '"1.85e-07"',
+                             "pfd_end": '"1.851e-07"'}
+    fitted = {"f0": "8e+08", "v0": "0.841235", "kv": "4.66123e+08", "tdiv": "3.412e-10"}
+    for present, core in ((True, " pb_core_fitted_pwfd\n"), (False, " pb_core_fitted\n")):
+        deck = loop.pwfd_deck(corner(tmp_path), 3, 0.80123456, fit, present)
+        assert f'.include "{sim.DECKS / "core_fitted.cir"}"' in deck and core in deck
+        assert params(deck) == {"band": "3", "pump": str(loop.PUMP_CODE[3]), "vlock": '"0.801235"'} | fitted
+    settling = loop.settling_deck(corner(tmp_path), 3, 1, 0.846, fit)
+    assert " pb_core_fitted\n" in settling
+    assert params(settling) == {"band": "3", "code": "1", "vstart": '"0.846"'} | fitted
+
+
+def test_fitted_cores_swap_only_the_oscillator_divider_and_stand_ins():
+    core = (sim.ROOT / "spice" / "pb_core.spice").read_text()
+    fitted = (sim.DECKS / "core_fitted.cir").read_text()
+
+    def instances(text):
+        return {line.split()[0]: line.split()[-1] for line in text.splitlines() if line.startswith("X")}
+    ours = {name: cell for name, cell in instances(core).items() if not name.startswith("XPH")}
+    quiet = instances(fitted.split(".subckt pb_core_fitted ")[1].split(".ends")[0])
+    with_pwfd = instances(fitted.split(".subckt pb_core_fitted_pwfd ")[1].split(".ends")[0])
+    swaps = {"XRING": "pb_ring", "XDIV": "pb_div8", "XOUT": "pb_clkout"}
+    assert ours == quiet | swaps | {"XPWFD": "pb_pwfd"} == with_pwfd | swaps
+    assert quiet["XPWFD"] == "pb_pwfd_quiet" and quiet["XOUT"] == with_pwfd["XOUT"] == "pb_clkout_quiet"
+    assert quiet["XDIV"] == with_pwfd["XDIV"] == "bhv_div8_last"
+    # the ring's line goes on with its clock output div4 and the fitted bhv_ring
+    assert quiet["XRING"] == with_pwfd["XRING"] == "div4"
+    assert fitted.count("+     bhv_ring f0={f0} v0={v0} kv={kv} tdiv={tdiv} land=0\n") == 2
+
+
+def test_deck_includes_reach_the_project_from_the_run_folder(tmp_path):
+    where = corner(tmp_path)
+    text = loop.deck("loop_clkout", where, v0=0.9)
+    assert f'.include "{sim.ROOT / "model" / "behavioural.spice"}"' in text
+    assert '.include "clkout_waves.spice"' in text
+    assert f'.include "{where.header}"' in text and ".tran" not in text and ".control" not in text
+    with pytest.raises(sim.SimError, match="no .param vdd"):
+        loop.deck("loop_clkout", where, vdd=1.8)
+
+
+def test_clkout_deck_writes_the_recorded_waves(tmp_path):
+    time = np.linspace(0, 20e-9, 201)
+    settle = {"time": time, "v(vctrl)": 0.8 + 1e6 * time, "v(ring_en)": np.full_like(time, 1.8),
+              "v(clk_en)": 1.8 * (time > 10e-9), "v(reflost)": np.zeros_like(time)}
     fit = {"f0": 800e6, "v0": 0.84, "kv": 466e6, "tdiv": 341e-12}
-    loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path)
-    settling = (tmp_path / "pb_core_settling.spice").read_text()
-    assert " pb_pwfd_quiet\n" in settling and " pb_clkout_quiet\n" in settling
-    assert "bhv_ring f0=8e+08" in settling and "bhv_div8_last" in settling and "\nXPH" not in settling
-    loop.core_deck(where, 3, 0.8, 1e-9, 28e-9, fit, tmp_path, quiet=())
-    settling = (tmp_path / "pb_core_settling.spice").read_text()
-    assert " pb_pwfd\n" in settling and " pb_clkout\n" in settling
+    deck = loop.clkout_deck(corner(tmp_path), tmp_path, fit, settle, 5e-9)
+    waves = (tmp_path / "clkout_waves.spice").read_text().splitlines()
+    assert [line.split()[0] for line in waves] == ["BVCTRL", "BRING_EN", "BCLK_EN", "BREFLOST"]
+    assert waves[0].startswith("BVCTRL vctrl 0 V = pwl(time*1e9, 0,0.8, 1,0.801, 2,0.802, 3,0.803, 4,0.804)")
+    assert params(deck)["tdiv"] == "3.41e-10"
+
+
+def test_link_logic_needs_the_library(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "COSIM", tmp_path / "missing" / "pentaband_cosim.so")
+    with pytest.raises(sim.SimError, match="make cosim"):
+        loop.link_logic(tmp_path / "run")
+    library = tmp_path / "pentaband_cosim.so"
+    library.write_text("")
+    monkeypatch.setattr(loop, "COSIM", library)
+    loop.link_logic(tmp_path / "run")
+    loop.link_logic(tmp_path / "run")
+    assert (tmp_path / "run" / "pentaband_cosim.so").resolve() == library
+
+
+def test_release_times_of_the_decks_follow_the_bench():
+    for name, release in (("core_check", loop.CHECK_RELEASE_S), ("core_pwfd_in", loop.RELEASE_S),
+                          ("core_pwfd_out", loop.RELEASE_S), ("loop_model", loop.RELEASE_S)):
+        line = next(line for line in (sim.DECKS / f"{name}.cir").read_text().splitlines() if line.startswith("VDIV"))
+        corners = line.split("PWL(")[1].rstrip(")").split()
+        assert float(corners[2].rstrip("n")) * 1e-9 == pytest.approx(release)
+        assert float(corners[4].rstrip("n")) * 1e-9 == pytest.approx(release + 100e-12)
+
+
+def test_held_levels_follow_band_and_pump(tmp_path):
+    deck = loop.check_deck(corner(tmp_path), 3, 0.8, 185e-9)
+    levels = {line.split()[0]: level(line) for line in expanded(deck, "VBAND") + expanded(deck, "VICP")}
+    assert [levels[f"vband{bit}"] for bit in range(4)] == [1.8 * bit for bit in loop.thermometer(3)]
+    assert [levels[f"vicp{bit}"] for bit in range(3)] == [1.8 * bit for bit in loop.bits(loop.PUMP_CODE[3], 3)]
+    deck = loop.pwfd_deck(corner(tmp_path), 1, 0.8, {"f0": 8e8, "v0": 0.8, "kv": 4e8, "tdiv": 3e-10}, True)
+    levels = {line.split()[0]: level(line) for line in expanded(deck, "VBAND") + expanded(deck, "VICP")}
+    assert [levels[f"vband{bit}"] for bit in range(4)] == [1.8 * bit for bit in loop.thermometer(1)]
+    assert [levels[f"vicp{bit}"] for bit in range(3)] == [1.8 * bit for bit in loop.bits(loop.PUMP_CODE[1], 3)]
 
 
 # ----------------------------------------------------------------------
 # Logic beside the core
 # ----------------------------------------------------------------------
 
-def test_register_writes_set_the_band_then_run():
-    writes = loop.register_writes(3)
-    assert len(writes) == 16
-    before = [bit for bit, _ in writes]
-    after = [bit for _, bit in writes]
-    # psel penable pwrite, paddr[4:0], pwdata[7:0]
-    assert before == [1, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1]
-    assert after == [1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
-    assert [bit for bit, _ in loop.register_writes(4)][-3:] == [1, 0, 0]
+def test_register_writes_set_the_band_then_run(tmp_path):
+    for band, code in ((3, 1), (4, 10)):
+        deck = loop.deck("loop_probe", corner(tmp_path), band=band, code=code)
+        writes = [line.split("pwl(")[1].split()[1::2] for line in expanded(deck, "VAPB")]
+        before = [int(float(values[0])) for values in writes]
+        after = [int(float(values[2].rstrip(")"))) for values in writes]
+        # psel penable pwrite, paddr[4:0], pwdata[7:0]: BAND = 0x80 | band, then CTRL = 0x07
+        assert before == [1, 1, 1, 0, 0, 1, 0, 0, 1, 0, 0, 0, 0] + loop.bits(band, 3)[::-1]
+        assert after == [1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+        assert [int(level(line)) for line in expanded(deck, "VVCBIT")] == loop.bits(code, 4)[::-1]
 
 
 def test_start_shift_puts_fb_a_nanosecond_early():
@@ -581,23 +693,22 @@ def test_lock_figures_held_early_and_late():
 
 
 def test_settling_deck_holds_the_logic_and_window(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no cells\n")
-    where = sim.Corner("tt", "tt", VDD, 27.0, "", tmp_path / "header.spice", netlist)
     fit = {"f0": 800e6, "v0": 0.84, "kv": 466e6, "tdiv": 341e-12}
-    deck = loop.core_deck(where, 3, 0.846, 0.0, None, fit, tmp_path, logic=(3, 1))
-    settling = (tmp_path / "pb_core_settling.spice").read_text()
-    assert " pb_lockdet\n" in settling and " pb_pwfd_quiet\n" in settling and "sky130_fd_sc_hd__and2_2" in settling
-    assert "d_cosim(simulation=" in deck and "[dlgref dpclk dpresetn" in deck
-    assert "[en pwfd_measure pwfd_rst_n ring_en band3 band2 band1 band0 icp2 icp1 icp0 preset div_rst pfd_en " \
-           "clk_en logic_lock] logicdrive" in deck
+    deck = loop.settling_deck(corner(tmp_path), 3, 1, 0.846, fit)
+    logic = (sim.DECKS / "core_logic.cir").read_text()
+    assert f'.include "{sim.DECKS / "core_logic.cir"}"' in deck
+    assert 'd_cosim(simulation="./pentaband_cosim.so")' in logic and "[dlgref dpclk dpresetn" in logic
+    outputs = " ".join(logic.split("ALGOUT")[1].split("logicdrive")[0].replace("\n+", " ").split())
+    driven = set(outputs.split("] [")[1].rstrip("] ").split())
+    assert driven == {"en", "pwfd_measure", "pwfd_rst_n", "ring_en", "band3", "band2", "band1", "band0", "icp2", "icp1",
+                      "icp0", "preset", "div_rst", "pfd_en", "clk_en", "logic_lock"}
     # no source of the bench on a net that the logic drives
-    driven = set(loop.LOGIC_OUTPUTS.values())
-    assert not [line for line in deck.splitlines() if line[:1] == "V" and line.split()[1] in driven]
+    assert not [line for line in deck.splitlines() + logic.splitlines()
+                if line[:1] == "V" and line.split()[1] in driven]
     assert "XCORE refclk en en pwfd_rst_n" in deck
     assert "IFILLV 0 vctrl PWL(0 0)" in deck and "IFILLZ 0 xcore.xlpf.nz PWL(0 0)" in deck
-    assert ".ic v(vctrl)=0.846 v(xcore.xlpf.nz)=0.846" in deck
-    assert "VREF refsrc 0 PULSE(0 1.8 0 " in deck
+    assert ".ic v(vctrl)={vstart} v(xcore.xlpf.nz)={vstart}" in deck
+    assert "VREF refsrc 0 PULSE(0 {vdd} 0 " in deck
 
 
 # ----------------------------------------------------------------------
@@ -695,3 +806,15 @@ def test_likely_band_from_the_rough_table():
     assert loop.likely_band(sim.Corner("ff", "ff", 1.89, -40.0, "", Path("header"), Path("netlist"))) == 2
     assert loop.likely_band(sim.Corner("ss", "ss", 1.71, 125.0, "", Path("header"), Path("netlist"))) == 4
     assert loop.likely_band(sim.Corner("hot", "nokit", 1.8, 27.0, "", Path("header"), Path("netlist"))) is None
+
+
+def test_start_values_reach_ngspice_as_written(tmp_path):
+    """0.91853 given to .param as a number reaches the element line an ulp away from 0.91853 written
+    there, and the quoted start value does not."""
+    deck = tmp_path / "start.cir"
+    deck.write_text(f"* start values\n.param quoted = {loop.start_value(0.918530001)}\n.param plain = 0.91853\n"
+                    "VQ q 0 {quoted}\nVP p 0 {plain}\nVW w 0 0.91853\nRQ q 0 1\nRP p 0 1\nRW w 0 1\n"
+                    ".control\nset numdgt=17\nop\nprint v(q)-v(w) v(p)-v(w)\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = re.findall(r"(?m)^v\([qp]\)-v\(w\) = (\S+)$", result.stdout)
+    assert len(found) == 2 and float(found[0]) == 0.0 and float(found[1]) != 0.0
