@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import detector  # noqa: E402
 import model as model_bench  # noqa: E402
-from pentaband import measure, response, ring, search, sim  # noqa: E402
+from pentaband import flow, measure, response, ring, search, sim  # noqa: E402
 
 REFERENCE_HZ      = 100e6
 TARGET_HZ         = 8 * REFERENCE_HZ
@@ -172,6 +172,16 @@ def check_deck(where, band, vlock, pfd_on):
     """pb_core on transistors held in step 6 (core_check.cir), from vlock, PFD enabled at pfd_on."""
     return deck("core_check", where, band=band, pump=PUMP_CODE[band], vlock=start_value(vlock),
                 pfd_on=start_value(pfd_on), pfd_end=start_value(pfd_on + 100e-12))
+
+
+def powerdown(where, folder):
+    """pb_core's supply current in A with EN low, REFCLK stopped and every control low
+    (core_powerdown.cir), at the corner's supply."""
+    waves = sim.run(deck("core_powerdown", where), folder, "powerdown", ["i(vdd)"],
+                    f".dc VDD {0.99 * where.vdd:.6g} {where.vdd:.6g} {0.01 * where.vdd:.6g}")
+    if abs(waves["v-sweep"][-1] / where.vdd - 1) > 1e-9:
+        raise sim.SimError(f"power-down sweep ended at {waves['v-sweep'][-1]:.6g} V, not at {where.vdd} V")
+    return -float(waves["i(vdd)"][-1])
 
 
 def pwfd_deck(where, band, vlock, fit, present):
@@ -1014,10 +1024,16 @@ def main():
     if lock_rise is not None and not after_lock:
         raise measure.MeasureError(f"pb_clkout gave no CLK pulse in the {CLKOUT_AFTER_S * 1e9:g} ns after LOCK")
 
+    # The flow bench has built the flow by now in a sign-off; a run alone builds it here.
+    flow.build()
+    logic_mw = flow.power_mw()
+    standby = powerdown(where, folder)
+
     sim.figure("locked", int(check_ok and settle_ok))
-    # power_mw holds pb_core's alone until the logic's power from the flow is added to it
-    sim.figure("power_mw", power * 1e3)
+    sim.figure("power_mw", power * 1e3 + logic_mw)
     sim.figure("core_power_mw", power * 1e3)
+    sim.figure("logic_power_mw", logic_mw)
+    sim.figure("powerdown_ua", standby * 1e6)
     sim.figure("vc_code", code)
     sim.figure("preset_band", preset)
     sim.figure("band_used", band)
@@ -1094,6 +1110,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimError, measure.MeasureError, response.ResponseError, ValueError) as error:
+    except (sim.SimError, measure.MeasureError, response.ResponseError, flow.FlowError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
