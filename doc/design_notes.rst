@@ -1263,6 +1263,30 @@ pfdcp bench
   CPU, s                     484.4         367.9
   =========================  ============  ============
 
+Loop bench
+  When the loop bench's start values first went into its decks as
+  numeric .param values, the tt run moved pwfd_ref_shift_ps from 0.3232
+  to 0.1544 ps, pwfd_supply_ua from 68.03 to 68.01 µA and model_2pct_us
+  from 2.234 to 2.224 µs, while every other figure held. The start
+  values are now quoted .param strings, which ngspice puts in as
+  written, and the next tt run gave every figure unchanged (165bfa6).
+  The pwfd shift moving by half on a 1e-16 V change shows that the
+  figure is solver noise below about 0.5 ps. Values taken from the
+  header's vdd still reach ngspice a rounding step off at ss and ff,
+  which no run here has compared.
+
+  =========================  ============  ============
+  Figure                     Before        After
+  =========================  ============  ============
+  locked                     1             1
+  model_error_pct            12.02         12.02
+  early_pulses               0             0
+  power_mw (pb_core)         6.50          6.50
+  settle_mean_last_ps        28.5          28.5
+  settling run CPU, s        1911          1597
+  bench CPU, s               2733          2336
+  =========================  ============  ============
+
 7. Open items found here
 ========================
 
