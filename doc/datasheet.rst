@@ -37,7 +37,7 @@ The block diagram below shows the signal path.
                      |          FB        +------+                |
                      +--------------------| div8 |<---------------+
                                           +------+
-        pb_bias feeds cp, ring and pwfd, and vmid to lpf; pb_lockdet watches UP and DN
+        pb_bias feeds cp and pwfd, and vmid to lpf; pb_lockdet watches UP and DN
 
 The blocks are listed below with their cells.
 
@@ -152,18 +152,18 @@ divider_at_top (own)     ring.divider_miscount          0           0       0   
 The loopgain bench runs the linear loop over every band with its pump code, and the pfdcp bench
 measures the PFD and pump on transistors over the control window.
 
-===========================  ===============================  ==========  ======  ======  ======
-Row                          Figure                           Limit       tt      ss      ff
-===========================  ===============================  ==========  ======  ======  ======
-bandwidth_low                loopgain.bandwidth_min_mhz       ≥ 0.3 MHz   0.9214  0.6969  0.9932
-bandwidth_high               loopgain.bandwidth_max_mhz       ≤ 3 MHz     2.274   2.272   2.373
-phase_margin                 loopgain.phase_margin_min_deg    ≥ 50°       55.58   53.54   54.11
-static_phase_error           pfdcp.static_phase_error_ps      ≤ 100 ps    27.7    57.12   19.81
+===========================  ===============================  ==========  ==============  ======  ======
+Row                          Figure                           Limit       tt              ss      ff
+===========================  ===============================  ==========  ==============  ======  ======
+bandwidth_low                loopgain.bandwidth_min_mhz       ≥ 0.3 MHz   0.9214          0.6969  0.9932
+bandwidth_high               loopgain.bandwidth_max_mhz       ≤ 3 MHz     2.274           2.272   2.373
+phase_margin                 loopgain.phase_margin_min_deg    ≥ 50°       55.58           53.54   54.11
+static_phase_error           pfdcp.static_phase_error_ps      ≤ 100 ps    27.7            57.12   19.81
 static_phase_error_mismatch  same, 10 samples at tt           ≤ 100 ps    22.53 to 100.8
-reference_spur               pfdcp.spur_dbc                   ≤ −35 dBc   −86.31  −88.89  −89.43
-lock_window (own)            pfdcp.window_late_ns, early      0.5–1.5 ns  0.92,   1.24,   0.70,
-                                                                          0.89    1.26    0.71
-===========================  ===============================  ==========  ======  ======  ======
+reference_spur               pfdcp.spur_dbc                   ≤ −35 dBc   −86.31          −88.89  −89.43
+lock_window_late (own)       pfdcp.window_late_ns             0.5–1.5 ns  0.9193          1.244   0.6964
+lock_window_early (own)      pfdcp.window_early_ns            0.5–1.5 ns  0.8914          1.256   0.7067
+===========================  ===============================  ==========  ==============  ======  ======
 
 5.3 Lock, relock and jitter
 ---------------------------
@@ -206,15 +206,15 @@ The loop figures come from the loop bench's run of b2d5b05, whose tt and ff figu
 The clkout bench drives pb_clkout from the ring at 800 MHz and at the top of band 4, and closes
 the gate by clk_en and REFLOST at every phase.
 
-======================  ========================  ==========  ======  ======  ======
-Row                     Figure                    Limit       tt      ss      ff
-======================  ========================  ==========  ======  ======  ======
-runt_pulses             clkout.runts              0           0       0       0
+======================  ========================  ==========  ==============  ======  ======
+Row                     Figure                    Limit       tt              ss      ff
+======================  ========================  ==========  ==============  ======  ======
+runt_pulses             clkout.runts              0           0               0       0
 runt_pulses_mismatch    same, 10 samples at tt    0           0
-gated_low (own)         clkout.gated_faults       0           0       0       0
-duty_cycle (stretch)    clkout.duty_pct           48 to 52 %  49.69   50.07   48.58
+gated_low (own)         clkout.gated_faults       0           0               0       0
+duty_cycle (stretch)    clkout.duty_pct           48 to 52 %  49.69           50.07   48.58
 duty_cycle, mismatch    same, 10 samples at tt    48 to 52 %  48.28 to 51.31
-======================  ========================  ==========  ======  ======  ======
+======================  ========================  ==========  ==============  ======  ======
 
 CLK's rise and fall times at the spine load and the supply current with EN low are not measured
 by any bench yet.
@@ -321,7 +321,7 @@ Step  Action                                                           Cycles at
       vmid, ring on
 4     Count FB over 32 cycles, step the band until the target is       ≤ 4 × 40
       bracketed, keep the nearer band
-5     Release the preset, align the divider, enable PFD and pump      4
+5     Release the preset, align the divider, enable PFD and pump       4
 6     Pull-in and settle                                               ≤ 300
 7     LOCK after 64 cycles without a slip, gate opens                  64
 ====  ===============================================================  ==================
@@ -351,12 +351,12 @@ The bringup bench links this C into a Verilator register master that drives the 
 ngspice runs the master and the logic through d_cosim around the behavioural loop fitted at tt.
 The table gives its run of cdbb139 (model at tt). PCLK is 25 MHz there, so a poll takes 0.44 µs.
 
-=========  ====  ==================  =====  ===================  ==================================
-REFCLK     VC    Band, LOCK from EN  COUNT  Band override        2 µs REFCLK stop
-=========  ====  ==================  =====  ===================  ==================================
-50 MHz     0111  1, 5.84 µs          27     band 1 written       REFLOST read, then LOCK again     
-100 MHz    0001  3, 3.64 µs          38     band 4, LOCK 5.96 µs REFLOST read, then LOCK again     
-=========  ====  ==================  =====  ===================  ==================================
+=========  ====  ==================  =====  =======================  =============================
+REFCLK     VC    Band, LOCK from EN  COUNT  Band override            2 µs REFCLK stop
+=========  ====  ==================  =====  =======================  =============================
+50 MHz     0111  1, 5.84 µs          27     band 1 written           REFLOST read, then LOCK again
+100 MHz    0001  3, 3.64 µs          38     band 4, LOCK in 5.96 µs  REFLOST read, then LOCK again
+=========  ====  ==================  =====  =======================  =============================
 
 At 50 MHz only band 1 reaches 400 MHz at tt, so that case writes the band it already holds and
 checks the closed gate and the override, and the relock in a new band is checked at 100 MHz.
