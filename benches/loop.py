@@ -181,7 +181,14 @@ def powerdown(where, folder):
                     f".dc VDD {0.99 * where.vdd:.6g} {where.vdd:.6g} {0.01 * where.vdd:.6g}")
     if abs(waves["v-sweep"][-1] / where.vdd - 1) > 1e-9:
         raise sim.SimError(f"power-down sweep ended at {waves['v-sweep'][-1]:.6g} V, not at {where.vdd} V")
-    return -float(waves["i(vdd)"][-1])
+
+    # A supply 1% lower draws within a fifth of the same current. A current of the other sign, or a
+    # jump between the two points, comes only from a false operating point.
+    lower, current = -waves["i(vdd)"]
+    if not (current > 0 and lower > 0 and 0.8 < lower / current < 1.25):
+        raise sim.SimError(f"power-down current {lower * 1e6:.4g} uA at 99% of vdd against {current * 1e6:.4g} uA "
+                           "at vdd: the operating point is not a solution")
+    return float(current)
 
 
 def pwfd_deck(where, band, vlock, fit, present):

@@ -216,8 +216,15 @@ duty_cycle (stretch)    clkout.duty_pct           48 to 52 %  49.69           50
 duty_cycle, mismatch    same, 10 samples at tt    48 to 52 %  48.28 to 51.31
 ======================  ========================  ==========  ==============  ======  ======
 
-CLK's rise and fall times at the spine load and the supply current with EN low are not measured
-by any bench yet.
+The same bench gives CLK's 10-90% edges at the 250 fF spine load on the ring at 800 MHz, from a
+run whose time step is at most 25 ps. The rise is the slower edge at every corner.
+
+======================  ========================  ======  ======  ======
+Figure                  Unit                      tt      ss      ff
+======================  ========================  ======  ======  ======
+clkout.clk_rise_ps      ps, 10 to 90%             232.4   269.9   195.3
+clkout.clk_fall_ps      ps, 90 to 10%             152.3   202.1   108.7
+======================  ========================  ======  ======  ======
 
 5.6 Logic
 ---------

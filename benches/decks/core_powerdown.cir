@@ -11,6 +11,11 @@
 * Supply and controls
 * ----------------------------------------------------------------------
 
+* The disabled ring and detector leave nodes with no DC path, and at ff the operating point
+* then failed gmin and source stepping and settled on a solution in which VDD took current in.
+* 10 GOhm shunts give each node a path (about 100 pA a node), as in the ten-cycle run.
+.options rshunt=1e10
+
 * EN low, REFCLK stopped low and every logic output low, as after reset
 VDD     vdd     0   {vdd}
 VLOW    low     0   0

@@ -188,6 +188,26 @@ logic.reset_unknowns 0. Its cases include a ring 40% slow at 100 MHz (CAL_FAIL, 
 references of 40 and 120 MHz (lock), a steady 3 ns error (no LOCK) and a loss in every state ending on either REFCLK
 level.
 
+The flow bench takes pentaband_logic through the stock OpenROAD flow on sky130hd (flow/flow.sh), repairing timing at
+the kit's slow (ss 1.60 V 100 C) and fast (ff 1.95 V −40 C) libraries, and times the routed design in OpenSTA one
+corner at a time with its own extraction, REFCLK at 100 MHz, PCLK at 50 MHz and a 5% derate. The bringup bench runs
+the C bring-up of sw/ in a Verilator register master that ngspice drives through d_cosim beside the logic and the
+behavioural loop fitted at tt, at 50 and 100 MHz, each with a band override and a 2 µs REFCLK stop. Both have no
+corners and are judged at tt.
+
+| Row | Figure | Limit | Value |
+|---|---|---|---|
+| flow_violations | flow.route_drc | 0 | 0 |
+| flow_setup_slow, flow_hold_slow | flow.setup_slack_slow_ns, hold_slack_slow_ns | ≥ 0 ns | 0.595, 0.498 |
+| flow_setup_fast, flow_hold_fast | flow.setup_slack_fast_ns, hold_slack_fast_ns | ≥ 0 ns | 2.122, 0.115 |
+| flow_derate | flow.derate_pct | ≥ 5 % | 5 |
+| (logic) | flow.area_um2, cells, core_area_um2, power_mw at tt | | 13,674 µm², 1283 cells, 32,619 µm² at 42%, 3.06 mW |
+| bringup | bringup.failures | 0 | 0 |
+| bringup_cases (own) | bringup.cases | ≥ 2 | 2 |
+
+The clkout bench also gives CLK's 10-90% rise and fall at the 250 fF spine load on the ring at 800 MHz (time step at
+most 25 ps): 232.4 and 152.3 ps at tt, 269.9 and 202.1 ps at ss, 195.3 and 108.7 ps at ff.
+
 Four faults are planted in copies by signoff and each must be caught: the band search keeping the higher band on a
 tie (logic bench), the pump code decoded in reverse in pb_cp (bandwidth_high, on the loopgain bench), the ring's band
 decode fed its bits in reverse order in the schematic and the layout alike (band_overlap, on the extracted ring), and
