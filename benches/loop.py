@@ -339,8 +339,7 @@ def ring_point(where, folder, point):
     windows.append((ring.SLOWEST_HZ, ring.FASTEST_HZ))
     vectors = ["v(ph0_0)", "v(xdiv0.q2)"]
     for number, (slowest, fastest) in enumerate(windows):
-        waves = sim.run(ring.deck(where, [point]), folder, f"ring{number}", vectors,
-                        ring.analysis(ring.MEASURE_CYCLES, slowest, fastest), save=vectors)
+        waves = ring.point_run(where, folder, f"ring{number}", point, vectors, ring.MEASURE_CYCLES, slowest, fastest)
         start = ring.ENABLE_S + ring.SETTLE_CYCLES / slowest
         found = ring.oscillation(waves["time"], waves["v(ph0_0)"], where.vdd, ring.MEASURE_CYCLES, start)
         if found is not None and slowest <= found <= fastest:

@@ -219,9 +219,26 @@ def run(where, folder, points, name="ring", cycles=MEASURE_CYCLES):
     return result
 
 
+def point_run(where, folder, name, point, vectors, cycles, slowest, fastest):
+    """One point's deck run on the time step and length of its window.
+
+    In one CI run a ring point of a mismatch sample stopped on "timestep too small" at its run's
+    very last time point, and the same deck ran through when run again by hand, on its own step limit
+    and on half of it. A run that stops so is therefore made once more on half the step.
+    """
+    try:
+        return sim.run(deck(where, [point]), folder, name, vectors, analysis(cycles, slowest, fastest),
+                       save=vectors)
+    except sim.SimError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"# {name}: {error}; run again on half the step limit")
+        return sim.run(deck(where, [point]), folder, f"{name}_fine", vectors,
+                       analysis(cycles, slowest, 2 * fastest), save=vectors)
+
+
 def _measure(where, folder, name, point, cycles, slowest, fastest):
-    waves = sim.run(deck(where, [point]), folder, name, ["v(ph0_0)"], analysis(cycles, slowest, fastest),
-                    save=["v(ph0_0)"])
+    waves = point_run(where, folder, name, point, ["v(ph0_0)"], cycles, slowest, fastest)
     start = ENABLE_S + SETTLE_CYCLES / slowest
     return oscillation(waves["time"], waves["v(ph0_0)"], where.vdd, cycles, start)
 

@@ -422,3 +422,30 @@ def test_miscount_missing_or_short():
         ring.miscount(t, clock, slow, VDD / 2, 30e-9)
     with pytest.raises(measure.MeasureError):
         ring.miscount(t, np.zeros_like(t), slow, VDD / 2, 5e-9)
+
+
+def test_point_run_again_on_half_step_after_timestep_too_small(monkeypatch):
+    calls = []
+
+    def fake(deck, folder, name, vectors, analysis, save=None):
+        calls.append((name, analysis))
+        if len(calls) == 1:
+            raise sim.SimError("ring0: ngspice failed (doAnalyses: TRAN:  Timestep too small)")
+        return {"time": [0, 1]}
+
+    monkeypatch.setattr(ring, "deck", lambda where, points: "")
+    monkeypatch.setattr(sim, "run", fake)
+    ring.point_run(None, "unused", "ring0", (3, 0.9), ["v(ph0_0)"], 6, 400e6, 1e9)
+    assert [name for name, _ in calls] == ["ring0", "ring0_fine"]
+    first, again = (float(analysis.split()[1]) for _, analysis in calls)
+    assert again == pytest.approx(first / 2)
+
+
+def test_point_run_other_failures_stop(monkeypatch):
+    def fake(*args, **kwargs):
+        raise sim.SimError("ring0: ngspice failed (singular matrix)")
+
+    monkeypatch.setattr(ring, "deck", lambda where, points: "")
+    monkeypatch.setattr(sim, "run", fake)
+    with pytest.raises(sim.SimError, match="singular"):
+        ring.point_run(None, "unused", "ring0", (3, 0.9), ["v(ph0_0)"], 6, 400e6, 1e9)

@@ -162,19 +162,24 @@ the same start, with the divider's and PFD's delays and overlap measured at the 
 | Run | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | lock_typical, lock_corners | loop.locked | 1 | 1 | 1 |
-| power | loop.power_mw, pb_core in the ten-cycle run (limit 14 mW at tt) | 6.498 | 5.346 | 7.987 |
-| model_agreement | loop.model_error_pct (limit 20 %) | 12.02 | 170.4 | 52.19 |
+| power | loop.power_mw, pb_core in the ten-cycle run plus the logic from the flow (limit 14 mW at tt) | 9.56 | 8.408 | 11.07 |
+| (pb_core, logic) | loop.core_power_mw, logic_power_mw | 6.5, 3.061 | 5.348, 3.061 | 8.014, 3.061 |
+| model_agreement | loop.model_error_pct (limit 20 %) | 8.477 | 170.4 | 52.18 |
 | gated_until_lock | loop.early_pulses (limit 0), CLK pulses in the 60 ns after LOCK | 0, 46 | 0, 46 | 0, 46 |
 | settling | LOCK from the logic after the PFD enable | 1.57 µs | 1.98 µs | 1.47 µs |
-| settling | settled after the PFD enable, cycles | 3.53 µs, 353 | 4.85 µs, 485 | 2.80 µs, 280 |
-| settling | mean FB error, last 20 and 20 before | 28.5, 30.1 ps | 41.2, 43.4 ps | 20.4, 19.7 ps |
-| pwfd run | REFCLK edge shift, pb_pwfd's current | 0.32 ps, 68.0 µA | 0.98 ps, 57.6 µA | 0.72 ps, 79.9 µA |
-| CPU | ten-cycle, settling, clkout, whole bench (s) | 257, 1265, 149, 1865 | 291, 1671, 195, 2409 | 492, 1365, 195, 2300 |
+| settling | settled after the PFD enable, cycles | 3.49 µs, 349 | 4.88 µs, 488 | 2.81 µs, 281 |
+| settling | mean FB error, last 20 and 20 before | 28.85, 31.33 ps | 40.2, 42.53 ps | 20.34, 19.73 ps |
+| pwfd run | REFCLK edge shift, pb_pwfd's current | 0.32 ps, 68.0 µA | 0.28 ps, 57.6 µA | 0.13 ps, 80.0 µA |
+| CPU | ten-cycle, settling, clkout, whole bench (s) | 322, 1703, 252, 2598 | 295, 2121, 170, 2855 | 520, 1411, 272, 2711 |
 
-The loop figures above come from the loop bench run of b2d5b05 at each corner, on the same drawn ring, before the
-PFD overlap was corrected and before the ten-cycle run's shunts were changed. In the CI run of 08a4db3 the loop bench
-gave the same locked, model_error_pct, early_pulses, LOCK and settling figures at tt and ff (power 6.50 and
-8.01 mW); its ss run had not ended when this was written.
+The loop figures above come from the loop bench in the CI run of 854e0b0. At tt the settling run peaked one
+reference cycle later than in the loop bench's runs before and after its decks moved into files (0.2992 against
+0.2892 µs), which took model_error_pct from 12.02 to 8.477. Those runs fitted the oscillator to ring points run two to
+a deck, and the merged ring bench runs one to a deck, which moves the fitted tuning in its low digits; no run here has
+confirmed this cause. The same run printed loop.powerdown_ua from a power-down operating point without shunts, which
+at ff failed gmin and source stepping and settled on a false solution; the power-down run now has 10 GΩ shunts and
+fails on a false operating point, and on that run's own corner files it gives 159.5, 108.9 and 235.0 µA at tt, ss and
+ff (scratch runs of the bench's power-down function at f58712a, outside CI).
 
 model_error_pct misses at ss and ff because pb_cp is not settled when the logic closes the loop 0.6 µs after EN:
 its dummy node needs about 1.5 µs and its replica node about 3 µs from EN, so the first DN pulses move vctrl far more
