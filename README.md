@@ -37,10 +37,12 @@ crossing corners are not built yet, and signoff/pending lists them with every ro
 
 The tables below give each figure of the specification that is measured today. The ring core is its extracted
 layout (Magic, capacitance only) in every bench, and every other block is its schematic with junction areas and
-estimated wire loads. Model figures come from the model fitted to those runs. Every figure but the loop bench's was made by the `signoff run` of a clean-clone `.ci/run` of commit 08a4db3 in a
-fresh Python virtual environment with the shared folder beside it and an empty HOME, mismatch samples left out
-unless the row says so. That run had not ended its loop bench, its faults or its verdict when this was written, so
-its wall time and verdict are not given here. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
+estimated wire loads. Model figures come from the model fitted to those runs. Every figure was made by the `signoff run` of a clean-clone
+`.ci/run` of commit 854e0b0 in a fresh Python virtual environment with the shared folder beside it and an empty
+HOME, mismatch samples left out unless the row says so. That run passed in 73.2 minutes on 8 cores: SIGNOFF PASS for
+pb_ring and SIGNOFF OPEN for pentaband, 40 of its 43 spec items met, every failure on signoff/pending, and every
+planted fault caught. The commits after it add a retry of a ring point that stops on "timestep too small", 10 GΩ
+shunts in the power-down run, and text. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
 ff (1.89 V, −40 C, resistors and capacitors low).
 
 The block benches give the rows below. The ring rows come from the extracted ring, and every other block is its
@@ -59,7 +61,7 @@ schematic with the extracted ring beside it.
 | reflost_detect | detector.reflost_periods | ≤ 4 periods | 1.93 | 2.64 | 1.46 |
 | reflost_false | detector.false_reflost | 0 events | 0 | 0 | 0 |
 | static_phase_error | pfdcp.static_phase_error_ps | ≤ 100 ps | 27.7 | 57.12 | 19.81 |
-| static_phase_error_mismatch | pfdcp.static_phase_error_ps, 10 samples at tt | ≤ 100 ps | 22.53 to 100.8 (100.8 in sample 3, listed) | | |
+| static_phase_error_mismatch | pfdcp.static_phase_error_ps, 10 samples at tt | ≤ 100 ps | 22.53 to 100.8 over nine samples (100.8 in sample 3; sample 9 stopped on a ring point, listed) | | |
 | reference_spur | pfdcp.spur_dbc | ≤ −35 dBc | -86.31 | -88.89 | -89.43 |
 | lock_window_late, lock_window_early (own) | pfdcp.window_late_ns, window_early_ns | 0.5 to 1.5 ns | 0.9193, 0.8914 | 1.244, 1.256 | 0.6964, 0.7067 |
 | lock_window_decisions (own) | pfdcp.slip_errors | 0 cycles | 0 | 0 | 0 |
@@ -238,20 +240,26 @@ signoff/pending.
 Every bench prints its CPU, and `make test` prints the table below from the same run, on a fully loaded machine, with
 the faults' reruns apart.
 
-| Bench | Runs | CPU minutes, CI run of 08a4db3 |
-|---|---|---|
-| ring | 3 | 8.8 |
-| detector | 8 | 22.9 |
-| pfdcp | 13 | 86.6 |
-| clkout | 13 | 30.6 |
-| loopgain | 3 | 9.3 |
-| model | 3 | 31.4 |
-| logic | 1 | 0.2 |
-| loop | 3 | 31.1, 40.2 and 38.3 at tt, ss and ff in the run of b2d5b05 |
+| Bench | Runs | CPU minutes, CI run of 854e0b0 | Largest run |
+|---|---|---|---|
+| ring | 3 | 9.6 | 3.9 (ff) |
+| ring_alone (pb_ring) | 3 | 4.3 | 1.9 (ff) |
+| detector | 8 | 25.4 | 4.3 (ff) |
+| pfdcp | 13 | 79.7 | 8.4 (ff); sample 9 gave no figure |
+| clkout | 13 | 29.3 | 3.5 (ff) |
+| loopgain | 3 | 9.2 | 3.5 (ff) |
+| model | 3 | 31.0 | 10.8 (ff) |
+| loop | 3 | 136.1 | 47.6 (ss) |
+| logic | 1 | 0.1 | |
+| bringup | 1 | 5.4 | |
+| flow | 1 | 8.9 | |
+| benches | 52 | 339.0 | |
+| faults' reruns: logic, loopgain, ring | 7 | 17.6 | |
+| total | 59 | 356.6 | budget 200 |
 
-The loop, pfdcp, clkout, detector (ff) and model benches are over the budget of the architecture, and with the
-faults' reruns the benches take well over 200 CPU-minutes, so CI would not end within 120 minutes on a 2-core machine
-(listed as cpu_budget).
+The loop, pfdcp, clkout, detector, model and bringup benches are over the budget of the architecture, and with the
+faults' reruns the benches take 356.6 CPU-minutes against 200, so CI would not end within 120 minutes on a 2-core
+machine, and it took 73.2 minutes on 8 cores against 30 (listed as cpu_budget).
 
 ## 2. Blocks
 
