@@ -124,7 +124,7 @@ Every row of the specification and the IP's own rows are given below with the fi
 corner. The ring's figures come from its extracted layout (Magic, capacitance only), every other
 block is its schematic with the extracted ring beside it, and model figures come from the
 behavioural loop fitted at the corner to block runs of the same bench. Unless a row says
-otherwise, every figure was made by the `signoff run` of the clean-clone CI run of commit 08a4db3.
+otherwise, every figure was made by the `signoff run` of the clean-clone CI run of commit 854e0b0.
 
 5.1 Frequency and preset
 ------------------------
@@ -159,7 +159,7 @@ bandwidth_low                loopgain.bandwidth_min_mhz       ≥ 0.3 MHz   0.92
 bandwidth_high               loopgain.bandwidth_max_mhz       ≤ 3 MHz     2.274           2.272   2.373
 phase_margin                 loopgain.phase_margin_min_deg    ≥ 50°       55.58           53.54   54.11
 static_phase_error           pfdcp.static_phase_error_ps      ≤ 100 ps    27.7            57.12   19.81
-static_phase_error_mismatch  same, 10 samples at tt           ≤ 100 ps    22.53 to 100.8
+static_phase_error_mismatch  same, 9 of 10 samples at tt      ≤ 100 ps    22.53 to 100.8
 reference_spur               pfdcp.spur_dbc                   ≤ −35 dBc   −86.31          −88.89  −89.43
 lock_window_late (own)       pfdcp.window_late_ns             0.5–1.5 ns  0.9193          1.244   0.6964
 lock_window_early (own)      pfdcp.window_early_ns            0.5–1.5 ns  0.8914          1.256   0.7067
@@ -192,13 +192,15 @@ band that the search picks, 50 mV off the lock voltage and 1 ns of phase error.
 Row                     Figure                    Limit       tt      ss      ff
 ======================  ========================  ==========  ======  ======  ======
 lock_typical, corners   loop.locked               1           1       1       1
-model_agreement         loop.model_error_pct      ≤ 20 %      12.02   170.4   52.19
+model_agreement         loop.model_error_pct      ≤ 20 %      8.477   170.4   52.18
 gated_until_lock        loop.early_pulses         0           0       0       0
-power                   loop.power_mw             ≤ 14 mW     6.498
+power                   loop.power_mw             ≤ 14 mW     9.56    8.408   11.07
 ======================  ========================  ==========  ======  ======  ======
 
-The loop figures come from the loop bench's run of b2d5b05, whose tt and ff figures the CI run of
-08a4db3 repeated. power_mw holds pb_core alone (section 6).
+LOCK rose 1.57, 1.98 and 1.47 µs after the PFD enable at tt, ss and ff in the settling run.
+model_agreement misses at ss and ff because pb_cp's replica and dummy nodes are not settled when
+the logic closes the loop 0.6 µs after EN (section 10). power_mw holds pb_core and the logic
+(section 6), and the power row is judged at tt.
 
 5.5 Output
 ----------
@@ -237,7 +239,7 @@ stock OpenROAD flow on sky130hd, repairing timing at the kit's slow (ss 1.60 V 1
 synchroniser and Gray crossing is bounded by the faster clock's period and is not checked for
 hold, and the reset synchronisers' clears and REFLOST's asynchronous paths are false paths. The
 routed design is timed in OpenSTA one corner at a time with its own extraction (max RC at slow,
-min RC at fast). The flow figures come from the flow bench's run of 3f69a90.
+min RC at fast). The flow's figures are the same in its bench's run of 3f69a90 and in the CI run.
 
 ======================  ==========================  ==========  =======
 Row                     Figure                      Limit       Value
@@ -276,15 +278,16 @@ pb_cp                       0.07          block split, tt
 pb_div8                     0.06          block split, tt
 REFCLK receiver, spares     0.05          block split, tt
 pb_pfd, pb_lockdet, pb_lpf  0.01          block split, tt
-pb_core                     6.50          loop.power_mw of pb_core, CI run of 08a4db3
-logic                       3.06          flow.power_mw, flow bench, 3f69a90
-IP                          9.56          against the specification's 14 mW
+pb_core                     6.50          loop.core_power_mw, CI run of 854e0b0
+logic                       3.06          loop.logic_power_mw from the flow, same run
+IP                          9.56          loop.power_mw, against the specification's 14 mW
 ==========================  ============  ==============================================
 
-With EN low and REFCLK stopped, pb_core draws 160, 122 and 235 µA at tt, ss and ff (operating
-point of the same deck with every control low, outside CI). pb_ring takes 109 µA of it at tt,
-because the disabled ring leaves a stage node near mid-rail, and pb_pwfd 49 µA. This is an open
-item (section 10).
+With EN low, REFCLK stopped and every control low, pb_core draws 159.5, 108.9 and 235.0 µA at tt,
+ss and ff (the loop bench's power-down operating point with 10 GΩ shunts, run by its own function
+on the corner files of the CI run of 854e0b0 at f58712a, outside CI). pb_ring takes about 109 µA
+of it at tt, because the disabled ring leaves a stage node near 1.2 V and a phase buffer conducts,
+and pb_pwfd about 49 µA. This is an open item (section 10).
 
 7. Area
 =======
@@ -292,7 +295,8 @@ item (section 10).
 The drawn ring's area comes from its layout and the logic's from the flow. Every other cell is an
 estimate from its schematic's devices (make area): transistor gate and diffusion area times 4,
 MIM plate area times 1.3, resistor body area times 2 and standard cells times 1.2. The drawn ring
-came out at 2.2 times its own estimate, so the estimates are floors.
+came out at 2.2 times its own estimate, so the estimates are floors. The flow's figures come from
+the flow bench of the CI run of 854e0b0.
 
 ================  ===========  ===========================================================
 Block             Area, µm²    Source
@@ -383,7 +387,18 @@ ring and the other blocks' schematics).
 ==============
 
 Every figure that is not met, and every part not built, stands in signoff/pending with its
-reason. At the time of this datasheet these are the plate excursion of a removed band unit, one
-mismatch sample's static phase error, the model's agreement with the transistor loop at ss and ff
-(the pump is not settled when the loop closes), the CPU budget of CI, and the re-centring trim,
-the pump current over temperature and the crossing corners.
+reason. The open items are listed below.
+
+- A removed band unit's plate rises 0.87 to 1.14 V above VDD, because its keeper holds it at VDD
+  while its MIM couples the node's swing.
+- One mismatch sample of ten reads 100.8 ps of static phase error, and in the CI run of 854e0b0 one
+  sample stopped on a ring point before giving its figure.
+- The model agrees with the transistor loop at tt but not at ss and ff, because pb_cp is not
+  settled when the loop closes 0.6 µs after EN.
+- The power-down current is 109 to 235 µA, because the disabled ring and detector keep paths from
+  the supply.
+- The benches and the faults' reruns take 356.6 CPU-minutes against 200, and CI 73 minutes on 8
+  cores against 30.
+- The re-centring trim with pb_vmon, the pump current held over temperature and the crossing
+  corners are not built yet, so a band searched at one temperature end does not yet hold lock at
+  the other.
