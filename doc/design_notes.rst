@@ -1287,6 +1287,32 @@ Loop bench
   bench CPU, s               2733          2336
   =========================  ============  ============
 
+Merged benches in CI
+  In the CI run of 854e0b0, with every bench's decks merged, every
+  figure of the ring, detector, pfdcp, clkout, loopgain and model
+  benches equalled the runs before, but the loop bench's settling run at
+  tt peaked one reference cycle later (0.2992 against 0.2892 µs), so
+  model_error_pct read 8.477 against 12.02 (ff 52.18 against 52.19).
+  The loop bench's own runs before and after its decks fitted the
+  oscillator to ring points run two to a deck, where the merged ring
+  code runs one point a deck, which moves the fitted tuning in its low
+  digits. That cause is likely but no run has confirmed it.
+
+  In the same run pfdcp mismatch sample 9 gave no figure: one of its
+  ring points stopped on "timestep too small" at its run's last time
+  point (0.99526 V in band 3). The same deck ran through twice by hand
+  on the same machine, with and without an empty HOME, and through on
+  half the step limit and with gear integration. A ring point that stops
+  so now runs once more on half the step limit (a25626a).
+
+  The loop bench's power-down operating point had no shunts, and at ff
+  it failed gmin and source stepping and settled on a solution in which
+  VDD took 1.47 mA in, while 99% of VDD drew 330 µA out. The deck now
+  has the ten-cycle run's 10 GΩ shunts, and the bench fails unless both
+  sweep points draw current of the same sign within a fifth of each
+  other. On that run's corner files it then gives 159.5, 108.9 and
+  235.0 µA at tt, ss and ff.
+
 7. Open items found here
 ========================
 
