@@ -259,7 +259,12 @@ recorded in the README, on the schematic.
        runs the static deck alone, the detector bench climbs through the
        thresholds, and the loop bench runs single ring points and a
        shorter start run.
-     - The CPU table of the CI run of a509c51: 176.3 CPU-minutes for the benches and 813 s of wall time for the faults' reruns. The loop, model and clkout benches are over their budgets on the loaded machine, and CI took 42.2 minutes against 30 (listed).
+     - The CPU table of the CI run of 854e0b0, with the flow and the
+       bring-up: 339.0 CPU-minutes for the benches and 17.6 for the
+       faults' reruns against 200, and CI took 73.2 minutes on 8 cores
+       against 30 (listed as cpu_budget). The flow bench prints the
+       flow's CPU from its logs (8.9 minutes) and the bringup bench its
+       own (5.4 minutes against 3).
    * - L4
      - medium
      - pb_pwfd and pb_clkout are left out of the settling run.
