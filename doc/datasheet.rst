@@ -375,8 +375,9 @@ checks the closed gate and the override, and the relock in a new band is checked
 9. Plots
 ========
 
-The model bench's run of the CI run of a509c51 drew the plots below (model fitted to the extracted
-ring and the other blocks' schematics).
+The model bench's runs of the CI run of 854e0b0 drew the plots below (model fitted to the extracted
+ring and the other blocks' schematics): the ring's tuning per band, the lock transient from EN
+through a reference stop, the phase noise by source at ss, and the drawn ring.
 
 .. image:: model_tuning.png
 .. image:: model_lock.png

@@ -145,7 +145,7 @@ window). At ss the 400 MHz lock point lies at the top of band 1, where crossover
 model bench: the ring's tuning per band (model_tuning.png), the lock transient from EN (model_lock.png), the
 behavioural against the linear step response (model_step.png) and the phase noise by source at each corner
 (phase_noise_tt.png, phase_noise_ss.png, phase_noise_ff.png), all from the model fitted to the extracted ring and the
-other blocks' schematics of the CI run of a509c51; they have not been drawn again.
+other blocks' schematics of the CI run of 854e0b0 (`make plots` on that run's model bench).
 
 The loop bench runs three transistor runs at each corner. In the settling run the logic drives every input of pb_core
 from reset through its d_cosim bridges, with its band written over the register port to skip the search, and every
@@ -218,9 +218,8 @@ most 25 ps): 232.4 and 152.3 ps at tt, 269.9 and 202.1 ps at ss, 195.3 and 108.7
 Four faults are planted in copies by signoff and each must be caught: the band search keeping the higher band on a
 tie (logic bench), the pump code decoded in reverse in pb_cp (bandwidth_high, on the loopgain bench), the ring's band
 decode fed its bits in reverse order in the schematic and the layout alike (band_overlap, on the extracted ring), and
-the ring's band units drawn in stage order rather than the folded order (LVS, in signoff/pb_ring.toml). The last whole CI run that
-reached its faults (a509c51) caught all four; the pump-code fault on the loopgain bench was caught by hand at ss
-(3.617 MHz) in a patched copy.
+the ring's band units drawn in stage order rather than the folded order (LVS, in signoff/pb_ring.toml). The CI run of 854e0b0 caught
+all four: the three of signoff/pentaband.toml in 422 s of reruns and the layout fault of signoff/pb_ring.toml.
 
 `make crossings` ran outside CI on the extracted ring at commit fff969f, before the changes of this landing to the
 model's inputs, the noise budget, the loop and pfdcp benches, and has not been run again. The ring bench met its rows
