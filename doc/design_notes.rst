@@ -1345,10 +1345,11 @@ Merged benches in CI
 - A removed band unit's plate still rises above VDD (section 4).
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
-- With every control low and REFCLK stopped, pb_core draws 160, 122 and
-  235 µA at tt, ss and ff (operating point of the loop bench's
-  ten-cycle deck with every control source at 0 V and a zero-volt
-  source in each block's supply, scratch run on 9697863, outside CI).
+- With every control low and REFCLK stopped, pb_core draws 159.5, 108.9
+  and 235.0 µA at tt, ss and ff (the loop bench's power-down run with
+  10 GΩ shunts, section 6). A zero-volt source in each block's supply of
+  the same operating point (scratch run on 9697863, outside CI) splits
+  it.
   At tt pb_ring takes 109 µA and pb_pwfd 49 µA, the rest under 2 µA.
   The disabled ring leaves a stage node near 1.2 V, so a phase buffer
   conducts, and pb_pwfd's REFLOST timeout resistor and latch tails stay
