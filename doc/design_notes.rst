@@ -1303,7 +1303,10 @@ Merged benches in CI
   point (0.99526 V in band 3). The same deck ran through twice by hand
   on the same machine, with and without an empty HOME, and through on
   half the step limit and with gear integration. A ring point that stops
-  so now runs once more on half the step limit (a25626a).
+  so now runs once more on half the step limit (a25626a). In the CI run
+  of 6a31505 the same point of sample 9 stopped again and ran through on
+  half the step, and the sample read 34.87 ps, so the stop comes with
+  the CI's environment, which no run by hand has reproduced.
 
   The loop bench's power-down operating point had no shunts, and at ff
   it failed gmin and source stepping and settled on a solution in which
