@@ -11,8 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "flow"
 LOGS = Path("logs/sky130hd/pentaband_logic/base")
-SOURCES = [*(ROOT / "rtl" / f"pentaband_{name}.sv"
-             for name in ("pkg", "sync", "reset", "gray", "search", "ctrl", "regs", "logic")),
+# The Makefile's prerequisites of the flow: every RTL file but the d_cosim wrapper, and flow/
+SOURCES = [*(path for path in sorted((ROOT / "rtl").glob("*.sv")) if not path.name.endswith("cosim.sv")),
            *(ROOT / "flow" / name for name in ("flow.sh", "config.mk", "pentaband_logic.sdc"))]
 CORNERS = ("slow", "fast")
 
