@@ -174,23 +174,6 @@ def check_deck(where, band, vlock, pfd_on):
                 pfd_on=start_value(pfd_on), pfd_end=start_value(pfd_on + 100e-12))
 
 
-def powerdown(where, folder):
-    """pb_core's supply current in A with EN low, REFCLK stopped and every control low
-    (core_powerdown.cir), at the corner's supply."""
-    waves = sim.run(deck("core_powerdown", where), folder, "powerdown", ["i(vdd)"],
-                    f".dc VDD {0.99 * where.vdd:.6g} {where.vdd:.6g} {0.01 * where.vdd:.6g}")
-    if abs(waves["v-sweep"][-1] / where.vdd - 1) > 1e-9:
-        raise sim.SimError(f"power-down sweep ended at {waves['v-sweep'][-1]:.6g} V, not at {where.vdd} V")
-
-    # A supply 1% lower draws within a fifth of the same current. A current of the other sign, or a
-    # jump between the two points, comes only from a false operating point.
-    lower, current = -waves["i(vdd)"]
-    if not (current > 0 and lower > 0 and 0.8 < lower / current < 1.25):
-        raise sim.SimError(f"power-down current {lower * 1e6:.4g} uA at 99% of vdd against {current * 1e6:.4g} uA "
-                           "at vdd: the operating point is not a solution")
-    return float(current)
-
-
 def pwfd_deck(where, band, vlock, fit, present):
     """pb_core with the fitted oscillator held in step 6 and measure low, with pb_pwfd on
     transistors (core_pwfd_in.cir) or its stand-in (core_pwfd_out.cir)."""
@@ -1033,13 +1016,11 @@ def main():
     # The flow bench has built the flow by now in a sign-off; a run alone builds it here.
     flow.build()
     logic_mw = flow.power_mw()
-    standby = powerdown(where, folder)
 
     sim.figure("locked", int(check_ok and settle_ok))
     sim.figure("power_mw", power * 1e3 + logic_mw)
     sim.figure("core_power_mw", power * 1e3)
     sim.figure("logic_power_mw", logic_mw)
-    sim.figure("powerdown_ua", standby * 1e6)
     sim.figure("vc_code", code)
     sim.figure("preset_band", preset)
     sim.figure("band_used", band)

@@ -283,11 +283,12 @@ logic                       3.06          loop.logic_power_mw from the flow, sam
 IP                          9.56          loop.power_mw, against the specification's 14 mW
 ==========================  ============  ==============================================
 
-With EN low, REFCLK stopped and every control low, pb_core draws 159.5, 108.9 and 235.0 µA at tt,
-ss and ff (the loop bench's power-down operating point with 10 GΩ shunts, run by its own function
-on the corner files of the CI run of 854e0b0 at f58712a, outside CI). pb_ring takes about 109 µA
-of it at tt, because the disabled ring leaves a stage node near 1.2 V and a phase buffer conducts,
-and pb_pwfd about 49 µA. This is an open item (section 10).
+The power-down supply current is not given. With EN low, REFCLK stopped and every control low,
+pb_core has more than one operating point: at ff the supply drew 183.7 µA at VDD and 238.3 µA at
+99% of VDD, because pb_pwfd's sampling latches sat at their metastable point in the second, and
+ring stage 0 was half parked in both (loop bench at ff on 5fdce38 and scratch operating points on
+its corner files, schematic with the extracted ring). pb_ring and pb_pwfd carry most of it. This
+is an open item (section 10).
 
 7. Area
 =======
@@ -396,8 +397,9 @@ reason. The open items are listed below.
   sample stopped on a ring point before giving its figure.
 - The model agrees with the transistor loop at tt but not at ss and ff, because pb_cp is not
   settled when the loop closes 0.6 µs after EN.
-- The power-down current is 109 to 235 µA, because the disabled ring and detector keep paths from
-  the supply.
+- The power-down current is not given, because the disabled ring and detector have no single
+  state: ring stage 0 is half parked and pb_pwfd's latches can sit at their metastable point, and
+  either draws current from the supply.
 - The benches and the faults' reruns take 356.6 CPU-minutes against 200, and CI 73 minutes on 8
   cores against 30.
 - The re-centring trim with pb_vmon, the pump current held over temperature and the crossing

@@ -1310,11 +1310,19 @@ Merged benches in CI
 
   The loop bench's power-down operating point had no shunts, and at ff
   it failed gmin and source stepping and settled on a solution in which
-  VDD took 1.47 mA in, while 99% of VDD drew 330 µA out. The deck now
-  has the ten-cycle run's 10 GΩ shunts, and the bench fails unless both
-  sweep points draw current of the same sign within a fifth of each
-  other. On that run's corner files it then gives 159.5, 108.9 and
-  235.0 µA at tt, ss and ff.
+  VDD took 1.47 mA in, while 99% of VDD drew 330 µA out. With the ten-
+  cycle run's 10 GΩ shunts the bench was made to fail unless both sweep
+  points draw current of the same sign within a fifth of each other.
+  In the loop bench at ff on 5fdce38 it then failed: 183.7 µA at VDD
+  and 238.3 µA at 99% of VDD. Operating points on that run's corner
+  files showed why. In the second solution pb_pwfd's sampling latches
+  (passa, passab) sit at their metastable point near 0.81 V, and in
+  both ring stage 0 is half parked (n0 1.16 V, p0 0.23 V). A transient
+  from a 1 µs supply ramp drifted from 228 to 241 µA over the next 2 µs.
+  pb_core has no single power-down state, so the figure depends on
+  which one the solver finds, and that failure stopped the whole loop
+  bench at ff in the CI of 5fdce38. The power-down run is out of the
+  loop bench until every node is parked (listed as powerdown_state).
 
 7. Open items found here
 ========================
@@ -1348,12 +1356,11 @@ Merged benches in CI
 - A removed band unit's plate still rises above VDD (section 4).
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
-- With every control low and REFCLK stopped, pb_core draws 159.5, 108.9
-  and 235.0 µA at tt, ss and ff (the loop bench's power-down run with
-  10 GΩ shunts, section 6). A zero-volt source in each block's supply of
-  the same operating point (scratch run on 9697863, outside CI) splits
-  it.
-  At tt pb_ring takes 109 µA and pb_pwfd 49 µA, the rest under 2 µA.
+- With every control low and REFCLK stopped, pb_core has no single
+  operating point (section 6), so its power-down current is not given.
+  A zero-volt source in each block's supply of one such operating point
+  at tt (scratch run on 9697863, outside CI) split it: pb_ring took
+  109 µA and pb_pwfd 49 µA, the rest under 2 µA.
   The disabled ring leaves a stage node near 1.2 V, so a phase buffer
   conducts, and pb_pwfd's REFLOST timeout resistor and latch tails stay
   biased while en is low. A power-down of a few microamperes needs the

@@ -820,28 +820,3 @@ def test_start_values_reach_ngspice_as_written(tmp_path):
     assert len(found) == 2 and float(found[0]) == 0.0 and float(found[1]) != 0.0
 
 
-def powerdown_with(monkeypatch, sweep, currents, vdd=1.8):
-    where = sim.Corner("tt", "tt", vdd, 27, "", Path("h.spice"), Path("c.spice"))
-    monkeypatch.setattr(loop, "deck", lambda name, where: "")
-    monkeypatch.setattr(sim, "run", lambda *args, **kwargs: {"v-sweep": np.array(sweep),
-                                                              "i(vdd)": -np.array(currents)})
-    return loop.powerdown(where, Path("unused"))
-
-
-def test_powerdown_current_known(monkeypatch):
-    assert powerdown_with(monkeypatch, [1.782, 1.8], [150e-6, 160e-6]) == pytest.approx(160e-6)
-
-
-def test_powerdown_false_operating_point_fails(monkeypatch):
-    # the ff run of 854e0b0: 329 uA at 99% of vdd, then a current into VDD at vdd
-    with pytest.raises(sim.SimError, match="not a solution"):
-        powerdown_with(monkeypatch, [1.8711, 1.89], [329.5e-6, -1466e-6], vdd=1.89)
-    with pytest.raises(sim.SimError, match="not a solution"):
-        powerdown_with(monkeypatch, [1.782, 1.8], [80e-6, 160e-6])
-    with pytest.raises(sim.SimError, match="not a solution"):
-        powerdown_with(monkeypatch, [1.782, 1.8], [160e-6, 80e-6])
-
-
-def test_powerdown_sweep_must_end_at_vdd(monkeypatch):
-    with pytest.raises(sim.SimError, match="not at"):
-        powerdown_with(monkeypatch, [1.8, 1.782], [160e-6, 150e-6])

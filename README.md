@@ -41,8 +41,8 @@ estimated wire loads. Model figures come from the model fitted to those runs. Ev
 `.ci/run` of commit 854e0b0 in a fresh Python virtual environment with the shared folder beside it and an empty
 HOME, mismatch samples left out unless the row says so. That run passed in 73.2 minutes on 8 cores: SIGNOFF PASS for
 pb_ring and SIGNOFF OPEN for pentaband, 40 of its 43 spec items met, every failure on signoff/pending, and every
-planted fault caught. The commits after it add a retry of a ring point that stops on "timestep too small", 10 GΩ
-shunts in the power-down run, and text. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
+planted fault caught. The commits after it add a retry of a ring point that stops on "timestep too small", take
+the power-down run out of the loop bench (below), and change text. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
 ff (1.89 V, −40 C, resistors and capacitors low).
 
 The block benches give the rows below. The ring rows come from the extracted ring, and every other block is its
@@ -178,10 +178,11 @@ The loop figures above come from the loop bench in the CI run of 854e0b0. At tt 
 reference cycle later than in the loop bench's runs before and after its decks moved into files (0.2992 against
 0.2892 µs), which took model_error_pct from 12.02 to 8.477. Those runs fitted the oscillator to ring points run two to
 a deck, and the merged ring bench runs one to a deck, which moves the fitted tuning in its low digits; no run here has
-confirmed this cause. The same run printed loop.powerdown_ua from a power-down operating point without shunts, which
-at ff failed gmin and source stepping and settled on a false solution; the power-down run now has 10 GΩ shunts and
-fails on a false operating point, and on that run's own corner files it gives 159.5, 108.9 and 235.0 µA at tt, ss and
-ff (scratch runs of the bench's power-down function at f58712a, outside CI).
+confirmed this cause. The same run printed loop.powerdown_ua from a power-down operating point. pb_core has no
+single power-down state, so the loop bench no longer gives that figure (listed as powerdown_state): at ff the operating
+point at VDD and at 99% of VDD drew 183.7 and 238.3 µA, with pb_pwfd's sampling latches at their metastable point in
+the second and ring stage 0 half parked in both (loop bench at ff on 5fdce38, and scratch operating points on its
+corner files).
 
 model_error_pct misses at ss and ff because pb_cp is not settled when the logic closes the loop 0.6 µs after EN:
 its dummy node needs about 1.5 µs and its replica node about 3 µs from EN, so the first DN pulses move vctrl far more
