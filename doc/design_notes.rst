@@ -1320,9 +1320,10 @@ Merged benches in CI
   both ring stage 0 is half parked (n0 1.16 V, p0 0.23 V). A transient
   from a 1 µs supply ramp drifted from 228 to 241 µA over the next 2 µs.
   pb_core has no single power-down state, so the figure depends on
-  which one the solver finds, and that failure stopped the whole loop
-  bench at ff in the CI of 5fdce38. The power-down run is out of the
-  loop bench until every node is parked (listed as powerdown_state).
+  which one the solver finds, and the failed check stopped the whole
+  loop bench at ff, so that none of its rows had a figure there. The
+  power-down run is out of the loop bench until every node is parked
+  (listed as powerdown_state).
 
 7. Open items found here
 ========================
@@ -1352,7 +1353,17 @@ Merged benches in CI
   22.5 to 100.8 ps over the ten samples at tt (pfdcp bench, b043f05).
 - pb_cp is not settled when the logic closes the loop 0.6 µs after EN
   at 100 MHz, which costs the loop bench its model agreement at ss and
-  ff (section 4).
+  ff (section 4). A first attempt tied the replica and dummy nodes to
+  vctrl through t-gates (W = 0.42 µm) while the filter is preset, so
+  that both would start settled at step 5. In the loop bench at ss and
+  ff on it, the settling run's start failed its own check, with vctrl
+  10.9 and 11.4 mV under the filter's zero at the PFD enable. A scratch
+  run of pb_bias, pb_cp and pb_lpf at ff showed the cause. The dummy
+  buffer and the replica amplifier, not yet biased, drive against the
+  t-gates, so 190 ns into the preset vctrl, the zero and vmid stood 65,
+  16 and 29 mV under their settled 0.889 V, against 10, 18 and 8 mV
+  over it without the t-gates. The t-gates were not kept. The pump's
+  own bias nodes must start faster before its outputs can be held.
 - A removed band unit's plate still rises above VDD (section 4).
 - pb_bias's vmid divider draws 0.20 mW against a budget of about
   0.12 mW, because a Thevenin resistance of 5 kΩ must also hold at ss.
