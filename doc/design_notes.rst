@@ -1351,6 +1351,30 @@ Merged benches in CI
   the UP switches run in triode at the top of the window. With
   pb_lockdet on the PFD's nets the static error under mismatch spans
   22.5 to 100.8 ps over the ten samples at tt (pfdcp bench, b043f05).
+  Scratch decks of the pfdcp bench's static stage split sample 3 at
+  1.033 V, with mismatch switched off device by device through copies
+  of the kit's nfet and pfet subcircuits that keep every draw in its
+  order (they reproduced −100.75 ps). The steering switches give
+  −79 ps, the sources and mirrors −9 ps and the dummy buffer −5 ps.
+  Above about 0.9 V the DN pair runs saturated, so nd sits a threshold
+  below its gate and each hand-over moves nd by the pair's threshold
+  difference. At 0.40 V dum stood 4.8, 8.0 and 3.9 mV above vctrl at
+  tt, ss and ff, because the buffer's nmos pair is off there and both
+  of its mirrors drive dum far below their diodes, and each millivolt
+  moves the static error by about 5 ps. pb_lockdet's inputs move the
+  charge zero by −5.6 ps (dn), −3.0 ps (fb), −1.9 ps (up) and +1.1 ps
+  (ref).
+  A DN pair of W = 1.2 µm, L = 0.6 µm, a 6 µA fold and a pmos-half
+  mirror of W = 40 µm, L = 4 µm gave 16.3, 20.7 and 11.7 ps at tt, ss
+  and ff and 20.4 to 67.4 ps over the ten samples (pfdcp bench on that
+  circuit, outside CI). The loop bench at tt on it read a
+  model_error_pct of 156.3 with a settling peak of −4975 ps, and the
+  same change with the 12 µA fold read 150.7. At the PFD enable the
+  dummy node was still near 0 V, so vctrl fell by 47 mV within 20 ns.
+  In a scratch start-up deck of the present pump, vbp stands at 1.2 V
+  0.4 µs after EN against 0.58 V settled, so the UP sources are off
+  while the DN sinks pull dum to about 0 V between 0.4 and 0.75 µs.
+  The change waits for the pump's start-up to be mended.
 - pb_cp is not settled when the logic closes the loop 0.6 µs after EN
   at 100 MHz, which costs the loop bench its model agreement at ss and
   ff (section 4). A first attempt tied the replica and dummy nodes to
