@@ -1306,7 +1306,10 @@ Merged benches in CI
   so now runs once more on half the step limit (a25626a). In the CI run
   of 6a31505 the same point of sample 9 stopped again and ran through on
   half the step, and the sample read 34.87 ps, so the stop comes with
-  the CI's environment, which no run by hand has reproduced.
+  the CI's environment, which no run by hand has reproduced. In the CI
+  run of 64867e3 the same happened, and signoff counted the sample as
+  giving no value, because the bench printed the first run's ngspice
+  failure before the retry.
 
   The loop bench's power-down operating point had no shunts, and at ff
   it failed gmin and source stepping and settled on a solution in which

@@ -41,8 +41,11 @@ estimated wire loads. Model figures come from the model fitted to those runs. Ev
 `.ci/run` of commit 854e0b0 in a fresh Python virtual environment with the shared folder beside it and an empty
 HOME, mismatch samples left out unless the row says so. That run passed in 73.2 minutes on 8 cores: SIGNOFF PASS for
 pb_ring and SIGNOFF OPEN for pentaband, 40 of its 43 spec items met, every failure on signoff/pending, and every
-planted fault caught. The commits after it add a retry of a ring point that stops on "timestep too small", take
-the power-down run out of the loop bench (below), and change text. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
+planted fault caught. The commits after it add a retry of a ring point that stops on "timestep too small" and take
+the power-down run out of the loop bench (below). A clean-clone `.ci/run` of 64867e3, which has both, passed in 63.1
+minutes with the same verdicts, and each of its 45 judged figures equals that of 854e0b0. In it pfdcp mismatch sample 9
+stopped on the same ring point and ran through on half the step, but signoff counts a run that printed an ngspice
+failure as giving no value, so static_phase_error_mismatch again reads "not measured" (listed). The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and capacitors high) and
 ff (1.89 V, −40 C, resistors and capacitors low).
 
 The block benches give the rows below. The ring rows come from the extracted ring, and every other block is its
@@ -237,29 +240,30 @@ signoff/pending.
 | ss −40 C, ff 125 C 1.71 V | detector, pfdcp | band error 1 and 1, static error 57.0 and 30.4 ps |
 | ss low passives, ff high passives | detector, pfdcp | the detector bench stops without bracketing its thresholds at both, the pfdcp bench (then on its band table) finds no band that reaches 800 MHz at ff, and at ss the static error is 80.0 ps |
 
-Every bench prints its CPU, and `make test` prints the table below from the same run, on a fully loaded machine, with
-the faults' reruns apart.
+Every bench prints its CPU, and `make test` prints the table below from the CI run of 64867e3 (its first 20 minutes
+shared the machine with other work), with the faults' reruns apart.
 
-| Bench | Runs | CPU minutes, CI run of 854e0b0 | Largest run |
+| Bench | Runs | CPU minutes, CI run of 64867e3 | Largest run |
 |---|---|---|---|
-| ring | 3 | 9.6 | 3.9 (ff) |
-| ring_alone (pb_ring) | 3 | 4.3 | 1.9 (ff) |
-| detector | 8 | 25.4 | 4.3 (ff) |
-| pfdcp | 13 | 79.7 | 8.4 (ff); sample 9 gave no figure |
-| clkout | 13 | 29.3 | 3.5 (ff) |
-| loopgain | 3 | 9.2 | 3.5 (ff) |
-| model | 3 | 31.0 | 10.8 (ff) |
-| loop | 3 | 136.1 | 47.6 (ss) |
-| logic | 1 | 0.1 | |
-| bringup | 1 | 5.4 | |
-| flow | 1 | 8.9 | |
-| benches | 52 | 339.0 | |
-| faults' reruns: logic, loopgain, ring | 7 | 17.6 | |
-| total | 59 | 356.6 | budget 200 |
+| ring | 3 | 6.9 | 2.9 (ff) |
+| ring_alone (pb_ring) | 3 | 2.6 | 1.2 (ff) |
+| detector | 8 | 17.9 | 2.8 (ff) |
+| pfdcp | 13 | 67.6 | 6.7 (ff) |
+| clkout | 13 | 24.7 | 2.8 (ff) |
+| loopgain | 3 | 7.4 | 2.8 (ff) |
+| model | 3 | 24.2 | 8.3 (ss) |
+| loop | 3 | 119.2 | 43.5 (ss) |
+| logic | 1 | 0.2 | |
+| bringup | 1 | 4.4 | |
+| flow | 1 | 8.6 | |
+| benches | 52 | 283.8 | |
+| faults' reruns: logic, loopgain, ring | 7 | 15.2 | |
+| total | 59 | 299.0 | budget 200 |
 
 The loop, pfdcp, clkout, detector, model and bringup benches are over the budget of the architecture, and with the
-faults' reruns the benches take 356.6 CPU-minutes against 200, so CI would not end within 120 minutes on a 2-core
-machine, and it took 73.2 minutes on 8 cores against 30 (listed as cpu_budget).
+faults' reruns the benches take 299.0 CPU-minutes against 200 (356.6 in the run of 854e0b0 on a loaded machine), so CI
+would not end within 120 minutes on a 2-core machine, and it took 63.1 minutes on 8 cores against 30 (listed as
+cpu_budget).
 
 ## 2. Blocks
 
