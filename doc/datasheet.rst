@@ -287,8 +287,8 @@ The power-down supply current is not given. With EN low, REFCLK stopped and ever
 pb_core has more than one operating point: at ff the supply drew 183.7 µA at VDD and 238.3 µA at
 99% of VDD, because pb_pwfd's sampling latches sat at their metastable point in the second, and
 ring stage 0 was half parked in both (loop bench at ff on 5fdce38 and scratch operating points on
-its corner files, schematic with the extracted ring). pb_ring and pb_pwfd carry most of it. This
-is an open item (section 10).
+its corner files, schematic with the extracted ring). In one operating point at tt a scratch split
+gave pb_ring 109 µA and pb_pwfd 49 µA. This is an open item (section 10).
 
 7. Area
 =======
@@ -393,15 +393,15 @@ reason. The open items are listed below.
 
 - A removed band unit's plate rises 0.87 to 1.14 V above VDD, because its keeper holds it at VDD
   while its MIM couples the node's swing.
-- One mismatch sample of ten reads 100.8 ps of static phase error, and in the CI run of 854e0b0 one
-  sample stopped on a ring point before giving its figure.
+- One mismatch sample of ten reads 100.8 ps of static phase error, and in the CI runs of 854e0b0
+  and 64867e3 one sample stopped on a ring point, so signoff took no figure from it.
 - The model agrees with the transistor loop at tt but not at ss and ff, because pb_cp is not
   settled when the loop closes 0.6 µs after EN.
 - The power-down current is not given, because the disabled ring and detector have no single
   state: ring stage 0 is half parked and pb_pwfd's latches can sit at their metastable point, and
   either draws current from the supply.
-- The benches and the faults' reruns take 356.6 CPU-minutes against 200, and CI 73 minutes on 8
-  cores against 30.
+- The benches and the faults' reruns take 299.0 CPU-minutes against 200, and CI 63 minutes on 8
+  cores against 30 (CI run of 64867e3).
 - The re-centring trim with pb_vmon, the pump current held over temperature and the crossing
   corners are not built yet, so a band searched at one temperature end does not yet hold lock at
   the other.
