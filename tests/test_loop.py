@@ -818,5 +818,3 @@ def test_start_values_reach_ngspice_as_written(tmp_path):
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     found = re.findall(r"(?m)^v\([qp]\)-v\(w\) = (\S+)$", result.stdout)
     assert len(found) == 2 and float(found[0]) == 0.0 and float(found[1]) != 0.0
-
-
