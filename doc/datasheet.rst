@@ -185,22 +185,33 @@ model_step (own)        model.step_error_pct      ≤ 20 %      2.667   2.694   
 5.4 Closed loop on transistors
 ------------------------------
 
-The loop bench runs pb_core on transistors with the logic driving it through d_cosim, from the
-band that the search picks, 50 mV off the lock voltage and 1 ns of phase error.
+In the loop bench's settling run the ring and the divider's first stages are the behavioural
+oscillator fitted to the extracted ring at the corner, pb_pwfd and pb_clkout stand in by their
+loads, and every other block is on transistors, pb_lockdet included. The logic drives it through
+d_cosim from reset, with the band that the search picks written over the register port. It
+starts 50 mV off the lock voltage with 1 ns of phase error. The ten-cycle run has every block on
+transistors, the extracted ring included, and starts in lock. The clkout run drives pb_clkout on
+transistors from the settling run's recorded oscillator, clk_en and REFLOST, and the model run
+is the behavioural loop from the settling run's start.
 
-======================  ========================  ==========  ======  ======  ======
-Row                     Figure                    Limit       tt      ss      ff
-======================  ========================  ==========  ======  ======  ======
-lock_typical, corners   loop.locked               1           1       1       1
-model_agreement         loop.model_error_pct      ≤ 20 %      8.477   170.4   52.18
-gated_until_lock        loop.early_pulses         0           0       0       0
-power                   loop.power_mw             ≤ 14 mW     9.56    8.408   11.07
-======================  ========================  ==========  ======  ======  ======
+======================  ======================  ===================  ==========  ======  ======  ======
+Row                     Figure                  Run                  Limit       tt      ss      ff
+======================  ======================  ===================  ==========  ======  ======  ======
+lock_typical, corners   loop.locked             settling, ten-cycle  1           1       1       1
+model_agreement         loop.model_error_pct    settling, model      ≤ 20 %      8.477   170.4   52.18
+gated_until_lock        loop.early_pulses       clkout               0           0       0       0
+power                   loop.power_mw           ten-cycle, flow      ≤ 14 mW     9.56    8.408   11.07
+======================  ======================  ===================  ==========  ======  ======  ======
 
-LOCK rose 1.57, 1.98 and 1.47 µs after the PFD enable at tt, ss and ff in the settling run.
-model_agreement misses at ss and ff because pb_cp's replica and dummy nodes are not settled when
-the logic closes the loop 0.6 µs after EN (section 10). power_mw holds pb_core and the logic
-(section 6), and the power row is judged at tt.
+loop.locked is 1 where both runs pass: the settling run settles, with FB within 100 ps of
+REFCLK, FB's period within 0.1% and LOCK high at each of its last 20 reference cycles, and the
+ten-cycle run counts at least ten FB edges with eight ring edges in each FB cycle, the filter's
+charge moving with the mean phase error and REFLOST low. No run of the bench starts the whole
+transistor loop away from lock. LOCK rose 1.57, 1.98 and 1.47 µs after the PFD enable at tt, ss
+and ff in the settling run. model_agreement misses at ss and ff because pb_cp's replica and
+dummy nodes are not settled when the logic closes the loop 0.6 µs after EN (section 10).
+power_mw holds pb_core in the ten-cycle run and the logic from the flow (section 6), and the
+power row is judged at tt.
 
 5.5 Output
 ----------
@@ -259,7 +270,7 @@ flow_derate             flow.derate_pct             ≥ 5 %       5
 6. Power
 ========
 
-The whole IP draws pb_core's power from the loop bench's locked transistor run at 800 MHz plus
+The whole IP draws pb_core's power from the loop bench's ten-cycle run, locked at 800 MHz, plus
 the logic's power from the flow at the typical library. The table splits pb_core by block from
 one extra run of the loop bench's ten-cycle deck at tt with a zero-volt source in each block's
 supply (mean over the last 50 ns, schematic with the extracted ring, run outside CI on 9697863),
@@ -395,7 +406,7 @@ reason. The open items are listed below.
   while its MIM couples the node's swing.
 - One mismatch sample of ten reads 100.8 ps of static phase error, and in the CI runs of 854e0b0
   and 64867e3 one sample stopped on a ring point, so signoff took no figure from it.
-- The model agrees with the transistor loop at tt but not at ss and ff, because pb_cp is not
+- The model agrees with the settling run at tt but not at ss and ff, because pb_cp is not
   settled when the loop closes 0.6 µs after EN.
 - The power-down current is not given, because the disabled ring and detector have no single
   state: ring stage 0 is half parked and pb_pwfd's latches can sit at their metastable point, and
