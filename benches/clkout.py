@@ -290,7 +290,9 @@ def fine_crossings(t, v, level):
         near = slice(index - 1, index + 3)
         origin, step = t[index], t[index + 1] - t[index]
         curve = np.polyfit((t[near] - origin) / step, v[near] - level, 3)
-        roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-9 and 0 <= root.real <= 1]
+        # A point that lies on the level ends the step, so its root is 1 to within rounding.
+        roots = [min(max(root.real, 0.0), 1.0) for root in np.roots(curve)
+                 if abs(root.imag) < 1e-9 and -1e-9 <= root.real <= 1 + 1e-9]
         if len(roots) != 1:
             raise BenchError(f"no single crossing of {level:.3g} V between {t[index]:.6g} and {t[index + 1]:.6g} s")
         times.append(origin + roots[0] * step)
